@@ -1,0 +1,290 @@
+# ----------------------------------------------------------------------
+# cache.py    Session cache key and entry store
+# ----------------------------------------------------------------------
+
+import functools
+import hashlib
+import json
+import os
+import re
+import subprocess
+import tempfile
+import time
+from pathlib import Path
+
+from opal_ring.errors import OpalError
+
+
+_VARIABLE = re.compile(r"\$\{([A-Za-z_]\w*)\}|\$([A-Za-z_]\w*)")
+_TOKEN    = re.compile(r'"[^"]*"|\'[^\']*\'|\S+')
+_KEY      = re.compile(r"[0-9a-f]{64}")
+_SETTLE   = 2_000_000_000   # ns
+
+# (path, size, mtime_ns) -> (content digest, include references or None)
+_file_memo: dict[tuple[str, int, int], tuple[bytes, list | None]] = {}
+
+
+# ----------------------------------------------------------------------
+# Text helpers
+# ----------------------------------------------------------------------
+
+def expand(text: str, environment: dict[str, str]) -> str:
+    """Replace $NAME and ${NAME} from environment, leaving unknown names."""
+
+    def value(match):
+        name = match.group(1) or match.group(2)
+        return environment.get(name, match.group(0))
+
+    return _VARIABLE.sub(value, text)
+
+
+def _tokens(line: str) -> list[str]:
+    return [token.strip("\"'") for token in _TOKEN.findall(line)]
+
+
+def _references(text: str) -> list[str]:
+    """File names of the .include and .lib FILE SECTION lines in a netlist."""
+    names = []
+    for line in text.splitlines():
+        words = _tokens(line)
+        if not words:
+            continue
+        directive = words[0].lower()
+        if directive in (".include", ".inc") and len(words) >= 2:
+            names.append(words[1])
+
+        # a .lib with one word opens a section and names no file
+        elif directive == ".lib" and len(words) >= 3:
+            names.append(words[1])
+    return names
+
+
+def _osdi_names(spiceinit: str) -> list[str]:
+    names = []
+    for line in spiceinit.splitlines():
+        words = _tokens(line)
+        if words and words[0].lower() == "osdi":
+            names.extend(words[1:])
+    return names
+
+
+def source_folders(run_folder: Path, spiceinit: str,
+                   environment: dict[str, str]) -> list[Path]:
+    """The run folder and every folder that the .spiceinit adds to sourcepath."""
+    folders = [Path(run_folder)]
+    pattern = re.compile(r"^\s*(?:setcs|set)\s+sourcepath\s*=\s*\((.*)\)", re.IGNORECASE)
+    for line in spiceinit.splitlines():
+        match = pattern.match(line)
+        if not match:
+            continue
+        for word in _tokens(match.group(1)):
+            if word.lower() == "$sourcepath":
+                continue
+            folder = Path(expand(word, environment))
+            if folder not in folders:
+                folders.append(folder)
+    return folders
+
+
+# ----------------------------------------------------------------------
+# File contents
+# ----------------------------------------------------------------------
+
+def _scan(path: Path, netlist: bool) -> tuple[bytes, list | None]:
+    """Digest of a file and, for a netlist, its include references."""
+    status = path.stat()
+    memo_key = (str(path), status.st_size, status.st_mtime_ns)
+    found = _file_memo.get(memo_key)
+    if found is not None and (found[1] is not None or not netlist):
+        return found
+
+    read_at = time.time_ns()
+    content = path.read_bytes()
+    references = None
+    if netlist:
+        references = _references(content.decode("latin-1"))
+    found = (hashlib.sha256(content).digest(), references)
+
+    # A file changed within the last two seconds is not memoised, because
+    # a second write in the same timestamp tick could keep size and mtime.
+    if status.st_mtime_ns < read_at - _SETTLE:
+        _file_memo[memo_key] = found
+    return found
+
+
+def _locate(name: str, including: str, folders: list[Path],
+            environment: dict[str, str]) -> Path:
+    written = expand(name, environment)
+    candidate = Path(written)
+    if candidate.is_absolute():
+        searched = [candidate]
+    else:
+        searched = [folder / candidate for folder in folders]
+    for path in searched:
+        if path.is_file():
+            return path.resolve()
+
+    places = ", ".join(str(path) for path in searched)
+    raise OpalError(f"file {written!r} named in {including} is not found "
+                    f"(searched {places})")
+
+
+# ----------------------------------------------------------------------
+# Model files
+# ----------------------------------------------------------------------
+
+def model_files(deck: str, spiceinit: str, environment: dict[str, str],
+                source_path: list[Path]) -> list[Path]:
+    """Every file that the deck and .spiceinit make ngspice read, in the order reached."""
+    source_path = [Path(folder) for folder in source_path]
+    reached: list[Path] = []
+    seen: set[Path] = set()
+
+    # Every include of a library file is followed, not just those of the
+    # section that is called, so the result holds whichever section is used.
+    def follow(names: list[str], including: str, folders: list[Path]):
+        for name in names:
+            path = _locate(name, including, folders, environment)
+            if path in seen:
+                continue
+            seen.add(path)
+            reached.append(path)
+            _, nested = _scan(path, netlist=True)
+            follow(nested, str(path), [path.parent] + source_path)
+
+    follow(_references(deck), "the deck", source_path)
+
+    # OSDI modules
+    for name in _osdi_names(spiceinit):
+        path = _locate(name, "the .spiceinit", source_path, environment)
+        if path not in seen:
+            seen.add(path)
+            reached.append(path)
+
+    return reached
+
+
+# ----------------------------------------------------------------------
+# ngspice version
+# ----------------------------------------------------------------------
+
+@functools.cache
+def ngspice_version() -> str:
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True,
+                                text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise OpalError("ngspice is not found on PATH") from None
+    except OSError as error:
+        raise OpalError(f"ngspice -v cannot start: {error}") from None
+
+    if result.returncode != 0:
+        raise OpalError(f"ngspice -v exits with status {result.returncode}")
+    for line in result.stdout.splitlines():
+        if re.search(r"\bngspice-\S+", line):
+            return line.strip("* \t")
+    raise OpalError("ngspice -v prints no version line")
+
+
+# ----------------------------------------------------------------------
+# Session key
+# ----------------------------------------------------------------------
+
+def _add(hasher, label: str, data: bytes):
+    # Length prefixes keep one field from running into the next.
+    hasher.update(f"{label}:{len(data)}:".encode())
+    hasher.update(data)
+
+
+def session_key(deck: str, spiceinit: str, environment: dict[str, str],
+                source_path: list[Path]) -> str:
+    source_path = [Path(folder) for folder in source_path]
+    files = model_files(deck, spiceinit, environment, source_path)
+
+    # Files in the run folder are named relative to it, because every
+    # session runs in a new temporary folder.
+    run_folder = source_path[0].resolve() if source_path else None
+    named = []
+    for path in files:
+        name = str(path)
+        if run_folder is not None and path.is_relative_to(run_folder):
+            name = "./" + path.relative_to(run_folder).as_posix()
+        digest, _ = _scan(path, netlist=False)
+        named.append((name, digest))
+    named.sort()
+
+    hasher = hashlib.sha256()
+    _add(hasher, "ngspice", ngspice_version().encode())
+    _add(hasher, "deck", deck.encode())
+    _add(hasher, "spiceinit", expand(spiceinit, environment).encode())
+    for name, digest in named:
+        _add(hasher, "file", name.encode())
+        _add(hasher, "content", digest)
+    return hasher.hexdigest()
+
+
+# ----------------------------------------------------------------------
+# Entry store
+# ----------------------------------------------------------------------
+
+class Store:
+    """Cached session results as root/KEY[:2]/KEY.json."""
+
+    def __init__(self, root: Path):
+        self.root = Path(root)
+
+    def path(self, key: str) -> Path:
+        if not isinstance(key, str) or not _KEY.fullmatch(key):
+            raise OpalError(f"cache key {key!r} is not a SHA-256 hex digest")
+        return self.root / key[:2] / f"{key}.json"
+
+    def get(self, key: str) -> dict | None:
+        path = self.path(key)
+        try:
+            text = path.read_text(encoding="utf-8")
+        except FileNotFoundError:
+            return None
+        except UnicodeDecodeError:
+            text = None
+
+        entry = None
+        if text is not None:
+            try:
+                entry = json.loads(text)
+            except json.JSONDecodeError:
+                entry = None
+        if not isinstance(entry, dict):
+            path.unlink(missing_ok=True)
+            return None
+        return entry
+
+    def put(self, key: str, entry: dict) -> Path:
+        path = self.path(key)
+        if not isinstance(entry, dict):
+            raise OpalError(f"cache entry for {key} is a {type(entry).__name__}, not a dict")
+        try:
+            text = json.dumps(entry, indent=1, sort_keys=True, allow_nan=False)
+        except (TypeError, ValueError) as error:
+            raise OpalError(f"cache entry for {key} cannot be written as JSON: {error}") from None
+
+        # Write under a temporary name and rename, so a stopped run leaves
+        # only a stray temporary file that get never reads.
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(prefix=f".{key}.", suffix=".tmp",
+                                             dir=path.parent)
+        try:
+            with os.fdopen(handle, "w", encoding="utf-8") as stream:
+                stream.write(text)
+                stream.flush()
+                os.fsync(stream.fileno())
+            os.replace(temporary, path)
+        except BaseException:
+            Path(temporary).unlink(missing_ok=True)
+            raise
+
+        folder = os.open(path.parent, os.O_RDONLY)
+        try:
+            os.fsync(folder)
+        finally:
+            os.close(folder)
+        return path

@@ -1,0 +1,409 @@
+# ----------------------------------------------------------------------
+# characterise.py    One cell at one corner in one session
+# ----------------------------------------------------------------------
+
+import dataclasses
+import math
+import os
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import cache, kits, logic, measure, netlist
+from .errors import OpalError
+from .logic import State
+
+DECKS = Path(__file__).parent / "decks"
+BUILD = Path(os.environ.get("OPAL_RING_BUILD", "build"))
+
+# ----------------------------------------------------------------------
+# Grid and window settings
+# ----------------------------------------------------------------------
+
+GRID_POINTS     = 7          # slews and loads of each NLDM index
+FIRST_SLEW      = 5e-12      # s
+SLOW_SLEW       = 6e-9       # s, the quasi-static capacitance point
+CAP_SLEWS       = 4          # capacitance points across the slew index
+LEAD_TIME       = 50e-12     # s, before the first edge
+WINDOW_OHMS     = 12e3       # bound on drive resistance, sizes the settle window
+SETTLE_TAUS     = 6
+SETTLE_FLOOR    = 0.3e-9     # s
+PARASITIC_LOAD  = 5e-15      # F, added to the load when sizing the window
+STEPS_PER_RUN   = 500        # least time points of one transient
+SETTLED_SHARE   = 0.02       # of the supply, output level before the next edge
+
+
+@dataclasses.dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    state: State
+    sense: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    name: str
+    kind: str                 # "arc" or "cap"
+    pin: str
+    state: State
+    slew: float
+    load: float = 0.0
+    output: str = ""
+    sense: str = ""
+    holding: bool = False
+
+
+@dataclasses.dataclass
+class Plan:
+    kit: kits.Kit
+    corner: kits.Corner
+    header: kits.Header
+    cell: kits.KitCell
+    netlist: Path
+    subckt: netlist.Subckt
+    functions: dict
+    states: dict              # pin -> logic.PinStates
+    positions: dict           # pin -> {"n": int, "p": int}
+    slews: np.ndarray
+    loads: np.ndarray
+    cap_slews: np.ndarray
+    arcs: list
+    points: list
+    dc_vectors: list
+
+    @property
+    def label(self):
+        return f"{self.kit.name} {self.cell.name} {self.corner.name}"
+
+
+# ----------------------------------------------------------------------
+# Planning
+# ----------------------------------------------------------------------
+
+def cell_netlist(kit: kits.Kit, cell: str) -> Path:
+    if kit.extracted:
+        path = BUILD / "extract" / f"{cell}.spice"
+        if not path.exists():
+            from . import extract
+            extract.extract(cell, path.parent)
+            extract.check_ports(path, kit.netlist, cell)
+        return path
+    return kit.netlist
+
+
+def geometric(first: float, last: float, count: int) -> np.ndarray:
+    values = np.geomspace(first, last, count)
+    values[0], values[-1] = first, last
+    return values
+
+
+def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
+    header = kits.read_header(corner.liberty)
+    cell = kits.kit_cell(kit, corner, cell_name)
+    path = cell_netlist(kit, cell_name)
+    subckt = netlist.read_subckt(path, cell_name)
+    if len(cell.outputs) != 1:
+        raise OpalError(f"{cell_name}: only single-output cells are characterised, it has {', '.join(cell.outputs)}")
+    output = cell.outputs[0]
+    function = logic.Function(cell.functions[output])
+    unknown = set(function.inputs) - set(cell.inputs)
+    if unknown:
+        raise OpalError(f"{cell_name}: function {function.text!r} names {', '.join(sorted(unknown))}, which are no inputs")
+
+    states = {pin: logic.side_states(function, list(cell.inputs), pin) for pin in cell.inputs}
+    positions = netlist.stack_positions(subckt, output, list(cell.inputs), set(kit.power), set(kit.ground))
+
+    slews = geometric(FIRST_SLEW, max(cell.slew_range[1], FIRST_SLEW * 10), GRID_POINTS)
+    loads = geometric(cell.load_range[0], cell.load_range[1], GRID_POINTS)
+    cap_slews = geometric(slews[0], slews[-1], CAP_SLEWS)
+
+    arcs, points = [], []
+    for pin in cell.inputs:
+        pin_states = states[pin]
+        if pin_states.sense == "non_unate":
+            raise OpalError(f"{cell_name}: {pin} is non-unate, which the arc bench does not drive")
+        for state in pin_states.sensitizing:
+            arc = Arc(pin, output, state, pin_states.sense)
+            arcs.append(arc)
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    points.append(Point(f"a{len(points)}", "arc", pin, state, float(slew), float(load), output, arc.sense))
+        for holding, group in ((False, pin_states.sensitizing), (True, pin_states.holding)):
+            for state in group:
+                for slew in [*cap_slews, SLOW_SLEW]:
+                    points.append(Point(f"c{len(points)}", "cap", pin, state, float(slew), 0.0, output,
+                                        pin_states.sense, holding))
+    if not pin_states.holding and len(cell.inputs) == 1:
+        raise OpalError(f"{cell_name}: a single-input cell needs the clamped held measurement, which is not built yet")
+
+    functions = {output: function}
+    dc_vectors = list(logic.vectors(list(cell.inputs)))
+    return Plan(kit, corner, header, cell, path, subckt, functions, states, positions, slews, loads, cap_slews,
+                arcs, points, dc_vectors)
+
+
+# ----------------------------------------------------------------------
+# Deck rendering
+# ----------------------------------------------------------------------
+
+def ramp_time(plan: Plan, slew: float, edge: str) -> float:
+    """0 to 100 % time of the ideal ramp whose threshold-to-threshold time, derated, is the slew."""
+    header = plan.header
+    share = header.slew_upper[edge] - header.slew_lower[edge]
+    return slew * header.slew_derate / share
+
+
+def settle_time(load: float) -> float:
+    return SETTLE_FLOOR + SETTLE_TAUS * WINDOW_OHMS * (load + PARASITIC_LOAD)
+
+
+def pulse(plan: Plan, point: Point):
+    """(times of the rising and falling edge starts, stop time, PWL text of the pulse)."""
+    vdd = plan.corner.vdd
+    rise, fall = ramp_time(plan, point.slew, "rise"), ramp_time(plan, point.slew, "fall")
+    settle = settle_time(point.load if point.kind == "arc" else PARASITIC_LOAD * 2)
+    first = LEAD_TIME
+    second = first + rise + settle
+    stop = second + fall + settle
+    text = f"0 0 {first:.6e} 0 {first + rise:.6e} {vdd} {second:.6e} {vdd} {second + fall:.6e} 0 {stop * 2:.6e} 0"
+    return first, second, stop, text
+
+
+def constant(level: float) -> str:
+    return f"0 {level} 1 {level}"
+
+
+def node(bench: str, pin: str) -> str:
+    """Net of an input or output in a bench: "n" is the arc bench, "c_PIN" the capacitance bench of PIN."""
+    return f"{bench}__{pin.lower()}"
+
+
+def bench(point: Point) -> str:
+    return "n" if point.kind == "arc" else f"c_{point.pin.lower()}"
+
+
+def instance(plan: Plan, name: str, mapping: dict) -> str:
+    ports = []
+    for port in plan.subckt.ports:
+        if port in mapping:
+            ports.append(mapping[port])
+        elif port in plan.kit.power:
+            ports.append("vdd")
+        elif port in plan.kit.ground:
+            ports.append("0")
+        else:
+            raise OpalError(f"{plan.cell.name}: port {port} is neither a pin nor a supply of {plan.kit.name}")
+    return f"{name} {' '.join(ports)} {plan.cell.name}"
+
+
+def output_edge(sense: str, input_edge: str) -> str:
+    if sense == "positive_unate":
+        return input_edge
+    return "fall" if input_edge == "rise" else "rise"
+
+
+def benches(plan: Plan) -> list[str]:
+    return ["n", *(f"c_{pin.lower()}" for pin in sorted({point.pin for point in plan.points if point.kind == "cap"}))]
+
+
+def point_lines(plan: Plan, point: Point, sources: dict) -> tuple[list[str], list[str]]:
+    """(control lines, names of the printed values)."""
+    vdd, header = plan.corner.vdd, plan.header
+    first, second, stop, wave = pulse(plan, point)
+    lines = [f"* {point.name} {point.kind} {point.pin} {logic.state_text(point.state)} slew {point.slew:.4e} load {point.load:.4e}"]
+
+    levels = dict(point.state)
+    wanted = {f"v{node(name, pin)}": constant(0) for name in benches(plan) for pin in plan.cell.inputs}
+    for pin in plan.cell.inputs:
+        wanted[f"v{node(bench(point), pin)}"] = wave if pin == point.pin else constant(vdd * levels[pin])
+    for source, text in wanted.items():
+        if sources.get(source) != text:
+            lines.append(f"alter @{source}[pwl] = [ {text} ]")
+            sources[source] = text
+    if point.kind == "arc" and sources.get("cload") != point.load:
+        lines.append(f"alter cload = {point.load:.6e}")
+        sources["cload"] = point.load
+
+    step = stop / STEPS_PER_RUN
+    lines.append(f"tran {step / 10:.4e} {stop + LEAD_TIME:.6e} 0 {step:.4e}")
+    names = []
+    source, out = node(bench(point), point.pin), node(bench(point), point.output)
+    if point.kind == "arc":
+        for tag, in_edge, start in (("1", "rise", first), ("2", "fall", second)):
+            out_edge = output_edge(point.sense, in_edge)
+            count = "rise=1" if in_edge == "rise" else "fall=1"
+            out_count = f"{out_edge}=1"
+            trig = header.input_threshold[in_edge] * vdd
+            targ = header.output_threshold[out_edge] * vdd
+            low, high = header.slew_lower[out_edge] * vdd, header.slew_upper[out_edge] * vdd
+            begin, end = (low, high) if out_edge == "rise" else (high, low)
+            lines += [
+                f"meas tran {point.name}_d{tag} trig v({source}) val={trig:.6g} {count} td={start - LEAD_TIME / 2:.6e} "
+                f"targ v({out}) val={targ:.6g} {out_count} td={start:.6e}",
+                f"meas tran {point.name}_t{tag} trig v({out}) val={begin:.6g} {out_count} td={start:.6e} "
+                f"targ v({out}) val={end:.6g} {out_count} td={start:.6e}",
+            ]
+            names += [f"{point.name}_d{tag}", f"{point.name}_t{tag}"]
+        lines += [f"meas tran {point.name}_v1 find v({out}) at={second:.6e}",
+                  f"meas tran {point.name}_v2 find v({out}) at={stop:.6e}"]
+        names += [f"{point.name}_v1", f"{point.name}_v2"]
+    else:
+        lines.append(f"wrdata {point.name}.txt v({source}) i(v{source}) v({out})")
+        lines += [f"meas tran {point.name}_v1 find v({out}) at={second:.6e}",
+                  f"meas tran {point.name}_v2 find v({out}) at={stop:.6e}"]
+        names += [f"{point.name}_v1", f"{point.name}_v2"]
+    lines.append("destroy all")
+    return lines, names
+
+
+def dc_lines(plan: Plan, sources: dict) -> tuple[list[str], list[str]]:
+    vdd, lines, names = plan.corner.vdd, [], []
+    output = plan.cell.outputs[0]
+    for index, vector in enumerate(plan.dc_vectors):
+        lines.append(f"* dc{index} {' '.join(f'{pin}={level}' for pin, level in vector.items())}")
+        for pin, level in vector.items():
+            source, text = f"v{node('n', pin)}", constant(vdd * level)
+            if sources.get(source) != text:
+                lines.append(f"alter @{source}[pwl] = [ {text} ]")
+                sources[source] = text
+        name = f"dc{index}_{output.lower()}"
+        lines += ["op", f"let {name} = v({node('n', output)})", f"print {name}", "destroy all"]
+        names.append(name)
+    return lines, names
+
+
+def render(plan: Plan) -> tuple[str, list[str], list[str]]:
+    """(deck, names of printed values, wrdata files)."""
+    kit, corner, cell = plan.kit, plan.corner, plan.cell
+    output = cell.outputs[0]
+    supplies = [f"vvdd vdd 0 {corner.vdd}"]
+    sources = [f"v{node(name, pin)} {node(name, pin)} 0 pwl({constant(0)})" for name in benches(plan) for pin in cell.inputs]
+    arc_bench = [instance(plan, "xarc", {pin: node("n", pin) for pin in cell.inputs} | {output: node("n", output)}),
+                 f"cload {node('n', output)} 0 1f"]
+
+    # Each pin has its own pair, because the load copy is driven on the measured pin.
+    cap_bench = []
+    for name in benches(plan)[1:]:
+        pin = next(pin for pin in cell.inputs if f"c_{pin.lower()}" == name)
+        inputs = {other: node(name, other) for other in cell.inputs}
+        cap_bench.append(instance(plan, f"xcap_{pin.lower()}", inputs | {output: node(name, output)}))
+        cap_bench.append(instance(plan, f"xload_{pin.lower()}", inputs | {pin: node(name, output), output: node(name, "load")}))
+
+    state = {}
+    control, names = dc_lines(plan, state)
+    files = []
+    for point in plan.points:
+        lines, point_names = point_lines(plan, point, state)
+        control += lines
+        names += point_names
+        if point.kind == "cap":
+            files.append(f"{point.name}.txt")
+
+    template = Template((DECKS / "session.sp").read_text())
+    deck = template.substitute(
+        cell=cell.name, kit=kit.name, corner=corner.name,
+        models="\n".join(corner.models), netlist=str(plan.netlist.resolve()), temperature=f"{corner.temperature:g}",
+        supplies="\n".join(supplies), sources="\n".join(sources), arc_bench="\n".join(arc_bench),
+        cap_bench="\n".join(cap_bench), points="\n".join(control))
+    return deck, names, files
+
+
+# ----------------------------------------------------------------------
+# Session
+# ----------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Session:
+    plan: Plan
+    deck: str
+    names: list
+    files: list
+    folder: Path
+
+    @property
+    def transients(self):
+        return len(self.plan.points)
+
+    @property
+    def weight(self):
+        return self.transients * (4.0 if self.plan.kit.name == "sg13g2" else 1.0)
+
+
+def session(kit_name: str, cell: str, corner_name: str | None = None) -> Session:
+    kit = kits.kit(kit_name)
+    corner = kits.corner(kit, corner_name)
+    if cell not in kit.cells:
+        raise OpalError(f"{cell} is not in the {kit.name} cell set; known cells: {', '.join(kit.cells)}")
+    cell_plan = plan(kit, corner, cell)
+    deck, names, files = render(cell_plan)
+    folder = BUILD / "runs" / kit.name / corner.name / cell
+    return Session(cell_plan, deck, names, files, folder)
+
+
+def key(job: Session) -> str:
+    kit = job.plan.kit
+    environment = dict(os.environ) | kit.environment
+    spiceinit = "\n".join(kit.spiceinit) + "\n"
+    folders = cache.source_folders(job.folder.resolve(), spiceinit, environment)
+    return cache.session_key(job.deck, spiceinit, environment, folders)
+
+
+def run(job: Session) -> tuple[dict, bool]:
+    """(entry, taken from the cache). The entry holds every measurement of the session."""
+    from . import session as spice
+
+    store = cache.Store(BUILD / "cache")
+    entry_key = key(job)
+    entry = store.get(entry_key)
+    if entry is not None:
+        return entry, True
+
+    kit = job.plan.kit
+    log, seconds = spice.run(job.deck, job.folder, list(kit.spiceinit), kit.environment)
+    values = spice.parse_values(log, job.names, f"{job.folder}/session.log")
+    entry = {"cell": job.plan.cell.name, "kit": kit.name, "corner": job.plan.corner.name, "seconds": seconds,
+             "transients": job.transients, "model_loads": 1, "values": values, "charges": charges(job)}
+    settled(job.plan, values)
+    store.put(entry_key, entry)
+    for name in job.files:
+        (job.folder / name).unlink()
+    return entry, False
+
+
+def charges(job: Session) -> dict:
+    plan, header, vdd = job.plan, job.plan.header, job.plan.corner.vdd
+    found = {}
+    for point in plan.points:
+        if point.kind != "cap":
+            continue
+        time, volts, current, _ = measure.read_wrdata(job.folder / f"{point.name}.txt", 3)
+        first, second, _, _ = pulse(plan, point)
+        found[point.name] = {}
+        for edge, start in (("rise", first), ("fall", second)):
+            lower, upper = header.slew_lower[edge] * vdd, header.slew_upper[edge] * vdd
+            found[point.name][edge] = measure.charge_capacitance(time, volts, current, lower, upper, edge, after=start - LEAD_TIME / 2)
+    return found
+
+
+def settled(plan: Plan, values: dict) -> None:
+    """Every output reaches its rail before the next edge and at the end, or the window was too short."""
+    vdd = plan.corner.vdd
+    function = plan.functions[plan.cell.outputs[0]]
+    for point in plan.points:
+        state = dict(point.state)
+        before = function(state | {point.pin: 1})
+        after = function(state | {point.pin: 0})
+        for tag, level in (("v1", before), ("v2", after)):
+            value = values[f"{point.name}_{tag}"]
+            if abs(value - level * vdd) > SETTLED_SHARE * vdd:
+                raise OpalError(f"{plan.label}: {point.name} ({point.kind} {point.pin} {logic.state_text(point.state)}, slew "
+                                f"{point.slew * 1e12:.4g} ps, load {point.load * 1e15:.4g} fF) output is at {value:.4g} V "
+                                f"where {level * vdd:g} V is due, so its window is too short")
+    for index, vector in enumerate(plan.dc_vectors):
+        output = plan.cell.outputs[0]
+        value = values[f"dc{index}_{output.lower()}"]
+        if abs(value - function(vector) * vdd) > 0.1 * vdd:
+            raise OpalError(f"{plan.label}: at {logic.state_text(tuple(vector.items()))} the output sits at {value:.4g} V, "
+                            f"but the function {function.text!r} gives {function(vector)}")

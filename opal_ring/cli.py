@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------
+# cli.py    The opal-ring command
+# ----------------------------------------------------------------------
+
+import argparse
+import sys
+
+from . import characterise, kits, liberty, logic, results, runs
+from .errors import OpalError
+
+
+# ----------------------------------------------------------------------
+# caps
+# ----------------------------------------------------------------------
+
+def pin_table(cell: results.CellResults) -> str:
+    plan, entry = cell.plan, cell.entry
+    lines = [f"{plan.cell.name}  {plan.kit.name} {plan.corner.name}  "
+             f"({entry['transients']} transients, {entry['seconds']:.1f} s, {entry['model_loads']} model load)",
+             f"{'pin':<5}{'stack n/p':>10}{'edge':>6}{'switching':>11}{'held':>9}{'Miller':>9}{'Miller':>8}"
+             f"{'slew':>9}  ring state / held state",
+             f"{'':<5}{'':>10}{'':>6}{'fF':>11}{'fF':>9}{'fF':>9}{'%':>8}{'ps':>9}"]
+    for pin, figure in cell.pins.items():
+        for edge in ("rise", "fall"):
+            miller, percent = figure.miller[edge]
+            lines.append(f"{pin:<5}{figure.positions['n']:>6}/{figure.positions['p']:<3}{edge:>6}"
+                         f"{figure.switching[edge] * 1e15:>11.3f}{figure.held[edge] * 1e15:>9.3f}"
+                         f"{miller * 1e15:>9.3f}{percent:>8.1f}{figure.self_loaded[edge] * 1e12:>9.1f}  "
+                         f"{logic.state_text(figure.ring_state)} / {logic.state_text(figure.held_state[edge])}")
+    return "\n".join(lines)
+
+
+def caps(arguments) -> int:
+    kit = kits.kit(arguments.kit)
+    corner = kits.corner(kit, arguments.corner)
+    if arguments.extracted and not kit.extracted:
+        raise OpalError(f"{kit.name} cells are simulated from the kit's plain netlists; --extracted is for "
+                        f"{', '.join(name for name in kits.KITS if kits.kit(name).extracted)}")
+    cells = arguments.cell or []
+    if not cells:
+        raise OpalError(f"give at least one --cell; the {kit.name} cells are {', '.join(kit.cells)}")
+    jobs = [characterise.session(kit.name, cell, corner.name) for cell in dict.fromkeys(cells)]
+    for job, entry, _ in runs.run_all(jobs, arguments.jobs):
+        cell = results.assemble(job.plan, entry)
+        base = characterise.BUILD
+        csv = results.write_csv(cell, base / "results" / kit.name / corner.name / f"{job.plan.cell.name}.csv")
+        lib = liberty.write(cell, base / "lib" / kit.name / corner.name / f"{job.plan.cell.name}.lib")
+        print(pin_table(cell))
+        print(f"wrote {lib} and {csv}\n")
+    return 0
+
+
+# ----------------------------------------------------------------------
+# Commands not built yet
+# ----------------------------------------------------------------------
+
+def not_built(arguments) -> int:
+    raise OpalError(f"'{arguments.command}' is not built yet; it stands on signoff/pending")
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="opal-ring", description="Pin capacitance, NLDM tables and ring-oscillator prediction")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("caps", help="characterise cells and write per-cell Liberty")
+    command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}")
+    command.add_argument("--cell", action="append", help="cell name; may repeat")
+    command.add_argument("--extracted", action="store_true", help="simulate the Magic extraction (sky130 default)")
+    command.add_argument("--corner", help="corner name; the kit's typical one by default")
+    command.add_argument("--jobs", type=int, help="sessions at once; the core count by default")
+    command.set_defaults(handler=caps)
+
+    for name in ("ring", "vro", "check"):
+        command = commands.add_parser(name, help="not built yet")
+        command.add_argument("rest", nargs=argparse.REMAINDER)
+        command.set_defaults(handler=not_built)
+    return top
+
+
+def main(argv=None) -> int:
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except OpalError as error:
+        print(f"opal-ring: error: {error}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print("opal-ring: stopped; finished sessions are cached and no half file was written", file=sys.stderr)
+        return 130
+
+
+if __name__ == "__main__":
+    sys.exit(main())

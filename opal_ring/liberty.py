@@ -1,0 +1,159 @@
+# ----------------------------------------------------------------------
+# liberty.py    Per-cell Liberty writer
+# ----------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+from . import logic
+from .results import TABLES, CellResults
+
+TIME_UNITS = {1e-9: "1ns", 1e-12: "1ps"}
+
+
+def number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def row(values) -> str:
+    return ", ".join(number(value) for value in values)
+
+
+def library_name(results: CellResults) -> str:
+    plan = results.plan
+    return f"opal_ring_{plan.cell.name}_{plan.corner.name}"
+
+
+def template_name(results: CellResults) -> str:
+    plan = results.plan
+    return f"opal_delay_{len(plan.slews)}x{len(plan.loads)}"
+
+
+def sdf_cond(state) -> str:
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in state)
+
+
+# ----------------------------------------------------------------------
+# Groups
+# ----------------------------------------------------------------------
+
+def header_lines(results: CellResults) -> list[str]:
+    plan, header = results.plan, results.plan.header
+    time_unit = TIME_UNITS[header.time_unit]
+    voltages = {pin: plan.corner.vdd for pin in plan.kit.power} | {pin: 0.0 for pin in plan.kit.ground}
+    lines = [
+        f"/* {plan.cell.name} at {plan.corner.name}, written by opal-ring caps from its own ngspice session. */",
+        f"library ({library_name(results)}) {{",
+        "  delay_model : table_lookup;",
+        "  technology (cmos);",
+        f'  time_unit : "{time_unit}";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1mA";',
+        '  leakage_power_unit : "1nW";',
+        '  pulling_resistance_unit : "1kohm";',
+        f"  capacitive_load_unit (1, {header.capacitance_unit_text});",
+        f"  nom_process : {number(header.nom_process)};",
+        f"  nom_voltage : {number(plan.corner.vdd)};",
+        f"  nom_temperature : {number(plan.corner.temperature)};",
+    ]
+    for edge in ("rise", "fall"):
+        lines += [
+            f"  input_threshold_pct_{edge} : {number(header.input_threshold[edge] * 100)};",
+            f"  output_threshold_pct_{edge} : {number(header.output_threshold[edge] * 100)};",
+            f"  slew_lower_threshold_pct_{edge} : {number(header.slew_lower[edge] * 100)};",
+            f"  slew_upper_threshold_pct_{edge} : {number(header.slew_upper[edge] * 100)};",
+        ]
+    lines += [
+        f"  slew_derate_from_library : {number(header.slew_derate)};",
+        "  default_input_pin_cap : 0;",
+        "  default_output_pin_cap : 0;",
+        "  default_inout_pin_cap : 0;",
+        "  default_fanout_load : 1;",
+        "  default_cell_leakage_power : 0;",
+        "  default_leakage_power_density : 0;",
+        f'  default_operating_conditions : "{header.operating_conditions}";',
+        f'  operating_conditions ("{header.operating_conditions}") {{',
+        f"    process : {number(header.nom_process)};",
+        f"    voltage : {number(plan.corner.vdd)};",
+        f"    temperature : {number(plan.corner.temperature)};",
+        "    tree_type : balanced_tree;",
+        "  }",
+    ]
+    lines += [f"  voltage_map ({pin}, {number(volts)});" for pin, volts in voltages.items()]
+    lines += [
+        f"  lu_table_template ({template_name(results)}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{row(plan.slews / header.time_unit)}");',
+        f'    index_2 ("{row(plan.loads / header.capacitance_unit)}");',
+        "  }",
+    ]
+    return lines
+
+
+def table_lines(results: CellResults, name: str, table) -> list[str]:
+    header = results.plan.header
+    values = ", \\\n".join(f'          "{row(line / header.time_unit)}"' for line in table.values)
+    return [
+        f"        {name} ({template_name(results)}) {{",
+        f'          index_1 ("{row(table.slews / header.time_unit)}");',
+        f'          index_2 ("{row(table.loads / header.capacitance_unit)}");',
+        "          values ( \\",
+        values + " \\",
+        "          );",
+        "        }",
+    ]
+
+
+def cell_lines(results: CellResults) -> list[str]:
+    plan, header = results.plan, results.plan.header
+    power, ground = plan.kit.power[0], plan.kit.ground[0]
+    lines = [f"  cell ({plan.cell.name}) {{", f"    area : {number(plan.cell.area)};"]
+    for pin in (*plan.kit.power, *plan.kit.ground):
+        lines += [f"    pg_pin ({pin}) {{", f"      voltage_name : {pin};", f"      pg_type : {plan.kit.pg_types[pin]};", "    }"]
+
+    for pin in plan.cell.inputs:
+        figure = results.pins[pin]
+        unit = header.capacitance_unit
+        lines += [
+            f"    pin ({pin}) {{",
+            "      direction : input;",
+            f"      related_power_pin : {power};",
+            f"      related_ground_pin : {ground};",
+            f"      capacitance : {number(figure.capacitance / unit)};",
+            f"      rise_capacitance : {number(figure.rise_capacitance / unit)};",
+            f"      fall_capacitance : {number(figure.fall_capacitance / unit)};",
+            "    }",
+        ]
+
+    for output in plan.cell.outputs:
+        lines += [
+            f"    pin ({output}) {{",
+            "      direction : output;",
+            f'      function : "{plan.cell.functions[output]}";',
+            f"      related_power_pin : {power};",
+            f"      related_ground_pin : {ground};",
+        ]
+        for arc, tables in results.tables.items():
+            if arc.output != output:
+                continue
+            several = len(plan.states[arc.pin].sensitizing) > 1
+            lines += ["      timing () {", f'        related_pin : "{arc.pin}";', f"        timing_sense : {arc.sense};",
+                      "        timing_type : combinational;"]
+            if several:
+                lines += [f'        when : "{logic.when_text(arc.state)}";', f'        sdf_cond : "{sdf_cond(arc.state)}";']
+            for name in TABLES:
+                lines += table_lines(results, name, tables[name])
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def write(results: CellResults, path: Path) -> Path:
+    text = "\n".join([*header_lines(results), *cell_lines(results), "}"]) + "\n"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    temporary.write_text(text)
+    temporary.replace(path)
+    return path

@@ -1,0 +1,178 @@
+# ----------------------------------------------------------------------
+# results.py    Tables and capacitance figures from a session
+# ----------------------------------------------------------------------
+
+import dataclasses
+import os
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import figures, logic, nldm
+from .characterise import SLOW_SLEW, Arc, Plan, output_edge
+from .errors import OpalError
+from .logic import State
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclasses.dataclass
+class PinFigures:
+    pin: str
+    positions: dict                 # {"n": int, "p": int}
+    ring_state: State
+    self_loaded: dict               # {"rise": s, "fall": s}, slews of rising and falling nodes
+    switching: dict                 # {edge: F} in the ring state at the self-loaded slew
+    held: dict                      # {edge: F} in the nearest holding state
+    held_state: dict                # {edge: State}
+    miller: dict                    # {edge: (F, percent)}
+    rise_capacitance: float
+    fall_capacitance: float
+
+    @property
+    def capacitance(self):
+        return max(self.rise_capacitance, self.fall_capacitance)
+
+
+@dataclasses.dataclass
+class CellResults:
+    plan: Plan
+    entry: dict
+    tables: dict                    # Arc -> {table name: nldm.Table}
+    caps: dict                      # (pin, state, edge) -> farads at each cap slew
+    slow: dict                      # (pin, state, edge) -> farads at the slow ramp
+    pins: dict                      # pin -> PinFigures
+
+    def ring_arc(self, pin: str) -> Arc:
+        state = self.pins[pin].ring_state
+        return next(arc for arc in self.tables if arc.pin == pin and arc.state == state)
+
+
+# ----------------------------------------------------------------------
+# Assembly
+# ----------------------------------------------------------------------
+
+def tables(plan: Plan, values: dict) -> dict:
+    derate = plan.header.slew_derate
+    found = {}
+    index = {float(slew): i for i, slew in enumerate(plan.slews)}
+    loads = {float(load): j for j, load in enumerate(plan.loads)}
+    for arc in plan.arcs:
+        points = {name: {} for name in TABLES}
+        for point in plan.points:
+            if point.kind != "arc" or (point.pin, point.state) != (arc.pin, arc.state):
+                continue
+            at = (index[point.slew], loads[point.load])
+            for tag, in_edge in (("1", "rise"), ("2", "fall")):
+                edge = output_edge(arc.sense, in_edge)
+                points[f"cell_{edge}"][at] = values[f"{point.name}_d{tag}"]
+                points[f"{edge}_transition"][at] = values[f"{point.name}_t{tag}"] / derate
+        found[arc] = {name: nldm.table_from_points(plan.slews, plan.loads, table) for name, table in points.items()}
+        for name, table in found[arc].items():
+            if name.startswith("cell_") and (table.values <= 0).any():
+                raise OpalError(f"{plan.label}: {arc.pin} {name} has a delay at or below zero; the arc bench is wrong")
+    return found
+
+
+def capacitances(plan: Plan, charges: dict) -> tuple[dict, dict]:
+    caps, slow = {}, {}
+    for point in plan.points:
+        if point.kind != "cap":
+            continue
+        for edge in ("rise", "fall"):
+            key = (point.pin, point.state, edge)
+            value = charges[point.name][edge]
+            if point.slew in plan.cap_slews:
+                caps.setdefault(key, []).append(value)
+            else:
+                slow[key] = value
+    return {key: np.array(values) for key, values in caps.items()}, slow
+
+
+def assemble(plan: Plan, entry: dict) -> CellResults:
+    arc_tables = tables(plan, entry["values"])
+    caps, slow = capacitances(plan, entry["charges"])
+
+    def curve(pin, state, edge):
+        values = caps[(pin, state, edge)]
+        return lambda slew: nldm.interpolate_1d(plan.cap_slews, values, slew)[0]
+
+    pins = {}
+    for pin in plan.cell.inputs:
+        states = plan.states[pin]
+        options = []
+        for state in states.sensitizing:
+            arc = next(arc for arc in arc_tables if arc.pin == pin and arc.state == state)
+            table = arc_tables[arc]
+            rising, falling = figures.self_loaded_slew(table["rise_transition"], table["fall_transition"],
+                                                       curve(pin, state, "rise"), curve(pin, state, "fall"))
+            # Negative unate: a rising input makes the falling node, loaded by the next input's fall capacitance.
+            if arc.sense == "negative_unate":
+                delay = (table["cell_fall"].lookup(rising, curve(pin, state, "fall")(falling))[0]
+                         + table["cell_rise"].lookup(falling, curve(pin, state, "rise")(rising))[0])
+            else:
+                delay = (table["cell_rise"].lookup(rising, curve(pin, state, "rise")(rising))[0]
+                         + table["cell_fall"].lookup(falling, curve(pin, state, "fall")(falling))[0])
+            options.append((delay, state, rising, falling))
+        _, ring, rising, falling = max(options, key=lambda option: option[0])
+        slews = {"rise": rising, "fall": falling}
+
+        switching = {edge: curve(pin, ring, edge)(slews[edge]) for edge in ("rise", "fall")}
+        liberty = {edge: max(curve(pin, state, edge)(slews[edge]) for state in states.sensitizing) for edge in ("rise", "fall")}
+        held, held_state, miller = {}, {}, {}
+        for edge in ("rise", "fall"):
+            candidates = {state: curve(pin, state, edge)(slews[edge]) for state in states.holding}
+            if not candidates:
+                raise OpalError(f"{plan.label}: {pin} has no holding state")
+            nearest = figures.nearest_holding(dict(ring), candidates)
+            held_state[edge], held[edge] = nearest, candidates[nearest]
+            miller[edge] = figures.miller_part(switching[edge], held[edge])
+        pins[pin] = PinFigures(pin, plan.positions[pin], ring, slews, switching, held, held_state, miller,
+                               liberty["rise"], liberty["fall"])
+    return CellResults(plan, entry, arc_tables, caps, slow, pins)
+
+
+# ----------------------------------------------------------------------
+# Results file
+# ----------------------------------------------------------------------
+
+def rows(results: CellResults) -> list[dict]:
+    plan, found = results.plan, []
+    for arc, named in results.tables.items():
+        for name, table in named.items():
+            for i, slew in enumerate(table.slews):
+                for j, load in enumerate(table.loads):
+                    found.append({"kind": name, "pin": arc.pin, "state": logic.state_text(arc.state), "edge": "",
+                                  "slew_ps": slew * 1e12, "load_ff": load * 1e15, "value": table.values[i, j] * 1e12,
+                                  "unit": "ps"})
+    for (pin, state, edge), values in results.caps.items():
+        role = "switching" if state in plan.states[pin].sensitizing else "held"
+        for slew, value in zip(plan.cap_slews, values):
+            found.append({"kind": f"{role}_capacitance", "pin": pin, "state": logic.state_text(state), "edge": edge,
+                          "slew_ps": slew * 1e12, "load_ff": "", "value": value * 1e15, "unit": "fF"})
+        found.append({"kind": f"{role}_capacitance_slow", "pin": pin, "state": logic.state_text(state), "edge": edge,
+                      "slew_ps": SLOW_SLEW * 1e12, "load_ff": "",
+                      "value": results.slow[(pin, state, edge)] * 1e15, "unit": "fF"})
+    for pin, figure in results.pins.items():
+        for edge in ("rise", "fall"):
+            common = {"pin": pin, "state": logic.state_text(figure.ring_state), "edge": edge,
+                      "slew_ps": figure.self_loaded[edge] * 1e12, "load_ff": "", "unit": "fF"}
+            found += [common | {"kind": "ring_switching", "value": figure.switching[edge] * 1e15},
+                      common | {"kind": "nearest_held", "value": figure.held[edge] * 1e15,
+                                "state": logic.state_text(figure.held_state[edge])},
+                      common | {"kind": "miller_part", "value": figure.miller[edge][0] * 1e15},
+                      common | {"kind": "miller_percent", "value": figure.miller[edge][1], "unit": "%"}]
+    found.append({"kind": "session_seconds", "pin": "", "state": "", "edge": "", "slew_ps": "", "load_ff": "",
+                  "value": results.entry["seconds"], "unit": "s"})
+    found.append({"kind": "transients", "pin": "", "state": "", "edge": "", "slew_ps": "", "load_ff": "",
+                  "value": results.entry["transients"], "unit": ""})
+    return found
+
+
+def write_csv(results: CellResults, path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    pd.DataFrame(rows(results)).to_csv(temporary, index=False, float_format="%.6g")
+    temporary.replace(path)
+    return path

@@ -1,0 +1,399 @@
+# ----------------------------------------------------------------------
+# test_cache.py    Session cache key and entry store
+# ----------------------------------------------------------------------
+
+import json
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from opal_ring import cache
+from opal_ring.cache import Store, model_files, session_key, source_folders
+from opal_ring.errors import OpalError
+
+
+KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PSP103   = KIT_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
+INSTALLED_VERSION = cache.ngspice_version
+
+SKY130_DECK = """* session
+.lib "${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.end
+"""
+
+SG13G2_DECK = """* session
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.end
+"""
+
+SG13G2_SPICEINIT = """setcs sourcepath = ( $sourcepath $PDK_ROOT/$PDK/libs.tech/ngspice/models )
+osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'
+set num_threads=1
+"""
+
+SKY130_SPICEINIT = """set ngbehavior=hsa
+set num_threads=1
+"""
+
+
+# ----------------------------------------------------------------------
+# Small kit trees
+# ----------------------------------------------------------------------
+
+def write(path: Path, text: str):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def make_kit(root: Path, parameter: str = "0.42") -> Path:
+    """A library whose tt section reaches a nested parameter file, as in sky130."""
+    combined = root / "sky130A/libs.tech/combined"
+    write(combined / "sky130.lib.spice",
+          ".lib tt\n"
+          ".include continuous/parameters_fet_tt.spice\n"
+          ".include corners/tt.spice\n"
+          ".endl tt\n"
+          ".lib ff\n"
+          ".include corners/ff.spice\n"
+          ".endl ff\n")
+    write(combined / "continuous/parameters_fet_tt.spice", ".param toxe_mult=1.0\n")
+    write(combined / "corners/tt.spice",
+          '.include "../../../libs.ref/sky130_fd_pr/spice/nfet_01v8__tt.pm3.spice"\n')
+    write(combined / "corners/ff.spice", ".param corner_factor=1.1\n")
+    write(root / "sky130A/libs.ref/sky130_fd_pr/spice/nfet_01v8__tt.pm3.spice",
+          f".param nfet_01v8__toxe_slope={parameter}\n")
+
+    models = root / "ihp-sg13g2/libs.tech/ngspice/models"
+    write(models / "cornerMOSlv.lib",
+          ".LIB mos_tt\n"
+          "  .include sg13g2_moslv_mod.lib\n"
+          ".ENDL mos_tt\n")
+    write(models / "sg13g2_moslv_mod.lib", ".param sg13g2_lv_nmos_vfbo_mm=1.0\n")
+    osdi = root / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi.mkdir(parents=True)
+    shutil.copyfile(PSP103, osdi / "psp103.osdi")
+    return root
+
+
+def flip_byte(path: Path, offset: int | None = None):
+    content = bytearray(path.read_bytes())
+    index = len(content) // 2 if offset is None else offset
+    content[index] ^= 0x01
+    path.write_bytes(bytes(content))
+
+
+@pytest.fixture(autouse=True)
+def fixed_version(monkeypatch):
+    monkeypatch.setattr(cache, "ngspice_version", lambda: "ngspice-45")
+
+
+@pytest.fixture
+def kit(tmp_path):
+    assert PSP103.is_file(), f"{PSP103} is missing, so the OSDI cases cannot run"
+    return make_kit(tmp_path / "pdk")
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+def environment(kit_root: Path, kit_name: str = "ihp-sg13g2") -> dict[str, str]:
+    return {"PDK_ROOT": str(kit_root), "PDK": kit_name}
+
+
+def sky130_key(kit_root: Path, run_folder: Path) -> str:
+    return session_key(SKY130_DECK, SKY130_SPICEINIT,
+                       environment(kit_root, "sky130A"), [run_folder])
+
+
+def sg13g2_key(kit_root: Path, run_folder: Path) -> str:
+    variables = environment(kit_root)
+    folders = source_folders(run_folder, SG13G2_SPICEINIT, variables)
+    return session_key(SG13G2_DECK, SG13G2_SPICEINIT, variables, folders)
+
+
+# ----------------------------------------------------------------------
+# Session key
+# ----------------------------------------------------------------------
+
+def test_same_inputs_give_same_key(kit, run_folder):
+    first = sky130_key(kit, run_folder)
+    assert len(first) == 64
+    assert sky130_key(kit, run_folder) == first
+    assert sg13g2_key(kit, run_folder) == sg13g2_key(kit, run_folder)
+
+
+def test_nested_parameter_byte_changes_key(kit, run_folder):
+    before = sky130_key(kit, run_folder)
+    flip_byte(kit / "sky130A/libs.ref/sky130_fd_pr/spice/nfet_01v8__tt.pm3.spice")
+    assert sky130_key(kit, run_folder) != before
+
+
+def test_other_section_file_changes_key(kit, run_folder):
+    before = sky130_key(kit, run_folder)
+    flip_byte(kit / "sky130A/libs.tech/combined/corners/ff.spice")
+    assert sky130_key(kit, run_folder) != before
+
+
+def test_osdi_byte_changes_key(kit, run_folder):
+    before = sg13g2_key(kit, run_folder)
+    flip_byte(kit / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi")
+    assert sg13g2_key(kit, run_folder) != before
+
+
+def test_kit_root_elsewhere_changes_key(kit, tmp_path, run_folder):
+    other = make_kit(tmp_path / "other", parameter="0.43")
+    assert sky130_key(other, run_folder) != sky130_key(kit, run_folder)
+    assert sg13g2_key(other, run_folder) != sg13g2_key(kit, run_folder)
+
+
+def test_version_changes_key(kit, run_folder, monkeypatch):
+    before = sky130_key(kit, run_folder)
+    monkeypatch.setattr(cache, "ngspice_version", lambda: "ngspice-44")
+    assert sky130_key(kit, run_folder) != before
+
+
+def test_deck_and_spiceinit_change_key(kit, run_folder):
+    variables = environment(kit, "sky130A")
+    before = session_key(SKY130_DECK, SKY130_SPICEINIT, variables, [run_folder])
+    deck = SKY130_DECK.replace("* session", "* session 2")
+    spiceinit = SKY130_SPICEINIT.replace("hsa", "hs")
+    assert session_key(deck, SKY130_SPICEINIT, variables, [run_folder]) != before
+    assert session_key(SKY130_DECK, spiceinit, variables, [run_folder]) != before
+
+
+def test_run_folder_name_does_not_change_key(kit, tmp_path):
+    keys = []
+    for name in ("run_a", "run_b"):
+        folder = tmp_path / name
+        write(folder / "cell.spice", ".subckt inv A Y\n.ends\n")
+        deck = SKY130_DECK.replace(".end\n", ".include cell.spice\n.end\n")
+        keys.append(session_key(deck, SKY130_SPICEINIT,
+                                environment(kit, "sky130A"), [folder]))
+    assert keys[0] == keys[1]
+
+
+def test_unchanged_file_is_read_once(kit, run_folder, monkeypatch):
+    old = 1_000_000_000_000_000_000
+    for path in kit.rglob("*"):
+        if path.is_file():
+            os.utime(path, ns=(old, old))
+    reads = []
+    original = Path.read_bytes
+
+    def counted(path):
+        reads.append(path)
+        return original(path)
+
+    monkeypatch.setattr(cache, "_file_memo", {})
+    monkeypatch.setattr(Path, "read_bytes", counted)
+    sky130_key(kit, run_folder)
+    first = len(reads)
+    sky130_key(kit, run_folder)
+    assert first == 5
+    assert len(reads) == first
+
+
+# ----------------------------------------------------------------------
+# Model files
+# ----------------------------------------------------------------------
+
+def test_whole_library_is_followed(kit, run_folder):
+    files = model_files(SKY130_DECK, SKY130_SPICEINIT,
+                        environment(kit, "sky130A"), [run_folder])
+    names = [path.name for path in files]
+    assert names == ["sky130.lib.spice", "parameters_fet_tt.spice", "tt.spice",
+                     "nfet_01v8__tt.pm3.spice", "ff.spice"]
+
+
+def test_osdi_file_is_listed(kit, run_folder):
+    variables = environment(kit)
+    files = model_files(SG13G2_DECK, SG13G2_SPICEINIT, variables,
+                        source_folders(run_folder, SG13G2_SPICEINIT, variables))
+    assert [path.name for path in files] == ["cornerMOSlv.lib", "sg13g2_moslv_mod.lib",
+                                             "psp103.osdi"]
+
+
+def test_directive_case_and_quotes(run_folder):
+    for name in ("a.spice", "b.spice", "c.spice", "d.lib"):
+        write(run_folder / name, "* part\n")
+    deck = ".INCLUDE 'a.spice'\n.inc b.spice\n  .Include \"c.spice\"\n.LIB d.lib tt\n"
+    files = model_files(deck, "", {}, [run_folder])
+    assert [path.name for path in files] == ["a.spice", "b.spice", "c.spice", "d.lib"]
+
+
+def test_including_folder_is_searched_before_source_path(tmp_path, run_folder):
+    library = tmp_path / "library"
+    write(library / "top.lib", ".include params.spice\n.include fallback.spice\n")
+    write(library / "params.spice", "* beside the library\n")
+    write(run_folder / "params.spice", "* in the run folder\n")
+    write(run_folder / "fallback.spice", "* in the run folder\n")
+    deck = f".lib {library / 'top.lib'} tt\n"
+    files = model_files(deck, "", {}, [run_folder])
+    assert files == [(library / "top.lib").resolve(),
+                     (library / "params.spice").resolve(),
+                     (run_folder / "fallback.spice").resolve()]
+
+
+def test_include_cycle_ends(run_folder):
+    write(run_folder / "a.spice", ".include b.spice\n")
+    write(run_folder / "b.spice", ".include a.spice\n")
+    files = model_files(".include a.spice\n", "", {}, [run_folder])
+    assert [path.name for path in files] == ["a.spice", "b.spice"]
+
+
+def test_missing_nested_file_is_named(kit, run_folder):
+    (kit / "sky130A/libs.ref/sky130_fd_pr/spice/nfet_01v8__tt.pm3.spice").unlink()
+    with pytest.raises(OpalError, match=r"nfet_01v8__tt\.pm3\.spice.*corners/tt\.spice"):
+        sky130_key(kit, run_folder)
+
+
+def test_missing_deck_file_is_named(run_folder):
+    with pytest.raises(OpalError, match=r"absent\.lib.*the deck"):
+        model_files(".lib absent.lib tt\n", "", {}, [run_folder])
+
+
+def test_missing_osdi_file_is_named(kit, run_folder):
+    (kit / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi").unlink()
+    with pytest.raises(OpalError, match=r"psp103\.osdi.*\.spiceinit"):
+        sg13g2_key(kit, run_folder)
+
+
+def test_unset_variable_fails(run_folder):
+    with pytest.raises(OpalError, match=r"\$PDK_ROOT/nokit/models\.lib"):
+        model_files(".lib $PDK_ROOT/nokit/models.lib tt\n", "", {}, [run_folder])
+
+
+def test_source_folders_from_spiceinit(run_folder):
+    spiceinit = ("* comment\n"
+                 "setcs sourcepath = ( $sourcepath $PDK_ROOT/$PDK/models ${PDK_ROOT}/cells )\n"
+                 "setcs sourcepath = ( $sourcepath $PDK_ROOT/$PDK/models /extra )\n")
+    folders = source_folders(run_folder, spiceinit, {"PDK_ROOT": "/kits", "PDK": "ihp-sg13g2"})
+    assert folders == [run_folder, Path("/kits/ihp-sg13g2/models"),
+                       Path("/kits/cells"), Path("/extra")]
+
+
+def test_expand_leaves_unknown_names():
+    text = "$PDK_ROOT/${PDK}/x $sourcepath"
+    assert cache.expand(text, {"PDK_ROOT": "/k", "PDK": "sky130A"}) == "/k/sky130A/x $sourcepath"
+
+
+def test_installed_sky130_library_resolves():
+    deck = f".lib {KIT_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+    files = model_files(deck, "", {}, [Path("/nonexistent")])
+    names = {path.name for path in files}
+    assert "parameters_fet_tt.spice" in names
+    assert any(name.endswith(".pm3.spice") for name in names)
+
+
+# ----------------------------------------------------------------------
+# ngspice version
+# ----------------------------------------------------------------------
+
+@pytest.fixture
+def fresh_version():
+    INSTALLED_VERSION.cache_clear()
+    yield INSTALLED_VERSION
+    INSTALLED_VERSION.cache_clear()
+
+
+def fake_ngspice(folder: Path, script: str, monkeypatch):
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder))
+
+
+@pytest.mark.spice
+def test_installed_version(fresh_version):
+    assert "ngspice-" in fresh_version()
+
+
+def test_missing_ngspice_fails(fresh_version, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(OpalError, match="ngspice is not found"):
+        fresh_version()
+
+
+def test_version_line_is_read(fresh_version, tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "echo '******'\necho '** ngspice-45 : Circuit level'\n", monkeypatch)
+    assert fresh_version() == "ngspice-45 : Circuit level"
+
+
+def test_no_version_line_fails(fresh_version, tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "echo garbled\n", monkeypatch)
+    with pytest.raises(OpalError, match="no version line"):
+        fresh_version()
+
+
+def test_failing_ngspice_fails(fresh_version, tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "echo '** ngspice-45'\nexit 3\n", monkeypatch)
+    with pytest.raises(OpalError, match="status 3"):
+        fresh_version()
+
+
+# ----------------------------------------------------------------------
+# Entry store
+# ----------------------------------------------------------------------
+
+KEY = "ab" + "0123456789abcdef" * 3 + "0123456789abcd"
+
+
+def test_put_then_get(tmp_path):
+    store = Store(tmp_path / "cache")
+    entry = {"cell": "inv_1", "cap_rise_fF": [1.25, 1.5]}
+    path = store.put(KEY, entry)
+    assert path == tmp_path / "cache" / "ab" / f"{KEY}.json"
+    assert store.get(KEY) == entry
+    assert sorted(child.name for child in path.parent.iterdir()) == [f"{KEY}.json"]
+
+
+def test_second_put_replaces_entry(tmp_path):
+    store = Store(tmp_path)
+    store.put(KEY, {"run": 1})
+    store.put(KEY, {"run": 2})
+    assert store.get(KEY) == {"run": 2}
+
+
+def test_absent_entry_is_none(tmp_path):
+    assert Store(tmp_path).get(KEY) is None
+
+
+@pytest.mark.parametrize("content", [b'{"cell": "inv_1", "cap', b"", b"[1, 2]", b"\xff\xfe{}"])
+def test_unparsable_entry_is_removed(tmp_path, content):
+    store = Store(tmp_path)
+    path = store.put(KEY, {"cell": "inv_1"})
+    path.write_bytes(content)
+    assert store.get(KEY) is None
+    assert not path.exists()
+
+
+def test_temporary_file_is_never_returned(tmp_path):
+    store = Store(tmp_path)
+    folder = tmp_path / KEY[:2]
+    folder.mkdir()
+    temporary = folder / f".{KEY}.x1y2z3.tmp"
+    temporary.write_text('{"cell": "inv_1"}')
+    assert store.get(KEY) is None
+
+    store.put(KEY, {"cell": "nand2_1"})
+    assert store.get(KEY) == {"cell": "nand2_1"}
+    assert temporary.read_text() == '{"cell": "inv_1"}'
+
+
+@pytest.mark.parametrize("key", ["", KEY[:-1], KEY.upper(), KEY + "0", "../" + KEY[3:]])
+def test_bad_key_fails(tmp_path, key):
+    with pytest.raises(OpalError, match="not a SHA-256"):
+        Store(tmp_path).get(key)
+
+
+@pytest.mark.parametrize("entry", [{"cap": float("nan")}, {"path": Path("/x")}, [1, 2]])
+def test_unwritable_entry_fails(tmp_path, entry):
+    with pytest.raises(OpalError, match=KEY):
+        Store(tmp_path).put(KEY, entry)
+    assert not (tmp_path / KEY[:2]).exists() or not any((tmp_path / KEY[:2]).iterdir())
