@@ -21,7 +21,8 @@ BUILD = Path(os.environ.get("OPAL_RING_BUILD", "build"))
 # Grid and window settings
 # ----------------------------------------------------------------------
 
-GRID_POINTS     = 7          # slews and loads of each NLDM index
+SLEW_POINTS     = 10         # input slews of each NLDM index
+LOAD_POINTS     = 8          # loads of each NLDM index
 FIRST_SLEW      = 5e-12      # s
 SLOW_SLEW       = 6e-9       # s, the quasi-static capacitance point
 CAP_SLEWS       = 4          # capacitance points across the slew index
@@ -32,6 +33,13 @@ SETTLE_FLOOR    = 0.3e-9     # s
 PARASITIC_LOAD  = 5e-15      # F, added to the load when sizing the window
 STEPS_PER_RUN   = 500        # least time points of one transient
 SETTLED_SHARE   = 0.02       # of the supply, output level before the next edge
+
+
+# Cells characterised so far; the rest of each kit's set stands on signoff/pending
+BUILT = {
+    "sky130": ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__nand2_1"),
+    "sg13g2": ("sg13g2_nor2_1", "sg13g2_nand3_1", "sg13g2_nand2_1"),
+}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -115,8 +123,8 @@ def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
     states = {pin: logic.side_states(function, list(cell.inputs), pin) for pin in cell.inputs}
     positions = netlist.stack_positions(subckt, output, list(cell.inputs), set(kit.power), set(kit.ground))
 
-    slews = geometric(FIRST_SLEW, max(cell.slew_range[1], FIRST_SLEW * 10), GRID_POINTS)
-    loads = geometric(cell.load_range[0], cell.load_range[1], GRID_POINTS)
+    slews = geometric(FIRST_SLEW, max(cell.slew_range[1], FIRST_SLEW * 10), SLEW_POINTS)
+    loads = geometric(cell.load_range[0], cell.load_range[1], LOAD_POINTS)
     cap_slews = geometric(slews[0], slews[-1], CAP_SLEWS)
 
     arcs, points = [], []

@@ -4,8 +4,9 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from . import characterise, kits, liberty, logic, results, runs
+from . import characterise, kits, liberty, logic, pending, results, runs
 from .errors import OpalError
 
 
@@ -36,9 +37,9 @@ def caps(arguments) -> int:
     if arguments.extracted and not kit.extracted:
         raise OpalError(f"{kit.name} cells are simulated from the kit's plain netlists; --extracted is for "
                         f"{', '.join(name for name in kits.KITS if kits.kit(name).extracted)}")
-    cells = arguments.cell or []
+    cells = [*(arguments.cell or []), *(characterise.BUILT[kit.name] if arguments.built else ())]
     if not cells:
-        raise OpalError(f"give at least one --cell; the {kit.name} cells are {', '.join(kit.cells)}")
+        raise OpalError(f"give --built or at least one --cell; the {kit.name} cells are {', '.join(kit.cells)}")
     jobs = [characterise.session(kit.name, cell, corner.name) for cell in dict.fromkeys(cells)]
     for job, entry, _ in runs.run_all(jobs, arguments.jobs):
         cell = results.assemble(job.plan, entry)
@@ -48,6 +49,22 @@ def caps(arguments) -> int:
         print(pin_table(cell))
         print(f"wrote {lib} and {csv}\n")
     return 0
+
+
+# ----------------------------------------------------------------------
+# pending
+# ----------------------------------------------------------------------
+
+def pending_list(arguments) -> int:
+    rows = pending.read(Path(arguments.file))
+    width = max((len(row.key) for row in rows), default=0)
+    print(f"{arguments.file}: {len(rows)} open rows")
+    for row in rows:
+        print(f"  {row.key:<{width}}  {row.reason}")
+    parked = pending.accuracy_rows(rows)
+    for row in parked:
+        print(f"opal-ring: error: {arguments.file}:{row.line}: {row.key} parks an accuracy check", file=sys.stderr)
+    return 1 if parked else 0
 
 
 # ----------------------------------------------------------------------
@@ -65,10 +82,15 @@ def parser() -> argparse.ArgumentParser:
     command = commands.add_parser("caps", help="characterise cells and write per-cell Liberty")
     command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}")
     command.add_argument("--cell", action="append", help="cell name; may repeat")
+    command.add_argument("--built", action="store_true", help="every cell of the kit built so far")
     command.add_argument("--extracted", action="store_true", help="simulate the Magic extraction (sky130 default)")
     command.add_argument("--corner", help="corner name; the kit's typical one by default")
     command.add_argument("--jobs", type=int, help="sessions at once; the core count by default")
     command.set_defaults(handler=caps)
+
+    command = commands.add_parser("pending", help="print the list of unmet figures; fail if it parks an accuracy check")
+    command.add_argument("--file", default="signoff/pending")
+    command.set_defaults(handler=pending_list)
 
     for name in ("ring", "vro", "check"):
         command = commands.add_parser(name, help="not built yet")

@@ -31,6 +31,8 @@ def parse_values(log: str, expected: list[str], source: str = "session log") -> 
         raise OpalError(f"{source}: ngspice reported {errors[0]!r}" + (f" and {len(errors) - 1} more" if len(errors) > 1 else ""))
 
     wanted = {name.lower() for name in expected}
+    if len(wanted) != len(expected):
+        raise OpalError(f"{source}: the expected names are not distinct in lower case, as ngspice prints them")
     seen: dict[str, list[str]] = {}
     for line in log.splitlines():
         match = _VALUE.match(line)

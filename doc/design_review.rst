@@ -1,0 +1,212 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst    Plan findings with their fixes and tests
+.. ----------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Method
+========
+
+The opal-ring architecture was given to reviewers who had no part in the
+plan, together with the opal-ring specification and nothing else. Concrete
+cases were worked through the plan step by step, each fault was reported with
+the case that shows it, and the plan was then fixed.
+
+2 Findings on the plan
+======================
+
+The findings R1 to R11 are those of Design review of the architecture plan,
+section 1, with the severity given there. Where the part of the project that
+brings a test is not built yet, the row names that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Magic writes drain and source in either order, so a position taken from
+       the drain on the output finds no top device in sky130 nand3_1 and the
+       two fingers of nor3_2 C disagree.
+     - High
+     - Drain and source are an unordered pair, fingers are merged, and the
+       position is the channel count from the output in each network. Fingers
+       that give different positions are an error.
+     - ``tests/test_netlist.py``: ``test_kit_stacks``, ``test_magic_stacks``,
+       ``test_sg13g2_nand3_stack``, ``test_swapped_drain_and_source``,
+       ``test_swapped_sg13g2_nand3`` and ``test_fingers_disagree``.
+   * - R2
+     - On sky130 o211ai_1 B1 and a21oi_1 B1 (three sensitizing states each),
+       C and side inputs from one arc state against tables of the slowest
+       entry put the ring off the calculator in a fixed direction. For
+       a21oi_1 B1 at A1A2 = 00 the only holding state is two inputs away.
+     - High
+     - Every state is kept apart, each pin has one ring state (the slowest, or
+       ``--side``), pins with several states get arcs with ``when``, and the
+       Miller part uses the nearest holding state.
+     - ``tests/test_logic.py::test_a21oi_b1_has_three_sensitizing_states`` and
+       ``tests/test_figures.py::test_nearest_holding_only_state_two_inputs_away``.
+       The ring calculator and ring transient reference will bring the
+       13-stage o211ai_1 B1 rings at each state, and the rest of the cell set
+       the measured a21oi_1 B1 Miller part.
+   * - R3
+     - On sg13g2_nand3_1 A, where rise and fall C differ by about 0.07 fF, a
+       constant-current reference takes a different share of the Miller
+       charge than the ramp and can disagree in sign with a clean build.
+     - Medium
+     - A fresh single-point deck per edge with the same ramp, slew, load and
+       state takes the charge with ``.meas integ`` to 1 %. The swap is
+       planted on the pin with the largest difference, at least twice that
+       bound.
+     - Not built yet. The capacitance references will run the reference on a
+       clean build and with the swap patch, and assert both outcomes.
+   * - R4
+     - ``ring --kit sg13g2 --stage sg13g2_nand3_1:A --stages 13 --enable
+       sg13g2_nor2_1`` prints a period although an enable level of 1 holds the
+       NOR output at 0.
+     - Medium
+     - The enabled level is the one that sensitizes the ring pin, found from
+       the function and a DC operating point. A gate with no such level is an
+       error.
+     - Not built yet. The ring calculator and ring transient reference will
+       run that command with the enable at 0 and hold it to its transient
+       within 10 %.
+   * - R5
+     - ``vro --step 0`` divides by zero, ``--step -4`` reaches a loop below 3
+       stages after three transients, and ``--loops 1`` gives an empty
+       comparison that cannot fail.
+     - Medium
+     - The step must be even and at least 2, at least two loops are needed,
+       and every length is checked before any run. There are loops − 1 unit
+       delays.
+     - Not built yet. The variable-length rings will show each command
+       stopping before any simulation, and ``--loops 2`` printing one unit
+       delay equal to a hand calculation.
+   * - R6
+     - ``vro --kit sg13g2 --stage sg13g2_nand3_1:A --loops 5 --step 4`` prints
+       no stage delays or enable share (about 6 % falling to 3 % over those
+       loops) and takes no ``--stages`` or ``--enable``.
+     - Medium
+     - The full ring report is printed for every loop, and ``vro`` takes
+       ``--stages`` and ``--enable``.
+     - Not built yet. The variable-length rings will check every field for
+       the loops of 13 to 29 stages and a run with ``--stages 15``.
+   * - R7
+     - A cached sg13g2 session comes back stale after psp103.osdi changes, and
+       a sky130 session after a file nested under section ``tt`` changes,
+       because only the unexpanded ``.spiceinit`` and the top-level includes
+       are hashed.
+     - Medium
+     - The key hashes the expanded ``.spiceinit``, every OSDI file that it
+       loads and every file reached through ``.lib`` and ``.include``.
+     - ``tests/test_cache.py::test_osdi_byte_changes_key`` and
+       ``tests/test_cache.py::test_nested_parameter_byte_changes_key``, each
+       with one byte changed in a copied kit tree.
+   * - R8
+     - OpenSTA prints two digits of its 1 ns unit by default, so a 56 ps stage
+       reads 0.06 ns against a 0.5 ps bound.
+     - High
+     - ``report_dcalc -digits 5`` is used, and the reader fails when the
+       printed resolution is coarser than a fifth of the bound.
+     - Not built yet. The OpenSTA agreement will show a two-digit report
+       failing, and offsets of 0.4 ps and 0.6 ps passing and failing.
+   * - R9
+     - On 2 cores the typical corner comes to about 4700 transients and 56
+       core-minutes (1.3 s per sg13g2 transient against 0.3 s on sky130), and
+       three corners take about 108 minutes. Ring transients run 40 to 95 ns
+       against the 20 ns priced.
+     - High
+     - Step limits are set per point, the longest sessions start first, the
+       extra corners run on a fixed sample in CI, and every session records
+       its run time.
+     - The session times recorded in ``doc/characterisation.md``. The timed
+       ``.ci/run`` on two cores (``taskset -c 0,1``) is not done yet.
+   * - R10
+     - 100 Monte Carlo samples of nand3_1 on its top and bottom inputs on both
+       kits take about 118 minutes on 2 cores at 28 periods each, and give
+       σ/μ only to about ±7 % of itself.
+     - High, next release
+     - Each sample runs 8 periods. The 100-sample study is a release job with
+       a committed short report and its confidence interval, and CI runs a
+       fixed 10-sample subset.
+     - Not built yet. The Monte Carlo study will bring a timed 10-sample run
+       of one ring on one core.
+   * - R11
+     - On the kit's own 7 by 7 grids, bilinear interpolation misses sky130
+       nor3_2 C cell_fall near 1.08 ns and 1.2 fF by 3.3 ps and a21oi_1 B1
+       fall_transition at 32 fF by 9.2 %. 74 of inv_8's 672 mid-interval
+       points miss.
+     - Medium
+     - Each kit's indexes are settled by refining the worst arcs first, and
+       the session counts are then recounted.
+     - Not built yet. The NLDM grid settling will compare direct ngspice runs
+       at those points with the written tables.
+
+3 Second review of the plan
+===========================
+
+A second review found the four cases below by reading the opal-ring
+architecture and the opal-ring specification, and nothing was simulated. The
+sections named are those of the opal-ring architecture, and severity uses the
+scale of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 8 27 20
+
+   * - Case
+     - Sections
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - 9, 10, 11
+     - A sky130 ring period 14 % from its transient and an opened path 12 %
+       from ngspice both miss the 10 % bound, yet CI passes because ``check``
+       only writes tables and histograms and CI fails only on signoff or an
+       accuracy row in the pending list.
+     - High
+     - ``opal-ring check`` exits non-zero when a bound is missed or an
+       expected comparison is absent or unparsed, and ``.ci/run`` fails on
+       that status.
+     - Not built yet. The ``check`` command will bring it, with this rule in
+       its pending row.
+   * - 2
+     - 7, 8, 9
+     - ``ring`` defaults to ``--caps measured`` while the OpenSTA row runs
+       with ``--caps liberty``. A lookup that returns fall C for a rising
+       node, or held C, moves the period little and passes 10 %.
+     - High
+     - Bounded rows compare the default mode's rise and fall stage delays and
+       one ``vro`` unit delay with transient node crossings, tightly enough to
+       catch a swapped edge or held C.
+     - Not built yet. The ring calculator and ring transient reference will
+       bring it, with this rule in their pending rows.
+   * - 3
+     - 9, 10, 14
+     - Only the top-versus-bottom rings are named, so a sg13g2_a21oi_1:B1 ring
+       15 % wrong would not be simulated by ``check``.
+     - High
+     - The rings are listed in section 9 (at least every cell and input pin of
+       both kits at 13 stages), a missing one fails, and their total time is
+       added to section 14.
+     - Not built yet. The ring transient reference will bring it, with this
+       rule in its pending row.
+   * - 4
+     - 2, 11
+     - With sky130 ss in the locked limits and only a sample characterised in
+       CI, ``nor3_2/ss/present`` stays pending for good and a release ships
+       cells not signed off at ss.
+     - High
+     - The release job runs ``signoff run`` and ``opal-ring check`` on every
+       cell and corner that it ships, with no pending rows for them. The CI
+       sample is defined against the locked cell list.
+     - Not built yet. More corners will bring it, with this rule in its
+       pending row.

@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------
+# pending.py    The list of unmet figures, and its accuracy guard
+# ----------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import OpalError
+
+# signoff's accuracy checks, and the project's own bounded references
+SIGNOFF_ACCURACY = {"arcs", "reference"}
+OWN_ACCURACY     = {"capacitance-reference", "edge-capacitance-reference", "ring-period", "sta-stage-delays",
+                    "timed-paths", "stage-delays", "unit-delay"}
+NOT_BUILT        = "not built:"
+
+_KEY = re.compile(r"[\w*.+-]+(:[\w*.+/-]+)+")
+
+
+@dataclass(frozen=True)
+class Row:
+    key: str
+    reason: str
+    line: int
+
+    @property
+    def check(self) -> str:
+        return self.key.split(":")[1]
+
+
+def read(path: Path) -> list[Row]:
+    if not path.is_file():
+        raise OpalError(f"{path} does not exist; an empty list is an empty file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        parts = text.split(None, 1)
+        if not _KEY.fullmatch(parts[0]) or len(parts) < 2 or not parts[1].strip():
+            raise OpalError(f"{path}:{number}: a row is KEY and a plain reason, not {text!r}")
+        rows.append(Row(parts[0], parts[1].strip(), number))
+    keys = [row.key for row in rows]
+    twice = sorted({key for key in keys if keys.count(key) > 1})
+    if twice:
+        raise OpalError(f"{path}: {', '.join(twice)} stands twice")
+    return rows
+
+
+def accuracy_rows(rows: list[Row]) -> list[Row]:
+    """Rows that park a missed accuracy figure. A part that is not built yet is no missed figure."""
+    found = []
+    for row in rows:
+        if row.check in SIGNOFF_ACCURACY:
+            found.append(row)
+        elif row.key.startswith("opal:") and row.check in OWN_ACCURACY and not row.reason.startswith(NOT_BUILT):
+            found.append(row)
+    return found

@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------
+# test_pending.py    The list of unmet figures and its guard
+# ----------------------------------------------------------------------
+
+import pytest
+
+from opal_ring import pending
+from opal_ring.cli import main
+from opal_ring.errors import OpalError
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_cell_and_unbuilt_part_rows_pass(tmp_path):
+    path = write(tmp_path, "# note\nsky130:liberty:sky130_fd_sc_hd__nor3_2/tt/present  not characterised yet\n"
+                           "opal:ring-period  not built: the ring transient reference comes later\n")
+    rows = pending.read(path)
+    assert [row.key for row in rows] == ["sky130:liberty:sky130_fd_sc_hd__nor3_2/tt/present", "opal:ring-period"]
+    assert pending.accuracy_rows(rows) == []
+
+
+@pytest.mark.parametrize("row", [
+    "sky130:arcs:sky130_fd_sc_hd__nand3_1/tt/delay/A-Y/fall  5.6 % between points",
+    "sg13g2:reference  median 26 %",
+    "opal:ring-period  14 % from its transient",
+    "opal:timed-paths  not built yet, and 12 % off",
+])
+def test_accuracy_rows_are_caught(tmp_path, row):
+    rows = pending.read(write(tmp_path, row + "\n"))
+    assert pending.accuracy_rows(rows) == rows
+
+
+@pytest.mark.parametrize("text", ["sky130:liberty\n", "no-colon  a reason\n", "a:b  x\na:b  y\n"])
+def test_garbled_list_fails(tmp_path, text):
+    with pytest.raises(OpalError):
+        pending.read(write(tmp_path, text))
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(OpalError):
+        pending.read(tmp_path / "pending")
+
+
+def test_command_status(tmp_path, capsys):
+    clean = write(tmp_path, "opal:ring-period  not built: later\n")
+    assert main(["pending", "--file", str(clean)]) == 0
+    parked = write(tmp_path, "sky130:arcs  missed\n")
+    assert main(["pending", "--file", str(parked)]) == 1
+    assert "parks an accuracy check" in capsys.readouterr().err

@@ -1,0 +1,51 @@
+# opal-ring
+
+Characterise the first cells of both kits (installs the package, then writes build/lib and build/results):
+
+    python3 -m pip install -q -e ".[test]" && opal-ring caps --kit sky130 --built && opal-ring caps --kit sg13g2 --built
+
+Run the tests:
+
+    python3 -m pip install -q -e ".[test]" && python3 -m pytest -q
+
+## 1 Design
+
+opal-ring measures the input capacitance of standard cells per pin and per edge, once with the side inputs set so that the output switches and once with them set so that it is held, so the Miller part stands apart. From the same ngspice session it writes NLDM tables and a per-cell Liberty file. The ring and variable-length ring calculators, the references and OpenSTA agreement follow (section 5). Both kits are handled side by side: sky130_fd_sc_hd (sky130A, 1.80 V, Magic extraction with coupling capacitance) and sg13g2_stdcell (ihp-sg13g2, 1.20 V, the kit's plain netlists).
+
+Every number in a written model comes from the project's own ngspice runs. Slew thresholds, delay thresholds, derate and units are read from the header of each kit's Liberty, and a missing or garbled value stops the run.
+
+## 2 Commands
+
+The commands built so far are listed below.
+
+| command | produces |
+|---|---|
+| `opal-ring caps --kit K --cell CELL [--cell ...] [--built] [--extracted] [--corner C] [--jobs N]` | the pin table on standard output, build/lib/K/CORNER/CELL.lib and build/results/K/CORNER/CELL.csv |
+| `opal-ring pending [--file signoff/pending]` | the list of unmet figures; exit 1 when a row parks an accuracy check |
+
+`--built` takes every cell of the kit characterised so far. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `ring`, `vro` and `check` are not built yet and stop with a message.
+
+The pin table gives, for each pin and edge, the stack position in the pull-down and pull-up networks (0 is next to the output), the switching capacitance in the ring state, the held capacitance in the nearest holding state, and the Miller part in fF and in percent, all at the self-loaded slew.
+
+## 3 Runs
+
+All points of one cell run in one ngspice session, from one control script with one model load, in build/runs/KIT/CORNER/CELL. Sessions run in a process pool no larger than the core count, longest first, and each prints one progress line when it ends. Results are cached in build/cache by a SHA-256 key of the deck, the expanded `.spiceinit`, every model and OSDI file that the deck reaches, and the ngspice version. Cache entries, results and Liberty files are written to a temporary name and renamed, so a stopped run loses only the sessions that had not finished, and a rerun takes the finished ones from the cache.
+
+## 4 Tools
+
+The tools below must be on PATH. They come with this kind of machine, and `.ci/run` stops when one is missing.
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every characterisation session |
+| Magic 8.3 | sky130 extraction |
+| OpenSTA (`sta`) and Yosys | read by `signoff`; the project's own STA and mapping steps are not built yet |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` sign off the written Liberty. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, the one list of unmet figures, which CI prints. A row there under a signoff accuracy check (arcs, reference), or a project row for a bounded reference whose reason does not start with "not built:", fails CI.
+
+The Python packages named by the specification are all served: numpy, scipy, pandas, matplotlib, liberty-parser and pytest.
+
+## 5 Status
+
+The typical corner of both kits is built for sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand2_1, sg13g2_nor2_1, sg13g2_nand3_1 and sg13g2_nand2_1. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures and the sign-off results, and doc/design_review.rst keeps the review table.
