@@ -25,7 +25,6 @@ SLEW_POINTS     = 10         # input slews of each NLDM index
 LOAD_POINTS     = 8          # loads of each NLDM index
 FIRST_SLEW      = 5e-12      # s
 SLOW_SLEW       = 6e-9       # s, the quasi-static capacitance point
-CAP_SLEWS       = 4          # capacitance points across the slew index
 LEAD_TIME       = 50e-12     # s, before the first edge
 WINDOW_OHMS     = 12e3       # bound on drive resistance, sizes the settle window
 SETTLE_TAUS     = 6
@@ -125,7 +124,8 @@ def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
 
     slews = geometric(FIRST_SLEW, max(cell.slew_range[1], FIRST_SLEW * 10), SLEW_POINTS)
     loads = geometric(cell.load_range[0], cell.load_range[1], LOAD_POINTS)
-    cap_slews = geometric(slews[0], slews[-1], CAP_SLEWS)
+    # Switching C bends sharply with slew, so it is measured on the whole slew index.
+    cap_slews = slews.copy()
 
     arcs, points = [], []
     for pin in cell.inputs:

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, kits, liberty, logic, pending, results, runs
+from . import characterise, check, kits, liberty, logic, pending, report, results, runs
 from .errors import OpalError
 
 
@@ -67,6 +67,33 @@ def pending_list(arguments) -> int:
     return 1 if parked else 0
 
 
+def check_references(arguments) -> int:
+    if arguments.sta:
+        raise OpalError("the OpenSTA references are not built yet; they stand on signoff/pending")
+    if not arguments.spice:
+        raise OpalError("give --spice (the ngspice references); --sta is not built yet")
+    names = [arguments.kit] if arguments.kit else list(kits.KITS)
+    cells = []
+    for name in names:
+        kit = kits.kit(name)
+        chosen = arguments.cell or list(characterise.BUILT[kit.name])
+        for cell in chosen:
+            if cell not in kit.cells:
+                raise OpalError(f"{cell} is not in the {kit.name} cell set; known cells: {', '.join(kit.cells)}")
+        cells += [(kit.name, cell) for cell in chosen if cell in characterise.BUILT[kit.name]]
+    if not cells:
+        raise OpalError("no characterised cell is chosen")
+    chosen = tuple(arguments.reference or check.REFERENCES)
+    comparisons, failures = check.run(cells, chosen, arguments.jobs)
+    return check.summary(comparisons, failures, check.expected(cells, chosen), characterise.BUILD / "check")
+
+
+def report_sheet(arguments) -> int:
+    path = report.write(characterise.BUILD, Path.cwd(), Path(arguments.out))
+    print(f"wrote {path}")
+    return 0
+
+
 # ----------------------------------------------------------------------
 # Commands not built yet
 # ----------------------------------------------------------------------
@@ -92,7 +119,20 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--file", default="signoff/pending")
     command.set_defaults(handler=pending_list)
 
-    for name in ("ring", "vro", "check"):
+    command = commands.add_parser("check", help="run the references and print error tables and histograms")
+    command.add_argument("--spice", action="store_true", help="the ngspice references")
+    command.add_argument("--sta", action="store_true", help="the OpenSTA references (not built yet)")
+    command.add_argument("--kit", help=f"one of {', '.join(kits.KITS)}; both by default")
+    command.add_argument("--cell", action="append", help="cell name; may repeat")
+    command.add_argument("--reference", action="append", choices=check.REFERENCES, help="ac or edge; both by default")
+    command.add_argument("--jobs", type=int, help="cells at once; the core count by default")
+    command.set_defaults(handler=check_references)
+
+    command = commands.add_parser("report", help="write the characterisation datasheet from the last run")
+    command.add_argument("--out", default="doc/characterisation.md")
+    command.set_defaults(handler=report_sheet)
+
+    for name in ("ring", "vro"):
         command = commands.add_parser(name, help="not built yet")
         command.add_argument("rest", nargs=argparse.REMAINDER)
         command.set_defaults(handler=not_built)

@@ -264,3 +264,40 @@ def stack_positions(subckt: Subckt, output: str, inputs: list[str],
             positions[pin][polarity] = next(iter(found.values()))
 
     return positions
+
+
+# ----------------------------------------------------------------------
+# Floating nodes
+# ----------------------------------------------------------------------
+
+def floating_nets(subckt: Subckt, pin: str, state: dict[str, int], output: str,
+                  power: set[str], ground: set[str]) -> list[str]:
+    """Nets left with no path to a supply through conducting devices at either end of PIN's sweep.
+
+    Such a net sits at a leakage balance in a DC operating point but keeps its charge through a
+    transient edge, so the two views of the pin's charge part there.
+    """
+    missing = ({pin} | set(state)) - {device.gate for device in subckt.devices}
+    if missing:
+        raise OpalError(f"{subckt.name}: {', '.join(sorted(missing))} gates no device")
+    supplies = set(power) | set(ground)
+    inputs = {pin} | set(state)
+    nets = {net for device in subckt.devices for net in (device.drain, device.source)} - supplies - inputs
+    floating = set()
+    for level in (0, 1):
+        levels = state | {pin: level}
+        links: dict[str, set[str]] = {}
+        for device in subckt.devices:
+            if device.gate not in levels:
+                raise OpalError(f"{subckt.name}: {device.name} is gated by {device.gate}, which has no level")
+            if levels[device.gate] == (1 if device.polarity == "n" else 0):
+                links.setdefault(device.drain, set()).add(device.source)
+                links.setdefault(device.source, set()).add(device.drain)
+        reached, frontier = set(supplies), list(supplies)
+        while frontier:
+            for other in links.get(frontier.pop(), ()):
+                if other not in reached:
+                    reached.add(other)
+                    frontier.append(other)
+        floating |= nets - reached
+    return sorted(floating)

@@ -1,0 +1,168 @@
+# ----------------------------------------------------------------------
+# check.py    The references, error tables and histograms
+# ----------------------------------------------------------------------
+
+import os
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise, kits, references, results
+from .errors import OpalError
+
+REFERENCES = ("ac", "edge")
+BINS       = (-100, -75, -50, -25, 0, 25, 50, 75, 100)   # error as a share of its bound, percent
+
+
+# ----------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------
+
+def cell_results(kit: str, cell: str, corner: str | None = None) -> results.CellResults:
+    job = characterise.session(kit, cell, corner)
+    entry, _ = characterise.run(job)
+    return results.assemble(job.plan, entry)
+
+
+def cell_job(kit: str, cell: str, chosen: tuple) -> list:
+    found = cell_results(kit, cell)
+    comparisons = []
+    if "ac" in chosen:
+        comparisons += references.ac_reference(found)
+    if "edge" in chosen:
+        library = characterise.BUILD / "lib" / kit / found.plan.corner.name / f"{cell}.lib"
+        comparisons += references.edge_reference(found, library)
+    return comparisons
+
+
+def expected(cells: list[tuple], chosen: tuple) -> dict:
+    """{(kit, reference, cell): least count of comparisons}: two states and two edges a pin for AC, two edges for the per-edge one."""
+    found = {}
+    for kit, cell in cells:
+        if "ac" in chosen:
+            known = kits.kit(kit)
+            found[(kit, "ac", cell)] = 4 * len(kits.kit_cell(known, kits.corner(known, None), cell).inputs)
+        if "edge" in chosen:
+            found[(kit, "edge", cell)] = 2
+    return found
+
+
+def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=None) -> list:
+    stream = stream or sys.stderr
+    comparisons, failures = [], []
+    started = time.monotonic()
+    count = max(1, min(workers or len(os.sched_getaffinity(0)), len(cells)))
+    with ProcessPoolExecutor(max_workers=count) as pool:
+        pending = {pool.submit(cell_job, kit, cell, chosen): (kit, cell) for kit, cell in cells}
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                kit, cell = pending.pop(future)
+                try:
+                    comparisons += future.result()
+                    state = "done"
+                except OpalError as error:
+                    failures.append(f"{kit} {cell}: {error}")
+                    state = "failed"
+                print(f"[{len(cells) - len(pending)}/{len(cells)}] check {kit} {cell}: {state}, "
+                      f"{time.monotonic() - started:.0f} s elapsed", file=stream, flush=True)
+    return comparisons, failures
+
+
+# ----------------------------------------------------------------------
+# Tables and histograms
+# ----------------------------------------------------------------------
+
+def table(comparisons: list) -> list[str]:
+    lines = [f"{'ref':<5}{'cell':<26}{'pin':<5}{'n/p':<5}{'state':<14}{'edge':<6}{'role':<10}"
+             f"{'project fF':>11}{'reference fF':>13}{'error %':>9}{'bound fF':>10}  result"]
+    for item in comparisons:
+        lines.append(f"{item.reference:<5}{item.cell:<26}{item.pin:<5}{item.position:<5}{item.state:<14}{item.edge:<6}"
+                     f"{item.role:<10}{item.project * 1e15:>11.4f}{item.value * 1e15:>13.4f}{item.error_pct:>9.2f}"
+                     f"{item.allowed * 1e15:>10.4f}  {verdict(item)}")
+    return lines
+
+
+def verdict(item) -> str:
+    if item.gated:
+        return "pass" if item.passed else "FAIL"
+    return ("within" if item.passed else "listed miss") + f", not gated: {item.note}"
+
+
+def shares(comparisons: list) -> np.ndarray:
+    """Each error as a percentage of its own bound, signed."""
+    return np.array([100 * item.error / item.allowed for item in comparisons])
+
+
+def histogram(values: np.ndarray, width: int = 40) -> list[str]:
+    edges = np.array(BINS, float)
+    clipped = np.clip(values, edges[0], edges[-1])
+    counts, _ = np.histogram(clipped, bins=edges)
+    outside = int(np.sum(np.abs(values) > 100))
+    most = max(counts.max(initial=0), 1)
+    lines = [f"{low:>5.0f} to {high:>4.0f} % of bound {'#' * round(width * count / most):<{width}} {count}"
+             for low, high, count in zip(edges[:-1], edges[1:], counts)]
+    lines.append(f"beyond the bound: {outside}")
+    return lines
+
+
+def worst(comparisons: list):
+    if not comparisons:
+        raise OpalError("no comparison to rank")
+    return max(comparisons, key=lambda item: abs(item.error) / item.allowed)
+
+
+def png(values: np.ndarray, title: str, path: Path) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure, axes = pyplot.subplots(figsize=(6, 3.5))
+    axes.hist(np.clip(values, -150, 150), bins=np.linspace(-150, 150, 31), color="0.3")
+    for edge in (-100, 100):
+        axes.axvline(edge, color="red", linewidth=1)
+    axes.set_xlabel("error, % of its bound")
+    axes.set_ylabel("comparisons")
+    axes.set_title(title)
+    figure.tight_layout()
+    temporary = path.with_name(f".{path.stem}.{os.getpid()}.png")
+    figure.savefig(temporary, dpi=100)
+    pyplot.close(figure)
+    temporary.replace(path)
+    return path
+
+
+def summary(comparisons: list, failures: list, wanted: dict, folder: Path, stream=None) -> int:
+    """Print every table and histogram; the status is 1 when a bound is missed or a comparison is absent."""
+    stream = stream or sys.stdout
+    status = 1 if failures else 0
+    for failure in failures:
+        print(f"check: error: {failure}", file=sys.stderr)
+    for (kit, reference, cell), least in wanted.items():
+        have = [item for item in comparisons if (item.kit, item.reference, item.cell) == (kit, reference, cell)]
+        if len(have) < least:
+            print(f"check: error: {kit} {cell} has {len(have)} {reference} comparisons, at least {least} are due",
+                  file=sys.stderr)
+            status = 1
+    for kit in kits.KITS:
+        for reference in REFERENCES:
+            group = [item for item in comparisons if (item.kit, item.reference) == (kit, reference)]
+            if not group:
+                continue
+            gated = [item for item in group if item.gated]
+            missed = [item for item in gated if not item.passed]
+            listed = [item for item in group if not item.gated and not item.passed]
+            status = max(status, 1 if missed else 0)
+            top = worst(gated) if gated else worst(group)
+            print(f"\n{kit} {reference} reference: {len(gated) - len(missed)} of {len(gated)} gated comparisons within "
+                  f"bound, worst {top.cell} {top.pin} {top.edge} {top.role} at {top.error_pct:+.2f} %; "
+                  f"{len(group) - len(gated)} not gated, {len(listed)} of them listed misses", file=stream)
+            print("\n".join(table(group)), file=stream)
+            print("\n".join(histogram(shares(group))), file=stream)
+            path = png(shares(group), f"{kit} {reference} capacitance reference", folder / f"{kit}_{reference}.png")
+            print(f"wrote {path}", file=stream)
+    return status

@@ -1,0 +1,324 @@
+# ----------------------------------------------------------------------
+# references.py    Capacitance references: small-signal AC and per-edge
+# ----------------------------------------------------------------------
+
+import dataclasses
+import math
+import os
+import re
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import cache, characterise, logic, netlist
+from .characterise import DECKS, Plan, constant, instance
+from .errors import OpalError
+from .results import CellResults
+
+AC_FREQUENCY    = 1e3        # Hz, far below the output pole at the highest gain
+AC_POINTS       = 121        # DC points between the slew thresholds, spread along the transfer curve
+TRANSFER_STEPS  = 400        # DC sweep steps that find the transfer curve
+AC_FOLLOW       = 0.01       # largest quadrature output for a 1 V input
+AC_CONVERGED    = 0.005      # half-resolution integral may differ by this share
+AC_BOUND_PCT    = 5.0
+AC_BOUND_F      = 0.1e-15
+EDGE_BOUND_PCT  = 1.0
+EDGE_STEPS      = 2000       # least time points of the per-edge transient
+
+
+@dataclasses.dataclass(frozen=True)
+class Comparison:
+    kit: str
+    reference: str            # "ac" or "edge"
+    cell: str
+    pin: str
+    position: str             # "n/p" stack position
+    state: str
+    edge: str
+    role: str                 # "switching" or "held"
+    project: float            # farads, the project's figure under test
+    value: float              # farads, the reference's
+    bound_pct: float
+    bound_abs: float
+    gated: bool = True
+    note: str = ""
+
+    @property
+    def error(self) -> float:
+        return self.project - self.value
+
+    @property
+    def error_pct(self) -> float:
+        return 100 * self.error / self.value
+
+    @property
+    def allowed(self) -> float:
+        return max(self.bound_pct / 100 * abs(self.value), self.bound_abs)
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.error) <= self.allowed
+
+
+def within(project: float, value: float, bound_pct: float, bound_abs: float) -> bool:
+    return abs(project - value) <= max(bound_pct / 100 * abs(value), bound_abs)
+
+
+# ----------------------------------------------------------------------
+# Shared bench
+# ----------------------------------------------------------------------
+
+def supplies(plan: Plan) -> str:
+    return f"vvdd vdd 0 {plan.corner.vdd}"
+
+
+def bench(plan: Plan, tag: str, pin: str, state, driven: str) -> list[str]:
+    """Cell under test on PIN, its side inputs at STATE, into a copy driven on the same pin."""
+    vdd, output = plan.corner.vdd, plan.cell.outputs[0]
+    nets = {other: f"{tag}__{other.lower()}" for other in plan.cell.inputs}
+    nets[pin] = driven
+    lines = [f"v{tag}__{side.lower()} {tag}__{side.lower()} 0 dc {vdd * level}" for side, level in state]
+    lines.append(instance(plan, f"xcap_{tag}", nets | {output: f"{tag}__y"}))
+    lines.append(instance(plan, f"xload_{tag}", nets | {pin: f"{tag}__y", output: f"{tag}__load"}))
+    return lines
+
+
+def render(template: str, plan: Plan, **fields) -> str:
+    return Template((DECKS / template).read_text()).substitute(
+        cell=plan.cell.name, kit=plan.kit.name, corner=plan.corner.name, models="\n".join(plan.corner.models),
+        netlist=str(plan.netlist.resolve()), temperature=f"{plan.corner.temperature:g}", supplies=supplies(plan), **fields)
+
+
+def run_cached(deck: str, plan: Plan, folder: Path, names: list[str], files: tuple = ()) -> dict:
+    """{"values": printed values, "files": {file: [[column], ...]}}, from the cache where the same deck ran before."""
+    from . import measure
+    from . import session as spice
+
+    kit = plan.kit
+    spiceinit = "\n".join(kit.spiceinit) + "\n"
+    environment = dict(os.environ) | kit.environment
+    key = cache.session_key(deck, spiceinit, environment, cache.source_folders(folder.resolve(), spiceinit, environment))
+    store = cache.Store(characterise.BUILD / "cache")
+    entry = store.get(key)
+    if entry is None:
+        log, seconds = spice.run(deck, folder, list(kit.spiceinit), kit.environment)
+        entry = {"values": spice.parse_values(log, names, f"{folder}/session.log"), "seconds": seconds,
+                 "files": {name: measure.read_wrdata(folder / name, 1).tolist() for name in files}}
+        store.put(key, entry)
+    return entry
+
+
+# ----------------------------------------------------------------------
+# Small-signal AC reference
+# ----------------------------------------------------------------------
+
+def ac_cases(results: CellResults) -> list[tuple]:
+    """(pin, state, role) for the ring state and the nearest holding states of every pin."""
+    cases = []
+    for pin, figure in results.pins.items():
+        cases.append((pin, figure.ring_state, "switching"))
+        for state in dict.fromkeys(figure.held_state.values()):
+            cases.append((pin, state, "held"))
+    return cases
+
+
+def ac_windows(plan: Plan) -> dict:
+    """{(lower, upper) in volts: edges} of the slew thresholds."""
+    vdd, header, found = plan.corner.vdd, plan.header, {}
+    for edge in ("rise", "fall"):
+        window = (header.slew_lower[edge] * vdd, header.slew_upper[edge] * vdd)
+        found.setdefault(window, []).append(edge)
+    return found
+
+
+def ac_benches(results: CellResults) -> tuple[list[str], list[tuple]]:
+    plan, lines, cases = results.plan, [], []
+    for index, (pin, state, role) in enumerate(ac_cases(results)):
+        lines += [f"vk{index} k{index}_in 0 dc 0 ac 0"] + bench(plan, f"k{index}", pin, state, f"k{index}_in")
+        for window, edges in ac_windows(plan).items():
+            cases.append((index, pin, state, role, tuple(edges), window))
+    return lines, cases
+
+
+def transfer_deck(results: CellResults) -> tuple[str, list[str]]:
+    """The DC transfer curve of each bench, which places the AC points."""
+    lines, cases = ac_benches(results)
+    points, files = ["set wr_singlescale", "set wr_vecnames"], []
+    for number, (index, _, _, _, _, (lower, upper)) in enumerate(cases):
+        name = f"t{number}.txt"
+        points += [f"dc vk{index} {lower:.9g} {upper:.9g} {(upper - lower) / TRANSFER_STEPS:.9g}",
+                   f"wrdata {name} v(k{index}__y)", "destroy all"]
+        files.append(name)
+    return render("ac.sp", results.plan, benches="\n".join(lines), points="\n".join(points)), files
+
+
+def spread(volts: np.ndarray, output: np.ndarray, window: tuple, swing: float, count: int) -> np.ndarray:
+    """COUNT input voltages spaced evenly along the transfer curve, so they crowd where the output moves."""
+    if not window[1] > window[0] or len(volts) < 2:
+        raise OpalError(f"the DC sweep window {window} holds no curve")
+    length = np.concatenate([[0], np.cumsum(np.hypot(np.diff(volts) / (window[1] - window[0]), np.diff(output) / swing))])
+    if not np.all(np.isfinite(length)) or length[-1] <= 0:
+        raise OpalError("the DC transfer curve is empty or not finite")
+    places = np.interp(np.linspace(0, length[-1], count), length, volts)
+    places[0], places[-1] = window
+    return np.unique(places)
+
+
+def ac_point(name: str, source: str, output: str) -> list[str]:
+    """Control lines that print NAME_c, the pin's small-signal capacitance, and NAME_q, the output's quadrature part."""
+    return [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+            f"let {name}_c = -imag(i({source})) / (2 * pi * {AC_FREQUENCY:g})",
+            f"let {name}_q = abs(imag(v({output})))", f"print {name}_c {name}_q", "destroy all"]
+
+
+def ac_deck(results: CellResults, curves: dict) -> tuple[str, list[str], list[tuple]]:
+    plan = results.plan
+    lines, cases = ac_benches(results)
+    points, names, layout = [], [], []
+    for number, (index, pin, state, role, edges, window) in enumerate(cases):
+        source, tag = f"vk{index}", f"k{index}"
+        sweep, output = curves[number]
+        volts = spread(np.asarray(sweep), np.asarray(output), window, plan.corner.vdd, AC_POINTS)
+        points.append(f"alter {source} acmag = 1")
+        here = []
+        for step, value in enumerate(volts):
+            name = f"k{number}_{step}"
+            points += [f"alter {source} dc = {value:.9g}", *ac_point(name, source, f"{tag}__y")]
+            here += [f"{name}_c", f"{name}_q"]
+        points.append(f"alter {source} acmag = 0")
+        layout.append((pin, state, role, edges, volts, here))
+        names += here
+    return render("ac.sp", plan, benches="\n".join(lines), points="\n".join(points)), names, layout
+
+
+def integrate(volts: np.ndarray, capacitance: np.ndarray, label: str) -> float:
+    """Charge over the window divided by its swing, with a check that the sampling is fine enough."""
+    full = np.trapezoid(capacitance, volts) / (volts[-1] - volts[0])
+    half = np.trapezoid(capacitance[::2], volts[::2]) / (volts[-1] - volts[0])
+    if not (math.isfinite(full) and full > 0):
+        raise OpalError(f"{label}: the small-signal capacitance integrates to {full!r}")
+    if abs(half / full - 1) > AC_CONVERGED:
+        raise OpalError(f"{label}: half the DC points change the integral by {100 * (half / full - 1):.2f} %, "
+                        "so the sweep is too coarse")
+    return float(full)
+
+
+def ac_reference(results: CellResults) -> list[Comparison]:
+    plan = results.plan
+    folder = characterise.BUILD / "check" / "runs" / plan.kit.name / plan.corner.name / f"{plan.cell.name}.ac"
+    deck, files = transfer_deck(results)
+    transfer = run_cached(deck, plan, folder.with_suffix(".dc"), [], tuple(files))["files"]
+    curves = [transfer[name] for name in files]
+    deck, names, layout = ac_deck(results, curves)
+    values = run_cached(deck, plan, folder, names)["values"]
+
+    found = []
+    for pin, state, role, edges, volts, point_names in layout:
+        label = f"{plan.label} {pin} {logic.state_text(state)}"
+        capacitance = np.array([values[name] for name in point_names[0::2]])
+        quadrature = np.array([values[name] for name in point_names[1::2]])
+        if quadrature.max() > AC_FOLLOW:
+            raise OpalError(f"{label}: the output has {quadrature.max():.3g} V out of phase for 1 V in at "
+                            f"{AC_FREQUENCY:g} Hz, so the AC frequency is too high for it to follow")
+        value = integrate(volts, capacitance, label)
+        floating = netlist.floating_nets(plan.subckt, pin, dict(state), plan.cell.outputs[0], set(plan.kit.power),
+                                         set(plan.kit.ground))
+        note = f"floating {' '.join(floating)}" if floating else ""
+        for edge in edges:
+            key = (pin, state, edge)
+            if key not in results.slow:
+                raise OpalError(f"{label} {edge}: the session has no slow-ramp capacitance to compare")
+            found.append(Comparison(plan.kit.name, "ac", plan.cell.name, pin, position(results, pin),
+                                    logic.state_text(state), edge, role, results.slow[key], value, AC_BOUND_PCT,
+                                    AC_BOUND_F, gated=not floating, note=note))
+    return found
+
+
+def position(results: CellResults, pin: str) -> str:
+    positions = results.pins[pin].positions
+    return f"{positions['n']}/{positions['p']}"
+
+
+# ----------------------------------------------------------------------
+# Per-edge reference
+# ----------------------------------------------------------------------
+
+_CAPACITANCE = re.compile(r"^\s*(rise_capacitance|fall_capacitance)\s*:\s*([-+0-9.eE]+)\s*;", re.M)
+
+
+def written_capacitances(path: Path, cell: str, unit: float) -> dict:
+    """{pin: {"rise": F, "fall": F}} as the written Liberty gives them."""
+    from liberty.parser import parse_liberty
+
+    if not path.is_file():
+        raise OpalError(f"{path} is missing; run opal-ring caps first")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise OpalError(f"{path} does not parse: {error}") from None
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if len(groups) != 1:
+        raise OpalError(f"{path} holds {len(groups)} cell groups named {cell}")
+    found = {}
+    for pin in groups[0].get_groups("pin"):
+        if str(pin["direction"]).strip('"') != "input":
+            continue
+        name = str(pin.args[0]).strip('"')
+        try:
+            found[name] = {edge: float(pin[f"{edge}_capacitance"]) * unit for edge in ("rise", "fall")}
+        except (TypeError, ValueError, KeyError):
+            raise OpalError(f"{path}: pin {name} lacks a rise_capacitance or fall_capacitance") from None
+    return found
+
+
+def widest_pin(capacitances: dict) -> str:
+    """The pin whose rise and fall capacitance differ most, as a share of their mean."""
+    if not capacitances:
+        raise OpalError("no input pin to choose from")
+    return max(sorted(capacitances), key=lambda pin: abs(capacitances[pin]["rise"] - capacitances[pin]["fall"])
+               / (capacitances[pin]["rise"] + capacitances[pin]["fall"]))
+
+
+def edge_deck(results: CellResults, pin: str, state, edge: str) -> tuple[str, float]:
+    """(deck, swing in volts between the thresholds, signed along the edge)."""
+    plan = results.plan
+    vdd, header = plan.corner.vdd, plan.header
+    slew = results.pins[pin].self_loaded[edge]
+    ramp = characterise.ramp_time(plan, slew, edge)
+    start = characterise.LEAD_TIME
+    stop = start + ramp + characterise.settle_time(2 * characterise.PARASITIC_LOAD)
+    low, high = header.slew_lower[edge], header.slew_upper[edge]
+    if edge == "rise":
+        wave, first, last = f"pwl(0 0 {start:.6e} 0 {start + ramp:.6e} {vdd})", start + low * ramp, start + high * ramp
+    else:
+        wave, first, last = f"pwl(0 {vdd} {start:.6e} {vdd} {start + ramp:.6e} 0)", start + (1 - high) * ramp, start + (1 - low) * ramp
+    lines = [f"vin e__in 0 {wave}"] + bench(plan, "e", pin, state, "e__in")
+    step = stop / EDGE_STEPS
+    deck = render("edge.sp", plan, pin=pin, edge=edge, bench="\n".join(lines), step=f"{step / 10:.4e}",
+                  stop=f"{stop:.6e}", step_max=f"{step:.4e}", source="vin", start=f"{first:.9e}", end=f"{last:.9e}")
+    swing = (high - low) * vdd * (1 if edge == "rise" else -1)
+    return deck, swing
+
+
+def edge_reference(results: CellResults, library: Path) -> list[Comparison]:
+    plan = results.plan
+    written = written_capacitances(library, plan.cell.name, plan.header.capacitance_unit)
+    missing = set(plan.cell.inputs) - set(written)
+    if missing:
+        raise OpalError(f"{library} has no capacitance for {', '.join(sorted(missing))}")
+    pin = widest_pin(written)
+    found = []
+    for edge in ("rise", "fall"):
+        measured = []
+        for index, state in enumerate(plan.states[pin].sensitizing):
+            deck, swing = edge_deck(results, pin, state, edge)
+            folder = characterise.BUILD / "check" / "runs" / plan.kit.name / plan.corner.name / f"{plan.cell.name}.{pin}.{edge}.{index}"
+            charge = run_cached(deck, plan, folder, ["charge"])["values"]["charge"]
+            measured.append((-charge / swing, state))
+        value, state = max(measured, key=lambda item: item[0])
+        if value <= 0:
+            raise OpalError(f"{plan.label} {pin} {edge}: the per-edge charge gives {value!r} F")
+        found.append(Comparison(plan.kit.name, "edge", plan.cell.name, pin, position(results, pin),
+                                logic.state_text(state), edge, "switching", written[pin][edge], value, EDGE_BOUND_PCT, 0.0))
+    return found

@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------------
+# test_references.py    Capacitance references: bounds, sums, hand cases
+# ----------------------------------------------------------------------
+
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from opal_ring import check, references, session
+from opal_ring.errors import OpalError
+from opal_ring.references import AC_BOUND_F, AC_BOUND_PCT, EDGE_BOUND_PCT, Comparison, within
+
+FF = 1e-15
+
+
+def comparison(project, value, bound_pct=AC_BOUND_PCT, bound_abs=AC_BOUND_F, gated=True):
+    return Comparison("sky130", "ac", "cell", "A", "0/0", "B=1", "rise", "switching", project, value, bound_pct,
+                      bound_abs, gated)
+
+
+# ----------------------------------------------------------------------
+# Bounds
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_percent_bound_above_crossover(sign):
+    value = 4 * FF                                          # 5 % is 0.2 fF, above 0.1 fF
+    assert within(value * (1 + sign * 0.0499), value, AC_BOUND_PCT, AC_BOUND_F)
+    assert not within(value * (1 + sign * 0.0501), value, AC_BOUND_PCT, AC_BOUND_F)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_absolute_bound_below_crossover(sign):
+    value = 1 * FF                                          # 5 % is 0.05 fF, so 0.1 fF holds
+    assert within(value + sign * 0.099 * FF, value, AC_BOUND_PCT, AC_BOUND_F)
+    assert not within(value + sign * 0.101 * FF, value, AC_BOUND_PCT, AC_BOUND_F)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bounds_meet_at_two_femtofarads(sign):
+    value = 2 * FF
+    assert within(value + sign * 0.0999 * FF, value, AC_BOUND_PCT, AC_BOUND_F)
+    assert not within(value + sign * 0.1001 * FF, value, AC_BOUND_PCT, AC_BOUND_F)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edge_bound(sign):
+    value = 2.5 * FF
+    assert within(value * (1 + sign * 0.0099), value, EDGE_BOUND_PCT, 0.0)
+    assert not within(value * (1 + sign * 0.0101), value, EDGE_BOUND_PCT, 0.0)
+
+
+# ----------------------------------------------------------------------
+# Worst pick and missing comparisons
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_largest_share_of_bound(order):
+    small = comparison(2.01 * FF, 2.0 * FF)
+    large = comparison(1.0 * FF + 0.09 * FF, 1.0 * FF)       # 90 % of its 0.1 fF bound
+    items = [small, large][::order]
+    assert check.worst(items) is large
+
+
+def test_summary_fails_on_missed_bound_and_absent_comparison(tmp_path, capsys):
+    passing = comparison(2.0 * FF, 2.0 * FF)
+    missing = {("sky130", "ac", "cell"): 1, ("sky130", "ac", "other"): 1}
+    assert check.summary([passing], [], missing, tmp_path) == 1
+    assert "other has 0 ac comparisons" in capsys.readouterr().err
+    assert check.summary([passing, comparison(2.3 * FF, 2.0 * FF)], [], {("sky130", "ac", "cell"): 1}, tmp_path) == 1
+    assert check.summary([passing], [], {("sky130", "ac", "cell"): 1}, tmp_path) == 0
+    assert (tmp_path / "sky130_ac.png").stat().st_size > 0
+
+
+def test_summary_lists_ungated_miss_without_failing(tmp_path, capsys):
+    listed = comparison(2.3 * FF, 2.0 * FF, gated=False)
+    assert check.summary([comparison(2.0 * FF, 2.0 * FF), listed], [], {}, tmp_path) == 0
+    assert "listed miss" in capsys.readouterr().out
+
+
+def test_summary_fails_on_a_cell_that_could_not_run(tmp_path):
+    assert check.summary([], ["sky130 cell: ngspice exited with 1"], {}, tmp_path) == 1
+
+
+def test_histogram_counts_and_beyond():
+    lines = check.histogram(np.array([-120.0, -10.0, 10.0, 60.0, 99.0]))
+    assert lines[-1] == "beyond the bound: 1"
+    counts = [int(line.split()[-1]) for line in lines[:-1]]
+    assert counts == [1, 0, 0, 1, 1, 0, 1, 1]
+
+
+# ----------------------------------------------------------------------
+# Integration over the sweep
+# ----------------------------------------------------------------------
+
+def test_integrate_constant_and_linear():
+    volts = np.linspace(0.36, 1.44, 101)
+    assert references.integrate(volts, np.full(101, 2 * FF), "case") == pytest.approx(2 * FF, rel=1e-12, abs=0)
+    linear = FF * (1 + volts)
+    assert references.integrate(volts, linear, "case") == pytest.approx(FF * (1 + 0.9), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("bad", [np.nan, -5.0])
+def test_integrate_refuses_bad_points(bad):
+    volts = np.linspace(0.36, 1.44, 11)
+    values = np.full(11, 2 * FF)
+    values[4] = bad * (1 if np.isnan(bad) else 1e-13)
+    with pytest.raises(OpalError):
+        references.integrate(volts, values, "case")
+
+
+def test_integrate_refuses_a_coarse_sweep():
+    volts = np.linspace(0.0, 1.0, 5)
+    spike = np.array([1, 1, 40, 1, 1]) * FF
+    with pytest.raises(OpalError, match="too coarse"):
+        references.integrate(volts, spike, "case")
+
+
+def test_spread_crowds_where_the_output_moves():
+    volts = np.linspace(0.36, 1.44, 401)
+    output = 1.8 / (1 + np.exp((volts - 0.9) / 0.01))
+    places = references.spread(volts, output, (0.36, 1.44), 1.8, 41)
+    assert places[0] == 0.36 and places[-1] == 1.44
+    near = np.sum(np.abs(places - 0.9) < 0.05)
+    assert near > 41 * 0.1 / 1.08 * 3
+
+
+def test_spread_refuses_an_empty_curve():
+    with pytest.raises(OpalError):
+        references.spread(np.array([0.5, 0.5]), np.array([1.0, 1.0]), (0.5, 0.5), 1.8, 5)
+
+
+def test_missing_ac_point_fails():
+    with pytest.raises(OpalError, match="missing"):
+        session.parse_values("k0_0_c = 2e-15\n", ["k0_0_c", "k0_0_q"])
+
+
+def test_failed_ac_point_fails():
+    log = "k0_0_c = 2e-15\nk0_0_q = nan\n"
+    with pytest.raises(OpalError):
+        session.parse_values(log, ["k0_0_c", "k0_0_q"])
+
+
+# ----------------------------------------------------------------------
+# Hand calculations in ngspice
+# ----------------------------------------------------------------------
+
+def ac_capacitance(tmp_path, circuit: list[str]) -> float:
+    if shutil.which("ngspice") is None:
+        raise OpalError("ngspice is not on PATH")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    deck = ["* hand case", "vin in 0 dc 0.9 ac 1", *circuit, ".control",
+            *references.ac_point("h", "vin", "out"), "quit", ".endc", ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    return session.parse_values(done.stdout + done.stderr, ["h_c", "h_q"])["h_c"]
+
+
+@pytest.mark.spice
+def test_ac_point_on_an_ideal_capacitor(tmp_path):
+    value = ac_capacitance(tmp_path, ["cpin in 0 10f", "rout out 0 1k"])
+    assert value == pytest.approx(10 * FF, rel=0.005, abs=0)
+    assert abs(value / (5 * FF) - 1) > 0.005 and abs(value / (20 * FF) - 1) > 0.005
+
+
+@pytest.mark.spice
+def test_ac_point_on_a_miller_capacitor(tmp_path):
+    # Gain -9 across 1 fF is seen at the input as 1 fF times (1 + 9).
+    value = ac_capacitance(tmp_path, ["eamp out 0 in 0 -9", "cmiller in out 1f"])
+    assert value == pytest.approx(10 * FF, rel=0.005, abs=0)
+    assert abs(value / (1 * FF) - 1) > 0.5
