@@ -13,7 +13,7 @@ import numpy as np
 from . import characterise, kits, references, results
 from .errors import OpalError
 
-REFERENCES = ("ac", "edge")
+REFERENCES = ("ac", "edge", "chain")
 BINS       = (-100, -75, -50, -25, 0, 25, 50, 75, 100)   # error as a share of its bound, percent
 
 
@@ -35,6 +35,8 @@ def cell_job(kit: str, cell: str, chosen: tuple) -> list:
     if "edge" in chosen:
         library = characterise.BUILD / "lib" / kit / found.plan.corner.name / f"{cell}.lib"
         comparisons += references.edge_reference(found, library)
+    if "chain" in chosen:
+        comparisons += references.chain_reference(found)
     return comparisons
 
 
@@ -47,6 +49,9 @@ def expected(cells: list[tuple], chosen: tuple) -> dict:
             found[(kit, "ac", cell)] = 4 * len(kits.kit_cell(known, kits.corner(known, None), cell).inputs)
         if "edge" in chosen:
             found[(kit, "edge", cell)] = 2
+        if "chain" in chosen:
+            known = kits.kit(kit)
+            found[(kit, "chain", cell)] = 2 * len(kits.kit_cell(known, kits.corner(known, None), cell).inputs)
     return found
 
 
@@ -77,18 +82,20 @@ def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=No
 # ----------------------------------------------------------------------
 
 def table(comparisons: list) -> list[str]:
-    lines = [f"{'ref':<5}{'cell':<26}{'pin':<5}{'n/p':<5}{'state':<14}{'edge':<6}{'role':<10}"
-             f"{'project fF':>11}{'reference fF':>13}{'error %':>9}{'bound fF':>10}  result"]
+    unit = comparisons[0].unit if comparisons else "fF"
+    lines = [f"{'ref':<6}{'cell':<26}{'pin':<5}{'n/p':<5}{'state':<14}{'edge':<6}{'role':<18}"
+             f"{'project ' + unit:>11}{'reference ' + unit:>13}{'error %':>9}{'bound ' + unit:>10}  result"]
     for item in comparisons:
-        lines.append(f"{item.reference:<5}{item.cell:<26}{item.pin:<5}{item.position:<5}{item.state:<14}{item.edge:<6}"
-                     f"{item.role:<10}{item.project * 1e15:>11.4f}{item.value * 1e15:>13.4f}{item.error_pct:>9.2f}"
-                     f"{item.allowed * 1e15:>10.4f}  {verdict(item)}")
+        lines.append(f"{item.reference:<6}{item.cell:<26}{item.pin:<5}{item.position:<5}{item.state:<14}{item.edge:<6}"
+                     f"{item.role:<18}{item.project * item.scale:>11.4f}{item.value * item.scale:>13.4f}"
+                     f"{item.error_pct:>9.2f}{item.allowed * item.scale:>10.4f}  {verdict(item)}")
     return lines
 
 
 def verdict(item) -> str:
     if item.gated:
-        return "pass" if item.passed else "FAIL"
+        aim = f", listed miss of the {item.aim_pct:g} % aim" if item.past_aim else ""
+        return ("pass" if item.passed else "FAIL") + aim
     return ("within" if item.passed else "listed miss") + f", not gated: {item.note}"
 
 
@@ -136,9 +143,26 @@ def png(values: np.ndarray, title: str, path: Path) -> Path:
     return path
 
 
+def write_csv(comparisons: list, path: Path) -> Path:
+    import pandas as pd
+
+    rows = [{"kit": item.kit, "reference": item.reference, "cell": item.cell, "pin": item.pin, "position": item.position,
+             "state": item.state, "edge": item.edge, "role": item.role, "unit": item.unit,
+             "project": item.project * item.scale, "reference_value": item.value * item.scale,
+             "error_pct": item.error_pct, "allowed": item.allowed * item.scale, "gated": item.gated,
+             "passed": item.passed, "past_aim": item.past_aim, "note": item.note} for item in comparisons]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    pd.DataFrame(rows).to_csv(temporary, index=False, float_format="%.6g")
+    temporary.replace(path)
+    return path
+
+
 def summary(comparisons: list, failures: list, wanted: dict, folder: Path, stream=None) -> int:
     """Print every table and histogram; the status is 1 when a bound is missed or a comparison is absent."""
     stream = stream or sys.stdout
+    if comparisons:
+        write_csv(comparisons, folder / "comparisons.csv")
     status = 1 if failures else 0
     for failure in failures:
         print(f"check: error: {failure}", file=sys.stderr)
@@ -155,14 +179,14 @@ def summary(comparisons: list, failures: list, wanted: dict, folder: Path, strea
                 continue
             gated = [item for item in group if item.gated]
             missed = [item for item in gated if not item.passed]
-            listed = [item for item in group if not item.gated and not item.passed]
+            listed = [item for item in group if (not item.gated and not item.passed) or item.past_aim]
             status = max(status, 1 if missed else 0)
             top = worst(gated) if gated else worst(group)
             print(f"\n{kit} {reference} reference: {len(gated) - len(missed)} of {len(gated)} gated comparisons within "
                   f"bound, worst {top.cell} {top.pin} {top.edge} {top.role} at {top.error_pct:+.2f} %; "
-                  f"{len(group) - len(gated)} not gated, {len(listed)} of them listed misses", file=stream)
+                  f"{len(group) - len(gated)} not gated; {len(listed)} listed misses", file=stream)
             print("\n".join(table(group)), file=stream)
             print("\n".join(histogram(shares(group))), file=stream)
-            path = png(shares(group), f"{kit} {reference} capacitance reference", folder / f"{kit}_{reference}.png")
+            path = png(shares(group), f"{kit} {reference} reference", folder / f"{kit}_{reference}.png")
             print(f"wrote {path}", file=stream)
     return status

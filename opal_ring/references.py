@@ -43,6 +43,18 @@ class Comparison:
     bound_abs: float
     gated: bool = True
     note: str = ""
+    unit: str = "fF"
+    aim_pct: float | None = None
+    ratio: float | None = None          # gate by ratio in place of the bounds
+    other: float | None = None          # the project's figure for the other edge
+
+    @property
+    def past_aim(self) -> bool:
+        return self.aim_pct is not None and abs(self.error_pct) > self.aim_pct
+
+    @property
+    def scale(self) -> float:
+        return {"fF": 1e15, "ps": 1e12}[self.unit]
 
     @property
     def error(self) -> float:
@@ -54,10 +66,16 @@ class Comparison:
 
     @property
     def allowed(self) -> float:
+        if self.ratio is not None:
+            return (self.ratio - 1) * abs(self.value)
         return max(self.bound_pct / 100 * abs(self.value), self.bound_abs)
 
     @property
     def passed(self) -> bool:
+        if self.ratio is not None:
+            spread = max(self.project / self.value, self.value / self.project)
+            nearer = self.other is None or abs(self.project - self.value) < abs(self.other - self.value)
+            return spread < self.ratio and nearer
         return abs(self.error) <= self.allowed
 
 
@@ -321,4 +339,72 @@ def edge_reference(results: CellResults, library: Path) -> list[Comparison]:
             raise OpalError(f"{plan.label} {pin} {edge}: the per-edge charge gives {value!r} F")
         found.append(Comparison(plan.kit.name, "edge", plan.cell.name, pin, position(results, pin),
                                 logic.state_text(state), edge, "switching", written[pin][edge], value, EDGE_BOUND_PCT, 0.0))
+    return found
+
+
+# ----------------------------------------------------------------------
+# Self-loaded slew against a chain
+# ----------------------------------------------------------------------
+
+CHAIN_STAGES    = 7          # identical stages; the slews are read at the fifth output
+CHAIN_READ      = 5
+# The chain gate catches a swapped edge or a factor of 2: the chain's slew must lie within a factor of 1.5
+# of the self-loaded slew, and nearer to it than to the other edge's where the two edges are that far apart. A lumped capacitor measured under an
+# ideal ramp loads the tables less than a real next stage does, and that model error is listed against
+# the aim rather than gated.
+CHAIN_RATIO     = 1.5
+CHAIN_AIM_PCT   = 10.0
+
+
+def chain_deck(results: CellResults, pin: str) -> tuple[str, list[str]]:
+    plan = results.plan
+    vdd, header, output = plan.corner.vdd, plan.header, plan.cell.outputs[0]
+    figure = results.pins[pin]
+    state = dict(figure.ring_state)
+    slew = figure.self_loaded["rise"]
+    ramp = characterise.ramp_time(plan, slew, "rise")
+    start = characterise.LEAD_TIME
+    settle = characterise.settle_time(2 * characterise.PARASITIC_LOAD) * CHAIN_STAGES
+    second = start + ramp + settle
+    stop = second + ramp + settle
+    lines = [f"vin s0 0 pwl(0 0 {start:.6e} 0 {start + ramp:.6e} {vdd} {second:.6e} {vdd} {second + ramp:.6e} 0)"]
+    lines += [f"vside__{side.lower()} side__{side.lower()} 0 dc {vdd * level}" for side, level in state.items()]
+    for stage in range(CHAIN_STAGES):
+        nets = {side: f"side__{side.lower()}" for side in state} | {pin: f"s{stage}", output: f"s{stage + 1}"}
+        lines.append(instance(plan, f"xstage{stage}", nets))
+    lines.append(instance(plan, "xend", {side: f"side__{side.lower()}" for side in state} | {pin: f"s{CHAIN_STAGES}",
+                                                                                            output: "end"}))
+    node, names, control = f"s{CHAIN_READ}", [], []
+    for edge in ("rise", "fall"):
+        low, high = header.slew_lower[edge] * vdd, header.slew_upper[edge] * vdd
+        first, last = (low, high) if edge == "rise" else (high, low)
+        name = f"slew_{edge}"
+        control.append(f"meas tran {name} trig v({node}) val={first:.6g} {edge}=1 td={start:.6e} "
+                       f"targ v({node}) val={last:.6g} {edge}=1 td={start:.6e}")
+        names.append(name)
+    step = stop / EDGE_STEPS
+    body = "\n".join(lines)
+    deck = render("chain.sp", plan, pin=pin, bench=body, step=f"{step / 10:.4e}", stop=f"{stop:.6e}",
+                  step_max=f"{step:.4e}", measures="\n".join(control))
+    return deck, names
+
+
+def chain_reference(results: CellResults) -> list[Comparison]:
+    """Self-loaded slews of each pin against the settled slews of a chain of the same cell."""
+    plan, found = results.plan, []
+    for pin, figure in results.pins.items():
+        deck, names = chain_deck(results, pin)
+        folder = characterise.BUILD / "check" / "runs" / plan.kit.name / plan.corner.name / f"{plan.cell.name}.{pin}.chain"
+        values = run_cached(deck, plan, folder, names)["values"]
+        derate = plan.header.slew_derate
+        for edge in ("rise", "fall"):
+            measured = values[f"slew_{edge}"] / derate
+            if measured <= 0:
+                raise OpalError(f"{plan.label} {pin}: the chain gives a {edge} slew of {measured!r} s")
+            other = figure.self_loaded["fall" if edge == "rise" else "rise"]
+            apart = max(other, figure.self_loaded[edge]) / min(other, figure.self_loaded[edge]) >= CHAIN_RATIO
+            found.append(Comparison(plan.kit.name, "chain", plan.cell.name, pin, position(results, pin),
+                                    logic.state_text(figure.ring_state), edge, "self-loaded slew",
+                                    figure.self_loaded[edge], measured, 0.0, 0.0, unit="ps", aim_pct=CHAIN_AIM_PCT,
+                                    ratio=CHAIN_RATIO, other=other if apart else None))
     return found

@@ -148,7 +148,49 @@ def datasheet(build: Path, root: Path) -> str:
                      "worst arc error": f"{figures['worst_pct']:.2f} % ({figures['worst_ps']:.2f} ps)",
                      "worst item": figures["worst"]})
     lines += markdown(pd.DataFrame(rows))
+    lines += references_section(build)
     return "\n".join(lines) + "\n"
+
+
+REFERENCE_TEXT = {
+    "ac": "small-signal AC capacitance against the slow-ramp charge (5 % or 0.1 fF)",
+    "edge": "per-edge charge from ngspice's own integration against the written Liberty (1 %)",
+    "chain": "self-loaded slew against a chain of the same cell (factor 1.5, aim 10 %)",
+}
+
+
+def references_section(build: Path) -> list[str]:
+    path = build / "check" / "comparisons.csv"
+    if not path.is_file():
+        raise OpalError(f"{path} is missing; run opal-ring check --spice first")
+    found = pd.read_csv(path)
+    lines = ["", "## 4 References", "",
+             "The references of `opal-ring check --spice` gave the figures below. A held state in which a stack node "
+             "floats is compared but not gated, because its DC operating point rests on leakage while the transient "
+             "keeps the node's charge. Such rows and the misses of the chain's aim are listed in section 5.", ""]
+    rows = []
+    for (kit, reference), group in found.groupby(["kit", "reference"], sort=False):
+        gated = group[group["gated"]]
+        worst = gated.loc[gated["error_pct"].abs().idxmax()] if len(gated) else None
+        rows.append({"kit": kit, "reference": REFERENCE_TEXT.get(reference, reference),
+                     "gated": f"{int(gated['passed'].sum())} of {len(gated)} pass",
+                     "worst gated error %": f"{worst['error_pct']:+.2f}" if worst is not None else "-",
+                     "worst item": f"{worst['cell']} {worst['pin']} {worst['edge']} {worst['role']}" if worst is not None else "-",
+                     "not gated": int((~group["gated"]).sum())})
+    lines += markdown(pd.DataFrame(rows))
+    listed = found[(~found["gated"] & ~found["passed"]) | found["past_aim"]]
+    lines += ["", "## 5 Listed misses", "",
+              "Each comparison below missed its bound or aim and does not fail CI, for the reason given in section 4.", ""]
+    if listed.empty:
+        lines.append("There is none in this run.")
+    else:
+        shown = listed[["kit", "reference", "cell", "pin", "state", "edge", "role", "project", "reference_value",
+                        "error_pct", "unit", "note"]].copy()
+        for column in ("project", "reference_value", "error_pct"):
+            shown[column] = shown[column].map(lambda value: f"{value:.3f}")
+        shown["note"] = shown["note"].fillna("")
+        lines += markdown(shown)
+    return lines
 
 
 def write(build: Path, root: Path, path: Path) -> Path:

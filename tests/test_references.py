@@ -171,3 +171,67 @@ def test_ac_point_on_a_miller_capacitor(tmp_path):
     value = ac_capacitance(tmp_path, ["eamp out 0 in 0 -9", "cmiller in out 1f"])
     assert value == pytest.approx(10 * FF, rel=0.005, abs=0)
     assert abs(value / (1 * FF) - 1) > 0.5
+
+
+# ----------------------------------------------------------------------
+# Floating stack nodes and the chain aim
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+from opal_ring import netlist
+
+CASES = Path(__file__).parent / "cases" / "extract"
+SKY130 = ({"VPWR", "VPB"}, {"VGND", "VNB"})
+
+
+def nand3():
+    return netlist.read_subckt(CASES / "sky130_fd_sc_hd__nand3_1.spice", "sky130_fd_sc_hd__nand3_1")
+
+
+@pytest.mark.parametrize("pin, state, floating", [
+    ("A", {"B": 1, "C": 1}, []),
+    ("C", {"A": 1, "B": 1}, []),
+    ("A", {"B": 1, "C": 0}, ["a_109_47#", "a_193_47#"]),
+    ("B", {"A": 0, "C": 1}, ["a_193_47#"]),
+    ("C", {"A": 0, "B": 1}, ["a_109_47#", "a_193_47#"]),
+])
+def test_floating_nets_of_nand3(pin, state, floating):
+    assert netlist.floating_nets(nand3(), pin, state, "Y", *SKY130) == floating
+
+
+def test_floating_nets_need_known_gates():
+    with pytest.raises(OpalError):
+        netlist.floating_nets(nand3(), "A", {"B": 1, "Z": 0}, "Y", *SKY130)
+
+
+def chain(project, value, other):
+    return Comparison("sky130", "chain", "cell", "A", "0/0", "B=1", "rise", "self-loaded slew", project, value, 0.0,
+                      0.0, unit="ps", aim_pct=references.CHAIN_AIM_PCT, ratio=references.CHAIN_RATIO, other=other)
+
+
+def test_chain_aim_is_listed_not_failed(tmp_path, capsys):
+    item = chain(30e-12, 34.5e-12, 50e-12)
+    assert item.passed and item.past_aim
+    assert check.summary([item], [], {}, tmp_path) == 0
+    assert "listed miss of the 10 % aim" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_chain_gate_catches_a_factor_of_two(factor):
+    assert chain(30e-12, 30e-12, 60e-12).passed
+    assert not chain(30e-12 * factor, 30e-12, 60e-12).passed
+
+
+@pytest.mark.parametrize("ratio", [1.49, 1.51])
+def test_chain_gate_just_inside_and_past_its_ratio(ratio):
+    assert chain(30e-12, 30e-12 * ratio, 100e-12).passed == (ratio < 1.5)
+    assert chain(30e-12 * ratio, 30e-12, 100e-12).passed == (ratio < 1.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_chain_gate_catches_a_swapped_edge(order):
+    rise, fall = (30e-12, 60e-12)[::order]
+    chain_rise = rise * 1.1
+    assert chain(rise, chain_rise, fall).passed
+    assert not chain(fall, chain_rise, rise).passed

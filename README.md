@@ -21,11 +21,15 @@ The commands built so far are listed below.
 | command | produces |
 |---|---|
 | `opal-ring caps --kit K --cell CELL [--cell ...] [--built] [--extracted] [--corner C] [--jobs N]` | the pin table on standard output, build/lib/K/CORNER/CELL.lib and build/results/K/CORNER/CELL.csv |
+| `opal-ring check --spice [--kit K] [--cell CELL] [--reference ac\|edge\|chain]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png and build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
+| `opal-ring report [--out doc/characterisation.md]` | the characterisation datasheet, from the last characterisation, check and sign-off run |
 | `opal-ring pending [--file signoff/pending]` | the list of unmet figures; exit 1 when a row parks an accuracy check |
 
-`--built` takes every cell of the kit characterised so far. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `ring`, `vro` and `check` are not built yet and stop with a message.
+`--built` takes every cell of the kit characterised so far. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `ring`, `vro` and `check --sta` are not built yet and stop with a message.
 
 The pin table gives, for each pin and edge, the stack position in the pull-down and pull-up networks (0 is next to the output), the switching capacitance in the ring state, the held capacitance in the nearest holding state, and the Miller part in fF and in percent, all at the self-loaded slew.
+
+`check --spice` holds the characterisation to three references. The small-signal AC reference integrates the pin's AC capacitance over DC points between the slew thresholds and compares it with the slow-ramp charge, in the ring state and the nearest holding states, within 5 % or 0.1 fF. The per-edge reference integrates the charge with ngspice's own `.meas integ` in a fresh deck at the self-loaded slew and compares it with the written rise_capacitance and fall_capacitance within 1 %. The chain reference compares each self-loaded slew with the settled slew of a chain of the same cell.
 
 ## 3 Runs
 
