@@ -55,17 +55,17 @@ library (opal_ring_sg13g2_nand2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00282859;
-      rise_capacitance : 0.00260345;
-      fall_capacitance : 0.00282859;
+      capacitance : 0.00285065;
+      rise_capacitance : 0.0026474;
+      fall_capacitance : 0.00285065;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00292338;
-      rise_capacitance : 0.00292338;
-      fall_capacitance : 0.00277677;
+      capacitance : 0.0029481;
+      rise_capacitance : 0.0029481;
+      fall_capacitance : 0.0027754;
     }
     pin (Y) {
       direction : output;

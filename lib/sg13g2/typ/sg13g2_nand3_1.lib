@@ -55,25 +55,25 @@ library (opal_ring_sg13g2_nand3_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00296768;
-      rise_capacitance : 0.00259681;
-      fall_capacitance : 0.00296768;
+      capacitance : 0.00300216;
+      rise_capacitance : 0.0026191;
+      fall_capacitance : 0.00300216;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00288721;
-      rise_capacitance : 0.00279605;
-      fall_capacitance : 0.00288721;
+      capacitance : 0.00290576;
+      rise_capacitance : 0.00280488;
+      fall_capacitance : 0.00290576;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00306034;
-      rise_capacitance : 0.00306034;
-      fall_capacitance : 0.00283554;
+      capacitance : 0.00306839;
+      rise_capacitance : 0.00306839;
+      fall_capacitance : 0.00284446;
     }
     pin (Y) {
       direction : output;

@@ -55,17 +55,17 @@ library (opal_ring_sg13g2_nor2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00290867;
-      rise_capacitance : 0.00290867;
-      fall_capacitance : 0.00278262;
+      capacitance : 0.00292028;
+      rise_capacitance : 0.00292028;
+      fall_capacitance : 0.0027989;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00306702;
-      rise_capacitance : 0.00306702;
-      fall_capacitance : 0.00244168;
+      capacitance : 0.00309914;
+      rise_capacitance : 0.00309914;
+      fall_capacitance : 0.00249113;
     }
     pin (Y) {
       direction : output;

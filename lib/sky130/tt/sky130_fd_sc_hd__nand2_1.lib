@@ -65,17 +65,17 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00213677;
-      rise_capacitance : 0.00213677;
-      fall_capacitance : 0.00210515;
+      capacitance : 0.00213932;
+      rise_capacitance : 0.00213932;
+      fall_capacitance : 0.00210895;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00233774;
-      rise_capacitance : 0.00233774;
-      fall_capacitance : 0.00210646;
+      capacitance : 0.00234091;
+      rise_capacitance : 0.00234091;
+      fall_capacitance : 0.00210731;
     }
     pin (Y) {
       direction : output;

@@ -65,25 +65,25 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00213103;
-      rise_capacitance : 0.00208708;
-      fall_capacitance : 0.00213103;
+      capacitance : 0.00213701;
+      rise_capacitance : 0.00208749;
+      fall_capacitance : 0.00213701;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00227198;
-      rise_capacitance : 0.00227198;
-      fall_capacitance : 0.00218415;
+      capacitance : 0.00228871;
+      rise_capacitance : 0.00228871;
+      fall_capacitance : 0.00218681;
     }
     pin (C) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00234997;
-      rise_capacitance : 0.00234997;
-      fall_capacitance : 0.00213275;
+      capacitance : 0.00236085;
+      rise_capacitance : 0.00236085;
+      fall_capacitance : 0.00213393;
     }
     pin (Y) {
       direction : output;
