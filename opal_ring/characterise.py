@@ -12,7 +12,7 @@ import numpy as np
 
 from . import cache, kits, logic, measure, netlist
 from .errors import OpalError
-from .logic import State
+from .logic import CLAMPED, State
 
 DECKS = Path(__file__).parent / "decks"
 BUILD = Path(os.environ.get("OPAL_RING_BUILD", "build"))
@@ -31,13 +31,16 @@ SETTLE_TAUS     = 6
 SETTLE_FLOOR    = 0.3e-9     # s
 PARASITIC_LOAD  = 5e-15      # F, added to the load when sizing the window
 STEPS_PER_RUN   = 500        # least time points of one transient
+CLAMP_STEP      = 20e-12     # s, the clamped output's move between edges
 SETTLED_SHARE   = 0.02       # of the supply, output level before the next edge
 
 
 # Cells characterised so far; the rest of each kit's set stands on signoff/pending
 BUILT = {
-    "sky130": ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__nand2_1"),
-    "sg13g2": ("sg13g2_nor2_1", "sg13g2_nand3_1", "sg13g2_nand2_1"),
+    "sky130": ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor3_2",
+               "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__o211ai_1", "sky130_fd_sc_hd__inv_8"),
+    "sg13g2": ("sg13g2_nor2_1", "sg13g2_nand3_1", "sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_a21oi_1",
+               "sg13g2_nand2_1"),
 }
 
 
@@ -60,6 +63,7 @@ class Point:
     output: str = ""
     sense: str = ""
     holding: bool = False
+    clamped: bool = False
 
 
 @dataclasses.dataclass
@@ -138,13 +142,11 @@ def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
             for i, slew in enumerate(slews):
                 for j, load in enumerate(loads):
                     points.append(Point(f"a{len(points)}", "arc", pin, state, float(slew), float(load), output, arc.sense))
-        for holding, group in ((False, pin_states.sensitizing), (True, pin_states.holding)):
+        for holding, group in ((False, pin_states.sensitizing), (True, pin_states.holding or (CLAMPED,))):
             for state in group:
                 for slew in [*cap_slews, SLOW_SLEW]:
                     points.append(Point(f"c{len(points)}", "cap", pin, state, float(slew), 0.0, output,
-                                        pin_states.sense, holding))
-    if not pin_states.holding and len(cell.inputs) == 1:
-        raise OpalError(f"{cell_name}: a single-input cell needs the clamped held measurement, which is not built yet")
+                                        pin_states.sense, holding, state == CLAMPED))
 
     functions = {output: function}
     dc_vectors = list(logic.vectors(list(cell.inputs)))
@@ -189,7 +191,9 @@ def node(bench: str, pin: str) -> str:
 
 
 def bench(point: Point) -> str:
-    return "n" if point.kind == "arc" else f"c_{point.pin.lower()}"
+    if point.kind == "arc":
+        return "n"
+    return f"{'h' if point.clamped else 'c'}_{point.pin.lower()}"
 
 
 def instance(plan: Plan, name: str, mapping: dict) -> str:
@@ -213,7 +217,16 @@ def output_edge(sense: str, input_edge: str) -> str:
 
 
 def benches(plan: Plan) -> list[str]:
-    return ["n", *(f"c_{pin.lower()}" for pin in sorted({point.pin for point in plan.points if point.kind == "cap"}))]
+    return ["n", *sorted({bench(point) for point in plan.points if point.kind == "cap"})]
+
+
+def clamp_wave(plan: Plan, point: Point) -> str:
+    """The output held at its level before each edge, moved between the edges."""
+    vdd, function = plan.corner.vdd, plan.functions[point.output]
+    first, second, stop, _ = pulse(plan, point)
+    middle = (first + ramp_time(plan, point.slew, "rise") + second) / 2
+    before, after = vdd * function({point.pin: 0}), vdd * function({point.pin: 1})
+    return (f"0 {before} {middle:.6e} {before} {middle + CLAMP_STEP:.6e} {after} {stop * 2:.6e} {after}")
 
 
 def point_lines(plan: Plan, point: Point, sources: dict) -> tuple[list[str], list[str]]:
@@ -230,6 +243,12 @@ def point_lines(plan: Plan, point: Point, sources: dict) -> tuple[list[str], lis
         if sources.get(source) != text:
             lines.append(f"alter @{source}[pwl] = [ {text} ]")
             sources[source] = text
+    if point.clamped:
+        wanted = {f"vclamp_{point.pin.lower()}": clamp_wave(plan, point)}
+        for source, text in wanted.items():
+            if sources.get(source) != text:
+                lines.append(f"alter @{source}[pwl] = [ {text} ]")
+                sources[source] = text
     if point.kind == "arc" and sources.get("cload") != point.load:
         lines.append(f"alter cload = {point.load:.6e}")
         sources["cload"] = point.load
@@ -259,9 +278,10 @@ def point_lines(plan: Plan, point: Point, sources: dict) -> tuple[list[str], lis
         names += [f"{point.name}_v1", f"{point.name}_v2"]
     else:
         lines.append(f"wrdata {point.name}.txt v({source}) i(v{source}) v({out})")
-        lines += [f"meas tran {point.name}_v1 find v({out}) at={second:.6e}",
-                  f"meas tran {point.name}_v2 find v({out}) at={stop:.6e}"]
-        names += [f"{point.name}_v1", f"{point.name}_v2"]
+        if not point.clamped:
+            lines += [f"meas tran {point.name}_v1 find v({out}) at={second:.6e}",
+                      f"meas tran {point.name}_v2 find v({out}) at={stop:.6e}"]
+            names += [f"{point.name}_v1", f"{point.name}_v2"]
     lines.append("destroy all")
     return lines, names
 
@@ -294,8 +314,12 @@ def render(plan: Plan) -> tuple[str, list[str], list[str]]:
     # Each pin has its own pair, because the load copy is driven on the measured pin.
     cap_bench = []
     for name in benches(plan)[1:]:
-        pin = next(pin for pin in cell.inputs if f"c_{pin.lower()}" == name)
+        pin = next(pin for pin in cell.inputs if name[2:] == pin.lower())
         inputs = {other: node(name, other) for other in cell.inputs}
+        if name.startswith("h_"):
+            cap_bench.append(instance(plan, f"xclamped_{pin.lower()}", inputs | {output: node(name, output)}))
+            cap_bench.append(f"vclamp_{pin.lower()} {node(name, output)} 0 pwl({constant(0)})")
+            continue
         cap_bench.append(instance(plan, f"xcap_{pin.lower()}", inputs | {output: node(name, output)}))
         cap_bench.append(instance(plan, f"xload_{pin.lower()}", inputs | {pin: node(name, output), output: node(name, "load")}))
 
@@ -400,6 +424,8 @@ def settled(plan: Plan, values: dict) -> None:
     vdd = plan.corner.vdd
     function = plan.functions[plan.cell.outputs[0]]
     for point in plan.points:
+        if point.clamped:
+            continue
         state = dict(point.state)
         before = function(state | {point.pin: 1})
         after = function(state | {point.pin: 0})
@@ -415,3 +441,25 @@ def settled(plan: Plan, values: dict) -> None:
         if abs(value - function(vector) * vdd) > 0.1 * vdd:
             raise OpalError(f"{plan.label}: at {logic.state_text(tuple(vector.items()))} the output sits at {value:.4g} V, "
                             f"but the function {function.text!r} gives {function(vector)}")
+
+
+# ----------------------------------------------------------------------
+# Direct runs at chosen points
+# ----------------------------------------------------------------------
+
+def direct(kit_name: str, cell: str, pin: str, at: list[tuple[float, float]], state=None) -> tuple[Plan, dict]:
+    """One session of arc points at the (slew, load) pairs given, in the ring state unless STATE is given."""
+    job = session(kit_name, cell)
+    base = job.plan
+    if pin not in base.cell.inputs:
+        raise OpalError(f"{cell} has no input {pin}; its inputs are {', '.join(base.cell.inputs)}")
+    arcs = [arc for arc in base.arcs if arc.pin == pin and (state is None or arc.state == state)]
+    if not arcs:
+        raise OpalError(f"{cell} {pin} has no arc in that state")
+    points = [Point(f"a{index}", "arc", pin, arc.state, float(slew), float(load), arc.output, arc.sense)
+              for arc in arcs for index, (slew, load) in enumerate(at, start=len(at) * arcs.index(arc))]
+    probe = dataclasses.replace(base, points=points, arcs=arcs)
+    deck, names, files = render(probe)
+    folder = BUILD / "runs" / base.kit.name / base.corner.name / f"{cell}.direct"
+    entry, _ = run(Session(probe, deck, names, files, folder))
+    return probe, entry["values"]

@@ -83,10 +83,10 @@ def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=No
 
 def table(comparisons: list) -> list[str]:
     unit = comparisons[0].unit if comparisons else "fF"
-    lines = [f"{'ref':<6}{'cell':<26}{'pin':<5}{'n/p':<5}{'state':<14}{'edge':<6}{'role':<18}"
+    lines = [f"{'ref':<6}{'cell':<26}{'pin':<5}{'n/p':<5}{'state':<16}{'edge':<6}{'role':<18}"
              f"{'project ' + unit:>11}{'reference ' + unit:>13}{'error %':>9}{'bound ' + unit:>10}  result"]
     for item in comparisons:
-        lines.append(f"{item.reference:<6}{item.cell:<26}{item.pin:<5}{item.position:<5}{item.state:<14}{item.edge:<6}"
+        lines.append(f"{item.reference:<6}{item.cell:<26}{item.pin:<5}{item.position:<5}{item.state:<16}{item.edge:<6}"
                      f"{item.role:<18}{item.project * item.scale:>11.4f}{item.value * item.scale:>13.4f}"
                      f"{item.error_pct:>9.2f}{item.allowed * item.scale:>10.4f}  {verdict(item)}")
     return lines

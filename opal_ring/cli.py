@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, check, kits, liberty, logic, pending, report, results, runs
+from . import characterise, check, kits, liberty, logic, mapping, pending, report, results, runs
 from .errors import OpalError
 
 
@@ -88,6 +88,44 @@ def check_references(arguments) -> int:
     return check.summary(comparisons, failures, check.expected(cells, chosen), characterise.BUILD / "check")
 
 
+def probe(arguments) -> int:
+    at = []
+    for text in arguments.at:
+        try:
+            slew, load = (float(value) for value in text.split(":"))
+        except ValueError:
+            raise OpalError(f"--at takes SLEW:LOAD in seconds and farads, not {text!r}") from None
+        at.append((slew, load))
+    job = characterise.session(arguments.kit, arguments.cell)
+    entry, _ = characterise.run(job)
+    found = results.assemble(job.plan, entry)
+    plan, values = characterise.direct(arguments.kit, arguments.cell, arguments.pin, at)
+    print(f"{'state':<16}{'table':<17}{'slew ps':>9}{'load fF':>9}{'table ps':>10}{'ngspice ps':>11}{'error %':>9}")
+    for point in plan.points:
+        arc = next(arc for arc in found.tables if (arc.pin, arc.state) == (point.pin, point.state))
+        for tag, in_edge in (("1", "rise"), ("2", "fall")):
+            edge = characterise.output_edge(arc.sense, in_edge)
+            for name, measured in ((f"cell_{edge}", values[f"{point.name}_d{tag}"]),
+                                   (f"{edge}_transition", values[f"{point.name}_t{tag}"] / plan.header.slew_derate)):
+                table, _ = found.tables[arc][name].lookup(point.slew, point.load)
+                print(f"{logic.state_text(arc.state):<16}{name:<17}{point.slew * 1e12:>9.1f}{point.load * 1e15:>9.2f}"
+                      f"{table * 1e12:>10.2f}{measured * 1e12:>11.2f}{100 * (table / measured - 1):>9.2f}")
+    return 0
+
+
+def map_library(arguments) -> int:
+    kit = kits.kit(arguments.kit)
+    corner = kits.corner(kit, arguments.corner)
+    folder = characterise.BUILD / "lib" / kit.name / corner.name
+    libraries = sorted(folder.glob("*.lib"))
+    if not libraries:
+        raise OpalError(f"{folder} holds no Liberty file; run opal-ring caps --kit {kit.name} --built first")
+    found = mapping.map_design(kit.name, libraries, Path(arguments.design), arguments.top)
+    print(f"{kit.name} {corner.name}: {arguments.top} mapped with {len(libraries)} written cells")
+    print(mapping.report(found))
+    return 0
+
+
 def report_sheet(arguments) -> int:
     path = report.write(characterise.BUILD, Path.cwd(), Path(arguments.out))
     print(f"wrote {path}")
@@ -127,6 +165,20 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--reference", action="append", choices=check.REFERENCES, help="ac or edge; both by default")
     command.add_argument("--jobs", type=int, help="cells at once; the core count by default")
     command.set_defaults(handler=check_references)
+
+    command = commands.add_parser("probe", help="direct ngspice runs of one pin's arcs against its tables")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--cell", required=True)
+    command.add_argument("--pin", required=True)
+    command.add_argument("--at", action="append", required=True, help="SLEW:LOAD in seconds and farads; may repeat")
+    command.set_defaults(handler=probe)
+
+    command = commands.add_parser("map", help="map a small design with Yosys onto a kit's written cells")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corner")
+    command.add_argument("--design", default="tests/cases/mapping/adder2.v")
+    command.add_argument("--top", default="adder2")
+    command.set_defaults(handler=map_library)
 
     command = commands.add_parser("report", help="write the characterisation datasheet from the last run")
     command.add_argument("--out", default="doc/characterisation.md")

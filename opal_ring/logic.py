@@ -10,6 +10,9 @@ from .errors import OpalError
 
 State = tuple[tuple[str, int], ...]
 
+# A single-input cell has no holding state, so its held figure is taken with the output clamped.
+CLAMPED: State = (("clamped_output", 1),)
+
 _TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][\w\[\]]*)|(?P<const>[01])|(?P<op>[!()&|*+^'])|(?P<space>))")
 
 
@@ -142,6 +145,8 @@ class PinStates:
 
 
 def state_text(state: State) -> str:
+    if state == CLAMPED:
+        return "output clamped"
     return " ".join(f"{pin}={level}" for pin, level in state) or "-"
 
 

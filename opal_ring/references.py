@@ -14,6 +14,7 @@ import numpy as np
 from . import cache, characterise, logic, netlist
 from .characterise import DECKS, Plan, constant, instance
 from .errors import OpalError
+from .logic import CLAMPED
 from .results import CellResults
 
 AC_FREQUENCY    = 1e3        # Hz, far below the output pole at the highest gain
@@ -91,11 +92,13 @@ def supplies(plan: Plan) -> str:
     return f"vvdd vdd 0 {plan.corner.vdd}"
 
 
-def bench(plan: Plan, tag: str, pin: str, state, driven: str) -> list[str]:
-    """Cell under test on PIN, its side inputs at STATE, into a copy driven on the same pin."""
+def bench(plan: Plan, tag: str, pin: str, state, driven: str, clamp: float | None = None) -> list[str]:
+    """Cell under test on PIN, its side inputs at STATE, into a copy driven on the same pin, or into a clamp."""
     vdd, output = plan.corner.vdd, plan.cell.outputs[0]
     nets = {other: f"{tag}__{other.lower()}" for other in plan.cell.inputs}
     nets[pin] = driven
+    if state == CLAMPED:
+        return [instance(plan, f"xcap_{tag}", nets | {output: f"{tag}__y"}), f"vclamp_{tag} {tag}__y 0 dc {clamp}"]
     lines = [f"v{tag}__{side.lower()} {tag}__{side.lower()} 0 dc {vdd * level}" for side, level in state]
     lines.append(instance(plan, f"xcap_{tag}", nets | {output: f"{tag}__y"}))
     lines.append(instance(plan, f"xload_{tag}", nets | {pin: f"{tag}__y", output: f"{tag}__load"}))
@@ -152,9 +155,19 @@ def ac_windows(plan: Plan) -> dict:
 
 def ac_benches(results: CellResults) -> tuple[list[str], list[tuple]]:
     plan, lines, cases = results.plan, [], []
-    for index, (pin, state, role) in enumerate(ac_cases(results)):
-        lines += [f"vk{index} k{index}_in 0 dc 0 ac 0"] + bench(plan, f"k{index}", pin, state, f"k{index}_in")
-        for window, edges in ac_windows(plan).items():
+    expanded = []
+    for pin, state, role in ac_cases(results):
+        if state == CLAMPED:
+            # The clamp sits at the output's level before each edge, so each edge has a bench of its own.
+            function = plan.functions[plan.cell.outputs[0]]
+            for edge, level in (("rise", function({pin: 0})), ("fall", function({pin: 1}))):
+                window = (plan.header.slew_lower[edge] * plan.corner.vdd, plan.header.slew_upper[edge] * plan.corner.vdd)
+                expanded.append((pin, state, role, level * plan.corner.vdd, {window: [edge]}))
+        else:
+            expanded.append((pin, state, role, None, ac_windows(plan)))
+    for index, (pin, state, role, clamp, windows) in enumerate(expanded):
+        lines += [f"vk{index} k{index}_in 0 dc 0 ac 0"] + bench(plan, f"k{index}", pin, state, f"k{index}_in", clamp)
+        for window, edges in windows.items():
             cases.append((index, pin, state, role, tuple(edges), window))
     return lines, cases
 
@@ -240,8 +253,8 @@ def ac_reference(results: CellResults) -> list[Comparison]:
             raise OpalError(f"{label}: the output has {quadrature.max():.3g} V out of phase for 1 V in at "
                             f"{AC_FREQUENCY:g} Hz, so the AC frequency is too high for it to follow")
         value = integrate(volts, capacitance, label)
-        floating = netlist.floating_nets(plan.subckt, pin, dict(state), plan.cell.outputs[0], set(plan.kit.power),
-                                         set(plan.kit.ground))
+        floating = [] if state == CLAMPED else netlist.floating_nets(
+            plan.subckt, pin, dict(state), plan.cell.outputs[0], set(plan.kit.power), set(plan.kit.ground))
         note = f"floating {' '.join(floating)}" if floating else ""
         for edge in edges:
             key = (pin, state, edge)

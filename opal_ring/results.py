@@ -12,7 +12,7 @@ import pandas as pd
 from . import figures, logic, nldm
 from .characterise import SLOW_SLEW, Arc, Plan, output_edge
 from .errors import OpalError
-from .logic import State
+from .logic import CLAMPED, State
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -68,10 +68,11 @@ def tables(plan: Plan, values: dict) -> dict:
                 edge = output_edge(arc.sense, in_edge)
                 points[f"cell_{edge}"][at] = values[f"{point.name}_d{tag}"]
                 points[f"{edge}_transition"][at] = values[f"{point.name}_t{tag}"] / derate
+        # A strong cell under a slow ramp and a light load crosses before its input does, so a delay may be negative.
         found[arc] = {name: nldm.table_from_points(plan.slews, plan.loads, table) for name, table in points.items()}
         for name, table in found[arc].items():
-            if name.startswith("cell_") and (table.values <= 0).any():
-                raise OpalError(f"{plan.label}: {arc.pin} {name} has a delay at or below zero; the arc bench is wrong")
+            if name.endswith("_transition") and (table.values <= 0).any():
+                raise OpalError(f"{plan.label}: {arc.pin} {name} has a transition at or below zero")
     return found
 
 
@@ -124,7 +125,11 @@ def assemble(plan: Plan, entry: dict) -> CellResults:
         for edge in ("rise", "fall"):
             candidates = {state: curve(pin, state, edge)(slews[edge]) for state in states.holding}
             if not candidates:
-                raise OpalError(f"{plan.label}: {pin} has no holding state")
+                if (pin, CLAMPED, edge) not in caps:
+                    raise OpalError(f"{plan.label}: {pin} has no holding state and no clamped measurement")
+                held_state[edge], held[edge] = CLAMPED, curve(pin, CLAMPED, edge)(slews[edge])
+                miller[edge] = figures.miller_part(switching[edge], held[edge])
+                continue
             nearest = figures.nearest_holding(dict(ring), candidates)
             held_state[edge], held[edge] = nearest, candidates[nearest]
             miller[edge] = figures.miller_part(switching[edge], held[edge])
