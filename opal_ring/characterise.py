@@ -21,8 +21,11 @@ BUILD = Path(os.environ.get("OPAL_RING_BUILD", "build"))
 # Grid and window settings
 # ----------------------------------------------------------------------
 
-SLEW_POINTS     = 10         # input slews of each NLDM index
-LOAD_POINTS     = 8          # loads of each NLDM index
+SLEW_POINTS     = 10         # input slews of the geometric base index
+SLEW_SPLIT      = (7, 8)     # base intervals split in two, where delay bends most against slew
+LOAD_STEP       = 2.2        # largest ratio between neighbouring loads
+LOAD_POINTS     = 8          # least loads of each NLDM index
+HELD_SLEW_EVERY = 2          # held states take every second slew of the index
 FIRST_SLEW      = 5e-12      # s
 SLOW_SLEW       = 6e-9       # s, the quasi-static capacitance point
 LEAD_TIME       = 50e-12     # s, before the first edge
@@ -110,6 +113,25 @@ def geometric(first: float, last: float, count: int) -> np.ndarray:
     return values
 
 
+def slew_index(first: float, last: float) -> np.ndarray:
+    base = geometric(first, last, SLEW_POINTS)
+    splits = [float(np.sqrt(base[index] * base[index + 1])) for index in SLEW_SPLIT]
+    return np.array(sorted([*base, *splits]))
+
+
+def load_index(first: float, last: float) -> np.ndarray:
+    count = max(LOAD_POINTS, int(np.ceil(np.log(last / first) / np.log(LOAD_STEP))) + 1)
+    return geometric(first, last, count)
+
+
+def held_slews(slews: np.ndarray) -> np.ndarray:
+    """Every second slew and the last; held capacitance hardly moves with slew, because the output stands."""
+    chosen = list(slews[::HELD_SLEW_EVERY])
+    if chosen[-1] != slews[-1]:
+        chosen.append(slews[-1])
+    return np.array(chosen)
+
+
 def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
     header = kits.read_header(corner.liberty)
     cell = kits.kit_cell(kit, corner, cell_name)
@@ -126,8 +148,8 @@ def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
     states = {pin: logic.side_states(function, list(cell.inputs), pin) for pin in cell.inputs}
     positions = netlist.stack_positions(subckt, output, list(cell.inputs), set(kit.power), set(kit.ground))
 
-    slews = geometric(FIRST_SLEW, max(cell.slew_range[1], FIRST_SLEW * 10), SLEW_POINTS)
-    loads = geometric(cell.load_range[0], cell.load_range[1], LOAD_POINTS)
+    slews = slew_index(FIRST_SLEW, max(cell.slew_range[1], FIRST_SLEW * 10))
+    loads = load_index(*cell.load_range)
     # Switching C bends sharply with slew, so it is measured on the whole slew index.
     cap_slews = slews.copy()
 
@@ -144,7 +166,7 @@ def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
                     points.append(Point(f"a{len(points)}", "arc", pin, state, float(slew), float(load), output, arc.sense))
         for holding, group in ((False, pin_states.sensitizing), (True, pin_states.holding or (CLAMPED,))):
             for state in group:
-                for slew in [*cap_slews, SLOW_SLEW]:
+                for slew in [*(held_slews(cap_slews) if holding else cap_slews), SLOW_SLEW]:
                     points.append(Point(f"c{len(points)}", "cap", pin, state, float(slew), 0.0, output,
                                         pin_states.sense, holding, state == CLAMPED))
 

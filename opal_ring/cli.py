@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, check, kits, liberty, logic, mapping, pending, report, results, runs
+from . import characterise, check, kits, liberty, logic, mapping, pending, report, results, runs, settle
 from .errors import OpalError
 
 
@@ -126,6 +126,17 @@ def map_library(arguments) -> int:
     return 0
 
 
+def settle_grid(arguments) -> int:
+    misses = settle.between(arguments.kit, arguments.cell, arguments.pin)
+    job = characterise.session(arguments.kit, arguments.cell)
+    slew_bad, load_bad = settle.intervals(misses, job.plan.slews, job.plan.loads)
+    print(f"{arguments.cell} {arguments.pin}: {len(misses)} values between index entries, worst first")
+    print(settle.text(misses))
+    print(f"slew intervals past {100 * settle.MARGIN:.0f} % of the bound: {slew_bad or 'none'}")
+    print(f"load intervals past {100 * settle.MARGIN:.0f} % of the bound: {load_bad or 'none'}")
+    return 1 if misses[0].share > 1 else 0
+
+
 def report_sheet(arguments) -> int:
     path = report.write(characterise.BUILD, Path.cwd(), Path(arguments.out))
     print(f"wrote {path}")
@@ -179,6 +190,12 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--design", default="tests/cases/mapping/adder2.v")
     command.add_argument("--top", default="adder2")
     command.set_defaults(handler=map_library)
+
+    command = commands.add_parser("settle", help="direct runs between the index entries of one pin's ring arc")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--cell", required=True)
+    command.add_argument("--pin", required=True)
+    command.set_defaults(handler=settle_grid)
 
     command = commands.add_parser("report", help="write the characterisation datasheet from the last run")
     command.add_argument("--out", default="doc/characterisation.md")

@@ -48,10 +48,16 @@ def read(path: Path) -> list[Row]:
 
 
 def accuracy_rows(rows: list[Row]) -> list[Row]:
-    """Rows that park a missed accuracy figure. A part that is not built yet is no missed figure."""
+    """Rows that park a missed accuracy figure. A part that is not built yet is no missed figure.
+
+    signoff's delay, slew and reference items are accuracy gates. Its rough capacitance, energy and leakage
+    items are not, and a row for one stands only as a fault of the tool, with a reason that starts 'tool:'.
+    """
     found = []
     for row in rows:
-        if row.check in SIGNOFF_ACCURACY:
+        item = row.key.split(":", 2)[2] if row.key.count(":") >= 2 else ""
+        rough = any(f"/{kind}/" in f"/{item}/" for kind in ("capacitance", "energy", "leakage"))
+        if row.check in SIGNOFF_ACCURACY and not (rough and row.reason.startswith("tool:")):
             found.append(row)
         elif row.key.startswith("opal:") and row.check in OWN_ACCURACY and not row.reason.startswith(NOT_BUILT):
             found.append(row)

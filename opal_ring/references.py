@@ -17,7 +17,10 @@ from .errors import OpalError
 from .logic import CLAMPED
 from .results import CellResults
 
-AC_FREQUENCY    = 1e3        # Hz, far below the output pole at the highest gain
+# The switching state runs far below the output pole at the highest gain. A held state runs above the
+# leakage corner of a floating stack node, so the node keeps its charge as it does through an edge.
+AC_FREQUENCY    = 1e3        # Hz, switching states
+AC_HELD         = 1e6        # Hz, held states
 AC_POINTS       = 121        # DC points between the slew thresholds, spread along the transfer curve
 TRANSFER_STEPS  = 400        # DC sweep steps that find the transfer curve
 AC_FOLLOW       = 0.01       # largest quadrature output for a 1 V input
@@ -46,8 +49,6 @@ class Comparison:
     note: str = ""
     unit: str = "fF"
     aim_pct: float | None = None
-    ratio: float | None = None          # gate by ratio in place of the bounds
-    other: float | None = None          # the project's figure for the other edge
 
     @property
     def past_aim(self) -> bool:
@@ -67,16 +68,10 @@ class Comparison:
 
     @property
     def allowed(self) -> float:
-        if self.ratio is not None:
-            return (self.ratio - 1) * abs(self.value)
         return max(self.bound_pct / 100 * abs(self.value), self.bound_abs)
 
     @property
     def passed(self) -> bool:
-        if self.ratio is not None:
-            spread = max(self.project / self.value, self.value / self.project)
-            nearer = self.other is None or abs(self.project - self.value) < abs(self.other - self.value)
-            return spread < self.ratio and nearer
         return abs(self.error) <= self.allowed
 
 
@@ -196,10 +191,10 @@ def spread(volts: np.ndarray, output: np.ndarray, window: tuple, swing: float, c
     return np.unique(places)
 
 
-def ac_point(name: str, source: str, output: str) -> list[str]:
+def ac_point(name: str, source: str, output: str, frequency: float = AC_FREQUENCY) -> list[str]:
     """Control lines that print NAME_c, the pin's small-signal capacitance, and NAME_q, the output's quadrature part."""
-    return [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-            f"let {name}_c = -imag(i({source})) / (2 * pi * {AC_FREQUENCY:g})",
+    return [f"ac lin 1 {frequency:g} {frequency:g}",
+            f"let {name}_c = -imag(i({source})) / (2 * pi * {frequency:g})",
             f"let {name}_q = abs(imag(v({output})))", f"print {name}_c {name}_q", "destroy all"]
 
 
@@ -215,7 +210,8 @@ def ac_deck(results: CellResults, curves: dict) -> tuple[str, list[str], list[tu
         here = []
         for step, value in enumerate(volts):
             name = f"k{number}_{step}"
-            points += [f"alter {source} dc = {value:.9g}", *ac_point(name, source, f"{tag}__y")]
+            frequency = AC_HELD if role == "held" else AC_FREQUENCY
+            points += [f"alter {source} dc = {value:.9g}", *ac_point(name, source, f"{tag}__y", frequency)]
             here += [f"{name}_c", f"{name}_q"]
         points.append(f"alter {source} acmag = 0")
         layout.append((pin, state, role, edges, volts, here))
@@ -251,7 +247,7 @@ def ac_reference(results: CellResults) -> list[Comparison]:
         quadrature = np.array([values[name] for name in point_names[1::2]])
         if quadrature.max() > AC_FOLLOW:
             raise OpalError(f"{label}: the output has {quadrature.max():.3g} V out of phase for 1 V in at "
-                            f"{AC_FREQUENCY:g} Hz, so the AC frequency is too high for it to follow")
+                            f"{AC_HELD if role == 'held' else AC_FREQUENCY:g} Hz, so the AC frequency is too high for it to follow")
         value = integrate(volts, capacitance, label)
         floating = [] if state == CLAMPED else netlist.floating_nets(
             plan.subckt, pin, dict(state), plan.cell.outputs[0], set(plan.kit.power), set(plan.kit.ground))
@@ -414,10 +410,59 @@ def chain_reference(results: CellResults) -> list[Comparison]:
             measured = values[f"slew_{edge}"] / derate
             if measured <= 0:
                 raise OpalError(f"{plan.label} {pin}: the chain gives a {edge} slew of {measured!r} s")
-            other = figure.self_loaded["fall" if edge == "rise" else "rise"]
-            apart = max(other, figure.self_loaded[edge]) / min(other, figure.self_loaded[edge]) >= CHAIN_RATIO
             found.append(Comparison(plan.kit.name, "chain", plan.cell.name, pin, position(results, pin),
                                     logic.state_text(figure.ring_state), edge, "self-loaded slew",
-                                    figure.self_loaded[edge], measured, 0.0, 0.0, unit="ps", aim_pct=CHAIN_AIM_PCT,
-                                    ratio=CHAIN_RATIO, other=other if apart else None))
+                                    figure.self_loaded[edge], measured, CHAIN_AIM_PCT, 0.0, unit="ps", gated=False,
+                                    note="input edge shape of a real stage"))
+    return found
+
+
+# ----------------------------------------------------------------------
+# Self-loaded slew against a ramp into a real next stage
+# ----------------------------------------------------------------------
+
+RAMP_BOUND_PCT  = 5.0
+
+
+def ramp_deck(results: CellResults, pin: str) -> tuple[str, dict]:
+    """An ideal ramp at each self-loaded input slew into the cell, loaded by a copy of itself."""
+    plan = results.plan
+    vdd, header = plan.corner.vdd, plan.header
+    figure = results.pins[pin]
+    arc = results.ring_arc(pin)
+    rise, fall = (characterise.ramp_time(plan, figure.self_loaded[edge], edge) for edge in ("rise", "fall"))
+    start = characterise.LEAD_TIME
+    settle = characterise.settle_time(2 * characterise.PARASITIC_LOAD)
+    second = start + rise + settle
+    stop = second + fall + settle
+    lines = [f"vin r__in 0 pwl(0 0 {start:.6e} 0 {start + rise:.6e} {vdd} {second:.6e} {vdd} {second + fall:.6e} 0)"]
+    lines += bench(plan, "r", pin, figure.ring_state, "r__in")
+    control, names = [], {}
+    for in_edge, begin in (("rise", start), ("fall", second)):
+        edge = characterise.output_edge(arc.sense, in_edge)
+        low, high = header.slew_lower[edge] * vdd, header.slew_upper[edge] * vdd
+        first, last = (low, high) if edge == "rise" else (high, low)
+        name = f"slew_{edge}"
+        control.append(f"meas tran {name} trig v(r__y) val={first:.6g} {edge}=1 td={begin:.6e} "
+                       f"targ v(r__y) val={last:.6g} {edge}=1 td={begin:.6e}")
+        names[name] = edge
+    step = stop / EDGE_STEPS
+    deck = render("ramp.sp", plan, pin=pin, bench="\n".join(lines), step=f"{step / 10:.4e}", stop=f"{stop:.6e}",
+                  step_max=f"{step:.4e}", measures="\n".join(control))
+    return deck, names
+
+
+def ramp_reference(results: CellResults) -> list[Comparison]:
+    plan, found = results.plan, []
+    for pin, figure in results.pins.items():
+        deck, names = ramp_deck(results, pin)
+        folder = characterise.BUILD / "check" / "runs" / plan.kit.name / plan.corner.name / f"{plan.cell.name}.{pin}.ramp"
+        values = run_cached(deck, plan, folder, list(names))["values"]
+        for name, edge in names.items():
+            measured = values[name] / plan.header.slew_derate
+            if measured <= 0:
+                raise OpalError(f"{plan.label} {pin}: the ramp bench gives a {edge} slew of {measured!r} s")
+            found.append(Comparison(plan.kit.name, "ramp", plan.cell.name, pin, position(results, pin),
+                                    logic.state_text(figure.ring_state), edge, "self-loaded slew",
+                                    figure.self_loaded[edge], measured, RAMP_BOUND_PCT, 0.0, unit="ps"))
     return found

@@ -155,7 +155,8 @@ def datasheet(build: Path, root: Path) -> str:
 REFERENCE_TEXT = {
     "ac": "small-signal AC capacitance against the slow-ramp charge (5 % or 0.1 fF)",
     "edge": "per-edge charge from ngspice's own integration against the written Liberty (1 %)",
-    "chain": "self-loaded slew against a chain of the same cell (factor 1.5, aim 10 %)",
+    "ramp": "self-loaded slew against a ramp at the self-loaded slew into a real next stage (5 %)",
+    "chain": "self-loaded slew against a chain of the same cell (listed, aim 10 %)",
 }
 
 

@@ -40,7 +40,7 @@ class CellResults:
     plan: Plan
     entry: dict
     tables: dict                    # Arc -> {table name: nldm.Table}
-    caps: dict                      # (pin, state, edge) -> farads at each cap slew
+    caps: dict                      # (pin, state, edge) -> (slews, farads) of the capacitance points
     slow: dict                      # (pin, state, edge) -> farads at the slow ramp
     pins: dict                      # pin -> PinFigures
 
@@ -84,11 +84,11 @@ def capacitances(plan: Plan, charges: dict) -> tuple[dict, dict]:
         for edge in ("rise", "fall"):
             key = (point.pin, point.state, edge)
             value = charges[point.name][edge]
-            if point.slew in plan.cap_slews:
-                caps.setdefault(key, []).append(value)
-            else:
+            if point.slew == SLOW_SLEW:
                 slow[key] = value
-    return {key: np.array(values) for key, values in caps.items()}, slow
+            else:
+                caps.setdefault(key, []).append((point.slew, value))
+    return {key: np.array(sorted(pairs)).T for key, pairs in caps.items()}, slow
 
 
 def assemble(plan: Plan, entry: dict) -> CellResults:
@@ -96,8 +96,8 @@ def assemble(plan: Plan, entry: dict) -> CellResults:
     caps, slow = capacitances(plan, entry["charges"])
 
     def curve(pin, state, edge):
-        values = caps[(pin, state, edge)]
-        return lambda slew: nldm.interpolate_1d(plan.cap_slews, values, slew)[0]
+        slews, values = caps[(pin, state, edge)]
+        return lambda slew: nldm.interpolate_1d(slews, values, slew)[0]
 
     pins = {}
     for pin in plan.cell.inputs:
@@ -151,9 +151,9 @@ def rows(results: CellResults) -> list[dict]:
                     found.append({"kind": name, "pin": arc.pin, "state": logic.state_text(arc.state), "edge": "",
                                   "slew_ps": slew * 1e12, "load_ff": load * 1e15, "value": table.values[i, j] * 1e12,
                                   "unit": "ps"})
-    for (pin, state, edge), values in results.caps.items():
+    for (pin, state, edge), (slews, values) in results.caps.items():
         role = "switching" if state in plan.states[pin].sensitizing else "held"
-        for slew, value in zip(plan.cap_slews, values):
+        for slew, value in zip(slews, values):
             found.append({"kind": f"{role}_capacitance", "pin": pin, "state": logic.state_text(state), "edge": edge,
                           "slew_ps": slew * 1e12, "load_ff": "", "value": value * 1e15, "unit": "fF"})
         found.append({"kind": f"{role}_capacitance_slow", "pin": pin, "state": logic.state_text(state), "edge": edge,

@@ -33,6 +33,11 @@ def sample(kit: str, cell: str) -> Path:
     return SAMPLES[kit] / f"{cell}.lib"
 
 
+def gates(kit: str) -> list[Path]:
+    """The committed samples less every inverter."""
+    return [path for path in samples(kit) if "_inv_" not in path.name]
+
+
 def standin_inverter(kit: str, folder: Path, area: float = STANDIN_AREA) -> Path:
     """The NAND2 sample cut down to pin A with function !A, a stand-in until an inverter is written."""
     library = parse_liberty(sample(kit, NAND2[kit]).read_text())
@@ -79,12 +84,13 @@ def test_kit_maps_adder_with_area_by_hand(kit, tmp_path):
     assert {cell: instances.count(cell) for cell in set(instances)} == mapped.cells
 
 
-@pytest.mark.xfail(strict=True, raises=OpalError,
-                   reason="neither kit has an inverter written yet, so the committed samples cannot be mapped")
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_committed_samples_map_adder(kit):
     mapped = map_design(kit, samples(kit), ADDER, "adder2")
-    assert mapped.cells and set(mapped.cells) <= set(liberty_areas(samples(kit)))
+    areas = liberty_areas(samples(kit))
+    assert mapped.cells and set(mapped.cells) <= set(areas)
+    assert mapped.area == pytest.approx(sum(count * areas[cell] for cell, count in mapped.cells.items()),
+                                        rel=0, abs=1e-6)
 
 
 def test_report_lists_cells_and_area():
@@ -102,8 +108,9 @@ def test_report_lists_cells_and_area():
 # ----------------------------------------------------------------------
 
 def test_samples_without_inverter_fail():
-    with pytest.raises(OpalError, match="sg13g2: no inverter among sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2_1"):
-        map_design("sg13g2", samples("sg13g2"), ADDER, "adder2")
+    with pytest.raises(OpalError, match="sg13g2: no inverter among sg13g2_a21oi_1, sg13g2_nand2_1, sg13g2_nand2_2, "
+                                        "sg13g2_nand3_1, sg13g2_nor2_1"):
+        map_design("sg13g2", gates("sg13g2"), ADDER, "adder2")
 
 
 def test_nand3_alone_fails_on_adder():
@@ -113,8 +120,9 @@ def test_nand3_alone_fails_on_adder():
 
 def test_abc_without_inverter_maps_wrongly(monkeypatch):
     monkeypatch.setattr(mapping, "is_inverter", lambda cell: True)
+    libraries = [sample("sg13g2", name) for name in ("sg13g2_nand2_1", "sg13g2_nand3_1", "sg13g2_nor2_1")]
     with pytest.raises(OpalError, match=r"the mapped adder2 does not compute adder2\.v(.|\n)*\\in_a"):
-        map_design("sg13g2", samples("sg13g2"), ADDER, "adder2")
+        map_design("sg13g2", libraries, ADDER, "adder2")
 
 
 def test_two_cell_classes_fail(tmp_path):
@@ -206,7 +214,7 @@ def test_cell_in_two_files_fails(tmp_path):
 # ----------------------------------------------------------------------
 
 def test_merge_renames_a_template_with_another_grid():
-    paths = samples("sky130")
+    paths = [sample("sky130", NAND2["sky130"]), sample("sky130", NAND3["sky130"])]
     merged = parse_liberty(mapping.merge([(path, mapping.read_library(path)) for path in paths]))
     templates = {str(group.args[0]): group for group in merged.get_groups("lu_table_template")}
     assert set(templates) == {"opal_delay_10x8", "opal_delay_10x8_1"}

@@ -51,3 +51,12 @@ def test_command_status(tmp_path, capsys):
     parked = write(tmp_path, "sky130:arcs  missed\n")
     assert main(["pending", "--file", str(parked)]) == 1
     assert "parks an accuracy check" in capsys.readouterr().err
+
+
+def test_rough_signoff_item_stands_only_as_a_tool_fault(tmp_path):
+    tool = "sg13g2:arcs:sg13g2_inv_1/typ/capacitance/A  tool: signoff compares full-swing charge at its own slew\n"
+    plain = "sg13g2:arcs:sg13g2_inv_1/typ/capacitance/A  1.40 times the Liberty figure\n"
+    delay = "sg13g2:arcs:sg13g2_inv_1/typ/delay/A-Y/fall  tool: a delay can't stand as a tool fault\n"
+    assert pending.accuracy_rows(pending.read(write(tmp_path, tool))) == []
+    assert len(pending.accuracy_rows(pending.read(write(tmp_path, plain)))) == 1
+    assert len(pending.accuracy_rows(pending.read(write(tmp_path, delay)))) == 1

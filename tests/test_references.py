@@ -205,33 +205,31 @@ def test_floating_nets_need_known_gates():
         netlist.floating_nets(nand3(), "A", {"B": 1, "Z": 0}, "Y", *SKY130)
 
 
-def chain(project, value, other):
-    return Comparison("sky130", "chain", "cell", "A", "0/0", "B=1", "rise", "self-loaded slew", project, value, 0.0,
-                      0.0, unit="ps", aim_pct=references.CHAIN_AIM_PCT, ratio=references.CHAIN_RATIO, other=other)
+def slew(reference, project, value, gated=True):
+    bound = references.RAMP_BOUND_PCT if reference == "ramp" else references.CHAIN_AIM_PCT
+    return Comparison("sky130", reference, "cell", "A", "0/0", "B=1", "rise", "self-loaded slew", project, value, bound,
+                      0.0, gated, unit="ps")
 
 
-def test_chain_aim_is_listed_not_failed(tmp_path, capsys):
-    item = chain(30e-12, 34.5e-12, 50e-12)
-    assert item.passed and item.past_aim
+def test_chain_miss_is_listed_not_failed(tmp_path, capsys):
+    item = slew("chain", 30e-12, 36e-12, gated=False)
+    assert not item.passed
     assert check.summary([item], [], {}, tmp_path) == 0
-    assert "listed miss of the 10 % aim" in capsys.readouterr().out
+    assert "listed miss" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("share", [0.0499, -0.0499, 0.0501, -0.0501])
+def test_ramp_gate_just_inside_and_past_five_percent(share):
+    assert slew("ramp", 30e-12 * (1 + share), 30e-12).passed == (abs(share) < 0.05)
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_chain_gate_catches_a_factor_of_two(factor):
-    assert chain(30e-12, 30e-12, 60e-12).passed
-    assert not chain(30e-12 * factor, 30e-12, 60e-12).passed
-
-
-@pytest.mark.parametrize("ratio", [1.49, 1.51])
-def test_chain_gate_just_inside_and_past_its_ratio(ratio):
-    assert chain(30e-12, 30e-12 * ratio, 100e-12).passed == (ratio < 1.5)
-    assert chain(30e-12 * ratio, 30e-12, 100e-12).passed == (ratio < 1.5)
+def test_ramp_gate_catches_a_factor_of_two(factor):
+    assert not slew("ramp", 30e-12 * factor, 30e-12).passed
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_chain_gate_catches_a_swapped_edge(order):
-    rise, fall = (30e-12, 60e-12)[::order]
-    chain_rise = rise * 1.1
-    assert chain(rise, chain_rise, fall).passed
-    assert not chain(fall, chain_rise, rise).passed
+def test_ramp_gate_catches_a_swapped_edge(order):
+    rise, fall = (30e-12, 40e-12)[::order]
+    assert slew("ramp", rise, rise * 1.01).passed
+    assert not slew("ramp", fall, rise * 1.01).passed

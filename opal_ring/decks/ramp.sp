@@ -1,0 +1,18 @@
+* opal-ring self-loaded ramp on ${pin} into a copy of the cell: ${cell} ${kit} ${corner}
+${models}
+.include "${netlist}"
+.temp ${temperature}
+.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+
+* supplies
+${supplies}
+
+* cell under test into a copy of itself
+${bench}
+
+.control
+tran ${step} ${stop} 0 ${step_max}
+${measures}
+quit
+.endc
+.end

@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------
+# settle.py    Direct runs between index points of one arc
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import characterise, logic, results
+from .errors import OpalError
+
+ARC_BOUND_PCT = 5.0
+ARC_BOUND_PS  = 2.0
+MARGIN        = 0.5          # an interval is refined past this share of the bound
+
+
+@dataclass(frozen=True)
+class Miss:
+    table: str
+    axis: str                # "slew", "load" or "both"
+    slew: float
+    load: float
+    table_value: float
+    direct_value: float
+
+    @property
+    def error_pct(self) -> float:
+        return 100 * (self.table_value / self.direct_value - 1)
+
+    @property
+    def share(self) -> float:
+        """Error as a share of max(5 %, 2 ps)."""
+        allowed = max(ARC_BOUND_PCT / 100 * abs(self.direct_value), ARC_BOUND_PS * 1e-12)
+        return abs(self.table_value - self.direct_value) / allowed
+
+
+def midpoints(slews: np.ndarray, loads: np.ndarray) -> list[tuple[str, float, float]]:
+    """Points half way along each interval: in slew on grid loads, in load on grid slews, and in both."""
+    slew_mid = (slews[:-1] + slews[1:]) / 2
+    load_mid = (loads[:-1] + loads[1:]) / 2
+    points = [("slew", slew, load) for slew in slew_mid for load in loads]
+    points += [("load", slew, load) for slew in slews for load in load_mid]
+    points += [("both", slew, load) for slew in slew_mid for load in load_mid]
+    return points
+
+
+def between(kit: str, cell: str, pin: str) -> list[Miss]:
+    """Every table of the pin's ring arc against direct runs at every midpoint, worst first."""
+    job = characterise.session(kit, cell)
+    entry, _ = characterise.run(job)
+    found = results.assemble(job.plan, entry)
+    arc = found.ring_arc(pin)
+    points = midpoints(job.plan.slews, job.plan.loads)
+    plan, values = characterise.direct(kit, cell, pin, [(slew, load) for _, slew, load in points], arc.state)
+    misses = []
+    for point, (axis, _, _) in zip(plan.points, points):
+        for tag, in_edge in (("1", "rise"), ("2", "fall")):
+            edge = characterise.output_edge(arc.sense, in_edge)
+            for name, measured in ((f"cell_{edge}", values[f"{point.name}_d{tag}"]),
+                                   (f"{edge}_transition", values[f"{point.name}_t{tag}"] / plan.header.slew_derate)):
+                table, _ = found.tables[arc][name].lookup(point.slew, point.load)
+                misses.append(Miss(name, axis, point.slew, point.load, table, measured))
+    if not misses:
+        raise OpalError(f"{cell} {pin}: no point between the index entries")
+    return sorted(misses, key=lambda miss: -miss.share)
+
+
+def intervals(misses: list[Miss], slews: np.ndarray, loads: np.ndarray) -> tuple[list[int], list[int]]:
+    """Slew and load intervals whose single-axis midpoints pass MARGIN of the bound."""
+    slew_bad = sorted({int(np.searchsorted(slews, miss.slew)) - 1 for miss in misses
+                       if miss.axis == "slew" and miss.share > MARGIN})
+    load_bad = sorted({int(np.searchsorted(loads, miss.load)) - 1 for miss in misses
+                       if miss.axis == "load" and miss.share > MARGIN})
+    return slew_bad, load_bad
+
+
+def text(misses: list[Miss], count: int = 12) -> str:
+    lines = [f"{'table':<17}{'axis':<6}{'slew ps':>9}{'load fF':>9}{'table ps':>10}{'ngspice ps':>11}{'error %':>9}"
+             f"{'of bound':>9}"]
+    for miss in misses[:count]:
+        lines.append(f"{miss.table:<17}{miss.axis:<6}{miss.slew * 1e12:>9.1f}{miss.load * 1e15:>9.2f}"
+                     f"{miss.table_value * 1e12:>10.2f}{miss.direct_value * 1e12:>11.2f}{miss.error_pct:>9.2f}"
+                     f"{100 * miss.share:>8.0f}%")
+    return "\n".join(lines)

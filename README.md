@@ -22,6 +22,8 @@ The commands built so far are listed below.
 |---|---|
 | `opal-ring caps --kit K --cell CELL [--cell ...] [--built] [--extracted] [--corner C] [--jobs N]` | the pin table on standard output, build/lib/K/CORNER/CELL.lib and build/results/K/CORNER/CELL.csv |
 | `opal-ring check --spice [--kit K] [--cell CELL] [--reference ac\|edge\|chain]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png and build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
+| `opal-ring map --kit K [--design FILE --top NAME]` | Yosys maps the design (tests/cases/mapping/adder2.v by default) onto the kit's written cells, proves the netlist equal to the design and prints cell counts and area |
+| `opal-ring probe --kit K --cell CELL --pin P --at SLEW:LOAD [--at ...]` | direct ngspice runs of the pin's arcs at the given points against its tables |
 | `opal-ring report [--out doc/characterisation.md]` | the characterisation datasheet, from the last characterisation, check and sign-off run |
 | `opal-ring pending [--file signoff/pending]` | the list of unmet figures; exit 1 when a row parks an accuracy check |
 
@@ -43,7 +45,8 @@ The tools below must be on PATH. They come with this kind of machine, and `.ci/r
 |---|---|
 | ngspice 45 | every characterisation session |
 | Magic 8.3 | sky130 extraction |
-| OpenSTA (`sta`) and Yosys | read by `signoff`; the project's own STA and mapping steps are not built yet |
+| Yosys 0.69 | `opal-ring map`, and read by `signoff` |
+| OpenSTA (`sta`) | read by `signoff`; the project's own STA steps are not built yet |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` sign off the written Liberty. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, the one list of unmet figures, which CI prints. A row there under a signoff accuracy check (arcs, reference), or a project row for a bounded reference whose reason does not start with "not built:", fails CI.
@@ -52,4 +55,4 @@ The Python packages named by the specification are all served: numpy, scipy, pan
 
 ## 5 Status
 
-The typical corner of both kits is built for sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nand2_1, sg13g2_nor2_1, sg13g2_nand3_1 and sg13g2_nand2_1. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures and the sign-off results, and doc/design_review.rst keeps the review table.
+The typical corner of both kits is built for the whole cell set: sky130_fd_sc_hd__nand3_1, nand2_1, nor3_2, a21oi_1, o211ai_1 and inv_8, and sg13g2_nor2_1, nand3_1, inv_1, nand2_2, a21oi_1 and nand2_1. The capacitance references and Yosys mapping are built. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures and the sign-off results, and doc/design_review.rst keeps the review table.
