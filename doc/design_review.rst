@@ -47,14 +47,16 @@ brings a test is not built yet, the row names that part.
        entry put the ring off the calculator in a fixed direction. For
        a21oi_1 B1 at A1A2 = 00 the only holding state is two inputs away.
      - High
-     - Every state is kept apart, each pin has one ring state (the slowest, or
-       ``--side``), pins with several states get arcs with ``when``, and the
-       Miller part uses the nearest holding state.
-     - ``tests/test_logic.py::test_a21oi_b1_has_three_sensitizing_states`` and
-       ``tests/test_figures.py::test_nearest_holding_only_state_two_inputs_away``.
-       The ring calculator and ring transient reference will bring the
-       13-stage o211ai_1 B1 rings at each state, and the rest of the cell set
-       the measured a21oi_1 B1 Miller part.
+     - Every state is kept apart, each pin has one ring state (the slowest at
+       the self-loaded point), pins with several states get one arc per state
+       with ``when`` and ``sdf_cond``, and the Miller part uses the nearest
+       holding state.
+     - ``tests/test_logic.py::test_a21oi_b1_has_three_sensitizing_states``,
+       ``tests/test_figures.py::test_nearest_holding_only_state_two_inputs_away``,
+       ``tests/test_liberty.py`` (one conditional arc per state), and the
+       ``caps`` pin tables of a21oi_1 and o211ai_1 in CI. The 13-stage rings at
+       each state come with the ring calculator and the ring transient
+       reference.
    * - R3
      - On sg13g2_nand3_1 A, where rise and fall C differ by about 0.07 fF, a
        constant-current reference takes a different share of the Miller
@@ -143,10 +145,14 @@ brings a test is not built yet, the row names that part.
        fall_transition at 32 fF by 9.2 %. 74 of inv_8's 672 mid-interval
        points miss.
      - Medium
-     - Each kit's indexes are settled by refining the worst arcs first, and
-       the session counts are then recounted.
-     - Not built yet. The NLDM grid settling will compare direct ngspice runs
-       at those points with the written tables.
+     - The indexes are settled by direct runs between the index entries of the
+       worst arcs first (``opal-ring settle``), which split the top two slew
+       intervals and hold neighbouring loads within a factor of 2.2 (section 4,
+       C1). The session counts are recounted in the characterisation
+       datasheet.
+     - ``opal-ring settle`` on sky130 inv_8 A, nor3_2 C, nand2_1 A and
+       a21oi_1 B1 and on sg13g2 a21oi_1 B1, with the errors recorded in the
+       characterisation datasheet, and signoff's arcs items.
 
 3 Second review of the plan
 ===========================
@@ -176,8 +182,12 @@ scale of section 2.
      - ``opal-ring check`` exits non-zero when a bound is missed or an
        expected comparison is absent or unparsed, and ``.ci/run`` fails on
        that status.
-     - Not built yet. The ``check`` command will bring it, with this rule in
-       its pending row.
+     - Built for the capacitance references: ``check`` exits 1 on a missed
+       bound, an absent comparison or a cell that could not run, and
+       ``.ci/run`` fails on it
+       (``tests/test_references.py::test_summary_fails_on_missed_bound_and_absent_comparison``).
+       The ring and OpenSTA rows will join the same status when those parts
+       are built.
    * - 2
      - 7, 8, 9
      - ``ring`` defaults to ``--caps measured`` while the OpenSTA row runs
@@ -210,3 +220,123 @@ scale of section 2.
        sample is defined against the locked cell list.
      - Not built yet. More corners will bring it, with this rule in its
        pending row.
+
+
+4 Changes made while building
+=============================
+
+The changes below were made to the opal-ring architecture while the first
+cells, the capacitance references and the rest of the cell set were built.
+Each came from a measured miss. They were then given to one reviewer with no
+part in them, together with the opal-ring specification and the opal-ring
+architecture, who worked concrete cases through them with the project's own
+benches. Section 5 lists that review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Change
+     - Measured cause
+     - Change
+     - Test or run
+   * - C1
+     - On 7 by 7 geometric indexes, signoff's between-points items missed by
+       5.1 % (sky130_fd_sc_hd__nand2_1 A-Y fall at 401.9 ps) and 5.6 %
+       (sg13g2_nor2_1 B-Y fall at 1698 ps).
+     - A geometric base of 10 slews from 5 ps with its two top intervals split
+       (12 slews), and loads no more than a factor of 2.2 apart (8 to 11).
+     - ``opal-ring settle`` on the worst arcs, section 5 finding F1, and
+       signoff's arcs items.
+   * - C2
+     - With four capacitance slews, linear interpolation to the self-loaded
+       slew missed the per-edge reference's 1 % by 1.07 to 2.00 % on sg13g2,
+       because switching C rises from 2.4 fF at 5 ps to 4.5 fF at 2.5 ns.
+     - Switching states are measured at every slew of the index. Held states,
+       whose output stands, take every second slew.
+     - The per-edge reference in ``opal-ring check``.
+   * - C3
+     - At 1 MHz the output of sg13g2_nand3_1 showed 0.196 V out of phase for
+       1 V in at its highest-gain point, so it did not follow.
+     - Switching states run at 1 kHz. The 121 DC points are spread along the
+       transfer curve from a DC sweep session of their own, and the integral
+       must agree with the sum over every second point to 0.5 %.
+     - ``tests/test_references.py`` (integration, spreading, hand cases) and
+       the AC reference.
+   * - C4
+     - At 1 kHz, held states with a floating stack node missed by 5.4 to
+       13.1 %, because the DC operating point puts the node at a leakage
+       balance while the transient keeps its charge.
+     - Held states run at 1 MHz, above the leakage corner. A held state with a
+       floating stack node is compared and printed but not gated, and its
+       misses are listed. Held states with no floating node, among them the
+       clamped inverters, are gated.
+     - ``tests/test_references.py::test_floating_nets_of_nand3`` and the AC
+       reference.
+   * - C5
+     - The self-loaded slew printed by ``caps`` had no second simulation.
+     - The ramp reference drives the cell with an ideal ramp at each
+       self-loaded slew into a real next stage and gates the output slew at
+       5 %. A seven-stage chain is run as well and listed against a 10 % aim.
+     - ``tests/test_references.py`` (ramp gate, swapped edge, factor of 2) and
+       the ramp and chain references.
+   * - C6
+     - A clamp on the output in the deck is caught first by the session's
+       settle check, which stops the build, and signoff counts a failed build
+       as no catch.
+     - The planted fault "output held during the Miller measurement" reads
+       every switching figure from the holding-state bench.
+     - signoff's fault run of ``tests/faults/held_output.patch``.
+   * - C7
+     - sky130_fd_sc_hd__inv_8 crosses 50 % before its input under a slow ramp
+       and a light load, and the session refused the negative delay.
+     - Negative delays are kept. Transitions must still be positive.
+     - signoff's arcs items on inv_8.
+
+5 Review of the changes
+=======================
+
+The reviewer's findings and what was done about each are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The 10 by 8 grid still missed in the top slew interval:
+       sky130_fd_sc_hd__nand2_1 A-Y cell_fall at 1147.9 ps and 0.60 fF by
+       -5.48 %, and inv_8 cell_fall at 1092.6 ps and 22.75 fF by -10.4 %.
+     - Medium
+     - The two top slew intervals are split and loads are at most a factor of
+       2.2 apart (C1).
+     - ``opal-ring settle`` runs recorded in the characterisation datasheet.
+   * - F2
+     - The held-state misses came from the 1 kHz frequency: at 1 MHz 24 of 26
+       held comparisons fall within the bound, and the floating-node rule
+       left every held state of the stacked cells ungated.
+     - High
+     - Held states run at 1 MHz (C4). Held states with a floating stack node
+       stay ungated, because the two that still miss (sg13g2_nand2_1 A at B=0
+       rising, -5.31 %, and sg13g2_nand3_1 C at A=0 B=1 rising, +5.38 %) do
+       not move with frequency. Their misses are listed.
+     - The AC reference.
+   * - F3
+     - The chain's 6 to 31 % gap was put down to the lumped load. A ramp into
+       a real next stage matches the tables within about 2 %, and a real
+       stage's output edge with the same 20 to 80 % slew reproduces the
+       chain, so the cause is the shape of the input edge.
+     - Medium
+     - The reason is corrected, the ramp reference gates the self-loaded slew,
+       and the chain is listed only (C5).
+     - The ramp and chain references.
+   * - F4
+     - The chain gate of a factor of 1.5 let a swapped edge (ratio 1.497) and
+       a doubled slew (ratio 1.38) pass.
+     - Low
+     - Replaced by the 5 % ramp gate (C5).
+     - ``tests/test_references.py::test_ramp_gate_catches_a_swapped_edge``.

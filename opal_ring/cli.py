@@ -32,20 +32,30 @@ def pin_table(cell: results.CellResults) -> str:
 
 
 def caps(arguments) -> int:
-    kit = kits.kit(arguments.kit)
-    corner = kits.corner(kit, arguments.corner)
-    if arguments.extracted and not kit.extracted:
-        raise OpalError(f"{kit.name} cells are simulated from the kit's plain netlists; --extracted is for "
-                        f"{', '.join(name for name in kits.KITS if kits.kit(name).extracted)}")
-    cells = [*(arguments.cell or []), *(characterise.BUILT[kit.name] if arguments.built else ())]
-    if not cells:
-        raise OpalError(f"give --built or at least one --cell; the {kit.name} cells are {', '.join(kit.cells)}")
-    jobs = [characterise.session(kit.name, cell, corner.name) for cell in dict.fromkeys(cells)]
+    if arguments.kit == "all":
+        if not arguments.built or arguments.cell or arguments.corner:
+            raise OpalError("--kit all takes --built alone, at each kit's typical corner")
+        names = list(kits.KITS)
+    else:
+        names = [arguments.kit]
+    jobs = []
+    for name in names:
+        kit = kits.kit(name)
+        corner = kits.corner(kit, arguments.corner)
+        if arguments.extracted and not kit.extracted:
+            raise OpalError(f"{kit.name} cells are simulated from the kit's plain netlists; --extracted is for "
+                            f"{', '.join(other for other in kits.KITS if kits.kit(other).extracted)}")
+        cells = [*(arguments.cell or []), *(characterise.BUILT[kit.name] if arguments.built else ())]
+        if not cells:
+            raise OpalError(f"give --built or at least one --cell; the {kit.name} cells are {', '.join(kit.cells)}")
+        jobs += [characterise.session(kit.name, cell, corner.name) for cell in dict.fromkeys(cells)]
+
+    # One pool for every session, so the longest start first across the kits
     for job, entry, _ in runs.run_all(jobs, arguments.jobs):
         cell = results.assemble(job.plan, entry)
-        base = characterise.BUILD
-        csv = results.write_csv(cell, base / "results" / kit.name / corner.name / f"{job.plan.cell.name}.csv")
-        lib = liberty.write(cell, base / "lib" / kit.name / corner.name / f"{job.plan.cell.name}.lib")
+        plan, base = job.plan, characterise.BUILD
+        csv = results.write_csv(cell, base / "results" / plan.kit.name / plan.corner.name / f"{plan.cell.name}.csv")
+        lib = liberty.write(cell, base / "lib" / plan.kit.name / plan.corner.name / f"{plan.cell.name}.lib")
         print(pin_table(cell))
         print(f"wrote {lib} and {csv}\n")
     return 0
@@ -156,7 +166,7 @@ def parser() -> argparse.ArgumentParser:
     commands = top.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("caps", help="characterise cells and write per-cell Liberty")
-    command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}")
+    command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}, or all with --built")
     command.add_argument("--cell", action="append", help="cell name; may repeat")
     command.add_argument("--built", action="store_true", help="every cell of the kit built so far")
     command.add_argument("--extracted", action="store_true", help="simulate the Magic extraction (sky130 default)")

@@ -2,7 +2,7 @@
 
 Characterise the first cells of both kits (installs the package, then writes build/lib and build/results):
 
-    python3 -m pip install -q -e ".[test]" && opal-ring caps --kit sky130 --built && opal-ring caps --kit sg13g2 --built
+    python3 -m pip install -q -e ".[test]" && opal-ring caps --kit all --built
 
 Run the tests:
 
@@ -27,7 +27,7 @@ The commands built so far are listed below.
 | `opal-ring report [--out doc/characterisation.md]` | the characterisation datasheet, from the last characterisation, check and sign-off run |
 | `opal-ring pending [--file signoff/pending]` | the list of unmet figures; exit 1 when a row parks an accuracy check |
 
-`--built` takes every cell of the kit characterised so far. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `ring`, `vro` and `check --sta` are not built yet and stop with a message.
+`--built` takes every cell of the kit characterised so far, and `--kit all --built` runs both kits' cells in one pool. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `ring`, `vro` and `check --sta` are not built yet and stop with a message.
 
 The pin table gives, for each pin and edge, the stack position in the pull-down and pull-up networks (0 is next to the output), the switching capacitance in the ring state, the held capacitance in the nearest holding state, and the Miller part in fF and in percent, all at the self-loaded slew.
 
