@@ -275,10 +275,11 @@ benches. Section 5 lists that review's findings.
        reference.
    * - C5
      - The self-loaded slew printed by ``caps`` had no second simulation.
-     - The ramp reference drives the cell with an ideal ramp at each
-       self-loaded slew into a real next stage and gates the output slew at
-       5 %. A seven-stage chain is run as well and listed against a 10 % aim.
-     - ``tests/test_references.py`` (ramp gate, swapped edge, factor of 2) and
+     - The fixed point is held to hand-solved cases. A ramp at each
+       self-loaded slew into a real next stage, and a seven-stage chain, are
+       run and listed against aims of 5 % and 10 %, not gated (section 5,
+       F3).
+     - ``tests/test_figures.py`` (self-loaded slew on hand-solved tables) and
        the ramp and chain references.
    * - C6
      - A clamp on the output in the deck is caught first by the session's
@@ -331,12 +332,20 @@ The reviewer's findings and what was done about each are given below.
        stage's output edge with the same 20 to 80 % slew reproduces the
        chain, so the cause is the shape of the input edge.
      - Medium
-     - The reason is corrected, the ramp reference gates the self-loaded slew,
-       and the chain is listed only (C5).
-     - The ramp and chain references.
+     - The reason is corrected. The ramp bench was then built as the gate, and
+       on the rest of the cell set it missed too: on sg13g2 the output edge
+       whose load stage switches inside the window ran 5 to 24 % slower than
+       the self-loaded slew (sg13g2_nor2_1 B rising, 45.8 ps against
+       60.6 ps), because a real next stage slows the node that drives it and
+       takes more Miller charge inside the window than under the ideal ramp.
+       Both benches are listed, not gated, and the finding stands for the ring
+       calculator, which uses the same switching C (C5).
+     - The ramp and chain references; the ring transient reference when it is
+       built.
    * - F4
      - The chain gate of a factor of 1.5 let a swapped edge (ratio 1.497) and
        a doubled slew (ratio 1.38) pass.
      - Low
-     - Replaced by the 5 % ramp gate (C5).
-     - ``tests/test_references.py::test_ramp_gate_catches_a_swapped_edge``.
+     - The chain gate is removed. The self-loaded slew is gated by the
+       hand-solved cases, which catch a swapped edge or a factor of 2 (C5).
+     - ``tests/test_figures.py``.

@@ -24,6 +24,11 @@ BUILD = Path(os.environ.get("OPAL_RING_BUILD", "build"))
 SLEW_POINTS     = 10         # input slews of the geometric base index
 SLEW_SPLIT      = (7, 8)     # base intervals split in two, where delay bends most against slew
 LOAD_STEP       = 2.2        # largest ratio between neighbouring loads
+
+# Settled by opal-ring settle: the cells whose load axis still missed between entries at LOAD_STEP
+LOAD_STEPS = {
+    "sky130_fd_sc_hd__inv_8": 1.6,
+}
 LOAD_POINTS     = 8          # least loads of each NLDM index
 HELD_SLEW_EVERY = 2          # held states take every second slew of the index
 FIRST_SLEW      = 5e-12      # s
@@ -119,8 +124,8 @@ def slew_index(first: float, last: float) -> np.ndarray:
     return np.array(sorted([*base, *splits]))
 
 
-def load_index(first: float, last: float) -> np.ndarray:
-    count = max(LOAD_POINTS, int(np.ceil(np.log(last / first) / np.log(LOAD_STEP))) + 1)
+def load_index(first: float, last: float, step: float = LOAD_STEP) -> np.ndarray:
+    count = max(LOAD_POINTS, int(np.ceil(np.log(last / first) / np.log(step))) + 1)
     return geometric(first, last, count)
 
 
@@ -149,7 +154,7 @@ def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
     positions = netlist.stack_positions(subckt, output, list(cell.inputs), set(kit.power), set(kit.ground))
 
     slews = slew_index(FIRST_SLEW, max(cell.slew_range[1], FIRST_SLEW * 10))
-    loads = load_index(*cell.load_range)
+    loads = load_index(*cell.load_range, LOAD_STEPS.get(cell_name, LOAD_STEP))
     # Switching C bends sharply with slew, so it is measured on the whole slew index.
     cap_slews = slews.copy()
 

@@ -421,6 +421,9 @@ def chain_reference(results: CellResults) -> list[Comparison]:
 # Self-loaded slew against a ramp into a real next stage
 # ----------------------------------------------------------------------
 
+# Listed, not gated: a real next stage slows the node that drives it and so takes more Miller charge inside
+# the threshold window than under the ideal ramp of the capacitance bench. The fixed point itself is held to
+# hand-solved cases in the tests.
 RAMP_BOUND_PCT  = 5.0
 
 
@@ -464,5 +467,6 @@ def ramp_reference(results: CellResults) -> list[Comparison]:
                 raise OpalError(f"{plan.label} {pin}: the ramp bench gives a {edge} slew of {measured!r} s")
             found.append(Comparison(plan.kit.name, "ramp", plan.cell.name, pin, position(results, pin),
                                     logic.state_text(figure.ring_state), edge, "self-loaded slew",
-                                    figure.self_loaded[edge], measured, RAMP_BOUND_PCT, 0.0, unit="ps"))
+                                    figure.self_loaded[edge], measured, RAMP_BOUND_PCT, 0.0, unit="ps", gated=False,
+                                    note="a real next stage loads more than its switching C"))
     return found

@@ -206,6 +206,7 @@ def test_floating_nets_need_known_gates():
 
 
 def slew(reference, project, value, gated=True):
+    """A self-loaded slew comparison; the gate arithmetic is the same whether the bench is gated or listed."""
     bound = references.RAMP_BOUND_PCT if reference == "ramp" else references.CHAIN_AIM_PCT
     return Comparison("sky130", reference, "cell", "A", "0/0", "B=1", "rise", "self-loaded slew", project, value, bound,
                       0.0, gated, unit="ps")

@@ -37,11 +37,11 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
   voltage_map (VPB, 1.8);
   voltage_map (VGND, 0);
   voltage_map (VNB, 0);
-  lu_table_template (opal_delay_10x8) {
+  lu_table_template (opal_delay_12x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.795895, 1.5");
-    index_2 ("0.0005, 0.00114649, 0.00262887, 0.00602795, 0.013822, 0.0316934, 0.0726723, 0.166636");
+    index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
+    index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
   }
   cell (sky130_fd_sc_hd__nand2_1) {
     area : 3.7536;
@@ -65,17 +65,17 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00213932;
-      rise_capacitance : 0.00213932;
-      fall_capacitance : 0.00210895;
+      capacitance : 0.00213933;
+      rise_capacitance : 0.00213933;
+      fall_capacitance : 0.00210879;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00234091;
-      rise_capacitance : 0.00234091;
-      fall_capacitance : 0.00210731;
+      capacitance : 0.00234092;
+      rise_capacitance : 0.00234092;
+      fall_capacitance : 0.00210726;
     }
     pin (Y) {
       direction : output;
@@ -86,68 +86,76 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (opal_delay_10x8) {
-          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.795895, 1.5");
-          index_2 ("0.0005, 0.00114649, 0.00262887, 0.00602795, 0.013822, 0.0316934, 0.0726723, 0.166636");
+        cell_rise (opal_delay_12x9) {
+          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
+          index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0272559, 0.0324691, 0.0439107, 0.0693965, 0.12705, 0.258711, 0.560342, 1.25187", \
-          "0.0286146, 0.0339012, 0.0455436, 0.0712441, 0.129055, 0.260844, 0.562502, 1.25403", \
-          "0.031671, 0.036966, 0.048703, 0.0746417, 0.132714, 0.264648, 0.566421, 1.25794", \
-          "0.0382688, 0.0434446, 0.0551401, 0.0812165, 0.13957, 0.271746, 0.57366, 1.26524", \
-          "0.0516417, 0.0567531, 0.0681897, 0.0941417, 0.152666, 0.285123, 0.58728, 1.27901", \
-          "0.0719208, 0.0793299, 0.0934499, 0.1195, 0.177889, 0.310562, 0.612999, 1.30491", \
-          "0.101466, 0.112051, 0.132081, 0.166744, 0.22646, 0.358963, 0.661621, 1.35379", \
-          "0.144415, 0.159596, 0.188329, 0.237799, 0.316832, 0.451304, 0.753709, 1.44602", \
-          "0.208371, 0.229588, 0.270319, 0.34117, 0.454026, 0.625434, 0.92838, 1.62042", \
-          "0.307836, 0.336597, 0.392574, 0.492191, 0.653622, 0.897986, 1.26, 1.95034" \
+          "0.0272559, 0.0315691, 0.0401553, 0.0573751, 0.0923819, 0.164259, 0.312528, 0.618801, 1.25187", \
+          "0.0286146, 0.0330039, 0.0417205, 0.0591445, 0.0943096, 0.166316, 0.314656, 0.620991, 1.25403", \
+          "0.031671, 0.0360514, 0.0448495, 0.0624426, 0.0978498, 0.170026, 0.318478, 0.624884, 1.25794", \
+          "0.0382688, 0.0425571, 0.0512822, 0.0689413, 0.104563, 0.176984, 0.325628, 0.63214, 1.26524", \
+          "0.0516417, 0.0558786, 0.0644014, 0.081881, 0.117539, 0.190198, 0.339077, 0.645761, 1.27901", \
+          "0.0719208, 0.0781065, 0.0890923, 0.107389, 0.142785, 0.215459, 0.364577, 0.671531, 1.30491", \
+          "0.101466, 0.110313, 0.125924, 0.151642, 0.191622, 0.263913, 0.413041, 0.720168, 1.35379", \
+          "0.144415, 0.157092, 0.179492, 0.216316, 0.272926, 0.356684, 0.505236, 0.812288, 1.44602", \
+          "0.173058, 0.188099, 0.214837, 0.258932, 0.326678, 0.426146, 0.578992, 0.885728, 1.51948", \
+          "0.208371, 0.226055, 0.257749, 0.310366, 0.391493, 0.510218, 0.680746, 0.986873, 1.62042", \
+          "0.252352, 0.273021, 0.310243, 0.372625, 0.469644, 0.611738, 0.81399, 1.12631, 1.75926", \
+          "0.307836, 0.331824, 0.375184, 0.448589, 0.564037, 0.734144, 0.975459, 1.3183, 1.95034" \
           );
         }
-        cell_fall (opal_delay_10x8) {
-          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.795895, 1.5");
-          index_2 ("0.0005, 0.00114649, 0.00262887, 0.00602795, 0.013822, 0.0316934, 0.0726723, 0.166636");
+        cell_fall (opal_delay_12x9) {
+          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
+          index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0210556, 0.024668, 0.0327949, 0.0511324, 0.0929272, 0.188598, 0.407863, 0.91054", \
-          "0.0222171, 0.0258856, 0.0340985, 0.0525272, 0.0943827, 0.190071, 0.409356, 0.912035", \
-          "0.0246397, 0.0283736, 0.0366834, 0.055237, 0.0971857, 0.192931, 0.412233, 0.914947", \
-          "0.0296912, 0.033426, 0.0417916, 0.0604666, 0.102542, 0.198383, 0.41774, 0.920458", \
-          "0.0372527, 0.0422381, 0.0518519, 0.0705741, 0.112751, 0.208706, 0.428127, 0.930914", \
-          "0.0457701, 0.0526601, 0.0659452, 0.0895567, 0.132292, 0.228272, 0.447738, 0.950572", \
-          "0.0538873, 0.0635307, 0.0820653, 0.114806, 0.168875, 0.265504, 0.484899, 0.987711", \
-          "0.0581115, 0.0716077, 0.097558, 0.143275, 0.218222, 0.336349, 0.555343, 1.05783", \
-          "0.051221, 0.0699284, 0.106027, 0.169942, 0.274557, 0.437869, 0.68996, 1.19081", \
-          "0.0186928, 0.0443499, 0.0940788, 0.182665, 0.328643, 0.556366, 0.902958, 1.44424" \
+          "0.0210556, 0.0240508, 0.0301075, 0.0424625, 0.0677798, 0.119954, 0.227699, 0.450358, 0.91054", \
+          "0.0222171, 0.0252539, 0.0313914, 0.0438196, 0.0692025, 0.121413, 0.229181, 0.451856, 0.912035", \
+          "0.0246397, 0.0277311, 0.0339469, 0.0464827, 0.071962, 0.124247, 0.232046, 0.454744, 0.914947", \
+          "0.0296912, 0.0327751, 0.0390349, 0.0516613, 0.0772584, 0.129642, 0.237511, 0.460214, 0.920458", \
+          "0.0372527, 0.0414077, 0.0488719, 0.0617453, 0.0874223, 0.139907, 0.247849, 0.470632, 0.930914", \
+          "0.0457701, 0.0515239, 0.0618523, 0.0792015, 0.106979, 0.159437, 0.267447, 0.490262, 0.950572", \
+          "0.0538873, 0.0619461, 0.0763471, 0.10047, 0.138615, 0.19688, 0.304617, 0.527415, 0.987711", \
+          "0.0581115, 0.0693676, 0.0895453, 0.123278, 0.176394, 0.256459, 0.375736, 0.597777, 1.05783", \
+          "0.0567261, 0.0699933, 0.0938172, 0.133712, 0.196512, 0.290895, 0.429821, 0.654282, 1.11382", \
+          "0.051221, 0.0668201, 0.0948413, 0.141964, 0.216183, 0.327672, 0.49091, 0.732222, 1.19081", \
+          "0.0394854, 0.0578085, 0.0906909, 0.146196, 0.233896, 0.365653, 0.557994, 0.836893, 1.29734", \
+          "0.0186928, 0.0401046, 0.0786189, 0.143779, 0.24713, 0.402841, 0.629957, 0.957457, 1.44424" \
           );
         }
-        rise_transition (opal_delay_10x8) {
-          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.795895, 1.5");
-          index_2 ("0.0005, 0.00114649, 0.00262887, 0.00602795, 0.013822, 0.0316934, 0.0726723, 0.166636");
+        rise_transition (opal_delay_12x9) {
+          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
+          index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0240081, 0.0308077, 0.0463639, 0.0820134, 0.163772, 0.35125, 0.78115, 1.76678", \
-          "0.0240005, 0.0307937, 0.0463559, 0.0820035, 0.163764, 0.351224, 0.781158, 1.7669", \
-          "0.0239808, 0.0308294, 0.0463421, 0.0819755, 0.163738, 0.351194, 0.781053, 1.76693", \
-          "0.0239952, 0.0308397, 0.0463603, 0.082018, 0.163786, 0.351226, 0.781069, 1.76694", \
-          "0.0281304, 0.0335089, 0.0471586, 0.0820272, 0.163765, 0.351222, 0.781156, 1.76691", \
-          "0.0399318, 0.0448269, 0.0553214, 0.084952, 0.163811, 0.351247, 0.781168, 1.76696", \
-          "0.0579295, 0.0646322, 0.0775547, 0.101932, 0.169368, 0.351267, 0.781149, 1.76688", \
-          "0.0852368, 0.094722, 0.112564, 0.14371, 0.200408, 0.358675, 0.781204, 1.76695", \
-          "0.124751, 0.138667, 0.16477, 0.208787, 0.279665, 0.41116, 0.788415, 1.76686", \
-          "0.182627, 0.202285, 0.24011, 0.304919, 0.405334, 0.559673, 0.870711, 1.77017" \
+          "0.0240081, 0.029643, 0.0411807, 0.0650656, 0.114524, 0.216708, 0.427889, 0.86441, 1.76678", \
+          "0.0240005, 0.0296373, 0.0411707, 0.0650999, 0.114499, 0.216706, 0.427905, 0.864438, 1.7669", \
+          "0.0239808, 0.0296351, 0.0411649, 0.0651013, 0.114534, 0.216702, 0.427836, 0.864367, 1.76693", \
+          "0.0239952, 0.029625, 0.0412158, 0.0650919, 0.114493, 0.216694, 0.427913, 0.864462, 1.76694", \
+          "0.0281304, 0.0324737, 0.0424573, 0.0650826, 0.114547, 0.216667, 0.427875, 0.864497, 1.76691", \
+          "0.0399318, 0.0441484, 0.0515652, 0.0702454, 0.115167, 0.216707, 0.427919, 0.864468, 1.76696", \
+          "0.0579295, 0.0635182, 0.0735249, 0.0905233, 0.126922, 0.218469, 0.427869, 0.864388, 1.76688", \
+          "0.0852368, 0.0931675, 0.107058, 0.130036, 0.166978, 0.241366, 0.430796, 0.864548, 1.76695", \
+          "0.103177, 0.112829, 0.129647, 0.156955, 0.199596, 0.270002, 0.443617, 0.864506, 1.76672", \
+          "0.124751, 0.136407, 0.156755, 0.189718, 0.240002, 0.31677, 0.472092, 0.86812, 1.76686", \
+          "0.150766, 0.164718, 0.189318, 0.229404, 0.289576, 0.37865, 0.52455, 0.889112, 1.76711", \
+          "0.182627, 0.198993, 0.228414, 0.276923, 0.349929, 0.455175, 0.611171, 0.939197, 1.77017" \
           );
         }
-        fall_transition (opal_delay_10x8) {
-          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.795895, 1.5");
-          index_2 ("0.0005, 0.00114649, 0.00262887, 0.00602795, 0.013822, 0.0316934, 0.0726723, 0.166636");
+        fall_transition (opal_delay_12x9) {
+          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
+          index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0172497, 0.0219097, 0.032523, 0.0569223, 0.112736, 0.240617, 0.534056, 1.20651", \
-          "0.0172657, 0.0219087, 0.032548, 0.0569182, 0.112723, 0.240652, 0.534063, 1.20642", \
-          "0.0172473, 0.0218948, 0.0325513, 0.0569, 0.112744, 0.240709, 0.534068, 1.20633", \
-          "0.0184956, 0.022594, 0.0325675, 0.0569064, 0.112753, 0.240639, 0.534031, 1.20637", \
-          "0.0245592, 0.0281821, 0.0363072, 0.0578753, 0.11276, 0.240629, 0.534046, 1.20662", \
-          "0.0339231, 0.0386919, 0.0482846, 0.0666729, 0.114875, 0.240707, 0.533944, 1.20641", \
-          "0.0492315, 0.0554052, 0.0674579, 0.0897893, 0.13189, 0.243854, 0.53403, 1.20678", \
-          "0.0727354, 0.0812375, 0.0975247, 0.126492, 0.176549, 0.272844, 0.536751, 1.20653", \
-          "0.108519, 0.120417, 0.143039, 0.182659, 0.248168, 0.357712, 0.581965, 1.20744", \
-          "0.16407, 0.180525, 0.211948, 0.267259, 0.357001, 0.499449, 0.735692, 1.26966" \
+          "0.0172497, 0.0210803, 0.0289957, 0.0453507, 0.0790861, 0.148847, 0.292933, 0.590783, 1.20651", \
+          "0.0172657, 0.0210823, 0.0290042, 0.0453473, 0.0790869, 0.148873, 0.292988, 0.590867, 1.20642", \
+          "0.0172473, 0.02108, 0.0290012, 0.0453463, 0.0791292, 0.148809, 0.293005, 0.590735, 1.20633", \
+          "0.0184956, 0.0218185, 0.0291872, 0.0453231, 0.0791382, 0.148862, 0.292991, 0.590894, 1.20637", \
+          "0.0245592, 0.0275849, 0.0334797, 0.0472963, 0.0791214, 0.148797, 0.292945, 0.590953, 1.20662", \
+          "0.0339231, 0.0379105, 0.0452175, 0.0580769, 0.0848824, 0.149302, 0.292977, 0.59076, 1.20641", \
+          "0.0492315, 0.0544082, 0.0637378, 0.0798241, 0.107112, 0.161281, 0.293896, 0.590928, 1.20678", \
+          "0.0727354, 0.0798423, 0.0925212, 0.113733, 0.148034, 0.204069, 0.316055, 0.59218, 1.20653", \
+          "0.088718, 0.0971773, 0.112065, 0.136855, 0.176408, 0.239033, 0.346024, 0.602544, 1.20647", \
+          "0.108519, 0.118429, 0.136098, 0.16531, 0.211379, 0.282579, 0.395819, 0.630216, 1.20744", \
+          "0.133133, 0.144791, 0.165682, 0.200261, 0.25432, 0.336535, 0.463445, 0.684326, 1.22309", \
+          "0.16407, 0.177793, 0.202285, 0.243155, 0.306911, 0.402723, 0.547321, 0.776077, 1.26966" \
           );
         }
       }
@@ -155,68 +163,76 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (opal_delay_10x8) {
-          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.795895, 1.5");
-          index_2 ("0.0005, 0.00114649, 0.00262887, 0.00602795, 0.013822, 0.0316934, 0.0726723, 0.166636");
+        cell_rise (opal_delay_12x9) {
+          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
+          index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0359251, 0.0409074, 0.0521446, 0.0775249, 0.135204, 0.266963, 0.5687, 1.26024", \
-          "0.0375238, 0.0425555, 0.0538604, 0.0793152, 0.137055, 0.268838, 0.570571, 1.2622", \
-          "0.0408333, 0.0459192, 0.0573083, 0.0828792, 0.140719, 0.272571, 0.574358, 1.26599", \
-          "0.0475577, 0.0526622, 0.0641085, 0.0897892, 0.147769, 0.279736, 0.581593, 1.27326", \
-          "0.0609616, 0.0660209, 0.0774344, 0.103136, 0.161237, 0.293347, 0.595301, 1.28698", \
-          "0.0854141, 0.0913616, 0.103301, 0.128848, 0.186912, 0.319136, 0.621181, 1.31301", \
-          "0.121457, 0.12987, 0.146658, 0.177628, 0.235893, 0.368003, 0.670156, 1.36201", \
-          "0.173871, 0.185874, 0.20987, 0.253812, 0.327848, 0.460773, 0.762667, 1.45459", \
-          "0.250655, 0.267637, 0.301841, 0.364743, 0.47016, 0.635974, 0.937896, 1.62936", \
-          "0.366532, 0.389983, 0.437715, 0.526628, 0.677388, 0.913328, 1.26988, 1.95974" \
+          "0.0359251, 0.0400451, 0.0484295, 0.0655252, 0.100508, 0.172429, 0.320782, 0.627173, 1.26024", \
+          "0.0375238, 0.0416833, 0.0501268, 0.0672888, 0.102331, 0.174301, 0.322671, 0.629063, 1.2622", \
+          "0.0408333, 0.0450391, 0.0535508, 0.0708083, 0.105949, 0.178, 0.326412, 0.632837, 1.26599", \
+          "0.0475577, 0.0517744, 0.0603335, 0.0776711, 0.112932, 0.1851, 0.3336, 0.640087, 1.27326", \
+          "0.0609616, 0.0651412, 0.0736603, 0.0909994, 0.126326, 0.198618, 0.347229, 0.653802, 1.28698", \
+          "0.0854141, 0.0903705, 0.0995783, 0.11676, 0.152001, 0.224326, 0.373052, 0.679717, 1.31301", \
+          "0.121457, 0.128451, 0.141385, 0.163911, 0.201128, 0.27323, 0.421927, 0.728635, 1.36201", \
+          "0.173871, 0.183859, 0.202344, 0.2344, 0.286299, 0.366325, 0.514609, 0.821189, 1.45459", \
+          "0.208524, 0.220429, 0.242522, 0.280909, 0.342913, 0.437558, 0.588581, 0.894871, 1.52813", \
+          "0.250655, 0.26479, 0.291118, 0.336982, 0.411187, 0.52403, 0.690492, 0.996319, 1.62936", \
+          "0.302338, 0.319038, 0.350195, 0.404774, 0.493494, 0.628456, 0.825355, 1.13591, 1.76846", \
+          "0.366532, 0.386046, 0.422646, 0.487155, 0.592899, 0.754412, 0.989203, 1.32814, 1.95974" \
           );
         }
-        cell_fall (opal_delay_10x8) {
-          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.795895, 1.5");
-          index_2 ("0.0005, 0.00114649, 0.00262887, 0.00602795, 0.013822, 0.0316934, 0.0726723, 0.166636");
+        cell_fall (opal_delay_12x9) {
+          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
+          index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0246308, 0.0281894, 0.0362456, 0.0545484, 0.0963158, 0.191965, 0.411216, 0.913899", \
-          "0.0261263, 0.0297312, 0.037849, 0.0562041, 0.0980158, 0.19368, 0.412944, 0.915673", \
-          "0.0287676, 0.0324324, 0.040638, 0.0590887, 0.100973, 0.196675, 0.415967, 0.918689", \
-          "0.0333768, 0.0370889, 0.0453842, 0.0639547, 0.105945, 0.201726, 0.421032, 0.923794", \
-          "0.0405888, 0.0449251, 0.0539704, 0.0727307, 0.114885, 0.210789, 0.430186, 0.932929", \
-          "0.0500723, 0.0556481, 0.0668223, 0.08846, 0.131529, 0.227688, 0.447209, 0.950051", \
-          "0.060419, 0.0682705, 0.0835953, 0.111411, 0.161334, 0.259244, 0.479166, 0.98218", \
-          "0.0679047, 0.0792863, 0.101266, 0.140227, 0.205198, 0.316809, 0.538952, 1.04252", \
-          "0.0647015, 0.0813279, 0.11326, 0.169277, 0.260318, 0.404118, 0.649684, 1.15572", \
-          "0.0359068, 0.0598888, 0.105977, 0.186681, 0.316958, 0.517123, 0.826519, 1.36583" \
+          "0.0246308, 0.0275781, 0.0335866, 0.0458871, 0.0711646, 0.123327, 0.231061, 0.453714, 0.913899", \
+          "0.0261263, 0.0291013, 0.0351648, 0.0475187, 0.0728578, 0.125032, 0.232785, 0.455449, 0.915673", \
+          "0.0287676, 0.0317953, 0.0379395, 0.0503775, 0.0757732, 0.128002, 0.235778, 0.458469, 0.918689", \
+          "0.0333768, 0.0364416, 0.0426522, 0.0551972, 0.0807069, 0.133002, 0.240838, 0.463524, 0.923794", \
+          "0.0405888, 0.0441902, 0.0510827, 0.0639009, 0.089572, 0.142016, 0.249933, 0.472684, 0.932929", \
+          "0.0500723, 0.0547157, 0.0632956, 0.0786377, 0.106015, 0.158757, 0.266873, 0.489734, 0.950051", \
+          "0.060419, 0.066965, 0.0788228, 0.0990901, 0.132602, 0.189841, 0.298566, 0.521706, 0.98218", \
+          "0.0679047, 0.0773975, 0.094455, 0.123151, 0.168664, 0.239602, 0.357352, 0.581605, 1.04252", \
+          "0.0683663, 0.0798399, 0.100412, 0.13486, 0.189003, 0.271263, 0.400618, 0.628747, 1.09031", \
+          "0.0647015, 0.0785676, 0.10339, 0.144817, 0.209591, 0.30664, 0.452644, 0.692786, 1.15572", \
+          "0.0548058, 0.071515, 0.101394, 0.151208, 0.228875, 0.344265, 0.513464, 0.776317, 1.24474", \
+          "0.0359068, 0.0559208, 0.091737, 0.151473, 0.244548, 0.382406, 0.581677, 0.877269, 1.36583" \
           );
         }
-        rise_transition (opal_delay_10x8) {
-          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.795895, 1.5");
-          index_2 ("0.0005, 0.00114649, 0.00262887, 0.00602795, 0.013822, 0.0316934, 0.0726723, 0.166636");
+        rise_transition (opal_delay_12x9) {
+          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
+          index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.031698, 0.0385209, 0.0541654, 0.0899095, 0.171824, 0.359515, 0.789603, 1.77561", \
-          "0.0317141, 0.0385268, 0.0541748, 0.0899061, 0.171843, 0.359514, 0.789641, 1.77544", \
-          "0.0316911, 0.0385221, 0.0541287, 0.0899073, 0.17183, 0.359516, 0.789656, 1.77557", \
-          "0.0316905, 0.0385353, 0.0541751, 0.089884, 0.171815, 0.359526, 0.789637, 1.77547", \
-          "0.0332992, 0.0394638, 0.054246, 0.0899292, 0.171823, 0.359476, 0.78954, 1.77566", \
-          "0.0426139, 0.0475741, 0.059998, 0.0916389, 0.171844, 0.359486, 0.789587, 1.77563", \
-          "0.0611671, 0.0675169, 0.0801975, 0.10605, 0.176142, 0.359556, 0.78961, 1.77564", \
-          "0.0896644, 0.098506, 0.115586, 0.146316, 0.20472, 0.366123, 0.789684, 1.7756", \
-          "0.131471, 0.144492, 0.169127, 0.211899, 0.282237, 0.416236, 0.796311, 1.7758", \
-          "0.191223, 0.210214, 0.246605, 0.309404, 0.408497, 0.562327, 0.876495, 1.77906" \
+          "0.031698, 0.0373475, 0.0489895, 0.0729597, 0.12251, 0.224811, 0.436224, 0.872968, 1.77561", \
+          "0.0317141, 0.0373467, 0.0489856, 0.0729624, 0.122476, 0.224843, 0.43616, 0.872888, 1.77544", \
+          "0.0316911, 0.037346, 0.0489827, 0.0729631, 0.122478, 0.224839, 0.436233, 0.872888, 1.77557", \
+          "0.0316905, 0.0373327, 0.0489821, 0.0729735, 0.122472, 0.224845, 0.436196, 0.872924, 1.77547", \
+          "0.0332992, 0.0383685, 0.0492938, 0.0729807, 0.122522, 0.224806, 0.436213, 0.872917, 1.77566", \
+          "0.0426139, 0.046658, 0.0557371, 0.0762247, 0.122785, 0.224864, 0.436225, 0.873038, 1.77563", \
+          "0.0611671, 0.0664847, 0.0761984, 0.0933364, 0.132452, 0.226069, 0.436209, 0.873012, 1.77564", \
+          "0.0896644, 0.0969944, 0.11029, 0.132726, 0.169384, 0.246936, 0.438558, 0.873023, 1.7756", \
+          "0.108709, 0.117598, 0.133428, 0.1599, 0.202172, 0.274022, 0.450576, 0.873137, 1.77573", \
+          "0.131471, 0.142359, 0.161551, 0.193287, 0.242789, 0.319281, 0.478003, 0.8762, 1.7758", \
+          "0.158771, 0.171872, 0.195227, 0.23367, 0.292808, 0.38126, 0.528933, 0.896586, 1.77576", \
+          "0.191223, 0.206998, 0.235348, 0.28218, 0.353644, 0.457938, 0.613999, 0.945604, 1.77906" \
           );
         }
-        fall_transition (opal_delay_10x8) {
-          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.795895, 1.5");
-          index_2 ("0.0005, 0.00114649, 0.00262887, 0.00602795, 0.013822, 0.0316934, 0.0726723, 0.166636");
+        fall_transition (opal_delay_12x9) {
+          index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
+          index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0172533, 0.0219094, 0.0325454, 0.0569274, 0.112717, 0.240627, 0.533869, 1.20653", \
-          "0.0172684, 0.0218967, 0.0325343, 0.0569225, 0.112744, 0.240661, 0.534064, 1.20659", \
-          "0.0172624, 0.0219039, 0.0325448, 0.05692, 0.112719, 0.240697, 0.534077, 1.20671", \
-          "0.0177222, 0.0221266, 0.032546, 0.0569248, 0.112743, 0.240652, 0.533938, 1.20671", \
-          "0.021164, 0.0250657, 0.0344703, 0.0574662, 0.112763, 0.240709, 0.534078, 1.20653", \
-          "0.0283297, 0.0325315, 0.0418069, 0.0623258, 0.114123, 0.240719, 0.534037, 1.20675", \
-          "0.041187, 0.0461105, 0.0563214, 0.0775025, 0.124098, 0.242898, 0.533901, 1.20673", \
-          "0.0623584, 0.0686505, 0.0813377, 0.105779, 0.153963, 0.260307, 0.536579, 1.20686", \
-          "0.0966419, 0.104931, 0.121502, 0.152534, 0.208606, 0.316466, 0.563998, 1.20822", \
-          "0.152344, 0.163221, 0.185229, 0.226366, 0.298127, 0.422784, 0.664571, 1.24773" \
+          "0.0172533, 0.0210831, 0.0290022, 0.0453213, 0.0791225, 0.148867, 0.292991, 0.59092, 1.20653", \
+          "0.0172684, 0.0210842, 0.0290032, 0.0453599, 0.0790921, 0.148817, 0.293008, 0.590929, 1.20659", \
+          "0.0172624, 0.0210923, 0.029009, 0.0453587, 0.0791305, 0.148833, 0.293013, 0.590738, 1.20671", \
+          "0.0177222, 0.0213581, 0.0290661, 0.0453578, 0.0790927, 0.148854, 0.292977, 0.590911, 1.20671", \
+          "0.021164, 0.0243694, 0.0312663, 0.0463884, 0.0791736, 0.148858, 0.292915, 0.590935, 1.20653", \
+          "0.0283297, 0.0318109, 0.0387427, 0.0525167, 0.0824463, 0.149305, 0.292961, 0.590884, 1.20675", \
+          "0.041187, 0.0452864, 0.0530145, 0.0676906, 0.096068, 0.156351, 0.293969, 0.590775, 1.20673", \
+          "0.0623584, 0.0675794, 0.077329, 0.0946966, 0.125592, 0.183536, 0.307286, 0.592325, 1.20686", \
+          "0.0774601, 0.0834188, 0.0945056, 0.114178, 0.147912, 0.207863, 0.325714, 0.599029, 1.20661", \
+          "0.0966419, 0.103575, 0.116349, 0.138651, 0.176361, 0.240451, 0.358927, 0.615858, 1.20822", \
+          "0.121269, 0.129034, 0.143763, 0.169542, 0.212426, 0.282794, 0.405564, 0.649308, 1.21885", \
+          "0.152344, 0.161309, 0.178316, 0.208105, 0.257518, 0.336715, 0.467983, 0.710476, 1.24773" \
           );
         }
       }
