@@ -120,6 +120,27 @@ def interpolate_1d(x: np.ndarray, y: np.ndarray, at: float) -> tuple[float, bool
     return float(value), _outside(x, at)
 
 
+def smooth_in_log(x: np.ndarray, y: np.ndarray, at: float) -> tuple[float, bool]:
+    """Shape-preserving cubic in log x inside the points, linear in log x from the end interval outside.
+
+    Switching capacitance rises along an S against log slew, where a straight line between points
+    undershoots its shoulder by 2 %, so capacitance curves are read this way.
+    """
+    from scipy.interpolate import PchipInterpolator
+
+    x = _check_index("interpolation", x)
+    y = np.asarray(y, dtype=float)
+    if y.shape != x.shape:
+        raise OpalError(f"interpolation has {x.size} positions but values of shape {y.shape}")
+    if not np.all(np.isfinite(y)):
+        raise OpalError("interpolation values hold a non-finite value")
+    if not math.isfinite(at) or at <= 0.0 or x[0] <= 0.0:
+        raise OpalError(f"log interpolation needs positive points, not {at} over {x[0]} to {x[-1]}")
+    if _outside(x, at) or x.size < 3:
+        return interpolate_1d(np.log(x), y, math.log(at))
+    return float(PchipInterpolator(np.log(x), y)(math.log(at))), False
+
+
 def geometric_index(first: float, last: float, count: int) -> np.ndarray:
     """Log-spaced index from `first` to `last` with both ends exact."""
     if not (math.isfinite(first) and math.isfinite(last)) or first <= 0.0:

@@ -97,7 +97,7 @@ def assemble(plan: Plan, entry: dict) -> CellResults:
 
     def curve(pin, state, edge):
         slews, values = caps[(pin, state, edge)]
-        return lambda slew: nldm.interpolate_1d(slews, values, slew)[0]
+        return lambda slew: nldm.smooth_in_log(slews, values, slew)[0]
 
     pins = {}
     for pin in plan.cell.inputs:

@@ -207,3 +207,47 @@ def test_geometric_index_two_points():
 def test_geometric_index_rejects_bad_range(first, last, count):
     with pytest.raises(OpalError):
         geometric_index(first, last, count)
+
+
+# ----------------------------------------------------------------------
+# Capacitance curves against log slew
+# ----------------------------------------------------------------------
+
+from opal_ring.nldm import smooth_in_log
+
+
+def test_smooth_in_log_hits_points_and_bends_with_the_data():
+    x = np.array([5e-12, 20e-12, 80e-12, 320e-12, 1280e-12])
+    y = np.array([2.0, 2.1, 3.0, 4.2, 4.3]) * 1e-15
+    for position, value in zip(x, y):
+        assert smooth_in_log(x, y, position)[0] == pytest.approx(value, rel=1e-12, abs=0)
+    inside, outside = smooth_in_log(x, y, 160e-12)
+    assert not outside and 3.0e-15 < inside < 4.2e-15
+    assert inside > np.interp(np.log(160e-12), np.log(x), y)      # above the chord on the shoulder
+
+
+def test_smooth_in_log_last_interval_and_beyond():
+    x = np.array([1.0, 2.0, 4.0, 8.0])
+    y = np.array([1.0, 3.0, 4.0, 4.5])
+    value, outside = smooth_in_log(x, y, 6.0)
+    assert not outside and 4.0 < value < 4.5
+    value, outside = smooth_in_log(x, y, 16.0)
+    assert outside and value == pytest.approx(5.0, rel=1e-12, abs=0)   # one more log step of 0.5
+
+
+def test_smooth_in_log_stays_monotone():
+    x = np.geomspace(1.0, 100.0, 6)
+    y = np.array([1.0, 1.0, 1.0, 5.0, 5.0, 5.0])
+    values = [smooth_in_log(x, y, at)[0] for at in np.geomspace(1.0, 100.0, 200)]
+    assert np.all(np.diff(values) >= -1e-12) and max(values) <= 5.0 + 1e-12
+
+
+@pytest.mark.parametrize("at", [0.0, -1.0, float("nan")])
+def test_smooth_in_log_refuses_bad_points(at):
+    with pytest.raises(OpalError):
+        smooth_in_log(np.array([1.0, 2.0, 4.0]), np.array([1.0, 2.0, 3.0]), at)
+
+
+def test_smooth_in_log_refuses_garbled_values():
+    with pytest.raises(OpalError):
+        smooth_in_log(np.array([1.0, 2.0, 4.0]), np.array([1.0, np.nan, 3.0]), 1.5)

@@ -55,25 +55,25 @@ library (opal_ring_sg13g2_a21oi_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00293006;
-      rise_capacitance : 0.00272424;
-      fall_capacitance : 0.00293006;
+      capacitance : 0.00293022;
+      rise_capacitance : 0.00272441;
+      fall_capacitance : 0.00293022;
     }
     pin (A2) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00321502;
-      rise_capacitance : 0.00321502;
-      fall_capacitance : 0.00292141;
+      capacitance : 0.00323511;
+      rise_capacitance : 0.00323511;
+      fall_capacitance : 0.00292198;
     }
     pin (B1) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00319397;
-      rise_capacitance : 0.00319397;
-      fall_capacitance : 0.00263064;
+      capacitance : 0.00320687;
+      rise_capacitance : 0.00320687;
+      fall_capacitance : 0.00263375;
     }
     pin (Y) {
       direction : output;

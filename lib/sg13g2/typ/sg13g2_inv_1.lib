@@ -55,9 +55,9 @@ library (opal_ring_sg13g2_inv_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00277696;
-      rise_capacitance : 0.00277696;
-      fall_capacitance : 0.00267307;
+      capacitance : 0.00277998;
+      rise_capacitance : 0.00277998;
+      fall_capacitance : 0.00267607;
     }
     pin (Y) {
       direction : output;

@@ -55,17 +55,17 @@ library (opal_ring_sg13g2_nand2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00285075;
-      rise_capacitance : 0.0026473;
-      fall_capacitance : 0.00285075;
+      capacitance : 0.00285529;
+      rise_capacitance : 0.00264935;
+      fall_capacitance : 0.00285529;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00294783;
-      rise_capacitance : 0.00294783;
-      fall_capacitance : 0.00277558;
+      capacitance : 0.00296297;
+      rise_capacitance : 0.00296297;
+      fall_capacitance : 0.00277657;
     }
     pin (Y) {
       direction : output;

@@ -55,17 +55,17 @@ library (opal_ring_sg13g2_nand2_2_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00508758;
-      rise_capacitance : 0.00472042;
-      fall_capacitance : 0.00508758;
+      capacitance : 0.00509425;
+      rise_capacitance : 0.00472629;
+      fall_capacitance : 0.00509425;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00524042;
-      rise_capacitance : 0.00524042;
-      fall_capacitance : 0.00495066;
+      capacitance : 0.00525128;
+      rise_capacitance : 0.00525128;
+      fall_capacitance : 0.00495123;
     }
     pin (Y) {
       direction : output;

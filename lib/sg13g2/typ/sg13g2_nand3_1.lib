@@ -55,25 +55,25 @@ library (opal_ring_sg13g2_nand3_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00300217;
-      rise_capacitance : 0.00261917;
-      fall_capacitance : 0.00300217;
+      capacitance : 0.00300841;
+      rise_capacitance : 0.00262282;
+      fall_capacitance : 0.00300841;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00290574;
-      rise_capacitance : 0.00280482;
-      fall_capacitance : 0.00290574;
+      capacitance : 0.00290742;
+      rise_capacitance : 0.00281514;
+      fall_capacitance : 0.00290742;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00306831;
-      rise_capacitance : 0.00306831;
-      fall_capacitance : 0.00284457;
+      capacitance : 0.00308918;
+      rise_capacitance : 0.00308918;
+      fall_capacitance : 0.00284512;
     }
     pin (Y) {
       direction : output;

@@ -55,17 +55,17 @@ library (opal_ring_sg13g2_nor2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00292017;
-      rise_capacitance : 0.00292017;
-      fall_capacitance : 0.00279885;
+      capacitance : 0.00292116;
+      rise_capacitance : 0.00292116;
+      fall_capacitance : 0.00280114;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00309933;
-      rise_capacitance : 0.00309933;
-      fall_capacitance : 0.00249147;
+      capacitance : 0.00310527;
+      rise_capacitance : 0.00310527;
+      fall_capacitance : 0.00249417;
     }
     pin (Y) {
       direction : output;

@@ -65,25 +65,25 @@ library (opal_ring_sky130_fd_sc_hd__a21oi_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00230644;
-      rise_capacitance : 0.00230644;
-      fall_capacitance : 0.00222915;
+      capacitance : 0.00230652;
+      rise_capacitance : 0.00230652;
+      fall_capacitance : 0.00223017;
     }
     pin (A2) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00235121;
-      rise_capacitance : 0.00235121;
-      fall_capacitance : 0.00210879;
+      capacitance : 0.00235134;
+      rise_capacitance : 0.00235134;
+      fall_capacitance : 0.00210931;
     }
     pin (B1) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00265844;
-      rise_capacitance : 0.00265844;
-      fall_capacitance : 0.00208358;
+      capacitance : 0.00266412;
+      rise_capacitance : 0.00266412;
+      fall_capacitance : 0.0020847;
     }
     pin (Y) {
       direction : output;

@@ -65,9 +65,9 @@ library (opal_ring_sky130_fd_sc_hd__inv_8_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.017537;
-      rise_capacitance : 0.017537;
-      fall_capacitance : 0.0156159;
+      capacitance : 0.0175385;
+      rise_capacitance : 0.0175385;
+      fall_capacitance : 0.0156307;
     }
     pin (Y) {
       direction : output;

@@ -65,17 +65,17 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00213933;
-      rise_capacitance : 0.00213933;
-      fall_capacitance : 0.00210879;
+      capacitance : 0.00214011;
+      rise_capacitance : 0.00214011;
+      fall_capacitance : 0.00210998;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00234092;
-      rise_capacitance : 0.00234092;
-      fall_capacitance : 0.00210726;
+      capacitance : 0.00234334;
+      rise_capacitance : 0.00234334;
+      fall_capacitance : 0.00210755;
     }
     pin (Y) {
       direction : output;

@@ -65,25 +65,25 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00213699;
-      rise_capacitance : 0.00208745;
-      fall_capacitance : 0.00213699;
+      capacitance : 0.00213831;
+      rise_capacitance : 0.00208746;
+      fall_capacitance : 0.00213831;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00228868;
-      rise_capacitance : 0.00228868;
-      fall_capacitance : 0.00218681;
+      capacitance : 0.00228973;
+      rise_capacitance : 0.00228973;
+      fall_capacitance : 0.00218727;
     }
     pin (C) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00236084;
-      rise_capacitance : 0.00236084;
-      fall_capacitance : 0.00213389;
+      capacitance : 0.00236146;
+      rise_capacitance : 0.00236146;
+      fall_capacitance : 0.00213407;
     }
     pin (Y) {
       direction : output;

@@ -65,25 +65,25 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00463602;
-      rise_capacitance : 0.00463602;
-      fall_capacitance : 0.00405624;
+      capacitance : 0.00465603;
+      rise_capacitance : 0.00465603;
+      fall_capacitance : 0.00405934;
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00490115;
-      rise_capacitance : 0.00490115;
-      fall_capacitance : 0.00387056;
+      capacitance : 0.00495354;
+      rise_capacitance : 0.00495354;
+      fall_capacitance : 0.00387303;
     }
     pin (C) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.005195;
-      rise_capacitance : 0.005195;
-      fall_capacitance : 0.00377041;
+      capacitance : 0.0052787;
+      rise_capacitance : 0.0052787;
+      fall_capacitance : 0.00377194;
     }
     pin (Y) {
       direction : output;
