@@ -217,13 +217,14 @@ def test_merge_renames_a_template_with_another_grid():
     paths = [sample("sky130", NAND2["sky130"]), sample("sky130", NAND3["sky130"])]
     merged = parse_liberty(mapping.merge([(path, mapping.read_library(path)) for path in paths]))
     templates = {str(group.args[0]): group for group in merged.get_groups("lu_table_template")}
-    assert set(templates) == {"opal_delay_10x8", "opal_delay_10x8_1"}
+    first = str(parse_liberty(paths[0].read_text()).get_groups("lu_table_template")[0].args[0])
+    assert set(templates) == {first, f"{first}_1"}
     nand3 = [cell for cell in merged.get_groups("cell") if str(cell.args[0]) == NAND3["sky130"]][0]
     used = {str(table.args[0]) for pin in nand3.get_groups("pin") for timing in pin.get_groups("timing")
             for table in timing.groups}
-    assert used == {"opal_delay_10x8_1"}
+    assert used == {f"{first}_1"}
     original = parse_liberty(sample("sky130", NAND3["sky130"]).read_text()).get_groups("lu_table_template")[0]
-    assert str(templates["opal_delay_10x8_1"]["index_2"]) == str(original["index_2"])
+    assert str(templates[f"{first}_1"]["index_2"]) == str(original["index_2"])
 
 
 def test_merge_refuses_other_kit_header():
