@@ -144,6 +144,8 @@ def settle_grid(arguments) -> int:
     print(settle.text(misses))
     print(f"slew intervals past {100 * settle.MARGIN:.0f} % of the bound: {slew_bad or 'none'}")
     print(f"load intervals past {100 * settle.MARGIN:.0f} % of the bound: {load_bad or 'none'}")
+    path = settle.write_csv(misses, characterise.BUILD / "settle" / arguments.kit / f"{arguments.cell}.{arguments.pin}.csv")
+    print(f"wrote {path}")
     return 1 if misses[0].share > 1 else 0
 
 

@@ -149,7 +149,30 @@ def datasheet(build: Path, root: Path) -> str:
                      "worst item": figures["worst"]})
     lines += markdown(pd.DataFrame(rows))
     lines += references_section(build)
+    lines += settle_section(build)
     return "\n".join(lines) + "\n"
+
+
+def settle_section(build: Path) -> list[str]:
+    files = sorted((build / "settle").glob("*/*.csv"))
+    lines = ["", "## 6 Index settling", "",
+             "The ring arcs below were run directly at every point half way between index entries (in slew, in "
+             "load and in both) with `opal-ring settle`, and each table entry was compared with the bilinear "
+             "value there. The indexes are settled when no value passes the bound of 5 % or 2 ps.", ""]
+    if not files:
+        return lines + ["No settle run was found in this build, so this section holds no figure."]
+    rows = []
+    for path in files:
+        found = pd.read_csv(path)
+        if found.empty or "share_of_bound" not in found:
+            raise OpalError(f"{path} holds no settle figure")
+        worst = found.loc[found["share_of_bound"].idxmax()]
+        cell, pin = path.stem.rsplit(".", 1)
+        rows.append({"kit": path.parent.name, "cell": cell, "pin": pin, "points": len(found),
+                     "worst table": worst["table"], "at slew ps": f"{worst['slew_ps']:.1f}",
+                     "at load fF": f"{worst['load_ff']:.2f}", "error %": f"{worst['error_pct']:+.2f}",
+                     "share of bound %": f"{100 * worst['share_of_bound']:.0f}"})
+    return lines + markdown(pd.DataFrame(rows))
 
 
 REFERENCE_TEXT = {

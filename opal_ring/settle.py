@@ -82,3 +82,18 @@ def text(misses: list[Miss], count: int = 12) -> str:
                      f"{miss.table_value * 1e12:>10.2f}{miss.direct_value * 1e12:>11.2f}{miss.error_pct:>9.2f}"
                      f"{100 * miss.share:>8.0f}%")
     return "\n".join(lines)
+
+
+def write_csv(misses: list[Miss], path):
+    import os
+
+    import pandas as pd
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = [{"table": miss.table, "axis": miss.axis, "slew_ps": miss.slew * 1e12, "load_ff": miss.load * 1e15,
+             "table_ps": miss.table_value * 1e12, "ngspice_ps": miss.direct_value * 1e12, "error_pct": miss.error_pct,
+             "share_of_bound": miss.share} for miss in misses]
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    pd.DataFrame(rows).to_csv(temporary, index=False, float_format="%.6g")
+    temporary.replace(path)
+    return path
