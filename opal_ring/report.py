@@ -34,8 +34,10 @@ def sessions(build: Path) -> pd.DataFrame:
             figure = dict(zip(table["kind"], table["value"]))
             if "session_seconds" not in figure or "transients" not in figure:
                 raise OpalError(f"{path} has no session_seconds or transients row")
-            arcs = table[table["kind"] == "cell_rise"].groupby(["pin", "state"]).ngroups
+            rise = table[table["kind"] == "cell_rise"]
+            arcs = rise.groupby(["pin", "state"]).ngroups
             found.append({"kit": name, "cell": cell, "corner": corner.name, "arcs": arcs,
+                          "grid": f"{rise['slew_ps'].nunique()} x {rise['load_ff'].nunique()}",
                           "transients": int(figure["transients"]), "seconds": float(figure["session_seconds"]),
                           "model_loads": 1})
     return pd.DataFrame(found)
@@ -106,15 +108,17 @@ def datasheet(build: Path, root: Path) -> str:
         "## 1 Sessions",
         "",
         "Each cell runs in one ngspice session with one model load. Every arc has "
-        f"{characterise.SLEW_POINTS} input slews by {characterise.LOAD_POINTS} loads, each transient giving both edges, "
-        "and every pin is measured in every side-input state at every slew of the index and one slow ramp. "
-        "The sessions of this run are listed below.",
+        f"{characterise.SLEW_POINTS + len(characterise.SLEW_SPLIT)} input slews and the cell's own count of loads, "
+        "each transient giving both edges. Switching states are measured at every slew of the index and held states "
+        "at every second one, with one slow ramp each. The session times below were taken with every session of "
+        "both kits sharing the machine's cores, so they are wall times of one worker, not of an idle core.",
         "",
     ]
     shown = found.assign(seconds=found["seconds"].map(lambda value: f"{value:.1f}"),
                          per_transient=(found["seconds"] / found["transients"]).map(lambda value: f"{value:.2f}"))
-    shown = shown[["kit", "cell", "corner", "arcs", "transients", "seconds", "per_transient", "model_loads"]]
-    shown.columns = ["kit", "cell", "corner", "arcs", "transients", "session s", "s per transient", "model loads"]
+    shown = shown[["kit", "cell", "corner", "arcs", "grid", "transients", "seconds", "per_transient", "model_loads"]]
+    shown.columns = ["kit", "cell", "corner", "arcs", "slews x loads", "transients", "session s", "s per transient",
+                     "model loads"]
     lines += markdown(shown)
 
     lines += ["", "## 2 Budget", "",
