@@ -150,7 +150,10 @@ def settle_grid(arguments) -> int:
 
 
 def report_sheet(arguments) -> int:
-    path = report.write(characterise.BUILD, Path.cwd(), Path(arguments.out))
+    ci = None
+    if arguments.ci_log:
+        ci = (report.ci_seconds(Path(arguments.ci_log)), arguments.ci_cores, arguments.ci_name)
+    path = report.write(characterise.BUILD, Path.cwd(), Path(arguments.out), ci)
     print(f"wrote {path}")
     return 0
 
@@ -211,6 +214,10 @@ def parser() -> argparse.ArgumentParser:
 
     command = commands.add_parser("report", help="write the characterisation datasheet from the last run")
     command.add_argument("--out", default="doc/characterisation.md")
+    command.add_argument("--ci-log", help="a .ci/run log whose 'ci: N s' line gives the whole run's time")
+    command.add_argument("--ci-cores", type=int, default=2, help="cores that run had")
+    command.add_argument("--ci-name", default="a clean clone with an empty HOME under taskset -c 0,1",
+                         help="how that run was made")
     command.set_defaults(handler=report_sheet)
 
     for name in ("ring", "vro"):

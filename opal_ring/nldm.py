@@ -105,14 +105,19 @@ def table_from_points(slews, loads, points: dict[tuple[int, int], float]) -> Tab
 # One-dimensional look-up and index grids
 # ----------------------------------------------------------------------
 
-def interpolate_1d(x: np.ndarray, y: np.ndarray, at: float) -> tuple[float, bool]:
-    """Linear value at `at`, extrapolated from the end interval, and whether it was extrapolated."""
+def _curve(x: np.ndarray, y: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     x = _check_index("interpolation", x)
     y = np.asarray(y, dtype=float)
     if y.shape != x.shape:
         raise OpalError(f"interpolation has {x.size} positions but values of shape {y.shape}")
     if not np.all(np.isfinite(y)):
         raise OpalError("interpolation values hold a non-finite value")
+    return x, y
+
+
+def interpolate_1d(x: np.ndarray, y: np.ndarray, at: float) -> tuple[float, bool]:
+    """Linear value at `at`, extrapolated from the end interval, and whether it was extrapolated."""
+    x, y = _curve(x, y)
     if not math.isfinite(at):
         raise OpalError(f"interpolation point {at} is not finite")
     k, fraction = _interval(x, at)
@@ -128,12 +133,7 @@ def smooth_in_log(x: np.ndarray, y: np.ndarray, at: float) -> tuple[float, bool]
     """
     from scipy.interpolate import PchipInterpolator
 
-    x = _check_index("interpolation", x)
-    y = np.asarray(y, dtype=float)
-    if y.shape != x.shape:
-        raise OpalError(f"interpolation has {x.size} positions but values of shape {y.shape}")
-    if not np.all(np.isfinite(y)):
-        raise OpalError("interpolation values hold a non-finite value")
+    x, y = _curve(x, y)
     if not math.isfinite(at) or at <= 0.0 or x[0] <= 0.0:
         raise OpalError(f"log interpolation needs positive points, not {at} over {x[0]} to {x[-1]}")
     if _outside(x, at) or x.size < 3:

@@ -96,7 +96,21 @@ def markdown(table: pd.DataFrame) -> list[str]:
     return lines
 
 
-def datasheet(build: Path, root: Path) -> str:
+def ci_seconds(log: Path) -> float:
+    """The whole run's time from the last line 'ci: N s' of a .ci/run log."""
+    import re
+
+    if not log.is_file():
+        raise OpalError(f"{log} is missing")
+    found = re.findall(r"^ci: (\d+) s$", log.read_text(errors="replace"), re.M)
+    if not found:
+        raise OpalError(f"{log} has no line 'ci: N s', so the run did not reach its end")
+    if "exit=0" not in log.read_text(errors="replace").splitlines()[-1:]:
+        raise OpalError(f"{log} does not end in exit=0, so the run failed")
+    return float(found[-1])
+
+
+def datasheet(build: Path, root: Path, ci: tuple | None = None) -> str:
     run = run_name(root)
     found = sessions(build)
     lines = [
@@ -136,7 +150,13 @@ def datasheet(build: Path, root: Path) -> str:
     total, longest = found["seconds"].sum(), found["seconds"].max()
     lines += ["", f"The sessions take {total / 60:.1f} core-minutes in all, so they need about "
               f"{max(total / 2, longest) / 60:.1f} minutes on two cores, against {CI_MINUTES} minutes for the whole "
-              "of CI. The two-core timing of the whole of `.ci/run` is not measured yet."]
+              "of CI."]
+    if ci:
+        seconds, cores, name = ci
+        lines[-1] += (f" The whole of `.ci/run` took {seconds / 60:.1f} minutes on {cores} cores in {name}, "
+                      f"{'within' if seconds <= CI_MINUTES * 60 else 'over'} the {CI_MINUTES} minutes.")
+    else:
+        lines[-1] += " The whole of `.ci/run` was not timed on two cores for this datasheet."
 
     lines += ["", "## 3 Sign-off figures", "",
               "The figures below are read from the report of `signoff run` on each kit's configuration. The kit median "
@@ -224,8 +244,8 @@ def references_section(build: Path) -> list[str]:
     return lines
 
 
-def write(build: Path, root: Path, path: Path) -> Path:
-    text = datasheet(build, root)
+def write(build: Path, root: Path, path: Path, ci: tuple | None = None) -> Path:
+    text = datasheet(build, root, ci)
     temporary = path.with_name(f".{path.name}.{os.getpid()}")
     temporary.write_text(text)
     temporary.replace(path)

@@ -58,3 +58,18 @@ def test_missing_report_parts_fail(tmp_path, case):
 def test_missing_results_fail(tmp_path):
     with pytest.raises(OpalError):
         report.sessions(tmp_path)
+
+
+@pytest.mark.parametrize("text, seconds", [("ci: 2100 s\nexit=0\n", 2100.0), ("ci: 5 s\nci: 2400 s\nexit=0\n", 2400.0)])
+def test_ci_seconds_reads_the_last_time(tmp_path, text, seconds):
+    log = tmp_path / "ci.log"
+    log.write_text(text)
+    assert report.ci_seconds(log) == seconds
+
+
+@pytest.mark.parametrize("text", ["", "ci: soon\nexit=0\n", "ci: 2100 s\nexit=1\n", "ci: 2100 s\n"])
+def test_ci_seconds_refuses_an_unfinished_or_failed_run(tmp_path, text):
+    log = tmp_path / "ci.log"
+    log.write_text(text)
+    with pytest.raises(OpalError):
+        report.ci_seconds(log)

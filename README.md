@@ -24,7 +24,8 @@ The commands built so far are listed below.
 | `opal-ring check --spice [--kit K] [--cell CELL] [--reference ac\|edge\|chain]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png and build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
 | `opal-ring map --kit K [--design FILE --top NAME]` | Yosys maps the design (tests/cases/mapping/adder2.v by default) onto the kit's written cells, proves the netlist equal to the design and prints cell counts and area |
 | `opal-ring probe --kit K --cell CELL --pin P --at SLEW:LOAD [--at ...]` | direct ngspice runs of the pin's arcs at the given points against its tables |
-| `opal-ring report [--out doc/characterisation.md]` | the characterisation datasheet, from the last characterisation, check and sign-off run |
+| `opal-ring report [--out doc/characterisation.md] [--ci-log FILE --ci-cores N]` | the characterisation datasheet, from the last characterisation, check, settle and sign-off run, with the whole CI time read from a `.ci/run` log |
+| `opal-ring settle --kit K --cell CELL --pin P` | direct runs half way between every pair of index entries of the pin's ring arc, against its tables |
 | `opal-ring pending [--file signoff/pending]` | the list of unmet figures; exit 1 when a row parks an accuracy check |
 
 `--built` takes every cell of the kit characterised so far, and `--kit all --built` runs both kits' cells in one pool. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `ring`, `vro` and `check --sta` are not built yet and stop with a message.
