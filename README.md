@@ -21,7 +21,7 @@ The commands built so far are listed below.
 | command | produces |
 |---|---|
 | `opal-ring caps --kit K --cell CELL [--cell ...] [--built] [--extracted] [--corner C] [--jobs N]` | the pin table on standard output, build/lib/K/CORNER/CELL.lib and build/results/K/CORNER/CELL.csv |
-| `opal-ring check --spice [--kit K] [--cell CELL] [--reference ac\|edge\|chain]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png and build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
+| `opal-ring check --spice [--kit K] [--cell CELL] [--reference ac\|edge\|ramp\|chain]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png and build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
 | `opal-ring map --kit K [--design FILE --top NAME]` | Yosys maps the design (tests/cases/mapping/adder2.v by default) onto the kit's written cells, proves the netlist equal to the design and prints cell counts and area |
 | `opal-ring probe --kit K --cell CELL --pin P --at SLEW:LOAD [--at ...]` | direct ngspice runs of the pin's arcs at the given points against its tables |
 | `opal-ring report [--out doc/characterisation.md] [--ci-log FILE --ci-cores N]` | the characterisation datasheet, from the last characterisation, check, settle and sign-off run, with the whole CI time read from a `.ci/run` log |
@@ -32,7 +32,7 @@ The commands built so far are listed below.
 
 The pin table gives, for each pin and edge, the stack position in the pull-down and pull-up networks (0 is next to the output), the switching capacitance in the ring state, the held capacitance in the nearest holding state, and the Miller part in fF and in percent, all at the self-loaded slew.
 
-`check --spice` holds the characterisation to three references. The small-signal AC reference integrates the pin's AC capacitance over DC points between the slew thresholds and compares it with the slow-ramp charge, in the ring state and the nearest holding states, within 5 % or 0.1 fF. The per-edge reference integrates the charge with ngspice's own `.meas integ` in a fresh deck at the self-loaded slew and compares it with the written rise_capacitance and fall_capacitance within 1 %. The chain reference compares each self-loaded slew with the settled slew of a chain of the same cell.
+`check --spice` holds the characterisation to its references. The small-signal AC reference integrates the pin's AC capacitance over DC points between the slew thresholds and compares it with the slow-ramp charge, in the ring state and the nearest holding states, within 5 % or 0.1 fF. A held state in which a stack node floats is compared but not gated, because its DC operating point rests on leakage while a transient keeps the node's charge. The per-edge reference integrates the charge with ngspice's own `.meas integ` in a fresh deck at the self-loaded slew and compares it with the written rise_capacitance and fall_capacitance within 1 %. The ramp and chain benches compare each self-loaded slew with a real next stage and with a chain of the same cell, and are listed, not gated: a real next stage loads its driver more than its switching capacitance does, by up to about 30 % in slew, which the ring calculator will have to answer for.
 
 ## 3 Runs
 
