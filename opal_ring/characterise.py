@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
-import math
 import os
 from pathlib import Path
 from string import Template

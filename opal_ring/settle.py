@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import characterise, logic, results
+from . import characterise, results
 from .errors import OpalError
 
 ARC_BOUND_PCT = 5.0
