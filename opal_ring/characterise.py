@@ -386,7 +386,8 @@ class Session:
 
     @property
     def weight(self):
-        return self.transients * (4.0 if self.plan.kit.name == "sg13g2" else 1.0)
+        """Transients, which cost about the same on both kits: 0.6 to 0.7 s each, one thread."""
+        return self.transients
 
 
 def session(kit_name: str, cell: str, corner_name: str | None = None) -> Session:
