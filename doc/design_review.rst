@@ -127,8 +127,11 @@ brings a test is not built yet, the row names that part.
      - Step limits are set per point, the longest sessions start first, the
        extra corners run on a fixed sample in CI, and every session records
        its run time.
-     - The session times recorded in ``doc/characterisation.md``. The timed
-       ``.ci/run`` on two cores (``taskset -c 0,1``) is not done yet.
+     - The characterisation datasheet, from the ``.ci/run`` of commit ac0a17e
+       under ``taskset -c 0,1``: 5017 transients of the twelve cells in 41.5
+       core-minutes, about 0.5 s each on both kits, and the whole of CI in
+       33.6 minutes. The extra corners and the ring transients are not built
+       yet.
    * - R10
      - 100 Monte Carlo samples of nand3_1 on its top and bottom inputs on both
        kits take about 118 minutes on 2 cores at 28 periods each, and give

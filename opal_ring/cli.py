@@ -153,7 +153,7 @@ def report_sheet(arguments) -> int:
     ci = None
     if arguments.ci_log:
         ci = (report.ci_seconds(Path(arguments.ci_log)), arguments.ci_cores, arguments.ci_name)
-    path = report.write(characterise.BUILD, Path.cwd(), Path(arguments.out), ci)
+    path = report.write(characterise.BUILD, Path.cwd(), Path(arguments.out), ci, arguments.run_name)
     print(f"wrote {path}")
     return 0
 
@@ -216,6 +216,7 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--out", default="doc/characterisation.md")
     command.add_argument("--ci-log", help="a .ci/run log whose 'ci: N s' line gives the whole run's time")
     command.add_argument("--ci-cores", type=int, default=2, help="cores that run had")
+    command.add_argument("--run-name", help="names the run that made the build, in place of the commit and core count")
     command.add_argument("--ci-name", default="a clean clone with an empty HOME under taskset -c 0,1",
                          help="how that run was made")
     command.set_defaults(handler=report_sheet)

@@ -110,8 +110,8 @@ def ci_seconds(log: Path) -> float:
     return float(found[-1])
 
 
-def datasheet(build: Path, root: Path, ci: tuple | None = None) -> str:
-    run = run_name(root)
+def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None = None) -> str:
+    run = run or run_name(root)
     found = sessions(build)
     lines = [
         "# Characterisation",
@@ -182,7 +182,8 @@ def settle_section(build: Path) -> list[str]:
     lines = ["", "## 6 Index settling", "",
              "The ring arcs below were run directly at every point half way between index entries (in slew, in "
              "load and in both) with `opal-ring settle`, and each table entry was compared with the bilinear "
-             "value there. The indexes are settled when no value passes the bound of 5 % or 2 ps.", ""]
+             "value there. The indexes are settled when no value passes the bound of 5 % or 2 ps. CI does not "
+             "run `opal-ring settle`, so these runs were made apart from it, on the same indexes.", ""]
     if not files:
         return lines + ["No settle run was found in this build, so this section holds no figure."]
     rows = []
@@ -244,8 +245,8 @@ def references_section(build: Path) -> list[str]:
     return lines
 
 
-def write(build: Path, root: Path, path: Path, ci: tuple | None = None) -> Path:
-    text = datasheet(build, root, ci)
+def write(build: Path, root: Path, path: Path, ci: tuple | None = None, run: str | None = None) -> Path:
+    text = datasheet(build, root, ci, run)
     temporary = path.with_name(f".{path.name}.{os.getpid()}")
     temporary.write_text(text)
     temporary.replace(path)
