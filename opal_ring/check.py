@@ -97,8 +97,7 @@ def table(comparisons: list) -> list[str]:
 
 def verdict(item) -> str:
     if item.gated:
-        aim = f", listed miss of the {item.aim_pct:g} % aim" if item.past_aim else ""
-        return ("pass" if item.passed else "FAIL") + aim
+        return "pass" if item.passed else "FAIL"
     return ("within" if item.passed else "listed miss") + f", not gated: {item.note}"
 
 
@@ -153,7 +152,7 @@ def write_csv(comparisons: list, path: Path) -> Path:
              "state": item.state, "edge": item.edge, "role": item.role, "unit": item.unit,
              "project": item.project * item.scale, "reference_value": item.value * item.scale,
              "error_pct": item.error_pct, "allowed": item.allowed * item.scale, "gated": item.gated,
-             "passed": item.passed, "past_aim": item.past_aim, "note": item.note} for item in comparisons]
+             "passed": item.passed, "note": item.note} for item in comparisons]
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.{os.getpid()}")
     pd.DataFrame(rows).to_csv(temporary, index=False, float_format="%.6g")
@@ -182,7 +181,7 @@ def summary(comparisons: list, failures: list, wanted: dict, folder: Path, strea
                 continue
             gated = [item for item in group if item.gated]
             missed = [item for item in gated if not item.passed]
-            listed = [item for item in group if (not item.gated and not item.passed) or item.past_aim]
+            listed = [item for item in group if not item.gated and not item.passed]
             status = max(status, 1 if missed else 0)
             top = worst(gated) if gated else worst(group)
             print(f"\n{kit} {reference} reference: {len(gated) - len(missed)} of {len(gated)} gated comparisons within "

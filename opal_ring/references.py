@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# references.py    Capacitance references: small-signal AC and per-edge
+# references.py    Capacitance and self-loaded slew references
 # ----------------------------------------------------------------------
 
 import dataclasses
@@ -12,7 +12,7 @@ from string import Template
 import numpy as np
 
 from . import cache, characterise, logic, netlist
-from .characterise import DECKS, Plan, constant, instance
+from .characterise import DECKS, Plan, instance
 from .errors import OpalError
 from .logic import CLAMPED
 from .results import CellResults
@@ -34,25 +34,20 @@ EDGE_STEPS      = 2000       # least time points of the per-edge transient
 @dataclasses.dataclass(frozen=True)
 class Comparison:
     kit: str
-    reference: str            # "ac" or "edge"
+    reference: str            # "ac", "edge", "ramp" or "chain"
     cell: str
     pin: str
     position: str             # "n/p" stack position
     state: str
     edge: str
-    role: str                 # "switching" or "held"
-    project: float            # farads, the project's figure under test
-    value: float              # farads, the reference's
+    role: str                 # "switching", "held" or "self-loaded slew"
+    project: float            # farads or seconds, the project's figure under test
+    value: float              # the reference's, in the same unit
     bound_pct: float
     bound_abs: float
     gated: bool = True
     note: str = ""
     unit: str = "fF"
-    aim_pct: float | None = None
-
-    @property
-    def past_aim(self) -> bool:
-        return self.aim_pct is not None and abs(self.error_pct) > self.aim_pct
 
     @property
     def scale(self) -> float:

@@ -230,7 +230,7 @@ def references_section(build: Path) -> list[str]:
                      "worst item": f"{worst['cell']} {worst['pin']} {worst['edge']} {worst['role']}" if worst is not None else "-",
                      "not gated": int((~group["gated"]).sum())})
     lines += markdown(pd.DataFrame(rows))
-    listed = found[(~found["gated"] & ~found["passed"]) | found["past_aim"]]
+    listed = found[~found["gated"] & ~found["passed"]]
     lines += ["", "## 5 Listed misses", "",
               "Each comparison below missed its bound or aim and does not fail CI, for the reason given in section 4.", ""]
     if listed.empty:
