@@ -401,21 +401,29 @@ def session(kit_name: str, cell: str, corner_name: str | None = None) -> Session
     return Session(cell_plan, deck, names, files, folder)
 
 
-def key(job: Session) -> str:
-    kit = job.plan.kit
+def deck_key(deck: str, kit: kits.Kit, folder: Path) -> str:
+    """Cache key of a deck run in FOLDER with the kit's .spiceinit."""
     environment = dict(os.environ) | kit.environment
     spiceinit = "\n".join(kit.spiceinit) + "\n"
-    folders = cache.source_folders(job.folder.resolve(), spiceinit, environment)
-    return cache.session_key(job.deck, spiceinit, environment, folders)
+    folders = cache.source_folders(folder.resolve(), spiceinit, environment)
+    return cache.session_key(deck, spiceinit, environment, folders)
+
+
+def store() -> cache.Store:
+    return cache.Store(BUILD / "cache")
+
+
+def key(job: Session) -> str:
+    return deck_key(job.deck, job.plan.kit, job.folder)
 
 
 def run(job: Session) -> tuple[dict, bool]:
     """(entry, taken from the cache). The entry holds every measurement of the session."""
     from . import session as spice
 
-    store = cache.Store(BUILD / "cache")
+    entries = store()
     entry_key = key(job)
-    entry = store.get(entry_key)
+    entry = entries.get(entry_key)
     if entry is not None:
         return entry, True
 
@@ -425,7 +433,7 @@ def run(job: Session) -> tuple[dict, bool]:
     entry = {"cell": job.plan.cell.name, "kit": kit.name, "corner": job.plan.corner.name, "seconds": seconds,
              "transients": job.transients, "model_loads": 1, "values": values, "charges": charges(job)}
     settled(job.plan, values)
-    store.put(entry_key, entry)
+    entries.put(entry_key, entry)
     for name in job.files:
         (job.folder / name).unlink()
     return entry, False

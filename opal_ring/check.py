@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, kits, references, results
+from . import characterise, files, kits, references, results
 from .errors import OpalError
 
 REFERENCES = ("ac", "edge", "ramp", "chain")
@@ -129,7 +129,6 @@ def png(values: np.ndarray, title: str, path: Path) -> Path:
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    path.parent.mkdir(parents=True, exist_ok=True)
     figure, axes = pyplot.subplots(figsize=(6, 3.5))
     axes.hist(np.clip(values, -150, 150), bins=np.linspace(-150, 150, 31), color="0.3")
     for edge in (-100, 100):
@@ -138,10 +137,9 @@ def png(values: np.ndarray, title: str, path: Path) -> Path:
     axes.set_ylabel("comparisons")
     axes.set_title(title)
     figure.tight_layout()
-    temporary = path.with_name(f".{path.stem}.{os.getpid()}.png")
-    figure.savefig(temporary, dpi=100)
+    with files.atomic(path) as temporary:
+        figure.savefig(temporary, dpi=100)
     pyplot.close(figure)
-    temporary.replace(path)
     return path
 
 
@@ -153,10 +151,8 @@ def write_csv(comparisons: list, path: Path) -> Path:
              "project": item.project * item.scale, "reference_value": item.value * item.scale,
              "error_pct": item.error_pct, "allowed": item.allowed * item.scale, "gated": item.gated,
              "passed": item.passed, "note": item.note} for item in comparisons]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    pd.DataFrame(rows).to_csv(temporary, index=False, float_format="%.6g")
-    temporary.replace(path)
+    with files.atomic(path) as temporary:
+        pd.DataFrame(rows).to_csv(temporary, index=False, float_format="%.6g")
     return path
 
 

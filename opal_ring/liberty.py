@@ -2,10 +2,9 @@
 # liberty.py    Per-cell Liberty writer
 # ----------------------------------------------------------------------
 
-import os
 from pathlib import Path
 
-from . import logic
+from . import files, logic
 from .results import TABLES, CellResults
 
 TIME_UNITS = {1e-9: "1ns", 1e-12: "1ps"}
@@ -152,8 +151,6 @@ def cell_lines(results: CellResults) -> list[str]:
 
 def write(results: CellResults, path: Path) -> Path:
     text = "\n".join([*header_lines(results), *cell_lines(results), "}"]) + "\n"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    temporary.write_text(text)
-    temporary.replace(path)
+    with files.atomic(path) as temporary:
+        temporary.write_text(text)
     return path

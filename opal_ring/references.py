@@ -4,14 +4,13 @@
 
 import dataclasses
 import math
-import os
 import re
 from pathlib import Path
 from string import Template
 
 import numpy as np
 
-from . import cache, characterise, logic, netlist
+from . import characterise, logic, netlist
 from .characterise import DECKS, Plan, instance
 from .errors import OpalError
 from .logic import CLAMPED
@@ -101,22 +100,32 @@ def render(template: str, plan: Plan, **fields) -> str:
         netlist=str(plan.netlist.resolve()), temperature=f"{plan.corner.temperature:g}", supplies=supplies(plan), **fields)
 
 
+def run_folder(plan: Plan, name: str) -> Path:
+    return characterise.BUILD / "check" / "runs" / plan.kit.name / plan.corner.name / name
+
+
+def slew_measure(plan: Plan, name: str, node: str, edge: str, begin: float) -> str:
+    """A meas line of NODE's transition between the slew thresholds on EDGE, after BEGIN."""
+    vdd, header = plan.corner.vdd, plan.header
+    low, high = header.slew_lower[edge] * vdd, header.slew_upper[edge] * vdd
+    first, last = (low, high) if edge == "rise" else (high, low)
+    return (f"meas tran {name} trig v({node}) val={first:.6g} {edge}=1 td={begin:.6e} "
+            f"targ v({node}) val={last:.6g} {edge}=1 td={begin:.6e}")
+
+
 def run_cached(deck: str, plan: Plan, folder: Path, names: list[str], files: tuple = ()) -> dict:
     """{"values": printed values, "files": {file: [[column], ...]}}, from the cache where the same deck ran before."""
     from . import measure
     from . import session as spice
 
     kit = plan.kit
-    spiceinit = "\n".join(kit.spiceinit) + "\n"
-    environment = dict(os.environ) | kit.environment
-    key = cache.session_key(deck, spiceinit, environment, cache.source_folders(folder.resolve(), spiceinit, environment))
-    store = cache.Store(characterise.BUILD / "cache")
-    entry = store.get(key)
+    key, entries = characterise.deck_key(deck, kit, folder), characterise.store()
+    entry = entries.get(key)
     if entry is None:
         log, seconds = spice.run(deck, folder, list(kit.spiceinit), kit.environment)
         entry = {"values": spice.parse_values(log, names, f"{folder}/session.log"), "seconds": seconds,
                  "files": {name: measure.read_wrdata(folder / name, 1).tolist() for name in files}}
-        store.put(key, entry)
+        entries.put(key, entry)
     return entry
 
 
@@ -228,7 +237,7 @@ def integrate(volts: np.ndarray, capacitance: np.ndarray, label: str) -> float:
 
 def ac_reference(results: CellResults) -> list[Comparison]:
     plan = results.plan
-    folder = characterise.BUILD / "check" / "runs" / plan.kit.name / plan.corner.name / f"{plan.cell.name}.ac"
+    folder = run_folder(plan, f"{plan.cell.name}.ac")
     deck, files = transfer_deck(results)
     transfer = run_cached(deck, plan, folder.with_suffix(".dc"), [], tuple(files))["files"]
     curves = [transfer[name] for name in files]
@@ -335,7 +344,7 @@ def edge_reference(results: CellResults, library: Path) -> list[Comparison]:
         measured = []
         for index, state in enumerate(plan.states[pin].sensitizing):
             deck, swing = edge_deck(results, pin, state, edge)
-            folder = characterise.BUILD / "check" / "runs" / plan.kit.name / plan.corner.name / f"{plan.cell.name}.{pin}.{edge}.{index}"
+            folder = run_folder(plan, f"{plan.cell.name}.{pin}.{edge}.{index}")
             charge = run_cached(deck, plan, folder, ["charge"])["values"]["charge"]
             measured.append((-charge / swing, state))
         value, state = max(measured, key=lambda item: item[0])
@@ -362,7 +371,7 @@ CHAIN_AIM_PCT   = 10.0
 
 def chain_deck(results: CellResults, pin: str) -> tuple[str, list[str]]:
     plan = results.plan
-    vdd, header, output = plan.corner.vdd, plan.header, plan.cell.outputs[0]
+    vdd, output = plan.corner.vdd, plan.cell.outputs[0]
     figure = results.pins[pin]
     state = dict(figure.ring_state)
     slew = figure.self_loaded["rise"]
@@ -380,12 +389,8 @@ def chain_deck(results: CellResults, pin: str) -> tuple[str, list[str]]:
                                                                                             output: "end"}))
     node, names, control = f"s{CHAIN_READ}", [], []
     for edge in ("rise", "fall"):
-        low, high = header.slew_lower[edge] * vdd, header.slew_upper[edge] * vdd
-        first, last = (low, high) if edge == "rise" else (high, low)
-        name = f"slew_{edge}"
-        control.append(f"meas tran {name} trig v({node}) val={first:.6g} {edge}=1 td={start:.6e} "
-                       f"targ v({node}) val={last:.6g} {edge}=1 td={start:.6e}")
-        names.append(name)
+        control.append(slew_measure(plan, f"slew_{edge}", node, edge, start))
+        names.append(f"slew_{edge}")
     step = stop / EDGE_STEPS
     body = "\n".join(lines)
     deck = render("chain.sp", plan, pin=pin, bench=body, step=f"{step / 10:.4e}", stop=f"{stop:.6e}",
@@ -398,7 +403,7 @@ def chain_reference(results: CellResults) -> list[Comparison]:
     plan, found = results.plan, []
     for pin, figure in results.pins.items():
         deck, names = chain_deck(results, pin)
-        folder = characterise.BUILD / "check" / "runs" / plan.kit.name / plan.corner.name / f"{plan.cell.name}.{pin}.chain"
+        folder = run_folder(plan, f"{plan.cell.name}.{pin}.chain")
         values = run_cached(deck, plan, folder, names)["values"]
         derate = plan.header.slew_derate
         for edge in ("rise", "fall"):
@@ -425,7 +430,7 @@ RAMP_BOUND_PCT  = 5.0
 def ramp_deck(results: CellResults, pin: str) -> tuple[str, dict]:
     """An ideal ramp at each self-loaded input slew into the cell, loaded by a copy of itself."""
     plan = results.plan
-    vdd, header = plan.corner.vdd, plan.header
+    vdd = plan.corner.vdd
     figure = results.pins[pin]
     arc = results.ring_arc(pin)
     rise, fall = (characterise.ramp_time(plan, figure.self_loaded[edge], edge) for edge in ("rise", "fall"))
@@ -438,12 +443,8 @@ def ramp_deck(results: CellResults, pin: str) -> tuple[str, dict]:
     control, names = [], {}
     for in_edge, begin in (("rise", start), ("fall", second)):
         edge = characterise.output_edge(arc.sense, in_edge)
-        low, high = header.slew_lower[edge] * vdd, header.slew_upper[edge] * vdd
-        first, last = (low, high) if edge == "rise" else (high, low)
-        name = f"slew_{edge}"
-        control.append(f"meas tran {name} trig v(r__y) val={first:.6g} {edge}=1 td={begin:.6e} "
-                       f"targ v(r__y) val={last:.6g} {edge}=1 td={begin:.6e}")
-        names[name] = edge
+        control.append(slew_measure(plan, f"slew_{edge}", "r__y", edge, begin))
+        names[f"slew_{edge}"] = edge
     step = stop / EDGE_STEPS
     deck = render("ramp.sp", plan, pin=pin, bench="\n".join(lines), step=f"{step / 10:.4e}", stop=f"{stop:.6e}",
                   step_max=f"{step:.4e}", measures="\n".join(control))
@@ -454,7 +455,7 @@ def ramp_reference(results: CellResults) -> list[Comparison]:
     plan, found = results.plan, []
     for pin, figure in results.pins.items():
         deck, names = ramp_deck(results, pin)
-        folder = characterise.BUILD / "check" / "runs" / plan.kit.name / plan.corner.name / f"{plan.cell.name}.{pin}.ramp"
+        folder = run_folder(plan, f"{plan.cell.name}.{pin}.ramp")
         values = run_cached(deck, plan, folder, list(names))["values"]
         for name, edge in names.items():
             measured = values[name] / plan.header.slew_derate

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import characterise, kits
+from . import characterise, files, kits
 from .errors import OpalError
 
 # Architecture budget, seconds per transient with one thread
@@ -247,7 +247,6 @@ def references_section(build: Path) -> list[str]:
 
 def write(build: Path, root: Path, path: Path, ci: tuple | None = None, run: str | None = None) -> Path:
     text = datasheet(build, root, ci, run)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    temporary.write_text(text)
-    temporary.replace(path)
+    with files.atomic(path) as temporary:
+        temporary.write_text(text)
     return path

@@ -3,13 +3,12 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
-import os
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from . import figures, logic, nldm
+from . import figures, files, logic, nldm
 from .characterise import SLOW_SLEW, Arc, Plan, output_edge
 from .errors import OpalError
 from .logic import CLAMPED, State
@@ -128,10 +127,9 @@ def assemble(plan: Plan, entry: dict) -> CellResults:
                 if (pin, CLAMPED, edge) not in caps:
                     raise OpalError(f"{plan.label}: {pin} has no holding state and no clamped measurement")
                 held_state[edge], held[edge] = CLAMPED, curve(pin, CLAMPED, edge)(slews[edge])
-                miller[edge] = figures.miller_part(switching[edge], held[edge])
-                continue
-            nearest = figures.nearest_holding(dict(ring), candidates)
-            held_state[edge], held[edge] = nearest, candidates[nearest]
+            else:
+                held_state[edge] = figures.nearest_holding(dict(ring), candidates)
+                held[edge] = candidates[held_state[edge]]
             miller[edge] = figures.miller_part(switching[edge], held[edge])
         pins[pin] = PinFigures(pin, plan.positions[pin], ring, slews, switching, held, held_state, miller,
                                liberty["rise"], liberty["fall"])
@@ -176,8 +174,6 @@ def rows(results: CellResults) -> list[dict]:
 
 
 def write_csv(results: CellResults, path: Path) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    pd.DataFrame(rows(results)).to_csv(temporary, index=False, float_format="%.6g")
-    temporary.replace(path)
+    with files.atomic(path) as temporary:
+        pd.DataFrame(rows(results)).to_csv(temporary, index=False, float_format="%.6g")
     return path

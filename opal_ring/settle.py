@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import characterise, results
+from . import characterise, files, results
 from .errors import OpalError
 
 ARC_BOUND_PCT = 5.0
@@ -85,15 +85,11 @@ def text(misses: list[Miss], count: int = 12) -> str:
 
 
 def write_csv(misses: list[Miss], path):
-    import os
-
     import pandas as pd
 
-    path.parent.mkdir(parents=True, exist_ok=True)
     rows = [{"table": miss.table, "axis": miss.axis, "slew_ps": miss.slew * 1e12, "load_ff": miss.load * 1e15,
              "table_ps": miss.table_value * 1e12, "ngspice_ps": miss.direct_value * 1e12, "error_pct": miss.error_pct,
              "share_of_bound": miss.share} for miss in misses]
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    pd.DataFrame(rows).to_csv(temporary, index=False, float_format="%.6g")
-    temporary.replace(path)
+    with files.atomic(path) as temporary:
+        pd.DataFrame(rows).to_csv(temporary, index=False, float_format="%.6g")
     return path
