@@ -105,21 +105,12 @@ def probe(arguments) -> int:
             slew, load = (float(value) for value in text.split(":"))
         except ValueError:
             raise OpalError(f"--at takes SLEW:LOAD in seconds and farads, not {text!r}") from None
-        at.append((slew, load))
-    job = characterise.session(arguments.kit, arguments.cell)
-    entry, _ = characterise.run(job)
-    found = results.assemble(job.plan, entry)
-    plan, values = characterise.direct(arguments.kit, arguments.cell, arguments.pin, at)
+        at.append(("point", slew, load))
+    misses = settle.compare(arguments.kit, arguments.cell, arguments.pin, at, "all")
     print(f"{'state':<16}{'table':<17}{'slew ps':>9}{'load fF':>9}{'table ps':>10}{'ngspice ps':>11}{'error %':>9}")
-    for point in plan.points:
-        arc = next(arc for arc in found.tables if (arc.pin, arc.state) == (point.pin, point.state))
-        for tag, in_edge in (("1", "rise"), ("2", "fall")):
-            edge = characterise.output_edge(arc.sense, in_edge)
-            for name, measured in ((f"cell_{edge}", values[f"{point.name}_d{tag}"]),
-                                   (f"{edge}_transition", values[f"{point.name}_t{tag}"] / plan.header.slew_derate)):
-                table, _ = found.tables[arc][name].lookup(point.slew, point.load)
-                print(f"{logic.state_text(arc.state):<16}{name:<17}{point.slew * 1e12:>9.1f}{point.load * 1e15:>9.2f}"
-                      f"{table * 1e12:>10.2f}{measured * 1e12:>11.2f}{100 * (table / measured - 1):>9.2f}")
+    for miss in misses:
+        print(f"{miss.state:<16}{miss.table:<17}{miss.slew * 1e12:>9.1f}{miss.load * 1e15:>9.2f}"
+              f"{miss.table_value * 1e12:>10.2f}{miss.direct_value * 1e12:>11.2f}{miss.error_pct:>9.2f}")
     return 0
 
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import characterise, files, results
+from . import characterise, files, logic, results
 from .errors import OpalError
 
 ARC_BOUND_PCT = 5.0
@@ -22,6 +22,7 @@ class Miss:
     load: float
     table_value: float
     direct_value: float
+    state: str = ""
 
     @property
     def error_pct(self) -> float:
@@ -44,24 +45,32 @@ def midpoints(slews: np.ndarray, loads: np.ndarray) -> list[tuple[str, float, fl
     return points
 
 
-def between(kit: str, cell: str, pin: str) -> list[Miss]:
-    """Every table of the pin's ring arc against direct runs at every midpoint, worst first."""
+def compare(kit: str, cell: str, pin: str, at: list[tuple[str, float, float]], state=None) -> list[Miss]:
+    """Every table of the pin's arcs (the ring state's, or STATE's, or every state's with "all") against direct
+    runs at the (axis, slew, load) points given, in the order run."""
     job = characterise.session(kit, cell)
     entry, _ = characterise.run(job)
     found = results.assemble(job.plan, entry)
-    arc = found.ring_arc(pin)
-    points = midpoints(job.plan.slews, job.plan.loads)
-    plan, values = characterise.direct(kit, cell, pin, [(slew, load) for _, slew, load in points], arc.state)
+    chosen = None if state == "all" else state or found.ring_arc(pin).state
+    plan, values = characterise.direct(kit, cell, pin, [(slew, load) for _, slew, load in at], chosen)
     misses = []
-    for point, (axis, _, _) in zip(plan.points, points):
+    for point, (axis, _, _) in zip(plan.points, at * len(plan.arcs)):
+        arc = next(arc for arc in found.tables if (arc.pin, arc.state) == (point.pin, point.state))
         for tag, in_edge in (("1", "rise"), ("2", "fall")):
             edge = characterise.output_edge(arc.sense, in_edge)
             for name, measured in ((f"cell_{edge}", values[f"{point.name}_d{tag}"]),
                                    (f"{edge}_transition", values[f"{point.name}_t{tag}"] / plan.header.slew_derate)):
                 table, _ = found.tables[arc][name].lookup(point.slew, point.load)
-                misses.append(Miss(name, axis, point.slew, point.load, table, measured))
+                misses.append(Miss(name, axis, point.slew, point.load, table, measured, logic.state_text(arc.state)))
     if not misses:
-        raise OpalError(f"{cell} {pin}: no point between the index entries")
+        raise OpalError(f"{cell} {pin}: no point to compare")
+    return misses
+
+
+def between(kit: str, cell: str, pin: str) -> list[Miss]:
+    """Every table of the pin's ring arc against direct runs at every midpoint, worst first."""
+    job = characterise.session(kit, cell)
+    misses = compare(kit, cell, pin, midpoints(job.plan.slews, job.plan.loads))
     return sorted(misses, key=lambda miss: -miss.share)
 
 

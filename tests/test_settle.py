@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------
+# test_settle.py    Points between index entries and their misses
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from opal_ring import report, settle
+from opal_ring.errors import OpalError
+from opal_ring.settle import Miss
+
+PS = 1e-12
+
+
+def test_midpoints_cover_each_axis_and_both():
+    slews, loads = np.array([1.0, 2.0, 4.0]), np.array([10.0, 30.0])
+    points = settle.midpoints(slews, loads)
+    assert [point for point in points if point[0] == "slew"] == [("slew", 1.5, 10.0), ("slew", 1.5, 30.0),
+                                                                 ("slew", 3.0, 10.0), ("slew", 3.0, 30.0)]
+    assert [point for point in points if point[0] == "load"] == [("load", 1.0, 20.0), ("load", 2.0, 20.0),
+                                                                 ("load", 4.0, 20.0)]
+    assert [point for point in points if point[0] == "both"] == [("both", 1.5, 20.0), ("both", 3.0, 20.0)]
+
+
+@pytest.mark.parametrize("direct, table, share", [
+    (100 * PS, 104.99 * PS, 0.998),     # 5 % governs above 40 ps
+    (100 * PS, 105.01 * PS, 1.002),
+    (20 * PS, 21.99 * PS, 0.995),       # 2 ps governs below 40 ps
+    (20 * PS, 22.01 * PS, 1.005),
+    (20 * PS, 17.99 * PS, 1.005),
+])
+def test_share_of_the_arc_bound(direct, table, share):
+    assert Miss("cell_fall", "both", 1.0, 1.0, table, direct).share == pytest.approx(share, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_intervals_pick_single_axis_misses_past_the_margin(order):
+    slews, loads = np.array([1.0, 2.0, 4.0, 8.0]), np.array([10.0, 20.0, 40.0])
+    misses = [Miss("cell_fall", "slew", 3.0, 10.0, 106 * PS, 100 * PS),        # 1.2 of the bound
+              Miss("cell_fall", "slew", 1.5, 10.0, 101 * PS, 100 * PS),        # 0.2 of the bound
+              Miss("cell_fall", "load", 2.0, 30.0, 103 * PS, 100 * PS),        # 0.6 of the bound
+              Miss("cell_fall", "both", 6.0, 15.0, 120 * PS, 100 * PS)][::order]
+    assert settle.intervals(misses, slews, loads) == ([1], [1])
+
+
+def test_settle_file_round_trip_and_garbled(tmp_path):
+    misses = [Miss("cell_fall", "both", 1e-9, 1e-15, 104 * PS, 100 * PS, "B=1")]
+    path = settle.write_csv(misses, tmp_path / "settle" / "sky130" / "cell.A.csv")
+    lines = report.settle_section(tmp_path)
+    assert "| sky130 | cell | A | 1 | cell_fall |" in lines[-1]
+    path.write_text("table,axis\n")
+    with pytest.raises(OpalError):
+        report.settle_section(tmp_path)
