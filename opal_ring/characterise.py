@@ -265,16 +265,12 @@ def point_lines(plan: Plan, point: Point, sources: dict) -> tuple[list[str], lis
     wanted = {f"v{node(name, pin)}": constant(0) for name in benches(plan) for pin in plan.cell.inputs}
     for pin in plan.cell.inputs:
         wanted[f"v{node(bench(point), pin)}"] = wave if pin == point.pin else constant(vdd * levels[pin])
+    if point.clamped:
+        wanted[f"vclamp_{point.pin.lower()}"] = clamp_wave(plan, point)
     for source, text in wanted.items():
         if sources.get(source) != text:
             lines.append(f"alter @{source}[pwl] = [ {text} ]")
             sources[source] = text
-    if point.clamped:
-        wanted = {f"vclamp_{point.pin.lower()}": clamp_wave(plan, point)}
-        for source, text in wanted.items():
-            if sources.get(source) != text:
-                lines.append(f"alter @{source}[pwl] = [ {text} ]")
-                sources[source] = text
     if point.kind == "arc" and sources.get("cload") != point.load:
         lines.append(f"alter cload = {point.load:.6e}")
         sources["cload"] = point.load
@@ -290,13 +286,10 @@ def point_lines(plan: Plan, point: Point, sources: dict) -> tuple[list[str], lis
             out_count = f"{out_edge}=1"
             trig = header.input_threshold[in_edge] * vdd
             targ = header.output_threshold[out_edge] * vdd
-            low, high = header.slew_lower[out_edge] * vdd, header.slew_upper[out_edge] * vdd
-            begin, end = (low, high) if out_edge == "rise" else (high, low)
             lines += [
                 f"meas tran {point.name}_d{tag} trig v({source}) val={trig:.6g} {count} td={start - LEAD_TIME / 2:.6e} "
                 f"targ v({out}) val={targ:.6g} {out_count} td={start:.6e}",
-                f"meas tran {point.name}_t{tag} trig v({out}) val={begin:.6g} {out_count} td={start:.6e} "
-                f"targ v({out}) val={end:.6g} {out_count} td={start:.6e}",
+                slew_measure(plan, f"{point.name}_t{tag}", out, out_edge, start),
             ]
             names += [f"{point.name}_d{tag}", f"{point.name}_t{tag}"]
         lines += [f"meas tran {point.name}_v1 find v({out}) at={second:.6e}",
@@ -310,6 +303,15 @@ def point_lines(plan: Plan, point: Point, sources: dict) -> tuple[list[str], lis
             names += [f"{point.name}_v1", f"{point.name}_v2"]
     lines.append("destroy all")
     return lines, names
+
+
+def slew_measure(plan: Plan, name: str, node: str, edge: str, begin: float) -> str:
+    """A meas line of NODE's transition between the slew thresholds on EDGE, after BEGIN."""
+    vdd, header = plan.corner.vdd, plan.header
+    low, high = header.slew_lower[edge] * vdd, header.slew_upper[edge] * vdd
+    first, last = (low, high) if edge == "rise" else (high, low)
+    return (f"meas tran {name} trig v({node}) val={first:.6g} {edge}=1 td={begin:.6e} "
+            f"targ v({node}) val={last:.6g} {edge}=1 td={begin:.6e}")
 
 
 def dc_lines(plan: Plan, sources: dict) -> tuple[list[str], list[str]]:

@@ -11,7 +11,7 @@ from string import Template
 import numpy as np
 
 from . import characterise, logic, netlist
-from .characterise import DECKS, Plan, instance
+from .characterise import DECKS, Plan, instance, slew_measure
 from .errors import OpalError
 from .logic import CLAMPED
 from .results import CellResults
@@ -102,15 +102,6 @@ def render(template: str, plan: Plan, **fields) -> str:
 
 def run_folder(plan: Plan, name: str) -> Path:
     return characterise.BUILD / "check" / "runs" / plan.kit.name / plan.corner.name / name
-
-
-def slew_measure(plan: Plan, name: str, node: str, edge: str, begin: float) -> str:
-    """A meas line of NODE's transition between the slew thresholds on EDGE, after BEGIN."""
-    vdd, header = plan.corner.vdd, plan.header
-    low, high = header.slew_lower[edge] * vdd, header.slew_upper[edge] * vdd
-    first, last = (low, high) if edge == "rise" else (high, low)
-    return (f"meas tran {name} trig v({node}) val={first:.6g} {edge}=1 td={begin:.6e} "
-            f"targ v({node}) val={last:.6g} {edge}=1 td={begin:.6e}")
 
 
 def run_cached(deck: str, plan: Plan, folder: Path, names: list[str], files: tuple = ()) -> dict:
