@@ -234,3 +234,103 @@ def test_ramp_gate_catches_a_swapped_edge(order):
     rise, fall = (30e-12, 40e-12)[::order]
     assert slew("ramp", rise, rise * 1.01).passed
     assert not slew("ramp", fall, rise * 1.01).passed
+
+
+# ----------------------------------------------------------------------
+# Sweep limits, threshold windows and the per-edge pick
+# ----------------------------------------------------------------------
+
+from types import SimpleNamespace
+
+SIDE_LOW  = (("B", 0),)
+SIDE_HIGH = (("B", 1),)
+
+
+@pytest.mark.parametrize("share, fails", [(-0.0051, True), (-0.0049, False), (0.0049, False), (0.0051, True)])
+def test_integrate_half_resolution_either_side_of_the_limit(share, fails):
+    # Only the odd point moves, so every second point integrates to 1 fF and the full sweep to 1 + step / 4.
+    volts = np.linspace(0.0, 1.0, 5)
+    step = 4 * (1 / (1 + share) - 1)
+    capacitance = np.array([1, 1 + step, 1, 1, 1]) * FF
+    if fails:
+        with pytest.raises(OpalError, match="too coarse"):
+            references.integrate(volts, capacitance, "case")
+    else:
+        assert references.integrate(volts, capacitance, "case") == pytest.approx((1 + step / 4) * FF, rel=1e-12, abs=0)
+
+
+def test_integrate_refuses_zero_capacitance():
+    volts = np.linspace(0.36, 1.44, 11)
+    with pytest.raises(OpalError, match="integrates to"):
+        references.integrate(volts, np.zeros(11), "case")
+    assert references.integrate(volts, np.full(11, 1e-21), "case") > 0
+
+
+def test_spread_of_a_two_point_curve():
+    places = references.spread(np.array([0.36, 1.44]), np.array([1.8, 0.0]), (0.36, 1.44), 1.8, 5)
+    assert places[0] == 0.36 and places[-1] == 1.44
+    assert places == pytest.approx(np.linspace(0.36, 1.44, 5), rel=1e-12, abs=0)
+    with pytest.raises(OpalError, match="holds no curve"):
+        references.spread(np.array([0.36]), np.array([1.8]), (0.36, 1.44), 1.8, 5)
+
+
+def window_plan(lower: dict, upper: dict, vdd: float = 1.8) -> SimpleNamespace:
+    return SimpleNamespace(corner=SimpleNamespace(vdd=vdd), header=SimpleNamespace(slew_lower=lower, slew_upper=upper))
+
+
+def test_ac_window_scales_with_the_supply():
+    windows = references.ac_windows(window_plan({"rise": 0.2, "fall": 0.2}, {"rise": 0.8, "fall": 0.8}))
+    assert len(windows) == 1
+    (lower, upper), edges = next(iter(windows.items()))
+    assert (lower, upper) == pytest.approx((0.36, 1.44), rel=1e-12, abs=0)
+    assert edges == ["rise", "fall"]
+
+
+def test_ac_windows_apart_for_unequal_thresholds():
+    windows = references.ac_windows(window_plan({"rise": 0.2, "fall": 0.3}, {"rise": 0.8, "fall": 0.7}))
+    found = {edges[0]: window for window, edges in windows.items() if len(edges) == 1}
+    assert len(windows) == 2 and set(found) == {"rise", "fall"}
+    assert found["rise"] == pytest.approx((0.36, 1.44), rel=1e-12, abs=0)
+    assert found["fall"] == pytest.approx((0.54, 1.26), rel=1e-12, abs=0)
+
+
+def edge_stand_in(monkeypatch, written: dict, charges: dict, states: list) -> SimpleNamespace:
+    """Results of a two-input cell whose per-edge bench on A measures CHARGES[(edge, state)] farads."""
+    plan = SimpleNamespace(kit=SimpleNamespace(name="sky130"), corner=SimpleNamespace(name="tt"),
+                           cell=SimpleNamespace(name="cell", inputs=["A", "B"]),
+                           header=SimpleNamespace(capacitance_unit=1e-12), states={"A": SimpleNamespace(sensitizing=states)},
+                           label="sky130 cell tt")
+    swings = {"rise": 1.08, "fall": -1.08}
+    monkeypatch.setattr(references, "written_capacitances", lambda path, cell, unit: written)
+    monkeypatch.setattr(references, "edge_deck", lambda results, pin, state, edge: ((edge, state), swings[edge]))
+    monkeypatch.setattr(references, "run_cached", lambda deck, plan, folder, names:
+                        {"values": {"charge": -charges[deck] * swings[deck[0]]}})
+    return SimpleNamespace(plan=plan, pins={"A": SimpleNamespace(positions={"n": 1, "p": 2})})
+
+
+WRITTEN = {"A": {"rise": 2.0 * FF, "fall": 2.6 * FF}, "B": {"rise": 2.2 * FF, "fall": 2.3 * FF}}
+CHARGES = {("rise", SIDE_LOW): 2.1 * FF, ("rise", SIDE_HIGH): 1.9 * FF,
+           ("fall", SIDE_LOW): 2.4 * FF, ("fall", SIDE_HIGH): 2.7 * FF}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_edge_reference_one_comparison_per_edge(monkeypatch, order):
+    results = edge_stand_in(monkeypatch, WRITTEN, CHARGES, [SIDE_LOW, SIDE_HIGH][::order])
+    found = references.edge_reference(results, Path("cell.lib"))
+    assert [item.edge for item in found] == ["rise", "fall"]
+    rise, fall = found
+    assert (rise.pin, rise.state, rise.project) == ("A", "B=0", 2.0 * FF)
+    assert rise.value == pytest.approx(2.1 * FF, rel=1e-12, abs=0)
+    assert (fall.pin, fall.state, fall.project) == ("A", "B=1", 2.6 * FF)
+    assert fall.value == pytest.approx(2.7 * FF, rel=1e-12, abs=0)
+    assert all(item.reference == "edge" and item.position == "1/2" for item in found)
+
+
+def test_edge_reference_refuses_a_missing_pin_and_a_reversed_charge(monkeypatch):
+    results = edge_stand_in(monkeypatch, {"A": WRITTEN["A"]}, CHARGES, [SIDE_LOW, SIDE_HIGH])
+    with pytest.raises(OpalError, match="no capacitance for B"):
+        references.edge_reference(results, Path("cell.lib"))
+    reversed_charges = {key: -value for key, value in CHARGES.items()}
+    results = edge_stand_in(monkeypatch, WRITTEN, reversed_charges, [SIDE_LOW, SIDE_HIGH])
+    with pytest.raises(OpalError, match="per-edge charge"):
+        references.edge_reference(results, Path("cell.lib"))
