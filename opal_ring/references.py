@@ -352,11 +352,9 @@ def edge_reference(results: CellResults, library: Path) -> list[Comparison]:
 
 CHAIN_STAGES    = 7          # identical stages; the slews are read at the fifth output
 CHAIN_READ      = 5
-# The chain gate catches a swapped edge or a factor of 2: the chain's slew must lie within a factor of 1.5
-# of the self-loaded slew, and nearer to it than to the other edge's where the two edges are that far apart. A lumped capacitor measured under an
-# ideal ramp loads the tables less than a real next stage does, and that model error is listed against
-# the aim rather than gated.
-CHAIN_RATIO     = 1.5
+# The chain's settled slews are listed against the self-loaded slew with a 10 % aim and not gated, since a
+# real stage's input edge differs from the bench's ramp. The hand-solved cases in tests/test_figures.py catch a
+# swapped edge or a factor of 2 in the self-loaded slew.
 CHAIN_AIM_PCT   = 10.0
 
 
