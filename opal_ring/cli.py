@@ -179,7 +179,7 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--sta", action="store_true", help="the OpenSTA references (not built yet)")
     command.add_argument("--kit", help=f"one of {', '.join(kits.KITS)}; both by default")
     command.add_argument("--cell", action="append", help="cell name; may repeat")
-    command.add_argument("--reference", action="append", choices=check.REFERENCES, help="ac or edge; both by default")
+    command.add_argument("--reference", action="append", choices=check.REFERENCES, help=f"one of {', '.join(check.REFERENCES)}; every one by default")
     command.add_argument("--jobs", type=int, help="cells at once; the core count by default")
     command.set_defaults(handler=check_references)
 
