@@ -66,8 +66,14 @@ brings a test is not built yet, the row names that part.
        state takes the charge with ``.meas integ`` to 1 %. The swap is
        planted on the pin with the largest difference, at least twice that
        bound.
-     - Not built yet. The capacitance references will run the reference on a
-       clean build and with the swap patch, and assert both outcomes.
+     - ``opal-ring check --spice --reference edge`` runs the per-edge
+       reference. Signoff's fault entry ``swapped_capacitance`` in
+       ``signoff/sg13g2.toml`` plants
+       ``tests/faults/swapped_capacitance.patch``, which swaps rise and fall
+       capacitance on sg13g2_nor2_1 B, runs the reference on that cell and
+       expects "edge reference: 0 of 2 gated comparisons within bound".
+       ``tests/test_references.py::test_edge_reference_one_comparison_per_edge``
+       checks one comparison per edge, each with its own edge's values.
    * - R4
      - ``ring --kit sg13g2 --stage sg13g2_nand3_1:A --stages 13 --enable
        sg13g2_nor2_1`` prints a period although an enable level of 1 holds the
