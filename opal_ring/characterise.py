@@ -9,7 +9,7 @@ from string import Template
 
 import numpy as np
 
-from . import cache, kits, logic, measure, netlist
+from . import cache, driver, kits, logic, measure, netlist
 from .errors import OpalError
 from .logic import CLAMPED, State
 
@@ -94,6 +94,10 @@ class Plan:
     @property
     def label(self):
         return f"{self.kit.name} {self.cell.name} {self.corner.name}"
+
+    @property
+    def driver(self) -> driver.Waveform:
+        return driver.load(self.kit.name)
 
 
 # ----------------------------------------------------------------------
@@ -184,27 +188,36 @@ def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
 # Deck rendering
 # ----------------------------------------------------------------------
 
-def ramp_time(plan: Plan, slew: float, edge: str) -> float:
-    """0 to 100 % time of the ideal ramp whose threshold-to-threshold time, derated, is the slew."""
-    header = plan.header
-    share = header.slew_upper[edge] - header.slew_lower[edge]
-    return slew * header.slew_derate / share
-
-
 def settle_time(load: float) -> float:
     return SETTLE_FLOOR + SETTLE_TAUS * WINDOW_OHMS * (load + PARASITIC_LOAD)
 
 
+def edge_window(plan: Plan, slew: float, edge: str, settle: float) -> float:
+    """Time from an input edge's start until the next edge may start.
+
+    The output crosses before the input passes its far slew threshold, or within SETTLE of it under a heavy
+    load, so the window follows that crossing rather than the end of the input's tail. The input still
+    rests at its rail for SETTLE_FLOOR before it moves again.
+    """
+    wave, header = plan.driver, plan.header
+    far = header.slew_upper[edge] if edge == "rise" else header.slew_lower[edge]
+    return max(wave.duration(slew, header, edge) + SETTLE_FLOOR, wave.reach(slew, header, edge, far) + settle)
+
+
+def edges(plan: Plan, slews: dict, settle: float, start: float = LEAD_TIME):
+    """(rising edge start, falling edge start, stop time, PWL text): a rising then a falling driver edge."""
+    vdd, header, wave = plan.corner.vdd, plan.header, plan.driver
+    second = start + edge_window(plan, slews["rise"], "rise", settle)
+    stop = second + edge_window(plan, slews["fall"], "fall", settle)
+    rising = wave.edge(start, slews["rise"], header, "rise", vdd)
+    falling = wave.edge(second, slews["fall"], header, "fall", vdd)
+    return start, second, stop, f"0 0 {driver.pwl(rising)} {driver.pwl(falling)} {stop * 2:.6e} 0"
+
+
 def pulse(plan: Plan, point: Point):
     """(times of the rising and falling edge starts, stop time, PWL text of the pulse)."""
-    vdd = plan.corner.vdd
-    rise, fall = ramp_time(plan, point.slew, "rise"), ramp_time(plan, point.slew, "fall")
     settle = settle_time(point.load if point.kind == "arc" else PARASITIC_LOAD * 2)
-    first = LEAD_TIME
-    second = first + rise + settle
-    stop = second + fall + settle
-    text = f"0 0 {first:.6e} 0 {first + rise:.6e} {vdd} {second:.6e} {vdd} {second + fall:.6e} 0 {stop * 2:.6e} 0"
-    return first, second, stop, text
+    return edges(plan, {"rise": point.slew, "fall": point.slew}, settle)
 
 
 def constant(level: float) -> str:
@@ -250,7 +263,7 @@ def clamp_wave(plan: Plan, point: Point) -> str:
     """The output held at its level before each edge, moved between the edges."""
     vdd, function = plan.corner.vdd, plan.functions[point.output]
     first, second, stop, _ = pulse(plan, point)
-    middle = (first + ramp_time(plan, point.slew, "rise") + second) / 2
+    middle = (first + plan.driver.duration(point.slew, plan.header, "rise") + second) / 2
     before, after = vdd * function({point.pin: 0}), vdd * function({point.pin: 1})
     return (f"0 {before} {middle:.6e} {before} {middle + CLAMP_STEP:.6e} {after} {stop * 2:.6e} {after}")
 
@@ -484,12 +497,17 @@ def settled(plan: Plan, values: dict) -> None:
 # Direct runs at chosen points
 # ----------------------------------------------------------------------
 
+def input_pin(plan: Plan, pin: str) -> str:
+    if pin not in plan.cell.inputs:
+        raise OpalError(f"{plan.cell.name} has no input {pin}; its inputs are {', '.join(plan.cell.inputs)}")
+    return pin
+
+
 def direct(kit_name: str, cell: str, pin: str, at: list[tuple[float, float]], state=None) -> tuple[Plan, dict]:
     """One session of arc points at the (slew, load) pairs given, in the ring state unless STATE is given."""
     job = session(kit_name, cell)
     base = job.plan
-    if pin not in base.cell.inputs:
-        raise OpalError(f"{cell} has no input {pin}; its inputs are {', '.join(base.cell.inputs)}")
+    input_pin(base, pin)
     arcs = [arc for arc in base.arcs if arc.pin == pin and (state is None or arc.state == state)]
     if not arcs:
         raise OpalError(f"{cell} {pin} has no arc in that state")

@@ -13,7 +13,7 @@ import numpy as np
 from . import characterise, files, kits, references, results
 from .errors import OpalError
 
-REFERENCES = ("ac", "edge", "ramp", "chain")
+REFERENCES = ("ac", "edge", "stage", "chain")
 BINS       = (-100, -75, -50, -25, 0, 25, 50, 75, 100)   # error as a share of its bound, percent
 
 
@@ -35,8 +35,8 @@ def cell_job(kit: str, cell: str, chosen: tuple) -> list:
     if "edge" in chosen:
         library = characterise.BUILD / "lib" / kit / found.plan.corner.name / f"{cell}.lib"
         comparisons += references.edge_reference(found, library)
-    if "ramp" in chosen:
-        comparisons += references.ramp_reference(found)
+    if "stage" in chosen:
+        comparisons += references.stage_reference(found)
     if "chain" in chosen:
         comparisons += references.chain_reference(found)
     return comparisons
@@ -51,7 +51,7 @@ def expected(cells: list[tuple], chosen: tuple) -> dict:
             found[(kit, "ac", cell)] = 4 * len(kits.kit_cell(known, kits.corner(known, None), cell).inputs)
         if "edge" in chosen:
             found[(kit, "edge", cell)] = 2
-        for reference in ("ramp", "chain"):
+        for reference in ("stage", "chain"):
             if reference in chosen:
                 known = kits.kit(kit)
                 found[(kit, reference, cell)] = 2 * len(kits.kit_cell(known, kits.corner(known, None), cell).inputs)

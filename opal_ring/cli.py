@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, check, kits, liberty, logic, mapping, pending, report, results, runs, settle
+from . import characterise, check, driver, kits, liberty, logic, mapping, pending, report, results, runs, settle, waveform
 from .errors import OpalError
 
 
@@ -149,6 +149,24 @@ def report_sheet(arguments) -> int:
     return 0
 
 
+def measure_waveform(arguments) -> int:
+    names = list(kits.KITS) if arguments.kit == "all" else [kits.kit(arguments.kit).name]
+    configurations = {name: Path(arguments.signoff_folder) / f"{name}.toml" for name in names}
+    for path in configurations.values():
+        if not path.is_file():
+            raise OpalError(f"{path} is missing; give --signoff-folder the folder of the signoff configurations")
+    for name in names:
+        found = waveform.fit(name, progress=lambda line: print(line, file=sys.stderr, flush=True))
+        path = waveform.write(name, found)
+
+        # The configuration takes the points as the file rounds them, so the two stay equal
+        found = driver.load(name, path.parent)
+        waveform.write_signoff(found, configurations[name])
+        print(f"{name}: closing segment {float(found.facts['segment_slews']):.4f} slews, stage mean "
+              f"{found.facts['stage_error_pct']} % against the chain; wrote {path} and {configurations[name]}")
+    return 0
+
+
 # ----------------------------------------------------------------------
 # Commands not built yet
 # ----------------------------------------------------------------------
@@ -211,6 +229,11 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--ci-name", default="a clean clone with an empty HOME under taskset -c 0,1",
                          help="how that run was made")
     command.set_defaults(handler=report_sheet)
+
+    command = commands.add_parser("waveform", help="measure the kit's driver waveform on a chain of enable gates")
+    command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}, or all")
+    command.add_argument("--signoff-folder", default="signoff", help="where KIT.toml takes the [models] waveform")
+    command.set_defaults(handler=measure_waveform)
 
     for name in ("ring", "vro"):
         command = commands.add_parser(name, help="not built yet")

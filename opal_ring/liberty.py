@@ -7,7 +7,9 @@ from pathlib import Path
 from . import files, logic
 from .results import TABLES, CellResults
 
-TIME_UNITS = {1e-9: "1ns", 1e-12: "1ps"}
+TIME_UNITS      = {1e-9: "1ns", 1e-12: "1ps"}
+DRIVER_TEMPLATE = "opal_driver_template"
+DRIVER_NAME     = "opal_driver"
 
 
 def number(value: float) -> str:
@@ -87,6 +89,32 @@ def header_lines(results: CellResults) -> list[str]:
         f'    index_2 ("{row(plan.loads / header.capacitance_unit)}");',
         "  }",
     ]
+    return lines + driver_lines(results)
+
+
+def driver_names(results: CellResults) -> dict:
+    """{edge: waveform name}; one name serves both edges unless their slew thresholds scale the edge apart."""
+    plan = results.plan
+    rise, fall = (plan.driver.scale(1.0, plan.header, edge) for edge in ("rise", "fall"))
+    if abs(rise / fall - 1) < 1e-9:
+        return {"rise": DRIVER_NAME, "fall": DRIVER_NAME}
+    return {edge: f"{DRIVER_NAME}_{edge}" for edge in ("rise", "fall")}
+
+
+def driver_lines(results: CellResults) -> list[str]:
+    """The kit's driver waveform at every slew of the index, time from the edge's start."""
+    plan, header = results.plan, results.plan.header
+    wave = plan.driver
+    slews = f'    index_1 ("{row(plan.slews / header.time_unit)}");'
+    shares = f'    index_2 ("{row(wave.shares)}");'
+    lines = [f"  lu_table_template ({DRIVER_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
+             "    variable_2 : normalized_voltage;", slews, shares, "  }"]
+    # A shared name is scaled on the falling edge, whose thresholds then scale the rising edge alike
+    for name, edge in {name: edge for edge, name in driver_names(results).items()}.items():
+        rows = [(wave.times - wave.times[0]) * wave.scale(slew, header, edge) / header.time_unit for slew in plan.slews]
+        values = ", \\\n".join(f'      "{row(line)}"' for line in rows)
+        lines += [f"  normalized_driver_waveform ({DRIVER_TEMPLATE}) {{", f'    driver_waveform_name : "{name}";',
+                  slews, shares, "    values ( \\", values + " \\", "    );", "  }"]
     return lines
 
 
@@ -107,6 +135,7 @@ def table_lines(results: CellResults, name: str, table) -> list[str]:
 def cell_lines(results: CellResults) -> list[str]:
     plan, header = results.plan, results.plan.header
     power, ground = plan.kit.power[0], plan.kit.ground[0]
+    drivers = driver_names(results)
     lines = [f"  cell ({plan.cell.name}) {{", f"    area : {number(plan.cell.area)};"]
     for pin in (*plan.kit.power, *plan.kit.ground):
         lines += [f"    pg_pin ({pin}) {{", f"      voltage_name : {pin};", f"      pg_type : {plan.kit.pg_types[pin]};", "    }"]
@@ -122,6 +151,8 @@ def cell_lines(results: CellResults) -> list[str]:
             f"      capacitance : {number(figure.capacitance / unit)};",
             f"      rise_capacitance : {number(figure.rise_capacitance / unit)};",
             f"      fall_capacitance : {number(figure.fall_capacitance / unit)};",
+            f'      driver_waveform_rise : "{drivers["rise"]}";',
+            f'      driver_waveform_fall : "{drivers["fall"]}";',
             "    }",
         ]
 

@@ -10,7 +10,7 @@ from string import Template
 
 import numpy as np
 
-from . import characterise, logic, netlist
+from . import characterise, driver, logic, netlist
 from .characterise import DECKS, Plan, instance, slew_measure
 from .errors import OpalError
 from .logic import CLAMPED
@@ -33,7 +33,7 @@ EDGE_STEPS      = 2000       # least time points of the per-edge transient
 @dataclasses.dataclass(frozen=True)
 class Comparison:
     kit: str
-    reference: str            # "ac", "edge", "ramp" or "chain"
+    reference: str            # "ac", "edge", "stage" or "chain"
     cell: str
     pin: str
     position: str             # "n/p" stack position
@@ -104,7 +104,7 @@ def run_folder(plan: Plan, name: str) -> Path:
     return characterise.BUILD / "check" / "runs" / plan.kit.name / plan.corner.name / name
 
 
-def run_cached(deck: str, plan: Plan, folder: Path, names: list[str], files: tuple = ()) -> dict:
+def run_cached(deck: str, plan: Plan, folder: Path, names: list[str], files: tuple = (), columns: int = 1) -> dict:
     """{"values": printed values, "files": {file: [[column], ...]}}, from the cache where the same deck ran before."""
     from . import measure
     from . import session as spice
@@ -115,7 +115,7 @@ def run_cached(deck: str, plan: Plan, folder: Path, names: list[str], files: tup
     if entry is None:
         log, seconds = spice.run(deck, folder, list(kit.spiceinit), kit.environment)
         entry = {"values": spice.parse_values(log, names, f"{folder}/session.log"), "seconds": seconds,
-                 "files": {name: measure.read_wrdata(folder / name, 1).tolist() for name in files}}
+                 "files": {name: measure.read_wrdata(folder / name, columns).tolist() for name in files}}
         entries.put(key, entry)
     return entry
 
@@ -250,7 +250,7 @@ def ac_reference(results: CellResults) -> list[Comparison]:
         for edge in edges:
             key = (pin, state, edge)
             if key not in results.slow:
-                raise OpalError(f"{label} {edge}: the session has no slow-ramp capacitance to compare")
+                raise OpalError(f"{label} {edge}: the session has no slow-edge capacitance to compare")
             found.append(Comparison(plan.kit.name, "ac", plan.cell.name, pin, position(results, pin),
                                     logic.state_text(state), edge, role, results.slow[key], value, AC_BOUND_PCT,
                                     AC_BOUND_F, gated=not floating, note=note))
@@ -305,17 +305,16 @@ def widest_pin(capacitances: dict) -> str:
 def edge_deck(results: CellResults, pin: str, state, edge: str) -> tuple[str, float]:
     """(deck, swing in volts between the thresholds, signed along the edge)."""
     plan = results.plan
-    vdd, header = plan.corner.vdd, plan.header
+    vdd, header, wave = plan.corner.vdd, plan.header, plan.driver
     slew = results.pins[pin].self_loaded[edge]
-    ramp = characterise.ramp_time(plan, slew, edge)
     start = characterise.LEAD_TIME
-    stop = start + ramp + characterise.settle_time(2 * characterise.PARASITIC_LOAD)
+    stop = start + characterise.edge_window(plan, slew, edge, characterise.settle_time(2 * characterise.PARASITIC_LOAD))
     low, high = header.slew_lower[edge], header.slew_upper[edge]
-    if edge == "rise":
-        wave, first, last = f"pwl(0 0 {start:.6e} 0 {start + ramp:.6e} {vdd})", start + low * ramp, start + high * ramp
-    else:
-        wave, first, last = f"pwl(0 {vdd} {start:.6e} {vdd} {start + ramp:.6e} 0)", start + (1 - high) * ramp, start + (1 - low) * ramp
-    lines = [f"vin e__in 0 {wave}"] + bench(plan, "e", pin, state, "e__in")
+    near, far = (low, high) if edge == "rise" else (high, low)
+    first, last = (start + wave.reach(slew, header, edge, level) for level in (near, far))
+    rail = 0.0 if edge == "rise" else vdd
+    lines = [f"vin e__in 0 pwl(0 {rail:g} {driver.pwl(wave.edge(start, slew, header, edge, vdd))})"]
+    lines += bench(plan, "e", pin, state, "e__in")
     step = stop / EDGE_STEPS
     deck = render("edge.sp", plan, pin=pin, edge=edge, bench="\n".join(lines), step=f"{step / 10:.4e}",
                   stop=f"{stop:.6e}", step_max=f"{step:.4e}", source="vin", start=f"{first:.9e}", end=f"{last:.9e}")
@@ -353,8 +352,8 @@ def edge_reference(results: CellResults, library: Path) -> list[Comparison]:
 CHAIN_STAGES    = 7          # identical stages; the slews are read at the fifth output
 CHAIN_READ      = 5
 # The chain's settled slews are listed against the self-loaded slew with a 10 % aim and not gated, since a
-# real stage's input edge differs from the bench's ramp. The hand-solved cases in tests/test_figures.py catch a
-# swapped edge or a factor of 2 in the self-loaded slew.
+# real stage's input edge differs from the driver waveform. The hand-solved cases in tests/test_figures.py
+# catch a swapped edge or a factor of 2 in the self-loaded slew.
 CHAIN_AIM_PCT   = 10.0
 
 
@@ -364,12 +363,9 @@ def chain_deck(results: CellResults, pin: str) -> tuple[str, list[str]]:
     figure = results.pins[pin]
     state = dict(figure.ring_state)
     slew = figure.self_loaded["rise"]
-    ramp = characterise.ramp_time(plan, slew, "rise")
-    start = characterise.LEAD_TIME
     settle = characterise.settle_time(2 * characterise.PARASITIC_LOAD) * CHAIN_STAGES
-    second = start + ramp + settle
-    stop = second + ramp + settle
-    lines = [f"vin s0 0 pwl(0 0 {start:.6e} 0 {start + ramp:.6e} {vdd} {second:.6e} {vdd} {second + ramp:.6e} 0)"]
+    start, _, stop, wave = characterise.edges(plan, {"rise": slew, "fall": slew}, settle)
+    lines = [f"vin s0 0 pwl({wave})"]
     lines += [f"vside__{side.lower()} side__{side.lower()} 0 dc {vdd * level}" for side, level in state.items()]
     for stage in range(CHAIN_STAGES):
         nets = {side: f"side__{side.lower()}" for side in state} | {pin: f"s{stage}", output: f"s{stage + 1}"}
@@ -407,27 +403,23 @@ def chain_reference(results: CellResults) -> list[Comparison]:
 
 
 # ----------------------------------------------------------------------
-# Self-loaded slew against a ramp into a real next stage
+# Self-loaded slew against one stage into a real next stage
 # ----------------------------------------------------------------------
 
 # Listed, not gated: a real next stage slows the node that drives it and so takes more Miller charge inside
-# the threshold window than under the ideal ramp of the capacitance bench. The fixed point itself is held to
-# hand-solved cases in the tests.
-RAMP_BOUND_PCT  = 5.0
+# the threshold window than the capacitance bench's copy does. The fixed point itself is held to hand-solved
+# cases in the tests.
+STAGE_AIM_PCT   = 5.0
 
 
-def ramp_deck(results: CellResults, pin: str) -> tuple[str, dict]:
-    """An ideal ramp at each self-loaded input slew into the cell, loaded by a copy of itself."""
+def stage_deck(results: CellResults, pin: str) -> tuple[str, dict]:
+    """The driver waveform at each self-loaded input slew into the cell, loaded by a copy of itself."""
     plan = results.plan
-    vdd = plan.corner.vdd
     figure = results.pins[pin]
     arc = results.ring_arc(pin)
-    rise, fall = (characterise.ramp_time(plan, figure.self_loaded[edge], edge) for edge in ("rise", "fall"))
-    start = characterise.LEAD_TIME
     settle = characterise.settle_time(2 * characterise.PARASITIC_LOAD)
-    second = start + rise + settle
-    stop = second + fall + settle
-    lines = [f"vin r__in 0 pwl(0 0 {start:.6e} 0 {start + rise:.6e} {vdd} {second:.6e} {vdd} {second + fall:.6e} 0)"]
+    start, second, stop, wave = characterise.edges(plan, figure.self_loaded, settle)
+    lines = [f"vin r__in 0 pwl({wave})"]
     lines += bench(plan, "r", pin, figure.ring_state, "r__in")
     control, names = [], {}
     for in_edge, begin in (("rise", start), ("fall", second)):
@@ -435,23 +427,23 @@ def ramp_deck(results: CellResults, pin: str) -> tuple[str, dict]:
         control.append(slew_measure(plan, f"slew_{edge}", "r__y", edge, begin))
         names[f"slew_{edge}"] = edge
     step = stop / EDGE_STEPS
-    deck = render("ramp.sp", plan, pin=pin, bench="\n".join(lines), step=f"{step / 10:.4e}", stop=f"{stop:.6e}",
+    deck = render("stage.sp", plan, pin=pin, bench="\n".join(lines), step=f"{step / 10:.4e}", stop=f"{stop:.6e}",
                   step_max=f"{step:.4e}", measures="\n".join(control))
     return deck, names
 
 
-def ramp_reference(results: CellResults) -> list[Comparison]:
+def stage_reference(results: CellResults) -> list[Comparison]:
     plan, found = results.plan, []
     for pin, figure in results.pins.items():
-        deck, names = ramp_deck(results, pin)
-        folder = run_folder(plan, f"{plan.cell.name}.{pin}.ramp")
+        deck, names = stage_deck(results, pin)
+        folder = run_folder(plan, f"{plan.cell.name}.{pin}.stage")
         values = run_cached(deck, plan, folder, list(names))["values"]
         for name, edge in names.items():
             measured = values[name] / plan.header.slew_derate
             if measured <= 0:
-                raise OpalError(f"{plan.label} {pin}: the ramp bench gives a {edge} slew of {measured!r} s")
-            found.append(Comparison(plan.kit.name, "ramp", plan.cell.name, pin, position(results, pin),
+                raise OpalError(f"{plan.label} {pin}: the stage bench gives a {edge} slew of {measured!r} s")
+            found.append(Comparison(plan.kit.name, "stage", plan.cell.name, pin, position(results, pin),
                                     logic.state_text(figure.ring_state), edge, "self-loaded slew",
-                                    figure.self_loaded[edge], measured, RAMP_BOUND_PCT, 0.0, unit="ps", gated=False,
+                                    figure.self_loaded[edge], measured, STAGE_AIM_PCT, 0.0, unit="ps", gated=False,
                                     note="a real next stage loads more than its switching C"))
     return found

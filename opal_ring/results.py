@@ -40,7 +40,7 @@ class CellResults:
     entry: dict
     tables: dict                    # Arc -> {table name: nldm.Table}
     caps: dict                      # (pin, state, edge) -> (slews, farads) of the capacitance points
-    slow: dict                      # (pin, state, edge) -> farads at the slow ramp
+    slow: dict                      # (pin, state, edge) -> farads at the slow edge
     pins: dict                      # pin -> PinFigures
 
     def ring_arc(self, pin: str) -> Arc:
@@ -67,7 +67,7 @@ def tables(plan: Plan, values: dict) -> dict:
                 edge = output_edge(arc.sense, in_edge)
                 points[f"cell_{edge}"][at] = values[f"{point.name}_d{tag}"]
                 points[f"{edge}_transition"][at] = values[f"{point.name}_t{tag}"] / derate
-        # A strong cell under a slow ramp and a light load crosses before its input does, so a delay may be negative.
+        # A strong cell under a slow edge and a light load crosses before its input does, so a delay may be negative.
         found[arc] = {name: nldm.table_from_points(plan.slews, plan.loads, table) for name, table in points.items()}
         for name, table in found[arc].items():
             if name.endswith("_transition") and (table.values <= 0).any():

@@ -49,6 +49,7 @@ def compare(kit: str, cell: str, pin: str, at: list[tuple[str, float, float]], s
     """Every table of the pin's arcs (the ring state's, or STATE's, or every state's with "all") against direct
     runs at the (axis, slew, load) points given, in the order run."""
     job = characterise.session(kit, cell)
+    characterise.input_pin(job.plan, pin)
     entry, _ = characterise.run(job)
     found = results.assemble(job.plan, entry)
     chosen = None if state == "all" else state or found.ring_arc(pin).state

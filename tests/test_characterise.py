@@ -53,4 +53,55 @@ def test_clamp_moves_between_the_edges():
     times, volts = wave[0::2], wave[1::2]
     assert volts[0] == pytest.approx(1.2) and volts[-1] == 0.0
     move = times[2]
-    assert first + characterise.ramp_time(plan, point.slew, "rise") < times[1] < move < second
+    assert first + plan.driver.duration(point.slew, plan.header, "rise") < times[1] < move < second
+
+
+# ----------------------------------------------------------------------
+# Driver edges in the session
+# ----------------------------------------------------------------------
+
+def pwl_points(text: str) -> tuple[np.ndarray, np.ndarray]:
+    values = [float(value) for value in text.split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def crossing(times, volts, level, after):
+    """Time of the first pass through LEVEL after AFTER, by straight lines between the PWL points."""
+    for k in range(len(times) - 1):
+        low, high = sorted((volts[k], volts[k + 1]))
+        if times[k + 1] > after and low <= level <= high and volts[k] != volts[k + 1]:
+            return times[k] + (level - volts[k]) / (volts[k + 1] - volts[k]) * (times[k + 1] - times[k])
+    raise AssertionError(f"no crossing of {level}")
+
+
+@pytest.mark.parametrize("kit_name, cell", [("sg13g2", "sg13g2_nand2_1"), ("sg13g2", "sg13g2_inv_1")])
+def test_session_edges_have_the_slew_between_thresholds(kit_name, cell):
+    kit = kits.kit(kit_name)
+    plan = characterise.plan(kit, kits.corner(kit, None), cell)
+    vdd = plan.corner.vdd
+    for point in (plan.points[0], plan.points[-1]):
+        first, second, stop, text = characterise.pulse(plan, point)
+        times, volts = pwl_points(text)
+        rise = crossing(times, volts, 0.8 * vdd, first) - crossing(times, volts, 0.2 * vdd, first)
+        fall = crossing(times, volts, 0.2 * vdd, second) - crossing(times, volts, 0.8 * vdd, second)
+        assert rise == pytest.approx(point.slew, rel=1e-5) and fall == pytest.approx(point.slew, rel=1e-5)
+        assert volts[0] == 0.0 and volts[-1] == 0.0 and max(volts) == pytest.approx(vdd)
+
+
+def test_window_follows_the_output_crossing():
+    kit = kits.kit("sg13g2")
+    plan = characterise.plan(kit, kits.corner(kit, None), "sg13g2_nand2_1")
+    fast = next(point for point in plan.points if point.kind == "arc")
+    slow = max((point for point in plan.points if point.kind == "arc" and point.load == plan.loads[0]),
+               key=lambda point: point.slew)
+    wave, header = plan.driver, plan.header
+
+    # A fast edge waits for the output to settle after the input passes 80 %
+    first, second, _, _ = characterise.pulse(plan, fast)
+    settle = characterise.settle_time(fast.load)
+    assert second - first == pytest.approx(wave.reach(fast.slew, header, "rise", 0.8) + settle)
+
+    # A slow one waits for its own tail and a short rest, not for a settle window after the tail
+    first, second, _, _ = characterise.pulse(plan, slow)
+    assert second - first == pytest.approx(wave.duration(slow.slew, header, "rise") + characterise.SETTLE_FLOOR)
+    assert second - first < wave.duration(slow.slew, header, "rise") + characterise.settle_time(slow.load)

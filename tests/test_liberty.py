@@ -214,7 +214,7 @@ def test_only_input_pins_carry_capacitance(nand2):
 
 def test_template_axes(nand2):
     plan, library = nand2
-    templates = library.get_groups("lu_table_template")
+    templates = [group for group in library.get_groups("lu_table_template") if group.args[0] != "opal_driver_template"]
     assert len(templates) == 1
     template = templates[0]
     assert text(one(template, "variable_1")) == "input_net_transition"
@@ -416,3 +416,55 @@ def test_write_leaves_only_the_file(tmp_path):
     plan = cell_plan("sg13g2", SG13G2_NAND2)
     path = liberty.write(hand_results(plan), tmp_path / "lib" / f"{SG13G2_NAND2}.lib")
     assert sorted((tmp_path / "lib").iterdir()) == [path]
+
+
+# ----------------------------------------------------------------------
+# Driver waveform
+# ----------------------------------------------------------------------
+
+def driver_groups(library) -> dict:
+    return {text(one(group, "driver_waveform_name")): group for group in library.get_groups("normalized_driver_waveform")}
+
+
+def test_driver_waveform_in_the_time_unit_at_every_slew(nand2):
+    plan, library = nand2
+    groups = driver_groups(library)
+    assert list(groups) == ["opal_driver"]
+    group = groups["opal_driver"]
+    wave = plan.driver
+    assert flat(group, "index_1") == near(plan.slews / 1e-9)
+    assert flat(group, "index_2") == near(wave.shares)
+
+    # By hand at the fourth slew: 20 % to 80 % of swing spans the slew, and time runs from the edge's start
+    slew = plan.slews[3]
+    unit = slew / (wave.time_at(0.8) - wave.time_at(0.2))
+    values = group.get_array("values")
+    assert values.shape == (len(plan.slews), len(wave.shares))
+    assert values[3] == near((wave.times - wave.times[0]) * unit / 1e-9)
+    assert values[3][0] == 0.0 and values[-1][-1] > values[0][-1]
+
+
+def test_every_input_pin_names_the_driver_waveform(nand2):
+    plan, library = nand2
+    pins = {text(pin.args[0]): pin for pin in cell_group(library).get_groups("pin")}
+    for name in plan.cell.inputs:
+        assert text(one(pins[name], "driver_waveform_rise")) == "opal_driver"
+        assert text(one(pins[name], "driver_waveform_fall")) == "opal_driver"
+    assert not pins[plan.cell.outputs[0]].get_attributes("driver_waveform_rise")
+
+
+def test_unequal_slew_thresholds_write_a_waveform_per_edge(tmp_path):
+    plan = with_header(cell_plan("sg13g2", SG13G2_NAND2),
+                       slew_lower={"rise": 0.10, "fall": 0.20}, slew_upper={"rise": 0.90, "fall": 0.70})
+    library = written(hand_results(plan), tmp_path)
+    groups = driver_groups(library)
+    assert sorted(groups) == ["opal_driver_fall", "opal_driver_rise"]
+    wave = plan.driver
+    slew = plan.slews[-1]
+    rise = (wave.time_at(0.9) - wave.time_at(0.1))
+    fall = (wave.time_at(0.8) - wave.time_at(0.3))
+    assert groups["opal_driver_rise"].get_array("values")[-1][-1] == near((wave.times[-1] - wave.times[0]) * slew / rise / 1e-9)
+    assert groups["opal_driver_fall"].get_array("values")[-1][-1] == near((wave.times[-1] - wave.times[0]) * slew / fall / 1e-9)
+    pin = next(pin for pin in cell_group(library).get_groups("pin") if text(pin.args[0]) == "A")
+    assert text(one(pin, "driver_waveform_rise")) == "opal_driver_rise"
+    assert text(one(pin, "driver_waveform_fall")) == "opal_driver_fall"

@@ -207,7 +207,7 @@ def test_floating_nets_need_known_gates():
 
 def slew(reference, project, value, gated=True):
     """A self-loaded slew comparison; the gate arithmetic is the same whether the bench is gated or listed."""
-    bound = references.RAMP_BOUND_PCT if reference == "ramp" else references.CHAIN_AIM_PCT
+    bound = references.STAGE_AIM_PCT if reference == "stage" else references.CHAIN_AIM_PCT
     return Comparison("sky130", reference, "cell", "A", "0/0", "B=1", "rise", "self-loaded slew", project, value, bound,
                       0.0, gated, unit="ps")
 
@@ -220,20 +220,20 @@ def test_chain_miss_is_listed_not_failed(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("share", [0.0499, -0.0499, 0.0501, -0.0501])
-def test_ramp_gate_just_inside_and_past_five_percent(share):
-    assert slew("ramp", 30e-12 * (1 + share), 30e-12).passed == (abs(share) < 0.05)
+def test_stage_gate_just_inside_and_past_five_percent(share):
+    assert slew("stage", 30e-12 * (1 + share), 30e-12).passed == (abs(share) < 0.05)
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_ramp_gate_catches_a_factor_of_two(factor):
-    assert not slew("ramp", 30e-12 * factor, 30e-12).passed
+def test_stage_gate_catches_a_factor_of_two(factor):
+    assert not slew("stage", 30e-12 * factor, 30e-12).passed
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_ramp_gate_catches_a_swapped_edge(order):
+def test_stage_gate_catches_a_swapped_edge(order):
     rise, fall = (30e-12, 40e-12)[::order]
-    assert slew("ramp", rise, rise * 1.01).passed
-    assert not slew("ramp", fall, rise * 1.01).passed
+    assert slew("stage", rise, rise * 1.01).passed
+    assert not slew("stage", fall, rise * 1.01).passed
 
 
 # ----------------------------------------------------------------------

@@ -1,4 +1,4 @@
-* opal-ring self-loaded ramp on ${pin} into a copy of the cell: ${cell} ${kit} ${corner}
+* opal-ring driver edge at the self-loaded slews on ${pin} into a copy of the cell: ${cell} ${kit} ${corner}
 ${models}
 .include "${netlist}"
 .temp ${temperature}
