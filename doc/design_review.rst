@@ -358,3 +358,88 @@ The reviewer's findings and what was done about each are given below.
      - The chain gate is removed. The self-loaded slew is gated by the
        hand-solved cases, which catch a swapped edge or a factor of 2 (C5).
      - ``tests/test_figures.py``.
+
+6 Review of the driver waveform change
+======================================
+
+The change that replaces the ideal ramp by the kit's driver waveform
+(opal-ring architecture, sections 4.1, 7, 9, 10 and 14) was given with the
+opal-ring specification and the whole plan to one reviewer who had no part
+in it. The findings W1 to W6 are those of Design review of the architecture
+plan, section 2, with the severity given there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - sg13g2_nor2_1 B at 13 stages. One waveform serves both edges while a
+       real stage's rising and falling tails differ, so a single edge lies
+       14 % from its chain and a 10 % bound on single edges fails on a clean
+       build.
+     - High
+     - The rise plus fall delay of a stage is held to 10 %, and single edges
+       to 20 % as one figure for the class.
+     - Not built yet. The ring calculator and ring transient reference will
+       bring the nor2_1 B ring and the lookup test with unequal rise and fall
+       values in both orders.
+   * - W2
+     - The waveform moves the tables away from the kit's ramp-driven tables.
+       With the measured tail copied whole, the extracted sky130 nand2_1 came
+       to a median error of 16 % against the kit.
+     - High
+     - The tail past 0.8 of swing is a straight segment whose length is
+       fitted so that a driven nand2_1 stage has its chain's mean of rise and
+       fall delay within 0.5 % (``opal-ring waveform``). Both kits are
+       characterised with the ramp and with the waveform, and their figures
+       are set side by side.
+     - ``tests/test_driver.py`` (normalisation of a made-up edge with a dip
+       and a tail, solved by hand, and the bisection in both senses),
+       ``tests/test_waveform.py::test_hand_deck_meets_the_chain_and_the_table``
+       (a hand-built deck at the chain's slews and loads, and one table entry
+       of each kit within 1 %), and the side-by-side table of the
+       characterisation datasheet, section 5, with signoff's kit median and
+       arcs items on both kits.
+   * - W3
+     - A real edge never reaches the rail, so a waveform to share 1 either
+       fails or lengthens every transient (a 3 ns transient at a 1.5 ns slew
+       would grow to about 9.4 ns), and ngspice can stop with "timestep too
+       small" at a breakpoint of a piecewise-linear source.
+     - Medium
+     - The waveform ends with the fitted straight segment. Each edge window
+       follows the output crossing: the next edge starts once the input has
+       passed its far slew threshold and the output has had its settle
+       window, or once the input's own tail has ended and rested, whichever
+       is later. The session's settle check fails a window that was too short.
+     - ``tests/test_characterise.py::test_window_follows_the_output_crossing``,
+       ``tests/test_characterise.py::test_session_edges_have_the_slew_between_thresholds``,
+       and ``tests/test_waveform.py::test_smallest_step_runs_with_the_waveform``,
+       which runs the session point with the smallest step limit of both kits.
+   * - W4
+     - sky130 nand2_1 A rising: linear interpolation of switching C between
+       cap slews of 5 and 55 ps is 1.98 % low at the self-loaded 23.6 ps.
+     - Medium
+     - None needed. The built design measures switching C at every slew of
+       the index and reads it by a shape-preserving cubic in log slew.
+     - The per-edge reference of ``opal-ring check --spice`` on every cell.
+   * - W5
+     - A CI sample of 14 rings leaves 23 listed rings without a result, so
+       ``check`` fails every landing, and the sample holds one nor3_2 pin.
+     - High
+     - A committed CI list, chosen once from measured times, with both nor3_2
+       pins and the top and bottom input of each nand3_1. ``check`` judges the
+       list that it is given.
+     - Not built yet. The ring transient reference will bring the test of a
+       list that holds a ring with no result.
+   * - W6
+     - A corner added to the locked limits makes signoff judge every locked
+       cell there, so CI cannot characterise only a sample at it.
+     - Medium
+     - A corner is locked only with all twelve cells characterised at it in
+       CI, which needs the characterisation time cut first.
+     - Not built yet. More corners stand on signoff/pending.

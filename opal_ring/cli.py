@@ -144,7 +144,13 @@ def report_sheet(arguments) -> int:
     ci = None
     if arguments.ci_log:
         ci = (report.ci_seconds(Path(arguments.ci_log)), arguments.ci_cores, arguments.ci_name)
-    path = report.write(characterise.BUILD, Path.cwd(), Path(arguments.out), ci, arguments.run_name)
+    if arguments.figures_out:
+        run = arguments.run_name or report.run_name(Path.cwd())
+        path = report.write_figures(report.run_figures(characterise.BUILD, ci[0] if ci else None), run,
+                                    Path(arguments.figures_out))
+    else:
+        path = report.write(characterise.BUILD, Path.cwd(), Path(arguments.out), ci, arguments.run_name,
+                            Path(arguments.baseline))
     print(f"wrote {path}")
     return 0
 
@@ -155,8 +161,16 @@ def measure_waveform(arguments) -> int:
     for path in configurations.values():
         if not path.is_file():
             raise OpalError(f"{path} is missing; give --signoff-folder the folder of the signoff configurations")
+    status = 0
     for name in names:
         found = waveform.fit(name, progress=lambda line: print(line, file=sys.stderr, flush=True))
+        if arguments.check:
+            differences = waveform.differences(driver.load(name), found)
+            for line in differences:
+                print(f"opal-ring: error: {driver.path(name)}: {line}", file=sys.stderr)
+            print(f"{name}: the committed waveform {'differs from' if differences else 'equals'} the one measured now")
+            status = max(status, 1 if differences else 0)
+            continue
         path = waveform.write(name, found)
 
         # The configuration takes the points as the file rounds them, so the two stay equal
@@ -164,7 +178,7 @@ def measure_waveform(arguments) -> int:
         waveform.write_signoff(found, configurations[name])
         print(f"{name}: closing segment {float(found.facts['segment_slews']):.4f} slews, stage mean "
               f"{found.facts['stage_error_pct']} % against the chain; wrote {path} and {configurations[name]}")
-    return 0
+    return status
 
 
 # ----------------------------------------------------------------------
@@ -228,11 +242,16 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--run-name", help="names the run that made the build, in place of the commit and core count")
     command.add_argument("--ci-name", default="a clean clone with an empty HOME under taskset -c 0,1",
                          help="how that run was made")
+    command.add_argument("--baseline", default=str(report.BASELINE),
+                         help="figures of the ramp-driven run, set beside this run's")
+    command.add_argument("--figures-out", help="write only this run's figures to FILE, for a later side-by-side table")
     command.set_defaults(handler=report_sheet)
 
     command = commands.add_parser("waveform", help="measure the kit's driver waveform on a chain of enable gates")
     command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}, or all")
     command.add_argument("--signoff-folder", default="signoff", help="where KIT.toml takes the [models] waveform")
+    command.add_argument("--check", action="store_true",
+                         help="measure again and fail where the committed waveform differs, writing nothing")
     command.set_defaults(handler=measure_waveform)
 
     for name in ("ring", "vro"):

@@ -194,6 +194,29 @@ def fit(kit_name: str, progress=print) -> driver.Waveform:
     return driver.measured(chain.rise, chain.fall, segment, facts)
 
 
+TIME_MATCH      = 1e-5       # slews, beyond the file's six decimals
+FACT_MATCH      = 1e-4       # share, for the chain figures
+
+
+def differences(committed: driver.Waveform, found: driver.Waveform) -> list[str]:
+    """Where a waveform measured now differs from the committed one, beyond the file's rounding."""
+    lines = []
+    if committed.shares.shape != found.shares.shape or np.any(committed.shares != found.shares):
+        return [f"the shares differ: {committed.shares.tolist()} against {found.shares.tolist()}"]
+    for share, old, new in zip(found.shares, committed.times, found.times):
+        if abs(old - new) > TIME_MATCH:
+            lines.append(f"share {share:g} at {old:.6f} slews, measured now at {new:.6f}")
+    for name in sorted(set(committed.facts) | set(found.facts)):
+        old, new = committed.facts.get(name), found.facts.get(name)
+        try:
+            same = abs(float(old) - float(new)) <= FACT_MATCH * max(abs(float(new)), 1.0)
+        except (TypeError, ValueError):
+            same = old == new
+        if not same:
+            lines.append(f"{name} is {old}, measured now as {new}")
+    return lines
+
+
 # ----------------------------------------------------------------------
 # Sign-off configuration
 # ----------------------------------------------------------------------

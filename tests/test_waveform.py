@@ -177,3 +177,77 @@ def test_hand_deck_meets_the_chain_and_the_table(kit_name, tmp_path):
     # One table entry of each edge within 1 %
     assert values["grid_fall"] == pytest.approx(fall, rel=0.01)
     assert values["grid_rise"] == pytest.approx(rise, rel=0.01)
+
+
+# ----------------------------------------------------------------------
+# Smallest step limit of any session
+# ----------------------------------------------------------------------
+
+@pytest.mark.spice
+@pytest.mark.magic
+@pytest.mark.parametrize("kit_name", kits.KITS)
+def test_smallest_step_runs_with_the_waveform(kit_name, tmp_path, monkeypatch):
+    import dataclasses
+    import shutil
+
+    from opal_ring import characterise
+
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    (tmp_path / "extract").mkdir()
+    for path in (CASES / "extract").glob("*.spice"):
+        shutil.copy(path, tmp_path / "extract" / path.name)
+
+    # The point whose transient takes the smallest step limit, over every cell of the kit
+    kit = kits.kit(kit_name)
+    corner = kits.corner(kit, None)
+    chosen = None
+    for cell in kit.cells:
+        plan = characterise.plan(kit, corner, cell)
+        for point in plan.points:
+            step = characterise.pulse(plan, point)[2] / characterise.STEPS_PER_RUN
+            if chosen is None or step < chosen[0]:
+                chosen = (step, plan, point)
+    step, plan, point = chosen
+    assert point.slew == characterise.FIRST_SLEW
+
+    single = dataclasses.replace(plan, points=[point], dc_vectors=[])
+    deck, names, files = characterise.render(single)
+    job = characterise.Session(single, deck, names, files, tmp_path / "runs" / "smallest")
+    entry, cached = characterise.run(job)
+    assert not cached
+    assert all(np.isfinite(value) for value in entry["values"].values())
+    assert entry["values"][f"{point.name}_t1"] > 0 and entry["values"][f"{point.name}_t2"] > 0
+
+
+# ----------------------------------------------------------------------
+# Committed waveform against one measured again
+# ----------------------------------------------------------------------
+
+def wave(times, **facts):
+    return driver.Waveform(np.array(times, float), np.array([0.0, 0.5, 1.0]), facts)
+
+
+def test_equal_waveforms_have_no_difference():
+    assert waveform.differences(wave([-1, 0, 1.2], segment_slews="0.6"), wave([-1, 0, 1.2], segment_slews="0.6")) == []
+
+
+@pytest.mark.parametrize("shift", [0.9e-5, -0.9e-5])
+def test_rounding_is_no_difference(shift):
+    assert waveform.differences(wave([-1, 0, 1.2]), wave([-1, 0, 1.2 + shift])) == []
+
+
+@pytest.mark.parametrize("shift", [1.1e-5, -1.1e-5])
+def test_time_past_the_rounding_differs(shift):
+    assert waveform.differences(wave([-1, 0, 1.2]), wave([-1, 0, 1.2 + shift])) == [
+        f"share 1 at 1.200000 slews, measured now at {1.2 + shift:.6f}"]
+
+
+@pytest.mark.parametrize("old, new, differs", [("57.2494", "57.2494", False), ("57.2494", "57.2594", True),
+                                               ("9 gates", "7 gates", True)])
+def test_chain_figures_compared(old, new, differs):
+    found = waveform.differences(wave([-1, 0, 1.2], chain=old), wave([-1, 0, 1.2], chain=new))
+    assert bool(found) == differs
+
+
+def test_a_missing_figure_differs():
+    assert waveform.differences(wave([-1, 0, 1.2], trials="12"), wave([-1, 0, 1.2])) == ["trials is 12, measured now as None"]

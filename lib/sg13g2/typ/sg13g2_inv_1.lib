@@ -41,6 +41,31 @@ library (opal_ring_sg13g2_inv_1_typ) {
     index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
     index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
   }
+  lu_table_template (opal_driver_template) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
+    index_2 ("0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 1");
+  }
+  normalized_driver_waveform (opal_driver_template) {
+    driver_waveform_name : "opal_driver";
+    index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
+    index_2 ("0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 1");
+    values ( \
+      "0, 0.00058958, 0.00107681, 0.00151294, 0.00191905, 0.00230646, 0.0026829, 0.00305453, 0.00342567, 0.00379945, 0.00417848, 0.00456591, 0.00496619, 0.00538543, 0.00583232, 0.00632756, 0.00691905, 0.00983384", \
+      "0, 0.00117644, 0.00214867, 0.00301892, 0.00382926, 0.00460229, 0.00535344, 0.00609499, 0.00683556, 0.00758138, 0.0083377, 0.00911079, 0.00990949, 0.010746, 0.0116378, 0.012626, 0.0138062, 0.0196224", \
+      "0, 0.00234746, 0.00428743, 0.00602392, 0.00764087, 0.00918337, 0.0106822, 0.0121619, 0.0136396, 0.0151278, 0.016637, 0.0181796, 0.0197733, 0.0214426, 0.0232219, 0.0251938, 0.0275488, 0.0391543", \
+      "0, 0.00468411, 0.00855511, 0.0120201, 0.0152465, 0.0183244, 0.0213152, 0.0242678, 0.0272164, 0.0301859, 0.0331973, 0.0362754, 0.0394555, 0.0427863, 0.0463368, 0.0502714, 0.0549707, 0.0781282", \
+      "0, 0.00934664, 0.0170708, 0.0239848, 0.0304228, 0.0365644, 0.0425321, 0.0484237, 0.0543074, 0.0602328, 0.0662416, 0.0723837, 0.0787292, 0.0853755, 0.09246, 0.100311, 0.109688, 0.155896", \
+      "0, 0.0186502, 0.0340629, 0.047859, 0.0607054, 0.0729603, 0.0848683, 0.0966242, 0.108365, 0.120188, 0.132178, 0.144434, 0.157096, 0.170358, 0.184494, 0.20016, 0.218871, 0.311074", \
+      "0, 0.0372145, 0.0679689, 0.0954975, 0.121131, 0.145584, 0.169345, 0.192803, 0.21623, 0.239822, 0.263747, 0.288202, 0.313467, 0.33993, 0.368138, 0.399398, 0.436733, 0.620715", \
+      "0, 0.0742574, 0.135625, 0.190555, 0.241704, 0.290498, 0.337911, 0.384718, 0.431463, 0.478539, 0.526278, 0.575076, 0.62549, 0.678293, 0.734579, 0.796955, 0.871453, 1.23857", \
+      "0, 0.104895, 0.191581, 0.269175, 0.341427, 0.410353, 0.477327, 0.543446, 0.609477, 0.675976, 0.743412, 0.812342, 0.883557, 0.958146, 1.03765, 1.12577, 1.231, 1.74958", \
+      "0, 0.148173, 0.270624, 0.380232, 0.482294, 0.579657, 0.674264, 0.767663, 0.860937, 0.954873, 1.05013, 1.1475, 1.2481, 1.35346, 1.46577, 1.59024, 1.73889, 2.47143", \
+      "0, 0.209306, 0.382279, 0.537109, 0.68128, 0.818814, 0.952454, 1.08439, 1.21615, 1.34884, 1.4834, 1.62094, 1.76304, 1.91188, 2.07053, 2.24634, 2.45633, 3.4911", \
+      "0, 0.295663, 0.540001, 0.758712, 0.962365, 1.15664, 1.34542, 1.53179, 1.71791, 1.90535, 2.09542, 2.28972, 2.49044, 2.70069, 2.92479, 3.17315, 3.46977, 4.93148" \
+    );
+  }
   cell (sg13g2_inv_1) {
     area : 5.4432;
     pg_pin (VDD) {
@@ -55,9 +80,11 @@ library (opal_ring_sg13g2_inv_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00277998;
-      rise_capacitance : 0.00277998;
-      fall_capacitance : 0.00267607;
+      capacitance : 0.00282309;
+      rise_capacitance : 0.00282309;
+      fall_capacitance : 0.00271115;
+      driver_waveform_rise : "opal_driver";
+      driver_waveform_fall : "opal_driver";
     }
     pin (Y) {
       direction : output;
@@ -72,72 +99,72 @@ library (opal_ring_sg13g2_inv_1_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0141443, 0.0173727, 0.0235558, 0.0358002, 0.0602511, 0.110016, 0.211253, 0.417773, 0.839159", \
-          "0.0159268, 0.0191265, 0.025401, 0.0377257, 0.062324, 0.112105, 0.213422, 0.419985, 0.84134", \
-          "0.0199567, 0.0230766, 0.0292982, 0.0417057, 0.066399, 0.116298, 0.217676, 0.424213, 0.845503", \
-          "0.0272044, 0.0312298, 0.0376078, 0.049906, 0.0746791, 0.124705, 0.226074, 0.432849, 0.853914", \
-          "0.0363063, 0.0423781, 0.0521546, 0.0668894, 0.0915526, 0.141604, 0.243106, 0.449911, 0.871393", \
-          "0.0475, 0.0565361, 0.07123, 0.0934646, 0.125428, 0.175767, 0.277251, 0.484119, 0.905649", \
-          "0.0608844, 0.0737777, 0.0951417, 0.128293, 0.176292, 0.243082, 0.345859, 0.552544, 0.974059", \
-          "0.0760938, 0.0939511, 0.124063, 0.171753, 0.242817, 0.343171, 0.480475, 0.689848, 1.11091", \
-          "0.0839507, 0.104879, 0.140277, 0.196841, 0.282189, 0.404632, 0.57289, 0.803523, 1.22458", \
-          "0.0914863, 0.115905, 0.157415, 0.224011, 0.325756, 0.473867, 0.679848, 0.95902, 1.38546", \
-          "0.0981604, 0.12649, 0.175004, 0.253101, 0.373569, 0.551247, 0.80227, 1.14442, 1.61268", \
-          "0.103163, 0.135803, 0.192128, 0.283607, 0.425292, 0.636814, 0.940471, 1.35952, 1.92435" \
+          "0.0146366, 0.0178551, 0.0240516, 0.0362533, 0.0607477, 0.110466, 0.211665, 0.418282, 0.839507", \
+          "0.0168615, 0.0200756, 0.0263139, 0.0386451, 0.0631813, 0.112958, 0.214313, 0.42069, 0.842231", \
+          "0.0216334, 0.0248845, 0.0311271, 0.0434808, 0.0681806, 0.118025, 0.219421, 0.425829, 0.84728", \
+          "0.0277658, 0.0325539, 0.0406199, 0.0534666, 0.0781732, 0.128152, 0.229654, 0.436313, 0.857387", \
+          "0.0360904, 0.0425494, 0.0534988, 0.0713112, 0.0985035, 0.148501, 0.250018, 0.456659, 0.878272", \
+          "0.0467637, 0.0558442, 0.0709637, 0.0950817, 0.132881, 0.189386, 0.291107, 0.497811, 0.919062", \
+          "0.0597188, 0.0724098, 0.0936644, 0.127336, 0.178687, 0.257074, 0.372986, 0.580038, 1.00151", \
+          "0.0746705, 0.0921243, 0.121573, 0.16874, 0.240579, 0.347358, 0.507888, 0.743867, 1.16545", \
+          "0.082527, 0.102865, 0.137446, 0.192952, 0.278028, 0.403999, 0.590992, 0.869599, 1.3017", \
+          "0.0901836, 0.113891, 0.154222, 0.219366, 0.3198, 0.469144, 0.687987, 1.01455, 1.4931", \
+          "0.0972524, 0.124653, 0.171605, 0.247875, 0.366013, 0.542824, 0.800948, 1.18135, 1.74594", \
+          "0.102725, 0.134518, 0.189043, 0.277801, 0.416391, 0.625033, 0.930943, 1.37602, 2.03788" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0125573, 0.0151064, 0.0200213, 0.0297153, 0.0491876, 0.0886817, 0.169299, 0.333553, 0.668554", \
-          "0.0144423, 0.0170219, 0.0220048, 0.0318059, 0.051319, 0.0909408, 0.171532, 0.33586, 0.671168", \
-          "0.018619, 0.0211645, 0.026177, 0.0360567, 0.0556729, 0.0953257, 0.175998, 0.340303, 0.675571", \
-          "0.0258248, 0.0293249, 0.0348603, 0.0447592, 0.0644331, 0.104226, 0.184912, 0.349353, 0.684343", \
-          "0.0353785, 0.0407602, 0.0493506, 0.0621569, 0.0821969, 0.121955, 0.202729, 0.36721, 0.702638", \
-          "0.0480554, 0.0561079, 0.0691556, 0.0887916, 0.116601, 0.157794, 0.238543, 0.403054, 0.738082", \
-          "0.0643717, 0.076135, 0.0955513, 0.125236, 0.167708, 0.226272, 0.310495, 0.474616, 0.809967", \
-          "0.0852408, 0.101938, 0.129951, 0.173594, 0.237664, 0.326814, 0.447135, 0.618727, 0.953122", \
-          "0.0977153, 0.117446, 0.150698, 0.203082, 0.280863, 0.390505, 0.538992, 0.738121, 1.0719", \
-          "0.111664, 0.134917, 0.174179, 0.236626, 0.33033, 0.464221, 0.647328, 0.892226, 1.24013", \
-          "0.127127, 0.154614, 0.200675, 0.274704, 0.386799, 0.549064, 0.774247, 1.07642, 1.4792", \
-          "0.144612, 0.17631, 0.230658, 0.317737, 0.451046, 0.646395, 0.921231, 1.2936, 1.78933" \
+          "0.0130235, 0.0155801, 0.0204784, 0.0301594, 0.0496491, 0.089135, 0.169762, 0.334081, 0.669389", \
+          "0.0153893, 0.0179634, 0.0229491, 0.0327235, 0.0522743, 0.0918498, 0.172459, 0.336685, 0.672031", \
+          "0.0201104, 0.0230303, 0.0280252, 0.0379062, 0.0575423, 0.0971764, 0.177742, 0.342142, 0.677474", \
+          "0.026399, 0.0305644, 0.0375451, 0.0483946, 0.0681268, 0.107817, 0.188544, 0.352968, 0.688153", \
+          "0.0352567, 0.0409389, 0.050541, 0.0660337, 0.0894574, 0.129214, 0.210026, 0.374472, 0.709807", \
+          "0.0472563, 0.0553935, 0.0688755, 0.0901474, 0.123042, 0.171973, 0.253009, 0.417383, 0.752795", \
+          "0.0628597, 0.0745066, 0.0938646, 0.124117, 0.169615, 0.238021, 0.338435, 0.503554, 0.838733", \
+          "0.0830322, 0.0994127, 0.126865, 0.170165, 0.23508, 0.32983, 0.46998, 0.674511, 1.01077", \
+          "0.0951471, 0.114379, 0.14691, 0.198482, 0.27615, 0.38914, 0.553414, 0.796131, 1.15321", \
+          "0.108732, 0.131227, 0.169649, 0.230736, 0.323458, 0.458769, 0.653069, 0.938214, 1.35318", \
+          "0.123828, 0.150404, 0.195254, 0.267579, 0.377754, 0.539579, 0.771364, 1.10559, 1.59756", \
+          "0.140934, 0.171845, 0.224233, 0.30921, 0.439526, 0.632564, 0.910052, 1.30551, 1.88346" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0107846, 0.014954, 0.0234829, 0.0408058, 0.0762205, 0.148138, 0.295454, 0.595618, 1.20714", \
-          "0.0107883, 0.0149591, 0.0234398, 0.0408487, 0.0760865, 0.148161, 0.295497, 0.595402, 1.2075", \
-          "0.0111795, 0.0149278, 0.0234798, 0.0408161, 0.0762177, 0.148143, 0.295494, 0.595593, 1.20817", \
-          "0.0160359, 0.0185924, 0.0251787, 0.0409624, 0.0762461, 0.148206, 0.295266, 0.595163, 1.20792", \
-          "0.0249234, 0.0285837, 0.0345606, 0.0466298, 0.0773512, 0.148377, 0.295193, 0.595511, 1.2077", \
-          "0.0380907, 0.0436911, 0.0526234, 0.0663846, 0.0901598, 0.151597, 0.295205, 0.595111, 1.20764", \
-          "0.0579512, 0.0663137, 0.0799069, 0.100414, 0.12986, 0.178618, 0.302252, 0.595399, 1.20725", \
-          "0.0889143, 0.10095, 0.121061, 0.151838, 0.196034, 0.257452, 0.356707, 0.609253, 1.20821", \
-          "0.11107, 0.125241, 0.149352, 0.186702, 0.241018, 0.316273, 0.421159, 0.645278, 1.21006", \
-          "0.139507, 0.156182, 0.184923, 0.229693, 0.295995, 0.388531, 0.514914, 0.718476, 1.23426", \
-          "0.176664, 0.196108, 0.229635, 0.283641, 0.363579, 0.477162, 0.631777, 0.845805, 1.30481", \
-          "0.225899, 0.248944, 0.287808, 0.351472, 0.447498, 0.585749, 0.775908, 1.03335, 1.44901" \
+          "0.0107651, 0.0149319, 0.0235042, 0.0408553, 0.0761861, 0.148138, 0.295254, 0.595264, 1.20701", \
+          "0.0107708, 0.0149378, 0.0234723, 0.0408109, 0.0762255, 0.148315, 0.295439, 0.595612, 1.20776", \
+          "0.0127554, 0.0161068, 0.0237361, 0.0408913, 0.0761764, 0.148315, 0.295337, 0.595623, 1.20698", \
+          "0.0180906, 0.0218198, 0.0281566, 0.0427577, 0.0762453, 0.148338, 0.295519, 0.595107, 1.20793", \
+          "0.0254756, 0.030204, 0.0387907, 0.0528463, 0.0815366, 0.148731, 0.295162, 0.595644, 1.20794", \
+          "0.0375259, 0.04372, 0.0543406, 0.0727921, 0.102783, 0.160678, 0.296579, 0.59549, 1.20778", \
+          "0.0561422, 0.0647992, 0.0792377, 0.102604, 0.141267, 0.203536, 0.320907, 0.597714, 1.2078", \
+          "0.0851413, 0.097216, 0.117627, 0.149829, 0.199646, 0.279633, 0.406752, 0.64657, 1.2119", \
+          "0.105933, 0.120046, 0.144224, 0.182356, 0.240377, 0.330411, 0.475858, 0.711531, 1.24065", \
+          "0.132543, 0.149005, 0.17752, 0.22253, 0.291349, 0.394868, 0.558681, 0.817783, 1.30785", \
+          "0.167042, 0.186411, 0.219809, 0.273219, 0.354548, 0.475765, 0.660082, 0.956231, 1.43691", \
+          "0.213197, 0.235002, 0.274068, 0.336958, 0.433136, 0.576271, 0.788568, 1.12199, 1.64675" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.00788928, 0.0109806, 0.0172942, 0.0301976, 0.0565117, 0.110079, 0.219665, 0.44264, 0.897976", \
-          "0.00788484, 0.0109719, 0.0172783, 0.0302005, 0.0565017, 0.110134, 0.219672, 0.442293, 0.897613", \
-          "0.0084251, 0.0111053, 0.0172922, 0.0301974, 0.0564996, 0.110207, 0.219658, 0.442699, 0.898017", \
-          "0.0129342, 0.0147494, 0.0192539, 0.0305506, 0.0565403, 0.110044, 0.219662, 0.442608, 0.897971", \
-          "0.0208285, 0.0236834, 0.028474, 0.0367417, 0.0582697, 0.110252, 0.219286, 0.442396, 0.897316", \
-          "0.0333346, 0.0377964, 0.0448391, 0.0555351, 0.0723585, 0.114634, 0.219781, 0.442882, 0.897939", \
-          "0.052878, 0.059813, 0.0709287, 0.0870998, 0.110097, 0.144457, 0.22967, 0.443012, 0.898145", \
-          "0.0837961, 0.0942655, 0.111253, 0.136504, 0.171806, 0.219808, 0.289433, 0.46405, 0.89846", \
-          "0.105745, 0.118672, 0.139371, 0.17066, 0.214598, 0.274054, 0.355101, 0.505231, 0.906804", \
-          "0.134452, 0.149684, 0.174996, 0.213165, 0.267952, 0.341823, 0.440513, 0.58312, 0.939423", \
-          "0.172038, 0.189946, 0.220353, 0.267148, 0.334475, 0.426745, 0.548587, 0.71289, 1.0223", \
-          "0.221593, 0.243138, 0.278734, 0.335381, 0.417859, 0.53228, 0.684496, 0.885019, 1.17357" \
+          "0.00788861, 0.0109903, 0.0172861, 0.0302394, 0.0565273, 0.110194, 0.219406, 0.442837, 0.897352", \
+          "0.0078904, 0.0109746, 0.0172809, 0.0302128, 0.0565337, 0.110048, 0.219448, 0.442767, 0.897891", \
+          "0.00996359, 0.0123089, 0.0177581, 0.0301805, 0.0564959, 0.110177, 0.219369, 0.442435, 0.897727", \
+          "0.0145529, 0.0175074, 0.0223942, 0.0326189, 0.0568255, 0.110208, 0.219673, 0.442495, 0.898003", \
+          "0.0214585, 0.0252175, 0.0319711, 0.0431878, 0.0632211, 0.111371, 0.219584, 0.442592, 0.897582", \
+          "0.0329484, 0.0379408, 0.0465395, 0.0611539, 0.0848843, 0.125404, 0.222351, 0.442236, 0.897749", \
+          "0.0513161, 0.0585706, 0.0704045, 0.0893011, 0.119991, 0.169085, 0.251528, 0.448697, 0.89763", \
+          "0.0802898, 0.0909183, 0.108203, 0.134895, 0.175245, 0.238857, 0.339158, 0.507613, 0.910325", \
+          "0.100937, 0.113774, 0.134619, 0.166758, 0.214646, 0.286549, 0.401924, 0.577627, 0.947276", \
+          "0.127813, 0.14318, 0.168128, 0.206872, 0.264187, 0.348133, 0.478514, 0.682788, 1.02667", \
+          "0.162766, 0.181032, 0.210828, 0.257403, 0.326526, 0.426228, 0.573457, 0.808437, 1.16512", \
+          "0.209038, 0.230271, 0.266072, 0.321572, 0.4046, 0.524305, 0.696607, 0.961305, 1.37581" \
           );
         }
       }

@@ -41,6 +41,31 @@ library (opal_ring_sg13g2_nand2_2_typ) {
     index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
     index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
   }
+  lu_table_template (opal_driver_template) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
+    index_2 ("0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 1");
+  }
+  normalized_driver_waveform (opal_driver_template) {
+    driver_waveform_name : "opal_driver";
+    index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
+    index_2 ("0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 1");
+    values ( \
+      "0, 0.00058958, 0.00107681, 0.00151294, 0.00191905, 0.00230646, 0.0026829, 0.00305453, 0.00342567, 0.00379945, 0.00417848, 0.00456591, 0.00496619, 0.00538543, 0.00583232, 0.00632756, 0.00691905, 0.00983384", \
+      "0, 0.00117644, 0.00214867, 0.00301892, 0.00382926, 0.00460229, 0.00535344, 0.00609499, 0.00683556, 0.00758138, 0.0083377, 0.00911079, 0.00990949, 0.010746, 0.0116378, 0.012626, 0.0138062, 0.0196224", \
+      "0, 0.00234746, 0.00428743, 0.00602392, 0.00764087, 0.00918337, 0.0106822, 0.0121619, 0.0136396, 0.0151278, 0.016637, 0.0181796, 0.0197733, 0.0214426, 0.0232219, 0.0251938, 0.0275488, 0.0391543", \
+      "0, 0.00468411, 0.00855511, 0.0120201, 0.0152465, 0.0183244, 0.0213152, 0.0242678, 0.0272164, 0.0301859, 0.0331973, 0.0362754, 0.0394555, 0.0427863, 0.0463368, 0.0502714, 0.0549707, 0.0781282", \
+      "0, 0.00934664, 0.0170708, 0.0239848, 0.0304228, 0.0365644, 0.0425321, 0.0484237, 0.0543074, 0.0602328, 0.0662416, 0.0723837, 0.0787292, 0.0853755, 0.09246, 0.100311, 0.109688, 0.155896", \
+      "0, 0.0186502, 0.0340629, 0.047859, 0.0607054, 0.0729603, 0.0848683, 0.0966242, 0.108365, 0.120188, 0.132178, 0.144434, 0.157096, 0.170358, 0.184494, 0.20016, 0.218871, 0.311074", \
+      "0, 0.0372145, 0.0679689, 0.0954975, 0.121131, 0.145584, 0.169345, 0.192803, 0.21623, 0.239822, 0.263747, 0.288202, 0.313467, 0.33993, 0.368138, 0.399398, 0.436733, 0.620715", \
+      "0, 0.0742574, 0.135625, 0.190555, 0.241704, 0.290498, 0.337911, 0.384718, 0.431463, 0.478539, 0.526278, 0.575076, 0.62549, 0.678293, 0.734579, 0.796955, 0.871453, 1.23857", \
+      "0, 0.104895, 0.191581, 0.269175, 0.341427, 0.410353, 0.477327, 0.543446, 0.609477, 0.675976, 0.743412, 0.812342, 0.883557, 0.958146, 1.03765, 1.12577, 1.231, 1.74958", \
+      "0, 0.148173, 0.270624, 0.380232, 0.482294, 0.579657, 0.674264, 0.767663, 0.860937, 0.954873, 1.05013, 1.1475, 1.2481, 1.35346, 1.46577, 1.59024, 1.73889, 2.47143", \
+      "0, 0.209306, 0.382279, 0.537109, 0.68128, 0.818814, 0.952454, 1.08439, 1.21615, 1.34884, 1.4834, 1.62094, 1.76304, 1.91188, 2.07053, 2.24634, 2.45633, 3.4911", \
+      "0, 0.295663, 0.540001, 0.758712, 0.962365, 1.15664, 1.34542, 1.53179, 1.71791, 1.90535, 2.09542, 2.28972, 2.49044, 2.70069, 2.92479, 3.17315, 3.46977, 4.93148" \
+    );
+  }
   cell (sg13g2_nand2_2) {
     area : 10.8864;
     pg_pin (VDD) {
@@ -55,17 +80,21 @@ library (opal_ring_sg13g2_nand2_2_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00509425;
-      rise_capacitance : 0.00472629;
-      fall_capacitance : 0.00509425;
+      capacitance : 0.00517142;
+      rise_capacitance : 0.00479847;
+      fall_capacitance : 0.00517142;
+      driver_waveform_rise : "opal_driver";
+      driver_waveform_fall : "opal_driver";
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00525128;
-      rise_capacitance : 0.00525128;
-      fall_capacitance : 0.00495123;
+      capacitance : 0.00538835;
+      rise_capacitance : 0.00538835;
+      fall_capacitance : 0.00500617;
+      driver_waveform_rise : "opal_driver";
+      driver_waveform_fall : "opal_driver";
     }
     pin (Y) {
       direction : output;
@@ -80,72 +109,72 @@ library (opal_ring_sg13g2_nand2_2_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0128625, 0.0145323, 0.0177371, 0.0239579, 0.0362464, 0.060872, 0.110909, 0.212578, 0.41908, 0.840723", \
-          "0.014697, 0.0163537, 0.0196045, 0.0259059, 0.0382791, 0.0629953, 0.113091, 0.214647, 0.421699, 0.842736", \
-          "0.0187383, 0.0203351, 0.0235364, 0.0298676, 0.042327, 0.0671861, 0.117338, 0.2191, 0.425934, 0.84725", \
-          "0.025411, 0.0277122, 0.0317081, 0.0381165, 0.0505877, 0.075498, 0.12576, 0.227653, 0.434309, 0.855095", \
-          "0.0336155, 0.0370773, 0.0430981, 0.0528193, 0.0674781, 0.0923982, 0.14266, 0.244555, 0.45172, 0.873075", \
-          "0.0435017, 0.0485701, 0.057499, 0.0721203, 0.094334, 0.126196, 0.176739, 0.278664, 0.485716, 0.906991", \
-          "0.0546836, 0.0619084, 0.0747467, 0.0961171, 0.129237, 0.177343, 0.244151, 0.347093, 0.554011, 0.975155", \
-          "0.0657871, 0.07588, 0.0939189, 0.124309, 0.172308, 0.24371, 0.344303, 0.481646, 0.690879, 1.11219", \
-          "0.0703736, 0.0821739, 0.103453, 0.13942, 0.196615, 0.282701, 0.405456, 0.573999, 0.804624, 1.22571", \
-          "0.0732968, 0.0871129, 0.112088, 0.154456, 0.222261, 0.325243, 0.474224, 0.680811, 0.960125, 1.38533", \
-          "0.0735073, 0.089535, 0.11874, 0.168433, 0.248526, 0.370977, 0.550308, 0.802466, 1.14511, 1.6126", \
-          "0.0692567, 0.0878789, 0.121734, 0.179965, 0.274017, 0.418989, 0.633381, 0.939174, 1.35898, 1.92384" \
+          "0.0133377, 0.0149979, 0.0182049, 0.0244226, 0.036681, 0.061321, 0.11133, 0.212916, 0.419876, 0.840379", \
+          "0.0156214, 0.0172821, 0.0205236, 0.0268122, 0.0391543, 0.0639164, 0.11388, 0.215688, 0.422527, 0.843724", \
+          "0.0201503, 0.0220971, 0.0253454, 0.0316582, 0.0441034, 0.0689691, 0.119104, 0.220865, 0.427797, 0.848922", \
+          "0.0257829, 0.0284444, 0.0332284, 0.0412559, 0.0540874, 0.0790392, 0.129264, 0.231044, 0.438141, 0.859053", \
+          "0.0333862, 0.0369565, 0.0434, 0.0543598, 0.0721523, 0.0993032, 0.149623, 0.251564, 0.458378, 0.8797", \
+          "0.0428235, 0.047897, 0.0568787, 0.0719594, 0.0961175, 0.133979, 0.190454, 0.292337, 0.499517, 0.921042", \
+          "0.0537452, 0.0608053, 0.0734861, 0.094726, 0.128417, 0.179918, 0.258468, 0.374294, 0.581219, 1.0029", \
+          "0.064914, 0.0746934, 0.0922912, 0.122044, 0.16951, 0.241622, 0.348743, 0.509475, 0.745153, 1.16649", \
+          "0.069764, 0.0812037, 0.101835, 0.136914, 0.193045, 0.278731, 0.405176, 0.592472, 0.871068, 1.30199", \
+          "0.0732108, 0.0865793, 0.110713, 0.151929, 0.218102, 0.319611, 0.469758, 0.689277, 1.01589, 1.49345", \
+          "0.074204, 0.0897629, 0.117998, 0.166146, 0.244068, 0.363992, 0.542358, 0.801624, 1.18217, 1.74641", \
+          "0.0712402, 0.0892782, 0.122121, 0.178527, 0.269796, 0.411111, 0.622348, 0.930136, 1.37627, 2.03757" \
           );
         }
         cell_fall (opal_delay_12x10) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0195678, 0.0220403, 0.0268408, 0.036192, 0.0547826, 0.0921453, 0.168054, 0.322299, 0.63637, 1.27543", \
-          "0.0207345, 0.0232259, 0.0281149, 0.0376263, 0.0563702, 0.0939071, 0.169868, 0.324222, 0.638122, 1.27701", \
-          "0.0239796, 0.0264263, 0.0313004, 0.0408982, 0.0597891, 0.0975133, 0.173626, 0.328041, 0.642062, 1.28136", \
-          "0.0312675, 0.0338797, 0.0385844, 0.0480916, 0.0670654, 0.104913, 0.181208, 0.335791, 0.649921, 1.28884", \
-          "0.04127, 0.0451132, 0.0519392, 0.063328, 0.0822853, 0.120178, 0.196503, 0.351297, 0.665491, 1.30461", \
-          "0.0546689, 0.0601518, 0.0699151, 0.0862296, 0.111898, 0.151465, 0.227712, 0.382302, 0.696711, 1.33619", \
-          "0.0726374, 0.0802437, 0.0939831, 0.117211, 0.154057, 0.209221, 0.291041, 0.445336, 0.759382, 1.39869", \
-          "0.0971169, 0.107587, 0.126472, 0.158754, 0.210708, 0.289818, 0.405057, 0.57264, 0.885465, 1.52403", \
-          "0.112774, 0.124919, 0.146992, 0.184822, 0.246012, 0.340121, 0.478188, 0.67583, 0.991063, 1.6288", \
-          "0.131282, 0.145471, 0.171187, 0.215317, 0.287075, 0.398205, 0.563246, 0.799976, 1.14057, 1.77697", \
-          "0.153425, 0.169864, 0.199769, 0.2512, 0.335103, 0.465735, 0.661751, 0.945356, 1.34708, 1.98777", \
-          "0.18022, 0.199156, 0.233765, 0.293495, 0.391391, 0.544514, 0.775867, 1.11445, 1.59534, 2.28648" \
+          "0.0199568, 0.0224368, 0.0272425, 0.036599, 0.0551678, 0.0925432, 0.168443, 0.322721, 0.636643, 1.27598", \
+          "0.0215332, 0.0240368, 0.0289207, 0.0384236, 0.0571241, 0.0946551, 0.170593, 0.324892, 0.638976, 1.27829", \
+          "0.0255421, 0.0279894, 0.0328574, 0.0424436, 0.0613282, 0.0990463, 0.175121, 0.329558, 0.643571, 1.28276", \
+          "0.0322409, 0.0354427, 0.0412584, 0.0511285, 0.0700876, 0.107929, 0.184213, 0.33866, 0.652912, 1.29222", \
+          "0.0412727, 0.0454048, 0.0529707, 0.0662927, 0.0882234, 0.126126, 0.202518, 0.357216, 0.671331, 1.31076", \
+          "0.0539098, 0.0594427, 0.0695415, 0.0869337, 0.1159, 0.162426, 0.239469, 0.394243, 0.708614, 1.34806", \
+          "0.0710241, 0.0786189, 0.0923065, 0.115829, 0.154217, 0.215525, 0.311993, 0.468902, 0.782764, 1.42185", \
+          "0.0945394, 0.104805, 0.123394, 0.155418, 0.207609, 0.289322, 0.416354, 0.613786, 0.932489, 1.57143", \
+          "0.109522, 0.121494, 0.143122, 0.180312, 0.241131, 0.336493, 0.482801, 0.709756, 1.05721, 1.69466", \
+          "0.127258, 0.141104, 0.16632, 0.209577, 0.280445, 0.391695, 0.561573, 0.821487, 1.22271, 1.87067", \
+          "0.148584, 0.164489, 0.193653, 0.244022, 0.326397, 0.45603, 0.654164, 0.953909, 1.41513, 2.11953", \
+          "0.174246, 0.192777, 0.226334, 0.284715, 0.380527, 0.5314, 0.7625, 1.11064, 1.63916, 2.45201" \
           );
         }
         rise_transition (opal_delay_12x10) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.00956174, 0.0116355, 0.0158532, 0.0244424, 0.0419713, 0.0774989, 0.150161, 0.297845, 0.597849, 1.21015", \
-          "0.00954735, 0.0116338, 0.0158588, 0.0244541, 0.0419701, 0.0775922, 0.150143, 0.297593, 0.598245, 1.21044", \
-          "0.0102411, 0.0119626, 0.0158218, 0.0244485, 0.0419411, 0.0775484, 0.150153, 0.297816, 0.598344, 1.20991", \
-          "0.0154412, 0.0164659, 0.0191896, 0.025926, 0.0419877, 0.0774986, 0.150068, 0.297806, 0.59783, 1.20956", \
-          "0.0238029, 0.0257355, 0.0292946, 0.0349768, 0.0472642, 0.0784429, 0.149911, 0.297459, 0.598088, 1.21002", \
-          "0.0367089, 0.0397244, 0.0449925, 0.053645, 0.06698, 0.0911721, 0.15283, 0.297653, 0.597808, 1.21014", \
-          "0.0564336, 0.0610257, 0.0690005, 0.0819874, 0.101892, 0.130841, 0.179877, 0.304174, 0.597828, 1.20982", \
-          "0.0877647, 0.0942968, 0.105943, 0.125328, 0.155198, 0.198565, 0.259286, 0.35927, 0.61098, 1.21017", \
-          "0.10996, 0.117851, 0.131923, 0.155245, 0.191631, 0.244808, 0.318848, 0.422549, 0.647019, 1.21191", \
-          "0.138862, 0.148184, 0.164833, 0.192894, 0.236731, 0.30167, 0.392514, 0.51747, 0.720201, 1.23514", \
-          "0.176502, 0.187475, 0.207231, 0.240661, 0.293611, 0.3722, 0.483838, 0.636152, 0.847619, 1.30644", \
-          "0.226352, 0.239134, 0.262289, 0.301678, 0.364961, 0.460004, 0.595842, 0.782951, 1.03632, 1.44884" \
+          "0.00955056, 0.0116284, 0.0158518, 0.0244598, 0.0419536, 0.0776109, 0.150114, 0.297726, 0.598037, 1.20896", \
+          "0.00956157, 0.0116119, 0.0158314, 0.0244523, 0.0419055, 0.0775897, 0.150075, 0.297748, 0.598041, 1.20991", \
+          "0.0118467, 0.0133907, 0.0168123, 0.0246351, 0.0419255, 0.0776165, 0.150122, 0.297764, 0.598195, 1.20975", \
+          "0.0168192, 0.0188058, 0.0224447, 0.0287986, 0.043581, 0.0775889, 0.150115, 0.297762, 0.598272, 1.20965", \
+          "0.024061, 0.0265273, 0.0311518, 0.039543, 0.0534376, 0.0825903, 0.150272, 0.297702, 0.597928, 1.20943", \
+          "0.0359672, 0.0392034, 0.0451663, 0.0555276, 0.0737653, 0.103488, 0.16205, 0.298141, 0.59795, 1.21006", \
+          "0.0544577, 0.0590202, 0.0673487, 0.0812524, 0.104232, 0.142606, 0.204457, 0.322925, 0.599743, 1.20981", \
+          "0.0837249, 0.0901714, 0.1019, 0.12156, 0.153078, 0.202146, 0.281639, 0.408219, 0.649003, 1.21386", \
+          "0.104586, 0.112363, 0.126097, 0.149636, 0.186855, 0.243973, 0.333137, 0.477667, 0.713805, 1.24142", \
+          "0.131315, 0.140494, 0.157115, 0.184863, 0.229196, 0.296771, 0.399005, 0.561858, 0.819151, 1.31088", \
+          "0.166424, 0.177131, 0.19648, 0.229594, 0.282199, 0.362323, 0.481713, 0.664125, 0.958484, 1.43742", \
+          "0.212887, 0.22521, 0.24782, 0.286662, 0.349177, 0.444528, 0.585447, 0.795257, 1.12658, 1.6478" \
           );
         }
         fall_transition (opal_delay_12x10) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0136405, 0.0165397, 0.0224586, 0.0345118, 0.0589261, 0.1087, 0.209991, 0.416225, 0.835785, 1.69017", \
-          "0.0136396, 0.0165531, 0.0224734, 0.0345035, 0.0589578, 0.108707, 0.209951, 0.416065, 0.835917, 1.69033", \
-          "0.0136257, 0.0165454, 0.0224707, 0.0345039, 0.0589658, 0.108719, 0.20985, 0.416103, 0.835863, 1.68979", \
-          "0.0167151, 0.0188367, 0.0236833, 0.0345888, 0.0589634, 0.108706, 0.209983, 0.415882, 0.835716, 1.6902", \
-          "0.0251217, 0.0276831, 0.0322745, 0.0404866, 0.0609255, 0.108689, 0.20989, 0.415891, 0.835833, 1.69039", \
-          "0.0376728, 0.0412527, 0.0475155, 0.0582058, 0.0754543, 0.114735, 0.209964, 0.416098, 0.835873, 1.68982", \
-          "0.0569906, 0.0621053, 0.0712516, 0.0863361, 0.109982, 0.146413, 0.224614, 0.416513, 0.835788, 1.69041", \
-          "0.0874253, 0.0946784, 0.107553, 0.129226, 0.163205, 0.213847, 0.289499, 0.446904, 0.837001, 1.69036", \
-          "0.10917, 0.117736, 0.133085, 0.158703, 0.199423, 0.260051, 0.348982, 0.49411, 0.85197, 1.68941", \
-          "0.13751, 0.147582, 0.165575, 0.195921, 0.244247, 0.317064, 0.422455, 0.577113, 0.897653, 1.69049", \
-          "0.174603, 0.186382, 0.207476, 0.243244, 0.300339, 0.38733, 0.513956, 0.695641, 0.990987, 1.7203", \
-          "0.223958, 0.237535, 0.262132, 0.304158, 0.371547, 0.474667, 0.626545, 0.843111, 1.1577, 1.81283" \
+          "0.0136401, 0.0165427, 0.0224699, 0.0344783, 0.0589395, 0.108724, 0.209935, 0.416141, 0.835911, 1.6897", \
+          "0.0136378, 0.0165571, 0.0224582, 0.0344742, 0.0589639, 0.108733, 0.210014, 0.416213, 0.835938, 1.68889", \
+          "0.0144017, 0.0169422, 0.0224482, 0.0344959, 0.0589748, 0.10869, 0.209924, 0.415902, 0.835972, 1.6901", \
+          "0.01931, 0.0218077, 0.0262931, 0.0363967, 0.0590568, 0.108743, 0.209903, 0.416184, 0.835622, 1.68934", \
+          "0.0260708, 0.0292946, 0.0353275, 0.0461456, 0.0655629, 0.110152, 0.209859, 0.415916, 0.835909, 1.68993", \
+          "0.0375824, 0.0414767, 0.048779, 0.0619927, 0.0851272, 0.124812, 0.214179, 0.415987, 0.83569, 1.68903", \
+          "0.0556067, 0.0609814, 0.0705483, 0.0871202, 0.115502, 0.163942, 0.244976, 0.425394, 0.836016, 1.6902", \
+          "0.0843001, 0.0915532, 0.104684, 0.12708, 0.163632, 0.223053, 0.322876, 0.48814, 0.8551, 1.68935", \
+          "0.104772, 0.113288, 0.128617, 0.154829, 0.197196, 0.264714, 0.375055, 0.55674, 0.898377, 1.69486", \
+          "0.131502, 0.141346, 0.159266, 0.189772, 0.239365, 0.317021, 0.43988, 0.643789, 0.979976, 1.72732", \
+          "0.166058, 0.177937, 0.198805, 0.234403, 0.292087, 0.382137, 0.522123, 0.748195, 1.11665, 1.81345", \
+          "0.212135, 0.225789, 0.250158, 0.291303, 0.359143, 0.46432, 0.625495, 0.876837, 1.29101, 1.9753" \
           );
         }
       }
@@ -157,72 +186,72 @@ library (opal_ring_sg13g2_nand2_2_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0162509, 0.0178356, 0.0209751, 0.0271751, 0.0394965, 0.0642374, 0.114275, 0.215866, 0.422448, 0.842876", \
-          "0.0181082, 0.0197154, 0.0228896, 0.029139, 0.0415131, 0.066282, 0.116341, 0.21793, 0.424543, 0.844987", \
-          "0.0220909, 0.0237124, 0.0269132, 0.0332077, 0.045644, 0.0704812, 0.120572, 0.222201, 0.428819, 0.849247", \
-          "0.030171, 0.0320201, 0.0352744, 0.0415657, 0.0540344, 0.0789341, 0.129095, 0.230759, 0.437392, 0.857851", \
-          "0.0413761, 0.0441443, 0.0491293, 0.0575936, 0.071049, 0.0959633, 0.146158, 0.247878, 0.454532, 0.875031", \
-          "0.0557425, 0.0598058, 0.0672159, 0.0798965, 0.100061, 0.130149, 0.18045, 0.282137, 0.488787, 0.909415", \
-          "0.0730509, 0.0789185, 0.0896695, 0.108362, 0.1385, 0.183768, 0.248378, 0.350825, 0.557348, 0.97789", \
-          "0.092632, 0.100851, 0.116111, 0.142813, 0.186697, 0.254079, 0.351239, 0.486014, 0.694707, 1.11484", \
-          "0.102645, 0.112348, 0.130348, 0.162013, 0.214361, 0.29562, 0.41434, 0.579679, 0.808499, 1.22835", \
-          "0.112283, 0.123634, 0.144792, 0.1821, 0.244145, 0.34139, 0.485439, 0.688066, 0.964514, 1.38896", \
-          "0.120615, 0.133898, 0.158637, 0.202431, 0.275681, 0.391243, 0.564553, 0.811889, 1.15092, 1.61618", \
-          "0.126492, 0.141962, 0.170834, 0.22208, 0.308065, 0.444719, 0.651607, 0.951251, 1.36669, 1.92833" \
+          "0.0167191, 0.0183066, 0.021443, 0.0276371, 0.0399595, 0.0647009, 0.114727, 0.216297, 0.422953, 0.843347", \
+          "0.0190276, 0.0206349, 0.0238009, 0.0300424, 0.0424141, 0.0671793, 0.117232, 0.218802, 0.425439, 0.845862", \
+          "0.0239143, 0.0255104, 0.0287001, 0.0349871, 0.0474122, 0.0722368, 0.122324, 0.223936, 0.430542, 0.850994", \
+          "0.0315781, 0.0338165, 0.0379171, 0.0450401, 0.0575363, 0.0824275, 0.132561, 0.2342, 0.440842, 0.861458", \
+          "0.0416573, 0.044664, 0.0502326, 0.0601494, 0.0766309, 0.102881, 0.153085, 0.254777, 0.461401, 0.882066", \
+          "0.0551129, 0.0592499, 0.0668921, 0.0803067, 0.102785, 0.138958, 0.194116, 0.295896, 0.502535, 0.922986", \
+          "0.0717355, 0.077543, 0.0882452, 0.107048, 0.138069, 0.187199, 0.26375, 0.378012, 0.584767, 1.00518", \
+          "0.0908829, 0.098941, 0.113853, 0.140166, 0.183795, 0.252311, 0.356423, 0.514952, 0.748872, 1.16933", \
+          "0.100897, 0.110314, 0.12786, 0.158808, 0.210442, 0.291729, 0.414516, 0.599154, 0.875505, 1.3054", \
+          "0.110598, 0.121659, 0.142218, 0.178568, 0.239353, 0.335541, 0.481271, 0.697205, 1.02144, 1.4972", \
+          "0.119364, 0.132246, 0.156208, 0.198832, 0.270227, 0.383758, 0.556493, 0.811373, 1.18915, 1.75076", \
+          "0.126041, 0.141018, 0.169009, 0.218619, 0.302313, 0.435719, 0.639938, 0.942426, 1.3844, 2.04331" \
           );
         }
         cell_fall (opal_delay_12x10) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0237293, 0.0260907, 0.0307512, 0.0399762, 0.0584565, 0.0957842, 0.171594, 0.325959, 0.639938, 1.27907", \
-          "0.0254608, 0.0278647, 0.0325983, 0.0419475, 0.0605509, 0.0979563, 0.173895, 0.328225, 0.642177, 1.28124", \
-          "0.029254, 0.0316675, 0.0364416, 0.0458987, 0.0646441, 0.102233, 0.178239, 0.332626, 0.646547, 1.28586", \
-          "0.0366485, 0.0390149, 0.0437538, 0.0532226, 0.072085, 0.109846, 0.185963, 0.340483, 0.654618, 1.29374", \
-          "0.0480671, 0.051181, 0.056985, 0.0674224, 0.0863237, 0.12424, 0.200594, 0.35526, 0.669485, 1.30875", \
-          "0.0633431, 0.0678109, 0.0759065, 0.089912, 0.113307, 0.152717, 0.229369, 0.384135, 0.6985, 1.33793", \
-          "0.082006, 0.0887864, 0.100913, 0.121379, 0.153942, 0.204823, 0.286677, 0.441899, 0.756672, 1.39604", \
-          "0.105424, 0.11531, 0.133071, 0.163065, 0.210484, 0.282022, 0.389095, 0.557039, 0.872112, 1.51234", \
-          "0.121059, 0.132663, 0.153614, 0.189229, 0.245999, 0.331789, 0.457999, 0.648156, 0.967857, 1.60825", \
-          "0.140467, 0.154015, 0.178557, 0.220477, 0.287781, 0.390223, 0.54037, 0.760731, 1.10285, 1.74372", \
-          "0.16389, 0.179731, 0.208489, 0.257744, 0.337214, 0.458968, 0.638358, 0.897768, 1.28526, 1.93471", \
-          "0.191961, 0.210442, 0.244082, 0.301929, 0.395631, 0.539976, 0.753644, 1.06217, 1.51071, 2.20501" \
+          "0.0242089, 0.0265755, 0.0312292, 0.0404528, 0.0589185, 0.0962811, 0.172065, 0.326435, 0.640441, 1.27951", \
+          "0.0263784, 0.0287945, 0.0335257, 0.0428641, 0.0614483, 0.0988985, 0.174775, 0.329082, 0.643183, 1.28242", \
+          "0.0306649, 0.033081, 0.0378667, 0.0473112, 0.0660415, 0.103609, 0.179577, 0.334002, 0.64807, 1.2873", \
+          "0.038086, 0.0408382, 0.0460241, 0.0555202, 0.0743828, 0.112096, 0.188232, 0.342758, 0.656792, 1.29617", \
+          "0.0484044, 0.0517803, 0.0581732, 0.0698711, 0.0906183, 0.1286, 0.204931, 0.35961, 0.673732, 1.313", \
+          "0.0628027, 0.0673835, 0.0757543, 0.0906046, 0.116295, 0.160292, 0.237823, 0.392749, 0.707152, 1.34631", \
+          "0.0807591, 0.0874464, 0.0995603, 0.120192, 0.153988, 0.209023, 0.30055, 0.458754, 0.773629, 1.41346", \
+          "0.103159, 0.112831, 0.130314, 0.159952, 0.207519, 0.280983, 0.39592, 0.583841, 0.905987, 1.54628", \
+          "0.11791, 0.12928, 0.149804, 0.18491, 0.241277, 0.327958, 0.459978, 0.669482, 1.01476, 1.6559", \
+          "0.136301, 0.149538, 0.173557, 0.214642, 0.281117, 0.383607, 0.537411, 0.773493, 1.15603, 1.81102", \
+          "0.158716, 0.174135, 0.202178, 0.250347, 0.328283, 0.449022, 0.629932, 0.900763, 1.32735, 2.02832", \
+          "0.18576, 0.203637, 0.236306, 0.292692, 0.384351, 0.52644, 0.739574, 1.05506, 1.53553, 2.31227" \
           );
         }
         rise_transition (opal_delay_12x10) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0130697, 0.0151591, 0.0194038, 0.0280322, 0.0455276, 0.0811489, 0.153656, 0.30097, 0.60103, 1.2115", \
-          "0.0130584, 0.0151574, 0.0194015, 0.0280263, 0.0455121, 0.0811758, 0.153624, 0.301043, 0.600985, 1.21203", \
-          "0.0131042, 0.0151165, 0.0194009, 0.0280363, 0.0455192, 0.0811492, 0.153656, 0.301087, 0.601115, 1.21149", \
-          "0.0164959, 0.018017, 0.02138, 0.0288651, 0.0455773, 0.0811852, 0.153629, 0.301087, 0.601083, 1.21157", \
-          "0.0253592, 0.0272317, 0.03064, 0.0364324, 0.0498512, 0.0818838, 0.153659, 0.301081, 0.600796, 1.2115", \
-          "0.0389955, 0.0417671, 0.0467955, 0.0551118, 0.0683575, 0.0933384, 0.156134, 0.300967, 0.600762, 1.21086", \
-          "0.0597222, 0.0640132, 0.071621, 0.0841852, 0.103582, 0.132302, 0.181885, 0.307202, 0.600783, 1.21186", \
-          "0.0910372, 0.0974819, 0.108913, 0.128068, 0.157547, 0.200219, 0.260612, 0.360793, 0.614052, 1.21154", \
-          "0.112534, 0.120362, 0.134405, 0.157663, 0.193963, 0.246731, 0.319841, 0.42424, 0.649509, 1.21381", \
-          "0.1396, 0.148989, 0.166065, 0.194455, 0.238756, 0.303642, 0.394232, 0.518808, 0.72228, 1.23712", \
-          "0.17404, 0.185379, 0.205897, 0.240319, 0.294077, 0.373558, 0.485181, 0.636991, 0.848022, 1.3085", \
-          "0.218567, 0.232326, 0.256806, 0.298047, 0.362962, 0.459678, 0.596625, 0.783832, 1.0367, 1.45181" \
+          "0.0130692, 0.0151568, 0.0193918, 0.0280245, 0.0455593, 0.0811775, 0.153634, 0.301082, 0.600694, 1.21148", \
+          "0.0130554, 0.0151463, 0.0194012, 0.0280182, 0.0455579, 0.0811553, 0.153636, 0.301042, 0.600968, 1.21169", \
+          "0.0141526, 0.0159942, 0.0198452, 0.028032, 0.0455192, 0.081166, 0.15366, 0.301046, 0.600975, 1.21153", \
+          "0.0192413, 0.0211135, 0.0243756, 0.0313456, 0.046831, 0.0811775, 0.15363, 0.300874, 0.601069, 1.21199", \
+          "0.0266893, 0.0291509, 0.0337586, 0.0419494, 0.0558014, 0.0857205, 0.153858, 0.300958, 0.600906, 1.21172", \
+          "0.0389464, 0.0420547, 0.0478334, 0.0582501, 0.0763775, 0.10575, 0.16486, 0.301899, 0.601199, 1.21189", \
+          "0.0581597, 0.0626308, 0.0705987, 0.0842355, 0.107009, 0.145289, 0.206583, 0.32587, 0.603217, 1.21152", \
+          "0.0874878, 0.0939507, 0.105412, 0.125026, 0.156122, 0.204863, 0.284232, 0.410122, 0.651613, 1.21599", \
+          "0.107752, 0.115425, 0.129286, 0.152653, 0.189921, 0.246824, 0.335927, 0.480323, 0.715237, 1.24357", \
+          "0.133206, 0.142352, 0.158977, 0.187088, 0.231727, 0.299493, 0.401855, 0.563882, 0.820597, 1.31294", \
+          "0.165454, 0.176524, 0.196554, 0.230202, 0.283718, 0.364643, 0.484052, 0.666949, 0.960716, 1.43883", \
+          "0.207002, 0.220097, 0.244168, 0.284553, 0.34815, 0.445002, 0.587571, 0.797372, 1.12875, 1.6479" \
           );
         }
         fall_transition (opal_delay_12x10) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0136424, 0.016539, 0.0224701, 0.0344969, 0.0589319, 0.108738, 0.209977, 0.416023, 0.835775, 1.69006", \
-          "0.0136422, 0.0165629, 0.022469, 0.0345074, 0.0589468, 0.108737, 0.209916, 0.415981, 0.835865, 1.6903", \
-          "0.0136335, 0.0165416, 0.0224665, 0.0344939, 0.0589662, 0.1087, 0.209874, 0.415837, 0.83591, 1.6899", \
-          "0.0143387, 0.0170067, 0.0225689, 0.0344776, 0.058967, 0.108661, 0.210019, 0.415955, 0.8355, 1.69007", \
-          "0.0195708, 0.0222055, 0.0270861, 0.0372656, 0.0597839, 0.108723, 0.209863, 0.415842, 0.835525, 1.68986", \
-          "0.029829, 0.0329161, 0.0386633, 0.0493289, 0.0690111, 0.112582, 0.209951, 0.416168, 0.835942, 1.69012", \
-          "0.0491742, 0.05305, 0.0601267, 0.0728551, 0.0949621, 0.134805, 0.220261, 0.416155, 0.835746, 1.69048", \
-          "0.0827334, 0.0876858, 0.0970199, 0.113474, 0.141081, 0.187126, 0.267883, 0.438942, 0.836864, 1.68964", \
-          "0.105709, 0.111796, 0.12279, 0.1423, 0.174637, 0.226611, 0.3128, 0.473993, 0.848763, 1.6889", \
-          "0.133657, 0.140869, 0.154302, 0.177709, 0.216309, 0.276695, 0.372328, 0.537497, 0.883524, 1.69121", \
-          "0.168912, 0.17746, 0.193352, 0.221609, 0.268056, 0.339889, 0.449747, 0.62672, 0.954158, 1.7163", \
-          "0.213882, 0.224104, 0.242993, 0.276712, 0.33212, 0.41819, 0.547112, 0.745057, 1.08028, 1.7849" \
+          "0.0136417, 0.0165352, 0.0224709, 0.0345002, 0.058962, 0.108699, 0.209979, 0.415849, 0.835657, 1.6901", \
+          "0.0136284, 0.016562, 0.0224725, 0.0345078, 0.0589636, 0.108672, 0.209996, 0.416159, 0.835607, 1.68914", \
+          "0.0136766, 0.0165645, 0.0224733, 0.0344767, 0.0589624, 0.108679, 0.209937, 0.415986, 0.835503, 1.68952", \
+          "0.0162664, 0.018768, 0.0240294, 0.0352084, 0.0589784, 0.108738, 0.209962, 0.416008, 0.835853, 1.6892", \
+          "0.0210621, 0.0240868, 0.029967, 0.0411207, 0.0626546, 0.109533, 0.209806, 0.416065, 0.835886, 1.69022", \
+          "0.0302362, 0.0336278, 0.0401134, 0.0526086, 0.075846, 0.119164, 0.213038, 0.416224, 0.835864, 1.69041", \
+          "0.04798, 0.0520226, 0.0597419, 0.0736163, 0.0991398, 0.146529, 0.234345, 0.423501, 0.83593, 1.68996", \
+          "0.0794039, 0.084496, 0.0941357, 0.111358, 0.14137, 0.193588, 0.289846, 0.467545, 0.850745, 1.69003", \
+          "0.10134, 0.107266, 0.11862, 0.138492, 0.172308, 0.229388, 0.330175, 0.516359, 0.882614, 1.69507", \
+          "0.128011, 0.135207, 0.148554, 0.172228, 0.211713, 0.275956, 0.38361, 0.579462, 0.94079, 1.72064", \
+          "0.161203, 0.169789, 0.18542, 0.213589, 0.260522, 0.334936, 0.454082, 0.660134, 1.03869, 1.78376", \
+          "0.203843, 0.213774, 0.232227, 0.265698, 0.321286, 0.40893, 0.544878, 0.766409, 1.16483, 1.8987" \
           );
         }
       }

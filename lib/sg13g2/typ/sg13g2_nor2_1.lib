@@ -41,6 +41,31 @@ library (opal_ring_sg13g2_nor2_1_typ) {
     index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
     index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
   }
+  lu_table_template (opal_driver_template) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
+    index_2 ("0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 1");
+  }
+  normalized_driver_waveform (opal_driver_template) {
+    driver_waveform_name : "opal_driver";
+    index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
+    index_2 ("0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 1");
+    values ( \
+      "0, 0.00058958, 0.00107681, 0.00151294, 0.00191905, 0.00230646, 0.0026829, 0.00305453, 0.00342567, 0.00379945, 0.00417848, 0.00456591, 0.00496619, 0.00538543, 0.00583232, 0.00632756, 0.00691905, 0.00983384", \
+      "0, 0.00117644, 0.00214867, 0.00301892, 0.00382926, 0.00460229, 0.00535344, 0.00609499, 0.00683556, 0.00758138, 0.0083377, 0.00911079, 0.00990949, 0.010746, 0.0116378, 0.012626, 0.0138062, 0.0196224", \
+      "0, 0.00234746, 0.00428743, 0.00602392, 0.00764087, 0.00918337, 0.0106822, 0.0121619, 0.0136396, 0.0151278, 0.016637, 0.0181796, 0.0197733, 0.0214426, 0.0232219, 0.0251938, 0.0275488, 0.0391543", \
+      "0, 0.00468411, 0.00855511, 0.0120201, 0.0152465, 0.0183244, 0.0213152, 0.0242678, 0.0272164, 0.0301859, 0.0331973, 0.0362754, 0.0394555, 0.0427863, 0.0463368, 0.0502714, 0.0549707, 0.0781282", \
+      "0, 0.00934664, 0.0170708, 0.0239848, 0.0304228, 0.0365644, 0.0425321, 0.0484237, 0.0543074, 0.0602328, 0.0662416, 0.0723837, 0.0787292, 0.0853755, 0.09246, 0.100311, 0.109688, 0.155896", \
+      "0, 0.0186502, 0.0340629, 0.047859, 0.0607054, 0.0729603, 0.0848683, 0.0966242, 0.108365, 0.120188, 0.132178, 0.144434, 0.157096, 0.170358, 0.184494, 0.20016, 0.218871, 0.311074", \
+      "0, 0.0372145, 0.0679689, 0.0954975, 0.121131, 0.145584, 0.169345, 0.192803, 0.21623, 0.239822, 0.263747, 0.288202, 0.313467, 0.33993, 0.368138, 0.399398, 0.436733, 0.620715", \
+      "0, 0.0742574, 0.135625, 0.190555, 0.241704, 0.290498, 0.337911, 0.384718, 0.431463, 0.478539, 0.526278, 0.575076, 0.62549, 0.678293, 0.734579, 0.796955, 0.871453, 1.23857", \
+      "0, 0.104895, 0.191581, 0.269175, 0.341427, 0.410353, 0.477327, 0.543446, 0.609477, 0.675976, 0.743412, 0.812342, 0.883557, 0.958146, 1.03765, 1.12577, 1.231, 1.74958", \
+      "0, 0.148173, 0.270624, 0.380232, 0.482294, 0.579657, 0.674264, 0.767663, 0.860937, 0.954873, 1.05013, 1.1475, 1.2481, 1.35346, 1.46577, 1.59024, 1.73889, 2.47143", \
+      "0, 0.209306, 0.382279, 0.537109, 0.68128, 0.818814, 0.952454, 1.08439, 1.21615, 1.34884, 1.4834, 1.62094, 1.76304, 1.91188, 2.07053, 2.24634, 2.45633, 3.4911", \
+      "0, 0.295663, 0.540001, 0.758712, 0.962365, 1.15664, 1.34542, 1.53179, 1.71791, 1.90535, 2.09542, 2.28972, 2.49044, 2.70069, 2.92479, 3.17315, 3.46977, 4.93148" \
+    );
+  }
   cell (sg13g2_nor2_1) {
     area : 7.2576;
     pg_pin (VDD) {
@@ -55,17 +80,21 @@ library (opal_ring_sg13g2_nor2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00292116;
-      rise_capacitance : 0.00292116;
-      fall_capacitance : 0.00280114;
+      capacitance : 0.00297229;
+      rise_capacitance : 0.00297229;
+      fall_capacitance : 0.00288422;
+      driver_waveform_rise : "opal_driver";
+      driver_waveform_fall : "opal_driver";
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00310527;
-      rise_capacitance : 0.00310527;
-      fall_capacitance : 0.00249417;
+      capacitance : 0.00319435;
+      rise_capacitance : 0.00319435;
+      fall_capacitance : 0.00253521;
+      driver_waveform_rise : "opal_driver";
+      driver_waveform_fall : "opal_driver";
     }
     pin (Y) {
       direction : output;
@@ -80,72 +109,72 @@ library (opal_ring_sg13g2_nor2_1_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0374367, 0.0436852, 0.0561779, 0.0813103, 0.132223, 0.2357, 0.446578, 0.876518, 1.7534", \
-          "0.0390542, 0.045369, 0.057966, 0.0832556, 0.134273, 0.237843, 0.448708, 0.878701, 1.7556", \
-          "0.0426889, 0.0490065, 0.0617046, 0.0871227, 0.138311, 0.242022, 0.453018, 0.883032, 1.75985", \
-          "0.0497766, 0.056072, 0.068735, 0.0942232, 0.14559, 0.249508, 0.460671, 0.8908, 1.76781", \
-          "0.0621911, 0.0690237, 0.0816664, 0.107095, 0.158513, 0.262615, 0.473986, 0.904233, 1.78135", \
-          "0.0780408, 0.0870294, 0.103245, 0.13185, 0.183397, 0.287616, 0.499191, 0.929699, 1.80698", \
-          "0.0973036, 0.109896, 0.132012, 0.169138, 0.230685, 0.337026, 0.548994, 0.979752, 1.85723", \
-          "0.120003, 0.137642, 0.168522, 0.219605, 0.300819, 0.430066, 0.647956, 1.07945, 1.95717", \
-          "0.133827, 0.154397, 0.190509, 0.250402, 0.345215, 0.492847, 0.729627, 1.16163, 2.03986", \
-          "0.149811, 0.173691, 0.215726, 0.285652, 0.396441, 0.567232, 0.833481, 1.27787, 2.15691", \
-          "0.167585, 0.195333, 0.244276, 0.325843, 0.455312, 0.65426, 0.958427, 1.44147, 2.32157", \
-          "0.18665, 0.218872, 0.275857, 0.371037, 0.522368, 0.75479, 1.10657, 1.64968, 2.55411" \
+          "0.0379437, 0.0441826, 0.0566575, 0.0817997, 0.132691, 0.236177, 0.447003, 0.876949, 1.75385", \
+          "0.0399974, 0.0463, 0.0589089, 0.084162, 0.13516, 0.238743, 0.449621, 0.879545, 1.75654", \
+          "0.0441785, 0.050508, 0.0631774, 0.0885949, 0.139773, 0.243488, 0.454454, 0.884499, 1.76143", \
+          "0.051875, 0.0581787, 0.0708543, 0.0963287, 0.147684, 0.25158, 0.462752, 0.892861, 1.76991", \
+          "0.062938, 0.0705282, 0.0848056, 0.110741, 0.162179, 0.266276, 0.477637, 0.907938, 1.78509", \
+          "0.0777143, 0.0870365, 0.104143, 0.135176, 0.190223, 0.294573, 0.506245, 0.93672, 1.81408", \
+          "0.0961498, 0.108722, 0.131086, 0.169484, 0.235529, 0.3502, 0.562574, 0.993583, 1.87112", \
+          "0.117951, 0.13532, 0.165853, 0.217008, 0.300187, 0.437991, 0.673537, 1.10632, 1.98477", \
+          "0.131243, 0.151349, 0.186895, 0.246288, 0.341917, 0.495555, 0.752941, 1.1992, 2.07847", \
+          "0.14664, 0.169975, 0.211107, 0.280027, 0.390525, 0.56475, 0.847921, 1.32854, 2.21027", \
+          "0.163967, 0.190986, 0.238779, 0.318646, 0.446666, 0.646734, 0.962652, 1.48764, 2.39634", \
+          "0.182859, 0.214083, 0.269504, 0.362507, 0.511128, 0.742321, 1.10067, 1.67807, 2.65545" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0175818, 0.0201523, 0.0252043, 0.0351423, 0.0549251, 0.0947496, 0.17557, 0.340036, 0.675366", \
-          "0.019593, 0.0221854, 0.0272617, 0.037227, 0.0570357, 0.0968762, 0.177699, 0.342171, 0.677507", \
-          "0.0237987, 0.02641, 0.0315251, 0.0415424, 0.0613798, 0.101258, 0.182095, 0.346574, 0.681923", \
-          "0.0326284, 0.0352072, 0.0402878, 0.0503223, 0.0702172, 0.110134, 0.191005, 0.355517, 0.69083", \
-          "0.0465745, 0.0504692, 0.0572181, 0.0681694, 0.0880715, 0.127986, 0.208876, 0.373413, 0.70873", \
-          "0.0658259, 0.0716514, 0.0818669, 0.0984346, 0.123591, 0.163933, 0.244732, 0.4092, 0.744582", \
-          "0.0913068, 0.099969, 0.115301, 0.140431, 0.178741, 0.233841, 0.316649, 0.480924, 0.816142", \
-          "0.123996, 0.136582, 0.159051, 0.196479, 0.254468, 0.338499, 0.455045, 0.62475, 0.959329", \
-          "0.143405, 0.158408, 0.18532, 0.230523, 0.301261, 0.404819, 0.548687, 0.744502, 1.07804", \
-          "0.164905, 0.182774, 0.214805, 0.269052, 0.354694, 0.481579, 0.659259, 0.900334, 1.24666", \
-          "0.188709, 0.209837, 0.247789, 0.312398, 0.415373, 0.569682, 0.788396, 1.08602, 1.48578", \
-          "0.214929, 0.23955, 0.284409, 0.360948, 0.483941, 0.670224, 0.937827, 1.30523, 1.79717" \
+          "0.0180579, 0.02063, 0.0256818, 0.035619, 0.0554027, 0.095226, 0.176044, 0.340536, 0.675849", \
+          "0.0205365, 0.0231257, 0.0281997, 0.0381646, 0.0579634, 0.0978127, 0.178623, 0.343119, 0.6784", \
+          "0.0257155, 0.0282948, 0.0333868, 0.0433906, 0.0632252, 0.103093, 0.183925, 0.348409, 0.68374", \
+          "0.035029, 0.0382629, 0.0439695, 0.0540102, 0.0738904, 0.113798, 0.194643, 0.359137, 0.694468", \
+          "0.0476638, 0.0521488, 0.060213, 0.0737927, 0.095353, 0.135287, 0.216137, 0.380681, 0.716009", \
+          "0.0655048, 0.0716464, 0.0826574, 0.101412, 0.131861, 0.178402, 0.259248, 0.423704, 0.759017", \
+          "0.0896762, 0.0984429, 0.113975, 0.14016, 0.182042, 0.247481, 0.345336, 0.509889, 0.845029", \
+          "0.121116, 0.133507, 0.155787, 0.193252, 0.252598, 0.342943, 0.479853, 0.68169, 1.01718", \
+          "0.13989, 0.154546, 0.181051, 0.225815, 0.29697, 0.404479, 0.56494, 0.804628, 1.15991", \
+          "0.160793, 0.178217, 0.209523, 0.262863, 0.347941, 0.476808, 0.66638, 0.948266, 1.36031", \
+          "0.183877, 0.204445, 0.24149, 0.304682, 0.406221, 0.560582, 0.786552, 1.11709, 1.60614", \
+          "0.209473, 0.233473, 0.277051, 0.351787, 0.472251, 0.656639, 0.927526, 1.31841, 1.89343" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0289654, 0.0373155, 0.0543692, 0.0890606, 0.159792, 0.304097, 0.598524, 1.19923, 2.42397", \
-          "0.0289509, 0.0373334, 0.0543553, 0.0890676, 0.159782, 0.304164, 0.598571, 1.19911, 2.42394", \
-          "0.0289658, 0.0373235, 0.0543252, 0.0890741, 0.15983, 0.304172, 0.598509, 1.19915, 2.42441", \
-          "0.029092, 0.0373825, 0.054352, 0.0890871, 0.159807, 0.304167, 0.598587, 1.1991, 2.42452", \
-          "0.0333749, 0.0405687, 0.0560083, 0.0891648, 0.159853, 0.304181, 0.598563, 1.19917, 2.42441", \
-          "0.0457493, 0.0532376, 0.0674063, 0.0965331, 0.161835, 0.304201, 0.598472, 1.19901, 2.42449", \
-          "0.067969, 0.0763266, 0.09225, 0.12232, 0.179957, 0.310462, 0.598632, 1.19916, 2.42457", \
-          "0.105642, 0.115747, 0.134926, 0.169774, 0.232594, 0.350095, 0.612944, 1.19934, 2.42453", \
-          "0.131639, 0.143207, 0.164922, 0.203948, 0.272426, 0.394862, 0.641024, 1.20437, 2.42458", \
-          "0.163444, 0.176889, 0.201928, 0.246599, 0.322869, 0.454474, 0.694614, 1.22896, 2.42478", \
-          "0.203106, 0.218712, 0.247861, 0.299524, 0.386358, 0.531618, 0.783449, 1.28541, 2.43505", \
-          "0.2533, 0.271515, 0.305334, 0.365465, 0.465623, 0.629115, 0.901916, 1.39301, 2.48258" \
+          "0.028945, 0.0373015, 0.0543534, 0.0890606, 0.159806, 0.304089, 0.598578, 1.19916, 2.42392", \
+          "0.02896, 0.0373195, 0.0543632, 0.0890568, 0.159842, 0.304146, 0.598594, 1.19894, 2.42439", \
+          "0.0289578, 0.0373506, 0.0543614, 0.089072, 0.159831, 0.304124, 0.598546, 1.19904, 2.42451", \
+          "0.030196, 0.0380364, 0.05444, 0.0890684, 0.159776, 0.304119, 0.598572, 1.1992, 2.42451", \
+          "0.0367427, 0.0442484, 0.0591262, 0.0913473, 0.159881, 0.304175, 0.59855, 1.19899, 2.42449", \
+          "0.046886, 0.0552396, 0.0717071, 0.103159, 0.167003, 0.305172, 0.598543, 1.19919, 2.42449", \
+          "0.0670726, 0.0759105, 0.0933187, 0.127227, 0.19262, 0.321317, 0.60143, 1.19929, 2.42439", \
+          "0.102156, 0.112701, 0.132573, 0.169782, 0.239765, 0.373679, 0.635445, 1.20567, 2.4241", \
+          "0.126805, 0.138556, 0.160819, 0.201368, 0.275285, 0.414189, 0.676783, 1.22805, 2.42412", \
+          "0.156805, 0.170354, 0.195765, 0.241505, 0.321675, 0.466786, 0.740443, 1.27408, 2.43707", \
+          "0.194378, 0.209782, 0.239078, 0.291049, 0.380737, 0.535888, 0.821084, 1.35647, 2.48108", \
+          "0.242019, 0.259849, 0.293198, 0.353372, 0.454987, 0.625424, 0.924894, 1.48391, 2.57328" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0142277, 0.0173498, 0.0237164, 0.0366219, 0.0628828, 0.116463, 0.225717, 0.448521, 0.903169", \
-          "0.0141965, 0.0173354, 0.0236939, 0.0366201, 0.0629042, 0.116456, 0.225727, 0.44849, 0.90312", \
-          "0.0140563, 0.0172515, 0.0236552, 0.0366245, 0.0628907, 0.116426, 0.225733, 0.448535, 0.903163", \
-          "0.0161938, 0.0187328, 0.024345, 0.0366296, 0.0628926, 0.116471, 0.225739, 0.448554, 0.903152", \
-          "0.0246281, 0.0270727, 0.0312742, 0.0408704, 0.0638755, 0.116491, 0.225724, 0.448691, 0.903249", \
-          "0.0390842, 0.042623, 0.0487037, 0.0584864, 0.075963, 0.120285, 0.225735, 0.448532, 0.902784", \
-          "0.062243, 0.0677577, 0.076998, 0.091499, 0.113173, 0.147673, 0.235297, 0.448512, 0.90318", \
-          "0.0984444, 0.107059, 0.121518, 0.144153, 0.17696, 0.223305, 0.293114, 0.468794, 0.902822", \
-          "0.123451, 0.134281, 0.152438, 0.180668, 0.221656, 0.278603, 0.358038, 0.509433, 0.910722", \
-          "0.155007, 0.168364, 0.190917, 0.226151, 0.277422, 0.348187, 0.444575, 0.586545, 0.944301", \
-          "0.194832, 0.211203, 0.239081, 0.283032, 0.347202, 0.435445, 0.554367, 0.717131, 1.02453", \
-          "0.245619, 0.26587, 0.300266, 0.354462, 0.434086, 0.544504, 0.69229, 0.889707, 1.17899" \
+          "0.0142264, 0.017338, 0.0236977, 0.0366222, 0.062901, 0.116462, 0.225715, 0.448624, 0.902986", \
+          "0.0141612, 0.0173, 0.023696, 0.0366141, 0.0628566, 0.116479, 0.225712, 0.448582, 0.903247", \
+          "0.0146674, 0.0175559, 0.0237019, 0.0366218, 0.062856, 0.116473, 0.225646, 0.44847, 0.903182", \
+          "0.0192788, 0.0216529, 0.0267089, 0.0379787, 0.0629256, 0.116462, 0.225632, 0.448521, 0.903164", \
+          "0.0273605, 0.0307262, 0.0368293, 0.0470372, 0.06816, 0.11724, 0.225725, 0.448606, 0.903156", \
+          "0.040127, 0.0444982, 0.052403, 0.0663282, 0.0890013, 0.13012, 0.227933, 0.448553, 0.902916", \
+          "0.0614168, 0.0674104, 0.0778531, 0.0954884, 0.125438, 0.173317, 0.256235, 0.453734, 0.903171", \
+          "0.0953376, 0.104133, 0.119226, 0.143621, 0.182046, 0.244404, 0.343514, 0.511749, 0.913068", \
+          "0.118911, 0.129655, 0.148057, 0.177579, 0.222816, 0.293127, 0.407163, 0.581249, 0.95146", \
+          "0.148444, 0.161659, 0.184224, 0.220227, 0.274609, 0.356015, 0.48432, 0.686941, 1.02903", \
+          "0.186094, 0.202158, 0.229522, 0.273551, 0.339725, 0.436142, 0.581031, 0.813953, 1.16841", \
+          "0.233878, 0.2534, 0.287069, 0.340745, 0.421127, 0.537097, 0.7058, 0.967625, 1.37962" \
           );
         }
       }
@@ -157,72 +186,72 @@ library (opal_ring_sg13g2_nor2_1_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0325258, 0.0389961, 0.0517274, 0.0770284, 0.127984, 0.231437, 0.442216, 0.872026, 1.74871", \
-          "0.0330704, 0.0396283, 0.0525435, 0.0780535, 0.129202, 0.232799, 0.443614, 0.873472, 1.75028", \
-          "0.035522, 0.0420397, 0.0550059, 0.0807208, 0.132132, 0.235931, 0.446894, 0.87685, 1.75368", \
-          "0.0421478, 0.0484687, 0.0612337, 0.0869379, 0.138529, 0.24259, 0.453763, 0.883861, 1.76069", \
-          "0.0547857, 0.0624856, 0.0753621, 0.100701, 0.152186, 0.256407, 0.467846, 0.898066, 1.77507", \
-          "0.0705321, 0.0812803, 0.0997989, 0.129846, 0.180846, 0.284746, 0.496273, 0.926687, 1.80392", \
-          "0.09048, 0.105284, 0.131101, 0.173277, 0.238371, 0.343113, 0.55396, 0.984291, 1.86148", \
-          "0.116214, 0.136005, 0.170884, 0.229078, 0.320508, 0.4572, 0.671499, 1.10053, 1.9771", \
-          "0.131774, 0.154571, 0.194862, 0.262431, 0.36989, 0.532123, 0.76996, 1.19771, 2.07345", \
-          "0.149336, 0.175666, 0.222111, 0.300225, 0.425537, 0.617373, 0.899038, 1.33611, 2.21022", \
-          "0.16913, 0.199468, 0.253, 0.343166, 0.488421, 0.713536, 1.0478, 1.53291, 2.40467", \
-          "0.191396, 0.226156, 0.287907, 0.391938, 0.559786, 0.821917, 1.21699, 1.79148, 2.6813" \
+          "0.0329257, 0.0394177, 0.0521356, 0.0774002, 0.128344, 0.231802, 0.442549, 0.87238, 1.74909", \
+          "0.033855, 0.0404352, 0.0533279, 0.0788239, 0.129943, 0.233504, 0.444354, 0.874202, 1.7509", \
+          "0.0370662, 0.0435669, 0.0565219, 0.0822182, 0.133579, 0.237363, 0.448335, 0.878256, 1.75503", \
+          "0.0450619, 0.0513709, 0.0641487, 0.0898342, 0.141398, 0.245422, 0.456616, 0.886672, 1.76355", \
+          "0.0555608, 0.064334, 0.0799742, 0.106334, 0.157799, 0.261973, 0.47337, 0.903648, 1.78052", \
+          "0.0700274, 0.0812302, 0.101255, 0.135757, 0.191896, 0.29582, 0.507299, 0.937651, 1.81489", \
+          "0.0889988, 0.103856, 0.130098, 0.174476, 0.247872, 0.364918, 0.575888, 1.00613, 1.88341", \
+          "0.113708, 0.133243, 0.167886, 0.226431, 0.321481, 0.474236, 0.71481, 1.14412, 2.02081", \
+          "0.128772, 0.15114, 0.190924, 0.258183, 0.367354, 0.540709, 0.816609, 1.25919, 2.135", \
+          "0.145797, 0.171558, 0.217144, 0.294399, 0.419914, 0.618216, 0.931953, 1.42238, 2.29706", \
+          "0.164982, 0.194565, 0.247041, 0.335683, 0.479848, 0.707854, 1.0641, 1.62652, 2.52716", \
+          "0.186757, 0.220559, 0.280812, 0.382721, 0.548318, 0.810414, 1.21816, 1.85778, 2.85323" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0144887, 0.0169735, 0.0218378, 0.0314975, 0.050971, 0.0905321, 0.171124, 0.335525, 0.670785", \
-          "0.016483, 0.0190282, 0.0239794, 0.033715, 0.053276, 0.0928836, 0.173513, 0.337826, 0.672994", \
-          "0.0206578, 0.0232127, 0.028231, 0.0380884, 0.0577292, 0.0974051, 0.178001, 0.342456, 0.677628", \
-          "0.0286219, 0.0317576, 0.0369106, 0.046791, 0.0665728, 0.106339, 0.187072, 0.351491, 0.686934", \
-          "0.0394175, 0.0442303, 0.052188, 0.0644142, 0.0842767, 0.124136, 0.204954, 0.36935, 0.704762", \
-          "0.0535991, 0.0609029, 0.0730825, 0.0918543, 0.119023, 0.159863, 0.240692, 0.405247, 0.740746", \
-          "0.0715164, 0.0823877, 0.1007, 0.129299, 0.170955, 0.228656, 0.312337, 0.476849, 0.812237", \
-          "0.0931405, 0.108882, 0.135752, 0.17831, 0.241472, 0.329762, 0.449422, 0.620413, 0.955403", \
-          "0.105016, 0.123846, 0.156109, 0.207583, 0.284597, 0.393497, 0.54147, 0.740081, 1.07403", \
-          "0.117271, 0.139639, 0.178113, 0.239959, 0.333402, 0.466992, 0.649985, 0.8945, 1.24244", \
-          "0.129342, 0.155794, 0.201417, 0.275421, 0.387985, 0.550832, 0.776184, 1.07822, 1.48135", \
-          "0.140393, 0.171472, 0.225429, 0.313463, 0.4484, 0.64573, 0.92186, 1.2955, 1.79078" \
+          "0.0149555, 0.0174414, 0.0223046, 0.0319593, 0.0514376, 0.0909892, 0.171537, 0.336015, 0.6713", \
+          "0.0174245, 0.0199669, 0.0249083, 0.0346501, 0.0541934, 0.093795, 0.174417, 0.338844, 0.674182", \
+          "0.0225337, 0.0250889, 0.030095, 0.0399344, 0.0595513, 0.0992424, 0.179856, 0.344289, 0.679734", \
+          "0.0297357, 0.0335711, 0.0400918, 0.0504986, 0.0702176, 0.10999, 0.190656, 0.355186, 0.690387", \
+          "0.0395405, 0.0448089, 0.0539382, 0.0688454, 0.0916039, 0.131419, 0.212223, 0.376742, 0.712062", \
+          "0.0529223, 0.060363, 0.0730951, 0.0937102, 0.12604, 0.174281, 0.255232, 0.419724, 0.755201", \
+          "0.070104, 0.0808589, 0.0991937, 0.128489, 0.173255, 0.241031, 0.340851, 0.505677, 0.841144", \
+          "0.091131, 0.106481, 0.132875, 0.175113, 0.239116, 0.333272, 0.472932, 0.676977, 1.01299", \
+          "0.102778, 0.121128, 0.152568, 0.203222, 0.28016, 0.392582, 0.55647, 0.798741, 1.15564", \
+          "0.114942, 0.136672, 0.174084, 0.234526, 0.326881, 0.461925, 0.656064, 0.94111, 1.35537", \
+          "0.12716, 0.152671, 0.196995, 0.269099, 0.379562, 0.541824, 0.773884, 1.10825, 1.60014", \
+          "0.138564, 0.168619, 0.220847, 0.306322, 0.438009, 0.632648, 0.911385, 1.30759, 1.88597" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0289439, 0.0373385, 0.054333, 0.0890737, 0.15983, 0.304062, 0.598531, 1.19922, 2.4243", \
-          "0.028944, 0.0373393, 0.0543695, 0.0890623, 0.159834, 0.304163, 0.598519, 1.19916, 2.42451", \
-          "0.0289719, 0.0373356, 0.054379, 0.0890772, 0.159808, 0.304125, 0.598465, 1.19924, 2.42448", \
-          "0.0297531, 0.0373569, 0.0543684, 0.0890728, 0.159837, 0.304088, 0.598536, 1.19904, 2.42417", \
-          "0.038787, 0.0446349, 0.0582102, 0.089561, 0.159861, 0.30415, 0.598599, 1.19921, 2.42447", \
-          "0.0547045, 0.0627294, 0.0764417, 0.101547, 0.162857, 0.304181, 0.598561, 1.19924, 2.42454", \
-          "0.0772306, 0.0881801, 0.107044, 0.138031, 0.189929, 0.312291, 0.598489, 1.1993, 2.42407", \
-          "0.111772, 0.126522, 0.152291, 0.194885, 0.261394, 0.368713, 0.616458, 1.19903, 2.42461", \
-          "0.136142, 0.153057, 0.182928, 0.232703, 0.310944, 0.430405, 0.655603, 1.20382, 2.42475", \
-          "0.167214, 0.186698, 0.221104, 0.279044, 0.371017, 0.510129, 0.73026, 1.23485, 2.42476", \
-          "0.207644, 0.230026, 0.269584, 0.336423, 0.443873, 0.607718, 0.852727, 1.31278, 2.43246", \
-          "0.260325, 0.286109, 0.331633, 0.408758, 0.533102, 0.725624, 1.01202, 1.46159, 2.49368" \
+          "0.0289739, 0.0373214, 0.054342, 0.0890682, 0.159795, 0.304143, 0.598599, 1.19913, 2.42451", \
+          "0.0289812, 0.0373077, 0.0543537, 0.0890613, 0.159805, 0.304116, 0.598596, 1.19921, 2.42445", \
+          "0.0289248, 0.0373085, 0.0543358, 0.0890428, 0.15984, 0.304068, 0.598434, 1.19908, 2.4241", \
+          "0.0323908, 0.039543, 0.0549245, 0.0890803, 0.159844, 0.304076, 0.598596, 1.19915, 2.42412", \
+          "0.0422772, 0.0501941, 0.0633577, 0.0931109, 0.159949, 0.304162, 0.598441, 1.19923, 2.42433", \
+          "0.0551495, 0.0645191, 0.0819322, 0.112075, 0.171014, 0.305222, 0.598574, 1.19919, 2.42453", \
+          "0.0761888, 0.0877236, 0.108536, 0.145726, 0.210192, 0.329577, 0.601384, 1.19916, 2.42451", \
+          "0.10852, 0.123594, 0.150273, 0.196153, 0.27442, 0.407408, 0.651446, 1.20521, 2.42442", \
+          "0.131391, 0.148445, 0.178961, 0.231054, 0.317688, 0.464928, 0.71272, 1.23583, 2.42409", \
+          "0.16058, 0.180147, 0.214779, 0.274121, 0.371916, 0.53423, 0.806702, 1.30498, 2.43619", \
+          "0.198487, 0.220633, 0.260384, 0.327927, 0.439183, 0.619786, 0.921343, 1.42679, 2.49628", \
+          "0.247942, 0.273594, 0.318626, 0.395867, 0.52269, 0.726399, 1.05921, 1.61412, 2.63191" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.00990299, 0.0129917, 0.0193019, 0.0322092, 0.0584575, 0.112065, 0.221736, 0.444887, 0.900462", \
-          "0.00991449, 0.0130001, 0.0193145, 0.0322222, 0.0584587, 0.112103, 0.221479, 0.444935, 0.900482", \
-          "0.0100262, 0.0130079, 0.0193016, 0.032191, 0.0584627, 0.112055, 0.221705, 0.444856, 0.900459", \
-          "0.0137103, 0.0157018, 0.0206554, 0.0322978, 0.0585168, 0.11211, 0.221726, 0.444968, 0.900172", \
-          "0.0222832, 0.0248453, 0.0292576, 0.0376543, 0.0599552, 0.112152, 0.221581, 0.444999, 0.900364", \
-          "0.036133, 0.0399886, 0.0463268, 0.056423, 0.0731059, 0.116351, 0.221613, 0.445018, 0.899609", \
-          "0.0581274, 0.0641048, 0.0740004, 0.0890398, 0.111155, 0.14503, 0.231377, 0.445112, 0.900107", \
-          "0.093249, 0.102434, 0.117676, 0.14098, 0.17452, 0.221248, 0.290532, 0.46486, 0.900543", \
-          "0.118172, 0.129519, 0.148353, 0.177332, 0.219013, 0.276396, 0.356102, 0.507018, 0.908121", \
-          "0.150142, 0.164011, 0.187225, 0.223051, 0.274724, 0.346108, 0.442586, 0.584354, 0.941356", \
-          "0.191462, 0.208133, 0.23675, 0.280945, 0.345044, 0.433626, 0.552648, 0.715621, 1.02195", \
-          "0.245161, 0.265689, 0.300154, 0.354439, 0.433491, 0.543573, 0.69107, 0.888525, 1.1782" \
+          "0.00990323, 0.0130068, 0.0193149, 0.0321861, 0.0585123, 0.112059, 0.221696, 0.444687, 0.900374", \
+          "0.00990127, 0.0129944, 0.0193224, 0.0322197, 0.0585549, 0.112181, 0.221437, 0.444751, 0.900238", \
+          "0.0112107, 0.0137728, 0.0194952, 0.032212, 0.0584714, 0.112122, 0.221649, 0.444828, 0.89958", \
+          "0.0161599, 0.0188286, 0.0234806, 0.0340654, 0.0586532, 0.112184, 0.22172, 0.444425, 0.900388", \
+          "0.0234963, 0.0270632, 0.0334518, 0.0441497, 0.06451, 0.113063, 0.221596, 0.444811, 0.900242", \
+          "0.0360565, 0.0404951, 0.0485658, 0.0627439, 0.0859601, 0.12662, 0.224053, 0.445005, 0.899523", \
+          "0.0565427, 0.062868, 0.0736881, 0.0916089, 0.121632, 0.170237, 0.252773, 0.450283, 0.899861", \
+          "0.089388, 0.0986509, 0.114382, 0.139331, 0.178034, 0.24071, 0.340505, 0.508332, 0.911401", \
+          "0.112638, 0.124075, 0.143096, 0.173255, 0.21893, 0.289243, 0.403602, 0.57856, 0.947601", \
+          "0.142713, 0.156354, 0.179555, 0.215999, 0.270684, 0.352139, 0.48071, 0.684318, 1.02664", \
+          "0.18124, 0.197877, 0.225934, 0.270259, 0.33632, 0.432596, 0.577276, 0.8104, 1.16677", \
+          "0.231469, 0.251622, 0.28553, 0.339112, 0.418967, 0.53454, 0.702702, 0.964501, 1.37813" \
           );
         }
       }

@@ -43,6 +43,31 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
     index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
     index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
   }
+  lu_table_template (opal_driver_template) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
+    index_2 ("0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 1");
+  }
+  normalized_driver_waveform (opal_driver_template) {
+    driver_waveform_name : "opal_driver";
+    index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
+    index_2 ("0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 1");
+    values ( \
+      "0, 0.00058436, 0.00106781, 0.00150402, 0.00191241, 0.00230389, 0.00268594, 0.00306432, 0.00344325, 0.00382542, 0.00421272, 0.0046072, 0.00501112, 0.00542623, 0.00585964, 0.0063396, 0.00691241, 0.0103746", \
+      "0, 0.00110133, 0.00201248, 0.00283457, 0.00360427, 0.00434209, 0.00506212, 0.00577524, 0.0064894, 0.00720967, 0.0079396, 0.00868307, 0.00944433, 0.0102267, 0.0110435, 0.0119481, 0.0130276, 0.0195527", \
+      "0, 0.00207564, 0.00379287, 0.00534224, 0.00679287, 0.00818341, 0.00954044, 0.0108844, 0.0122304, 0.0135879, 0.0149635, 0.0163647, 0.0177995, 0.0192739, 0.0208134, 0.0225182, 0.0245528, 0.0368503", \
+      "0, 0.0039119, 0.00714831, 0.0100684, 0.0128023, 0.015423, 0.0179806, 0.0205136, 0.0230503, 0.0256087, 0.0282014, 0.0308421, 0.0335461, 0.036325, 0.0392264, 0.0424394, 0.046274, 0.0694508", \
+      "0, 0.00737264, 0.0134722, 0.0189756, 0.0241282, 0.0290674, 0.0338875, 0.0386613, 0.0434422, 0.0482639, 0.0531503, 0.0581273, 0.0632234, 0.0684607, 0.0739289, 0.0799843, 0.0872113, 0.130892", \
+      "0, 0.013895, 0.0253907, 0.0357627, 0.0454737, 0.0547824, 0.0638669, 0.0728639, 0.0818742, 0.0909616, 0.100171, 0.109551, 0.119155, 0.129026, 0.139332, 0.150744, 0.164365, 0.246688", \
+      "0, 0.0261875, 0.0478531, 0.067401, 0.0857031, 0.103247, 0.120368, 0.137325, 0.154306, 0.171433, 0.188789, 0.206468, 0.224569, 0.243172, 0.262594, 0.284103, 0.309773, 0.464926", \
+      "0, 0.0493549, 0.0901874, 0.127029, 0.161522, 0.194586, 0.226854, 0.258812, 0.290816, 0.323094, 0.355806, 0.389123, 0.423238, 0.458299, 0.494904, 0.535442, 0.583821, 0.876234", \
+      "0, 0.0677561, 0.123812, 0.174389, 0.221743, 0.267135, 0.311433, 0.355305, 0.399242, 0.443555, 0.488462, 0.534202, 0.581036, 0.629168, 0.679421, 0.735072, 0.801489, 1.20292", \
+      "0, 0.0930178, 0.169974, 0.239407, 0.304416, 0.366732, 0.427546, 0.487775, 0.548093, 0.608927, 0.670577, 0.73337, 0.797665, 0.863742, 0.932732, 1.00913, 1.10031, 1.65141", \
+      "0, 0.127698, 0.233345, 0.328667, 0.417913, 0.503461, 0.586949, 0.669634, 0.75244, 0.835955, 0.920591, 1.00679, 1.09506, 1.18577, 1.28049, 1.38537, 1.51054, 2.26711", \
+      "0, 0.175308, 0.320344, 0.451205, 0.573724, 0.691168, 0.805783, 0.919296, 1.03297, 1.14763, 1.26382, 1.38216, 1.50334, 1.62787, 1.75789, 1.90188, 2.07372, 3.11237" \
+    );
+  }
   cell (sky130_fd_sc_hd__nand2_1) {
     area : 3.7536;
     pg_pin (VPWR) {
@@ -65,17 +90,21 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00214011;
-      rise_capacitance : 0.00214011;
-      fall_capacitance : 0.00210998;
+      capacitance : 0.00215565;
+      rise_capacitance : 0.00215565;
+      fall_capacitance : 0.00212133;
+      driver_waveform_rise : "opal_driver";
+      driver_waveform_fall : "opal_driver";
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00234334;
-      rise_capacitance : 0.00234334;
-      fall_capacitance : 0.00210755;
+      capacitance : 0.00235567;
+      rise_capacitance : 0.00235567;
+      fall_capacitance : 0.00211563;
+      driver_waveform_rise : "opal_driver";
+      driver_waveform_fall : "opal_driver";
     }
     pin (Y) {
       direction : output;
@@ -90,72 +119,72 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0272559, 0.0315691, 0.0401553, 0.0573751, 0.0923819, 0.164259, 0.312528, 0.618801, 1.25187", \
-          "0.0286146, 0.0330039, 0.0417205, 0.0591445, 0.0943096, 0.166316, 0.314656, 0.620991, 1.25403", \
-          "0.031671, 0.0360514, 0.0448495, 0.0624426, 0.0978498, 0.170026, 0.318478, 0.624884, 1.25794", \
-          "0.0382688, 0.0425571, 0.0512822, 0.0689413, 0.104563, 0.176984, 0.325628, 0.63214, 1.26524", \
-          "0.0516417, 0.0558786, 0.0644014, 0.081881, 0.117539, 0.190198, 0.339077, 0.645761, 1.27901", \
-          "0.0719208, 0.0781065, 0.0890923, 0.107389, 0.142785, 0.215459, 0.364577, 0.671531, 1.30491", \
-          "0.101466, 0.110313, 0.125924, 0.151642, 0.191622, 0.263913, 0.413041, 0.720168, 1.35379", \
-          "0.144415, 0.157092, 0.179492, 0.216316, 0.272926, 0.356684, 0.505236, 0.812288, 1.44602", \
-          "0.173058, 0.188099, 0.214837, 0.258932, 0.326678, 0.426146, 0.578992, 0.885728, 1.51948", \
-          "0.208371, 0.226055, 0.257749, 0.310366, 0.391493, 0.510218, 0.680746, 0.986873, 1.62042", \
-          "0.252352, 0.273021, 0.310243, 0.372625, 0.469644, 0.611738, 0.81399, 1.12631, 1.75926", \
-          "0.307836, 0.331824, 0.375184, 0.448589, 0.564037, 0.734144, 0.975459, 1.3183, 1.95034" \
+          "0.0278261, 0.0321469, 0.0407332, 0.0579425, 0.0929373, 0.164791, 0.313055, 0.619365, 1.25235", \
+          "0.0297128, 0.0341024, 0.0428285, 0.0602164, 0.0953816, 0.167357, 0.315693, 0.622, 1.25504", \
+          "0.0337311, 0.0381078, 0.0469086, 0.0644844, 0.0998643, 0.172, 0.320449, 0.626855, 1.25992", \
+          "0.0421271, 0.0463989, 0.055119, 0.0727464, 0.108336, 0.180725, 0.329342, 0.635831, 1.269", \
+          "0.054734, 0.0604665, 0.0709251, 0.0889937, 0.124596, 0.197226, 0.346074, 0.652744, 1.28597", \
+          "0.0729843, 0.0802421, 0.0937499, 0.117363, 0.156046, 0.228667, 0.377734, 0.684595, 1.31799", \
+          "0.100821, 0.110215, 0.127245, 0.157388, 0.208205, 0.288774, 0.437761, 0.74484, 1.37841", \
+          "0.142025, 0.154874, 0.178005, 0.217134, 0.281773, 0.38749, 0.551887, 0.85879, 1.49244", \
+          "0.169629, 0.184758, 0.211832, 0.257473, 0.330999, 0.450737, 0.639113, 0.949605, 1.58317", \
+          "0.203626, 0.22133, 0.25316, 0.306663, 0.39198, 0.526697, 0.742172, 1.07467, 1.70784", \
+          "0.246023, 0.266596, 0.303716, 0.366502, 0.466228, 0.619803, 0.864066, 1.2429, 1.87948", \
+          "0.299346, 0.323149, 0.366329, 0.439726, 0.556591, 0.73499, 1.01013, 1.44403, 2.11547" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0210556, 0.0240508, 0.0301075, 0.0424625, 0.0677798, 0.119954, 0.227699, 0.450358, 0.91054", \
-          "0.0222171, 0.0252539, 0.0313914, 0.0438196, 0.0692025, 0.121413, 0.229181, 0.451856, 0.912035", \
-          "0.0246397, 0.0277311, 0.0339469, 0.0464827, 0.071962, 0.124247, 0.232046, 0.454744, 0.914947", \
-          "0.0296912, 0.0327751, 0.0390349, 0.0516613, 0.0772584, 0.129642, 0.237511, 0.460214, 0.920458", \
-          "0.0372527, 0.0414077, 0.0488719, 0.0617453, 0.0874223, 0.139907, 0.247849, 0.470632, 0.930914", \
-          "0.0457701, 0.0515239, 0.0618523, 0.0792015, 0.106979, 0.159437, 0.267447, 0.490262, 0.950572", \
-          "0.0538873, 0.0619461, 0.0763471, 0.10047, 0.138615, 0.19688, 0.304617, 0.527415, 0.987711", \
-          "0.0581115, 0.0693676, 0.0895453, 0.123278, 0.176394, 0.256459, 0.375736, 0.597777, 1.05783", \
-          "0.0567261, 0.0699933, 0.0938172, 0.133712, 0.196512, 0.290895, 0.429821, 0.654282, 1.11382", \
-          "0.051221, 0.0668201, 0.0948413, 0.141964, 0.216183, 0.327672, 0.49091, 0.732222, 1.19081", \
-          "0.0394854, 0.0578085, 0.0906909, 0.146196, 0.233896, 0.365653, 0.557994, 0.836893, 1.29734", \
-          "0.0186928, 0.0401046, 0.0786189, 0.143779, 0.24713, 0.402841, 0.629957, 0.957457, 1.44424" \
+          "0.0214595, 0.0244504, 0.030515, 0.0428624, 0.068179, 0.120353, 0.228084, 0.450753, 0.910955", \
+          "0.0229748, 0.0260137, 0.032145, 0.0445744, 0.069951, 0.122161, 0.229924, 0.45259, 0.912829", \
+          "0.0260987, 0.0291719, 0.0353759, 0.047904, 0.0733681, 0.125638, 0.233444, 0.456143, 0.916338", \
+          "0.0313049, 0.0349874, 0.0417679, 0.0543571, 0.0799299, 0.132289, 0.240136, 0.462868, 0.923085", \
+          "0.0375995, 0.0421589, 0.0507447, 0.0660702, 0.0924709, 0.144905, 0.252814, 0.475587, 0.935859", \
+          "0.0455797, 0.0514195, 0.0620836, 0.0810336, 0.11395, 0.168943, 0.276841, 0.499639, 0.9599", \
+          "0.0536649, 0.0615894, 0.0759016, 0.100316, 0.140943, 0.209468, 0.322523, 0.545118, 1.0053", \
+          "0.0584329, 0.0694278, 0.0891494, 0.122442, 0.175776, 0.260502, 0.400614, 0.63146, 1.09125", \
+          "0.0576885, 0.0705992, 0.0938367, 0.13296, 0.195192, 0.291728, 0.447129, 0.700468, 1.15977", \
+          "0.0532356, 0.0683818, 0.0956104, 0.141607, 0.214637, 0.326358, 0.499589, 0.783231, 1.25415", \
+          "0.0431004, 0.0608273, 0.092784, 0.146754, 0.23257, 0.363073, 0.560158, 0.87495, 1.38449", \
+          "0.0246714, 0.0453671, 0.0827055, 0.145926, 0.24676, 0.399826, 0.627679, 0.978029, 1.54899" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0240081, 0.029643, 0.0411807, 0.0650656, 0.114524, 0.216708, 0.427889, 0.86441, 1.76678", \
-          "0.0240005, 0.0296373, 0.0411707, 0.0650999, 0.114499, 0.216706, 0.427905, 0.864438, 1.7669", \
-          "0.0239808, 0.0296351, 0.0411649, 0.0651013, 0.114534, 0.216702, 0.427836, 0.864367, 1.76693", \
-          "0.0239952, 0.029625, 0.0412158, 0.0650919, 0.114493, 0.216694, 0.427913, 0.864462, 1.76694", \
-          "0.0281304, 0.0324737, 0.0424573, 0.0650826, 0.114547, 0.216667, 0.427875, 0.864497, 1.76691", \
-          "0.0399318, 0.0441484, 0.0515652, 0.0702454, 0.115167, 0.216707, 0.427919, 0.864468, 1.76696", \
-          "0.0579295, 0.0635182, 0.0735249, 0.0905233, 0.126922, 0.218469, 0.427869, 0.864388, 1.76688", \
-          "0.0852368, 0.0931675, 0.107058, 0.130036, 0.166978, 0.241366, 0.430796, 0.864548, 1.76695", \
-          "0.103177, 0.112829, 0.129647, 0.156955, 0.199596, 0.270002, 0.443617, 0.864506, 1.76672", \
-          "0.124751, 0.136407, 0.156755, 0.189718, 0.240002, 0.31677, 0.472092, 0.86812, 1.76686", \
-          "0.150766, 0.164718, 0.189318, 0.229404, 0.289576, 0.37865, 0.52455, 0.889112, 1.76711", \
-          "0.182627, 0.198993, 0.228414, 0.276923, 0.349929, 0.455175, 0.611171, 0.939197, 1.77017" \
+          "0.0239829, 0.0296367, 0.0411944, 0.0650821, 0.114529, 0.216647, 0.427905, 0.864421, 1.76692", \
+          "0.0240023, 0.0296151, 0.0412001, 0.0650669, 0.114531, 0.2167, 0.42791, 0.864478, 1.76693", \
+          "0.0239866, 0.0295847, 0.0411971, 0.0651063, 0.114533, 0.216681, 0.427831, 0.864478, 1.76686", \
+          "0.0264854, 0.0313163, 0.0417778, 0.0650932, 0.114532, 0.216671, 0.427913, 0.864434, 1.76669", \
+          "0.0343645, 0.0390158, 0.0479029, 0.0682567, 0.11474, 0.216686, 0.427866, 0.864432, 1.7669", \
+          "0.0444197, 0.0505552, 0.0620348, 0.0818979, 0.122755, 0.217559, 0.427865, 0.864518, 1.76693", \
+          "0.0602107, 0.0672245, 0.0810085, 0.10635, 0.149621, 0.233474, 0.42937, 0.864519, 1.76677", \
+          "0.0858306, 0.094604, 0.110777, 0.140334, 0.19409, 0.284122, 0.458315, 0.866159, 1.76674", \
+          "0.103021, 0.113331, 0.131755, 0.164041, 0.222431, 0.323274, 0.494585, 0.880802, 1.76674", \
+          "0.123829, 0.135792, 0.1576, 0.194351, 0.257068, 0.36859, 0.552166, 0.916178, 1.76827", \
+          "0.148923, 0.163244, 0.188711, 0.231508, 0.3013, 0.42227, 0.628217, 0.981541, 1.79013", \
+          "0.179948, 0.196481, 0.226482, 0.277003, 0.357185, 0.487875, 0.715867, 1.08769, 1.85058" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0172497, 0.0210803, 0.0289957, 0.0453507, 0.0790861, 0.148847, 0.292933, 0.590783, 1.20651", \
-          "0.0172657, 0.0210823, 0.0290042, 0.0453473, 0.0790869, 0.148873, 0.292988, 0.590867, 1.20642", \
-          "0.0172473, 0.02108, 0.0290012, 0.0453463, 0.0791292, 0.148809, 0.293005, 0.590735, 1.20633", \
-          "0.0184956, 0.0218185, 0.0291872, 0.0453231, 0.0791382, 0.148862, 0.292991, 0.590894, 1.20637", \
-          "0.0245592, 0.0275849, 0.0334797, 0.0472963, 0.0791214, 0.148797, 0.292945, 0.590953, 1.20662", \
-          "0.0339231, 0.0379105, 0.0452175, 0.0580769, 0.0848824, 0.149302, 0.292977, 0.59076, 1.20641", \
-          "0.0492315, 0.0544082, 0.0637378, 0.0798241, 0.107112, 0.161281, 0.293896, 0.590928, 1.20678", \
-          "0.0727354, 0.0798423, 0.0925212, 0.113733, 0.148034, 0.204069, 0.316055, 0.59218, 1.20653", \
-          "0.088718, 0.0971773, 0.112065, 0.136855, 0.176408, 0.239033, 0.346024, 0.602544, 1.20647", \
-          "0.108519, 0.118429, 0.136098, 0.16531, 0.211379, 0.282579, 0.395819, 0.630216, 1.20744", \
-          "0.133133, 0.144791, 0.165682, 0.200261, 0.25432, 0.336535, 0.463445, 0.684326, 1.22309", \
-          "0.16407, 0.177793, 0.202285, 0.243155, 0.306911, 0.402723, 0.547321, 0.776077, 1.26966" \
+          "0.0172648, 0.0210849, 0.0290139, 0.0453672, 0.0790658, 0.148869, 0.293006, 0.590925, 1.20662", \
+          "0.0172605, 0.0210788, 0.0290011, 0.0453483, 0.0790683, 0.148869, 0.292978, 0.590855, 1.20669", \
+          "0.0176587, 0.0212549, 0.0289865, 0.0453517, 0.0791235, 0.148865, 0.293, 0.590876, 1.20638", \
+          "0.0210515, 0.0242417, 0.0310924, 0.0460972, 0.0790808, 0.148859, 0.293015, 0.590926, 1.20637", \
+          "0.0255533, 0.0296342, 0.0375804, 0.0517998, 0.0818385, 0.148837, 0.293021, 0.590809, 1.20673", \
+          "0.0338578, 0.0381715, 0.046842, 0.0636007, 0.093874, 0.154979, 0.293087, 0.590918, 1.20635", \
+          "0.0480608, 0.0533826, 0.0633051, 0.0813867, 0.116009, 0.178349, 0.304552, 0.590861, 1.20671", \
+          "0.0702344, 0.0773861, 0.0901993, 0.11225, 0.150234, 0.221043, 0.348309, 0.610418, 1.20678", \
+          "0.0852951, 0.0937117, 0.108661, 0.133903, 0.175798, 0.249659, 0.386423, 0.640478, 1.21217", \
+          "0.103998, 0.113808, 0.131344, 0.160714, 0.208115, 0.286717, 0.43142, 0.690689, 1.23737", \
+          "0.12716, 0.138648, 0.159247, 0.193697, 0.248422, 0.335302, 0.486562, 0.763936, 1.29051", \
+          "0.156366, 0.169812, 0.19376, 0.234213, 0.298022, 0.396659, 0.557293, 0.852248, 1.3818" \
           );
         }
       }
@@ -167,72 +196,72 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0359251, 0.0400451, 0.0484295, 0.0655252, 0.100508, 0.172429, 0.320782, 0.627173, 1.26024", \
-          "0.0375238, 0.0416833, 0.0501268, 0.0672888, 0.102331, 0.174301, 0.322671, 0.629063, 1.2622", \
-          "0.0408333, 0.0450391, 0.0535508, 0.0708083, 0.105949, 0.178, 0.326412, 0.632837, 1.26599", \
-          "0.0475577, 0.0517744, 0.0603335, 0.0776711, 0.112932, 0.1851, 0.3336, 0.640087, 1.27326", \
-          "0.0609616, 0.0651412, 0.0736603, 0.0909994, 0.126326, 0.198618, 0.347229, 0.653802, 1.28698", \
-          "0.0854141, 0.0903705, 0.0995783, 0.11676, 0.152001, 0.224326, 0.373052, 0.679717, 1.31301", \
-          "0.121457, 0.128451, 0.141385, 0.163911, 0.201128, 0.27323, 0.421927, 0.728635, 1.36201", \
-          "0.173871, 0.183859, 0.202344, 0.2344, 0.286299, 0.366325, 0.514609, 0.821189, 1.45459", \
-          "0.208524, 0.220429, 0.242522, 0.280909, 0.342913, 0.437558, 0.588581, 0.894871, 1.52813", \
-          "0.250655, 0.26479, 0.291118, 0.336982, 0.411187, 0.52403, 0.690492, 0.996319, 1.62936", \
-          "0.302338, 0.319038, 0.350195, 0.404774, 0.493494, 0.628456, 0.825355, 1.13591, 1.76846", \
-          "0.366532, 0.386046, 0.422646, 0.487155, 0.592899, 0.754412, 0.989203, 1.32814, 1.95974" \
+          "0.0365207, 0.0406333, 0.0490186, 0.0661088, 0.101087, 0.173011, 0.321345, 0.627731, 1.26084", \
+          "0.0386242, 0.0427739, 0.051215, 0.0683672, 0.103401, 0.175363, 0.323724, 0.630134, 1.26324", \
+          "0.0428798, 0.0470696, 0.055572, 0.0728175, 0.107942, 0.179983, 0.32838, 0.634799, 1.26792", \
+          "0.0513704, 0.0555697, 0.064108, 0.0814279, 0.116665, 0.188807, 0.337294, 0.643777, 1.27694", \
+          "0.0670955, 0.07185, 0.0807547, 0.0980453, 0.13334, 0.205593, 0.354186, 0.660718, 1.29393", \
+          "0.0894742, 0.0956844, 0.107463, 0.128664, 0.165207, 0.237463, 0.386127, 0.692767, 1.32603", \
+          "0.122483, 0.130241, 0.145261, 0.172815, 0.220364, 0.298039, 0.446633, 0.753272, 1.3866", \
+          "0.172217, 0.182607, 0.20214, 0.237102, 0.298198, 0.399992, 0.561215, 0.867624, 1.50095", \
+          "0.205399, 0.217604, 0.240415, 0.280896, 0.349636, 0.46533, 0.649657, 0.958734, 1.59181", \
+          "0.245989, 0.26028, 0.286964, 0.334293, 0.413411, 0.543519, 0.754642, 1.08402, 1.71675", \
+          "0.295788, 0.312497, 0.343865, 0.399171, 0.4913, 0.638854, 0.878652, 1.25325, 1.88866", \
+          "0.357638, 0.377075, 0.413636, 0.478498, 0.586346, 0.757001, 1.02693, 1.45627, 2.12497" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0246308, 0.0275781, 0.0335866, 0.0458871, 0.0711646, 0.123327, 0.231061, 0.453714, 0.913899", \
-          "0.0261263, 0.0291013, 0.0351648, 0.0475187, 0.0728578, 0.125032, 0.232785, 0.455449, 0.915673", \
-          "0.0287676, 0.0317953, 0.0379395, 0.0503775, 0.0757732, 0.128002, 0.235778, 0.458469, 0.918689", \
-          "0.0333768, 0.0364416, 0.0426522, 0.0551972, 0.0807069, 0.133002, 0.240838, 0.463524, 0.923794", \
-          "0.0405888, 0.0441902, 0.0510827, 0.0639009, 0.089572, 0.142016, 0.249933, 0.472684, 0.932929", \
-          "0.0500723, 0.0547157, 0.0632956, 0.0786377, 0.106015, 0.158757, 0.266873, 0.489734, 0.950051", \
-          "0.060419, 0.066965, 0.0788228, 0.0990901, 0.132602, 0.189841, 0.298566, 0.521706, 0.98218", \
-          "0.0679047, 0.0773975, 0.094455, 0.123151, 0.168664, 0.239602, 0.357352, 0.581605, 1.04252", \
-          "0.0683663, 0.0798399, 0.100412, 0.13486, 0.189003, 0.271263, 0.400618, 0.628747, 1.09031", \
-          "0.0647015, 0.0785676, 0.10339, 0.144817, 0.209591, 0.30664, 0.452644, 0.692786, 1.15572", \
-          "0.0548058, 0.071515, 0.101394, 0.151208, 0.228875, 0.344265, 0.513464, 0.776317, 1.24474", \
-          "0.0359068, 0.0559208, 0.091737, 0.151473, 0.244548, 0.382406, 0.581677, 0.877269, 1.36583" \
+          "0.0250988, 0.0280403, 0.0340511, 0.0463511, 0.0716322, 0.123784, 0.231511, 0.454149, 0.914368", \
+          "0.0268554, 0.0298244, 0.0358909, 0.0482346, 0.0735578, 0.125737, 0.233494, 0.456158, 0.916332", \
+          "0.0297529, 0.0327821, 0.0389138, 0.0513352, 0.0767346, 0.12896, 0.236735, 0.459413, 0.919642", \
+          "0.0343776, 0.0377208, 0.0441837, 0.05674, 0.0822437, 0.134552, 0.242378, 0.465078, 0.925325", \
+          "0.040807, 0.0446129, 0.0519983, 0.0660092, 0.0922839, 0.144778, 0.252727, 0.475489, 0.935743", \
+          "0.0498289, 0.0545256, 0.0633441, 0.0794285, 0.109065, 0.163682, 0.272, 0.49494, 0.955254", \
+          "0.0599983, 0.0664615, 0.0782344, 0.0986772, 0.13343, 0.195128, 0.307706, 0.531316, 0.991927", \
+          "0.0679382, 0.0771624, 0.0938418, 0.122092, 0.167595, 0.240826, 0.367793, 0.598824, 1.06063", \
+          "0.0690285, 0.0801455, 0.100127, 0.133825, 0.187375, 0.27065, 0.407372, 0.650979, 1.11459", \
+          "0.0664034, 0.0797815, 0.103826, 0.144124, 0.207695, 0.304463, 0.455247, 0.714672, 1.18818", \
+          "0.0581325, 0.0742317, 0.103055, 0.151359, 0.227141, 0.341105, 0.512447, 0.791287, 1.28795", \
+          "0.0415623, 0.0608506, 0.0953901, 0.15311, 0.243606, 0.378741, 0.577608, 0.883829, 1.412" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.031698, 0.0373475, 0.0489895, 0.0729597, 0.12251, 0.224811, 0.436224, 0.872968, 1.77561", \
-          "0.0317141, 0.0373467, 0.0489856, 0.0729624, 0.122476, 0.224843, 0.43616, 0.872888, 1.77544", \
-          "0.0316911, 0.037346, 0.0489827, 0.0729631, 0.122478, 0.224839, 0.436233, 0.872888, 1.77557", \
-          "0.0316905, 0.0373327, 0.0489821, 0.0729735, 0.122472, 0.224845, 0.436196, 0.872924, 1.77547", \
-          "0.0332992, 0.0383685, 0.0492938, 0.0729807, 0.122522, 0.224806, 0.436213, 0.872917, 1.77566", \
-          "0.0426139, 0.046658, 0.0557371, 0.0762247, 0.122785, 0.224864, 0.436225, 0.873038, 1.77563", \
-          "0.0611671, 0.0664847, 0.0761984, 0.0933364, 0.132452, 0.226069, 0.436209, 0.873012, 1.77564", \
-          "0.0896644, 0.0969944, 0.11029, 0.132726, 0.169384, 0.246936, 0.438558, 0.873023, 1.7756", \
-          "0.108709, 0.117598, 0.133428, 0.1599, 0.202172, 0.274022, 0.450576, 0.873137, 1.77573", \
-          "0.131471, 0.142359, 0.161551, 0.193287, 0.242789, 0.319281, 0.478003, 0.8762, 1.7758", \
-          "0.158771, 0.171872, 0.195227, 0.23367, 0.292808, 0.38126, 0.528933, 0.896586, 1.77576", \
-          "0.191223, 0.206998, 0.235348, 0.28218, 0.353644, 0.457938, 0.613999, 0.945604, 1.77906" \
+          "0.0317041, 0.0373426, 0.0489637, 0.0729628, 0.1225, 0.224841, 0.436232, 0.8729, 1.77566", \
+          "0.031711, 0.0373258, 0.0489449, 0.0729672, 0.122468, 0.224835, 0.436208, 0.873032, 1.77565", \
+          "0.0317162, 0.0373263, 0.048968, 0.0729693, 0.1225, 0.224843, 0.436211, 0.872952, 1.77562", \
+          "0.032563, 0.0378277, 0.0490248, 0.0729591, 0.122515, 0.224831, 0.436227, 0.872916, 1.77562", \
+          "0.0389302, 0.0435368, 0.0534033, 0.0749691, 0.122535, 0.224855, 0.436223, 0.872978, 1.77564", \
+          "0.0504801, 0.0562967, 0.0672588, 0.0867941, 0.129202, 0.225384, 0.436248, 0.873028, 1.77549", \
+          "0.0662568, 0.0734534, 0.087085, 0.111914, 0.154371, 0.23997, 0.437484, 0.872991, 1.77545", \
+          "0.0919904, 0.100503, 0.11635, 0.146429, 0.199932, 0.289045, 0.465027, 0.874685, 1.77572", \
+          "0.109846, 0.119513, 0.137594, 0.16982, 0.228499, 0.3287, 0.500548, 0.88866, 1.77572", \
+          "0.131658, 0.143108, 0.163764, 0.200107, 0.263211, 0.374528, 0.557448, 0.923262, 1.77673", \
+          "0.157926, 0.171343, 0.195928, 0.237557, 0.306945, 0.428509, 0.633772, 0.987977, 1.79829", \
+          "0.189241, 0.20544, 0.234388, 0.283661, 0.363042, 0.494138, 0.722032, 1.09326, 1.85805" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0172533, 0.0210831, 0.0290022, 0.0453213, 0.0791225, 0.148867, 0.292991, 0.59092, 1.20653", \
-          "0.0172684, 0.0210842, 0.0290032, 0.0453599, 0.0790921, 0.148817, 0.293008, 0.590929, 1.20659", \
-          "0.0172624, 0.0210923, 0.029009, 0.0453587, 0.0791305, 0.148833, 0.293013, 0.590738, 1.20671", \
-          "0.0177222, 0.0213581, 0.0290661, 0.0453578, 0.0790927, 0.148854, 0.292977, 0.590911, 1.20671", \
-          "0.021164, 0.0243694, 0.0312663, 0.0463884, 0.0791736, 0.148858, 0.292915, 0.590935, 1.20653", \
-          "0.0283297, 0.0318109, 0.0387427, 0.0525167, 0.0824463, 0.149305, 0.292961, 0.590884, 1.20675", \
-          "0.041187, 0.0452864, 0.0530145, 0.0676906, 0.096068, 0.156351, 0.293969, 0.590775, 1.20673", \
-          "0.0623584, 0.0675794, 0.077329, 0.0946966, 0.125592, 0.183536, 0.307286, 0.592325, 1.20686", \
-          "0.0774601, 0.0834188, 0.0945056, 0.114178, 0.147912, 0.207863, 0.325714, 0.599029, 1.20661", \
-          "0.0966419, 0.103575, 0.116349, 0.138651, 0.176361, 0.240451, 0.358927, 0.615858, 1.20822", \
-          "0.121269, 0.129034, 0.143763, 0.169542, 0.212426, 0.282794, 0.405564, 0.649308, 1.21885", \
-          "0.152344, 0.161309, 0.178316, 0.208105, 0.257518, 0.336715, 0.467983, 0.710476, 1.24773" \
+          "0.0172611, 0.0210925, 0.0289985, 0.0453661, 0.0790688, 0.148826, 0.292988, 0.590914, 1.20663", \
+          "0.0172552, 0.0210982, 0.0289959, 0.0453637, 0.0791273, 0.14882, 0.292984, 0.590732, 1.20647", \
+          "0.0173856, 0.0211436, 0.0289982, 0.0453631, 0.079063, 0.148864, 0.292947, 0.590887, 1.20668", \
+          "0.0191071, 0.022613, 0.0300347, 0.0457784, 0.0791008, 0.148864, 0.292946, 0.590942, 1.20673", \
+          "0.022286, 0.0260249, 0.0336238, 0.0487232, 0.0806215, 0.148944, 0.292914, 0.590716, 1.20639", \
+          "0.0285263, 0.0322799, 0.0400072, 0.0556944, 0.0870015, 0.152422, 0.293216, 0.590951, 1.20664", \
+          "0.0404245, 0.0446447, 0.0528855, 0.0687186, 0.100717, 0.16505, 0.299671, 0.591266, 1.20676", \
+          "0.0602835, 0.065568, 0.0755209, 0.0935402, 0.126531, 0.191864, 0.32367, 0.602672, 1.20693", \
+          "0.0744516, 0.0804637, 0.0916605, 0.111787, 0.146988, 0.212729, 0.346172, 0.618755, 1.21163", \
+          "0.0924989, 0.0993838, 0.112161, 0.13477, 0.173562, 0.241867, 0.375513, 0.646428, 1.22594", \
+          "0.115437, 0.123307, 0.137994, 0.163877, 0.207454, 0.280661, 0.415619, 0.689494, 1.25437", \
+          "0.144768, 0.153647, 0.170351, 0.200181, 0.24984, 0.330936, 0.471122, 0.746013, 1.30444" \
           );
         }
       }

@@ -43,6 +43,31 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
     index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
     index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
   }
+  lu_table_template (opal_driver_template) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
+    index_2 ("0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 1");
+  }
+  normalized_driver_waveform (opal_driver_template) {
+    driver_waveform_name : "opal_driver";
+    index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
+    index_2 ("0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 1");
+    values ( \
+      "0, 0.00058436, 0.00106781, 0.00150402, 0.00191241, 0.00230389, 0.00268594, 0.00306432, 0.00344325, 0.00382542, 0.00421272, 0.0046072, 0.00501112, 0.00542623, 0.00585964, 0.0063396, 0.00691241, 0.0103746", \
+      "0, 0.00110133, 0.00201248, 0.00283457, 0.00360427, 0.00434209, 0.00506212, 0.00577524, 0.0064894, 0.00720967, 0.0079396, 0.00868307, 0.00944433, 0.0102267, 0.0110435, 0.0119481, 0.0130276, 0.0195527", \
+      "0, 0.00207564, 0.00379287, 0.00534224, 0.00679287, 0.00818341, 0.00954044, 0.0108844, 0.0122304, 0.0135879, 0.0149635, 0.0163647, 0.0177995, 0.0192739, 0.0208134, 0.0225182, 0.0245528, 0.0368503", \
+      "0, 0.0039119, 0.00714831, 0.0100684, 0.0128023, 0.015423, 0.0179806, 0.0205136, 0.0230503, 0.0256087, 0.0282014, 0.0308421, 0.0335461, 0.036325, 0.0392264, 0.0424394, 0.046274, 0.0694508", \
+      "0, 0.00737264, 0.0134722, 0.0189756, 0.0241282, 0.0290674, 0.0338875, 0.0386613, 0.0434422, 0.0482639, 0.0531503, 0.0581273, 0.0632234, 0.0684607, 0.0739289, 0.0799843, 0.0872113, 0.130892", \
+      "0, 0.013895, 0.0253907, 0.0357627, 0.0454737, 0.0547824, 0.0638669, 0.0728639, 0.0818742, 0.0909616, 0.100171, 0.109551, 0.119155, 0.129026, 0.139332, 0.150744, 0.164365, 0.246688", \
+      "0, 0.0261875, 0.0478531, 0.067401, 0.0857031, 0.103247, 0.120368, 0.137325, 0.154306, 0.171433, 0.188789, 0.206468, 0.224569, 0.243172, 0.262594, 0.284103, 0.309773, 0.464926", \
+      "0, 0.0493549, 0.0901874, 0.127029, 0.161522, 0.194586, 0.226854, 0.258812, 0.290816, 0.323094, 0.355806, 0.389123, 0.423238, 0.458299, 0.494904, 0.535442, 0.583821, 0.876234", \
+      "0, 0.0677561, 0.123812, 0.174389, 0.221743, 0.267135, 0.311433, 0.355305, 0.399242, 0.443555, 0.488462, 0.534202, 0.581036, 0.629168, 0.679421, 0.735072, 0.801489, 1.20292", \
+      "0, 0.0930178, 0.169974, 0.239407, 0.304416, 0.366732, 0.427546, 0.487775, 0.548093, 0.608927, 0.670577, 0.73337, 0.797665, 0.863742, 0.932732, 1.00913, 1.10031, 1.65141", \
+      "0, 0.127698, 0.233345, 0.328667, 0.417913, 0.503461, 0.586949, 0.669634, 0.75244, 0.835955, 0.920591, 1.00679, 1.09506, 1.18577, 1.28049, 1.38537, 1.51054, 2.26711", \
+      "0, 0.175308, 0.320344, 0.451205, 0.573724, 0.691168, 0.805783, 0.919296, 1.03297, 1.14763, 1.26382, 1.38216, 1.50334, 1.62787, 1.75789, 1.90188, 2.07372, 3.11237" \
+    );
+  }
   cell (sky130_fd_sc_hd__nand3_1) {
     area : 5.0048;
     pg_pin (VPWR) {
@@ -65,25 +90,31 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00213831;
-      rise_capacitance : 0.00208746;
-      fall_capacitance : 0.00213831;
+      capacitance : 0.00215198;
+      rise_capacitance : 0.00210251;
+      fall_capacitance : 0.00215198;
+      driver_waveform_rise : "opal_driver";
+      driver_waveform_fall : "opal_driver";
     }
     pin (B) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00228973;
-      rise_capacitance : 0.00228973;
-      fall_capacitance : 0.00218727;
+      capacitance : 0.00230559;
+      rise_capacitance : 0.00230559;
+      fall_capacitance : 0.0021972;
+      driver_waveform_rise : "opal_driver";
+      driver_waveform_fall : "opal_driver";
     }
     pin (C) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00236146;
-      rise_capacitance : 0.00236146;
-      fall_capacitance : 0.00213407;
+      capacitance : 0.00237876;
+      rise_capacitance : 0.00237876;
+      fall_capacitance : 0.00214223;
+      driver_waveform_rise : "opal_driver";
+      driver_waveform_fall : "opal_driver";
     }
     pin (Y) {
       direction : output;
@@ -98,72 +129,72 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.034162, 0.0381966, 0.0462381, 0.0622991, 0.0945969, 0.159896, 0.29247, 0.561969, 1.11", \
-          "0.0357953, 0.0398901, 0.0480482, 0.0642589, 0.0966927, 0.162093, 0.294736, 0.564264, 1.11235", \
-          "0.0390154, 0.0431657, 0.0514135, 0.0677895, 0.100405, 0.165953, 0.298707, 0.568296, 1.11642", \
-          "0.0455513, 0.0496934, 0.057972, 0.0744538, 0.107286, 0.173041, 0.305957, 0.575634, 1.12381", \
-          "0.0587113, 0.0627751, 0.0709617, 0.0874262, 0.120365, 0.186383, 0.319504, 0.589336, 1.13762", \
-          "0.0818148, 0.0869553, 0.096318, 0.112746, 0.145574, 0.211685, 0.345085, 0.615143, 1.16356", \
-          "0.115344, 0.12264, 0.135845, 0.158288, 0.194196, 0.260094, 0.393559, 0.663849, 1.21248", \
-          "0.164015, 0.174484, 0.193412, 0.225452, 0.276174, 0.352675, 0.485698, 0.75598, 1.30476", \
-          "0.196176, 0.208662, 0.231303, 0.269693, 0.330378, 0.421211, 0.559397, 0.829406, 1.37819", \
-          "0.235326, 0.250144, 0.277122, 0.323026, 0.39571, 0.504163, 0.66102, 0.930587, 1.47914", \
-          "0.283502, 0.300918, 0.332788, 0.387432, 0.474409, 0.604241, 0.790688, 1.06999, 1.61798", \
-          "0.343321, 0.363711, 0.401132, 0.46568, 0.569353, 0.72485, 0.947522, 1.26187, 1.80914" \
+          "0.0347428, 0.038768, 0.046797, 0.0628668, 0.095145, 0.160435, 0.293003, 0.56251, 1.11051", \
+          "0.0368872, 0.0409822, 0.0491271, 0.0653272, 0.0977449, 0.163127, 0.295758, 0.56529, 1.11338", \
+          "0.0410555, 0.0451947, 0.0534439, 0.0698059, 0.102397, 0.167941, 0.300676, 0.570239, 1.11836", \
+          "0.0493989, 0.053521, 0.0617879, 0.0782543, 0.111039, 0.176778, 0.30966, 0.579338, 1.12751", \
+          "0.0641516, 0.0690591, 0.0780986, 0.0945235, 0.127433, 0.193388, 0.326497, 0.596296, 1.14454", \
+          "0.0847436, 0.0910976, 0.102956, 0.123913, 0.158849, 0.224892, 0.358221, 0.62826, 1.17659", \
+          "0.115686, 0.123648, 0.138554, 0.165589, 0.211561, 0.284964, 0.418296, 0.688525, 1.23711", \
+          "0.162016, 0.172825, 0.192567, 0.227153, 0.285709, 0.382254, 0.532355, 0.802511, 1.35116", \
+          "0.192934, 0.205575, 0.228787, 0.268875, 0.3352, 0.444535, 0.617087, 0.893369, 1.44191", \
+          "0.230654, 0.245559, 0.272735, 0.319778, 0.396553, 0.519452, 0.71666, 1.01838, 1.56671", \
+          "0.277039, 0.294442, 0.326407, 0.38153, 0.471248, 0.611443, 0.834627, 1.18105, 1.73835", \
+          "0.334684, 0.354987, 0.392198, 0.456954, 0.56212, 0.725056, 0.976462, 1.3726, 1.97438" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0347964, 0.038814, 0.0469214, 0.0632801, 0.0963867, 0.163552, 0.300042, 0.577586, 1.1421", \
-          "0.0358198, 0.0398883, 0.0480534, 0.0644977, 0.0976719, 0.164889, 0.301418, 0.578971, 1.14347", \
-          "0.037966, 0.0420844, 0.0503491, 0.0669019, 0.100187, 0.167493, 0.304073, 0.581669, 1.14619", \
-          "0.0424163, 0.0465755, 0.0549242, 0.0716026, 0.105047, 0.172484, 0.30916, 0.586805, 1.15136", \
-          "0.0517603, 0.0558056, 0.0640684, 0.080821, 0.114426, 0.182033, 0.318838, 0.596547, 1.16117", \
-          "0.0650094, 0.0705969, 0.0809238, 0.0990725, 0.132516, 0.200209, 0.337168, 0.615017, 1.17967", \
-          "0.0797523, 0.087437, 0.101576, 0.126184, 0.166789, 0.235141, 0.371973, 0.649904, 1.21464", \
-          "0.0929419, 0.103581, 0.123123, 0.157037, 0.212501, 0.299096, 0.438585, 0.716027, 1.2807", \
-          "0.0971111, 0.109624, 0.13259, 0.17246, 0.237565, 0.3387, 0.492112, 0.769054, 1.33335", \
-          "0.0980253, 0.112672, 0.139601, 0.186459, 0.262984, 0.381477, 0.559613, 0.842262, 1.40583", \
-          "0.0938395, 0.110933, 0.1424, 0.197311, 0.287189, 0.426346, 0.634374, 0.943518, 1.50591", \
-          "0.0819442, 0.101783, 0.138474, 0.202588, 0.307972, 0.471381, 0.715194, 1.07354, 1.64424" \
+          "0.0351931, 0.0392133, 0.0473174, 0.0636759, 0.0967775, 0.163943, 0.300437, 0.57797, 1.14248", \
+          "0.0365636, 0.0406223, 0.0487951, 0.065229, 0.0983982, 0.165614, 0.302137, 0.579697, 1.1442", \
+          "0.0393256, 0.0434368, 0.0516935, 0.0682398, 0.101516, 0.168814, 0.305395, 0.582985, 1.14751", \
+          "0.0450102, 0.0491134, 0.0574252, 0.0740967, 0.107525, 0.17495, 0.311603, 0.589247, 1.15378", \
+          "0.0542021, 0.0591584, 0.0685137, 0.0855307, 0.119064, 0.186627, 0.323417, 0.601127, 1.16571", \
+          "0.065494, 0.0714877, 0.0830153, 0.104227, 0.141315, 0.208919, 0.345783, 0.6236, 1.18824", \
+          "0.0793938, 0.0871324, 0.10152, 0.127361, 0.173093, 0.251035, 0.388344, 0.666114, 1.2308", \
+          "0.0926326, 0.103116, 0.122438, 0.156296, 0.213224, 0.308657, 0.468235, 0.746817, 1.31119", \
+          "0.0971975, 0.109438, 0.131996, 0.171432, 0.236799, 0.34282, 0.519872, 0.811525, 1.37534", \
+          "0.0988593, 0.113141, 0.139493, 0.185522, 0.261394, 0.381936, 0.577147, 0.89895, 1.46373", \
+          "0.0959047, 0.11254, 0.143269, 0.196941, 0.285409, 0.424455, 0.641811, 0.998857, 1.58584", \
+          "0.0859709, 0.105278, 0.140932, 0.203475, 0.306675, 0.468351, 0.71582, 1.10962, 1.75319" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0333147, 0.0387102, 0.0497499, 0.072214, 0.11786, 0.21067, 0.399447, 0.783622, 1.56491", \
-          "0.0333104, 0.0387347, 0.0497556, 0.0722025, 0.117828, 0.210641, 0.399504, 0.783633, 1.56476", \
-          "0.0333095, 0.0387125, 0.0497448, 0.0722172, 0.117844, 0.21067, 0.399529, 0.783631, 1.56482", \
-          "0.0333036, 0.038724, 0.0497697, 0.0722047, 0.117865, 0.210654, 0.399503, 0.783623, 1.56487", \
-          "0.035469, 0.0401593, 0.0502594, 0.0722073, 0.117837, 0.210632, 0.399523, 0.78361, 1.5648", \
-          "0.0462533, 0.0497261, 0.0577417, 0.0761751, 0.118294, 0.210638, 0.399496, 0.783643, 1.56492", \
-          "0.0669652, 0.0715045, 0.0799927, 0.0949952, 0.129479, 0.212604, 0.399474, 0.783559, 1.56495", \
-          "0.0983948, 0.104733, 0.116224, 0.135976, 0.168969, 0.236294, 0.40367, 0.78358, 1.56482", \
-          "0.119363, 0.127009, 0.140775, 0.164154, 0.20215, 0.265507, 0.418198, 0.783713, 1.56491", \
-          "0.144605, 0.153925, 0.170544, 0.198619, 0.243162, 0.31273, 0.448882, 0.790594, 1.56501", \
-          "0.175017, 0.186262, 0.206491, 0.240491, 0.293678, 0.374211, 0.504104, 0.816605, 1.56502", \
-          "0.211839, 0.225228, 0.249666, 0.290859, 0.355278, 0.450519, 0.592668, 0.87247, 1.57479" \
+          "0.0332979, 0.0387375, 0.0497794, 0.0721877, 0.117846, 0.210674, 0.3995, 0.783601, 1.5649", \
+          "0.0332976, 0.0387352, 0.0497661, 0.0722085, 0.117862, 0.210656, 0.39949, 0.783631, 1.56476", \
+          "0.0333079, 0.0387392, 0.049777, 0.0722163, 0.117846, 0.210651, 0.39952, 0.783553, 1.56487", \
+          "0.034437, 0.0393989, 0.0498675, 0.0722247, 0.117861, 0.210651, 0.399508, 0.783623, 1.56487", \
+          "0.0415926, 0.0457538, 0.0547895, 0.0745363, 0.117954, 0.21068, 0.399515, 0.783626, 1.56492", \
+          "0.0542821, 0.0595856, 0.0695516, 0.0872048, 0.125406, 0.211638, 0.399537, 0.783633, 1.56493", \
+          "0.071885, 0.0782506, 0.0905201, 0.113098, 0.151882, 0.227978, 0.401842, 0.78357, 1.56492", \
+          "0.100448, 0.107906, 0.121885, 0.148705, 0.197293, 0.2792, 0.433415, 0.787633, 1.56477", \
+          "0.120229, 0.128657, 0.144558, 0.173116, 0.22613, 0.317762, 0.471137, 0.805608, 1.56496", \
+          "0.144402, 0.154308, 0.172396, 0.204734, 0.261275, 0.362524, 0.52974, 0.845157, 1.5703", \
+          "0.173666, 0.185292, 0.206687, 0.243685, 0.306063, 0.415843, 0.602944, 0.914739, 1.60075", \
+          "0.209363, 0.22302, 0.248153, 0.291765, 0.36301, 0.481295, 0.687815, 1.02417, 1.67119" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0355499, 0.0408532, 0.0516308, 0.0734771, 0.117919, 0.208209, 0.391803, 0.765087, 1.52451", \
-          "0.0355487, 0.0408365, 0.0516027, 0.073493, 0.117918, 0.208193, 0.391771, 0.765188, 1.52471", \
-          "0.0354855, 0.0408378, 0.0516238, 0.0734937, 0.11788, 0.208209, 0.39179, 0.765103, 1.52455", \
-          "0.0351461, 0.0405821, 0.0515241, 0.0734599, 0.117915, 0.208214, 0.391801, 0.765211, 1.52469", \
-          "0.0382657, 0.0428619, 0.0525782, 0.0734317, 0.117909, 0.208221, 0.391813, 0.765223, 1.52465", \
-          "0.0489606, 0.0538149, 0.0620803, 0.0797909, 0.119599, 0.208228, 0.391817, 0.76523, 1.52465", \
-          "0.0659672, 0.0715349, 0.0820291, 0.101343, 0.135785, 0.213747, 0.391835, 0.765264, 1.52477", \
-          "0.0939694, 0.101107, 0.114238, 0.137473, 0.177627, 0.247675, 0.403706, 0.765275, 1.5248", \
-          "0.113023, 0.121329, 0.136547, 0.16297, 0.207553, 0.282738, 0.426694, 0.768555, 1.52485", \
-          "0.136352, 0.146108, 0.16388, 0.194546, 0.245032, 0.327691, 0.469133, 0.786704, 1.52491", \
-          "0.16496, 0.176406, 0.1972, 0.233104, 0.291491, 0.384388, 0.53561, 0.82897, 1.52942", \
-          "0.200146, 0.213536, 0.237942, 0.280156, 0.348358, 0.454595, 0.622101, 0.907727, 1.55996" \
+          "0.035538, 0.0408234, 0.0515982, 0.0734759, 0.117912, 0.208208, 0.391754, 0.765135, 1.52455", \
+          "0.0355067, 0.0408112, 0.0516057, 0.0734998, 0.117883, 0.208155, 0.391751, 0.765216, 1.52464", \
+          "0.0353645, 0.0407549, 0.0515993, 0.0734764, 0.117903, 0.208201, 0.39176, 0.765216, 1.52451", \
+          "0.0364964, 0.0414091, 0.051764, 0.073346, 0.117905, 0.208193, 0.391806, 0.765218, 1.52473", \
+          "0.0423975, 0.0470935, 0.0564972, 0.0761688, 0.118289, 0.20822, 0.391816, 0.765223, 1.52474", \
+          "0.0502296, 0.0559157, 0.0669743, 0.0878497, 0.126631, 0.210312, 0.391766, 0.765187, 1.52448", \
+          "0.0656413, 0.0716629, 0.0832696, 0.106092, 0.149175, 0.228159, 0.396729, 0.765254, 1.52468", \
+          "0.0917537, 0.0990211, 0.112731, 0.137697, 0.184, 0.271335, 0.431466, 0.774105, 1.52479", \
+          "0.10975, 0.118126, 0.133591, 0.161143, 0.20974, 0.30073, 0.467172, 0.796577, 1.52525", \
+          "0.131857, 0.141575, 0.159353, 0.190556, 0.243727, 0.337991, 0.514174, 0.838689, 1.53858", \
+          "0.158802, 0.17012, 0.190935, 0.226906, 0.286831, 0.387247, 0.570799, 0.90575, 1.57839", \
+          "0.192117, 0.205245, 0.22945, 0.271449, 0.340311, 0.451233, 0.642145, 0.996677, 1.65476" \
           );
         }
       }
@@ -175,72 +206,72 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0449295, 0.0488862, 0.0568478, 0.0728786, 0.1052, 0.17059, 0.303269, 0.572872, 1.121", \
-          "0.0466282, 0.0506189, 0.058641, 0.074743, 0.10713, 0.172568, 0.30527, 0.574885, 1.12306", \
-          "0.0498862, 0.0539275, 0.0620309, 0.078246, 0.110759, 0.176305, 0.309081, 0.57874, 1.12687", \
-          "0.056357, 0.0604518, 0.0686344, 0.0849744, 0.117657, 0.183361, 0.316253, 0.585989, 1.13414", \
-          "0.0693362, 0.0734261, 0.0816212, 0.0980249, 0.130847, 0.196742, 0.329812, 0.599654, 1.14794", \
-          "0.0946992, 0.0990222, 0.107092, 0.123385, 0.156195, 0.222226, 0.355485, 0.625481, 1.17391", \
-          "0.133961, 0.139985, 0.151237, 0.17115, 0.204919, 0.270792, 0.404131, 0.674306, 1.22284", \
-          "0.191118, 0.19973, 0.215761, 0.243993, 0.290622, 0.3635, 0.496454, 0.766605, 1.31524", \
-          "0.228787, 0.239067, 0.258247, 0.292044, 0.347712, 0.434026, 0.570268, 0.840156, 1.38871", \
-          "0.274336, 0.286616, 0.309498, 0.34995, 0.416569, 0.519453, 0.671983, 0.941427, 1.4898", \
-          "0.329805, 0.344347, 0.371551, 0.419801, 0.499541, 0.622642, 0.803682, 1.0809, 1.6288", \
-          "0.398017, 0.415073, 0.447196, 0.504438, 0.599673, 0.746999, 0.963073, 1.27292, 1.82003" \
+          "0.0455011, 0.0494557, 0.0574173, 0.0734456, 0.105763, 0.171149, 0.303823, 0.573422, 1.12157", \
+          "0.0477081, 0.051698, 0.0597144, 0.0758097, 0.10819, 0.173626, 0.306323, 0.57595, 1.12406", \
+          "0.0519233, 0.055964, 0.0640624, 0.0802637, 0.112761, 0.178292, 0.31106, 0.580711, 1.12888", \
+          "0.0601901, 0.0642643, 0.0724327, 0.0887538, 0.121411, 0.187094, 0.319965, 0.58969, 1.1379", \
+          "0.0764533, 0.0805761, 0.0887335, 0.105106, 0.137893, 0.203758, 0.336793, 0.606614, 1.15485", \
+          "0.101059, 0.106591, 0.117083, 0.136081, 0.16944, 0.235396, 0.368609, 0.638568, 1.18696", \
+          "0.136469, 0.143504, 0.157015, 0.181852, 0.224919, 0.295631, 0.428856, 0.698923, 1.24742", \
+          "0.19019, 0.19931, 0.21659, 0.247874, 0.30339, 0.396285, 0.543146, 0.813099, 1.36162", \
+          "0.22618, 0.236852, 0.256825, 0.292938, 0.355157, 0.460718, 0.629379, 0.904058, 1.45242", \
+          "0.269918, 0.282364, 0.305856, 0.347796, 0.419294, 0.537903, 0.730934, 1.02922, 1.57733", \
+          "0.323391, 0.337993, 0.365473, 0.414648, 0.497676, 0.632168, 0.851071, 1.19329, 1.74909", \
+          "0.389041, 0.406118, 0.438352, 0.496033, 0.593309, 0.748942, 0.995192, 1.38683, 1.98536" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0438317, 0.0478366, 0.0559311, 0.0722719, 0.105355, 0.172512, 0.308999, 0.586548, 1.15105", \
-          "0.0450849, 0.0491233, 0.057272, 0.0736809, 0.106828, 0.174023, 0.310531, 0.588092, 1.15258", \
-          "0.0475452, 0.0516356, 0.0598627, 0.0763775, 0.109617, 0.176889, 0.313444, 0.591023, 1.15556", \
-          "0.0519756, 0.0561203, 0.0644364, 0.081066, 0.114455, 0.181847, 0.318481, 0.596117, 1.16063", \
-          "0.0602169, 0.0644096, 0.0727959, 0.0895617, 0.123138, 0.190712, 0.327493, 0.605205, 1.16978", \
-          "0.0728013, 0.0778453, 0.0875287, 0.105538, 0.139403, 0.207278, 0.344304, 0.622176, 1.18685", \
-          "0.0892224, 0.0958469, 0.108167, 0.130189, 0.168871, 0.238265, 0.375825, 0.654032, 1.21889", \
-          "0.105658, 0.115001, 0.132222, 0.162269, 0.211978, 0.293247, 0.43466, 0.713834, 1.27916", \
-          "0.111779, 0.122948, 0.143493, 0.179191, 0.237598, 0.329787, 0.4809, 0.760947, 1.3269", \
-          "0.114726, 0.128081, 0.152618, 0.195144, 0.264336, 0.371654, 0.538798, 0.82526, 1.39228", \
-          "0.112573, 0.128497, 0.157753, 0.20841, 0.290641, 0.417137, 0.607791, 0.912935, 1.48143", \
-          "0.102809, 0.1217, 0.156421, 0.2166, 0.314309, 0.464138, 0.686503, 1.02412, 1.60302" \
+          "0.0442598, 0.0482594, 0.0563469, 0.0726923, 0.105781, 0.172936, 0.309422, 0.586951, 1.15145", \
+          "0.0458542, 0.0498937, 0.0580324, 0.0744405, 0.107587, 0.174777, 0.311295, 0.588852, 1.15335", \
+          "0.0486913, 0.052781, 0.0609929, 0.0774902, 0.110728, 0.177994, 0.314552, 0.592118, 1.15665", \
+          "0.0537342, 0.0578719, 0.0661819, 0.0828028, 0.116176, 0.183558, 0.320189, 0.59782, 1.16235", \
+          "0.0617133, 0.0663804, 0.0754911, 0.0925776, 0.12617, 0.19377, 0.330556, 0.608277, 1.17284", \
+          "0.0731573, 0.0784577, 0.088752, 0.108266, 0.144595, 0.212753, 0.349904, 0.627822, 1.19251", \
+          "0.088794, 0.0954895, 0.108036, 0.130904, 0.172283, 0.247157, 0.385925, 0.664469, 1.22951", \
+          "0.105127, 0.114318, 0.131357, 0.16136, 0.212129, 0.298453, 0.451116, 0.732701, 1.29881", \
+          "0.111596, 0.122519, 0.142674, 0.17793, 0.236476, 0.331888, 0.495353, 0.786384, 1.35338", \
+          "0.115283, 0.128275, 0.15221, 0.193921, 0.262435, 0.37108, 0.548197, 0.856967, 1.42779", \
+          "0.114342, 0.129799, 0.158248, 0.20767, 0.288458, 0.414561, 0.611316, 0.94196, 1.52934", \
+          "0.106506, 0.124767, 0.158432, 0.216988, 0.312507, 0.460398, 0.685028, 1.04336, 1.66485" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0413504, 0.0468196, 0.0578773, 0.0803648, 0.126122, 0.219109, 0.408075, 0.792435, 1.57393", \
-          "0.04139, 0.0468041, 0.0578888, 0.0803803, 0.126118, 0.219109, 0.408134, 0.792411, 1.57381", \
-          "0.0413556, 0.0468248, 0.0578643, 0.0803908, 0.126117, 0.219074, 0.408075, 0.792374, 1.57393", \
-          "0.0413764, 0.0468178, 0.057882, 0.0803859, 0.126138, 0.21912, 0.40813, 0.79242, 1.57393", \
-          "0.0418465, 0.0470364, 0.0578832, 0.0803876, 0.126102, 0.219106, 0.408121, 0.79241, 1.57393", \
-          "0.0492437, 0.053591, 0.0627123, 0.0826055, 0.126148, 0.21913, 0.408137, 0.792436, 1.57387", \
-          "0.0697278, 0.0741793, 0.0825474, 0.0983326, 0.135143, 0.220305, 0.408155, 0.792358, 1.57387", \
-          "0.10173, 0.107819, 0.119005, 0.138571, 0.171389, 0.241626, 0.411598, 0.792484, 1.57396", \
-          "0.123529, 0.130733, 0.14405, 0.16687, 0.204593, 0.269359, 0.425063, 0.792402, 1.57385", \
-          "0.149842, 0.158604, 0.174552, 0.201779, 0.245802, 0.315209, 0.454408, 0.798564, 1.57408", \
-          "0.181359, 0.192044, 0.211457, 0.244386, 0.296671, 0.376739, 0.508005, 0.823664, 1.57411", \
-          "0.219171, 0.232059, 0.255607, 0.295645, 0.35874, 0.453326, 0.595435, 0.878226, 1.58329" \
+          "0.0413584, 0.0467962, 0.057879, 0.0803879, 0.126127, 0.21911, 0.408106, 0.792437, 1.5738", \
+          "0.0413553, 0.0468232, 0.0578734, 0.0803879, 0.126122, 0.219106, 0.40813, 0.792441, 1.57393", \
+          "0.041361, 0.0468152, 0.0578625, 0.0803707, 0.126107, 0.219089, 0.408075, 0.792369, 1.57389", \
+          "0.0414738, 0.0467981, 0.0578551, 0.0803937, 0.126135, 0.219115, 0.408091, 0.792432, 1.57383", \
+          "0.0464173, 0.0510426, 0.0608546, 0.0815404, 0.126104, 0.219115, 0.408118, 0.792367, 1.57394", \
+          "0.0598949, 0.0649542, 0.0742011, 0.0923277, 0.131976, 0.219683, 0.408119, 0.792448, 1.57384", \
+          "0.0779596, 0.0842548, 0.0964329, 0.118432, 0.156621, 0.234405, 0.410026, 0.79238, 1.57376", \
+          "0.105972, 0.113321, 0.127698, 0.154764, 0.203082, 0.283947, 0.440053, 0.795986, 1.57378", \
+          "0.126158, 0.134447, 0.149908, 0.17895, 0.232131, 0.323218, 0.476875, 0.813388, 1.57397", \
+          "0.150989, 0.160423, 0.178267, 0.210072, 0.267376, 0.368488, 0.534766, 0.851914, 1.57876", \
+          "0.181069, 0.192374, 0.213143, 0.249453, 0.311735, 0.422005, 0.60867, 0.920885, 1.60902", \
+          "0.217628, 0.230853, 0.255296, 0.298009, 0.368731, 0.487432, 0.693999, 1.02954, 1.67837" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0355436, 0.0408688, 0.0516074, 0.0735002, 0.117887, 0.208201, 0.391803, 0.765126, 1.52459", \
-          "0.0355646, 0.0408688, 0.051636, 0.0734898, 0.117915, 0.208166, 0.391789, 0.765213, 1.52472", \
-          "0.03556, 0.0408402, 0.0516328, 0.0734883, 0.117923, 0.208192, 0.391799, 0.765206, 1.52449", \
-          "0.0355922, 0.0408615, 0.0516319, 0.0734926, 0.117889, 0.208207, 0.391796, 0.765221, 1.52473", \
-          "0.0371883, 0.0421274, 0.0522677, 0.0735893, 0.117902, 0.208174, 0.391814, 0.765198, 1.52467", \
-          "0.044734, 0.0491393, 0.0580668, 0.0774931, 0.119242, 0.208234, 0.39178, 0.765201, 1.52469", \
-          "0.0587885, 0.0637435, 0.0734031, 0.0922594, 0.12927, 0.212104, 0.39184, 0.765173, 1.52465", \
-          "0.083842, 0.0897632, 0.100842, 0.121561, 0.159895, 0.233953, 0.39995, 0.765309, 1.52464", \
-          "0.101817, 0.108401, 0.120847, 0.143496, 0.18423, 0.259334, 0.414452, 0.768257, 1.52485", \
-          "0.124407, 0.131845, 0.146021, 0.171395, 0.215825, 0.294203, 0.443342, 0.779775, 1.52482", \
-          "0.152699, 0.16122, 0.177442, 0.206371, 0.256006, 0.340251, 0.491925, 0.80674, 1.52894", \
-          "0.18799, 0.197794, 0.216395, 0.249804, 0.306331, 0.399543, 0.558472, 0.860689, 1.54809" \
+          "0.0355393, 0.0408529, 0.0516162, 0.073496, 0.117923, 0.208208, 0.391741, 0.765139, 1.52471", \
+          "0.0355422, 0.0408652, 0.0516141, 0.0734804, 0.117904, 0.208198, 0.391776, 0.765157, 1.52468", \
+          "0.0355902, 0.0408782, 0.0516059, 0.0734673, 0.117922, 0.208186, 0.391757, 0.765166, 1.52449", \
+          "0.0361935, 0.0412373, 0.051772, 0.0734921, 0.117927, 0.208211, 0.39177, 0.765127, 1.52467", \
+          "0.0400796, 0.0448167, 0.054682, 0.0753795, 0.118347, 0.208207, 0.391815, 0.765211, 1.52474", \
+          "0.0462961, 0.0514958, 0.0619775, 0.0825283, 0.123364, 0.209879, 0.391819, 0.765155, 1.52476", \
+          "0.0589463, 0.0642257, 0.0747116, 0.0958448, 0.1378, 0.220357, 0.395317, 0.765209, 1.52473", \
+          "0.0821481, 0.0881822, 0.0998477, 0.121897, 0.164232, 0.24856, 0.415773, 0.771491, 1.5248", \
+          "0.0989823, 0.105707, 0.118429, 0.142066, 0.185619, 0.270413, 0.438424, 0.784502, 1.52555", \
+          "0.120235, 0.127765, 0.142075, 0.168077, 0.214502, 0.300344, 0.470191, 0.809282, 1.53441", \
+          "0.146821, 0.155427, 0.171657, 0.200961, 0.25193, 0.341588, 0.512492, 0.851692, 1.55777", \
+          "0.180131, 0.190027, 0.208451, 0.241997, 0.299285, 0.395945, 0.569832, 0.912912, 1.60305" \
           );
         }
       }
@@ -252,72 +283,72 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0505805, 0.0546863, 0.0629014, 0.0792959, 0.112064, 0.177907, 0.310977, 0.580868, 1.12927", \
-          "0.0522721, 0.056392, 0.0646254, 0.0810348, 0.113822, 0.179676, 0.312755, 0.582649, 1.13106", \
-          "0.0557173, 0.0598611, 0.0681296, 0.0845842, 0.117412, 0.183304, 0.316398, 0.586322, 1.13473", \
-          "0.062499, 0.0666807, 0.0750046, 0.0915254, 0.12443, 0.190391, 0.323534, 0.59349, 1.14187", \
-          "0.0757759, 0.079952, 0.0883151, 0.104895, 0.137889, 0.203949, 0.33718, 0.607195, 1.15564", \
-          "0.10173, 0.105784, 0.114016, 0.130565, 0.163584, 0.229724, 0.363052, 0.63313, 1.18163", \
-          "0.145234, 0.150704, 0.161003, 0.179561, 0.212612, 0.278658, 0.412002, 0.682132, 1.23069", \
-          "0.208734, 0.216443, 0.230988, 0.257036, 0.301052, 0.371689, 0.50472, 0.774747, 1.32324", \
-          "0.250604, 0.259783, 0.277136, 0.308247, 0.360648, 0.443682, 0.578714, 0.848496, 1.39693", \
-          "0.301179, 0.312111, 0.332789, 0.369965, 0.432549, 0.531367, 0.680585, 0.949992, 1.49814", \
-          "0.36256, 0.375546, 0.400111, 0.444448, 0.519239, 0.637276, 0.81406, 1.08964, 1.63737", \
-          "0.437574, 0.452852, 0.481952, 0.534575, 0.623826, 0.765016, 0.975805, 1.28183, 1.82874" \
+          "0.0511769, 0.0552727, 0.0634856, 0.0798781, 0.112646, 0.178488, 0.311553, 0.581456, 1.12984", \
+          "0.0533724, 0.0574815, 0.0657038, 0.0821099, 0.114893, 0.180748, 0.313824, 0.583723, 1.13208", \
+          "0.0577498, 0.0618794, 0.0701338, 0.0865823, 0.119404, 0.185291, 0.318389, 0.588306, 1.1367", \
+          "0.0662993, 0.0704523, 0.0787487, 0.0952639, 0.128156, 0.194105, 0.327244, 0.59719, 1.14557", \
+          "0.0829516, 0.0870629, 0.095355, 0.111912, 0.144883, 0.210921, 0.344135, 0.614127, 1.16257", \
+          "0.110957, 0.116102, 0.125886, 0.143801, 0.176759, 0.242846, 0.376133, 0.646181, 1.19466", \
+          "0.150312, 0.156951, 0.169672, 0.193174, 0.234371, 0.303451, 0.436679, 0.706749, 1.25525", \
+          "0.209214, 0.217581, 0.23355, 0.263339, 0.316781, 0.406952, 0.551354, 0.821225, 1.36964", \
+          "0.24897, 0.25858, 0.277017, 0.310816, 0.370686, 0.473368, 0.638872, 0.912332, 1.46059", \
+          "0.297368, 0.308622, 0.330029, 0.369056, 0.437043, 0.552701, 0.742284, 1.03771, 1.58565", \
+          "0.356372, 0.369486, 0.394457, 0.440149, 0.51878, 0.649164, 0.864471, 1.20305, 1.75758", \
+          "0.42866, 0.444043, 0.473304, 0.526485, 0.618429, 0.768648, 1.01079, 1.39846, 1.99405" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0462879, 0.0502793, 0.0583561, 0.0746807, 0.107757, 0.174899, 0.311375, 0.588929, 1.15342", \
-          "0.0477526, 0.0517817, 0.0599039, 0.0762834, 0.109419, 0.176603, 0.31311, 0.590661, 1.15517", \
-          "0.050325, 0.0543985, 0.062593, 0.0790673, 0.112281, 0.179535, 0.316076, 0.59366, 1.15817", \
-          "0.0545716, 0.0586908, 0.0669642, 0.0835566, 0.116905, 0.184266, 0.320886, 0.598505, 1.16304", \
-          "0.0617489, 0.0659023, 0.0742392, 0.0909404, 0.124455, 0.191979, 0.328715, 0.606411, 1.17098", \
-          "0.0724877, 0.0771177, 0.0861953, 0.103673, 0.137366, 0.205096, 0.342038, 0.619857, 1.18453", \
-          "0.0870149, 0.0925485, 0.103139, 0.123, 0.159923, 0.228941, 0.366198, 0.644253, 1.20907", \
-          "0.102785, 0.110356, 0.124456, 0.149556, 0.193154, 0.270208, 0.411084, 0.689711, 1.25485", \
-          "0.108782, 0.117872, 0.13471, 0.164295, 0.213935, 0.297677, 0.445826, 0.725634, 1.29107", \
-          "0.111489, 0.122485, 0.142771, 0.178151, 0.236381, 0.330069, 0.488549, 0.774549, 1.34069", \
-          "0.108642, 0.121983, 0.146519, 0.189104, 0.258501, 0.366703, 0.539924, 0.840505, 1.40848", \
-          "0.097149, 0.113334, 0.143031, 0.194407, 0.277611, 0.405394, 0.600317, 0.922033, 1.50096" \
+          "0.0467618, 0.0507494, 0.0588156, 0.0751385, 0.108213, 0.17536, 0.311841, 0.589384, 1.15388", \
+          "0.0484729, 0.052499, 0.0606182, 0.0769944, 0.110123, 0.177306, 0.313803, 0.591364, 1.15586", \
+          "0.0512076, 0.0552803, 0.0634634, 0.079933, 0.113146, 0.180388, 0.316935, 0.594516, 1.15901", \
+          "0.0556996, 0.0598204, 0.0680882, 0.0846685, 0.118001, 0.185357, 0.321969, 0.599577, 1.16413", \
+          "0.0626127, 0.0670144, 0.0757348, 0.0925849, 0.126085, 0.193598, 0.330319, 0.608022, 1.1726", \
+          "0.0724343, 0.07717, 0.0865293, 0.104802, 0.139999, 0.207924, 0.344878, 0.622724, 1.18736", \
+          "0.0864525, 0.0920054, 0.102655, 0.122816, 0.160851, 0.23312, 0.371326, 0.649477, 1.21435", \
+          "0.102183, 0.109607, 0.123511, 0.148444, 0.192274, 0.27114, 0.418519, 0.699226, 1.26459", \
+          "0.108533, 0.117403, 0.133885, 0.16299, 0.212371, 0.297048, 0.450587, 0.738469, 1.30424", \
+          "0.11206, 0.122718, 0.142422, 0.177004, 0.234387, 0.3281, 0.489904, 0.78892, 1.35852", \
+          "0.110609, 0.123481, 0.147231, 0.188604, 0.256509, 0.363683, 0.538426, 0.850057, 1.43264", \
+          "0.101374, 0.116949, 0.145549, 0.195287, 0.276233, 0.40177, 0.596382, 0.924968, 1.5296" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0490076, 0.0544722, 0.0655093, 0.0879838, 0.133703, 0.226687, 0.415759, 0.800208, 1.58194", \
-          "0.0489958, 0.0544682, 0.0655111, 0.0879823, 0.133708, 0.22668, 0.415769, 0.800176, 1.58174", \
-          "0.0490201, 0.0544725, 0.0655088, 0.0879816, 0.133675, 0.226694, 0.415789, 0.800204, 1.58194", \
-          "0.049018, 0.0544745, 0.0654984, 0.0879861, 0.13371, 0.226695, 0.415799, 0.800157, 1.58193", \
-          "0.0488587, 0.054241, 0.0654465, 0.087975, 0.133718, 0.226672, 0.415734, 0.800215, 1.58186", \
-          "0.0540353, 0.0587064, 0.0684917, 0.0892253, 0.133673, 0.226684, 0.415807, 0.80015, 1.58192", \
-          "0.0730558, 0.0774062, 0.0854379, 0.10249, 0.140946, 0.227532, 0.415828, 0.800272, 1.58197", \
-          "0.10539, 0.111218, 0.122025, 0.141281, 0.174296, 0.246918, 0.418588, 0.800253, 1.582", \
-          "0.127561, 0.134501, 0.147354, 0.169732, 0.2071, 0.273157, 0.431325, 0.800288, 1.58206", \
-          "0.154645, 0.162961, 0.178285, 0.204918, 0.248387, 0.317505, 0.459451, 0.806061, 1.58178", \
-          "0.187226, 0.197301, 0.215923, 0.24789, 0.299306, 0.379138, 0.511557, 0.829886, 1.58208", \
-          "0.226069, 0.238395, 0.260999, 0.299832, 0.361774, 0.455666, 0.5976, 0.883639, 1.59071" \
+          "0.0490075, 0.0544717, 0.0655132, 0.0879969, 0.1337, 0.226647, 0.415759, 0.800229, 1.5818", \
+          "0.0490041, 0.0544761, 0.0655191, 0.0879877, 0.13367, 0.22669, 0.415784, 0.800229, 1.58189", \
+          "0.0490166, 0.0544758, 0.0655179, 0.0879691, 0.133675, 0.226667, 0.415756, 0.800239, 1.58194", \
+          "0.0488025, 0.0543601, 0.0654737, 0.0879946, 0.133684, 0.226696, 0.415791, 0.80019, 1.58193", \
+          "0.0522398, 0.0571563, 0.0673024, 0.088586, 0.1337, 0.226685, 0.415793, 0.800191, 1.5818", \
+          "0.0652529, 0.0700404, 0.0789516, 0.0977813, 0.138454, 0.227069, 0.415799, 0.800223, 1.58186", \
+          "0.0842129, 0.0903888, 0.102114, 0.123703, 0.161432, 0.240509, 0.417332, 0.800293, 1.58176", \
+          "0.111819, 0.119282, 0.133718, 0.160557, 0.208386, 0.288569, 0.446134, 0.803329, 1.58203", \
+          "0.132047, 0.140091, 0.155443, 0.184791, 0.237777, 0.328224, 0.482146, 0.820272, 1.58204", \
+          "0.157093, 0.16636, 0.183908, 0.215362, 0.273082, 0.373884, 0.539374, 0.85824, 1.58659", \
+          "0.188126, 0.198884, 0.218828, 0.254931, 0.316999, 0.427641, 0.613755, 0.926306, 1.61604", \
+          "0.225291, 0.238107, 0.261872, 0.303378, 0.373814, 0.492876, 0.699505, 1.03427, 1.68496" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0355651, 0.0408397, 0.0516007, 0.0734988, 0.117923, 0.2082, 0.391799, 0.76522, 1.52449", \
-          "0.0355844, 0.0408798, 0.0516023, 0.0734798, 0.117919, 0.208211, 0.391776, 0.765085, 1.52458", \
-          "0.0355721, 0.0408481, 0.0516369, 0.0734882, 0.11788, 0.208187, 0.391796, 0.765137, 1.52462", \
-          "0.0355657, 0.0408534, 0.0516412, 0.0734763, 0.117899, 0.208206, 0.391744, 0.765217, 1.52449", \
-          "0.0363694, 0.0414519, 0.0518733, 0.0735236, 0.117934, 0.208205, 0.391747, 0.765173, 1.52475", \
-          "0.0410542, 0.0458532, 0.0555463, 0.0759721, 0.118806, 0.20824, 0.391791, 0.765237, 1.52462", \
-          "0.0509032, 0.0558214, 0.0657601, 0.0856418, 0.125757, 0.211324, 0.391848, 0.765173, 1.52456", \
-          "0.0713294, 0.0765373, 0.0867386, 0.106899, 0.146613, 0.226857, 0.398771, 0.765352, 1.52457", \
-          "0.08698, 0.0926897, 0.103573, 0.124453, 0.164517, 0.24419, 0.409497, 0.768672, 1.52478", \
-          "0.107525, 0.113719, 0.12576, 0.148008, 0.189381, 0.269093, 0.430195, 0.778581, 1.52505", \
-          "0.134092, 0.141077, 0.154339, 0.178986, 0.223004, 0.304075, 0.464294, 0.799068, 1.53037", \
-          "0.168496, 0.176345, 0.19133, 0.218737, 0.266995, 0.351964, 0.512635, 0.838002, 1.54785" \
+          "0.0355484, 0.0408383, 0.0516142, 0.0734795, 0.117887, 0.208201, 0.391774, 0.765215, 1.52469", \
+          "0.0355798, 0.0408396, 0.0516382, 0.0734833, 0.117921, 0.208185, 0.391783, 0.765212, 1.5247", \
+          "0.035558, 0.0408461, 0.0516142, 0.0734795, 0.117921, 0.208199, 0.391781, 0.765207, 1.52473", \
+          "0.0358225, 0.0410231, 0.051703, 0.0734975, 0.117899, 0.208161, 0.391793, 0.765206, 1.52449", \
+          "0.0381099, 0.0430799, 0.0533853, 0.0745306, 0.11814, 0.208213, 0.391793, 0.765097, 1.52457", \
+          "0.0421409, 0.0473741, 0.0579005, 0.0790387, 0.121402, 0.209428, 0.391762, 0.765156, 1.52461", \
+          "0.0508562, 0.0559945, 0.0663584, 0.0875509, 0.130574, 0.21639, 0.394683, 0.765171, 1.52476", \
+          "0.0697734, 0.0751597, 0.0856623, 0.1065, 0.148333, 0.234641, 0.408497, 0.770677, 1.52464", \
+          "0.0844552, 0.090244, 0.101363, 0.122668, 0.16436, 0.249203, 0.423617, 0.780166, 1.52606", \
+          "0.103632, 0.109921, 0.122037, 0.144812, 0.187355, 0.270787, 0.44412, 0.796787, 1.53406", \
+          "0.128431, 0.135421, 0.14897, 0.173691, 0.218663, 0.302672, 0.472804, 0.825459, 1.55135", \
+          "0.160671, 0.168579, 0.183515, 0.211086, 0.259838, 0.34708, 0.515025, 0.865042, 1.58206" \
           );
         }
       }

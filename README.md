@@ -14,6 +14,8 @@ opal-ring measures the input capacitance of standard cells per pin and per edge,
 
 Every number in a written model comes from the project's own ngspice runs. Slew thresholds, delay thresholds, derate and units are read from the header of each kit's Liberty, and a missing or garbled value stops the run.
 
+Every input edge of a session, a reference bench and a direct run is the kit's driver waveform, not an ideal ramp, because a ramp makes ring stages too fast. `opal-ring waveform` measures it on a chain of nine of the kit's nand2_1 gates: the mean of the fifth stage's rising and falling output edges up to 0.8 of swing, closed by a straight segment to the rail whose length is fitted so that one gate driven by the waveform matches the chain's mean delay within 0.5 %. The result is the generated file opal_ring/waveforms/KIT.csv. Each written Liberty carries it as `normalized_driver_waveform` on every input pin, and each signoff configuration declares the same points as `[models] waveform`.
+
 ## 2 Commands
 
 The commands built so far are listed below.
@@ -21,10 +23,12 @@ The commands built so far are listed below.
 | command | produces |
 |---|---|
 | `opal-ring caps --kit K --cell CELL [--cell ...] [--built] [--extracted] [--corner C] [--jobs N]` | the pin table on standard output, build/lib/K/CORNER/CELL.lib and build/results/K/CORNER/CELL.csv |
-| `opal-ring check --spice [--kit K] [--cell CELL] [--reference ac\|edge\|ramp\|chain]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png and build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
+| `opal-ring waveform --kit K\|all` | the kit's driver waveform, opal_ring/waveforms/KIT.csv, and the `waveform` line of signoff/KIT.toml |
+| `opal-ring check --spice [--kit K] [--cell CELL] [--reference ac\|edge\|stage\|chain]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png and build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
 | `opal-ring map --kit K [--design FILE --top NAME]` | Yosys maps the design (tests/cases/mapping/adder2.v by default) onto the kit's written cells, proves the netlist equal to the design and prints cell counts and area |
 | `opal-ring probe --kit K --cell CELL --pin P --at SLEW:LOAD [--at ...]` | direct ngspice runs of the pin's arcs at the given points against its tables |
-| `opal-ring report [--out doc/characterisation.md] [--ci-log FILE --ci-cores N]` | the characterisation datasheet, from the last characterisation, check, settle and sign-off run, with the whole CI time read from a `.ci/run` log |
+| `opal-ring report [--out doc/characterisation.md] [--ci-log FILE --ci-cores N] [--baseline FILE]` | the characterisation datasheet, from the last characterisation, check, settle and sign-off run, with the whole CI time read from a `.ci/run` log and the ramp-driven run's figures (doc/ramp_figures.csv) set beside it |
+| `opal-ring report --figures-out FILE [--ci-log FILE]` | the figures of the last run alone, for a later side-by-side table |
 | `opal-ring settle --kit K --cell CELL --pin P` | direct runs half way between every pair of index entries of the pin's ring arc, against its tables |
 | `opal-ring pending [--file signoff/pending]` | the list of unmet figures; exit 1 when a row parks an accuracy check |
 
@@ -32,7 +36,7 @@ The commands built so far are listed below.
 
 The pin table gives, for each pin and edge, the stack position in the pull-down and pull-up networks (0 is next to the output), the switching capacitance in the ring state, the held capacitance in the nearest holding state, and the Miller part in fF and in percent, all at the self-loaded slew.
 
-`check --spice` holds the characterisation to its references. The small-signal AC reference integrates the pin's AC capacitance over DC points between the slew thresholds and compares it with the slow-ramp charge, in the ring state and the nearest holding states, within 5 % or 0.1 fF. A held state in which a stack node floats is compared but not gated, because its DC operating point rests on leakage while a transient keeps the node's charge. The per-edge reference integrates the charge with ngspice's own `.meas integ` in a fresh deck at the self-loaded slew and compares it with the written rise_capacitance and fall_capacitance within 1 %. The ramp and chain benches compare each self-loaded slew with a real next stage and with a chain of the same cell, and are listed, not gated: a real next stage loads its driver more than its switching capacitance does, by up to about 30 % in slew, which the ring calculator will have to answer for.
+`check --spice` holds the characterisation to its references. The small-signal AC reference integrates the pin's AC capacitance over DC points between the slew thresholds and compares it with the charge under a slow edge (6 ns), in the ring state and the nearest holding states, within 5 % or 0.1 fF. A held state in which a stack node floats is compared but not gated, because its DC operating point rests on leakage while a transient keeps the node's charge. The per-edge reference integrates the charge with ngspice's own `.meas integ` in a fresh deck at the self-loaded slew and compares it with the written rise_capacitance and fall_capacitance within 1 %. The single stage and chain benches compare each self-loaded slew with one stage driven by the waveform into a real next stage and with a chain of the same cell, and are listed, not gated: a real next stage loads its driver more than its switching capacitance does, which the ring calculator will have to answer for. doc/characterisation.md gives their errors with the waveform beside those of the ramp-driven run.
 
 ## 3 Runs
 
