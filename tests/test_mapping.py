@@ -216,7 +216,8 @@ def test_cell_in_two_files_fails(tmp_path):
 def test_merge_renames_a_template_with_another_grid():
     paths = [sample("sky130", NAND2["sky130"]), sample("sky130", NAND3["sky130"])]
     merged = parse_liberty(mapping.merge([(path, mapping.read_library(path)) for path in paths]))
-    templates = {str(group.args[0]): group for group in merged.get_groups("lu_table_template")}
+    templates = {str(group.args[0]): group for group in merged.get_groups("lu_table_template")
+                 if not str(group.args[0]).startswith("opal_driver_template")}
     first = str(parse_liberty(paths[0].read_text()).get_groups("lu_table_template")[0].args[0])
     assert set(templates) == {first, f"{first}_1"}
     nand3 = [cell for cell in merged.get_groups("cell") if str(cell.args[0]) == NAND3["sky130"]][0]
