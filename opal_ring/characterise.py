@@ -132,6 +132,12 @@ def load_index(first: float, last: float, step: float = LOAD_STEP) -> np.ndarray
     return geometric(first, last, count)
 
 
+def halved(slews: np.ndarray) -> np.ndarray:
+    """The index with the geometric middle of every interval added."""
+    middles = np.sqrt(slews[:-1] * slews[1:])
+    return np.array(sorted([*slews, *middles]))
+
+
 def held_slews(slews: np.ndarray) -> np.ndarray:
     """Every second slew and the last; held capacitance hardly moves with slew, because the output stands."""
     chosen = list(slews[::HELD_SLEW_EVERY])
@@ -158,8 +164,9 @@ def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
 
     slews = slew_index(FIRST_SLEW, max(cell.slew_range[1], FIRST_SLEW * 10))
     loads = load_index(*cell.load_range, LOAD_STEPS.get(cell_name, LOAD_STEP))
-    # Switching C bends sharply with slew, so it is measured on the whole slew index.
-    cap_slews = slews.copy()
+    # Switching C bends sharply with slew and peaks where the output swings inside the threshold window
+    # (sky130 nor3_2 C rising, between 119 and 422 ps), so it is measured half way between index slews too.
+    cap_slews = halved(slews)
 
     arcs, points = [], []
     for pin in cell.inputs:
@@ -174,7 +181,7 @@ def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
                     points.append(Point(f"a{len(points)}", "arc", pin, state, float(slew), float(load), output, arc.sense))
         for holding, group in ((False, pin_states.sensitizing), (True, pin_states.holding or (CLAMPED,))):
             for state in group:
-                for slew in [*(held_slews(cap_slews) if holding else cap_slews), SLOW_SLEW]:
+                for slew in [*(held_slews(slews) if holding else cap_slews), SLOW_SLEW]:
                     points.append(Point(f"c{len(points)}", "cap", pin, state, float(slew), 0.0, output,
                                         pin_states.sense, holding, state == CLAMPED))
 

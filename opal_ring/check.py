@@ -10,10 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, files, kits, references, results
+from . import characterise, files, kits, references, results, transient
 from .errors import OpalError
 
-REFERENCES = ("ac", "edge", "stage", "chain")
+REFERENCES = ("ac", "edge", "stage", "chain", "ring")
+CELL_REFERENCES = ("ac", "edge", "stage", "chain")
 BINS       = (-100, -75, -50, -25, 0, 25, 50, 75, 100)   # error as a share of its bound, percent
 
 
@@ -42,40 +43,49 @@ def cell_job(kit: str, cell: str, chosen: tuple) -> list:
     return comparisons
 
 
-def expected(cells: list[tuple], chosen: tuple) -> dict:
-    """{(kit, reference, cell): least count of comparisons}: two states and two edges a pin for AC, two edges for the per-edge one."""
+def expected(cells: list[tuple], chosen: tuple, rings: list = ()) -> dict:
+    """{(kit, reference, cell): least count of comparisons}: two states and two edges a pin for AC, two edges for
+    the per-edge one, two edges a pin for the slew benches, and five rows a ring."""
     found = {}
     for kit, cell in cells:
+        known = kits.kit(kit)
+        inputs = len(kits.kit_cell(known, kits.corner(known, None), cell).inputs)
         if "ac" in chosen:
-            known = kits.kit(kit)
-            found[(kit, "ac", cell)] = 4 * len(kits.kit_cell(known, kits.corner(known, None), cell).inputs)
+            found[(kit, "ac", cell)] = 4 * inputs
         if "edge" in chosen:
             found[(kit, "edge", cell)] = 2
         for reference in ("stage", "chain"):
             if reference in chosen:
-                known = kits.kit(kit)
-                found[(kit, reference, cell)] = 2 * len(kits.kit_cell(known, kits.corner(known, None), cell).inputs)
+                found[(kit, reference, cell)] = 2 * inputs
+    for req in rings:
+        found[(req.kit, "ring", transient.label(req))] = transient.ROWS_PER_RING
     return found
 
 
-def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=None) -> list:
+def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=None, rings: list = ()) -> list:
+    """Every cell's references and every ring's transient in one pool, rings first because they run longest."""
     stream = stream or sys.stderr
     comparisons, failures = [], []
     started = time.monotonic()
-    count = max(1, min(workers or len(os.sched_getaffinity(0)), len(cells)))
+    jobs = [(transient.ring_reference, (req,), f"{req.kit} ring {transient.label(req)}") for req in rings]
+    if any(reference in chosen for reference in CELL_REFERENCES):
+        jobs += [(cell_job, (kit, cell, chosen), f"{kit} {cell}") for kit, cell in cells]
+    if not jobs:
+        return comparisons, failures
+    count = max(1, min(workers or len(os.sched_getaffinity(0)), len(jobs)))
     with ProcessPoolExecutor(max_workers=count) as pool:
-        pending = {pool.submit(cell_job, kit, cell, chosen): (kit, cell) for kit, cell in cells}
+        pending = {pool.submit(function, *arguments): name for function, arguments, name in jobs}
         while pending:
             done, _ = wait(pending, return_when=FIRST_COMPLETED)
             for future in done:
-                kit, cell = pending.pop(future)
+                name = pending.pop(future)
                 try:
                     comparisons += future.result()
                     state = "done"
                 except OpalError as error:
-                    failures.append(f"{kit} {cell}: {error}")
+                    failures.append(f"{name}: {error}")
                     state = "failed"
-                print(f"[{len(cells) - len(pending)}/{len(cells)}] check {kit} {cell}: {state}, "
+                print(f"[{len(jobs) - len(pending)}/{len(jobs)}] check {name}: {state}, "
                       f"{time.monotonic() - started:.0f} s elapsed", file=stream, flush=True)
     return comparisons, failures
 

@@ -6,7 +6,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, check, driver, kits, liberty, logic, mapping, pending, report, results, runs, settle, waveform
+from . import (characterise, check, driver, kits, liberty, logic, mapping, pending, report, results, ring, runs, settle,
+               transient, waveform)
 from .errors import OpalError
 
 
@@ -94,8 +95,14 @@ def check_references(arguments) -> int:
     if not cells:
         raise OpalError("no characterised cell is chosen")
     chosen = tuple(arguments.reference or check.REFERENCES)
-    comparisons, failures = check.run(cells, chosen, arguments.jobs)
-    return check.summary(comparisons, failures, check.expected(cells, chosen), characterise.BUILD / "check")
+    rings = []
+    if "ring" in chosen:
+        rings = [req for req in transient.read_list(Path(arguments.rings))
+                 if req.kit in names and (not arguments.cell or req.stage[0] in arguments.cell)]
+        if not rings:
+            raise OpalError(f"{arguments.rings} lists no ring of the chosen kits and cells")
+    comparisons, failures = check.run(cells, chosen, arguments.jobs, rings=rings)
+    return check.summary(comparisons, failures, check.expected(cells, chosen, rings), characterise.BUILD / "check")
 
 
 def probe(arguments) -> int:
@@ -181,6 +188,16 @@ def measure_waveform(arguments) -> int:
     return status
 
 
+def ring_command(arguments) -> int:
+    req = ring.request(arguments.kit, arguments.stage, arguments.stages, arguments.enable, arguments.caps,
+                       arguments.side, arguments.corner)
+    found = ring.results(req, progress=lambda line: print(line, file=sys.stderr, flush=True))
+    solved = ring.calculate(req, found)
+    print(ring.text(solved, req))
+    print(f"wrote {ring.write(solved, req)}")
+    return 0
+
+
 # ----------------------------------------------------------------------
 # Commands not built yet
 # ----------------------------------------------------------------------
@@ -212,7 +229,9 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--kit", help=f"one of {', '.join(kits.KITS)}; both by default")
     command.add_argument("--cell", action="append", help="cell name; may repeat")
     command.add_argument("--reference", action="append", choices=check.REFERENCES, help=f"one of {', '.join(check.REFERENCES)}; every one by default")
-    command.add_argument("--jobs", type=int, help="cells at once; the core count by default")
+    command.add_argument("--rings", default=str(transient.LIST_FOLDER / "all.txt"),
+                         help="the ring list that the ring reference judges; every ring of both kits by default")
+    command.add_argument("--jobs", type=int, help="cells and rings at once; the core count by default")
     command.set_defaults(handler=check_references)
 
     command = commands.add_parser("probe", help="direct ngspice runs of one pin's arcs against its tables")
@@ -254,7 +273,19 @@ def parser() -> argparse.ArgumentParser:
                          help="measure again and fail where the committed waveform differs, writing nothing")
     command.set_defaults(handler=measure_waveform)
 
-    for name in ("ring", "vro"):
+    command = commands.add_parser("ring", help="ring period, frequency, stage delays and enable share from the tables")
+    command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}")
+    command.add_argument("--stage", required=True, help="CELL:PIN, the cell under test and the pin that the ring drives")
+    command.add_argument("--stages", type=int, default=13, help="odd count of stages, the enable gate among them")
+    command.add_argument("--enable", help="CELL[:PIN], the enable gate and its ring pin; the kit's nand2_1 on its top "
+                         "input by default")
+    command.add_argument("--caps", default="measured", choices=ring.CAPS_MODES,
+                         help="load model: measured switching C, the written Liberty, or the kit's own capacitance")
+    command.add_argument("--side", help="PIN=V,... side levels of the stage cell; its slowest sensitizing state by default")
+    command.add_argument("--corner", help="corner name; the kit's typical one by default")
+    command.set_defaults(handler=ring_command)
+
+    for name in ("vro",):
         command = commands.add_parser(name, help="not built yet")
         command.add_argument("rest", nargs=argparse.REMAINDER)
         command.set_defaults(handler=not_built)

@@ -207,8 +207,8 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
         "",
         "Each cell runs in one ngspice session with one model load. Every arc has "
         f"{characterise.SLEW_POINTS + len(characterise.SLEW_SPLIT)} input slews and the cell's own count of loads, "
-        "each transient giving both edges. Switching states are measured at every slew of the index and held states "
-        "at every second one, with one slow edge each. Every input edge is the kit's driver waveform (section 3). "
+        "each transient giving both edges. Switching states are measured at every slew of the index and half way "
+        "between (in log slew), held states at every second one, with one slow edge each. Every input edge is the kit's driver waveform (section 3). "
         "The session times below were taken with every session of "
         "both kits sharing the machine's cores, so they are wall times of one worker, not of an idle core.",
         "",

@@ -105,3 +105,18 @@ def test_window_follows_the_output_crossing():
     first, second, _, _ = characterise.pulse(plan, slow)
     assert second - first == pytest.approx(wave.duration(slow.slew, header, "rise") + characterise.SETTLE_FLOOR)
     assert second - first < wave.duration(slow.slew, header, "rise") + characterise.settle_time(slow.load)
+
+
+def test_halved_index_adds_every_geometric_middle():
+    slews = np.array([5.0, 20.0, 80.0, 100.0])
+    assert list(characterise.halved(slews)) == pytest.approx([5.0, 10.0, 20.0, 40.0, 80.0, np.sqrt(8000.0), 100.0])
+
+
+def test_switching_states_on_the_halved_index_and_held_on_every_second():
+    kit = kits.kit("sg13g2")
+    plan = characterise.plan(kit, kits.corner(kit, None), "sg13g2_nand2_1")
+    switching = sorted(point.slew for point in plan.points if point.kind == "cap" and point.pin == "A" and not point.holding)
+    held = sorted(point.slew for point in plan.points if point.kind == "cap" and point.pin == "A" and point.holding)
+    assert switching == pytest.approx([*characterise.halved(plan.slews), characterise.SLOW_SLEW])
+    assert held == pytest.approx([*characterise.held_slews(plan.slews), characterise.SLOW_SLEW])
+    assert len(switching) == 2 * len(plan.slews)

@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_a21oi_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00298512;
-      rise_capacitance : 0.00275435;
-      fall_capacitance : 0.00298512;
+      capacitance : 0.00298571;
+      rise_capacitance : 0.00275479;
+      fall_capacitance : 0.00298571;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_a21oi_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00328448;
-      rise_capacitance : 0.00328448;
-      fall_capacitance : 0.00297739;
+      capacitance : 0.00329118;
+      rise_capacitance : 0.00329118;
+      fall_capacitance : 0.00297845;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sg13g2_a21oi_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00331331;
-      rise_capacitance : 0.00331331;
-      fall_capacitance : 0.00269545;
+      capacitance : 0.0033078;
+      rise_capacitance : 0.0033078;
+      fall_capacitance : 0.00269439;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_inv_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00282309;
-      rise_capacitance : 0.00282309;
-      fall_capacitance : 0.00271115;
+      capacitance : 0.00282292;
+      rise_capacitance : 0.00282292;
+      fall_capacitance : 0.00271051;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

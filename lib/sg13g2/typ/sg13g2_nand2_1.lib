@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_nand2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00290406;
-      rise_capacitance : 0.00269026;
-      fall_capacitance : 0.00290406;
+      capacitance : 0.00290294;
+      rise_capacitance : 0.00268968;
+      fall_capacitance : 0.00290294;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_nand2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00304747;
-      rise_capacitance : 0.00304747;
-      fall_capacitance : 0.00280839;
+      capacitance : 0.00304852;
+      rise_capacitance : 0.00304852;
+      fall_capacitance : 0.00280799;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

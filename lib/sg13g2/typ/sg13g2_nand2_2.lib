@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_nand2_2_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00517142;
-      rise_capacitance : 0.00479847;
-      fall_capacitance : 0.00517142;
+      capacitance : 0.00517023;
+      rise_capacitance : 0.00479861;
+      fall_capacitance : 0.00517023;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_nand2_2_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00538835;
-      rise_capacitance : 0.00538835;
-      fall_capacitance : 0.00500617;
+      capacitance : 0.00539629;
+      rise_capacitance : 0.00539629;
+      fall_capacitance : 0.00500704;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_nand3_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00307607;
-      rise_capacitance : 0.00265813;
-      fall_capacitance : 0.00307607;
+      capacitance : 0.00307456;
+      rise_capacitance : 0.00265778;
+      fall_capacitance : 0.00307456;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_nand3_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00295578;
-      rise_capacitance : 0.00291062;
-      fall_capacitance : 0.00295578;
+      capacitance : 0.00295559;
+      rise_capacitance : 0.00290558;
+      fall_capacitance : 0.00295559;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sg13g2_nand3_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00317366;
-      rise_capacitance : 0.00317366;
-      fall_capacitance : 0.00288086;
+      capacitance : 0.0031731;
+      rise_capacitance : 0.0031731;
+      fall_capacitance : 0.0028814;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_nor2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00297229;
-      rise_capacitance : 0.00297229;
-      fall_capacitance : 0.00288422;
+      capacitance : 0.0029727;
+      rise_capacitance : 0.0029727;
+      fall_capacitance : 0.00288509;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_nor2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00319435;
-      rise_capacitance : 0.00319435;
-      fall_capacitance : 0.00253521;
+      capacitance : 0.00319352;
+      rise_capacitance : 0.00319352;
+      fall_capacitance : 0.00253485;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

@@ -90,9 +90,9 @@ library (opal_ring_sky130_fd_sc_hd__a21oi_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00232685;
-      rise_capacitance : 0.00232685;
-      fall_capacitance : 0.00223812;
+      capacitance : 0.00232634;
+      rise_capacitance : 0.00232634;
+      fall_capacitance : 0.00223851;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,8 +100,8 @@ library (opal_ring_sky130_fd_sc_hd__a21oi_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00236206;
-      rise_capacitance : 0.00236206;
+      capacitance : 0.00236223;
+      rise_capacitance : 0.00236223;
       fall_capacitance : 0.002119;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
@@ -110,9 +110,9 @@ library (opal_ring_sky130_fd_sc_hd__a21oi_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00272338;
-      rise_capacitance : 0.00272338;
-      fall_capacitance : 0.00209149;
+      capacitance : 0.00271804;
+      rise_capacitance : 0.00271804;
+      fall_capacitance : 0.00209118;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

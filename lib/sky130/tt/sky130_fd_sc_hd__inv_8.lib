@@ -90,8 +90,8 @@ library (opal_ring_sky130_fd_sc_hd__inv_8_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0177447;
-      rise_capacitance : 0.0177447;
+      capacitance : 0.017747;
+      rise_capacitance : 0.017747;
       fall_capacitance : 0.0157458;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";

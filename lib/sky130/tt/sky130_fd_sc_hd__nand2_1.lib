@@ -90,9 +90,9 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00215565;
-      rise_capacitance : 0.00215565;
-      fall_capacitance : 0.00212133;
+      capacitance : 0.00215517;
+      rise_capacitance : 0.00215517;
+      fall_capacitance : 0.00212135;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00235567;
-      rise_capacitance : 0.00235567;
-      fall_capacitance : 0.00211563;
+      capacitance : 0.00235565;
+      rise_capacitance : 0.00235565;
+      fall_capacitance : 0.00211561;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

@@ -90,9 +90,9 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00215198;
-      rise_capacitance : 0.00210251;
-      fall_capacitance : 0.00215198;
+      capacitance : 0.00215219;
+      rise_capacitance : 0.00210175;
+      fall_capacitance : 0.00215219;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00230559;
-      rise_capacitance : 0.00230559;
-      fall_capacitance : 0.0021972;
+      capacitance : 0.00230569;
+      rise_capacitance : 0.00230569;
+      fall_capacitance : 0.00219734;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -110,9 +110,9 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00237876;
-      rise_capacitance : 0.00237876;
-      fall_capacitance : 0.00214223;
+      capacitance : 0.00237913;
+      rise_capacitance : 0.00237913;
+      fall_capacitance : 0.00214212;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

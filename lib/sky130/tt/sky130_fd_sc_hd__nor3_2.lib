@@ -90,9 +90,9 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00473906;
-      rise_capacitance : 0.00473906;
-      fall_capacitance : 0.00407667;
+      capacitance : 0.00470193;
+      rise_capacitance : 0.00470193;
+      fall_capacitance : 0.00407576;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0050319;
-      rise_capacitance : 0.0050319;
-      fall_capacitance : 0.00387895;
+      capacitance : 0.00501778;
+      rise_capacitance : 0.00501778;
+      fall_capacitance : 0.00387884;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -110,9 +110,9 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00533936;
-      rise_capacitance : 0.00533936;
-      fall_capacitance : 0.00377184;
+      capacitance : 0.00541163;
+      rise_capacitance : 0.00541163;
+      fall_capacitance : 0.00377213;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

@@ -1,0 +1,366 @@
+# ----------------------------------------------------------------------
+# ring.py    Ring-oscillator period from the written tables
+# ----------------------------------------------------------------------
+
+import dataclasses
+import functools
+import json
+import math
+from typing import Callable
+
+from . import characterise, files, kits, logic, nldm
+from .errors import OpalError
+from .logic import State
+
+# ----------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------
+
+PASSES          = 100        # fixed-point passes before a ring counts as unsettled
+TOLERANCE       = 0.01e-12   # s, largest slew change of a settled pass
+START_SLEW      = 20e-12     # s, every node's slew before the first pass
+SHARE_LIMIT     = 0.10       # enable share of the fixed- and variable-length ring paper, Section II.A
+CAPS_MODES      = ("measured", "liberty", "kit")
+EDGES           = ("rise", "fall")
+
+
+# ----------------------------------------------------------------------
+# Stages and result
+# ----------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class StageModel:
+    """One inverting stage: its tables, and the capacitance that its input shows the node driving it."""
+    role: str                                  # "enable" or "stage"
+    cell: str
+    pin: str
+    position: dict                             # {"n": int, "p": int}
+    state: State
+    tables: dict                               # cell_rise, cell_fall, rise_transition, fall_transition
+    capacitance: Callable[[str, float], float] # (node edge, node slew) -> F
+
+
+@dataclasses.dataclass(frozen=True)
+class StageFigures:
+    role: str
+    cell: str
+    pin: str
+    position: dict
+    state: State
+    load: dict                # output edge -> F
+    input_slew: dict          # input node edge -> s
+    output_slew: dict         # output edge -> s
+    delay: dict               # output edge -> s
+    extrapolated: bool
+
+    @property
+    def mean_delay(self) -> float:
+        return (self.delay["rise"] + self.delay["fall"]) / 2
+
+
+@dataclasses.dataclass(frozen=True)
+class Ring:
+    kit: str
+    corner: str
+    caps: str
+    stages: tuple
+    passes: int
+
+    @property
+    def period(self) -> float:
+        return sum(stage.delay["rise"] + stage.delay["fall"] for stage in self.stages)
+
+    @property
+    def frequency(self) -> float:
+        return 1.0 / self.period
+
+    @property
+    def enable(self) -> StageFigures:
+        return self.stages[0]
+
+    @property
+    def enable_share(self) -> float:
+        return (self.enable.delay["rise"] + self.enable.delay["fall"]) / self.period
+
+    def mean(self, edge: str | None = None) -> float:
+        """Mean delay of the stages of the cell under test, on one output edge or both."""
+        chosen = [stage for stage in self.stages if stage.role == "stage"]
+        if edge is None:
+            return sum(stage.mean_delay for stage in chosen) / len(chosen)
+        return sum(stage.delay[edge] for stage in chosen) / len(chosen)
+
+    @property
+    def extrapolated(self) -> bool:
+        return any(stage.extrapolated for stage in self.stages)
+
+
+# ----------------------------------------------------------------------
+# Fixed point
+# ----------------------------------------------------------------------
+
+def solve(stages: list[StageModel], kit: str = "", corner: str = "", caps: str = "measured",
+          passes: int = PASSES, tolerance: float = TOLERANCE) -> Ring:
+    """Slews of every node iterated until none moves by more than TOLERANCE, then the stage delays.
+
+    Node k is the output of stage k, whose input is node k - 1; stage 0 is the enable gate. Every stage
+    inverts, so a rising input node makes a falling output node.
+    """
+    count = len(stages)
+    if count < 3 or count % 2 == 0:
+        raise OpalError(f"a ring needs an odd count of at least 3 stages, not {count}")
+    slews = [{edge: START_SLEW for edge in EDGES} for _ in stages]
+
+    def load(k: int, edge: str) -> float:
+        farads = stages[(k + 1) % count].capacitance(edge, slews[k][edge])
+        if not (math.isfinite(farads) and farads > 0):
+            raise OpalError(f"stage {k + 1} ({stages[(k + 1) % count].cell} {stages[(k + 1) % count].pin}) shows a "
+                            f"{edge} capacitance of {farads!r} F")
+        return farads
+
+    for number in range(1, passes + 1):
+        moved = 0.0
+        for k, stage in enumerate(stages):
+            before = slews[k - 1]
+            found = {"fall": stage.tables["fall_transition"].lookup(before["rise"], load(k, "fall"))[0],
+                     "rise": stage.tables["rise_transition"].lookup(before["fall"], load(k, "rise"))[0]}
+            for edge, value in found.items():
+                if not (math.isfinite(value) and value > 0):
+                    raise OpalError(f"stage {k} ({stage.cell} {stage.pin}) {edge} slew became {value!r} s on pass {number}")
+                moved = max(moved, abs(value - slews[k][edge]))
+            slews[k] = found
+        if moved <= tolerance:
+            break
+    else:
+        raise OpalError(f"the ring's slews did not settle within {tolerance * 1e12:g} ps in {passes} passes "
+                        f"(last change {moved * 1e12:.4g} ps)")
+
+    figures = []
+    for k, stage in enumerate(stages):
+        before = slews[k - 1]
+        loads = {edge: load(k, edge) for edge in EDGES}
+        delay, outside = {}, False
+        for edge, input_edge in (("fall", "rise"), ("rise", "fall")):
+            delay[edge], extrapolated = stage.tables[f"cell_{edge}"].lookup(before[input_edge], loads[edge])
+            _, slewed = stage.tables[f"{edge}_transition"].lookup(before[input_edge], loads[edge])
+            outside = outside or extrapolated or slewed
+        figures.append(StageFigures(stage.role, stage.cell, stage.pin, stage.position, stage.state, loads,
+                                    dict(before), dict(slews[k]), delay, outside))
+    return Ring(kit, corner, caps, tuple(figures), number)
+
+
+# ----------------------------------------------------------------------
+# Stage models from the characterisation
+# ----------------------------------------------------------------------
+
+def top_input(positions: dict) -> str:
+    """The input nearest the output in its series stack; the first by name among equals."""
+    return min(positions, key=lambda pin: (max(positions[pin]["n"], positions[pin]["p"]), pin))
+
+
+def parse_side(text: str | None) -> dict:
+    if not text:
+        return {}
+    levels = {}
+    for part in text.split(","):
+        name, _, value = part.partition("=")
+        if not name.strip() or value.strip() not in ("0", "1"):
+            raise OpalError(f"--side takes PIN=0 or PIN=1, separated by commas, not {part!r}")
+        levels[name.strip()] = int(value)
+    return levels
+
+
+def ring_state(plan: characterise.Plan, pin: str, side: dict, default: State | None) -> State:
+    """The sensitizing state that SIDE picks, or DEFAULT where SIDE is empty."""
+    states = plan.states[pin]
+    unknown = sorted(set(side) - (set(plan.cell.inputs) - {pin}))
+    if unknown:
+        raise OpalError(f"{plan.cell.name} {pin}: --side names {', '.join(unknown)}, which are no side inputs; "
+                        f"they are {', '.join(name for name in plan.cell.inputs if name != pin) or 'none'}")
+    if not side and default is not None:
+        return default
+    chosen = [state for state in states.sensitizing if all(dict(state)[name] == level for name, level in side.items())]
+    if len(chosen) != 1:
+        known = "; ".join(logic.state_text(state) for state in states.sensitizing)
+        raise OpalError(f"{plan.cell.name} {pin}: --side {logic.state_text(tuple(side.items())) or '(none)'} picks "
+                        f"{len(chosen)} of the sensitizing states, where one is due; they are {known}")
+    return chosen[0]
+
+
+def split(text: str, what: str, needs_pin: bool) -> tuple[str, str | None]:
+    cell, colon, pin = text.partition(":")
+    if not cell or (colon and not pin) or (needs_pin and not colon):
+        raise OpalError(f"{what} takes CELL{':PIN' if needs_pin else '[:PIN]'}, not {text!r}")
+    return cell, pin or None
+
+
+def known_cell(kit: kits.Kit, cell: str) -> None:
+    if cell not in kit.cells:
+        raise OpalError(f"{cell} is not in the {kit.name} cell set; known cells: {', '.join(kit.cells)}")
+    if cell not in characterise.BUILT[kit.name]:
+        raise OpalError(f"{cell} is not characterised yet; built cells: {', '.join(characterise.BUILT[kit.name])}")
+
+
+@dataclasses.dataclass(frozen=True)
+class Request:
+    """A checked ring: every name, level and count is known before any simulation.
+
+    A state of None stands for the pin's ring state, the slowest sensitizing state of its session.
+    """
+    kit: str
+    corner: str
+    stage: tuple               # (cell, pin, state or None)
+    enable: tuple              # (cell, pin)
+    stages: int
+    caps: str
+
+    @property
+    def name(self) -> str:
+        cell, pin, state = self.stage
+        side = "".join(f"_{name}{level}" for name, level in state or ())
+        return f"{self.kit}_{cell}_{pin}{side}_{self.stages}_{self.enable[0]}_{self.enable[1]}_{self.caps}"
+
+
+@functools.lru_cache(maxsize=32)
+def cell_plan(kit_name: str, cell: str, corner: str) -> characterise.Plan:
+    kit = kits.kit(kit_name)
+    return characterise.plan(kit, kits.corner(kit, corner), cell)
+
+
+def request(kit_name: str, stage: str, stages: int, enable: str | None = None, caps: str = "measured",
+            side: str | None = None, corner: str | None = None) -> Request:
+    kit = kits.kit(kit_name)
+    corner_name = kits.corner(kit, corner).name
+    if caps not in CAPS_MODES:
+        raise OpalError(f"--caps takes {', '.join(CAPS_MODES)}, not {caps!r}")
+    if stages < 3 or stages % 2 == 0:
+        raise OpalError(f"--stages must be odd and at least 3, not {stages}: an even ring latches")
+
+    cell, pin = split(stage, "--stage", True)
+    known_cell(kit, cell)
+    plan = cell_plan(kit.name, cell, corner_name)
+    characterise.input_pin(plan, pin)
+    if plan.states[pin].sense != "negative_unate":
+        raise OpalError(f"{cell} {pin} is {plan.states[pin].sense}, and every stage of a ring must invert")
+    levels = parse_side(side)
+    state = ring_state(plan, pin, levels, None) if levels else None
+
+    enable_cell, enable_pin = split(enable or kit.enable, "--enable", False)
+    known_cell(kit, enable_cell)
+    gate = cell_plan(kit.name, enable_cell, corner_name)
+    if len(gate.cell.inputs) < 2:
+        raise OpalError(f"{enable_cell} has one input, so no level of another input can enable it")
+    enable_pin = enable_pin or top_input(gate.positions)
+    characterise.input_pin(gate, enable_pin)
+    if gate.states[enable_pin].sense != "negative_unate":
+        raise OpalError(f"{enable_cell} {enable_pin} is {gate.states[enable_pin].sense}, and the enable gate must "
+                        "invert the ring")
+    return Request(kit.name, corner_name, (cell, pin, state), (enable_cell, enable_pin), stages, caps)
+
+
+def models(req: Request, results: dict) -> list[StageModel]:
+    """The enable gate and stages - 1 copies of the cell under test, from each cell's results."""
+    kit = kits.kit(req.kit)
+    corner = kits.corner(kit, req.corner)
+
+    def model(role: str, cell: str, pin: str, state: State | None) -> StageModel:
+        found = results[cell]
+        state = found.pins[pin].ring_state if state is None else state
+        arc = next((arc for arc in found.tables if arc.pin == pin and arc.state == state), None)
+        if arc is None:
+            raise OpalError(f"{cell} {pin}: {logic.state_text(state)} has no arc in the session")
+        return StageModel(role, cell, pin, found.plan.positions[pin], state, found.tables[arc],
+                          capacitance(req.caps, found, pin, state, kit, corner))
+
+    cell, pin, state = req.stage
+    gate, gate_pin = req.enable
+    return [model("enable", gate, gate_pin, None)] + [model("stage", cell, pin, state) for _ in range(req.stages - 1)]
+
+
+def capacitance(mode: str, found, pin: str, state: State, kit: kits.Kit, corner: kits.Corner) -> Callable:
+    """(edge, slew) -> F that PIN shows the node driving it, in the load model MODE."""
+    if mode == "measured":
+        curves = {edge: found.caps[(pin, state, edge)] for edge in EDGES}
+        return lambda edge, slew: nldm.smooth_in_log(*curves[edge], slew)[0]
+    if mode == "liberty":
+        figure = found.pins[pin]
+        values = {"rise": figure.rise_capacitance, "fall": figure.fall_capacitance}
+        return lambda edge, slew: values[edge]
+    value = kits.kit_cell(kit, corner, found.plan.cell.name).capacitance[pin]
+    return lambda edge, slew: value
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def text(ring: Ring, req: Request) -> str:
+    cell, pin, _ = req.stage
+    enable = ring.enable
+    lines = [f"{ring.kit} {ring.corner}: {req.stages}-stage ring of {cell} on {pin} "
+             f"(stack n/p {position(ring.stages[1].position)}), enable {enable.cell} on {enable.pin} "
+             f"(stack n/p {position(enable.position)}) with {logic.state_text(enable.state)}, caps {ring.caps}",
+             f"period     {ring.period * 1e12:10.2f} ps",
+             f"frequency  {ring.frequency / 1e6:10.2f} MHz",
+             f"stage delay {ring.mean() * 1e12:9.2f} ps, mean of rise and fall of the {cell} stages",
+             f"enable share {100 * ring.enable_share:8.2f} % of the period",
+             f"settled in {ring.passes} passes",
+             "",
+             f"{'stage':>5}  {'cell':<26}{'pin':<5}{'n/p':<5}{'state':<16}"
+             f"{'load r fF':>10}{'load f fF':>10}{'in r ps':>9}{'in f ps':>9}{'d r ps':>9}{'d f ps':>9}"]
+    for number, stage in enumerate(ring.stages):
+        lines.append(f"{number:>5}  {stage.cell:<26}{stage.pin:<5}{position(stage.position):<5}"
+                     f"{logic.state_text(stage.state):<16}{stage.load['rise'] * 1e15:>10.3f}{stage.load['fall'] * 1e15:>10.3f}"
+                     f"{stage.input_slew['rise'] * 1e12:>9.2f}{stage.input_slew['fall'] * 1e12:>9.2f}"
+                     f"{stage.delay['rise'] * 1e12:>9.2f}{stage.delay['fall'] * 1e12:>9.2f}"
+                     f"{'  extrapolated' if stage.extrapolated else ''}")
+    if ring.extrapolated:
+        lines.append("A flagged stage was read outside its table's grid, by linear extrapolation as OpenSTA does.")
+    return "\n".join(lines)
+
+
+def position(positions: dict) -> str:
+    return f"{positions['n']}/{positions['p']}"
+
+
+def as_json(ring: Ring, req: Request) -> dict:
+    return {
+        "kit": ring.kit, "corner": ring.corner, "caps": ring.caps, "stages": req.stages,
+        "stage": {"cell": req.stage[0], "pin": req.stage[1]}, "enable": {"cell": req.enable[0], "pin": req.enable[1]},
+        "period_s": ring.period, "frequency_hz": ring.frequency, "stage_delay_s": ring.mean(),
+        "enable_share": ring.enable_share, "passes": ring.passes, "extrapolated": ring.extrapolated,
+        "table": [{"role": stage.role, "cell": stage.cell, "pin": stage.pin, "position": stage.position,
+                   "state": logic.state_text(stage.state), "load_f": stage.load, "input_slew_s": stage.input_slew,
+                   "output_slew_s": stage.output_slew, "delay_s": stage.delay, "extrapolated": stage.extrapolated}
+                  for stage in ring.stages],
+    }
+
+
+def write(ring: Ring, req: Request) -> str:
+    path = characterise.BUILD / "rings" / f"{req.name}.json"
+    with files.atomic(path) as temporary:
+        temporary.write_text(json.dumps(as_json(ring, req), indent=1) + "\n")
+    return str(path)
+
+
+# ----------------------------------------------------------------------
+# Characterised cells of a ring
+# ----------------------------------------------------------------------
+
+def results(req: Request, progress=None) -> dict:
+    """{cell: CellResults} of the stage cell and the enable gate, from the cache or a session run now."""
+    from . import results as assembled
+
+    found = {}
+    for cell in dict.fromkeys((req.stage[0], req.enable[0])):
+        job = characterise.session(req.kit, cell, req.corner)
+        if progress and characterise.store().get(characterise.key(job)) is None:
+            progress(f"{job.plan.label}: not characterised yet, running its session of {job.transients} transients")
+        entry, _ = characterise.run(job)
+        found[cell] = assembled.assemble(job.plan, entry)
+    return found
+
+
+def calculate(req: Request, found: dict | None = None, caps: str | None = None) -> Ring:
+    found = found or results(req)
+    chosen = dataclasses.replace(req, caps=caps or req.caps)
+    return solve(models(chosen, found), req.kit, req.corner, chosen.caps)
