@@ -54,9 +54,10 @@ brings a test is not built yet, the row names that part.
      - ``tests/test_logic.py::test_a21oi_b1_has_three_sensitizing_states``,
        ``tests/test_figures.py::test_nearest_holding_only_state_two_inputs_away``,
        ``tests/test_liberty.py`` (one conditional arc per state), and the
-       ``caps`` pin tables of a21oi_1 and o211ai_1 in CI. The 13-stage rings at
-       each state come with the ring calculator and the ring transient
-       reference.
+       ``caps`` pin tables of a21oi_1 and o211ai_1 in CI, and the 13-stage
+       rings of sky130 a21oi_1 B1, o211ai_1 B1 and C1 and sg13g2_a21oi_1 B1
+       at each of their three states in the ring list, held to their
+       transients by ``opal-ring check --spice``.
    * - R3
      - On sg13g2_nand3_1 A, where rise and fall C differ by about 0.07 fF, a
        constant-current reference takes a different share of the Miller
@@ -82,9 +83,10 @@ brings a test is not built yet, the row names that part.
      - The enabled level is the one that sensitizes the ring pin, found from
        the function and a DC operating point. A gate with no such level is an
        error.
-     - Not built yet. The ring calculator and ring transient reference will
-       run that command with the enable at 0 and hold it to its transient
-       within 10 %.
+     - The ring of opal_ring/rings/review.txt, sg13g2_nand3_1 A with
+       sg13g2_nor2_1 as enable gate, which the enable level found from the
+       function starts with the NOR's A at 0, held to its transient by
+       ``opal-ring check --spice`` in CI (-2.65 % in the run of change C9).
    * - R5
      - ``vro --step 0`` divides by zero, ``--step -4`` reaches a loop below 3
        stages after three transients, and ``--loops 1`` gives an empty
@@ -195,8 +197,8 @@ scale of section 2.
        bound, an absent comparison or a cell that could not run, and
        ``.ci/run`` fails on it
        (``tests/test_references.py::test_summary_fails_on_missed_bound_and_absent_comparison``).
-       The ring and OpenSTA rows will join the same status when those parts
-       are built.
+       The ring rows join the same status (``tests/test_transient.py``), and
+       the OpenSTA rows will when they are built.
    * - 2
      - 7, 8, 9
      - ``ring`` defaults to ``--caps measured`` while the OpenSTA row runs
@@ -206,8 +208,11 @@ scale of section 2.
      - Bounded rows compare the default mode's rise and fall stage delays and
        one ``vro`` unit delay with transient node crossings, tightly enough to
        catch a swapped edge or held C.
-     - Not built yet. The ring calculator and ring transient reference will
-       bring it, with this rule in their pending rows.
+     - Built for the ring: the default mode's mean rise and mean fall stage
+       delays are held to the transient's node crossings at 20 % each, and
+       ``tests/test_ring.py`` holds the load lookup to unequal rise and fall
+       capacitance in both orders and to the switching curve, not the held
+       one. The ``vro`` unit delay comes with the variable-length rings.
    * - 3
      - 9, 10, 14
      - Only the top-versus-bottom rings are named, so a sg13g2_a21oi_1:B1 ring
@@ -216,8 +221,10 @@ scale of section 2.
      - The rings are listed in section 9 (at least every cell and input pin of
        both kits at 13 stages), a missing one fails, and their total time is
        added to section 14.
-     - Not built yet. The ring transient reference will bring it, with this
-       rule in its pending row.
+     - Built: opal_ring/rings/all.txt lists every input pin of both kits at
+       13 stages and every sensitizing state of a pin that has several (37
+       rings), ``check`` fails on a listed ring without its result, and the
+       characterisation datasheet gives every ring's time.
    * - 4
      - 2, 11
      - With sky130 ss in the locked limits and only a sample characterised in
@@ -385,9 +392,9 @@ plan, section 2, with the severity given there.
      - High
      - The rise plus fall delay of a stage is held to 10 %, and single edges
        to 20 % as one figure for the class.
-     - Not built yet. The ring calculator and ring transient reference will
-       bring the nor2_1 B ring and the lookup test with unequal rise and fall
-       values in both orders.
+     - The sg13g2_nor2_1 B ring in the ring list, held by ``opal-ring check
+       --spice``, and
+       ``tests/test_ring.py::test_unequal_rise_and_fall_load_in_both_orders``.
    * - W2
      - The waveform moves the tables away from the kit's ramp-driven tables.
        With the measured tail copied whole, the extracted sky130 nand2_1 came
@@ -434,8 +441,11 @@ plan, section 2, with the severity given there.
      - A committed CI list, chosen once from measured times, with both nor3_2
        pins and the top and bottom input of each nand3_1. ``check`` judges the
        list that it is given.
-     - Not built yet. The ring transient reference will bring the test of a
-       list that holds a ring with no result.
+     - ``tests/test_transient.py::test_check_fails_on_a_listed_ring_with_no_result``
+       and ``tests/test_transient.py::test_committed_ci_list_lies_within_the_whole_list``.
+       CI runs the whole list while it keeps within its hour on two cores,
+       and the characterisation datasheet names the rings that a run left
+       out.
    * - W6
      - A corner added to the locked limits makes signoff judge every locked
        cell there, so CI cannot characterise only a sample at it.
@@ -443,3 +453,53 @@ plan, section 2, with the severity given there.
      - A corner is locked only with all twelve cells characterised at it in
        CI, which needs the characterisation time cut first.
      - Not built yet. More corners stand on signoff/pending.
+
+7 Changes made with the driver waveform
+=======================================
+
+The changes below were made to the opal-ring architecture while the driver
+waveform and the ring calculator were built. Each came from a measured miss,
+and section 8 gives the review of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Change
+     - Measured cause
+     - Change
+     - Test or run
+   * - C8
+     - With switching C measured at the 12 index slews, the per-edge
+       reference missed its 1 % on sky130_fd_sc_hd__nor3_2 C rising by
+       -1.20 %: the self-loaded slew of 159.6 ps lies between 118.9 ps
+       (5.14 fF) and 224.1 ps (5.47 fF), where the curve turns over.
+     - Switching states are measured at every index slew and at the
+       geometric middle of every interval (23 slews). Held states keep every
+       second index slew.
+     - ``tests/test_characterise.py::test_switching_states_on_the_halved_index_and_held_on_every_second``
+       and the per-edge reference, 24 of 24 within 1 % after the change.
+   * - C9
+     - The 13-stage ring of sky130_fd_sc_hd__inv_8 missed its enable gate's
+       rise plus fall delay by +14.27 % (304.0 ps against 266.0 ps), the
+       period passing. The nand2_1 enable gate drives an inv_8 input, which
+       takes 17.8 fF from the rail to the 50 % threshold but 21.5 fF between
+       the 20 and 80 % thresholds at 245 ps rising (15.0 and 18.5 fF
+       falling), so a lumped switching C overstates the charge before the
+       driver's delay threshold.
+     - Each capacitance point also records the charge from the rail to the
+       delay threshold (the delay load). The ring calculator reads a stage's
+       delay at the next input's delay load and its slew at the switching C.
+       The waveform fit loads its trial stage with the chain's delay load,
+       which moved the closing segment from 0.692 to 0.816 slews on sky130
+       and from 0.583 to 0.813 slews on sg13g2. The written Liberty keeps
+       the switching C as the specification defines it.
+     - ``tests/test_measure.py`` (charge from the rail on hand loads),
+       ``tests/test_ring.py::test_delay_read_at_the_delay_load_in_both_orders``,
+       ``tests/test_waveform.py::test_chain_delays_slews_and_loads_by_hand``,
+       and the ring transient reference: before the change the periods lay
+       between -2.65 and +7.61 % on sky130 and -8.34 and +2.12 % on sg13g2,
+       with the inv_8 enable row failing; after it, between -2.14 and
+       +2.37 % and between -6.58 and +2.03 %, with 185 of 185 ring rows
+       passing (characterisation and check run of this change on eight
+       cores).

@@ -445,35 +445,49 @@ def run(job: Session) -> tuple[dict, bool]:
 
     entries = store()
     entry_key = key(job)
-    entry = entries.get(entry_key)
-    if entry is not None:
-        return entry, True
+    with spice.locked(job.folder):
+        # An entry written before the delay charges were kept is run again rather than read without them
+        entry = entries.get(entry_key)
+        if entry is not None and "delay_charges" in entry:
+            return entry, True
+        return run_session(job, entries, entry_key), False
+
+
+def run_session(job: Session, entries: cache.Store, entry_key: str) -> dict:
+    from . import session as spice
 
     kit = job.plan.kit
     log, seconds = spice.run(job.deck, job.folder, list(kit.spiceinit), kit.environment)
     values = spice.parse_values(log, job.names, f"{job.folder}/session.log")
+    slew_charges, delay_charges = charges(job)
     entry = {"cell": job.plan.cell.name, "kit": kit.name, "corner": job.plan.corner.name, "seconds": seconds,
-             "transients": job.transients, "model_loads": 1, "values": values, "charges": charges(job)}
+             "transients": job.transients, "model_loads": 1, "values": values, "charges": slew_charges,
+             "delay_charges": delay_charges}
     settled(job.plan, values)
     entries.put(entry_key, entry)
     for name in job.files:
         (job.folder / name).unlink()
-    return entry, False
+    return entry
 
 
-def charges(job: Session) -> dict:
+def charges(job: Session) -> tuple[dict, dict]:
+    """({point: {edge: F}} between the slew thresholds, the same from the rail to the delay threshold)."""
     plan, header, vdd = job.plan, job.plan.header, job.plan.corner.vdd
-    found = {}
+    window, delay = {}, {}
     for point in plan.points:
         if point.kind != "cap":
             continue
         time, volts, current, _ = measure.read_wrdata(job.folder / f"{point.name}.txt", 3)
         first, second, _, _ = pulse(plan, point)
-        found[point.name] = {}
+        window[point.name], delay[point.name] = {}, {}
         for edge, start in (("rise", first), ("fall", second)):
             lower, upper = header.slew_lower[edge] * vdd, header.slew_upper[edge] * vdd
-            found[point.name][edge] = measure.charge_capacitance(time, volts, current, lower, upper, edge, after=start - LEAD_TIME / 2)
-    return found
+            window[point.name][edge] = measure.charge_capacitance(time, volts, current, lower, upper, edge,
+                                                                  after=start - LEAD_TIME / 2)
+            rail = 0.0 if edge == "rise" else vdd
+            delay[point.name][edge] = measure.charge_from_rail(time, volts, current, start, rail,
+                                                               header.input_threshold[edge] * vdd, edge)
+    return window, delay
 
 
 def settled(plan: Plan, values: dict) -> None:

@@ -96,10 +96,11 @@ def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=No
 
 def table(comparisons: list) -> list[str]:
     unit = comparisons[0].unit if comparisons else "fF"
-    lines = [f"{'ref':<6}{'cell':<26}{'pin':<5}{'n/p':<5}{'state':<16}{'edge':<6}{'role':<18}"
+    width = max([26, *(len(item.cell) + 2 for item in comparisons)])
+    lines = [f"{'ref':<6}{'cell':<{width}}{'pin':<5}{'n/p':<5}{'state':<16}{'edge':<6}{'role':<18}"
              f"{'project ' + unit:>11}{'reference ' + unit:>13}{'error %':>9}{'bound ' + unit:>10}  result"]
     for item in comparisons:
-        lines.append(f"{item.reference:<6}{item.cell:<26}{item.pin:<5}{item.position:<5}{item.state:<16}{item.edge:<6}"
+        lines.append(f"{item.reference:<6}{item.cell:<{width}}{item.pin:<5}{item.position:<5}{item.state:<16}{item.edge:<6}"
                      f"{item.role:<18}{item.project * item.scale:>11.4f}{item.value * item.scale:>13.4f}"
                      f"{item.error_pct:>9.2f}{item.allowed * item.scale:>10.4f}  {verdict(item)}")
     return lines
@@ -160,7 +161,7 @@ def write_csv(comparisons: list, path: Path) -> Path:
              "state": item.state, "edge": item.edge, "role": item.role, "unit": item.unit,
              "project": item.project * item.scale, "reference_value": item.value * item.scale,
              "error_pct": item.error_pct, "allowed": item.allowed * item.scale, "gated": item.gated,
-             "passed": item.passed, "note": item.note} for item in comparisons]
+             "passed": item.passed, "note": item.note, "seconds": item.seconds} for item in comparisons]
     with files.atomic(path) as temporary:
         pd.DataFrame(rows).to_csv(temporary, index=False, float_format="%.6g")
     return path

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -97,10 +98,11 @@ def check_references(arguments) -> int:
     chosen = tuple(arguments.reference or check.REFERENCES)
     rings = []
     if "ring" in chosen:
-        rings = [req for req in transient.read_list(Path(arguments.rings))
+        lists = arguments.rings or [str(transient.LIST_FOLDER / "all.txt")]
+        rings = [req for path in lists for req in transient.read_list(Path(path))
                  if req.kit in names and (not arguments.cell or req.stage[0] in arguments.cell)]
         if not rings:
-            raise OpalError(f"{arguments.rings} lists no ring of the chosen kits and cells")
+            raise OpalError(f"{', '.join(lists)} list no ring of the chosen kits and cells")
     comparisons, failures = check.run(cells, chosen, arguments.jobs, rings=rings)
     return check.summary(comparisons, failures, check.expected(cells, chosen, rings), characterise.BUILD / "check")
 
@@ -229,8 +231,9 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--kit", help=f"one of {', '.join(kits.KITS)}; both by default")
     command.add_argument("--cell", action="append", help="cell name; may repeat")
     command.add_argument("--reference", action="append", choices=check.REFERENCES, help=f"one of {', '.join(check.REFERENCES)}; every one by default")
-    command.add_argument("--rings", default=str(transient.LIST_FOLDER / "all.txt"),
-                         help="the ring list that the ring reference judges; every ring of both kits by default")
+    command.add_argument("--rings", action="append",
+                         help="a ring list that the ring reference judges; may repeat; every ring of both kits "
+                              "(opal_ring/rings/all.txt) by default")
     command.add_argument("--jobs", type=int, help="cells and rings at once; the core count by default")
     command.set_defaults(handler=check_references)
 
@@ -302,6 +305,10 @@ def main(argv=None) -> int:
     except KeyboardInterrupt:
         print("opal-ring: stopped; finished sessions are cached and no half file was written", file=sys.stderr)
         return 130
+    except BrokenPipeError:
+        # A reader such as head closed the pipe, so the rest of the report goes nowhere
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        return 141
 
 
 if __name__ == "__main__":

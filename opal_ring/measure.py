@@ -73,6 +73,17 @@ def crossing(time: np.ndarray, volts: np.ndarray, level: float, edge: str, after
 # Charge capacitance
 # ----------------------------------------------------------------------
 
+def delivered(time: np.ndarray, current: np.ndarray, start: float, stop: float) -> float:
+    """Charge that a source delivers between two times, by the trapezoid rule.
+
+    ngspice reports the current into the source's + terminal, so the charge that it delivers is the negative
+    integral.
+    """
+    flow = -current
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (flow[1:] + flow[:-1]) * np.diff(time))))
+    return float(np.interp(stop, time, charge) - np.interp(start, time, charge))
+
+
 def charge_capacitance(time: np.ndarray, volts: np.ndarray, current: np.ndarray, lower: float, upper: float,
                        edge: str, after: float = -math.inf) -> float:
     """Capacitance in farads seen by the ideal source that drives a pin between two voltages."""
@@ -92,15 +103,35 @@ def charge_capacitance(time: np.ndarray, volts: np.ndarray, current: np.ndarray,
     start = crossing(time, volts, first, edge, after)
     stop = crossing(time, volts, last, edge, start)
 
-    # ngspice reports the current into the source's + terminal, so the charge that it delivers is the negative integral
-    delivered = -current
-    charge = np.concatenate(([0.0], np.cumsum(0.5 * (delivered[1:] + delivered[:-1]) * np.diff(time))))
-    moved = float(np.interp(stop, time, charge) - np.interp(start, time, charge))
-
-    capacitance = moved / (last - first)
+    capacitance = delivered(time, current, start, stop) / (last - first)
     if not math.isfinite(capacitance) or capacitance <= 0.0:
         raise OpalError(f"{edge} charge capacitance between {lower:.6g} V and {upper:.6g} V is "
                         f"{capacitance:.6g} F, which is not a positive number (wrong edge or current sign?)")
+    return capacitance
+
+
+def charge_from_rail(time: np.ndarray, volts: np.ndarray, current: np.ndarray, start: float, rail: float,
+                     level: float, edge: str) -> float:
+    """Capacitance that the source sees from START, where the edge leaves RAIL, until it crosses LEVEL.
+
+    This is the charge that the next stage takes before its driver reaches the delay threshold, so a
+    lumped capacitor of this value delays that driver as the real input does.
+    """
+    _check_edge(edge)
+    time, volts = _check_waveform(time, volts)
+    _, current = _check_waveform(time, current, "current")
+    if not all(math.isfinite(value) for value in (start, rail, level)):
+        raise OpalError(f"charge from {rail} V at {start} s to {level} V is not finite")
+    if (level - rail) * (1 if edge == "rise" else -1) <= 0:
+        raise OpalError(f"a {edge} edge from {rail:.6g} V does not move towards {level:.6g} V")
+    if not time[0] <= start <= time[-1]:
+        raise OpalError(f"the edge start {start:.6g} s lies outside the waveform")
+    stop = crossing(time, volts, level, edge, start)
+
+    capacitance = delivered(time, current, start, stop) / (level - rail)
+    if not math.isfinite(capacitance) or capacitance <= 0.0:
+        raise OpalError(f"{edge} charge capacitance from the rail to {level:.6g} V is {capacitance:.6g} F, "
+                        "which is not a positive number")
     return capacitance
 
 

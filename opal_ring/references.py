@@ -47,6 +47,7 @@ class Comparison:
     gated: bool = True
     note: str = ""
     unit: str = "fF"
+    seconds: float = 0.0      # simulation time behind the reference's figure, where one run gives it
 
     @property
     def scale(self) -> float:
@@ -111,12 +112,13 @@ def run_cached(deck: str, plan: Plan, folder: Path, names: list[str], files: tup
 
     kit = plan.kit
     key, entries = characterise.deck_key(deck, kit, folder), characterise.store()
-    entry = entries.get(key)
-    if entry is None:
-        log, seconds = spice.run(deck, folder, list(kit.spiceinit), kit.environment)
-        entry = {"values": spice.parse_values(log, names, f"{folder}/session.log"), "seconds": seconds,
-                 "files": {name: measure.read_wrdata(folder / name, columns).tolist() for name in files}}
-        entries.put(key, entry)
+    with spice.locked(folder):
+        entry = entries.get(key)
+        if entry is None:
+            log, seconds = spice.run(deck, folder, list(kit.spiceinit), kit.environment)
+            entry = {"values": spice.parse_values(log, names, f"{folder}/session.log"), "seconds": seconds,
+                     "files": {name: measure.read_wrdata(folder / name, columns).tolist() for name in files}}
+            entries.put(key, entry)
     return entry
 
 

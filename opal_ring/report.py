@@ -262,6 +262,7 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
     lines += comparison_section(build, run, ci, baseline)
     lines += references_section(build)
     lines += settle_section(build)
+    lines += ring_section(build)
     return "\n".join(lines) + "\n"
 
 
@@ -271,9 +272,11 @@ def waveform_section() -> list[str]:
              "from opal_ring/waveforms/KIT.csv, which `opal-ring waveform` writes. It is the mean of the rising and "
              "the falling output edge of the fifth of nine enable gates (driven on A, B at 1) up to 0.8 of swing, "
              "closed by a straight segment to the rail. The segment's length is fitted by bisection so that one "
-             "enable gate driven by the waveform at the chain's input slews, and loaded by the switching C that "
-             "the chain's sixth stage takes between the slew thresholds, has the chain stage's mean of rise and "
-             "fall delay within 0.5 %. The figures below are those of the generated file of each kit.", ""]
+             "enable gate driven by the waveform at the chain's input slews has the chain stage's mean of rise and "
+             "fall delay within 0.5 %. That gate is loaded as the ring calculator loads a stage for its delay, by "
+             "the charge that the chain's sixth stage takes from the rail to the delay threshold (the delay load). "
+             "The window load is the same input's charge between the slew thresholds, its switching C. The "
+             "figures below are those of the generated file of each kit.", ""]
     rows = []
     for name in kits.KITS:
         facts = driver.load(name).facts
@@ -283,7 +286,10 @@ def waveform_section() -> list[str]:
                                                        f"{float(facts['chain_delay_fall_ps']):.2f}",
                          "chain slew rise / fall ps": f"{float(facts['chain_slew_rise_ps']):.2f} / "
                                                       f"{float(facts['chain_slew_fall_ps']):.2f}",
-                         "load rise / fall fF": f"{float(facts['load_rise_ff']):.3f} / {float(facts['load_fall_ff']):.3f}",
+                         "window load rise / fall fF": f"{float(facts['load_rise_ff']):.3f} / "
+                                                       f"{float(facts['load_fall_ff']):.3f}",
+                         "delay load rise / fall fF": f"{float(facts['delay_load_rise_ff']):.3f} / "
+                                                      f"{float(facts['delay_load_fall_ff']):.3f}",
                          "segment slews": f"{float(facts['segment_slews']):.4f}",
                          "stage against chain %": f"{float(facts['stage_error_pct']):+.3f}",
                          "trial runs": facts["trials"]})
@@ -300,6 +306,48 @@ def comparison_section(build: Path, run: str, ci: tuple | None, baseline: Path) 
              f"{before_run}, driven by an ideal ramp. Each self-loaded slew error is the written figure against the "
              "bench's slew, and the median is that of the absolute errors.", ""]
     return lines + markdown(side_by_side(before, after))
+
+
+def ring_section(build: Path) -> list[str]:
+    path = build / "check" / "comparisons.csv"
+    found = pd.read_csv(path)
+    rings = found[found["reference"] == "ring"]
+    lines = ["", "## 9 Rings", "",
+             "Each ring below was run by the ring transient reference of `opal-ring check --spice` and set against "
+             "the ring calculator's default load model. The period is bounded at 10 %, the rise plus fall delay of "
+             "the stages of the cell under test (their mean) and of the enable gate at 10 %, and the mean rise and "
+             "the mean fall delay of the stages on their own at 20 %. Every stage's input and stack position was "
+             "traced from the simulated deck. The seconds are those of one ngspice run on one core.", ""]
+    if rings.empty:
+        return lines + ["This run held no ring transient."]
+    rows = []
+    for (kit, name), group in rings.groupby(["kit", "cell"], sort=False):
+        role = {(row.role, row.edge): row for row in group.itertuples(index=False)}
+        period = role[("period", "-")]
+        rows.append({"kit": kit, "ring": name, "n/p": period.position, "state": period.state,
+                     "calculated ps": f"{period.project:.1f}", "transient ps": f"{period.reference_value:.1f}",
+                     "period error %": f"{period.error_pct:+.2f}",
+                     "stage rise+fall %": f"{role[('stage rise+fall', '-')].error_pct:+.2f}",
+                     "enable rise+fall %": f"{role[('enable rise+fall', '-')].error_pct:+.2f}",
+                     "rise %": f"{role[('stage edge', 'rise')].error_pct:+.2f}",
+                     "fall %": f"{role[('stage edge', 'fall')].error_pct:+.2f}",
+                     "result": "pass" if group["passed"].all() else "FAIL", "s": f"{period.seconds:.0f}"})
+    lines += markdown(pd.DataFrame(rows))
+    seconds = rings[rings["role"] == "period"].groupby("kit", sort=False)["seconds"].sum()
+    lines += ["", "The ring transients took " + ", ".join(f"{value / 60:.1f} core-minutes on {kit}"
+                                                         for kit, value in seconds.items())
+              + f", {seconds.sum() / 60:.1f} in all."]
+    from . import transient
+
+    whole = transient.read_list(transient.LIST_FOLDER / "all.txt")
+    missing = [f"{req.kit} {transient.label(req)}" for req in whole
+               if not ((rings["kit"] == req.kit) & (rings["cell"] == transient.label(req))).any()]
+    if missing:
+        lines[-1] += (f" This run left out {len(missing)} of the {len(whole)} rings of the ring list: "
+                      + ", ".join(missing) + ".")
+    else:
+        lines[-1] += f" This run holds every one of the {len(whole)} rings of the ring list."
+    return lines
 
 
 def settle_section(build: Path) -> list[str]:

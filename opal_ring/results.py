@@ -42,6 +42,7 @@ class CellResults:
     caps: dict                      # (pin, state, edge) -> (slews, farads) of the capacitance points
     slow: dict                      # (pin, state, edge) -> farads at the slow edge
     pins: dict                      # pin -> PinFigures
+    delay_caps: dict = dataclasses.field(default_factory=dict)   # as caps, from the rail to the delay threshold
 
     def ring_arc(self, pin: str) -> Arc:
         state = self.pins[pin].ring_state
@@ -90,9 +91,23 @@ def capacitances(plan: Plan, charges: dict) -> tuple[dict, dict]:
     return {key: np.array(sorted(pairs)).T for key, pairs in caps.items()}, slow
 
 
+def delay_capacitances(plan: Plan, entry: dict) -> dict:
+    """(pin, state, edge) -> (slews, farads) of the charge from the rail to the delay threshold."""
+    if "delay_charges" not in entry:
+        raise OpalError(f"{plan.label}: the session entry holds no delay charges; run opal-ring caps again")
+    found = {}
+    for point in plan.points:
+        if point.kind != "cap" or point.slew == SLOW_SLEW:
+            continue
+        for edge in ("rise", "fall"):
+            found.setdefault((point.pin, point.state, edge), []).append((point.slew, entry["delay_charges"][point.name][edge]))
+    return {key: np.array(sorted(pairs)).T for key, pairs in found.items()}
+
+
 def assemble(plan: Plan, entry: dict) -> CellResults:
     arc_tables = tables(plan, entry["values"])
     caps, slow = capacitances(plan, entry["charges"])
+    delay_caps = delay_capacitances(plan, entry)
 
     def curve(pin, state, edge):
         slews, values = caps[(pin, state, edge)]
@@ -133,7 +148,7 @@ def assemble(plan: Plan, entry: dict) -> CellResults:
             miller[edge] = figures.miller_part(switching[edge], held[edge])
         pins[pin] = PinFigures(pin, plan.positions[pin], ring, slews, switching, held, held_state, miller,
                                liberty["rise"], liberty["fall"])
-    return CellResults(plan, entry, arc_tables, caps, slow, pins)
+    return CellResults(plan, entry, arc_tables, caps, slow, pins, delay_caps)
 
 
 # ----------------------------------------------------------------------
@@ -157,6 +172,11 @@ def rows(results: CellResults) -> list[dict]:
         found.append({"kind": f"{role}_capacitance_slow", "pin": pin, "state": logic.state_text(state), "edge": edge,
                       "slew_ps": SLOW_SLEW * 1e12, "load_ff": "",
                       "value": results.slow[(pin, state, edge)] * 1e15, "unit": "fF"})
+    for (pin, state, edge), (slews, values) in results.delay_caps.items():
+        role = "switching" if state in plan.states[pin].sensitizing else "held"
+        for slew, value in zip(slews, values):
+            found.append({"kind": f"{role}_delay_capacitance", "pin": pin, "state": logic.state_text(state),
+                          "edge": edge, "slew_ps": slew * 1e12, "load_ff": "", "value": value * 1e15, "unit": "fF"})
     for pin, figure in results.pins.items():
         for edge in ("rise", "fall"):
             common = {"pin": pin, "state": logic.state_text(figure.ring_state), "edge": edge,

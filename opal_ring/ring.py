@@ -30,14 +30,26 @@ EDGES           = ("rise", "fall")
 
 @dataclasses.dataclass(frozen=True)
 class StageModel:
-    """One inverting stage: its tables, and the capacitance that its input shows the node driving it."""
+    """One inverting stage: its tables, and the capacitance that its input shows the node driving it.
+
+    The driver's slew is read at the charge that the input takes between the slew thresholds, and its delay at
+    the charge that the input takes from the rail to the delay threshold, each as a lumped capacitor.
+    """
     role: str                                  # "enable" or "stage"
     cell: str
     pin: str
     position: dict                             # {"n": int, "p": int}
     state: State
     tables: dict                               # cell_rise, cell_fall, rise_transition, fall_transition
-    capacitance: Callable[[str, float], float] # (node edge, node slew) -> F
+    capacitance: Callable[[str, float], float] # (node edge, node slew) -> F, for the slew
+    delay_capacitance: Callable[[str, float], float] | None = None   # the same for the delay; capacitance if None
+
+    def load(self, purpose: str, edge: str, slew: float) -> float:
+        chosen = self.delay_capacitance if purpose == "delay" and self.delay_capacitance else self.capacitance
+        farads = chosen(edge, slew)
+        if not (math.isfinite(farads) and farads > 0):
+            raise OpalError(f"{self.cell} {self.pin} shows a {edge} {purpose} capacitance of {farads!r} F")
+        return farads
 
 
 @dataclasses.dataclass(frozen=True)
@@ -47,7 +59,8 @@ class StageFigures:
     pin: str
     position: dict
     state: State
-    load: dict                # output edge -> F
+    load: dict                # output edge -> F, the slew's load
+    delay_load: dict          # output edge -> F, the delay's load
     input_slew: dict          # input node edge -> s
     output_slew: dict         # output edge -> s
     delay: dict               # output edge -> s
@@ -110,12 +123,8 @@ def solve(stages: list[StageModel], kit: str = "", corner: str = "", caps: str =
         raise OpalError(f"a ring needs an odd count of at least 3 stages, not {count}")
     slews = [{edge: START_SLEW for edge in EDGES} for _ in stages]
 
-    def load(k: int, edge: str) -> float:
-        farads = stages[(k + 1) % count].capacitance(edge, slews[k][edge])
-        if not (math.isfinite(farads) and farads > 0):
-            raise OpalError(f"stage {k + 1} ({stages[(k + 1) % count].cell} {stages[(k + 1) % count].pin}) shows a "
-                            f"{edge} capacitance of {farads!r} F")
-        return farads
+    def load(k: int, edge: str, purpose: str = "slew") -> float:
+        return stages[(k + 1) % count].load(purpose, edge, slews[k][edge])
 
     for number in range(1, passes + 1):
         moved = 0.0
@@ -138,13 +147,14 @@ def solve(stages: list[StageModel], kit: str = "", corner: str = "", caps: str =
     for k, stage in enumerate(stages):
         before = slews[k - 1]
         loads = {edge: load(k, edge) for edge in EDGES}
+        delay_loads = {edge: load(k, edge, "delay") for edge in EDGES}
         delay, outside = {}, False
         for edge, input_edge in (("fall", "rise"), ("rise", "fall")):
-            delay[edge], extrapolated = stage.tables[f"cell_{edge}"].lookup(before[input_edge], loads[edge])
+            delay[edge], extrapolated = stage.tables[f"cell_{edge}"].lookup(before[input_edge], delay_loads[edge])
             _, slewed = stage.tables[f"{edge}_transition"].lookup(before[input_edge], loads[edge])
             outside = outside or extrapolated or slewed
         figures.append(StageFigures(stage.role, stage.cell, stage.pin, stage.position, stage.state, loads,
-                                    dict(before), dict(slews[k]), delay, outside))
+                                    delay_loads, dict(before), dict(slews[k]), delay, outside))
     return Ring(kit, corner, caps, tuple(figures), number)
 
 
@@ -269,17 +279,24 @@ def models(req: Request, results: dict) -> list[StageModel]:
         if arc is None:
             raise OpalError(f"{cell} {pin}: {logic.state_text(state)} has no arc in the session")
         return StageModel(role, cell, pin, found.plan.positions[pin], state, found.tables[arc],
-                          capacitance(req.caps, found, pin, state, kit, corner))
+                          capacitance(req.caps, found, pin, state, kit, corner),
+                          capacitance(req.caps, found, pin, state, kit, corner, "delay"))
 
     cell, pin, state = req.stage
     gate, gate_pin = req.enable
     return [model("enable", gate, gate_pin, None)] + [model("stage", cell, pin, state) for _ in range(req.stages - 1)]
 
 
-def capacitance(mode: str, found, pin: str, state: State, kit: kits.Kit, corner: kits.Corner) -> Callable:
-    """(edge, slew) -> F that PIN shows the node driving it, in the load model MODE."""
+def capacitance(mode: str, found, pin: str, state: State, kit: kits.Kit, corner: kits.Corner,
+                purpose: str = "slew") -> Callable:
+    """(edge, slew) -> F that PIN shows the node driving it, in the load model MODE, for the slew or the delay.
+
+    Only the measured model tells the two apart. The Liberty and the kit's library hold one figure an edge,
+    which OpenSTA and today's flow take for both.
+    """
     if mode == "measured":
-        curves = {edge: found.caps[(pin, state, edge)] for edge in EDGES}
+        source = found.delay_caps if purpose == "delay" else found.caps
+        curves = {edge: source[(pin, state, edge)] for edge in EDGES}
         return lambda edge, slew: nldm.smooth_in_log(*curves[edge], slew)[0]
     if mode == "liberty":
         figure = found.pins[pin]
@@ -306,13 +323,17 @@ def text(ring: Ring, req: Request) -> str:
              f"settled in {ring.passes} passes",
              "",
              f"{'stage':>5}  {'cell':<26}{'pin':<5}{'n/p':<5}{'state':<16}"
-             f"{'load r fF':>10}{'load f fF':>10}{'in r ps':>9}{'in f ps':>9}{'d r ps':>9}{'d f ps':>9}"]
+             f"{'load r fF':>10}{'load f fF':>10}{'dload r':>9}{'dload f':>9}{'in r ps':>9}{'in f ps':>9}"
+             f"{'d r ps':>9}{'d f ps':>9}"]
     for number, stage in enumerate(ring.stages):
         lines.append(f"{number:>5}  {stage.cell:<26}{stage.pin:<5}{position(stage.position):<5}"
                      f"{logic.state_text(stage.state):<16}{stage.load['rise'] * 1e15:>10.3f}{stage.load['fall'] * 1e15:>10.3f}"
+                     f"{stage.delay_load['rise'] * 1e15:>9.3f}{stage.delay_load['fall'] * 1e15:>9.3f}"
                      f"{stage.input_slew['rise'] * 1e12:>9.2f}{stage.input_slew['fall'] * 1e12:>9.2f}"
                      f"{stage.delay['rise'] * 1e12:>9.2f}{stage.delay['fall'] * 1e12:>9.2f}"
                      f"{'  extrapolated' if stage.extrapolated else ''}")
+    lines.append("load is the next input's charge between the slew thresholds, which sets the slew; dload its charge "
+                 "from the rail to the delay threshold, which sets the delay.")
     if ring.extrapolated:
         lines.append("A flagged stage was read outside its table's grid, by linear extrapolation as OpenSTA does.")
     return "\n".join(lines)
@@ -329,7 +350,8 @@ def as_json(ring: Ring, req: Request) -> dict:
         "period_s": ring.period, "frequency_hz": ring.frequency, "stage_delay_s": ring.mean(),
         "enable_share": ring.enable_share, "passes": ring.passes, "extrapolated": ring.extrapolated,
         "table": [{"role": stage.role, "cell": stage.cell, "pin": stage.pin, "position": stage.position,
-                   "state": logic.state_text(stage.state), "load_f": stage.load, "input_slew_s": stage.input_slew,
+                   "state": logic.state_text(stage.state), "load_f": stage.load, "delay_load_f": stage.delay_load,
+                   "input_slew_s": stage.input_slew,
                    "output_slew_s": stage.output_slew, "delay_s": stage.delay, "extrapolated": stage.extrapolated}
                   for stage in ring.stages],
     }

@@ -2,6 +2,8 @@
 # session.py    One ngspice session: run, log and printed values
 # ----------------------------------------------------------------------
 
+import contextlib
+import fcntl
 import math
 import os
 import re
@@ -62,6 +64,23 @@ def parse_values(log: str, expected: list[str], source: str = "session log") -> 
 # ----------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------
+
+@contextlib.contextmanager
+def locked(folder: Path):
+    """Hold the run folder against another process that would run the same session in it.
+
+    Two commands may want the same session at once (ring while caps runs); the second waits and then finds
+    the first one's entry in the cache instead of emptying the folder under it.
+    """
+    folder = Path(folder)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    with open(folder.with_name(f".{folder.name}.lock"), "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
 
 def prepare(folder: Path, spiceinit: list[str]) -> None:
     if folder.exists():

@@ -228,14 +228,15 @@ def simulate(req: ring.Request, found: dict, period: float) -> tuple[Measured, s
         text = deck(req, found, period, length)
         folder = run_folder(req)
         key, entries = characterise.deck_key(text, kit, folder), characterise.store()
-        entry = entries.get(key)
-        if entry is None:
-            log, seconds = spice.run(text, folder, list(kit.spiceinit), kit.environment)
-            spice.parse_values(log, [], f"{folder}/session.log")
-            columns = measure.read_wrdata(folder / "ring.txt", req.stages)
-            entry = {"nodes": node_crossings(columns, plan.corner.vdd, plan.header), "seconds": seconds}
-            entries.put(key, entry)
-            (folder / "ring.txt").unlink()
+        with spice.locked(folder):
+            entry = entries.get(key)
+            if entry is None:
+                log, seconds = spice.run(text, folder, list(kit.spiceinit), kit.environment)
+                spice.parse_values(log, [], f"{folder}/session.log")
+                columns = measure.read_wrdata(folder / "ring.txt", req.stages)
+                entry = {"nodes": node_crossings(columns, plan.corner.vdd, plan.header), "seconds": seconds}
+                entries.put(key, entry)
+                (folder / "ring.txt").unlink()
         try:
             return average(entry["nodes"], entry["seconds"]), text
         except TooFewCycles:
@@ -259,7 +260,10 @@ ROWS_PER_RING   = 5
 
 
 def read_list(path: Path) -> list[ring.Request]:
-    """Rings of a list file: KIT CELL:PIN [SIDE], at 13 stages with the kit's enable gate."""
+    """Rings of a list file, one a line: KIT CELL:PIN [SIDE] [enable=CELL[:PIN]] [stages=N].
+
+    A ring has 13 stages and the kit's nand2_1 as enable gate unless the line says otherwise.
+    """
     if not path.is_file():
         raise OpalError(f"{path} is missing")
     found, names = [], set()
@@ -268,14 +272,22 @@ def read_list(path: Path) -> list[ring.Request]:
         if not text:
             continue
         parts = text.split()
-        if len(parts) not in (2, 3):
-            raise OpalError(f"{path}:{number}: a ring is KIT CELL:PIN [SIDE], not {text!r}")
+        options = dict(part.split("=", 1) for part in parts[2:] if part.startswith(("enable=", "stages=")))
+        rest = [part for part in parts[2:] if not part.startswith(("enable=", "stages="))]
+        if len(parts) < 2 or len(rest) > 1:
+            raise OpalError(f"{path}:{number}: a ring is KIT CELL:PIN [SIDE] [enable=CELL[:PIN]] [stages=N], "
+                            f"not {text!r}")
         try:
-            req = ring.request(parts[0], parts[1], RING_STAGES, side=parts[2] if len(parts) == 3 else None)
+            stages = int(options.get("stages", RING_STAGES))
+        except ValueError:
+            raise OpalError(f"{path}:{number}: stages={options['stages']} is not a whole number") from None
+        try:
+            req = ring.request(parts[0], parts[1], stages, enable=options.get("enable"),
+                               side=rest[0] if rest else None)
         except OpalError as error:
             raise OpalError(f"{path}:{number}: {error}") from None
         if req.name in names:
-            raise OpalError(f"{path}:{number}: {parts[1]} stands twice")
+            raise OpalError(f"{path}:{number}: {text} stands twice")
         names.add(req.name)
         found.append(req)
     if not found:
@@ -284,8 +296,14 @@ def read_list(path: Path) -> list[ring.Request]:
 
 
 def label(req: ring.Request) -> str:
+    """CELL:PIN, with the side levels, a length other than 13 and an enable gate other than the kit's, where given."""
     cell, pin, state = req.stage
-    return f"{cell}:{pin}" + (f" {logic.state_text(state)}" if state else "")
+    text = f"{cell}:{pin}" + (f" {logic.state_text(state)}" if state else "")
+    if req.stages != RING_STAGES:
+        text += f" stages={req.stages}"
+    if req.enable[0] != kits.kit(req.kit).enable:
+        text += f" enable={req.enable[0]}:{req.enable[1]}"
+    return text
 
 
 def ring_reference(req: ring.Request) -> list:
@@ -306,7 +324,8 @@ def ring_reference(req: ring.Request) -> list:
              measured.delay[0]["rise"] + measured.delay[0]["fall"], STAGE_BOUND_PCT),
             ("stage edge", "rise", solved.mean("rise"), measured.mean("rise"), EDGE_BOUND_PCT),
             ("stage edge", "fall", solved.mean("fall"), measured.mean("fall"), EDGE_BOUND_PCT)]
-    note = f"{measured.cycles} cycles, {measured.seconds:.0f} s"
+    note = f"{measured.cycles} cycles"
     return [Comparison(kit=req.kit, reference="ring", cell=label(req), pin=pin, position=where, state=state, edge=edge,
-                       role=role, project=project, value=value, bound_pct=bound, bound_abs=0.0, note=note, unit="ps")
+                       role=role, project=project, value=value, bound_pct=bound, bound_abs=0.0, note=note, unit="ps",
+                       seconds=measured.seconds)
             for role, edge, project, value, bound in rows]

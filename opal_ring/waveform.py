@@ -37,6 +37,7 @@ class Chain:
     delay: dict               # output edge -> delay, s
     output_slew: dict         # output edge -> slew, s
     load: dict                # output edge -> switching C of the next stage's input, F
+    delay_load: dict          # output edge -> the next input's charge from the rail to the delay threshold, F
 
     @property
     def mean_delay(self) -> float:
@@ -87,7 +88,7 @@ def read_chain(plan: characterise.Plan, columns: np.ndarray, split: float) -> Ch
     header, vdd = plan.header, plan.corner.vdd
     time, before, after, sensed = columns
     windows = {"fall": time < split, "rise": time >= split}       # the read stage's output edge in each half
-    edges, input_slew, delay, output_slew, load = {}, {}, {}, {}, {}
+    edges, input_slew, delay, output_slew, load, delay_load = {}, {}, {}, {}, {}, {}
     for edge, inside in windows.items():
         in_edge = "rise" if edge == "fall" else "fall"
         t, v_in, v_out, current = time[inside], before[inside], after[inside], sensed[inside]
@@ -99,7 +100,14 @@ def read_chain(plan: characterise.Plan, columns: np.ndarray, split: float) -> Ch
         lower, upper = header.slew_lower[edge] * vdd, header.slew_upper[edge] * vdd
         load[edge] = measure.charge_capacitance(t, v_out, -current, lower, upper, edge)
         edges[edge] = driver.normalise(t, v_out, vdd, header, edge)
-    return Chain(edges["rise"], edges["fall"], input_slew, delay, output_slew, load)
+
+        # The node leaves its rail where its normalised edge starts, after the dip
+        middle = measure.crossing(t, v_out, header.input_threshold[edge] * vdd, edge)
+        start = middle + edges[edge][0] * output_slew[edge]
+        rail = 0.0 if edge == "rise" else vdd
+        delay_load[edge] = measure.charge_from_rail(t, v_out, -current, start, rail,
+                                                    header.input_threshold[edge] * vdd, edge)
+    return Chain(edges["rise"], edges["fall"], input_slew, delay, output_slew, load, delay_load)
 
 
 def edge_slew(time, volts, vdd: float, header, edge: str) -> float:
@@ -121,7 +129,11 @@ def run_chain(plan: characterise.Plan) -> Chain:
 # ----------------------------------------------------------------------
 
 def stage_deck(plan: characterise.Plan, chain: Chain, waveform: driver.Waveform) -> tuple[str, list[str]]:
-    """One enable gate for each input edge, driven by WAVEFORM at the chain's input slew into the chain's load."""
+    """One enable gate for each input edge, driven by WAVEFORM at the chain's input slew.
+
+    Its load is the charge that the chain's next input takes from the rail to the delay threshold, as a lumped
+    capacitor, which is how the ring calculator loads a stage for its delay.
+    """
     vdd, header, output = plan.corner.vdd, plan.header, plan.cell.outputs[0]
     pin, side = ring_pin(plan)
     start, lines, measures, names, stop = characterise.LEAD_TIME, [], [], [], 0.0
@@ -133,7 +145,7 @@ def stage_deck(plan: characterise.Plan, chain: Chain, waveform: driver.Waveform)
         rail = 0.0 if in_edge == "rise" else vdd
         lines.append(f"v{tag}__in {tag}__in 0 pwl(0 {rail:g} {driver.pwl(points)})")
         nets = {name: f"side__{name.lower()}" for name in side} | {pin: f"{tag}__in", output: f"{tag}__out"}
-        lines += [instance(plan, f"x{tag}", nets), f"c{tag} {tag}__out 0 {chain.load[out_edge]:.6e}"]
+        lines += [instance(plan, f"x{tag}", nets), f"c{tag} {tag}__out 0 {chain.delay_load[out_edge]:.6e}"]
         trig, targ = header.input_threshold[in_edge] * vdd, header.output_threshold[out_edge] * vdd
         measures.append(f"meas tran delay_{tag} trig v({tag}__in) val={trig:.6g} {in_edge}=1 "
                         f"targ v({tag}__out) val={targ:.6g} {out_edge}=1")
@@ -190,6 +202,8 @@ def fit(kit_name: str, progress=print) -> driver.Waveform:
         "chain_slew_fall_ps": f"{chain.output_slew['fall'] * 1e12:.4f}",
         "load_rise_ff": f"{chain.load['rise'] * 1e15:.4f}",
         "load_fall_ff": f"{chain.load['fall'] * 1e15:.4f}",
+        "delay_load_rise_ff": f"{chain.delay_load['rise'] * 1e15:.4f}",
+        "delay_load_fall_ff": f"{chain.delay_load['fall'] * 1e15:.4f}",
     }
     return driver.measured(chain.rise, chain.fall, segment, facts)
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from opal_ring.errors import OpalError
-from opal_ring.measure import charge_capacitance, crossing, read_wrdata
+from opal_ring.measure import charge_capacitance, charge_from_rail, crossing, read_wrdata
 
 
 def near(expected, rel=1e-9):
@@ -123,6 +123,46 @@ def test_charge_capacitance_rejects_garbled_input():
         charge_capacitance(RAMP_TIME, RAMP_UP, np.where(RAMP_UP == 1.0, math.nan, current), 0.3, 1.7, "rise")
     with pytest.raises(OpalError, match="no rise crossing"):
         charge_capacitance(RAMP_TIME, RAMP_UP, current, 0.3, 2.5, "rise")
+
+
+# ----------------------------------------------------------------------
+# Charge from the rail
+# ----------------------------------------------------------------------
+
+def test_charge_from_rail_of_a_linear_load():
+    # 2 fF from 0 V at 0 ps to the 1 V threshold at 2 ps
+    value = charge_from_rail(RAMP_TIME, RAMP_UP, np.full(5, SOURCE), 0.0, 0.0, 1.0, "rise")
+    assert value == near(LOAD, 1e-12)
+
+
+def test_charge_from_rail_weighs_the_charge_before_the_threshold():
+    # Load of (1 + v) x 2 fF: from 0 V to 1 V it averages 3 fF, where 0.5 V to 1.5 V gives 4 fF
+    time = np.linspace(0.0, 4e-12, 401)
+    volts = time * 0.5e12
+    current = SOURCE * (1.0 + volts)
+    assert charge_from_rail(time, volts, current, 0.0, 0.0, 1.0, "rise") == near(1.5 * LOAD, 1e-6)
+
+
+def test_charge_from_rail_falling():
+    falling = 2.0 - RAMP_UP
+    assert charge_from_rail(RAMP_TIME, falling, np.full(5, -SOURCE), 0.0, 2.0, 1.0, "fall") == near(LOAD, 1e-12)
+
+
+@pytest.mark.parametrize("start, rail, level, edge, message", [
+    (0.0, 0.0, 1.0, "fall", "does not move towards"),
+    (0.0, 1.0, 0.5, "rise", "does not move towards"),
+    (-1e-12, 0.0, 1.0, "rise", "outside the waveform"),
+    (0.0, 0.0, 2.5, "rise", "no rise crossing"),
+    (0.0, 0.0, math.nan, "rise", "not finite"),
+])
+def test_charge_from_rail_refuses_bad_windows(start, rail, level, edge, message):
+    with pytest.raises(OpalError, match=message):
+        charge_from_rail(RAMP_TIME, RAMP_UP, np.full(5, SOURCE), start, rail, level, edge)
+
+
+def test_charge_from_rail_wrong_sign_fails():
+    with pytest.raises(OpalError, match="not a positive number"):
+        charge_from_rail(RAMP_TIME, RAMP_UP, np.full(5, -SOURCE), 0.0, 0.0, 1.0, "rise")
 
 
 # ----------------------------------------------------------------------

@@ -55,8 +55,8 @@ def assemble(monkeypatch, pin: str, sensitizing: dict, holding: dict, clamped: t
 
     plan = SimpleNamespace(label="sky130 cell tt", cell=SimpleNamespace(inputs=[pin]),
                            states={pin: PinStates(pin, tuple(sensitizing), tuple(holding), "negative_unate")},
-                           positions={pin: {"n": 1, "p": 1}})
-    return results.assemble(plan, {"values": {}, "charges": {}}).pins[pin]
+                           positions={pin: {"n": 1, "p": 1}}, points=[])
+    return results.assemble(plan, {"values": {}, "charges": {}, "delay_charges": {}}).pins[pin]
 
 
 # ----------------------------------------------------------------------
@@ -121,3 +121,27 @@ def test_single_input_pin_takes_the_clamped_figure(monkeypatch):
 def test_pin_without_holding_state_or_clamp_fails(monkeypatch):
     with pytest.raises(OpalError, match="no holding state and no clamped measurement"):
         assemble(monkeypatch, "A", {(): (2.2 * FF, 2.5 * FF)}, {})
+
+
+# ----------------------------------------------------------------------
+# Delay capacitance
+# ----------------------------------------------------------------------
+
+def test_delay_capacitance_curves_per_edge_without_the_slow_point():
+    from opal_ring.characterise import SLOW_SLEW, Point
+
+    state = (("B", 1),)
+    points = [Point("c0", "cap", "A", state, 20 * PS), Point("c1", "cap", "A", state, 10 * PS),
+              Point("c2", "cap", "A", state, SLOW_SLEW), Point("a0", "arc", "A", state, 10 * PS, 1e-15)]
+    charges = {"c0": {"rise": 2.2e-15, "fall": 1.9e-15}, "c1": {"rise": 2.0e-15, "fall": 1.8e-15},
+               "c2": {"rise": 3.0e-15, "fall": 3.0e-15}}
+    plan = SimpleNamespace(label="sky130 cell tt", points=points)
+    found = results.delay_capacitances(plan, {"delay_charges": charges})
+    slews, values = found[("A", state, "rise")]
+    assert slews.tolist() == [10 * PS, 20 * PS] and values.tolist() == [2.0e-15, 2.2e-15]
+    assert found[("A", state, "fall")][1].tolist() == [1.8e-15, 1.9e-15]
+
+
+def test_entry_without_delay_charges_fails():
+    with pytest.raises(OpalError, match="no delay charges"):
+        results.delay_capacitances(SimpleNamespace(label="sky130 cell tt", points=[]), {"charges": {}})

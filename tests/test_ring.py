@@ -36,10 +36,12 @@ def constant(rise, fall):
     return lambda edge, slew: {"rise": rise, "fall": fall}[edge]
 
 
-def three(rise_ff=2.0, fall_ff=1.0, enable_offset=0.0, loads=LOADS):
+def three(rise_ff=2.0, fall_ff=1.0, enable_offset=0.0, loads=LOADS, delay=None):
     load = constant(rise_ff * FF, fall_ff * FF)
-    enable = ring.StageModel("enable", "gate", "A", {"n": 0, "p": 0}, (("B", 1),), tables(enable_offset, loads), load)
-    stage = ring.StageModel("stage", "cell", "A", {"n": 0, "p": 0}, (), tables(0.0, loads), load)
+    delay_load = constant(delay[0] * FF, delay[1] * FF) if delay else None
+    enable = ring.StageModel("enable", "gate", "A", {"n": 0, "p": 0}, (("B", 1),), tables(enable_offset, loads), load,
+                             delay_load)
+    stage = ring.StageModel("stage", "cell", "A", {"n": 0, "p": 0}, (), tables(0.0, loads), load, delay_load)
     return [enable, stage, stage]
 
 
@@ -84,6 +86,21 @@ def test_unequal_rise_and_fall_load_in_both_orders(rise_ff, fall_ff, fall_delay,
     assert found.stages[1].delay["rise"] == pytest.approx(rise_delay * PS, abs=0.01 * PS)
 
 
+@pytest.mark.parametrize("delay, fall_delay, rise_delay", [
+    # Slews as before (the slew load is unchanged); delays at the delay load: fall 5 + 0.2 R + 3 * 0.8,
+    # rise 6 + 0.1 F + 5 * 1.5
+    ((1.5, 0.8), 7.4 + 36.8 / 7, 13.5 + 17.6 / 7),
+    ((0.8, 1.5), 9.5 + 36.8 / 7, 10.0 + 17.6 / 7),
+])
+def test_delay_read_at_the_delay_load_in_both_orders(delay, fall_delay, rise_delay):
+    found = ring.solve(three(delay=delay))
+    stage = found.stages[1]
+    assert stage.output_slew["fall"] == pytest.approx(176 / 7 * PS, abs=0.02 * PS)
+    assert stage.delay["fall"] == pytest.approx(fall_delay * PS, abs=0.01 * PS)
+    assert stage.delay["rise"] == pytest.approx(rise_delay * PS, abs=0.01 * PS)
+    assert stage.delay_load == {"rise": delay[0] * FF, "fall": delay[1] * FF}
+
+
 def test_point_past_the_grid_is_flagged():
     # The rising node's 2 fF lies past a 1.5 fF grid; the planes extrapolate to the same figures
     found = ring.solve(three(loads=np.array([0.5, 1.5]) * FF))
@@ -125,14 +142,28 @@ def results():
         ("A", HELD_STATE, "rise"): (np.array([10, 20, 40]) * PS, np.array([1.1, 1.1, 1.1]) * FF),
         ("A", HELD_STATE, "fall"): (np.array([10, 20, 40]) * PS, np.array([1.2, 1.2, 1.2]) * FF),
     }
+    delay_caps = {key: (slews, values * 0.9) for key, (slews, values) in caps.items()}
     pins = {"A": SimpleNamespace(rise_capacitance=2.5 * FF, fall_capacitance=1.7 * FF)}
-    return SimpleNamespace(caps=caps, pins=pins, plan=SimpleNamespace(cell=SimpleNamespace(name="cell")))
+    return SimpleNamespace(caps=caps, delay_caps=delay_caps, pins=pins,
+                           plan=SimpleNamespace(cell=SimpleNamespace(name="cell")))
 
 
 @pytest.mark.parametrize("edge, expected", [("rise", 2.2), ("fall", 1.6)])
 def test_measured_load_is_the_switching_curve_of_the_edge(edge, expected):
     load = ring.capacitance("measured", results(), "A", RING_STATE, None, None)
     assert load(edge, 20 * PS) == pytest.approx(expected * FF, rel=1e-9)
+
+
+@pytest.mark.parametrize("edge, expected", [("rise", 0.9 * 2.2), ("fall", 0.9 * 1.6)])
+def test_measured_delay_load_is_the_delay_curve_of_the_edge(edge, expected):
+    load = ring.capacitance("measured", results(), "A", RING_STATE, None, None, "delay")
+    assert load(edge, 20 * PS) == pytest.approx(expected * FF, rel=1e-9)
+
+
+@pytest.mark.parametrize("purpose", ["slew", "delay"])
+def test_liberty_load_is_one_figure_for_slew_and_delay(purpose):
+    load = ring.capacitance("liberty", results(), "A", RING_STATE, None, None, purpose)
+    assert load("rise", 20 * PS) == 2.5 * FF
 
 
 def test_measured_load_follows_the_slew():

@@ -5,6 +5,7 @@
 import pytest
 
 from opal_ring.errors import OpalError
+from opal_ring import session
 from opal_ring.session import parse_values
 
 # Lines as ngspice-45 writes them for meas, print and a failed measurement
@@ -165,3 +166,18 @@ def test_names_differing_in_case_printed_twice_fail():
 def test_names_differing_in_case_with_one_value_fail():
     with pytest.raises(OpalError):
         parse_values(CLEAN, ["a0_d1", "A0_D1"])
+
+
+# ----------------------------------------------------------------------
+# Run folder lock
+# ----------------------------------------------------------------------
+
+def test_run_folder_is_held_while_a_session_runs(tmp_path):
+    import fcntl
+
+    folder = tmp_path / "runs" / "cell"
+    with session.locked(folder):
+        with open(tmp_path / "runs" / ".cell.lock") as other, pytest.raises(BlockingIOError):
+            fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    with open(tmp_path / "runs" / ".cell.lock") as other:
+        fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)

@@ -155,3 +155,38 @@ def test_garbled_list_fails(tmp_path, text, message):
     path.write_text(text + "\n")
     with pytest.raises(OpalError, match=message):
         transient.read_list(path)
+
+
+# ----------------------------------------------------------------------
+# A listed ring with no result
+# ----------------------------------------------------------------------
+
+def ring_rows(name, error_pct=0.0):
+    from opal_ring.references import Comparison
+
+    return [Comparison(kit="sg13g2", reference="ring", cell=name, pin="A", position="0/0", state="B=1", edge="-",
+                       role=role, project=100e-12 * (1 + error_pct / 100), value=100e-12, bound_pct=10.0,
+                       bound_abs=0.0, unit="ps") for role in ("period", "stage rise+fall", "enable rise+fall",
+                                                              "stage edge", "stage edge")]
+
+
+def test_check_fails_on_a_listed_ring_with_no_result(tmp_path, capsys):
+    from opal_ring import check
+
+    first = ring.Request("sg13g2", "typ", ("sg13g2_nand2_1", "A", None), ("sg13g2_nand2_1", "A"), 13, "measured")
+    second = ring.Request("sg13g2", "typ", ("sg13g2_nand2_1", "B", None), ("sg13g2_nand2_1", "A"), 13, "measured")
+    wanted = check.expected([], ("ring",), [first, second])
+    rows = ring_rows(transient.label(first))
+    assert check.summary(rows, [], wanted, tmp_path) == 1
+    assert "sg13g2_nand2_1:B has 0 ring comparisons, at least 5 are due" in capsys.readouterr().err
+    assert check.summary(rows + ring_rows(transient.label(second)), [], wanted, tmp_path) == 0
+
+
+@pytest.mark.parametrize("error_pct, status", [(9.99, 0), (10.01, 1), (-10.01, 1)])
+def test_ring_period_just_inside_and_past_ten_percent(tmp_path, error_pct, status):
+    from opal_ring import check
+
+    req = ring.Request("sg13g2", "typ", ("sg13g2_nand2_1", "A", None), ("sg13g2_nand2_1", "A"), 13, "measured")
+    rows = ring_rows(transient.label(req))
+    rows[0] = ring_rows(transient.label(req), error_pct)[0]
+    assert check.summary(rows, [], check.expected([], ("ring",), [req]), tmp_path) == status

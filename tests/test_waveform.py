@@ -64,6 +64,10 @@ def test_chain_delays_slews_and_loads_by_hand():
     assert chain.load["rise"] == pytest.approx(0.36e-15, rel=1e-3)
     assert chain.mean_delay == pytest.approx(5e-12, abs=1e-16)
 
+    # From the rail to 50 %: 40 ps at 2 uA over 0.5 V falling, 60 ps at 3 uA rising
+    assert chain.delay_load["fall"] == pytest.approx(0.16e-15, rel=1e-3)
+    assert chain.delay_load["rise"] == pytest.approx(0.36e-15, rel=1e-3)
+
 
 def test_chain_normalised_edges_cut_the_dip():
     plan = SimpleNamespace(header=HEADER, corner=SimpleNamespace(vdd=1.0))
@@ -163,7 +167,7 @@ def test_hand_deck_meets_the_chain_and_the_table(kit_name, tmp_path):
     netlist = CASES / "extract" / "sky130_fd_sc_hd__nand2_1.spice" if kit.extracted else kit.netlist
     deck = Template((CASES / "waveform" / f"{kit_name}_nand2_1.sp").read_text()).substitute(
         fields, pdk_root=os.environ.get("PDK_ROOT", "/opt/pdk"), netlist=netlist,
-        chain_load_fall=f"{facts['load_fall_ff']}f", chain_load_rise=f"{facts['load_rise_ff']}f",
+        chain_load_fall=f"{facts['delay_load_fall_ff']}f", chain_load_rise=f"{facts['delay_load_rise_ff']}f",
         grid_load=f"{load:.6e}", stop=f"{max(ends) + 2e-9:.6e}")
     log, _ = session.run(deck, tmp_path, list(kit.spiceinit), kit.environment)
     values = session.parse_values(log, ["chain_fall", "chain_rise", "grid_fall", "grid_rise"])

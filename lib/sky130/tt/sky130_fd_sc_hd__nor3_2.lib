@@ -54,18 +54,18 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
     index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
     index_2 ("0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 1");
     values ( \
-      "0, 0.00058436, 0.00106781, 0.00150402, 0.00191241, 0.00230389, 0.00268594, 0.00306432, 0.00344325, 0.00382542, 0.00421272, 0.0046072, 0.00501112, 0.00542623, 0.00585964, 0.0063396, 0.00691241, 0.0103746", \
-      "0, 0.00110133, 0.00201248, 0.00283457, 0.00360427, 0.00434209, 0.00506212, 0.00577524, 0.0064894, 0.00720967, 0.0079396, 0.00868307, 0.00944433, 0.0102267, 0.0110435, 0.0119481, 0.0130276, 0.0195527", \
-      "0, 0.00207564, 0.00379287, 0.00534224, 0.00679287, 0.00818341, 0.00954044, 0.0108844, 0.0122304, 0.0135879, 0.0149635, 0.0163647, 0.0177995, 0.0192739, 0.0208134, 0.0225182, 0.0245528, 0.0368503", \
-      "0, 0.0039119, 0.00714831, 0.0100684, 0.0128023, 0.015423, 0.0179806, 0.0205136, 0.0230503, 0.0256087, 0.0282014, 0.0308421, 0.0335461, 0.036325, 0.0392264, 0.0424394, 0.046274, 0.0694508", \
-      "0, 0.00737264, 0.0134722, 0.0189756, 0.0241282, 0.0290674, 0.0338875, 0.0386613, 0.0434422, 0.0482639, 0.0531503, 0.0581273, 0.0632234, 0.0684607, 0.0739289, 0.0799843, 0.0872113, 0.130892", \
-      "0, 0.013895, 0.0253907, 0.0357627, 0.0454737, 0.0547824, 0.0638669, 0.0728639, 0.0818742, 0.0909616, 0.100171, 0.109551, 0.119155, 0.129026, 0.139332, 0.150744, 0.164365, 0.246688", \
-      "0, 0.0261875, 0.0478531, 0.067401, 0.0857031, 0.103247, 0.120368, 0.137325, 0.154306, 0.171433, 0.188789, 0.206468, 0.224569, 0.243172, 0.262594, 0.284103, 0.309773, 0.464926", \
-      "0, 0.0493549, 0.0901874, 0.127029, 0.161522, 0.194586, 0.226854, 0.258812, 0.290816, 0.323094, 0.355806, 0.389123, 0.423238, 0.458299, 0.494904, 0.535442, 0.583821, 0.876234", \
-      "0, 0.0677561, 0.123812, 0.174389, 0.221743, 0.267135, 0.311433, 0.355305, 0.399242, 0.443555, 0.488462, 0.534202, 0.581036, 0.629168, 0.679421, 0.735072, 0.801489, 1.20292", \
-      "0, 0.0930178, 0.169974, 0.239407, 0.304416, 0.366732, 0.427546, 0.487775, 0.548093, 0.608927, 0.670577, 0.73337, 0.797665, 0.863742, 0.932732, 1.00913, 1.10031, 1.65141", \
-      "0, 0.127698, 0.233345, 0.328667, 0.417913, 0.503461, 0.586949, 0.669634, 0.75244, 0.835955, 0.920591, 1.00679, 1.09506, 1.18577, 1.28049, 1.38537, 1.51054, 2.26711", \
-      "0, 0.175308, 0.320344, 0.451205, 0.573724, 0.691168, 0.805783, 0.919296, 1.03297, 1.14763, 1.26382, 1.38216, 1.50334, 1.62787, 1.75789, 1.90188, 2.07372, 3.11237" \
+      "0, 0.00058436, 0.00106781, 0.00150402, 0.00191241, 0.00230389, 0.00268594, 0.00306432, 0.00344325, 0.00382542, 0.00421272, 0.0046072, 0.00501112, 0.00542623, 0.00585964, 0.0063396, 0.00691241, 0.010994", \
+      "0, 0.00110133, 0.00201248, 0.00283457, 0.00360427, 0.00434209, 0.00506212, 0.00577524, 0.0064894, 0.00720967, 0.0079396, 0.00868307, 0.00944433, 0.0102267, 0.0110435, 0.0119481, 0.0130276, 0.02072", \
+      "0, 0.00207564, 0.00379287, 0.00534224, 0.00679287, 0.00818341, 0.00954044, 0.0108844, 0.0122304, 0.0135879, 0.0149635, 0.0163647, 0.0177995, 0.0192739, 0.0208134, 0.0225182, 0.0245528, 0.0390504", \
+      "0, 0.0039119, 0.00714831, 0.0100684, 0.0128023, 0.015423, 0.0179806, 0.0205136, 0.0230503, 0.0256087, 0.0282014, 0.0308421, 0.0335461, 0.036325, 0.0392264, 0.0424394, 0.046274, 0.0735972", \
+      "0, 0.00737264, 0.0134722, 0.0189756, 0.0241282, 0.0290674, 0.0338875, 0.0386613, 0.0434422, 0.0482639, 0.0531503, 0.0581273, 0.0632234, 0.0684607, 0.0739289, 0.0799843, 0.0872113, 0.138706", \
+      "0, 0.013895, 0.0253907, 0.0357627, 0.0454737, 0.0547824, 0.0638669, 0.0728639, 0.0818742, 0.0909616, 0.100171, 0.109551, 0.119155, 0.129026, 0.139332, 0.150744, 0.164365, 0.261416", \
+      "0, 0.0261875, 0.0478531, 0.067401, 0.0857031, 0.103247, 0.120368, 0.137325, 0.154306, 0.171433, 0.188789, 0.206468, 0.224569, 0.243172, 0.262594, 0.284103, 0.309773, 0.492684", \
+      "0, 0.0493549, 0.0901874, 0.127029, 0.161522, 0.194586, 0.226854, 0.258812, 0.290816, 0.323094, 0.355806, 0.389123, 0.423238, 0.458299, 0.494904, 0.535442, 0.583821, 0.928547", \
+      "0, 0.0677561, 0.123812, 0.174389, 0.221743, 0.267135, 0.311433, 0.355305, 0.399242, 0.443555, 0.488462, 0.534202, 0.581036, 0.629168, 0.679421, 0.735072, 0.801489, 1.27474", \
+      "0, 0.0930178, 0.169974, 0.239407, 0.304416, 0.366732, 0.427546, 0.487775, 0.548093, 0.608927, 0.670577, 0.73337, 0.797665, 0.863742, 0.932732, 1.00913, 1.10031, 1.75001", \
+      "0, 0.127698, 0.233345, 0.328667, 0.417913, 0.503461, 0.586949, 0.669634, 0.75244, 0.835955, 0.920591, 1.00679, 1.09506, 1.18577, 1.28049, 1.38537, 1.51054, 2.40247", \
+      "0, 0.175308, 0.320344, 0.451205, 0.573724, 0.691168, 0.805783, 0.919296, 1.03297, 1.14763, 1.26382, 1.38216, 1.50334, 1.62787, 1.75789, 1.90188, 2.07372, 3.29819" \
     );
   }
   cell (sky130_fd_sc_hd__nor3_2) {
@@ -90,9 +90,9 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00470193;
-      rise_capacitance : 0.00470193;
-      fall_capacitance : 0.00407576;
+      capacitance : 0.00470206;
+      rise_capacitance : 0.00470206;
+      fall_capacitance : 0.00407586;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00501778;
-      rise_capacitance : 0.00501778;
-      fall_capacitance : 0.00387884;
+      capacitance : 0.00501794;
+      rise_capacitance : 0.00501794;
+      fall_capacitance : 0.00387896;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -110,9 +110,9 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00541163;
-      rise_capacitance : 0.00541163;
-      fall_capacitance : 0.00377213;
+      capacitance : 0.00541149;
+      rise_capacitance : 0.00541149;
+      fall_capacitance : 0.00377217;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -129,72 +129,72 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.109389, 0.116366, 0.130832, 0.160706, 0.222435, 0.35068, 0.618875, 1.18203", \
-          "0.110256, 0.117298, 0.131905, 0.162046, 0.224136, 0.352735, 0.621193, 1.1845", \
-          "0.113184, 0.120227, 0.13487, 0.165152, 0.227582, 0.356662, 0.62554, 1.18913", \
-          "0.119918, 0.12689, 0.141431, 0.171646, 0.234205, 0.363719, 0.633166, 1.19723", \
-          "0.132678, 0.139578, 0.153984, 0.183972, 0.246334, 0.375976, 0.645946, 1.21067", \
-          "0.154781, 0.161859, 0.176385, 0.206262, 0.268306, 0.397671, 0.667782, 1.23312", \
-          "0.187078, 0.19494, 0.211045, 0.243549, 0.307674, 0.436733, 0.706561, 1.27215", \
-          "0.237583, 0.246352, 0.264153, 0.299802, 0.37015, 0.507098, 0.777305, 1.34276", \
-          "0.272005, 0.281634, 0.301064, 0.339138, 0.413115, 0.55648, 0.832647, 1.39805", \
-          "0.314317, 0.325077, 0.346461, 0.38822, 0.467361, 0.618021, 0.906415, 1.47353", \
-          "0.365077, 0.377535, 0.402145, 0.448941, 0.535665, 0.695557, 0.998228, 1.57685", \
-          "0.426238, 0.440899, 0.469688, 0.523676, 0.620838, 0.794369, 1.1131, 1.71643" \
+          "0.109555, 0.116528, 0.130994, 0.160866, 0.222598, 0.350841, 0.619035, 1.18218", \
+          "0.110552, 0.117597, 0.132207, 0.162339, 0.224435, 0.353037, 0.621497, 1.18481", \
+          "0.113669, 0.12071, 0.13535, 0.165639, 0.228083, 0.357161, 0.626052, 1.18966", \
+          "0.120563, 0.127536, 0.142077, 0.172301, 0.23487, 0.364397, 0.633866, 1.19795", \
+          "0.133528, 0.140431, 0.154839, 0.184838, 0.247209, 0.376856, 0.646843, 1.21158", \
+          "0.155318, 0.162649, 0.177455, 0.207506, 0.269573, 0.39893, 0.66905, 1.2344", \
+          "0.187105, 0.195021, 0.211271, 0.244136, 0.309506, 0.438875, 0.708724, 1.27432", \
+          "0.237532, 0.246291, 0.264086, 0.299822, 0.370751, 0.509482, 0.781248, 1.34674", \
+          "0.272276, 0.281747, 0.301025, 0.339079, 0.413264, 0.558117, 0.83796, 1.40346", \
+          "0.314618, 0.325372, 0.346739, 0.388173, 0.467306, 0.618787, 0.91093, 1.48088", \
+          "0.365403, 0.377858, 0.402444, 0.449206, 0.535623, 0.695644, 1.00124, 1.58681", \
+          "0.426574, 0.441214, 0.469978, 0.523945, 0.621035, 0.794331, 1.11446, 1.7258" \
           );
         }
         cell_fall (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0155616, 0.0167595, 0.019226, 0.0242265, 0.0341907, 0.0538657, 0.0930489, 0.172821", \
-          "0.0178385, 0.0190037, 0.0214177, 0.0263445, 0.0362283, 0.0558392, 0.0949875, 0.174752", \
-          "0.0223673, 0.0234465, 0.0257185, 0.0304631, 0.0401646, 0.0596412, 0.0987258, 0.178477", \
-          "0.0291741, 0.0305593, 0.0332832, 0.0384285, 0.0478366, 0.0669767, 0.105914, 0.185629", \
-          "0.0380684, 0.0397404, 0.0430828, 0.0495088, 0.0611847, 0.0812195, 0.11971, 0.19931", \
-          "0.0502679, 0.0523033, 0.05635, 0.0640802, 0.0783167, 0.10369, 0.146262, 0.225399", \
-          "0.0652125, 0.0678911, 0.073168, 0.0831867, 0.101182, 0.13232, 0.186161, 0.275197", \
-          "0.0805978, 0.0842171, 0.0913739, 0.104948, 0.129233, 0.170209, 0.237322, 0.349999", \
-          "0.0868794, 0.0911085, 0.099476, 0.115394, 0.143897, 0.191847, 0.269045, 0.394503", \
-          "0.0906216, 0.0955783, 0.10541, 0.12412, 0.157697, 0.214169, 0.304272, 0.445962", \
-          "0.0899824, 0.0957634, 0.107328, 0.12939, 0.169073, 0.235816, 0.341853, 0.50539", \
-          "0.0820897, 0.088933, 0.102549, 0.128553, 0.175487, 0.254575, 0.380042, 0.571352" \
+          "0.0156991, 0.0168938, 0.0193589, 0.0243549, 0.0343132, 0.0539861, 0.093167, 0.172939", \
+          "0.0181201, 0.0192781, 0.02168, 0.0265927, 0.0364643, 0.056066, 0.0952108, 0.174976", \
+          "0.0228606, 0.0240145, 0.0262608, 0.0309627, 0.0406237, 0.0600745, 0.0991485, 0.178897", \
+          "0.0294197, 0.0308572, 0.0337004, 0.0390848, 0.0487593, 0.0678168, 0.106717, 0.186426", \
+          "0.0380814, 0.0397736, 0.0431697, 0.0497535, 0.0618484, 0.0828189, 0.121255, 0.200819", \
+          "0.0502679, 0.0523033, 0.05635, 0.0640802, 0.0784278, 0.10446, 0.148876, 0.228275", \
+          "0.0652125, 0.0678911, 0.073168, 0.0831867, 0.101182, 0.132355, 0.187284, 0.28006", \
+          "0.0805978, 0.0842171, 0.0913739, 0.104948, 0.129233, 0.170209, 0.237336, 0.352046", \
+          "0.0868733, 0.0911056, 0.099476, 0.115394, 0.143897, 0.191847, 0.269045, 0.395244", \
+          "0.09062, 0.0955762, 0.105396, 0.12412, 0.157697, 0.214169, 0.304272, 0.445986", \
+          "0.0899707, 0.0957599, 0.107318, 0.129393, 0.169073, 0.235816, 0.341853, 0.50539", \
+          "0.0821126, 0.088938, 0.102545, 0.128543, 0.175493, 0.254575, 0.380042, 0.571352" \
           );
         }
         rise_transition (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0849494, 0.0936699, 0.112026, 0.150697, 0.23199, 0.402899, 0.762548, 1.52036", \
-          "0.0850038, 0.093707, 0.112064, 0.150704, 0.231974, 0.4029, 0.762579, 1.52038", \
-          "0.0850873, 0.0937633, 0.112095, 0.150718, 0.231989, 0.402906, 0.762598, 1.52037", \
-          "0.0851813, 0.0938425, 0.112153, 0.150735, 0.231989, 0.402872, 0.762573, 1.52036", \
-          "0.0855993, 0.0941793, 0.112344, 0.150809, 0.232004, 0.402887, 0.762599, 1.52038", \
-          "0.0897753, 0.0978935, 0.115232, 0.152279, 0.232248, 0.402914, 0.762576, 1.52034", \
-          "0.100528, 0.108874, 0.126178, 0.161582, 0.238386, 0.404334, 0.762601, 1.52033", \
-          "0.115818, 0.124326, 0.142332, 0.18007, 0.258084, 0.418187, 0.766359, 1.52038", \
-          "0.128897, 0.137302, 0.155125, 0.193093, 0.272343, 0.43359, 0.775805, 1.52054", \
-          "0.147748, 0.156265, 0.174069, 0.211445, 0.291075, 0.455836, 0.793515, 1.5271", \
-          "0.174045, 0.182663, 0.200657, 0.238449, 0.31713, 0.483363, 0.823193, 1.54426", \
-          "0.209388, 0.218383, 0.236886, 0.275524, 0.354894, 0.520171, 0.865753, 1.57712" \
+          "0.0849623, 0.0936613, 0.112021, 0.150698, 0.231991, 0.4029, 0.762589, 1.52038", \
+          "0.0850117, 0.0937043, 0.112049, 0.150702, 0.231977, 0.402895, 0.762574, 1.52033", \
+          "0.0850885, 0.0937754, 0.112097, 0.150719, 0.23199, 0.402905, 0.762551, 1.52032", \
+          "0.0851969, 0.0938548, 0.112151, 0.150745, 0.231996, 0.402892, 0.762597, 1.52039", \
+          "0.0858326, 0.0943679, 0.11246, 0.150862, 0.23201, 0.402905, 0.76255, 1.52029", \
+          "0.0910926, 0.0991865, 0.11644, 0.153339, 0.232546, 0.402901, 0.762576, 1.52029", \
+          "0.101374, 0.109871, 0.127684, 0.163858, 0.240376, 0.405646, 0.762598, 1.52041", \
+          "0.115943, 0.124543, 0.142825, 0.181164, 0.260631, 0.421906, 0.76885, 1.5204", \
+          "0.128734, 0.137217, 0.155206, 0.193568, 0.274135, 0.438903, 0.780328, 1.522", \
+          "0.147623, 0.156128, 0.173909, 0.211508, 0.29198, 0.459666, 0.800477, 1.5315", \
+          "0.17386, 0.182453, 0.200502, 0.238245, 0.317281, 0.485772, 0.8325, 1.5527", \
+          "0.209136, 0.218096, 0.236775, 0.275359, 0.354785, 0.52108, 0.872742, 1.59027" \
           );
         }
         fall_transition (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0154515, 0.0169353, 0.0199559, 0.0260489, 0.038096, 0.0620584, 0.110965, 0.213449", \
-          "0.0152063, 0.0166475, 0.0196678, 0.025776, 0.0378353, 0.0618847, 0.110868, 0.213427", \
-          "0.016323, 0.017553, 0.020188, 0.0257292, 0.0374383, 0.0615981, 0.110705, 0.213294", \
-          "0.0202006, 0.0213937, 0.0236003, 0.0283311, 0.0386983, 0.0614184, 0.110587, 0.213363", \
-          "0.0256393, 0.0270623, 0.0299154, 0.0353745, 0.0451751, 0.0652965, 0.110965, 0.213287", \
-          "0.0337743, 0.035353, 0.0385721, 0.0449926, 0.0571334, 0.0787713, 0.119731, 0.21467", \
-          "0.0472739, 0.0492641, 0.0531954, 0.0605257, 0.0741521, 0.10001, 0.146085, 0.231821", \
-          "0.0684704, 0.0711424, 0.0763375, 0.0859715, 0.102949, 0.132614, 0.186495, 0.282605", \
-          "0.0830579, 0.0862495, 0.092368, 0.103574, 0.123318, 0.15645, 0.213744, 0.318878", \
-          "0.10131, 0.104941, 0.112238, 0.125622, 0.148702, 0.186907, 0.249822, 0.361784", \
-          "0.123967, 0.128458, 0.137163, 0.153006, 0.18048, 0.224992, 0.29575, 0.414572", \
-          "0.152286, 0.157558, 0.16811, 0.18714, 0.2198, 0.272265, 0.353841, 0.484178" \
+          "0.0154321, 0.0169035, 0.0199546, 0.0260276, 0.0380898, 0.0620182, 0.110948, 0.213447", \
+          "0.0153294, 0.0167345, 0.0196395, 0.0257426, 0.0378415, 0.061848, 0.110865, 0.213439", \
+          "0.0168018, 0.0180064, 0.0205772, 0.0259868, 0.0374967, 0.0615792, 0.110703, 0.213252", \
+          "0.0208266, 0.0220919, 0.0245603, 0.0292096, 0.0394003, 0.0616601, 0.110554, 0.213233", \
+          "0.0258615, 0.0273539, 0.0303889, 0.0361728, 0.046758, 0.066717, 0.111736, 0.213262", \
+          "0.0337743, 0.0353556, 0.0386004, 0.0451769, 0.0578558, 0.0809585, 0.122505, 0.216161", \
+          "0.0472739, 0.0492641, 0.0531954, 0.0605257, 0.0741747, 0.100765, 0.149701, 0.237134", \
+          "0.0684704, 0.0711424, 0.0763375, 0.0859715, 0.102949, 0.132614, 0.187683, 0.289605", \
+          "0.0831059, 0.0862329, 0.092368, 0.103574, 0.123318, 0.15645, 0.213991, 0.323628", \
+          "0.101344, 0.104977, 0.112277, 0.125622, 0.148702, 0.186907, 0.249822, 0.364191", \
+          "0.123965, 0.12848, 0.137166, 0.153051, 0.18048, 0.224992, 0.29575, 0.415084", \
+          "0.152273, 0.157715, 0.168007, 0.187134, 0.219797, 0.272265, 0.353841, 0.484178" \
           );
         }
       }
@@ -206,72 +206,72 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.100228, 0.107121, 0.121434, 0.151045, 0.212366, 0.340074, 0.607683, 1.17026", \
-          "0.100481, 0.107443, 0.121904, 0.151785, 0.213481, 0.341566, 0.609458, 1.1722", \
-          "0.102624, 0.109583, 0.124077, 0.154109, 0.216155, 0.344735, 0.613042, 1.17607", \
-          "0.108739, 0.115628, 0.130012, 0.15995, 0.222124, 0.351121, 0.620006, 1.18351", \
-          "0.121456, 0.128279, 0.142519, 0.172231, 0.234186, 0.363273, 0.632664, 1.19679", \
-          "0.144198, 0.151622, 0.166347, 0.196122, 0.257774, 0.386571, 0.656039, 1.22073", \
-          "0.177089, 0.185592, 0.202863, 0.237145, 0.302844, 0.431538, 0.700799, 1.26569", \
-          "0.229049, 0.239133, 0.259367, 0.299105, 0.374894, 0.51616, 0.786235, 1.35125", \
-          "0.263907, 0.275441, 0.298346, 0.342003, 0.424079, 0.575692, 0.854219, 1.4195", \
-          "0.306344, 0.319612, 0.345731, 0.395225, 0.485248, 0.649254, 0.946169, 1.51335", \
-          "0.358126, 0.373445, 0.40362, 0.46036, 0.561845, 0.740242, 1.0601, 1.64204", \
-          "0.422901, 0.440592, 0.475341, 0.540446, 0.656113, 0.853988, 1.20034, 1.81755" \
+          "0.100361, 0.107253, 0.121572, 0.151179, 0.212497, 0.340209, 0.607816, 1.17039", \
+          "0.100739, 0.107699, 0.122162, 0.152044, 0.213744, 0.341831, 0.609711, 1.17245", \
+          "0.103101, 0.110063, 0.124551, 0.154584, 0.216635, 0.345211, 0.61353, 1.17656", \
+          "0.109492, 0.116374, 0.130759, 0.160709, 0.22288, 0.351894, 0.620786, 1.18429", \
+          "0.122573, 0.129402, 0.143666, 0.173387, 0.235334, 0.364437, 0.63382, 1.19795", \
+          "0.144656, 0.152348, 0.167884, 0.198052, 0.259762, 0.388578, 0.658053, 1.22275", \
+          "0.17725, 0.185866, 0.203401, 0.238276, 0.305911, 0.435171, 0.704494, 1.26947", \
+          "0.229023, 0.239087, 0.259327, 0.299353, 0.376359, 0.52065, 0.793014, 1.35818", \
+          "0.26404, 0.275492, 0.29832, 0.341964, 0.424735, 0.579288, 0.863339, 1.42891", \
+          "0.306475, 0.319742, 0.345855, 0.395197, 0.485294, 0.651495, 0.955128, 1.52608", \
+          "0.358247, 0.373558, 0.40373, 0.460454, 0.561823, 0.741056, 1.06713, 1.65918", \
+          "0.422972, 0.440667, 0.475442, 0.540509, 0.656169, 0.85398, 1.20467, 1.83639" \
           );
         }
         cell_fall (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0168558, 0.0179573, 0.0202065, 0.0247353, 0.0337963, 0.0520933, 0.0897212, 0.168213", \
-          "0.0189914, 0.020077, 0.0223045, 0.0268104, 0.0358571, 0.0541513, 0.091782, 0.170275", \
-          "0.0231644, 0.0241929, 0.0263381, 0.0307579, 0.0397475, 0.0580295, 0.095662, 0.174158", \
-          "0.0295349, 0.0308224, 0.0333784, 0.0382364, 0.0471775, 0.0653623, 0.102982, 0.181479", \
-          "0.0374465, 0.0390334, 0.0422145, 0.0483722, 0.0596746, 0.0793526, 0.116837, 0.195296", \
-          "0.0477011, 0.0497316, 0.0537367, 0.0614035, 0.0754387, 0.100575, 0.143138, 0.221452", \
-          "0.0591856, 0.0619507, 0.0674093, 0.0777094, 0.0961063, 0.12754, 0.181557, 0.271094", \
-          "0.069012, 0.0728438, 0.0804624, 0.0948327, 0.120267, 0.162618, 0.230904, 0.344289", \
-          "0.071497, 0.0760447, 0.0850521, 0.102061, 0.132223, 0.182171, 0.261243, 0.387917", \
-          "0.070589, 0.0760025, 0.0866855, 0.106887, 0.142672, 0.201875, 0.294635, 0.438328", \
-          "0.0642386, 0.0706354, 0.0833301, 0.10735, 0.149954, 0.220304, 0.329964, 0.496401", \
-          "0.0492744, 0.0569171, 0.072054, 0.100651, 0.151346, 0.235068, 0.36527, 0.560481" \
+          "0.0169812, 0.0180817, 0.0203289, 0.0248561, 0.0339146, 0.0522113, 0.089839, 0.168332", \
+          "0.0192422, 0.0203227, 0.0225424, 0.0270402, 0.0360822, 0.0543743, 0.0920048, 0.1705", \
+          "0.0236655, 0.0247025, 0.0268227, 0.0312127, 0.0401799, 0.0584525, 0.0960816, 0.174578", \
+          "0.0297519, 0.0310855, 0.0337397, 0.0388099, 0.0480314, 0.0661719, 0.103781, 0.18227", \
+          "0.0374496, 0.0390469, 0.042271, 0.0485561, 0.060217, 0.0807878, 0.118361, 0.196801", \
+          "0.0477011, 0.0497316, 0.0537367, 0.0614035, 0.0754954, 0.101191, 0.145529, 0.224325", \
+          "0.0591856, 0.0619507, 0.0674093, 0.0777094, 0.0961063, 0.127551, 0.182494, 0.275704", \
+          "0.069012, 0.0728438, 0.0804624, 0.0948327, 0.120267, 0.162618, 0.230904, 0.346143", \
+          "0.0714941, 0.0760442, 0.0850521, 0.102061, 0.132223, 0.182171, 0.261243, 0.388533", \
+          "0.0705902, 0.0759942, 0.0866842, 0.106887, 0.142672, 0.201875, 0.294635, 0.438331", \
+          "0.0642304, 0.0706426, 0.0833442, 0.107347, 0.149954, 0.220304, 0.329964, 0.496401", \
+          "0.0492638, 0.0569491, 0.0720747, 0.100642, 0.151343, 0.235068, 0.36527, 0.560481" \
           );
         }
         rise_transition (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0848883, 0.093614, 0.111997, 0.150679, 0.23199, 0.402902, 0.762563, 1.52033", \
-          "0.0849332, 0.0936426, 0.112022, 0.150685, 0.231989, 0.402895, 0.762549, 1.52028", \
-          "0.0849792, 0.0936806, 0.112046, 0.15069, 0.231991, 0.402897, 0.762595, 1.52035", \
-          "0.0850398, 0.0937468, 0.112085, 0.150712, 0.231996, 0.4029, 0.762603, 1.52031", \
-          "0.0857116, 0.0942769, 0.112417, 0.150845, 0.231998, 0.402881, 0.76259, 1.52038", \
-          "0.0929372, 0.100851, 0.117796, 0.154038, 0.232518, 0.402923, 0.762613, 1.52039", \
-          "0.107854, 0.116503, 0.13425, 0.16822, 0.242528, 0.405429, 0.762607, 1.52036", \
-          "0.129473, 0.138423, 0.157027, 0.19526, 0.272243, 0.425865, 0.767666, 1.52042", \
-          "0.147379, 0.156389, 0.175146, 0.214058, 0.293038, 0.448642, 0.78075, 1.52041", \
-          "0.171639, 0.181048, 0.200156, 0.239489, 0.32017, 0.481646, 0.80616, 1.5278", \
-          "0.202172, 0.212208, 0.232727, 0.273854, 0.355954, 0.52201, 0.849149, 1.55044", \
-          "0.239822, 0.250783, 0.273209, 0.317371, 0.403433, 0.57362, 0.911743, 1.59642" \
+          "0.0848883, 0.0936194, 0.112005, 0.150684, 0.231988, 0.402901, 0.762576, 1.52032", \
+          "0.0849324, 0.0936508, 0.112022, 0.150677, 0.23199, 0.402904, 0.762601, 1.52038", \
+          "0.0849784, 0.0936877, 0.112047, 0.150682, 0.231992, 0.402906, 0.762553, 1.52035", \
+          "0.0850847, 0.09376, 0.112102, 0.150716, 0.231994, 0.402881, 0.762579, 1.52031", \
+          "0.0862192, 0.0946653, 0.11264, 0.150934, 0.232028, 0.402907, 0.762546, 1.52028", \
+          "0.0948945, 0.10276, 0.119571, 0.155619, 0.233269, 0.402936, 0.762571, 1.52039", \
+          "0.108772, 0.117666, 0.135988, 0.171803, 0.245599, 0.407458, 0.762618, 1.5203", \
+          "0.129614, 0.138694, 0.157698, 0.196902, 0.276195, 0.431785, 0.771327, 1.52037", \
+          "0.147231, 0.156296, 0.175263, 0.214863, 0.296037, 0.457232, 0.787726, 1.52182", \
+          "0.171576, 0.180968, 0.19997, 0.239618, 0.321936, 0.488319, 0.817259, 1.53387", \
+          "0.20213, 0.212131, 0.232684, 0.273789, 0.35653, 0.52674, 0.864894, 1.5631", \
+          "0.239749, 0.250632, 0.273184, 0.31734, 0.403363, 0.575955, 0.924665, 1.61708" \
           );
         }
         fall_transition (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0139885, 0.0152112, 0.0177645, 0.0230434, 0.0340279, 0.0570701, 0.105745, 0.208495", \
-          "0.0137351, 0.0149893, 0.0175869, 0.0229265, 0.033946, 0.057049, 0.105754, 0.208546", \
-          "0.014335, 0.0154504, 0.0178181, 0.0228526, 0.0338236, 0.0570138, 0.105752, 0.208596", \
-          "0.0176114, 0.018721, 0.0208431, 0.0252861, 0.035122, 0.0570828, 0.10576, 0.208519", \
-          "0.0220506, 0.023447, 0.026243, 0.0316648, 0.0416194, 0.0613219, 0.10652, 0.208514", \
-          "0.0294152, 0.0310227, 0.0342083, 0.0405429, 0.0527971, 0.0748702, 0.115856, 0.210316", \
-          "0.0421736, 0.0441715, 0.0481591, 0.055732, 0.0695301, 0.0955649, 0.142379, 0.228238", \
-          "0.062613, 0.0653497, 0.0707508, 0.0808206, 0.0983819, 0.128411, 0.182681, 0.279318", \
-          "0.0767546, 0.0800664, 0.086518, 0.098281, 0.11877, 0.152465, 0.20995, 0.315298", \
-          "0.0945026, 0.0985336, 0.106158, 0.120206, 0.144121, 0.182981, 0.246295, 0.358248", \
-          "0.116663, 0.121554, 0.130685, 0.147503, 0.175911, 0.221213, 0.292823, 0.411287", \
-          "0.144673, 0.150494, 0.161401, 0.181655, 0.215428, 0.268936, 0.351198, 0.481543" \
+          "0.013959, 0.0151919, 0.017754, 0.0230468, 0.0340021, 0.0570689, 0.105708, 0.208479", \
+          "0.0136956, 0.0149349, 0.0175408, 0.0228949, 0.0339404, 0.0570144, 0.105754, 0.208521", \
+          "0.0147055, 0.0157955, 0.0181119, 0.023058, 0.0338101, 0.057001, 0.105694, 0.208533", \
+          "0.0180932, 0.0192876, 0.0216295, 0.0260671, 0.0357666, 0.057396, 0.105752, 0.208511", \
+          "0.0221815, 0.0236247, 0.0265487, 0.0322747, 0.042946, 0.062722, 0.10734, 0.208566", \
+          "0.0294152, 0.0310227, 0.0342063, 0.0406173, 0.0533323, 0.0767343, 0.118596, 0.21192", \
+          "0.0421736, 0.0441715, 0.0481591, 0.055732, 0.0695271, 0.0961735, 0.145707, 0.233394", \
+          "0.062613, 0.0653497, 0.0707508, 0.0808206, 0.0983819, 0.128411, 0.183697, 0.286012", \
+          "0.0767429, 0.0800697, 0.086518, 0.098281, 0.11877, 0.152465, 0.210116, 0.319799", \
+          "0.0945083, 0.0985332, 0.106143, 0.120206, 0.144121, 0.182981, 0.246295, 0.360468", \
+          "0.116688, 0.121541, 0.130697, 0.147501, 0.175911, 0.221213, 0.292823, 0.411654", \
+          "0.144597, 0.15051, 0.161512, 0.181577, 0.21541, 0.268936, 0.351198, 0.481543" \
           );
         }
       }
@@ -283,72 +283,72 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0663674, 0.0732741, 0.087616, 0.117221, 0.178374, 0.305717, 0.572775, 1.13476", \
-          "0.0660554, 0.0730251, 0.0875429, 0.117506, 0.179176, 0.307013, 0.574427, 1.13663", \
-          "0.067513, 0.0744344, 0.0889432, 0.119084, 0.181216, 0.309691, 0.57766, 1.14022", \
-          "0.0730786, 0.0797987, 0.0940523, 0.124018, 0.186275, 0.315286, 0.583951, 1.14705", \
-          "0.086918, 0.0931291, 0.106722, 0.1361, 0.197986, 0.327063, 0.596296, 1.16014", \
-          "0.11202, 0.119404, 0.134101, 0.162247, 0.223013, 0.351503, 0.620745, 1.18519", \
-          "0.146477, 0.155637, 0.174023, 0.209434, 0.274122, 0.400727, 0.669116, 1.23353", \
-          "0.198271, 0.2095, 0.231707, 0.274848, 0.355597, 0.497391, 0.763778, 1.32692", \
-          "0.233154, 0.245854, 0.270879, 0.318654, 0.407566, 0.566091, 0.84043, 1.40235", \
-          "0.275855, 0.290283, 0.318798, 0.372641, 0.470534, 0.64647, 0.946739, 1.50696", \
-          "0.32896, 0.345308, 0.377536, 0.438721, 0.548673, 0.742056, 1.07747, 1.65201", \
-          "0.395683, 0.414121, 0.450634, 0.519736, 0.644165, 0.858469, 1.23039, 1.85295" \
+          "0.0664981, 0.073407, 0.0877437, 0.117351, 0.178506, 0.305849, 0.572909, 1.13487", \
+          "0.0662991, 0.073274, 0.087786, 0.117752, 0.17942, 0.307262, 0.574673, 1.13687", \
+          "0.0679804, 0.0748937, 0.0893925, 0.119535, 0.181669, 0.310141, 0.578114, 1.14067", \
+          "0.07396, 0.0806629, 0.0948846, 0.124841, 0.187097, 0.316107, 0.584773, 1.14788", \
+          "0.0888795, 0.0949672, 0.10837, 0.137621, 0.199488, 0.328554, 0.597784, 1.16162", \
+          "0.11306, 0.120763, 0.136144, 0.165515, 0.225818, 0.354271, 0.6235, 1.18794", \
+          "0.146603, 0.155934, 0.174789, 0.21144, 0.278985, 0.405979, 0.674321, 1.2387", \
+          "0.198271, 0.2095, 0.231695, 0.275177, 0.357969, 0.505549, 0.773655, 1.33669", \
+          "0.233163, 0.245856, 0.270879, 0.318643, 0.408617, 0.57218, 0.854103, 1.41582", \
+          "0.275854, 0.290276, 0.318795, 0.372641, 0.470666, 0.650173, 0.962395, 1.52557", \
+          "0.328951, 0.345305, 0.37754, 0.438705, 0.548673, 0.743543, 1.08928, 1.67772", \
+          "0.395672, 0.414138, 0.450622, 0.51974, 0.644159, 0.858571, 1.23769, 1.88545" \
           );
         }
         cell_fall (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0137352, 0.0146792, 0.0166351, 0.020687, 0.0291137, 0.0467329, 0.0838084, 0.161907", \
-          "0.0157156, 0.0166808, 0.0186657, 0.022748, 0.0312137, 0.0488702, 0.0859764, 0.164107", \
-          "0.0192772, 0.0203815, 0.0225119, 0.0266384, 0.0351456, 0.0528558, 0.0899531, 0.168097", \
-          "0.0236857, 0.0251146, 0.027928, 0.0331939, 0.0425355, 0.0602621, 0.0974152, 0.17556", \
-          "0.0293743, 0.0311886, 0.0347365, 0.0413777, 0.0534431, 0.0741004, 0.11137, 0.189497", \
-          "0.0358252, 0.0383426, 0.0431479, 0.0519537, 0.0672124, 0.0935196, 0.13748, 0.215721", \
-          "0.0412999, 0.0448184, 0.0516319, 0.0639137, 0.0847097, 0.118411, 0.173976, 0.265182", \
-          "0.0421009, 0.0471309, 0.0567683, 0.0742243, 0.103583, 0.149796, 0.221175, 0.336465", \
-          "0.0385838, 0.0445879, 0.0561049, 0.0769225, 0.111847, 0.166709, 0.249886, 0.379007", \
-          "0.0303812, 0.0375711, 0.0513886, 0.0762244, 0.11792, 0.183176, 0.281079, 0.428382", \
-          "0.0152001, 0.0237703, 0.0402679, 0.0700222, 0.119736, 0.197546, 0.313634, 0.484752", \
-          "-0.0103707, -2.79266e-05, 0.0196473, 0.0551745, 0.114656, 0.207435, 0.345585, 0.54667" \
+          "0.0138544, 0.014799, 0.0167538, 0.0208068, 0.0292288, 0.0468633, 0.0839279, 0.162017", \
+          "0.0159494, 0.0169033, 0.0188927, 0.0229782, 0.0314463, 0.0491068, 0.0861927, 0.164335", \
+          "0.0194568, 0.0206116, 0.0228679, 0.027068, 0.0355746, 0.0532774, 0.0903954, 0.168551", \
+          "0.0237112, 0.0251629, 0.0280384, 0.0334873, 0.043248, 0.0610678, 0.0982058, 0.176382", \
+          "0.0293743, 0.0311886, 0.0347344, 0.0414116, 0.0537363, 0.0752201, 0.112888, 0.191024", \
+          "0.0358252, 0.0383426, 0.0431479, 0.0519537, 0.0672119, 0.0938811, 0.139481, 0.218577", \
+          "0.0412999, 0.0448184, 0.0516319, 0.0639137, 0.0847097, 0.118411, 0.17467, 0.269401", \
+          "0.0421009, 0.0471309, 0.0567683, 0.0742243, 0.103583, 0.149796, 0.221175, 0.33801", \
+          "0.0385722, 0.0445899, 0.0561049, 0.0769225, 0.111847, 0.166709, 0.249886, 0.379429", \
+          "0.0303897, 0.0375906, 0.0513531, 0.0762244, 0.11792, 0.183176, 0.281079, 0.428382", \
+          "0.0151889, 0.0237527, 0.0402794, 0.0700378, 0.119736, 0.197546, 0.313634, 0.484752", \
+          "-0.01032, -3.05613e-05, 0.0196335, 0.0551787, 0.114667, 0.207435, 0.345585, 0.54667" \
           );
         }
         rise_transition (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0831491, 0.0922111, 0.111092, 0.150294, 0.231933, 0.402877, 0.762602, 1.5203", \
-          "0.0827556, 0.0918832, 0.110875, 0.150231, 0.231912, 0.402901, 0.762605, 1.52032", \
-          "0.0820142, 0.0912671, 0.110455, 0.150057, 0.2319, 0.402883, 0.762599, 1.52033", \
-          "0.0803954, 0.0898648, 0.109457, 0.14959, 0.231804, 0.402891, 0.762553, 1.52039", \
-          "0.081858, 0.0904074, 0.108586, 0.147741, 0.231434, 0.402905, 0.762594, 1.52038", \
-          "0.0926504, 0.10042, 0.116994, 0.152521, 0.230604, 0.402753, 0.762572, 1.52039", \
-          "0.107302, 0.117229, 0.137128, 0.173562, 0.244767, 0.404276, 0.76262, 1.52041", \
-          "0.131207, 0.14168, 0.163283, 0.205904, 0.286783, 0.434493, 0.767349, 1.52042", \
-          "0.149513, 0.160426, 0.182736, 0.227532, 0.313417, 0.468523, 0.786185, 1.52026", \
-          "0.171671, 0.183821, 0.208161, 0.254981, 0.346179, 0.514488, 0.824663, 1.52787", \
-          "0.198629, 0.21224, 0.23896, 0.290442, 0.386469, 0.567004, 0.888941, 1.56075", \
-          "0.23096, 0.246125, 0.276349, 0.333414, 0.437446, 0.629881, 0.978185, 1.6298" \
+          "0.0831437, 0.0922025, 0.111084, 0.150306, 0.231933, 0.402875, 0.762596, 1.52038", \
+          "0.0827302, 0.0918689, 0.110867, 0.150212, 0.231914, 0.402904, 0.762605, 1.5203", \
+          "0.0819202, 0.0911964, 0.110414, 0.150024, 0.231891, 0.402904, 0.762548, 1.52031", \
+          "0.0800522, 0.0895468, 0.109219, 0.149467, 0.231807, 0.402877, 0.762602, 1.52039", \
+          "0.0830763, 0.0914882, 0.109407, 0.147898, 0.231235, 0.402893, 0.762608, 1.52039", \
+          "0.0955528, 0.103198, 0.119666, 0.154842, 0.231738, 0.402561, 0.762575, 1.52038", \
+          "0.107775, 0.11795, 0.138433, 0.17852, 0.24961, 0.406959, 0.762512, 1.52037", \
+          "0.131136, 0.141718, 0.163706, 0.2076, 0.291821, 0.443887, 0.77241, 1.52043", \
+          "0.149543, 0.160404, 0.182724, 0.228313, 0.317305, 0.481102, 0.796977, 1.52084", \
+          "0.171669, 0.183799, 0.208212, 0.255067, 0.34843, 0.524329, 0.842193, 1.53672", \
+          "0.198683, 0.212259, 0.238922, 0.290446, 0.387173, 0.574045, 0.912728, 1.58024", \
+          "0.230972, 0.246086, 0.276379, 0.333401, 0.437465, 0.63379, 0.998692, 1.66251" \
           );
         }
         fall_transition (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.00940577, 0.0105753, 0.013044, 0.0182408, 0.0292324, 0.0523912, 0.101164, 0.204093", \
-          "0.00942258, 0.0105742, 0.0130399, 0.0182453, 0.0292434, 0.0523681, 0.101219, 0.20412", \
-          "0.0109113, 0.0118829, 0.0140279, 0.0187388, 0.0292534, 0.0523986, 0.101155, 0.204154", \
-          "0.0139376, 0.0151369, 0.0175539, 0.0220428, 0.0314171, 0.0528129, 0.101195, 0.204168", \
-          "0.0182569, 0.0196097, 0.0224523, 0.0280563, 0.0385221, 0.0579279, 0.102429, 0.204007", \
-          "0.0261071, 0.0277352, 0.0309183, 0.0370448, 0.049256, 0.0718257, 0.112576, 0.206285", \
-          "0.0390104, 0.0411302, 0.0452788, 0.0528253, 0.0666545, 0.0924132, 0.139511, 0.224955", \
-          "0.0596557, 0.0625493, 0.0681401, 0.0783748, 0.0959711, 0.125825, 0.179381, 0.276588", \
-          "0.0741417, 0.0775484, 0.0842136, 0.0961741, 0.116576, 0.150222, 0.20716, 0.312359", \
-          "0.0924754, 0.0964829, 0.10436, 0.118503, 0.14253, 0.181107, 0.243839, 0.354927", \
-          "0.115704, 0.120646, 0.129918, 0.146627, 0.174854, 0.219789, 0.29061, 0.408378", \
-          "0.14541, 0.151135, 0.162311, 0.182089, 0.215389, 0.268008, 0.349524, 0.479061" \
+          "0.00940581, 0.0105741, 0.0130356, 0.0182428, 0.0292339, 0.0523927, 0.101212, 0.204134", \
+          "0.00955125, 0.0106553, 0.0130383, 0.0182424, 0.0292252, 0.0523743, 0.101213, 0.204137", \
+          "0.0113457, 0.0123112, 0.014415, 0.0190555, 0.0294, 0.0523978, 0.101224, 0.20414", \
+          "0.0141111, 0.01538, 0.0179402, 0.0228484, 0.032144, 0.0532748, 0.101198, 0.20404", \
+          "0.0182551, 0.0196207, 0.0225297, 0.0283489, 0.0394622, 0.0594078, 0.103275, 0.204059", \
+          "0.0261071, 0.0277352, 0.0309183, 0.0370485, 0.0495229, 0.0733642, 0.115408, 0.207919", \
+          "0.0390104, 0.0411302, 0.0452788, 0.0528253, 0.0666545, 0.0927878, 0.142457, 0.230292", \
+          "0.0596557, 0.0625493, 0.0681401, 0.0783748, 0.0959711, 0.125825, 0.180117, 0.282927", \
+          "0.0741581, 0.0775595, 0.0842136, 0.0961741, 0.116576, 0.150222, 0.207237, 0.316506", \
+          "0.0925001, 0.0965315, 0.104377, 0.118503, 0.14253, 0.181107, 0.243839, 0.356827", \
+          "0.115741, 0.120697, 0.129943, 0.146642, 0.174854, 0.219789, 0.29061, 0.408706", \
+          "0.14541, 0.151147, 0.162331, 0.1821, 0.21542, 0.268008, 0.349524, 0.479061" \
           );
         }
       }

@@ -1,5 +1,5 @@
 * hand-built driver waveform check: sg13g2_nand2_1 A, B at 1, into capacitors
-* the chain pair (c) runs at the chain's input slews and loads, the grid pair (g) at one table entry
+* the chain pair (c) runs at the chain's input slews into its delay loads, the grid pair (g) at one table entry
 .lib cornerMOSlv.lib mos_tt
 .include "${netlist}"
 .temp 25
