@@ -124,8 +124,10 @@ brings a test is not built yet, the row names that part.
      - High
      - ``report_dcalc -digits 5`` is used, and the reader fails when the
        printed resolution is coarser than a fifth of the bound.
-     - Not built yet. The OpenSTA agreement will show a two-digit report
-       failing, and offsets of 0.4 ps and 0.6 ps passing and failing.
+     - ``tests/test_sta.py::test_two_digit_report_is_too_coarse``,
+       ``tests/test_sta.py::test_resolution_against_a_fifth_of_half_a_picosecond``
+       and ``tests/test_sta.py::test_arc_bound_of_half_a_picosecond`` (0.4 ps
+       and 0.6 ps in both senses), and ``opal-ring check --sta`` in CI.
    * - R9
      - On 2 cores the typical corner comes to about 4700 transients and 56
        core-minutes (1.3 s per sg13g2 transient against 0.3 s on sky130), and
@@ -503,3 +505,21 @@ and section 8 gives the review of them.
        +2.37 % and between -6.58 and +2.03 %, with 185 of 185 ring rows
        passing (characterisation and check run of this change on eight
        cores).
+   * - C10
+     - OpenSTA 3.1.0 under ``set_case_analysis`` still merges into a net's
+       slew the arcs of its constant pins and of the ``when`` arcs that the
+       case analysis makes false. In the opened ring of
+       sky130_fd_sc_hd__a21oi_1 B1 (A1 = 0, A2 = 1) the first stage's input
+       rose with 55.04 ps from the tied B pin of the enable gate against
+       48.10 ps from its ring pin, and the next stage's input with the
+       slowest B1 arc's slew, so 37 of 56 report_dcalc rows missed the
+       calculator.
+     - The opened path keeps ``set_case_analysis`` on its constant ports and
+       also disables the timing of every constant pin and of every ``when``
+       arc other than the ring state's. report_dcalc still prints every arc,
+       and its reader picks the ring state's arc by the table corners that
+       it prints, because it prints no ``when`` and not in Liberty order.
+     - ``tests/test_sta.py::test_pick_takes_the_ring_state_arc_in_either_order``,
+       ``tests/test_sta.py::test_opened_path_against_a_hand_sum``, and
+       ``opal-ring check --sta``: 2072 of 2072 rows within bound on the 38
+       rings after the change.

@@ -10,11 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, files, kits, references, results, transient
+from . import characterise, files, kits, references, results, sta, transient
 from .errors import OpalError
 
-REFERENCES = ("ac", "edge", "stage", "chain", "ring")
+REFERENCES = ("ac", "edge", "stage", "chain", "ring", "sta")
 CELL_REFERENCES = ("ac", "edge", "stage", "chain")
+RING_REFERENCES = ("ring", "sta")
+SPICE_REFERENCES = ("ac", "edge", "stage", "chain", "ring")
 BINS       = (-100, -75, -50, -25, 0, 25, 50, 75, 100)   # error as a share of its bound, percent
 
 
@@ -58,8 +60,21 @@ def expected(cells: list[tuple], chosen: tuple, rings: list = ()) -> dict:
             if reference in chosen:
                 found[(kit, reference, cell)] = 2 * inputs
     for req in rings:
-        found[(req.kit, "ring", transient.label(req))] = transient.ROWS_PER_RING
+        if "ring" in chosen:
+            found[(req.kit, "ring", transient.label(req))] = transient.ROWS_PER_RING
+        if "sta" in chosen:
+            found[(req.kit, "sta", transient.label(req))] = 4 * req.stages + 4
     return found
+
+
+def ring_job(req, chosen: tuple) -> list:
+    """The ring transient and the OpenSTA rows of one ring, which share its cells' results."""
+    comparisons = []
+    if "ring" in chosen:
+        comparisons += transient.ring_reference(req)
+    if "sta" in chosen:
+        comparisons += sta.sta_reference(req)
+    return comparisons
 
 
 def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=None, rings: list = ()) -> list:
@@ -67,7 +82,8 @@ def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=No
     stream = stream or sys.stderr
     comparisons, failures = [], []
     started = time.monotonic()
-    jobs = [(transient.ring_reference, (req,), f"{req.kit} ring {transient.label(req)}") for req in rings]
+    jobs = [(ring_job, (req, chosen), f"{req.kit} ring {transient.label(req)}") for req in rings
+            if any(reference in chosen for reference in RING_REFERENCES)]
     if any(reference in chosen for reference in CELL_REFERENCES):
         jobs += [(cell_job, (kit, cell, chosen), f"{kit} {cell}") for kit, cell in cells]
     if not jobs:

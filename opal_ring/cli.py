@@ -80,10 +80,12 @@ def pending_list(arguments) -> int:
 
 
 def check_references(arguments) -> int:
-    if arguments.sta:
-        raise OpalError("the OpenSTA references are not built yet; they stand on signoff/pending")
-    if not arguments.spice:
-        raise OpalError("give --spice (the ngspice references); --sta is not built yet")
+    if not (arguments.spice or arguments.sta):
+        raise OpalError("give --spice (the ngspice references), --sta (OpenSTA on the opened rings), or both")
+    allowed = (check.SPICE_REFERENCES if arguments.spice else ()) + (("sta",) if arguments.sta else ())
+    for reference in arguments.reference or ():
+        if reference not in allowed:
+            raise OpalError(f"--reference {reference} needs {'--sta' if reference == 'sta' else '--spice'}")
     names = [arguments.kit] if arguments.kit else list(kits.KITS)
     cells = []
     for name in names:
@@ -95,9 +97,9 @@ def check_references(arguments) -> int:
         cells += [(kit.name, cell) for cell in chosen if cell in characterise.BUILT[kit.name]]
     if not cells:
         raise OpalError("no characterised cell is chosen")
-    chosen = tuple(arguments.reference or check.REFERENCES)
+    chosen = tuple(arguments.reference or allowed)
     rings = []
-    if "ring" in chosen:
+    if any(reference in chosen for reference in check.RING_REFERENCES):
         lists = arguments.rings or [str(transient.LIST_FOLDER / "all.txt")]
         rings = [req for path in lists for req in transient.read_list(Path(path))
                  if req.kit in names and (not arguments.cell or req.stage[0] in arguments.cell)]
@@ -227,7 +229,7 @@ def parser() -> argparse.ArgumentParser:
 
     command = commands.add_parser("check", help="run the references and print error tables and histograms")
     command.add_argument("--spice", action="store_true", help="the ngspice references")
-    command.add_argument("--sta", action="store_true", help="the OpenSTA references (not built yet)")
+    command.add_argument("--sta", action="store_true", help="OpenSTA on the opened rings, and their timed paths")
     command.add_argument("--kit", help=f"one of {', '.join(kits.KITS)}; both by default")
     command.add_argument("--cell", action="append", help="cell name; may repeat")
     command.add_argument("--reference", action="append", choices=check.REFERENCES, help=f"one of {', '.join(check.REFERENCES)}; every one by default")

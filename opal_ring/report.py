@@ -263,6 +263,7 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
     lines += references_section(build)
     lines += settle_section(build)
     lines += ring_section(build)
+    lines += sta_section(build)
     return "\n".join(lines) + "\n"
 
 
@@ -350,6 +351,34 @@ def ring_section(build: Path) -> list[str]:
     return lines
 
 
+def sta_section(build: Path) -> list[str]:
+    found = pd.read_csv(build / "check" / "comparisons.csv")
+    rows_sta = found[found["reference"] == "sta"]
+    lines = ["", "## 10 OpenSTA", "",
+             "Each ring of the run was opened at its enable gate into a path from an input port to a second enable "
+             "gate and timed by OpenSTA with the written Liberty. Every arc's report_dcalc delay and slew is set "
+             "against the ring calculator in its Liberty mode at the same slews (1 % or 0.5 ps), the path's arrival "
+             "against an ngspice transient of the same path driven at the same slew (10 %), and the arrival read "
+             "back from the written SDF against the first (0.5 ps). The figures below are the worst of each kind per "
+             "kit.", ""]
+    if rows_sta.empty:
+        return lines + ["This run held no OpenSTA reference."]
+    rows = []
+    for kit, group in rows_sta.groupby("kit", sort=False):
+        for kind, chosen in (("arc delay and slew", group[group["role"].str.startswith("stage ")]),
+                             ("timed path", group[group["role"] == "timed path"]),
+                             ("path from SDF", group[group["role"] == "path from SDF"])):
+            if chosen.empty:
+                raise OpalError(f"the run has no {kind} row of {kit}")
+            share = (chosen["project"] - chosen["reference_value"]).abs() / chosen["allowed"]
+            worst = chosen.loc[share.idxmax()]
+            rows.append({"kit": kit, "comparison": kind, "passed": f"{int(chosen['passed'].sum())} of {len(chosen)}",
+                         "worst": f"{worst['cell']} {worst['role']} {worst['edge']}",
+                         "error": f"{worst['error_pct']:+.3f} % ({worst['project'] - worst['reference_value']:+.3f} ps)",
+                         "share of bound %": f"{100 * share.max():.0f}"})
+    return lines + markdown(pd.DataFrame(rows))
+
+
 def settle_section(build: Path) -> list[str]:
     files = sorted((build / "settle").glob("*/*.csv"))
     lines = ["", "## 8 Index settling", "",
@@ -378,6 +407,9 @@ REFERENCE_TEXT = {
     "edge": "per-edge charge from ngspice's own integration against the written Liberty (1 %)",
     "stage": "self-loaded slew against the driver waveform at the self-loaded slew into a real next stage (listed, aim 5 %)",
     "chain": "self-loaded slew against a chain of the same cell (listed, aim 10 %)",
+    "ring": "ring calculator against the ring transient: period and rise plus fall stage delays (10 %), single edges (20 %)",
+    "sta": "report_dcalc of every arc against the calculator's Liberty mode (1 % or 0.5 ps), the OpenSTA path "
+           "against ngspice (10 %) and read back from SDF (0.5 ps)",
 }
 
 

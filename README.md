@@ -25,7 +25,7 @@ The commands built so far are listed below.
 | `opal-ring caps --kit K --cell CELL [--cell ...] [--built] [--extracted] [--corner C] [--jobs N]` | the pin table on standard output, build/lib/K/CORNER/CELL.lib and build/results/K/CORNER/CELL.csv |
 | `opal-ring waveform --kit K\|all` | the kit's driver waveform, opal_ring/waveforms/KIT.csv, and the `waveform` line of signoff/KIT.toml |
 | `opal-ring ring --kit K --stage CELL:PIN [--stages N] [--enable CELL[:PIN]] [--caps measured\|liberty\|kit] [--side PIN=V,...]` | the ring's period, frequency, stage table and enable share on standard output, and build/rings/NAME.json |
-| `opal-ring check --spice [--kit K] [--cell CELL] [--reference ac\|edge\|stage\|chain\|ring] [--rings FILE]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png and build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
+| `opal-ring check [--spice] [--sta] [--kit K] [--cell CELL] [--reference ac\|edge\|stage\|chain\|ring\|sta] [--rings FILE ...]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png and build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
 | `opal-ring map --kit K [--design FILE --top NAME]` | Yosys maps the design (tests/cases/mapping/adder2.v by default) onto the kit's written cells, proves the netlist equal to the design and prints cell counts and area |
 | `opal-ring probe --kit K --cell CELL --pin P --at SLEW:LOAD [--at ...]` | direct ngspice runs of the pin's arcs at the given points against its tables |
 | `opal-ring report [--out doc/characterisation.md] [--ci-log FILE --ci-cores N] [--baseline FILE]` | the characterisation datasheet, from the last characterisation, check, settle and sign-off run, with the whole CI time read from a `.ci/run` log and the ramp-driven run's figures (doc/ramp_figures.csv) set beside it |
@@ -33,7 +33,7 @@ The commands built so far are listed below.
 | `opal-ring settle --kit K --cell CELL --pin P` | direct runs half way between every pair of index entries of the pin's ring arc, against its tables |
 | `opal-ring pending [--file signoff/pending]` | the list of unmet figures; exit 1 when a row parks an accuracy check |
 
-`--built` takes every cell of the kit characterised so far, and `--kit all --built` runs both kits' cells in one pool. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `vro` and `check --sta` are not built yet and stop with a message.
+`--built` takes every cell of the kit characterised so far, and `--kit all --built` runs both kits' cells in one pool. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `vro` is not built yet and stops with a message.
 
 The pin table gives, for each pin and edge, the stack position in the pull-down and pull-up networks (0 is next to the output), the switching capacitance in the ring state, the held capacitance in the nearest holding state, and the Miller part in fF and in percent, all at the self-loaded slew.
 
@@ -41,7 +41,11 @@ The pin table gives, for each pin and edge, the stack position in the pull-down 
 
 `ring` walks a ring of N stages, the enable gate and N - 1 stages of the cell under test, and iterates every node's rise and fall slew until none moves by more than 0.01 ps. Each stage is read from its own tables in its ring state. Its slew is read at the next input's switching C for that edge, at the node's slew, and its delay at the charge that the next input takes from the rail to the delay threshold, because a real input takes less of its Miller charge before its driver's delay threshold than between the slew thresholds (Design review, section 7, change C9). `--caps liberty` takes the written rise_capacitance and fall_capacitance for both, as OpenSTA does, and `--caps kit` the kit library's capacitance, as today's flow does. The period is the sum of every stage's rise and fall delay, and the enable share is the enable gate's part of it. The enabling level comes from the enable gate's function, and the session's DC operating points confirm it.
 
-The ring transient reference of `check --spice` runs the same ring in ngspice, held by its enable gate and started by the driver waveform on the enable input, for 28 predicted periods at a step of a four-hundredth of the period. It skips 5 cycles and averages at least 20 (one repeat at twice the length where fewer are seen), takes every stage's delay from the node crossings of the same cycles, and traces each stage's input and stack position from the simulated deck. A traced position other than the one asked for fails the check. The ring lists are opal_ring/rings/all.txt (every input pin of both kits at 13 stages, and each sensitizing state of a pin that has several, 37 rings) and opal_ring/rings/ci.txt, a fixed part of it.
+The ring transient reference of `check --spice` runs the same ring in ngspice, held by its enable gate and started by the driver waveform on the enable input, for 28 predicted periods at a step of a four-hundredth of the period. It skips 5 cycles and averages at least 20 (one repeat at twice the length where fewer are seen), takes every stage's delay from the node crossings of the same cycles, and traces each stage's input and stack position from the simulated deck. A traced position other than the one asked for fails the check.
+
+`check --sta` opens each ring at its enable gate into a Verilog path from an input port to a second enable gate and times it with OpenSTA and the written Liberty. Constant pins are set by `set_case_analysis` and their timing, with every `when` arc other than the ring state's, is disabled, because OpenSTA 3.1.0 still merges those arcs into a net's slew. Every arc's `report_dcalc -digits 5` delay and slew must agree with the calculator in its Liberty mode within 1 % or 0.5 ps; the reader fails on a report coarser than 0.1 ps, an absent arc, a line it cannot read and any OpenSTA warning. The path's arrival must agree with an ngspice transient of the same path within 10 %, and the arrival read back from the written SDF with the first within 0.5 ps.
+
+The ring lists are opal_ring/rings/all.txt (every input pin of both kits at 13 stages, and each sensitizing state of a pin that has several, 37 rings) and opal_ring/rings/ci.txt, a fixed part of it.
 
 ## 3 Runs
 
@@ -56,7 +60,7 @@ The tools below must be on PATH. They come with this kind of machine, and `.ci/r
 | ngspice 45 | every characterisation session |
 | Magic 8.3 | sky130 extraction |
 | Yosys 0.69 | `opal-ring map`, and read by `signoff` |
-| OpenSTA (`sta`) | read by `signoff`; the project's own STA steps are not built yet |
+| OpenSTA (`sta`) | `opal-ring check --sta`, and read by `signoff` |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` sign off the written Liberty. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, the one list of unmet figures, which CI prints. A row there under a signoff accuracy check (arcs, reference), or a project row for a bounded reference whose reason does not start with "not built:", fails CI.
@@ -65,4 +69,4 @@ The Python packages named by the specification are all served: numpy, scipy, pan
 
 ## 5 Status
 
-The typical corner of both kits is built for the whole cell set: sky130_fd_sc_hd__nand3_1, nand2_1, nor3_2, a21oi_1, o211ai_1 and inv_8, and sg13g2_nor2_1, nand3_1, inv_1, nand2_2, a21oi_1 and nand2_1, all driven by each kit's driver waveform. The capacitance references, Yosys mapping, the ring calculator and the ring transient reference on the whole ring list are built. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures, the driver waveform against the ramp, the sign-off results and every ring, and doc/design_review.rst keeps the review table.
+The typical corner of both kits is built for the whole cell set: sky130_fd_sc_hd__nand3_1, nand2_1, nor3_2, a21oi_1, o211ai_1 and inv_8, and sg13g2_nor2_1, nand3_1, inv_1, nand2_2, a21oi_1 and nand2_1, all driven by each kit's driver waveform. The capacitance references, Yosys mapping, the ring calculator and the ring transient reference on the whole ring list are built, and so are the OpenSTA references of every opened ring. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures, the driver waveform against the ramp, the sign-off results and every ring, and doc/design_review.rst keeps the review table.
