@@ -95,9 +95,10 @@ brings a test is not built yet, the row names that part.
      - The step must be even and at least 2, at least two loops are needed,
        and every length is checked before any run. There are loops − 1 unit
        delays.
-     - Not built yet. The variable-length rings will show each command
-       stopping before any simulation, and ``--loops 2`` printing one unit
-       delay equal to a hand calculation.
+     - ``tests/test_vro.py::test_bad_loops_or_step_stop_first`` (each
+       command stops before any loop is planned),
+       ``tests/test_vro.py::test_two_loops_print_one_unit_delay_by_hand`` and
+       ``tests/test_vro.py::test_unit_delay_follows_the_loop_order``.
    * - R6
      - ``vro --kit sg13g2 --stage sg13g2_nand3_1:A --loops 5 --step 4`` prints
        no stage delays or enable share (about 6 % falling to 3 % over those
@@ -105,8 +106,11 @@ brings a test is not built yet, the row names that part.
      - Medium
      - The full ring report is printed for every loop, and ``vro`` takes
        ``--stages`` and ``--enable``.
-     - Not built yet. The variable-length rings will check every field for
-       the loops of 13 to 29 stages and a run with ``--stages 15``.
+     - ``tests/test_vro.py::test_every_loop_reports_every_field`` and
+       ``tests/test_vro.py::test_loop_lengths`` (13 to 29 stages, and
+       ``--stages 15``), and the sg13g2_nand3_1 A family of 13 to 29 stages
+       held to its transients by ``opal-ring check --spice`` in CI, whose
+       enable share falls from 6.41 % to 2.84 % over the five loops.
    * - R7
      - A cached sg13g2 session comes back stale after psp103.osdi changes, and
        a sky130 session after a file nested under section ``tt`` changes,

@@ -10,13 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, files, kits, references, results, sta, transient
+from . import characterise, files, kits, references, results, sta, transient, vro
 from .errors import OpalError
 
-REFERENCES = ("ac", "edge", "stage", "chain", "ring", "sta")
+REFERENCES = ("ac", "edge", "stage", "chain", "ring", "vro", "sta")
 CELL_REFERENCES = ("ac", "edge", "stage", "chain")
 RING_REFERENCES = ("ring", "sta")
-SPICE_REFERENCES = ("ac", "edge", "stage", "chain", "ring")
+SPICE_REFERENCES = ("ac", "edge", "stage", "chain", "ring", "vro")
 BINS       = (-100, -75, -50, -25, 0, 25, 50, 75, 100)   # error as a share of its bound, percent
 
 
@@ -45,7 +45,7 @@ def cell_job(kit: str, cell: str, chosen: tuple) -> list:
     return comparisons
 
 
-def expected(cells: list[tuple], chosen: tuple, rings: list = ()) -> dict:
+def expected(cells: list[tuple], chosen: tuple, rings: list = (), families: list = ()) -> dict:
     """{(kit, reference, cell): least count of comparisons}: two states and two edges a pin for AC, two edges for
     the per-edge one, two edges a pin for the slew benches, and five rows a ring."""
     found = {}
@@ -64,6 +64,8 @@ def expected(cells: list[tuple], chosen: tuple, rings: list = ()) -> dict:
             found[(req.kit, "ring", transient.label(req))] = transient.ROWS_PER_RING
         if "sta" in chosen:
             found[(req.kit, "sta", transient.label(req))] = 4 * req.stages + 4
+    for chosen_family in families:
+        found[(chosen_family.first.kit, "vro", chosen_family.label)] = 2 * len(chosen_family.loops) - 1
     return found
 
 
@@ -77,13 +79,16 @@ def ring_job(req, chosen: tuple) -> list:
     return comparisons
 
 
-def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=None, rings: list = ()) -> list:
-    """Every cell's references and every ring's transient in one pool, rings first because they run longest."""
+def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=None, rings: list = (),
+        families: list = ()) -> list:
+    """Every cell's references, every family's loops and every ring's transient in one pool, the longest first."""
     stream = stream or sys.stderr
     comparisons, failures = [], []
     started = time.monotonic()
-    jobs = [(ring_job, (req, chosen), f"{req.kit} ring {transient.label(req)}") for req in rings
-            if any(reference in chosen for reference in RING_REFERENCES)]
+    jobs = [(vro.vro_reference, (chosen_family,), f"{chosen_family.first.kit} family {chosen_family.label}")
+            for chosen_family in families if "vro" in chosen]
+    jobs += [(ring_job, (req, chosen), f"{req.kit} ring {transient.label(req)}") for req in rings
+             if any(reference in chosen for reference in RING_REFERENCES)]
     if any(reference in chosen for reference in CELL_REFERENCES):
         jobs += [(cell_job, (kit, cell, chosen), f"{kit} {cell}") for kit, cell in cells]
     if not jobs:

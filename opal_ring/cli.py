@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import (characterise, check, driver, kits, liberty, logic, mapping, pending, report, results, ring, runs, settle,
-               transient, waveform)
+               transient, vro, waveform)
 from .errors import OpalError
 
 
@@ -105,8 +105,15 @@ def check_references(arguments) -> int:
                  if req.kit in names and (not arguments.cell or req.stage[0] in arguments.cell)]
         if not rings:
             raise OpalError(f"{', '.join(lists)} list no ring of the chosen kits and cells")
-    comparisons, failures = check.run(cells, chosen, arguments.jobs, rings=rings)
-    return check.summary(comparisons, failures, check.expected(cells, chosen, rings), characterise.BUILD / "check")
+    families = []
+    if "vro" in chosen:
+        families = [item for path in arguments.families or [str(vro.LIST)] for item in vro.read_list(Path(path))
+                    if item.first.kit in names and (not arguments.cell or item.first.stage[0] in arguments.cell)]
+        if not families and arguments.reference:
+            raise OpalError("the family lists hold no family of the chosen kits and cells")
+    comparisons, failures = check.run(cells, chosen, arguments.jobs, rings=rings, families=families)
+    return check.summary(comparisons, failures, check.expected(cells, chosen, rings, families),
+                         characterise.BUILD / "check")
 
 
 def probe(arguments) -> int:
@@ -192,6 +199,18 @@ def measure_waveform(arguments) -> int:
     return status
 
 
+def vro_command(arguments) -> int:
+    chosen = vro.family(arguments.kit, arguments.stage, arguments.loops, arguments.step, arguments.stages,
+                        arguments.enable, arguments.caps, arguments.side)
+    found, rings = vro.calculate(chosen)
+    measured = None
+    if not arguments.no_transient:
+        print(f"running the transients of {len(chosen.loops)} loops", file=sys.stderr, flush=True)
+        measured = vro.simulate(chosen, found, rings, runs.workers(arguments.jobs, len(chosen.loops)))
+    print(vro.text(chosen, rings, measured))
+    return 0
+
+
 def ring_command(arguments) -> int:
     req = ring.request(arguments.kit, arguments.stage, arguments.stages, arguments.enable, arguments.caps,
                        arguments.side, arguments.corner)
@@ -200,14 +219,6 @@ def ring_command(arguments) -> int:
     print(ring.text(solved, req))
     print(f"wrote {ring.write(solved, req)}")
     return 0
-
-
-# ----------------------------------------------------------------------
-# Commands not built yet
-# ----------------------------------------------------------------------
-
-def not_built(arguments) -> int:
-    raise OpalError(f"'{arguments.command}' is not built yet; it stands on signoff/pending")
 
 
 def parser() -> argparse.ArgumentParser:
@@ -236,6 +247,9 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--rings", action="append",
                          help="a ring list that the ring reference judges; may repeat; every ring of both kits "
                               "(opal_ring/rings/all.txt) by default")
+    command.add_argument("--families", action="append",
+                         help="a list of variable-length ring families; may repeat; opal_ring/rings/families.txt "
+                              "by default")
     command.add_argument("--jobs", type=int, help="cells and rings at once; the core count by default")
     command.set_defaults(handler=check_references)
 
@@ -290,10 +304,18 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--corner", help="corner name; the kit's typical one by default")
     command.set_defaults(handler=ring_command)
 
-    for name in ("vro",):
-        command = commands.add_parser(name, help="not built yet")
-        command.add_argument("rest", nargs=argparse.REMAINDER)
-        command.set_defaults(handler=not_built)
+    command = commands.add_parser("vro", help="variable-length rings: every loop's report and the unit delay between loops")
+    command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}")
+    command.add_argument("--stage", required=True, help="CELL:PIN, the cell under test and the pin that the ring drives")
+    command.add_argument("--loops", type=int, required=True, help="count of loops, at least 2")
+    command.add_argument("--step", type=int, required=True, help="stages added from one loop to the next, even")
+    command.add_argument("--stages", type=int, default=vro.FIRST_STAGES, help="stages of the shortest loop")
+    command.add_argument("--enable", help="CELL[:PIN], the enable gate; the kit's nand2_1 on its top input by default")
+    command.add_argument("--caps", default="measured", choices=ring.CAPS_MODES, help="the calculator's load model")
+    command.add_argument("--side", help="PIN=V,... side levels of the stage cell")
+    command.add_argument("--jobs", type=int, help="loop transients at once; the core count by default")
+    command.add_argument("--no-transient", action="store_true", help="the calculator alone, without the transients")
+    command.set_defaults(handler=vro_command)
     return top
 
 

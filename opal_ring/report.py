@@ -264,6 +264,7 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
     lines += settle_section(build)
     lines += ring_section(build)
     lines += sta_section(build)
+    lines += vro_section(build)
     return "\n".join(lines) + "\n"
 
 
@@ -351,6 +352,26 @@ def ring_section(build: Path) -> list[str]:
     return lines
 
 
+def vro_section(build: Path) -> list[str]:
+    found = pd.read_csv(build / "check" / "comparisons.csv")
+    rows_vro = found[found["reference"] == "vro"]
+    lines = ["", "## 11 Variable-length rings", "",
+             "Each family below is a set of loops that differ by a fixed count of stages, as in the fixed- and "
+             "variable-length ring paper (Section II.B). The unit delay t = 1/f(i+1) - 1/f(i) is the period that one "
+             "step adds (Section III.D). The calculator's unit delay is 2 x step x its stage delay of the shorter "
+             "loop, set against the difference of the two transient periods, within 10 %. Each loop's period is "
+             "held to its transient within 10 % as well.", ""]
+    if rows_vro.empty:
+        return lines + ["This run held no variable-length ring."]
+    rows = []
+    for item in rows_vro.itertuples(index=False):
+        rows.append({"kit": item.kit, "family": item.cell, "figure": item.role, "loops": item.edge,
+                     "calculated ps": f"{item.project:.1f}", "transient ps": f"{item.reference_value:.1f}",
+                     "error %": f"{item.error_pct:+.2f}", "result": "pass" if item.passed else "FAIL",
+                     "s": f"{item.seconds:.0f}" if item.role == "loop period" else ""})
+    return lines + markdown(pd.DataFrame(rows))
+
+
 def sta_section(build: Path) -> list[str]:
     found = pd.read_csv(build / "check" / "comparisons.csv")
     rows_sta = found[found["reference"] == "sta"]
@@ -408,6 +429,7 @@ REFERENCE_TEXT = {
     "stage": "self-loaded slew against the driver waveform at the self-loaded slew into a real next stage (listed, aim 5 %)",
     "chain": "self-loaded slew against a chain of the same cell (listed, aim 10 %)",
     "ring": "ring calculator against the ring transient: period and rise plus fall stage delays (10 %), single edges (20 %)",
+    "vro": "variable-length ring families: each loop's period and the unit delay between loops (10 %)",
     "sta": "report_dcalc of every arc against the calculator's Liberty mode (1 % or 0.5 ps), the OpenSTA path "
            "against ngspice (10 %) and read back from SDF (0.5 ps)",
 }

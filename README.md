@@ -25,6 +25,7 @@ The commands built so far are listed below.
 | `opal-ring caps --kit K --cell CELL [--cell ...] [--built] [--extracted] [--corner C] [--jobs N]` | the pin table on standard output, build/lib/K/CORNER/CELL.lib and build/results/K/CORNER/CELL.csv |
 | `opal-ring waveform --kit K\|all` | the kit's driver waveform, opal_ring/waveforms/KIT.csv, and the `waveform` line of signoff/KIT.toml |
 | `opal-ring ring --kit K --stage CELL:PIN [--stages N] [--enable CELL[:PIN]] [--caps measured\|liberty\|kit] [--side PIN=V,...]` | the ring's period, frequency, stage table and enable share on standard output, and build/rings/NAME.json |
+| `opal-ring vro --kit K --stage CELL:PIN --loops L --step S [--stages N0] [--enable CELL[:PIN]] [--caps M] [--no-transient]` | the ring report of every loop of N0 + S x i stages, and the unit delay of each pair of loops from the calculator and from the transients |
 | `opal-ring check [--spice] [--sta] [--kit K] [--cell CELL] [--reference ac\|edge\|stage\|chain\|ring\|sta] [--rings FILE ...]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png and build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
 | `opal-ring map --kit K [--design FILE --top NAME]` | Yosys maps the design (tests/cases/mapping/adder2.v by default) onto the kit's written cells, proves the netlist equal to the design and prints cell counts and area |
 | `opal-ring probe --kit K --cell CELL --pin P --at SLEW:LOAD [--at ...]` | direct ngspice runs of the pin's arcs at the given points against its tables |
@@ -33,7 +34,7 @@ The commands built so far are listed below.
 | `opal-ring settle --kit K --cell CELL --pin P` | direct runs half way between every pair of index entries of the pin's ring arc, against its tables |
 | `opal-ring pending [--file signoff/pending]` | the list of unmet figures; exit 1 when a row parks an accuracy check |
 
-`--built` takes every cell of the kit characterised so far, and `--kit all --built` runs both kits' cells in one pool. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `vro` is not built yet and stops with a message.
+`--built` takes every cell of the kit characterised so far, and `--kit all --built` runs both kits' cells in one pool. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `vro` checks every loop length before any run: the step must be even and at least 2, and there must be at least two loops.
 
 The pin table gives, for each pin and edge, the stack position in the pull-down and pull-up networks (0 is next to the output), the switching capacitance in the ring state, the held capacitance in the nearest holding state, and the Miller part in fF and in percent, all at the self-loaded slew.
 
@@ -44,6 +45,8 @@ The pin table gives, for each pin and edge, the stack position in the pull-down 
 The ring transient reference of `check --spice` runs the same ring in ngspice, held by its enable gate and started by the driver waveform on the enable input, for 28 predicted periods at a step of a four-hundredth of the period. It skips 5 cycles and averages at least 20 (one repeat at twice the length where fewer are seen), takes every stage's delay from the node crossings of the same cycles, and traces each stage's input and stack position from the simulated deck. A traced position other than the one asked for fails the check.
 
 `check --sta` opens each ring at its enable gate into a Verilog path from an input port to a second enable gate and times it with OpenSTA and the written Liberty. Constant pins are set by `set_case_analysis` and their timing, with every `when` arc other than the ring state's, is disabled, because OpenSTA 3.1.0 still merges those arcs into a net's slew. Every arc's `report_dcalc -digits 5` delay and slew must agree with the calculator in its Liberty mode within 1 % or 0.5 ps; the reader fails on a report coarser than 0.1 ps, an absent arc, a line it cannot read and any OpenSTA warning. The path's arrival must agree with an ngspice transient of the same path within 10 %, and the arrival read back from the written SDF with the first within 0.5 ps.
+
+The variable-length ring reference of `check --spice` runs every loop of the families in opal_ring/rings/families.txt (sg13g2_nand3_1 A at 13 to 29 stages and sky130_fd_sc_hd__nand3_1 C at 13 to 21, in steps of 4) and holds each loop's period and each unit delay t = 1/f(i+1) - 1/f(i) to the calculator's within 10 %, the calculator's unit delay being 2 x step x its stage delay.
 
 The ring lists are opal_ring/rings/all.txt (every input pin of both kits at 13 stages, and each sensitizing state of a pin that has several, 37 rings) and opal_ring/rings/ci.txt, a fixed part of it.
 
@@ -69,4 +72,4 @@ The Python packages named by the specification are all served: numpy, scipy, pan
 
 ## 5 Status
 
-The typical corner of both kits is built for the whole cell set: sky130_fd_sc_hd__nand3_1, nand2_1, nor3_2, a21oi_1, o211ai_1 and inv_8, and sg13g2_nor2_1, nand3_1, inv_1, nand2_2, a21oi_1 and nand2_1, all driven by each kit's driver waveform. The capacitance references, Yosys mapping, the ring calculator and the ring transient reference on the whole ring list are built, and so are the OpenSTA references of every opened ring. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures, the driver waveform against the ramp, the sign-off results and every ring, and doc/design_review.rst keeps the review table.
+The typical corner of both kits is built for the whole cell set: sky130_fd_sc_hd__nand3_1, nand2_1, nor3_2, a21oi_1, o211ai_1 and inv_8, and sg13g2_nor2_1, nand3_1, inv_1, nand2_2, a21oi_1 and nand2_1, all driven by each kit's driver waveform. The capacitance references, Yosys mapping, the ring calculator and the ring transient reference on the whole ring list are built, and so are the OpenSTA references of every opened ring and the variable-length rings. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures, the driver waveform against the ramp, the sign-off results and every ring, and doc/design_review.rst keeps the review table.
