@@ -484,7 +484,9 @@ and section 8 gives the review of them.
        geometric middle of every interval (23 slews). Held states keep every
        second index slew.
      - ``tests/test_characterise.py::test_switching_states_on_the_halved_index_and_held_on_every_second``
-       and the per-edge reference, 24 of 24 within 1 % after the change.
+       and the per-edge reference, 24 of 24 within 1 % after the change on
+       the one pin a cell that it then sampled, and 58 of 58 on every pin
+       after finding F6.
    * - C9
      - The 13-stage ring of sky130_fd_sc_hd__inv_8 missed its enable gate's
        rise plus fall delay by +14.27 % (304.0 ps against 266.0 ps), the
@@ -527,3 +529,55 @@ and section 8 gives the review of them.
        ``tests/test_sta.py::test_opened_path_against_a_hand_sum``, and
        ``opal-ring check --sta``: 2072 of 2072 rows within bound on the 38
        rings after the change.
+
+8 Review of the changes made with the driver waveform
+=====================================================
+
+Changes C8 and C9, with the way findings W2 and W3 were met, were given to one
+reviewer who had no part in them, together with the opal-ring specification
+and the opal-ring architecture. The reviewer ran the calculator, ring
+transients and per-edge decks on copies of the sessions, and reported the two
+findings below. Change C10 was made after this review and has not been
+reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F5
+     - ``ring --kit sky130 --stage sky130_fd_sc_hd__inv_8:A --stages 5``:
+       period +8.13 % and enable gate rise plus fall +25.6 % against the
+       transient, and +36.0 % on the period at 3 stages. The enable output
+       swings only from 0.107 to 1.515 V, because the waveform needs 449 ps
+       to reach its rail after one edge and leave it on the next, against a
+       half period of 281 ps. The 13-stage ring needs the same 449 ps of
+       582 ps and passes.
+     - Medium
+     - After the fixed point the calculator holds every node's tail to the
+       rail plus the next edge's run from the rail to half the period, and
+       stops with a message that names the node where they do not fit. The
+       enable-share search takes such a length as one where the rule cannot
+       hold.
+     - ``tests/test_ring.py::test_ring_too_short_to_reach_the_rails_fails``
+       and ``tests/test_ring.py::test_ring_whose_edges_reach_the_rails``. The
+       5-stage inv_8 ring now stops with that message and prints no period.
+   * - F6
+     - The per-edge reference sampled one pin a cell. Run on every pin, two
+       of 58 pin edges missed 1 %: sg13g2_a21oi_1 A1 falling (-1.08 %) and
+       A2 falling (-1.19 %). The reference deck started the falling edge from
+       a DC operating point, while the session's falling edge follows a
+       rising one, and a floating stack node keeps the charge that the
+       rising edge left.
+     - Low
+     - The per-edge reference runs on every pin and drives a falling edge
+       after a rising one at the same slew, as the session does. The
+       swapped-capacitance fault now expects 2 of the 4 comparisons of
+       sg13g2_nor2_1 to pass.
+     - ``tests/test_references.py::test_edge_reference_one_comparison_per_pin_and_edge``
+       and the per-edge reference: 58 of 58 within 1 %, the worst +0.22 %
+       (sky130_fd_sc_hd__nor3_2 B rising).

@@ -10,13 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, files, kits, references, results, sta, transient, vro
+from . import characterise, files, kits, references, results, ring, sta, studies, transient, vro
 from .errors import OpalError
 
-REFERENCES = ("ac", "edge", "stage", "chain", "ring", "vro", "sta")
+REFERENCES = ("ac", "edge", "stage", "chain", "ring", "share", "vro", "sta")
 CELL_REFERENCES = ("ac", "edge", "stage", "chain")
-RING_REFERENCES = ("ring", "sta")
-SPICE_REFERENCES = ("ac", "edge", "stage", "chain", "ring", "vro")
+SPICE_REFERENCES = ("ac", "edge", "stage", "chain", "ring", "share", "vro")
 BINS       = (-100, -75, -50, -25, 0, 25, 50, 75, 100)   # error as a share of its bound, percent
 
 
@@ -45,9 +44,9 @@ def cell_job(kit: str, cell: str, chosen: tuple) -> list:
     return comparisons
 
 
-def expected(cells: list[tuple], chosen: tuple, rings: list = (), families: list = ()) -> dict:
-    """{(kit, reference, cell): least count of comparisons}: two states and two edges a pin for AC, two edges for
-    the per-edge one, two edges a pin for the slew benches, and five rows a ring."""
+def expected(cells: list[tuple], chosen: tuple, rings: list = (), families: list = (), study_rings: list = ()) -> dict:
+    """{(kit, reference, cell): least count of comparisons}: two states and two edges a pin for AC, two edges a
+    pin for the per-edge one and the slew benches, and five rows a ring."""
     found = {}
     for kit, cell in cells:
         known = kits.kit(kit)
@@ -55,7 +54,7 @@ def expected(cells: list[tuple], chosen: tuple, rings: list = (), families: list
         if "ac" in chosen:
             found[(kit, "ac", cell)] = 4 * inputs
         if "edge" in chosen:
-            found[(kit, "edge", cell)] = 2
+            found[(kit, "edge", cell)] = 2 * inputs
         for reference in ("stage", "chain"):
             if reference in chosen:
                 found[(kit, reference, cell)] = 2 * inputs
@@ -64,6 +63,9 @@ def expected(cells: list[tuple], chosen: tuple, rings: list = (), families: list
             found[(req.kit, "ring", transient.label(req))] = transient.ROWS_PER_RING
         if "sta" in chosen:
             found[(req.kit, "sta", transient.label(req))] = 4 * req.stages + 4
+    for req in study_rings:
+        if "share" in chosen:
+            found[(req.kit, "share", transient.label(req))] = 1
     for chosen_family in families:
         found[(chosen_family.first.kit, "vro", chosen_family.label)] = 2 * len(chosen_family.loops) - 1
     return found
@@ -80,15 +82,17 @@ def ring_job(req, chosen: tuple) -> list:
 
 
 def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=None, rings: list = (),
-        families: list = ()) -> list:
+        families: list = (), study_rings: list = ()) -> list:
     """Every cell's references, every family's loops and every ring's transient in one pool, the longest first."""
     stream = stream or sys.stderr
     comparisons, failures = [], []
     started = time.monotonic()
     jobs = [(vro.vro_reference, (chosen_family,), f"{chosen_family.first.kit} family {chosen_family.label}")
             for chosen_family in families if "vro" in chosen]
+    jobs += [(studies.share_job, (req,), f"{req.kit} share {transient.label(req)}") for req in study_rings
+             if "share" in chosen]
     jobs += [(ring_job, (req, chosen), f"{req.kit} ring {transient.label(req)}") for req in rings
-             if any(reference in chosen for reference in RING_REFERENCES)]
+             if any(reference in chosen for reference in ("ring", "sta"))]
     if any(reference in chosen for reference in CELL_REFERENCES):
         jobs += [(cell_job, (kit, cell, chosen), f"{kit} {cell}") for kit, cell in cells]
     if not jobs:
@@ -176,16 +180,22 @@ def png(values: np.ndarray, title: str, path: Path) -> Path:
 
 
 def write_csv(comparisons: list, path: Path) -> Path:
+    with files.atomic(path) as temporary:
+        frame(comparisons).to_csv(temporary, index=False, float_format="%.6g")
+    return path
+
+
+def frame(comparisons: list):
+    """The comparisons as the columns of comparisons.csv, figures in their own units."""
     import pandas as pd
 
-    rows = [{"kit": item.kit, "reference": item.reference, "cell": item.cell, "pin": item.pin, "position": item.position,
+    return pd.DataFrame([{"kit": item.kit, "reference": item.reference, "cell": item.cell, "pin": item.pin, "position": item.position,
              "state": item.state, "edge": item.edge, "role": item.role, "unit": item.unit,
              "project": item.project * item.scale, "reference_value": item.value * item.scale,
              "error_pct": item.error_pct, "allowed": item.allowed * item.scale, "gated": item.gated,
-             "passed": item.passed, "note": item.note, "seconds": item.seconds} for item in comparisons]
-    with files.atomic(path) as temporary:
-        pd.DataFrame(rows).to_csv(temporary, index=False, float_format="%.6g")
-    return path
+             "passed": item.passed, "note": item.note, "seconds": item.seconds} for item in comparisons],
+                        columns=["kit", "reference", "cell", "pin", "position", "state", "edge", "role", "unit", "project",
+                                 "reference_value", "error_pct", "allowed", "gated", "passed", "note", "seconds"])
 
 
 def summary(comparisons: list, failures: list, wanted: dict, folder: Path, stream=None) -> int:
@@ -197,7 +207,9 @@ def summary(comparisons: list, failures: list, wanted: dict, folder: Path, strea
     for failure in failures:
         print(f"check: error: {failure}", file=sys.stderr)
     for (kit, reference, cell), least in wanted.items():
-        have = [item for item in comparisons if (item.kit, item.reference, item.cell) == (kit, reference, cell)]
+        # A share study row names its ring with the length it ran at
+        have = [item for item in comparisons if (item.kit, item.reference) == (kit, reference)
+                and (item.cell == cell or (reference == "share" and studies.same_ring(item.cell, cell)))]
         if len(have) < least:
             print(f"check: error: {kit} {cell} has {len(have)} {reference} comparisons, at least {least} are due",
                   file=sys.stderr)
@@ -219,4 +231,37 @@ def summary(comparisons: list, failures: list, wanted: dict, folder: Path, strea
             print("\n".join(histogram(shares(group))), file=stream)
             path = png(shares(group), f"{kit} {reference} reference", folder / f"{kit}_{reference}.png")
             print(f"wrote {path}", file=stream)
+    return status
+
+
+# ----------------------------------------------------------------------
+# Studies
+# ----------------------------------------------------------------------
+
+def study_tables(comparisons: list, chosen: tuple, rings: list, study_rings: list = (), stream=None) -> int:
+    """Print the enable-share and top-versus-bottom studies of this run; 1 where a study lacks a row."""
+    stream = stream or sys.stdout
+    found, status = frame(comparisons), 0
+    if "share" in chosen and study_rings:
+        try:
+            table = studies.share_table(found, study_rings)
+            print("\nenable share of the period, the rule of thirteen stages and the least length below 10 %", file=stream)
+            print(table.to_string(index=False), file=stream)
+        except OpalError as error:
+            print(f"check: error: {error}", file=sys.stderr)
+            status = 1
+    if "ring" in chosen:
+        kits_run = {req.kit for req in rings}
+        positions = {(kit, cell): ring.cell_plan(kit, cell, kits.corner(kits.kit(kit), None).name).positions
+                     for kit, cell, _ in studies.STACKS if kit in kits_run}
+        stacks = [stack for stack in studies.STACKS if stack[0] in kits_run]
+        if stacks:
+            try:
+                table = studies.top_bottom(found, positions, stacks)
+                print("\ntop against bottom switching: ring of each stack driven on its top and on its bottom input",
+                      file=stream)
+                print(table.to_string(index=False), file=stream)
+            except OpalError as error:
+                print(f"check: error: {error}", file=sys.stderr)
+                status = 1
     return status

@@ -98,22 +98,27 @@ def check_references(arguments) -> int:
     if not cells:
         raise OpalError("no characterised cell is chosen")
     chosen = tuple(arguments.reference or allowed)
-    rings = []
-    if any(reference in chosen for reference in check.RING_REFERENCES):
-        lists = arguments.rings or [str(transient.LIST_FOLDER / "all.txt")]
-        rings = [req for path in lists for req in transient.read_list(Path(path))
+    def ring_list(lists: list[str]) -> list:
+        found = [req for path in lists for req in transient.read_list(Path(path))
                  if req.kit in names and (not arguments.cell or req.stage[0] in arguments.cell)]
-        if not rings:
+        if not found:
             raise OpalError(f"{', '.join(lists)} list no ring of the chosen kits and cells")
+        return found
+
+    lists = arguments.rings or [str(transient.LIST_FOLDER / "all.txt")]
+    rings = ring_list(lists) if any(reference in chosen for reference in ("ring", "sta")) else []
+    study_rings = ring_list(arguments.study_rings or lists) if "share" in chosen else []
     families = []
     if "vro" in chosen:
         families = [item for path in arguments.families or [str(vro.LIST)] for item in vro.read_list(Path(path))
                     if item.first.kit in names and (not arguments.cell or item.first.stage[0] in arguments.cell)]
         if not families and arguments.reference:
             raise OpalError("the family lists hold no family of the chosen kits and cells")
-    comparisons, failures = check.run(cells, chosen, arguments.jobs, rings=rings, families=families)
-    return check.summary(comparisons, failures, check.expected(cells, chosen, rings, families),
-                         characterise.BUILD / "check")
+    comparisons, failures = check.run(cells, chosen, arguments.jobs, rings=rings, families=families,
+                                      study_rings=study_rings)
+    status = check.summary(comparisons, failures, check.expected(cells, chosen, rings, families, study_rings),
+                           characterise.BUILD / "check")
+    return max(status, check.study_tables(comparisons, chosen, rings, study_rings))
 
 
 def probe(arguments) -> int:
@@ -162,12 +167,18 @@ def report_sheet(arguments) -> int:
     ci = None
     if arguments.ci_log:
         ci = (report.ci_seconds(Path(arguments.ci_log)), arguments.ci_cores, arguments.ci_name)
+    if arguments.studies:
+        path = report.write_studies(characterise.BUILD, Path.cwd(), Path(arguments.out or report.STUDIES),
+                                    arguments.run_name)
+        print(f"wrote {path}")
+        return 0
     if arguments.figures_out:
         run = arguments.run_name or report.run_name(Path.cwd())
         path = report.write_figures(report.run_figures(characterise.BUILD, ci[0] if ci else None), run,
                                     Path(arguments.figures_out))
     else:
-        path = report.write(characterise.BUILD, Path.cwd(), Path(arguments.out), ci, arguments.run_name,
+        path = report.write(characterise.BUILD, Path.cwd(), Path(arguments.out or "doc/characterisation.md"), ci,
+                            arguments.run_name,
                             Path(arguments.baseline))
     print(f"wrote {path}")
     return 0
@@ -247,6 +258,8 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--rings", action="append",
                          help="a ring list that the ring reference judges; may repeat; every ring of both kits "
                               "(opal_ring/rings/all.txt) by default")
+    command.add_argument("--study-rings", action="append",
+                         help="a ring list that the enable-share study runs on; may repeat; the --rings lists by default")
     command.add_argument("--families", action="append",
                          help="a list of variable-length ring families; may repeat; opal_ring/rings/families.txt "
                               "by default")
@@ -274,7 +287,8 @@ def parser() -> argparse.ArgumentParser:
     command.set_defaults(handler=settle_grid)
 
     command = commands.add_parser("report", help="write the characterisation datasheet from the last run")
-    command.add_argument("--out", default="doc/characterisation.md")
+    command.add_argument("--out", help="doc/characterisation.md, or doc/studies.md with --studies, by default")
+    command.add_argument("--studies", action="store_true", help="write the enable-share and top-against-bottom studies")
     command.add_argument("--ci-log", help="a .ci/run log whose 'ci: N s' line gives the whole run's time")
     command.add_argument("--ci-cores", type=int, default=2, help="cores that run had")
     command.add_argument("--run-name", help="names the run that made the build, in place of the commit and core count")

@@ -296,54 +296,54 @@ def written_capacitances(path: Path, cell: str, unit: float) -> dict:
     return found
 
 
-def widest_pin(capacitances: dict) -> str:
-    """The pin whose rise and fall capacitance differ most, as a share of their mean."""
-    if not capacitances:
-        raise OpalError("no input pin to choose from")
-    return max(sorted(capacitances), key=lambda pin: abs(capacitances[pin]["rise"] - capacitances[pin]["fall"])
-               / (capacitances[pin]["rise"] + capacitances[pin]["fall"]))
-
-
 def edge_deck(results: CellResults, pin: str, state, edge: str) -> tuple[str, float]:
-    """(deck, swing in volts between the thresholds, signed along the edge)."""
+    """(deck, swing in volts between the thresholds, signed along the edge).
+
+    A falling edge follows a rising one at the same slew, as in the session, because a floating stack node
+    keeps the charge that the rising edge left it: from a DC operating point instead, sg13g2_a21oi_1 A2 read
+    1.2 % more falling charge.
+    """
     plan = results.plan
     vdd, header, wave = plan.corner.vdd, plan.header, plan.driver
     slew = results.pins[pin].self_loaded[edge]
-    start = characterise.LEAD_TIME
-    stop = start + characterise.edge_window(plan, slew, edge, characterise.settle_time(2 * characterise.PARASITIC_LOAD))
+    settle = characterise.settle_time(2 * characterise.PARASITIC_LOAD)
+    first, second, stop, text = characterise.edges(plan, {"rise": slew, "fall": slew}, settle)
+    start = first if edge == "rise" else second
+    if edge == "rise":
+        stop = start + characterise.edge_window(plan, slew, edge, settle)
     low, high = header.slew_lower[edge], header.slew_upper[edge]
     near, far = (low, high) if edge == "rise" else (high, low)
-    first, last = (start + wave.reach(slew, header, edge, level) for level in (near, far))
-    rail = 0.0 if edge == "rise" else vdd
-    lines = [f"vin e__in 0 pwl(0 {rail:g} {driver.pwl(wave.edge(start, slew, header, edge, vdd))})"]
-    lines += bench(plan, "e", pin, state, "e__in")
+    begin, end = (start + wave.reach(slew, header, edge, level) for level in (near, far))
+    lines = [f"vin e__in 0 pwl({text})"] + bench(plan, "e", pin, state, "e__in")
     step = stop / EDGE_STEPS
     deck = render("edge.sp", plan, pin=pin, edge=edge, bench="\n".join(lines), step=f"{step / 10:.4e}",
-                  stop=f"{stop:.6e}", step_max=f"{step:.4e}", source="vin", start=f"{first:.9e}", end=f"{last:.9e}")
+                  stop=f"{stop:.6e}", step_max=f"{step:.4e}", source="vin", start=f"{begin:.9e}", end=f"{end:.9e}")
     swing = (high - low) * vdd * (1 if edge == "rise" else -1)
     return deck, swing
 
 
 def edge_reference(results: CellResults, library: Path) -> list[Comparison]:
+    """Every pin's written rise_capacitance and fall_capacitance against ngspice's own integration."""
     plan = results.plan
     written = written_capacitances(library, plan.cell.name, plan.header.capacitance_unit)
     missing = set(plan.cell.inputs) - set(written)
     if missing:
         raise OpalError(f"{library} has no capacitance for {', '.join(sorted(missing))}")
-    pin = widest_pin(written)
     found = []
-    for edge in ("rise", "fall"):
-        measured = []
-        for index, state in enumerate(plan.states[pin].sensitizing):
-            deck, swing = edge_deck(results, pin, state, edge)
-            folder = run_folder(plan, f"{plan.cell.name}.{pin}.{edge}.{index}")
-            charge = run_cached(deck, plan, folder, ["charge"])["values"]["charge"]
-            measured.append((-charge / swing, state))
-        value, state = max(measured, key=lambda item: item[0])
-        if value <= 0:
-            raise OpalError(f"{plan.label} {pin} {edge}: the per-edge charge gives {value!r} F")
-        found.append(Comparison(plan.kit.name, "edge", plan.cell.name, pin, position(results, pin),
-                                logic.state_text(state), edge, "switching", written[pin][edge], value, EDGE_BOUND_PCT, 0.0))
+    for pin in plan.cell.inputs:
+        for edge in ("rise", "fall"):
+            measured = []
+            for index, state in enumerate(plan.states[pin].sensitizing):
+                deck, swing = edge_deck(results, pin, state, edge)
+                folder = run_folder(plan, f"{plan.cell.name}.{pin}.{edge}.{index}")
+                charge = run_cached(deck, plan, folder, ["charge"])["values"]["charge"]
+                measured.append((-charge / swing, state))
+            value, state = max(measured, key=lambda item: item[0])
+            if value <= 0:
+                raise OpalError(f"{plan.label} {pin} {edge}: the per-edge charge gives {value!r} F")
+            found.append(Comparison(plan.kit.name, "edge", plan.cell.name, pin, position(results, pin),
+                                    logic.state_text(state), edge, "switching", written[pin][edge], value,
+                                    EDGE_BOUND_PCT, 0.0))
     return found
 
 

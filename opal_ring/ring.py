@@ -111,8 +111,12 @@ class Ring:
 # Fixed point
 # ----------------------------------------------------------------------
 
+class NotFullSwing(OpalError):
+    """A node's edges follow each other too closely to reach the rails, which the tables assume."""
+
+
 def solve(stages: list[StageModel], kit: str = "", corner: str = "", caps: str = "measured",
-          passes: int = PASSES, tolerance: float = TOLERANCE) -> Ring:
+          passes: int = PASSES, tolerance: float = TOLERANCE, swing: tuple | None = None) -> Ring:
     """Slews of every node iterated until none moves by more than TOLERANCE, then the stage delays.
 
     Node k is the output of stage k, whose input is node k - 1; stage 0 is the enable gate. Every stage
@@ -155,7 +159,30 @@ def solve(stages: list[StageModel], kit: str = "", corner: str = "", caps: str =
             outside = outside or extrapolated or slewed
         figures.append(StageFigures(stage.role, stage.cell, stage.pin, stage.position, stage.state, loads,
                                     delay_loads, dict(before), dict(slews[k]), delay, outside))
-    return Ring(kit, corner, caps, tuple(figures), number)
+    found = Ring(kit, corner, caps, tuple(figures), number)
+    if swing is not None:
+        full_swing(found, *swing)
+    return found
+
+
+def full_swing(found: Ring, waveform, header) -> None:
+    """Every node must reach its rail between its edges, or the tables, measured from rail to rail, do not hold.
+
+    A node rests for about half a period between crossing its delay threshold on one edge and on the next, and
+    within it the driver waveform needs its tail to the rail and the next edge's run from the rail.
+    """
+    half = found.period / 2
+    for k, stage in enumerate(found.stages):
+        needs = []
+        for first, second in (("rise", "fall"), ("fall", "rise")):
+            tail = (waveform.duration(stage.output_slew[first], header, first)
+                    - waveform.reach(stage.output_slew[first], header, first, header.input_threshold[first]))
+            head = waveform.reach(stage.output_slew[second], header, second, header.input_threshold[second])
+            needs.append(tail + head)
+        if max(needs) > half:
+            raise NotFullSwing(f"node {k} ({stage.cell} {stage.pin} output) needs {max(needs) * 1e12:.1f} ps to reach "
+                               f"its rail and leave it again, more than the half period of {half * 1e12:.1f} ps, so "
+                               f"its edges do not swing rail to rail and the tables cannot time this ring")
 
 
 # ----------------------------------------------------------------------
@@ -385,4 +412,5 @@ def results(req: Request, progress=None) -> dict:
 def calculate(req: Request, found: dict | None = None, caps: str | None = None) -> Ring:
     found = found or results(req)
     chosen = dataclasses.replace(req, caps=caps or req.caps)
-    return solve(models(chosen, found), req.kit, req.corner, chosen.caps)
+    plan = found[req.stage[0]].plan
+    return solve(models(chosen, found), req.kit, req.corner, chosen.caps, swing=(plan.driver, plan.header))

@@ -313,11 +313,11 @@ def ring_reference(req: ring.Request) -> list:
     found = ring.results(req)
     solved = ring.calculate(req, found, "measured")
     measured, text = simulate(req, found, solved.period)
-    check_trace(req, found, text)
+    traced_stages = check_trace(req, found, text)
 
     cell, pin, _ = req.stage
     state = logic.state_text(solved.stages[1].state)
-    where = ring.position(found[cell].plan.positions[pin])
+    where = ring.position(traced_stages[1][2])
     rows = [("period", "-", solved.period, measured.period, PERIOD_BOUND_PCT),
             ("stage rise+fall", "-", 2 * solved.mean(), 2 * measured.mean(), STAGE_BOUND_PCT),
             ("enable rise+fall", "-", solved.enable.delay["rise"] + solved.enable.delay["fall"],

@@ -295,34 +295,38 @@ def test_ac_windows_apart_for_unequal_thresholds():
 
 
 def edge_stand_in(monkeypatch, written: dict, charges: dict, states: list) -> SimpleNamespace:
-    """Results of a two-input cell whose per-edge bench on A measures CHARGES[(edge, state)] farads."""
+    """Results of a two-input cell whose per-edge bench on PIN measures CHARGES[(pin, edge, state)] farads."""
     plan = SimpleNamespace(kit=SimpleNamespace(name="sky130"), corner=SimpleNamespace(name="tt"),
                            cell=SimpleNamespace(name="cell", inputs=["A", "B"]),
-                           header=SimpleNamespace(capacitance_unit=1e-12), states={"A": SimpleNamespace(sensitizing=states)},
+                           header=SimpleNamespace(capacitance_unit=1e-12),
+                           states={pin: SimpleNamespace(sensitizing=states) for pin in ("A", "B")},
                            label="sky130 cell tt")
     swings = {"rise": 1.08, "fall": -1.08}
     monkeypatch.setattr(references, "written_capacitances", lambda path, cell, unit: written)
-    monkeypatch.setattr(references, "edge_deck", lambda results, pin, state, edge: ((edge, state), swings[edge]))
+    monkeypatch.setattr(references, "edge_deck", lambda results, pin, state, edge: ((pin, edge, state), swings[edge]))
     monkeypatch.setattr(references, "run_cached", lambda deck, plan, folder, names:
-                        {"values": {"charge": -charges[deck] * swings[deck[0]]}})
-    return SimpleNamespace(plan=plan, pins={"A": SimpleNamespace(positions={"n": 1, "p": 2})})
+                        {"values": {"charge": -charges[deck] * swings[deck[1]]}})
+    return SimpleNamespace(plan=plan, pins={pin: SimpleNamespace(positions={"n": 1, "p": 2}) for pin in ("A", "B")})
 
 
 WRITTEN = {"A": {"rise": 2.0 * FF, "fall": 2.6 * FF}, "B": {"rise": 2.2 * FF, "fall": 2.3 * FF}}
-CHARGES = {("rise", SIDE_LOW): 2.1 * FF, ("rise", SIDE_HIGH): 1.9 * FF,
-           ("fall", SIDE_LOW): 2.4 * FF, ("fall", SIDE_HIGH): 2.7 * FF}
+CHARGES = {("A", "rise", SIDE_LOW): 2.1 * FF, ("A", "rise", SIDE_HIGH): 1.9 * FF,
+           ("A", "fall", SIDE_LOW): 2.4 * FF, ("A", "fall", SIDE_HIGH): 2.7 * FF,
+           ("B", "rise", SIDE_LOW): 2.25 * FF, ("B", "rise", SIDE_HIGH): 2.15 * FF,
+           ("B", "fall", SIDE_LOW): 2.28 * FF, ("B", "fall", SIDE_HIGH): 2.35 * FF}
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_edge_reference_one_comparison_per_edge(monkeypatch, order):
+def test_edge_reference_one_comparison_per_pin_and_edge(monkeypatch, order):
     results = edge_stand_in(monkeypatch, WRITTEN, CHARGES, [SIDE_LOW, SIDE_HIGH][::order])
     found = references.edge_reference(results, Path("cell.lib"))
-    assert [item.edge for item in found] == ["rise", "fall"]
-    rise, fall = found
+    assert [(item.pin, item.edge) for item in found] == [("A", "rise"), ("A", "fall"), ("B", "rise"), ("B", "fall")]
+    rise, fall = found[:2]
     assert (rise.pin, rise.state, rise.project) == ("A", "B=0", 2.0 * FF)
     assert rise.value == pytest.approx(2.1 * FF, rel=1e-12, abs=0)
     assert (fall.pin, fall.state, fall.project) == ("A", "B=1", 2.6 * FF)
     assert fall.value == pytest.approx(2.7 * FF, rel=1e-12, abs=0)
+    assert found[3].project == 2.3 * FF and found[3].value == pytest.approx(2.35 * FF, rel=1e-12, abs=0)
     assert all(item.reference == "edge" and item.position == "1/2" for item in found)
 
 

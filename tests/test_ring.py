@@ -206,3 +206,31 @@ def test_garbled_side_fails(text):
 def test_garbled_cell_and_pin_fail(text, needs_pin):
     with pytest.raises(OpalError, match="CELL"):
         ring.split(text, "--stage", needs_pin)
+
+
+# ----------------------------------------------------------------------
+# Rail-to-rail swing
+# ----------------------------------------------------------------------
+
+HEADER = SimpleNamespace(slew_lower={"rise": 0.2, "fall": 0.2}, slew_upper={"rise": 0.8, "fall": 0.8},
+                         input_threshold={"rise": 0.5, "fall": 0.5}, slew_derate=1.0)
+
+
+def waveform(tail):
+    """Shares 0, 0.5, 0.8 and 1 at -0.5, 0, 0.5 and 0.5 + TAIL slews."""
+    from opal_ring.driver import Waveform
+
+    return Waveform(np.array([-0.5, 0.0, 0.5, 0.5 + tail]), np.array([0.0, 0.5, 0.8, 1.0]))
+
+
+def test_ring_whose_edges_reach_the_rails():
+    # Slews settle at 176/7 and 184/7 ps and 20 to 80 % spans one unit, so a 0.3-slew tail needs about
+    # 0.8 x 26.3 + 0.5 x 25.1 = 33.6 ps of a half period of 47.7 ps
+    found = ring.solve(three(), swing=(waveform(0.3), HEADER))
+    assert found.period == pytest.approx(3 * 222.4 / 7 * PS, abs=0.05 * PS)
+
+
+def test_ring_too_short_to_reach_the_rails_fails():
+    # A 2-slew tail needs 2.5 x 26.3 + 0.5 x 25.1 = 78.3 ps, more than the half period
+    with pytest.raises(ring.NotFullSwing, match="half period of 47.7 ps"):
+        ring.solve(three(), swing=(waveform(2.0), HEADER))

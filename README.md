@@ -31,6 +31,7 @@ The commands built so far are listed below.
 | `opal-ring probe --kit K --cell CELL --pin P --at SLEW:LOAD [--at ...]` | direct ngspice runs of the pin's arcs at the given points against its tables |
 | `opal-ring report [--out doc/characterisation.md] [--ci-log FILE --ci-cores N] [--baseline FILE]` | the characterisation datasheet, from the last characterisation, check, settle and sign-off run, with the whole CI time read from a `.ci/run` log and the ramp-driven run's figures (doc/ramp_figures.csv) set beside it |
 | `opal-ring report --figures-out FILE [--ci-log FILE]` | the figures of the last run alone, for a later side-by-side table |
+| `opal-ring report --studies [--out doc/studies.md]` | the enable-share and top-against-bottom studies of the last check run |
 | `opal-ring settle --kit K --cell CELL --pin P` | direct runs half way between every pair of index entries of the pin's ring arc, against its tables |
 | `opal-ring pending [--file signoff/pending]` | the list of unmet figures; exit 1 when a row parks an accuracy check |
 
@@ -48,7 +49,9 @@ The ring transient reference of `check --spice` runs the same ring in ngspice, h
 
 The variable-length ring reference of `check --spice` runs every loop of the families in opal_ring/rings/families.txt (sg13g2_nand3_1 A at 13 to 29 stages and sky130_fd_sc_hd__nand3_1 C at 13 to 21, in steps of 4) and holds each loop's period and each unit delay t = 1/f(i+1) - 1/f(i) to the calculator's within 10 %, the calculator's unit delay being 2 x step x its stage delay.
 
-The ring lists are opal_ring/rings/all.txt (every input pin of both kits at 13 stages, and each sensitizing state of a pin that has several, 37 rings) and opal_ring/rings/ci.txt, a fixed part of it.
+`check --spice` also runs two studies. The enable-share study searches each ring's least odd length at which the calculator keeps the enable gate below 10 % of the period (the rule of thirteen stages of the fixed- and variable-length ring paper, Section II.A) and runs the ring's transients at 13 stages, at that length and two stages shorter. The top-against-bottom study sets the rings of each nand3_1 driven on its top and on its bottom input, and of sky130 nor3_2 on the top and the bottom of its PMOS stack, side by side, and `check` prints the difference. A study that lacks a ring's result fails the check. `opal-ring report --studies` writes both to doc/studies.md.
+
+The ring lists are opal_ring/rings/all.txt (every input pin of both kits at 13 stages, and each sensitizing state of a pin that has several, 37 rings) and opal_ring/rings/ci.txt, a fixed part of it that CI runs because the whole list with its OpenSTA runs and the studies outgrew the hour on two cores; opal_ring/rings/studies_ci.txt is the part that CI's enable-share study runs on. A release runs `opal-ring check --spice --sta` on the whole list.
 
 ## 3 Runs
 
@@ -72,4 +75,4 @@ The Python packages named by the specification are all served: numpy, scipy, pan
 
 ## 5 Status
 
-The typical corner of both kits is built for the whole cell set: sky130_fd_sc_hd__nand3_1, nand2_1, nor3_2, a21oi_1, o211ai_1 and inv_8, and sg13g2_nor2_1, nand3_1, inv_1, nand2_2, a21oi_1 and nand2_1, all driven by each kit's driver waveform. The capacitance references, Yosys mapping, the ring calculator and the ring transient reference on the whole ring list are built, and so are the OpenSTA references of every opened ring and the variable-length rings. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures, the driver waveform against the ramp, the sign-off results and every ring, and doc/design_review.rst keeps the review table.
+The typical corner of both kits is built for the whole cell set: sky130_fd_sc_hd__nand3_1, nand2_1, nor3_2, a21oi_1, o211ai_1 and inv_8, and sg13g2_nor2_1, nand3_1, inv_1, nand2_2, a21oi_1 and nand2_1, all driven by each kit's driver waveform. The capacitance references, Yosys mapping, the ring calculator and the ring transient reference, the OpenSTA references of every opened ring, the variable-length rings and the two studies are built. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures, the driver waveform against the ramp, the sign-off results and every ring, and doc/design_review.rst keeps the review table.
