@@ -40,6 +40,7 @@ PARASITIC_LOAD  = 5e-15      # F, added to the load when sizing the window
 STEPS_PER_RUN   = 500        # least time points of one transient
 CLAMP_STEP      = 20e-12     # s, the clamped output's move between edges
 SETTLED_SHARE   = 0.02       # of the supply, output level before the next edge
+CAP_CYCLES      = 2          # rise-fall cycles of a capacitance point, the last one measured
 
 
 # Cells characterised so far; the rest of each kit's set stands on signoff/pending
@@ -211,20 +212,37 @@ def edge_window(plan: Plan, slew: float, edge: str, settle: float) -> float:
     return max(wave.duration(slew, header, edge) + SETTLE_FLOOR, wave.reach(slew, header, edge, far) + settle)
 
 
-def edges(plan: Plan, slews: dict, settle: float, start: float = LEAD_TIME):
-    """(rising edge start, falling edge start, stop time, PWL text): a rising then a falling driver edge."""
+def cycles(plan: Plan, slews: dict, settle: float, count: int = 1, start: float = LEAD_TIME) -> list[tuple]:
+    """[(rising edge start, falling edge start, end)] of COUNT rise-fall cycles of the driver waveform."""
+    found = []
+    for _ in range(count):
+        second = start + edge_window(plan, slews["rise"], "rise", settle)
+        stop = second + edge_window(plan, slews["fall"], "fall", settle)
+        found.append((start, second, stop))
+        start = stop
+    return found
+
+
+def edges(plan: Plan, slews: dict, settle: float, start: float = LEAD_TIME, count: int = 1):
+    """(last rising edge start, last falling edge start, stop time, PWL text) of COUNT rise-fall cycles."""
     vdd, header, wave = plan.corner.vdd, plan.header, plan.driver
-    second = start + edge_window(plan, slews["rise"], "rise", settle)
-    stop = second + edge_window(plan, slews["fall"], "fall", settle)
-    rising = wave.edge(start, slews["rise"], header, "rise", vdd)
-    falling = wave.edge(second, slews["fall"], header, "fall", vdd)
-    return start, second, stop, f"0 0 {driver.pwl(rising)} {driver.pwl(falling)} {stop * 2:.6e} 0"
+    points = []
+    found = cycles(plan, slews, settle, count, start)
+    for first, second, _ in found:
+        points += wave.edge(first, slews["rise"], header, "rise", vdd) + wave.edge(second, slews["fall"], header, "fall", vdd)
+    first, second, stop = found[-1]
+    return first, second, stop, f"0 0 {driver.pwl(points)} {stop * 2:.6e} 0"
 
 
 def pulse(plan: Plan, point: Point):
-    """(times of the rising and falling edge starts, stop time, PWL text of the pulse)."""
+    """(times of the measured rising and falling edge starts, stop time, PWL text of the pulse).
+
+    A capacitance point measures the second of two cycles, because a floating stack node keeps the charge of
+    the edge before: sg13g2_a21oi_1 A2 took 3.29 fF on a first rising edge from its DC operating point and
+    3.19 fF on every later one, as in a ring.
+    """
     settle = settle_time(point.load if point.kind == "arc" else PARASITIC_LOAD * 2)
-    return edges(plan, {"rise": point.slew, "fall": point.slew}, settle)
+    return edges(plan, {"rise": point.slew, "fall": point.slew}, settle, count=CAP_CYCLES if point.kind == "cap" else 1)
 
 
 def constant(level: float) -> str:
@@ -269,10 +287,18 @@ def benches(plan: Plan) -> list[str]:
 def clamp_wave(plan: Plan, point: Point) -> str:
     """The output held at its level before each edge, moved between the edges."""
     vdd, function = plan.corner.vdd, plan.functions[point.output]
-    first, second, stop, _ = pulse(plan, point)
-    middle = (first + plan.driver.duration(point.slew, plan.header, "rise") + second) / 2
+    settle = settle_time(PARASITIC_LOAD * 2)
     before, after = vdd * function({point.pin: 0}), vdd * function({point.pin: 1})
-    return (f"0 {before} {middle:.6e} {before} {middle + CLAMP_STEP:.6e} {after} {stop * 2:.6e} {after}")
+    points, level, moves = [(0.0, before)], before, []
+    for first, second, stop in cycles(plan, {"rise": point.slew, "fall": point.slew}, settle, CAP_CYCLES):
+        rise_end = first + plan.driver.duration(point.slew, plan.header, "rise")
+        fall_end = second + plan.driver.duration(point.slew, plan.header, "fall")
+        moves += [((rise_end + second) / 2, after), ((fall_end + stop) / 2, before)]
+    for middle, new in moves[:-1]:
+        points += [(middle, level), (middle + CLAMP_STEP, new)]
+        level = new
+    points.append((points[-1][0] * 2, level))
+    return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
 
 
 def point_lines(plan: Plan, point: Point, sources: dict) -> tuple[list[str], list[str]]:

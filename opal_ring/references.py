@@ -299,18 +299,17 @@ def written_capacitances(path: Path, cell: str, unit: float) -> dict:
 def edge_deck(results: CellResults, pin: str, state, edge: str) -> tuple[str, float]:
     """(deck, swing in volts between the thresholds, signed along the edge).
 
-    A falling edge follows a rising one at the same slew, as in the session, because a floating stack node
-    keeps the charge that the rising edge left it: from a DC operating point instead, sg13g2_a21oi_1 A2 read
-    1.2 % more falling charge.
+    The edge is measured on the second of two rise-fall cycles at the same slew, as in the session, because a
+    floating stack node keeps the charge of the edge before: from a DC operating point instead, sg13g2_a21oi_1
+    A2 read 1.2 % more falling charge and 3.3 % more rising charge than in a ring.
     """
     plan = results.plan
     vdd, header, wave = plan.corner.vdd, plan.header, plan.driver
     slew = results.pins[pin].self_loaded[edge]
     settle = characterise.settle_time(2 * characterise.PARASITIC_LOAD)
-    first, second, stop, text = characterise.edges(plan, {"rise": slew, "fall": slew}, settle)
+    first, second, stop, text = characterise.edges(plan, {"rise": slew, "fall": slew}, settle,
+                                                   count=characterise.CAP_CYCLES)
     start = first if edge == "rise" else second
-    if edge == "rise":
-        stop = start + characterise.edge_window(plan, slew, edge, settle)
     low, high = header.slew_lower[edge], header.slew_upper[edge]
     near, far = (low, high) if edge == "rise" else (high, low)
     begin, end = (start + wave.reach(slew, header, edge, level) for level in (near, far))

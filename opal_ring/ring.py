@@ -20,6 +20,7 @@ PASSES          = 100        # fixed-point passes before a ring counts as unsett
 TOLERANCE       = 0.01e-12   # s, largest slew change of a settled pass
 START_SLEW      = 20e-12     # s, every node's slew before the first pass
 SHARE_LIMIT     = 0.10       # enable share of the fixed- and variable-length ring paper, Section II.A
+SWING_SHARE     = 0.9        # share of its swing that a node must pass between its edges
 CAPS_MODES      = ("measured", "liberty", "kit")
 EDGES           = ("rise", "fall")
 
@@ -166,23 +167,30 @@ def solve(stages: list[StageModel], kit: str = "", corner: str = "", caps: str =
 
 
 def full_swing(found: Ring, waveform, header) -> None:
-    """Every node must reach its rail between its edges, or the tables, measured from rail to rail, do not hold.
+    """Every node must come within a tenth of its rail between its edges, or the tables, measured from rail to
+    rail, do not time the ring.
 
-    A node rests for about half a period between crossing its delay threshold on one edge and on the next, and
-    within it the driver waveform needs its tail to the rail and the next edge's run from the rail.
+    A node stays high from its rising to its falling delay threshold, the delays of one trip round the ring, and
+    low for the rest of the period. Within that time the driver waveform must pass SWING_SHARE of the swing and
+    come back to the threshold. The share was set on rings run against their transients: sky130 inv_8 at 5 stages
+    and nor3_2 C at 3 missed by 8 to 10 % and are refused, inv_8 at 7, 9 and 13 stages passed and are kept.
     """
-    half = found.period / 2
+    count = len(found.stages)
+    low_share, high_share = 1.0 - SWING_SHARE, SWING_SHARE
     for k, stage in enumerate(found.stages):
-        needs = []
-        for first, second in (("rise", "fall"), ("fall", "rise")):
-            tail = (waveform.duration(stage.output_slew[first], header, first)
-                    - waveform.reach(stage.output_slew[first], header, first, header.input_threshold[first]))
-            head = waveform.reach(stage.output_slew[second], header, second, header.input_threshold[second])
-            needs.append(tail + head)
-        if max(needs) > half:
-            raise NotFullSwing(f"node {k} ({stage.cell} {stage.pin} output) needs {max(needs) * 1e12:.1f} ps to reach "
-                               f"its rail and leave it again, more than the half period of {half * 1e12:.1f} ps, so "
-                               f"its edges do not swing rail to rail and the tables cannot time this ring")
+        high = sum(found.stages[(k + j) % count].delay["fall" if j % 2 else "rise"] for j in range(1, count + 1))
+        times = {"high": high, "low": found.period - high}
+        for rest, first, second in (("high", "rise", "fall"), ("low", "fall", "rise")):
+            threshold = {edge: waveform.share(header.input_threshold[edge], edge) for edge in EDGES}
+            tail = (waveform.time_at(high_share) - waveform.time_at(threshold[first])) \
+                * waveform.scale(stage.output_slew[first], header, first)
+            head = (waveform.time_at(threshold[second]) - waveform.time_at(low_share)) \
+                * waveform.scale(stage.output_slew[second], header, second)
+            if tail + head > times[rest]:
+                raise NotFullSwing(f"node {k} ({stage.cell} {stage.pin} output) needs {(tail + head) * 1e12:.1f} ps to "
+                                   f"pass {100 * SWING_SHARE:.0f} % of its swing and come back to its delay threshold, "
+                                   f"more than the {times[rest] * 1e12:.1f} ps that it stays {rest}, so its edges do "
+                                   "not swing rail to rail and the tables cannot time this ring")
 
 
 # ----------------------------------------------------------------------

@@ -48,12 +48,32 @@ def test_clamp_moves_between_the_edges():
     kit = kits.kit("sg13g2")
     plan = characterise.plan(kit, kits.corner(kit, None), "sg13g2_inv_1")
     point = next(point for point in plan.points if point.clamped)
-    first, second, _, _ = characterise.pulse(plan, point)
     wave = [float(value) for value in characterise.clamp_wave(plan, point).split()]
     times, volts = wave[0::2], wave[1::2]
+    settle = characterise.settle_time(characterise.PARASITIC_LOAD * 2)
+    found = characterise.cycles(plan, {"rise": point.slew, "fall": point.slew}, settle, characterise.CAP_CYCLES)
+    duration = plan.driver.duration(point.slew, plan.header, "rise")
+
+    # High before each rising edge, low before each falling one, and moved only while the input rests
     assert volts[0] == pytest.approx(1.2) and volts[-1] == 0.0
-    move = times[2]
-    assert first + plan.driver.duration(point.slew, plan.header, "rise") < times[1] < move < second
+    assert len(times) == 2 + 2 * (2 * characterise.CAP_CYCLES - 1)
+    for first, second, stop in found:
+        assert np.interp(first, times, volts) == pytest.approx(1.2)
+        assert np.interp(second, times, volts) == pytest.approx(0.0)
+    moves = times[1:-1:2]
+    assert found[0][0] + duration < moves[0] < found[0][1] and found[0][1] + duration < moves[1] < found[1][0]
+
+
+def test_capacitance_point_measures_the_second_cycle():
+    kit = kits.kit("sg13g2")
+    plan = characterise.plan(kit, kits.corner(kit, None), "sg13g2_nand2_1")
+    point = next(point for point in plan.points if point.kind == "cap")
+    first, second, stop, text = characterise.pulse(plan, point)
+    settle = characterise.settle_time(characterise.PARASITIC_LOAD * 2)
+    found = characterise.cycles(plan, {"rise": point.slew, "fall": point.slew}, settle, 2)
+    assert (first, second, stop) == found[1] and found[1][0] == found[0][2]
+    arc = next(point for point in plan.points if point.kind == "arc")
+    assert characterise.pulse(plan, arc)[0] == characterise.LEAD_TIME
 
 
 # ----------------------------------------------------------------------

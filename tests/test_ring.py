@@ -224,13 +224,15 @@ def waveform(tail):
 
 
 def test_ring_whose_edges_reach_the_rails():
-    # Slews settle at 176/7 and 184/7 ps and 20 to 80 % spans one unit, so a 0.3-slew tail needs about
-    # 0.8 x 26.3 + 0.5 x 25.1 = 33.6 ps of a half period of 47.7 ps
-    found = ring.solve(three(), swing=(waveform(0.3), HEADER))
+    # Slews settle at 184/7 ps rising and 176/7 ps falling, and 20 to 80 % spans 0.8 units, so a unit is
+    # 32.86 ps rising and 31.43 ps falling. A node stays high for two falling delays and one rising one,
+    # 315.2/7 = 45.03 ps. With a 0.9-unit tail, 50 to 90 % takes 0.95 units and 10 to 50 % 0.4, so the node
+    # needs 0.95 x 32.86 + 0.4 x 31.43 = 43.79 ps of them
+    found = ring.solve(three(), swing=(waveform(0.9), HEADER))
     assert found.period == pytest.approx(3 * 222.4 / 7 * PS, abs=0.05 * PS)
 
 
 def test_ring_too_short_to_reach_the_rails_fails():
-    # A 2-slew tail needs 2.5 x 26.3 + 0.5 x 25.1 = 78.3 ps, more than the half period
-    with pytest.raises(ring.NotFullSwing, match="half period of 47.7 ps"):
-        ring.solve(three(), swing=(waveform(2.0), HEADER))
+    # A 1.05-unit tail makes 50 to 90 % take 1.025 units: 1.025 x 32.86 + 0.4 x 31.43 = 46.25 ps, past 45.03 ps
+    with pytest.raises(ring.NotFullSwing, match="more than the 45.0 ps that it stays high"):
+        ring.solve(three(), swing=(waveform(1.05), HEADER))
