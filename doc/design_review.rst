@@ -449,9 +449,12 @@ plan, section 2, with the severity given there.
        list that it is given.
      - ``tests/test_transient.py::test_check_fails_on_a_listed_ring_with_no_result``
        and ``tests/test_transient.py::test_committed_ci_list_lies_within_the_whole_list``.
-       CI runs the whole list while it keeps within its hour on two cores,
-       and the characterisation datasheet names the rings that a run left
-       out.
+       The whole list ran in the ``.ci/run`` of commit 4ace8fd, which took
+       45.1 minutes on two cores, 20.3 of them in ``check``, before the
+       OpenSTA references, the variable-length rings and the studies were
+       added. With them the whole list would pass the hour, so CI runs the CI
+       list and a release runs the whole list. The characterisation
+       datasheet names the rings that a run left out.
    * - W6
      - A corner added to the locked limits makes signoff judge every locked
        cell there, so CI cannot characterise only a sample at it.
@@ -537,8 +540,7 @@ Changes C8 and C9, with the way findings W2 and W3 were met, were given to one
 reviewer who had no part in them, together with the opal-ring specification
 and the opal-ring architecture. The reviewer ran the calculator, ring
 transients and per-edge decks on copies of the sessions, and reported the two
-findings below. Change C10 was made after this review and has not been
-reviewed.
+findings below. Section 9 gives the review of change C10 and of these fixes.
 
 .. list-table::
    :header-rows: 1
@@ -581,3 +583,55 @@ reviewed.
      - ``tests/test_references.py::test_edge_reference_one_comparison_per_pin_and_edge``
        and the per-edge reference: 58 of 58 within 1 %, the worst +0.22 %
        (sky130_fd_sc_hd__nor3_2 B rising).
+
+9 Review of change C10 and of the fixes of F5 and F6
+====================================================
+
+Change C10 and the fixes of F5 and F6 were given to a second reviewer who had
+no part in them, with the opal-ring specification and the opal-ring
+architecture. The reviewer showed no fault in C10: the ``when`` conditions
+that OpenSTA prints for sg13g2_a21oi_1 B1 and sky130 a21oi_1 B1 and
+o211ai_1 C1 match the Liberty's after the mapping, only constant pins and
+other-state arcs are disabled, and an opened ring with a21oi_1 B1 as enable
+gate gave 56 of 56 rows within bound on both kits. The two findings below were
+shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F7
+     - The full-swing rule of F5 refused rings that the tables time well:
+       sky130_fd_sc_hd__inv_8 at 9 stages (transient period -0.96 %), at 7
+       stages (+1.09 %), and at 13 stages with sky130_fd_sc_hd__nor3_2 as
+       enable gate (-1.30 %). The rule ran to the end of the fitted closing
+       segment and against half the period, while a node's high time differs
+       from it by half the enable gate's rise-fall difference.
+     - Medium
+     - The rule now takes each node's own high time (the delays of one trip
+       round the ring) and low time, and requires the waveform to pass 90 %
+       of its swing and come back to the delay threshold within them. On the
+       reviewer's cases it refuses inv_8 at 5 stages and nor3_2 C at 3
+       (+8.1 % and +10.1 % against their transients) and keeps inv_8 at 7, 9
+       and 13 and the nor3_2-enabled ring.
+     - ``tests/test_ring.py::test_ring_whose_edges_reach_the_rails`` and
+       ``tests/test_ring.py::test_ring_too_short_to_reach_the_rails_fails``
+       (both on hand-solved planes), and ``opal-ring ring`` on the
+       reviewer's cases.
+   * - F8
+     - After the F6 fix the per-edge reference copied the session's history,
+       in which the rising edge starts from a DC operating point. On
+       sg13g2_a21oi_1 A2 (A1 = 1, B1 = 0) the first rising edge takes
+       3.2934 fF and every later one 3.1860 fF (-3.26 %), so the written
+       rise_capacitance was that of no edge of a ring.
+     - Low
+     - Every capacitance point of the session and the per-edge reference
+       drives two rise-fall cycles at the same slew and measures the second.
+     - ``tests/test_characterise.py::test_capacitance_point_measures_the_second_cycle``,
+       ``tests/test_characterise.py::test_clamp_moves_between_the_edges``, and
+       the per-edge and AC references of the characterisation datasheet.

@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_a21oi_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00299885;
-      rise_capacitance : 0.00276072;
-      fall_capacitance : 0.00299885;
+      capacitance : 0.00299879;
+      rise_capacitance : 0.00276047;
+      fall_capacitance : 0.00299879;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_a21oi_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00329385;
-      rise_capacitance : 0.00329385;
-      fall_capacitance : 0.00298844;
+      capacitance : 0.00318314;
+      rise_capacitance : 0.00318314;
+      fall_capacitance : 0.00298748;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sg13g2_a21oi_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0033155;
-      rise_capacitance : 0.0033155;
-      fall_capacitance : 0.00271199;
+      capacitance : 0.00331533;
+      rise_capacitance : 0.00331533;
+      fall_capacitance : 0.00271176;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

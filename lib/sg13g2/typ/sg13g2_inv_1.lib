@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_inv_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00283245;
-      rise_capacitance : 0.00283245;
-      fall_capacitance : 0.00272493;
+      capacitance : 0.00283246;
+      rise_capacitance : 0.00283246;
+      fall_capacitance : 0.00272442;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_nand2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00291176;
-      rise_capacitance : 0.00270518;
-      fall_capacitance : 0.00291176;
+      capacitance : 0.00291148;
+      rise_capacitance : 0.00270506;
+      fall_capacitance : 0.00291148;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_nand2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0030699;
-      rise_capacitance : 0.0030699;
-      fall_capacitance : 0.00281234;
+      capacitance : 0.00302544;
+      rise_capacitance : 0.00302544;
+      fall_capacitance : 0.00281247;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

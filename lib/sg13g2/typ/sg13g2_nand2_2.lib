@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_nand2_2_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00518608;
-      rise_capacitance : 0.00482378;
-      fall_capacitance : 0.00518608;
+      capacitance : 0.00518601;
+      rise_capacitance : 0.00482355;
+      fall_capacitance : 0.00518601;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_nand2_2_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00543339;
-      rise_capacitance : 0.00543339;
-      fall_capacitance : 0.00501298;
+      capacitance : 0.00536805;
+      rise_capacitance : 0.00536805;
+      fall_capacitance : 0.00501249;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

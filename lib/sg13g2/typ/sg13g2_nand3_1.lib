@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_nand3_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00308196;
-      rise_capacitance : 0.00266973;
-      fall_capacitance : 0.00308196;
+      capacitance : 0.00308201;
+      rise_capacitance : 0.00266961;
+      fall_capacitance : 0.00308201;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_nand3_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00295736;
-      rise_capacitance : 0.00293062;
-      fall_capacitance : 0.00295736;
+      capacitance : 0.00295728;
+      rise_capacitance : 0.00289889;
+      fall_capacitance : 0.00295728;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sg13g2_nand3_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00318877;
-      rise_capacitance : 0.00318877;
-      fall_capacitance : 0.00288209;
+      capacitance : 0.0030906;
+      rise_capacitance : 0.0030906;
+      fall_capacitance : 0.00288192;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_nor2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00297604;
-      rise_capacitance : 0.00297604;
-      fall_capacitance : 0.00291042;
+      capacitance : 0.00297553;
+      rise_capacitance : 0.00297553;
+      fall_capacitance : 0.00291038;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_nor2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00319793;
-      rise_capacitance : 0.00319793;
-      fall_capacitance : 0.00254572;
+      capacitance : 0.00319772;
+      rise_capacitance : 0.00319772;
+      fall_capacitance : 0.00254523;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

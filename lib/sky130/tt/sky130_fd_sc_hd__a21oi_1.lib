@@ -90,9 +90,9 @@ library (opal_ring_sky130_fd_sc_hd__a21oi_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00232679;
-      rise_capacitance : 0.00232679;
-      fall_capacitance : 0.00223927;
+      capacitance : 0.00232675;
+      rise_capacitance : 0.00232675;
+      fall_capacitance : 0.00223909;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sky130_fd_sc_hd__a21oi_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00236228;
-      rise_capacitance : 0.00236228;
-      fall_capacitance : 0.00211925;
+      capacitance : 0.00232291;
+      rise_capacitance : 0.00232291;
+      fall_capacitance : 0.00211882;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -110,9 +110,9 @@ library (opal_ring_sky130_fd_sc_hd__a21oi_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00271834;
-      rise_capacitance : 0.00271834;
-      fall_capacitance : 0.00209127;
+      capacitance : 0.00271875;
+      rise_capacitance : 0.00271875;
+      fall_capacitance : 0.00209124;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

@@ -90,9 +90,9 @@ library (opal_ring_sky130_fd_sc_hd__inv_8_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0177483;
-      rise_capacitance : 0.0177483;
-      fall_capacitance : 0.0157551;
+      capacitance : 0.0177484;
+      rise_capacitance : 0.0177484;
+      fall_capacitance : 0.0157553;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

@@ -90,9 +90,9 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00215736;
-      rise_capacitance : 0.00215736;
-      fall_capacitance : 0.00212262;
+      capacitance : 0.00215734;
+      rise_capacitance : 0.00215734;
+      fall_capacitance : 0.00212263;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.0023561;
-      rise_capacitance : 0.0023561;
-      fall_capacitance : 0.002116;
+      capacitance : 0.00231921;
+      rise_capacitance : 0.00231921;
+      fall_capacitance : 0.00211597;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

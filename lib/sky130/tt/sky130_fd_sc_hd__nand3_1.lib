@@ -90,9 +90,9 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00215356;
-      rise_capacitance : 0.00210493;
-      fall_capacitance : 0.00215356;
+      capacitance : 0.00215352;
+      rise_capacitance : 0.00210499;
+      fall_capacitance : 0.00215352;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00230757;
-      rise_capacitance : 0.00230757;
-      fall_capacitance : 0.00219818;
+      capacitance : 0.00227209;
+      rise_capacitance : 0.00227209;
+      fall_capacitance : 0.00219817;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -110,9 +110,9 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00238037;
-      rise_capacitance : 0.00238037;
-      fall_capacitance : 0.00214242;
+      capacitance : 0.00234715;
+      rise_capacitance : 0.00234715;
+      fall_capacitance : 0.00214238;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }

@@ -90,9 +90,9 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00470206;
-      rise_capacitance : 0.00470206;
-      fall_capacitance : 0.00407586;
+      capacitance : 0.00470261;
+      rise_capacitance : 0.00470261;
+      fall_capacitance : 0.0040759;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00501794;
-      rise_capacitance : 0.00501794;
-      fall_capacitance : 0.00387896;
+      capacitance : 0.00501756;
+      rise_capacitance : 0.00501756;
+      fall_capacitance : 0.0038797;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -110,9 +110,9 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00541149;
-      rise_capacitance : 0.00541149;
-      fall_capacitance : 0.00377217;
+      capacitance : 0.00541114;
+      rise_capacitance : 0.00541114;
+      fall_capacitance : 0.00377242;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
