@@ -99,13 +99,22 @@ FIGURE_TEXT = {
 }
 
 
+def comparisons_path(build: Path) -> Path:
+    return build / "check" / "comparisons.csv"
+
+
+def comparisons(build: Path) -> pd.DataFrame:
+    """The comparison rows of the last opal-ring check --spice."""
+    path = comparisons_path(build)
+    if not path.is_file():
+        raise OpalError(f"{path} is missing; run opal-ring check --spice first")
+    return pd.read_csv(path)
+
+
 def run_figures(build: Path, ci: float | None = None) -> pd.DataFrame:
     """The figures that two runs are compared on, one row each, kit by kit."""
     rows = []
-    path = build / "check" / "comparisons.csv"
-    if not path.is_file():
-        raise OpalError(f"{path} is missing; run opal-ring check --spice first")
-    found = pd.read_csv(path)
+    found = comparisons(build)
     for name in kits.KITS:
         figures = signoff_figures(build, name)
         rows += [(name, "kit_median_pct", f"{next(iter(figures['medians'].values())):.2f}"),
@@ -116,7 +125,7 @@ def run_figures(build: Path, ci: float | None = None) -> pd.DataFrame:
         for bench in ("stage", "chain"):
             group = found[(found["kit"] == name) & (found["reference"].map(BENCH_NAMES) == bench)]
             if group.empty:
-                raise OpalError(f"{path} holds no {bench} bench comparison of {name}")
+                raise OpalError(f"{comparisons_path(build)} holds no {bench} bench comparison of {name}")
             worst = group.loc[group["error_pct"].abs().idxmax(), "error_pct"]
             rows += [(name, f"{bench}_worst_pct", f"{worst:+.2f}"),
                      (name, f"{bench}_median_pct", f"{group['error_pct'].abs().median():.2f}")]
@@ -312,8 +321,7 @@ def comparison_section(build: Path, run: str, ci: tuple | None, baseline: Path) 
 
 
 def ring_section(build: Path) -> list[str]:
-    path = build / "check" / "comparisons.csv"
-    found = pd.read_csv(path)
+    found = comparisons(build)
     rings = found[found["reference"] == "ring"]
     lines = ["", "## 9 Rings", "",
              "Each ring below was run by the ring transient reference of `opal-ring check --spice` and set against "
@@ -354,7 +362,7 @@ def ring_section(build: Path) -> list[str]:
 
 
 def vro_section(build: Path) -> list[str]:
-    found = pd.read_csv(build / "check" / "comparisons.csv")
+    found = comparisons(build)
     rows_vro = found[found["reference"] == "vro"]
     lines = ["", "## 11 Variable-length rings", "",
              "Each family below is a set of loops that differ by a fixed count of stages, as in the fixed- and "
@@ -374,7 +382,7 @@ def vro_section(build: Path) -> list[str]:
 
 
 def sta_section(build: Path) -> list[str]:
-    found = pd.read_csv(build / "check" / "comparisons.csv")
+    found = comparisons(build)
     rows_sta = found[found["reference"] == "sta"]
     lines = ["", "## 10 OpenSTA", "",
              "Each ring of the run was opened at its enable gate into a path from an input port to a second enable "
@@ -437,10 +445,7 @@ REFERENCE_TEXT = {
 
 
 def references_section(build: Path) -> list[str]:
-    path = build / "check" / "comparisons.csv"
-    if not path.is_file():
-        raise OpalError(f"{path} is missing; run opal-ring check --spice first")
-    found = pd.read_csv(path)
+    found = comparisons(build)
     lines = ["", "## 6 References", "",
              "The references of `opal-ring check --spice` gave the figures below. A held state in which a stack node "
              "floats is compared but not gated, because its DC operating point rests on leakage while the transient "
@@ -492,15 +497,13 @@ def studies_sheet(build: Path, root: Path, run: str | None = None) -> str:
     from . import ring, studies, transient
 
     run = run or run_name(root)
-    path = build / "check" / "comparisons.csv"
-    if not path.is_file():
-        raise OpalError(f"{path} is missing; run opal-ring check --spice first")
-    found = pd.read_csv(path)
+    found = comparisons(build)
     whole = transient.read_list(transient.LIST_FOLDER / "all.txt")
     present = [req for req in whole if ((found["reference"] == "share") & (found["kit"] == req.kit)
                                         & found["cell"].map(lambda name: studies.same_ring(name, transient.label(req)))).any()]
     if not present:
-        raise OpalError(f"{path} holds no share study; run opal-ring check --spice with the share reference")
+        raise OpalError(f"{comparisons_path(build)} holds no share study; "
+                        "run opal-ring check --spice with the share reference")
     shares = studies.share_table(found, present)
     positions = {(kit, cell): ring.cell_plan(kit, cell, kits.corner(kits.kit(kit), None).name).positions
                  for kit, cell, _ in studies.STACKS}

@@ -15,16 +15,10 @@ from liberty.parser import parse_liberty
 from opal_ring import driver, kits, session, waveform
 from opal_ring.errors import OpalError
 
+from test_driver import HEADER
+
 ROOT  = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-
-HEADER = SimpleNamespace(
-    slew_lower       = {"rise": 0.2, "fall": 0.2},
-    slew_upper       = {"rise": 0.8, "fall": 0.8},
-    input_threshold  = {"rise": 0.5, "fall": 0.5},
-    output_threshold = {"rise": 0.5, "fall": 0.5},
-    slew_derate      = 1.0,
-)
 
 
 # ----------------------------------------------------------------------
