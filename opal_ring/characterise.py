@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
+import hashlib
 import os
+import shutil
 from pathlib import Path
 from string import Template
 
@@ -281,7 +283,9 @@ def output_edge(sense: str, input_edge: str) -> str:
 
 
 def benches(plan: Plan) -> list[str]:
-    return ["n", *sorted({bench(point) for point in plan.points if point.kind == "cap"})]
+    """Benches that the plan's points and DC vectors use, the arc bench first."""
+    found = {bench(point) for point in plan.points} | ({"n"} if plan.dc_vectors else set())
+    return sorted(found, key=lambda name: (name != "n", name))
 
 
 def clamp_wave(plan: Plan, point: Point) -> str:
@@ -381,13 +385,18 @@ def render(plan: Plan) -> tuple[str, list[str], list[str]]:
     kit, corner, cell = plan.kit, plan.corner, plan.cell
     output = cell.outputs[0]
     supplies = [f"vvdd vdd 0 {corner.vdd}"]
-    sources = [f"v{node(name, pin)} {node(name, pin)} 0 pwl({constant(0)})" for name in benches(plan) for pin in cell.inputs]
-    arc_bench = [instance(plan, "xarc", {pin: node("n", pin) for pin in cell.inputs} | {output: node("n", output)}),
-                 f"cload {node('n', output)} 0 1f"]
+    used = benches(plan)
+    sources = [f"v{node(name, pin)} {node(name, pin)} 0 pwl({constant(0)})" for name in used for pin in cell.inputs]
+    arc_bench = []
+    if "n" in used:
+        arc_bench = [instance(plan, "xarc", {pin: node("n", pin) for pin in cell.inputs} | {output: node("n", output)}),
+                     f"cload {node('n', output)} 0 1f"]
 
     # Each pin has its own pair, because the load copy is driven on the measured pin.
     cap_bench = []
-    for name in benches(plan)[1:]:
+    for name in used:
+        if name == "n":
+            continue
         pin = next(pin for pin in cell.inputs if name[2:] == pin.lower())
         inputs = {other: node(name, other) for other in cell.inputs}
         if name.startswith("h_"):
@@ -398,7 +407,7 @@ def render(plan: Plan) -> tuple[str, list[str], list[str]]:
         cap_bench.append(instance(plan, f"xload_{pin.lower()}", inputs | {pin: node(name, output), output: node(name, "load")}))
 
     state = {}
-    control, names = dc_lines(plan, state)
+    control, names = dc_lines(plan, state) if plan.dc_vectors else ([], [])
     files = []
     for point in plan.points:
         lines, point_names = point_lines(plan, point, state)
@@ -420,12 +429,39 @@ def render(plan: Plan) -> tuple[str, list[str], list[str]]:
 # Session
 # ----------------------------------------------------------------------
 
+@dataclasses.dataclass(frozen=True)
+class Deck:
+    """One bench of a session, run by ngspice on its own in the session folder's BENCH subfolder."""
+    bench: str
+    text: str
+    names: list
+    files: list
+
+
+def split(plan: Plan) -> list[Plan]:
+    """One plan a bench: the arc bench with the DC vectors, and each capacitance bench on its own.
+
+    Every device of a deck is evaluated at every time point, so a bench that rests while another is driven
+    still costs its share: 29 arc points of sky130 o211ai_1 took 39 s in the deck of all nine copies and
+    15 s in one with the arc bench alone, model load included.
+    """
+    groups = {}
+    for point in plan.points:
+        groups.setdefault(bench(point), []).append(point)
+    if plan.dc_vectors:
+        groups.setdefault("n", [])
+    return [dataclasses.replace(plan, points=groups[name], dc_vectors=plan.dc_vectors if name == "n" else [])
+            for name in sorted(groups, key=lambda name: (name != "n", name))]
+
+
+def decks(plan: Plan) -> list[Deck]:
+    return [Deck(benches(part)[0], *render(part)) for part in split(plan)]
+
+
 @dataclasses.dataclass
 class Session:
     plan: Plan
-    deck: str
-    names: list
-    files: list
+    decks: list
     folder: Path
 
     @property
@@ -444,9 +480,8 @@ def session(kit_name: str, cell: str, corner_name: str | None = None) -> Session
     if cell not in kit.cells:
         raise OpalError(f"{cell} is not in the {kit.name} cell set; known cells: {', '.join(kit.cells)}")
     cell_plan = plan(kit, corner, cell)
-    deck, names, files = render(cell_plan)
     folder = BUILD / "runs" / kit.name / corner.name / cell
-    return Session(cell_plan, deck, names, files, folder)
+    return Session(cell_plan, decks(cell_plan), folder)
 
 
 def deck_key(deck: str, kit: kits.Kit, folder: Path) -> str:
@@ -462,7 +497,11 @@ def store() -> cache.Store:
 
 
 def key(job: Session) -> str:
-    return deck_key(job.deck, job.plan.kit, job.folder)
+    """One key over every bench deck, each keyed in its own run folder."""
+    hasher = hashlib.sha256()
+    for deck in job.decks:
+        hasher.update(f"{deck.bench}\n{deck_key(deck.text, job.plan.kit, job.folder / deck.bench)}\n".encode())
+    return hasher.hexdigest()
 
 
 def run(job: Session) -> tuple[dict, bool]:
@@ -483,16 +522,26 @@ def run_session(job: Session, entries: cache.Store, entry_key: str) -> dict:
     from . import session as spice
 
     kit = job.plan.kit
-    log, seconds = spice.run(job.deck, job.folder, list(kit.spiceinit), kit.environment)
-    values = spice.parse_values(log, job.names, f"{job.folder}/session.log")
+    if job.folder.exists():
+        shutil.rmtree(job.folder)
+    values, seconds = {}, 0.0
+    for deck in job.decks:
+        folder = job.folder / deck.bench
+        log, took = spice.run(deck.text, folder, list(kit.spiceinit), kit.environment)
+        found = spice.parse_values(log, deck.names, f"{folder}/session.log")
+        if set(found) & set(values):
+            raise OpalError(f"{folder}: names {', '.join(sorted(set(found) & set(values)))} stand in two benches")
+        values |= found
+        seconds += took
     slew_charges, delay_charges = charges(job)
     entry = {"cell": job.plan.cell.name, "kit": kit.name, "corner": job.plan.corner.name, "seconds": seconds,
-             "transients": job.transients, "model_loads": 1, "values": values, "charges": slew_charges,
+             "transients": job.transients, "model_loads": len(job.decks), "values": values, "charges": slew_charges,
              "delay_charges": delay_charges}
     settled(job.plan, values)
     entries.put(entry_key, entry)
-    for name in job.files:
-        (job.folder / name).unlink()
+    for deck in job.decks:
+        for name in deck.files:
+            (job.folder / deck.bench / name).unlink()
     return entry
 
 
@@ -503,7 +552,7 @@ def charges(job: Session) -> tuple[dict, dict]:
     for point in plan.points:
         if point.kind != "cap":
             continue
-        time, volts, current, _ = measure.read_wrdata(job.folder / f"{point.name}.txt", 3)
+        time, volts, current, _ = measure.read_wrdata(job.folder / bench(point) / f"{point.name}.txt", 3)
         first, second, _, _ = pulse(plan, point)
         window[point.name], delay[point.name] = {}, {}
         for edge, start in (("rise", first), ("fall", second)):
@@ -561,7 +610,6 @@ def direct(kit_name: str, cell: str, pin: str, at: list[tuple[float, float]], st
     points = [Point(f"a{index}", "arc", pin, arc.state, float(slew), float(load), arc.output, arc.sense)
               for arc in arcs for index, (slew, load) in enumerate(at, start=len(at) * arcs.index(arc))]
     probe = dataclasses.replace(base, points=points, arcs=arcs)
-    deck, names, files = render(probe)
     folder = BUILD / "runs" / base.kit.name / base.corner.name / f"{cell}.direct"
-    entry, _ = run(Session(probe, deck, names, files, folder))
+    entry, _ = run(Session(probe, decks(probe), folder))
     return probe, entry["values"]

@@ -33,14 +33,14 @@ def sessions(build: Path) -> pd.DataFrame:
                 raise OpalError(f"{path} is missing; run opal-ring caps --kit {name} --built first")
             table = pd.read_csv(path)
             figure = dict(zip(table["kind"], table["value"]))
-            if "session_seconds" not in figure or "transients" not in figure:
-                raise OpalError(f"{path} has no session_seconds or transients row")
+            if any(kind not in figure for kind in ("session_seconds", "transients", "model_loads")):
+                raise OpalError(f"{path} has no session_seconds, transients or model_loads row")
             rise = table[table["kind"] == "cell_rise"]
             arcs = rise.groupby(["pin", "state"]).ngroups
             found.append({"kit": name, "cell": cell, "corner": corner.name, "arcs": arcs,
                           "grid": f"{rise['slew_ps'].nunique()} x {rise['load_ff'].nunique()}",
                           "transients": int(figure["transients"]), "seconds": float(figure["session_seconds"]),
-                          "model_loads": 1})
+                          "model_loads": int(figure["model_loads"])})
     return pd.DataFrame(found)
 
 
@@ -214,7 +214,9 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
         "",
         "## 1 Sessions",
         "",
-        "Each cell runs in one ngspice session with one model load. Every arc has "
+        "Each cell runs in one session of one worker, in which the arc bench and each capacitance bench is a "
+        "deck of its own with its own model load, because a deck evaluates every device at every time point, "
+        "those of a bench that rests too. Every arc has "
         f"{characterise.SLEW_POINTS + len(characterise.SLEW_SPLIT)} input slews and the cell's own count of loads, "
         "each transient giving both edges. Switching states are measured at every slew of the index and half way "
         "between (in log slew), held states at every second one, with one slow edge each. Every input edge is the kit's driver waveform (section 3). "

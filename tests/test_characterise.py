@@ -39,9 +39,31 @@ def test_single_input_cell_is_held_by_a_clamp():
     clamped = [point for point in plan.points if point.clamped]
     assert clamped and all(point.holding and point.state == CLAMPED for point in clamped)
     assert logic.state_text(CLAMPED) == "output clamped"
-    deck, names, _ = characterise.render(plan)
-    assert "vclamp_a h_a__y 0" in deck
-    assert not any(name.startswith(f"{point.name}_") for point in clamped for name in names)
+    decks = {deck.bench: deck for deck in characterise.decks(plan)}
+    assert "vclamp_a h_a__y 0" in decks["h_a"].text
+    assert not any(name.startswith(f"{point.name}_") for point in clamped for deck in decks.values()
+                   for name in deck.names)
+
+
+def test_each_bench_has_a_deck_of_its_own():
+    kit = kits.kit("sky130")
+    plan = characterise.plan(kit, kits.corner(kit, None), "sky130_fd_sc_hd__nand2_1")
+    decks = characterise.decks(plan)
+    assert [deck.bench for deck in decks] == ["n", "c_a", "c_b"]
+    arc, cap_a = decks[0], decks[1]
+
+    # The arc deck holds the arc bench and the DC vectors, no copy of a capacitance bench
+    assert "xarc " in arc.text and "xcap_" not in arc.text and "xload_" not in arc.text
+    assert arc.text.count("\nop\n") == len(plan.dc_vectors) and not arc.files
+    assert "xcap_a " in cap_a.text and "xload_a " in cap_a.text and "xarc " not in cap_a.text
+    assert "xcap_b " not in cap_a.text and "\nop\n" not in cap_a.text
+
+    # Every point stands in exactly one deck, and the tran count is the session's transients
+    per_deck = [deck.text.count("\ntran ") for deck in decks]
+    assert sum(per_deck) == len(plan.points)
+    assert per_deck[0] == sum(point.kind == "arc" for point in plan.points)
+    assert sorted(name for deck in decks for name in deck.files) == sorted(
+        f"{point.name}.txt" for point in plan.points if point.kind == "cap")
 
 
 def test_clamp_moves_between_the_edges():
