@@ -3,9 +3,7 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
-import hashlib
 import os
-import shutil
 from pathlib import Path
 from string import Template
 
@@ -74,6 +72,7 @@ class Point:
     sense: str = ""
     holding: bool = False
     clamped: bool = False
+    copy: int = 0             # arc points: the arc bench copy, the index of the arc in the plan
 
 
 @dataclasses.dataclass
@@ -181,7 +180,8 @@ def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
             arcs.append(arc)
             for i, slew in enumerate(slews):
                 for j, load in enumerate(loads):
-                    points.append(Point(f"a{len(points)}", "arc", pin, state, float(slew), float(load), output, arc.sense))
+                    points.append(Point(f"a{len(points)}", "arc", pin, state, float(slew), float(load), output, arc.sense,
+                                        copy=len(arcs) - 1))
         for holding, group in ((False, pin_states.sensitizing), (True, pin_states.holding or (CLAMPED,))):
             for state in group:
                 for slew in [*(held_slews(slews) if holding else cap_slews), SLOW_SLEW]:
@@ -252,13 +252,13 @@ def constant(level: float) -> str:
 
 
 def node(bench: str, pin: str) -> str:
-    """Net of an input or output in a bench: "n" is the arc bench, "c_PIN" the capacitance bench of PIN."""
+    """Net of an input or output in a bench: "nK" is the copy of arc K, "c_PIN" the capacitance bench of PIN."""
     return f"{bench}__{pin.lower()}"
 
 
 def bench(point: Point) -> str:
     if point.kind == "arc":
-        return "n"
+        return f"n{point.copy}"
     return f"{'h' if point.clamped else 'c'}_{point.pin.lower()}"
 
 
@@ -283,9 +283,27 @@ def output_edge(sense: str, input_edge: str) -> str:
 
 
 def benches(plan: Plan) -> list[str]:
-    """Benches that the plan's points and DC vectors use, the arc bench first."""
-    found = {bench(point) for point in plan.points} | ({"n"} if plan.dc_vectors else set())
-    return sorted(found, key=lambda name: (name != "n", name))
+    """A copy of the arc bench for every arc, then the capacitance benches of the points."""
+    return [f"n{index}" for index in range(len(plan.arcs))] + sorted(
+        {bench(point) for point in plan.points if point.kind == "cap"})
+
+
+def groups(plan: Plan) -> list[list[Point]]:
+    """The points of each transient, in plan order.
+
+    Every device of the deck is evaluated at every time point, the benches that rest too, so one transient
+    drives every bench that has a point of the same kind, slew and load: each arc's copy at one (slew, load),
+    and each pin's capacitance bench at one slew. The points of a group have the same edges and stop time,
+    so each is measured as it would be alone.
+    """
+    keyed = {}
+    for point in plan.points:
+        keyed.setdefault((point.kind, point.slew, point.load), {}).setdefault(bench(point), []).append(point)
+    found = []
+    for by_bench in keyed.values():
+        for index in range(max(len(points) for points in by_bench.values())):
+            found.append([points[index] for points in by_bench.values() if index < len(points)])
+    return found
 
 
 def clamp_wave(plan: Plan, point: Point) -> str:
@@ -305,29 +323,47 @@ def clamp_wave(plan: Plan, point: Point) -> str:
     return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
 
 
-def point_lines(plan: Plan, point: Point, sources: dict) -> tuple[list[str], list[str]]:
-    """(control lines, names of the printed values)."""
-    vdd, header = plan.corner.vdd, plan.header
-    first, second, stop, wave = pulse(plan, point)
-    lines = [f"* {point.name} {point.kind} {point.pin} {logic.state_text(point.state)} slew {point.slew:.4e} load {point.load:.4e}"]
+def group_lines(plan: Plan, group: list[Point], sources: dict) -> tuple[list[str], list[str]]:
+    """(control lines, names of the printed values) of one transient and its points."""
+    vdd = plan.corner.vdd
+    first, second, stop, wave = pulse(plan, group[0])
+    if any(pulse(plan, point)[2:] != (stop, wave) for point in group[1:]):
+        raise OpalError(f"{plan.label}: the points {', '.join(point.name for point in group)} differ in their edges")
+    lines = [f"* {point.name} {point.kind} {point.pin} {logic.state_text(point.state)} slew {point.slew:.4e} "
+             f"load {point.load:.4e}" for point in group]
 
-    levels = dict(point.state)
     wanted = {f"v{node(name, pin)}": constant(0) for name in benches(plan) for pin in plan.cell.inputs}
-    for pin in plan.cell.inputs:
-        wanted[f"v{node(bench(point), pin)}"] = wave if pin == point.pin else constant(vdd * levels[pin])
-    if point.clamped:
-        wanted[f"vclamp_{point.pin.lower()}"] = clamp_wave(plan, point)
+    for point in group:
+        levels = dict(point.state)
+        for pin in plan.cell.inputs:
+            wanted[f"v{node(bench(point), pin)}"] = wave if pin == point.pin else constant(vdd * levels[pin])
+        if point.clamped:
+            wanted[f"vclamp_{point.pin.lower()}"] = clamp_wave(plan, point)
     for source, text in wanted.items():
         if sources.get(source) != text:
             lines.append(f"alter @{source}[pwl] = [ {text} ]")
             sources[source] = text
-    if point.kind == "arc" and sources.get("cload") != point.load:
-        lines.append(f"alter cload = {point.load:.6e}")
-        sources["cload"] = point.load
+    for point in group:
+        load = f"c{bench(point)}"
+        if point.kind == "arc" and sources.get(load) != point.load:
+            lines.append(f"alter {load} = {point.load:.6e}")
+            sources[load] = point.load
 
     step = stop / STEPS_PER_RUN
     lines.append(f"tran {step / 10:.4e} {stop + LEAD_TIME:.6e} 0 {step:.4e}")
     names = []
+    for point in group:
+        point_lines, point_names = measure_lines(plan, point, first, second, stop)
+        lines += point_lines
+        names += point_names
+    lines.append("destroy all")
+    return lines, names
+
+
+def measure_lines(plan: Plan, point: Point, first: float, second: float, stop: float) -> tuple[list[str], list[str]]:
+    """(meas and wrdata lines, names of the printed values) of one point after its transient."""
+    vdd, header = plan.corner.vdd, plan.header
+    lines, names = [], []
     source, out = node(bench(point), point.pin), node(bench(point), point.output)
     if point.kind == "arc":
         for tag, in_edge, start in (("1", "rise", first), ("2", "fall", second)):
@@ -351,7 +387,6 @@ def point_lines(plan: Plan, point: Point, sources: dict) -> tuple[list[str], lis
             lines += [f"meas tran {point.name}_v1 find v({out}) at={second:.6e}",
                       f"meas tran {point.name}_v2 find v({out}) at={stop:.6e}"]
             names += [f"{point.name}_v1", f"{point.name}_v2"]
-    lines.append("destroy all")
     return lines, names
 
 
@@ -370,12 +405,12 @@ def dc_lines(plan: Plan, sources: dict) -> tuple[list[str], list[str]]:
     for index, vector in enumerate(plan.dc_vectors):
         lines.append(f"* dc{index} {' '.join(f'{pin}={level}' for pin, level in vector.items())}")
         for pin, level in vector.items():
-            source, text = f"v{node('n', pin)}", constant(vdd * level)
+            source, text = f"v{node('n0', pin)}", constant(vdd * level)
             if sources.get(source) != text:
                 lines.append(f"alter @{source}[pwl] = [ {text} ]")
                 sources[source] = text
         name = f"dc{index}_{output.lower()}"
-        lines += ["op", f"let {name} = v({node('n', output)})", f"print {name}", "destroy all"]
+        lines += ["op", f"let {name} = v({node('n0', output)})", f"print {name}", "destroy all"]
         names.append(name)
     return lines, names
 
@@ -385,18 +420,16 @@ def render(plan: Plan) -> tuple[str, list[str], list[str]]:
     kit, corner, cell = plan.kit, plan.corner, plan.cell
     output = cell.outputs[0]
     supplies = [f"vvdd vdd 0 {corner.vdd}"]
-    used = benches(plan)
-    sources = [f"v{node(name, pin)} {node(name, pin)} 0 pwl({constant(0)})" for name in used for pin in cell.inputs]
+    sources = [f"v{node(name, pin)} {node(name, pin)} 0 pwl({constant(0)})" for name in benches(plan) for pin in cell.inputs]
     arc_bench = []
-    if "n" in used:
-        arc_bench = [instance(plan, "xarc", {pin: node("n", pin) for pin in cell.inputs} | {output: node("n", output)}),
-                     f"cload {node('n', output)} 0 1f"]
+    for index in range(len(plan.arcs)):
+        name = f"n{index}"
+        arc_bench += [instance(plan, f"x{name}", {pin: node(name, pin) for pin in cell.inputs} | {output: node(name, output)}),
+                      f"c{name} {node(name, output)} 0 1f"]
 
     # Each pin has its own pair, because the load copy is driven on the measured pin.
     cap_bench = []
-    for name in used:
-        if name == "n":
-            continue
+    for name in benches(plan)[len(plan.arcs):]:
         pin = next(pin for pin in cell.inputs if name[2:] == pin.lower())
         inputs = {other: node(name, other) for other in cell.inputs}
         if name.startswith("h_"):
@@ -407,14 +440,13 @@ def render(plan: Plan) -> tuple[str, list[str], list[str]]:
         cap_bench.append(instance(plan, f"xload_{pin.lower()}", inputs | {pin: node(name, output), output: node(name, "load")}))
 
     state = {}
-    control, names = dc_lines(plan, state) if plan.dc_vectors else ([], [])
+    control, names = dc_lines(plan, state)
     files = []
-    for point in plan.points:
-        lines, point_names = point_lines(plan, point, state)
+    for group in groups(plan):
+        lines, group_names = group_lines(plan, group, state)
         control += lines
-        names += point_names
-        if point.kind == "cap":
-            files.append(f"{point.name}.txt")
+        names += group_names
+        files += [f"{point.name}.txt" for point in group if point.kind == "cap"]
 
     template = Template((DECKS / "session.sp").read_text())
     deck = template.substitute(
@@ -429,49 +461,22 @@ def render(plan: Plan) -> tuple[str, list[str], list[str]]:
 # Session
 # ----------------------------------------------------------------------
 
-@dataclasses.dataclass(frozen=True)
-class Deck:
-    """One bench of a session, run by ngspice on its own in the session folder's BENCH subfolder."""
-    bench: str
-    text: str
-    names: list
-    files: list
-
-
-def split(plan: Plan) -> list[Plan]:
-    """One plan a bench: the arc bench with the DC vectors, and each capacitance bench on its own.
-
-    Every device of a deck is evaluated at every time point, so a bench that rests while another is driven
-    still costs its share: 29 arc points of sky130 o211ai_1 took 39 s in the deck of all nine copies and
-    15 s in one with the arc bench alone, model load included.
-    """
-    groups = {}
-    for point in plan.points:
-        groups.setdefault(bench(point), []).append(point)
-    if plan.dc_vectors:
-        groups.setdefault("n", [])
-    return [dataclasses.replace(plan, points=groups[name], dc_vectors=plan.dc_vectors if name == "n" else [])
-            for name in sorted(groups, key=lambda name: (name != "n", name))]
-
-
-def decks(plan: Plan) -> list[Deck]:
-    return [Deck(benches(part)[0], *render(part)) for part in split(plan)]
-
-
 @dataclasses.dataclass
 class Session:
     plan: Plan
-    decks: list
+    deck: str
+    names: list
+    files: list
     folder: Path
 
     @property
     def transients(self):
-        return len(self.plan.points)
+        return len(groups(self.plan))
 
     @property
     def weight(self):
-        """Transients, which cost about the same on both kits: 0.6 to 0.7 s each, one thread."""
-        return self.transients
+        """Transients times the cell copies that each one evaluates, the cost of a session on either kit."""
+        return self.transients * len(benches(self.plan))
 
 
 def session(kit_name: str, cell: str, corner_name: str | None = None) -> Session:
@@ -480,8 +485,9 @@ def session(kit_name: str, cell: str, corner_name: str | None = None) -> Session
     if cell not in kit.cells:
         raise OpalError(f"{cell} is not in the {kit.name} cell set; known cells: {', '.join(kit.cells)}")
     cell_plan = plan(kit, corner, cell)
+    deck, names, files = render(cell_plan)
     folder = BUILD / "runs" / kit.name / corner.name / cell
-    return Session(cell_plan, decks(cell_plan), folder)
+    return Session(cell_plan, deck, names, files, folder)
 
 
 def deck_key(deck: str, kit: kits.Kit, folder: Path) -> str:
@@ -497,11 +503,7 @@ def store() -> cache.Store:
 
 
 def key(job: Session) -> str:
-    """One key over every bench deck, each keyed in its own run folder."""
-    hasher = hashlib.sha256()
-    for deck in job.decks:
-        hasher.update(f"{deck.bench}\n{deck_key(deck.text, job.plan.kit, job.folder / deck.bench)}\n".encode())
-    return hasher.hexdigest()
+    return deck_key(job.deck, job.plan.kit, job.folder)
 
 
 def run(job: Session) -> tuple[dict, bool]:
@@ -522,26 +524,17 @@ def run_session(job: Session, entries: cache.Store, entry_key: str) -> dict:
     from . import session as spice
 
     kit = job.plan.kit
-    if job.folder.exists():
-        shutil.rmtree(job.folder)
-    values, seconds = {}, 0.0
-    for deck in job.decks:
-        folder = job.folder / deck.bench
-        log, took = spice.run(deck.text, folder, list(kit.spiceinit), kit.environment)
-        found = spice.parse_values(log, deck.names, f"{folder}/session.log")
-        if set(found) & set(values):
-            raise OpalError(f"{folder}: names {', '.join(sorted(set(found) & set(values)))} stand in two benches")
-        values |= found
-        seconds += took
+    log, seconds = spice.run(job.deck, job.folder, list(kit.spiceinit), kit.environment)
+    values = spice.parse_values(log, job.names, f"{job.folder}/session.log")
     slew_charges, delay_charges = charges(job)
     entry = {"cell": job.plan.cell.name, "kit": kit.name, "corner": job.plan.corner.name, "seconds": seconds,
-             "transients": job.transients, "model_loads": len(job.decks), "values": values, "charges": slew_charges,
+             "transients": job.transients, "points": len(job.plan.points), "model_loads": 1, "values": values,
+             "charges": slew_charges,
              "delay_charges": delay_charges}
     settled(job.plan, values)
     entries.put(entry_key, entry)
-    for deck in job.decks:
-        for name in deck.files:
-            (job.folder / deck.bench / name).unlink()
+    for name in job.files:
+        (job.folder / name).unlink()
     return entry
 
 
@@ -552,7 +545,7 @@ def charges(job: Session) -> tuple[dict, dict]:
     for point in plan.points:
         if point.kind != "cap":
             continue
-        time, volts, current, _ = measure.read_wrdata(job.folder / bench(point) / f"{point.name}.txt", 3)
+        time, volts, current, _ = measure.read_wrdata(job.folder / f"{point.name}.txt", 3)
         first, second, _, _ = pulse(plan, point)
         window[point.name], delay[point.name] = {}, {}
         for edge, start in (("rise", first), ("fall", second)):
@@ -607,9 +600,11 @@ def direct(kit_name: str, cell: str, pin: str, at: list[tuple[float, float]], st
     arcs = [arc for arc in base.arcs if arc.pin == pin and (state is None or arc.state == state)]
     if not arcs:
         raise OpalError(f"{cell} {pin} has no arc in that state")
-    points = [Point(f"a{index}", "arc", pin, arc.state, float(slew), float(load), arc.output, arc.sense)
+    points = [Point(f"a{index}", "arc", pin, arc.state, float(slew), float(load), arc.output, arc.sense,
+                    copy=arcs.index(arc))
               for arc in arcs for index, (slew, load) in enumerate(at, start=len(at) * arcs.index(arc))]
     probe = dataclasses.replace(base, points=points, arcs=arcs)
+    deck, names, files = render(probe)
     folder = BUILD / "runs" / base.kit.name / base.corner.name / f"{cell}.direct"
-    entry, _ = run(Session(probe, decks(probe), folder))
+    entry, _ = run(Session(probe, deck, names, files, folder))
     return probe, entry["values"]

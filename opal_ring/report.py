@@ -33,13 +33,14 @@ def sessions(build: Path) -> pd.DataFrame:
                 raise OpalError(f"{path} is missing; run opal-ring caps --kit {name} --built first")
             table = pd.read_csv(path)
             figure = dict(zip(table["kind"], table["value"]))
-            if any(kind not in figure for kind in ("session_seconds", "transients", "model_loads")):
-                raise OpalError(f"{path} has no session_seconds, transients or model_loads row")
+            if any(kind not in figure for kind in ("session_seconds", "transients", "points", "model_loads")):
+                raise OpalError(f"{path} has no session_seconds, transients, points or model_loads row")
             rise = table[table["kind"] == "cell_rise"]
             arcs = rise.groupby(["pin", "state"]).ngroups
             found.append({"kit": name, "cell": cell, "corner": corner.name, "arcs": arcs,
                           "grid": f"{rise['slew_ps'].nunique()} x {rise['load_ff'].nunique()}",
-                          "transients": int(figure["transients"]), "seconds": float(figure["session_seconds"]),
+                          "points": int(figure["points"]), "transients": int(figure["transients"]),
+                          "seconds": float(figure["session_seconds"]),
                           "model_loads": int(figure["model_loads"])})
     return pd.DataFrame(found)
 
@@ -214,9 +215,10 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
         "",
         "## 1 Sessions",
         "",
-        "Each cell runs in one session of one worker, in which the arc bench and each capacitance bench is a "
-        "deck of its own with its own model load, because a deck evaluates every device at every time point, "
-        "those of a bench that rests too. Every arc has "
+        "Each cell runs in one ngspice session with one model load. The deck holds a copy of the arc bench for "
+        "every arc and a capacitance bench for every pin, and every device is evaluated at every time point, so "
+        "one transient drives every arc's copy at the same slew and load, or every pin's capacitance bench at "
+        "the same slew. Every arc has "
         f"{characterise.SLEW_POINTS + len(characterise.SLEW_SPLIT)} input slews and the cell's own count of loads, "
         "each transient giving both edges. Switching states are measured at every slew of the index and half way "
         "between (in log slew), held states at every second one, with one slow edge each. Every input edge is the kit's driver waveform (section 3). "
@@ -226,9 +228,10 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
     ]
     shown = found.assign(seconds=found["seconds"].map(lambda value: f"{value:.1f}"),
                          per_transient=(found["seconds"] / found["transients"]).map(lambda value: f"{value:.2f}"))
-    shown = shown[["kit", "cell", "corner", "arcs", "grid", "transients", "seconds", "per_transient", "model_loads"]]
-    shown.columns = ["kit", "cell", "corner", "arcs", "slews x loads", "transients", "session s", "s per transient",
-                     "model loads"]
+    shown = shown[["kit", "cell", "corner", "arcs", "grid", "points", "transients", "seconds", "per_transient",
+                   "model_loads"]]
+    shown.columns = ["kit", "cell", "corner", "arcs", "slews x loads", "points", "transients", "session s",
+                     "s per transient", "model loads"]
     lines += markdown(shown)
 
     lines += ["", "## 2 Budget", "",
@@ -237,7 +240,8 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
               "and the longest session sets the floor.", ""]
     rows = []
     for name, group in found.groupby("kit", sort=False):
-        rows.append({"kit": name, "cells": len(group), "transients": int(group["transients"].sum()),
+        rows.append({"kit": name, "cells": len(group), "points": int(group["points"].sum()),
+                     "transients": int(group["transients"].sum()),
                      "core s": f"{group['seconds'].sum():.0f}",
                      "s per transient": f"{group['seconds'].sum() / group['transients'].sum():.2f}",
                      "planned s per transient": f"{PLANNED_SECONDS[name]:.1f}",

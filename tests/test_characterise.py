@@ -2,6 +2,8 @@
 # test_characterise.py    Session plans, indexes and the clamped bench
 # ----------------------------------------------------------------------
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -39,31 +41,9 @@ def test_single_input_cell_is_held_by_a_clamp():
     clamped = [point for point in plan.points if point.clamped]
     assert clamped and all(point.holding and point.state == CLAMPED for point in clamped)
     assert logic.state_text(CLAMPED) == "output clamped"
-    decks = {deck.bench: deck for deck in characterise.decks(plan)}
-    assert "vclamp_a h_a__y 0" in decks["h_a"].text
-    assert not any(name.startswith(f"{point.name}_") for point in clamped for deck in decks.values()
-                   for name in deck.names)
-
-
-def test_each_bench_has_a_deck_of_its_own():
-    kit = kits.kit("sky130")
-    plan = characterise.plan(kit, kits.corner(kit, None), "sky130_fd_sc_hd__nand2_1")
-    decks = characterise.decks(plan)
-    assert [deck.bench for deck in decks] == ["n", "c_a", "c_b"]
-    arc, cap_a = decks[0], decks[1]
-
-    # The arc deck holds the arc bench and the DC vectors, no copy of a capacitance bench
-    assert "xarc " in arc.text and "xcap_" not in arc.text and "xload_" not in arc.text
-    assert arc.text.count("\nop\n") == len(plan.dc_vectors) and not arc.files
-    assert "xcap_a " in cap_a.text and "xload_a " in cap_a.text and "xarc " not in cap_a.text
-    assert "xcap_b " not in cap_a.text and "\nop\n" not in cap_a.text
-
-    # Every point stands in exactly one deck, and the tran count is the session's transients
-    per_deck = [deck.text.count("\ntran ") for deck in decks]
-    assert sum(per_deck) == len(plan.points)
-    assert per_deck[0] == sum(point.kind == "arc" for point in plan.points)
-    assert sorted(name for deck in decks for name in deck.files) == sorted(
-        f"{point.name}.txt" for point in plan.points if point.kind == "cap")
+    deck, names, _ = characterise.render(plan)
+    assert "vclamp_a h_a__y 0" in deck
+    assert not any(name.startswith(f"{point.name}_") for point in clamped for name in names)
 
 
 def test_clamp_moves_between_the_edges():
@@ -162,3 +142,71 @@ def test_switching_states_on_the_halved_index_and_held_on_every_second():
     assert switching == pytest.approx([*characterise.halved(plan.slews), characterise.SLOW_SLEW])
     assert held == pytest.approx([*characterise.held_slews(plan.slews), characterise.SLOW_SLEW])
     assert len(switching) == 2 * len(plan.slews)
+
+
+# ----------------------------------------------------------------------
+# Points that share a transient
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit_name, cell", [("sky130", "sky130_fd_sc_hd__o211ai_1"), ("sg13g2", "sg13g2_inv_1")])
+def test_every_point_runs_once_with_its_own_kind_slew_and_load(kit_name, cell):
+    kit = kits.kit(kit_name)
+    plan = characterise.plan(kit, kits.corner(kit, None), cell)
+    groups = characterise.groups(plan)
+    names = [point.name for group in groups for point in group]
+    assert sorted(names) == sorted(point.name for point in plan.points)
+    for group in groups:
+        assert len({(point.kind, point.slew, point.load) for point in group}) == 1
+        assert len({characterise.bench(point) for point in group}) == len(group)
+    # One transient for each slew and load of the arc copies
+    arc_groups = [group for group in groups if group[0].kind == "arc"]
+    assert len(arc_groups) == len(plan.slews) * len(plan.loads)
+    assert all(len(group) == len(plan.arcs) for group in arc_groups)
+
+
+def test_two_points_on_one_bench_take_two_transients():
+    kit = kits.kit("sg13g2")
+    base = characterise.plan(kit, kits.corner(kit, None), "sg13g2_nand2_1")
+    arc = base.arcs[0]
+    make = lambda name, slew: characterise.Point(name, "arc", arc.pin, arc.state, slew, 2e-15, arc.output, arc.sense)
+    for first, second in ((10e-12, 10e-12), (10e-12, 20e-12), (20e-12, 10e-12)):
+        plan = dataclasses.replace(base, points=[make("a0", first), make("a1", second)])
+        assert [[point.name for point in group] for group in characterise.groups(plan)] == [["a0"], ["a1"]]
+
+
+def test_each_point_is_measured_on_its_own_copy():
+    kit = kits.kit("sky130")
+    plan = characterise.plan(kit, kits.corner(kit, None), "sky130_fd_sc_hd__a21oi_1")
+    deck, names, files = characterise.render(plan)
+    assert deck.count("\ntran ") == len(characterise.groups(plan))
+    assert len(names) == len(set(names))
+    assert sorted(files) == sorted(f"{point.name}.txt" for point in plan.points if point.kind == "cap")
+    for copy, arc in enumerate(plan.arcs):
+        assert f"xn{copy} " in deck and f"\ncn{copy} n{copy}__y 0 1f" in deck
+    # Every measurement of an arc point reads the nodes of its own arc's copy
+    for point in plan.points[::37]:
+        lines = [line for line in deck.splitlines() if line.startswith(("meas tran", "wrdata"))
+                 and (f" {point.name}_" in line or f" {point.name}.txt" in line)]
+        assert lines
+        own = characterise.bench(point)
+        assert all(f"({own}__" in line for line in lines)
+        assert not any(f"({other}__" in line for line in lines for other in characterise.benches(plan) if other != own)
+    # Side inputs of each copy are set to its own arc's state before its transient
+    point = next(point for point in plan.points if point.kind == "arc" and point.copy == 2)
+    levels = dict(plan.arcs[2].state)
+    for pin, level in levels.items():
+        assert f"alter @vn2__{pin.lower()}[pwl] = [ {characterise.constant(level * plan.corner.vdd)} ]" in deck
+
+
+@pytest.mark.spice
+def test_point_run_beside_other_copies_matches_a_point_run_alone(tmp_path, monkeypatch):
+    # A second simulation: sg13g2_a21oi_1 B1 has three sensitizing states, so three copies share each transient
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    at = [(40e-12, 4e-15)]
+    plan, together = characterise.direct("sg13g2", "sg13g2_a21oi_1", "B1", at)
+    assert len(plan.arcs) == 3 and len(characterise.groups(plan)) == 1
+    for arc in plan.arcs:
+        _, alone = characterise.direct("sg13g2", "sg13g2_a21oi_1", "B1", at, state=arc.state)
+        point = next(point for point in plan.points if point.state == arc.state)
+        for tag in ("d1", "d2", "t1", "t2"):
+            assert together[f"{point.name}_{tag}"] == pytest.approx(alone[f"a0_{tag}"], rel=2e-3)

@@ -209,7 +209,8 @@ def test_smallest_step_runs_with_the_waveform(kit_name, tmp_path, monkeypatch):
     assert point.slew == characterise.FIRST_SLEW
 
     single = dataclasses.replace(plan, points=[point], dc_vectors=[])
-    job = characterise.Session(single, characterise.decks(single), tmp_path / "runs" / "smallest")
+    deck, names, files = characterise.render(single)
+    job = characterise.Session(single, deck, names, files, tmp_path / "runs" / "smallest")
     entry, cached = characterise.run(job)
     assert not cached
     assert all(np.isfinite(value) for value in entry["values"].values())
