@@ -635,3 +635,49 @@ shown.
      - ``tests/test_characterise.py::test_capacitance_point_measures_the_second_cycle``,
        ``tests/test_characterise.py::test_clamp_moves_between_the_edges``, and
        the per-edge and AC references of the characterisation datasheet.
+
+10 Change made for the CI budget
+================================
+
+The change below was made when the characterisation of the twelve cells,
+after finding F8, no longer left room in the hour of ``.ci/run`` on two
+cores for the references, rings, studies and sign-off. Section 11 gives its
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Change
+     - Measured cause
+     - Change
+     - Test or run
+   * - C11
+     - Every device of a deck is evaluated at every time point, whether its
+       bench is driven or not. The session deck held one arc bench and a
+       capacitance bench pair per pin, and ran each point as a transient of
+       its own: 29 arc points of sky130_fd_sc_hd__o211ai_1 took 24 s in the
+       deck of all nine cell copies and 14 s in one that held the arc bench
+       alone, about 9 s of each being the model load. In a ``.ci/run`` of
+       commit bb20dd9 on two cores the first four sessions had taken 1434 s,
+       and the twelve sessions of a run on six cores beside it came to 4025
+       core-seconds. Running each bench as a deck of its own (commit
+       e535a11) brought them to 908 core-seconds, but loaded the models up
+       to five times in a session, where the opal-ring specification asks
+       for one model load, and was withdrawn.
+     - The deck holds a copy of the arc bench for every arc. One transient
+       drives every point of the same kind, slew and load, each bench at
+       most once: every arc's copy at one slew and load, and every pin's
+       capacitance bench at one slew. The points of a transient share their
+       edges and stop time, so each is measured as it would be alone. The
+       session keeps one control script and one model load, and the results
+       record its transients, points and model loads.
+     - ``tests/test_characterise.py::test_every_point_runs_once_with_its_own_kind_slew_and_load``,
+       ``test_two_points_on_one_bench_take_two_transients``,
+       ``test_each_point_is_measured_on_its_own_copy`` and
+       ``test_point_run_beside_other_copies_matches_a_point_run_alone`` (a
+       second simulation of three sg13g2_a21oi_1 B1 points, within 0.2 %).
+       The o211ai_1 session ran as 208 transients for its 1152 points in
+       442 s on one core, and its written values moved against the single
+       bench run by at most 0.18 % in the delay and transition tables, 0.05 %
+       in the capacitances and 0.40 % in the delay loads.

@@ -139,7 +139,15 @@ def verdict(item) -> str:
 
 def shares(comparisons: list) -> np.ndarray:
     """Each error as a percentage of its own bound, signed."""
+    for item in comparisons:
+        if not item.allowed > 0:
+            raise OpalError(f"{item.kit} {item.reference} {item.cell} {item.role} has no bound to measure its error by")
     return np.array([100 * item.error / item.allowed for item in comparisons])
+
+
+def measured(comparisons: list) -> list:
+    """The comparisons that hold a figure against a bound; a study's least-length row only names a length."""
+    return [item for item in comparisons if item.role not in studies.MARKER_ROLES]
 
 
 def histogram(values: np.ndarray, width: int = 40) -> list[str]:
@@ -157,6 +165,7 @@ def histogram(values: np.ndarray, width: int = 40) -> list[str]:
 def worst(comparisons: list):
     if not comparisons:
         raise OpalError("no comparison to rank")
+    shares(comparisons)
     return max(comparisons, key=lambda item: abs(item.error) / item.allowed)
 
 
@@ -223,13 +232,13 @@ def summary(comparisons: list, failures: list, wanted: dict, folder: Path, strea
             missed = [item for item in gated if not item.passed]
             listed = [item for item in group if not item.gated and not item.passed]
             status = max(status, 1 if missed else 0)
-            top = worst(gated) if gated else worst(group)
+            top = worst(gated) if gated else worst(measured(group))
             print(f"\n{kit} {reference} reference: {len(gated) - len(missed)} of {len(gated)} gated comparisons within "
                   f"bound, worst {top.cell} {top.pin} {top.edge} {top.role} at {top.error_pct:+.2f} %; "
                   f"{len(group) - len(gated)} not gated; {len(listed)} listed misses", file=stream)
             print("\n".join(table(group)), file=stream)
-            print("\n".join(histogram(shares(group))), file=stream)
-            path = png(shares(group), f"{kit} {reference} reference", folder / f"{kit}_{reference}.png")
+            print("\n".join(histogram(shares(measured(group)))), file=stream)
+            path = png(shares(measured(group)), f"{kit} {reference} reference", folder / f"{kit}_{reference}.png")
             print(f"wrote {path}", file=stream)
     return status
 

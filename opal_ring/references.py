@@ -51,7 +51,7 @@ class Comparison:
 
     @property
     def scale(self) -> float:
-        return {"fF": 1e15, "ps": 1e12}[self.unit]
+        return {"fF": 1e15, "ps": 1e12, "stages": 1.0}[self.unit]
 
     @property
     def error(self) -> float:

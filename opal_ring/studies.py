@@ -17,6 +17,7 @@ from .errors import OpalError
 SHARE_LIMIT     = ring.SHARE_LIMIT
 SEARCH_LIMIT    = 101        # longest odd ring that the share rule searches
 FIRST_LENGTH    = 3
+MARKER_ROLES    = ("least length",)   # rows that name a length, with no figure under a bound
 
 # The stacks compared top against bottom: (kit, cell, network whose series stack is compared)
 STACKS = (
@@ -68,8 +69,8 @@ def share_job(req: ring.Request) -> list:
     note = (f"{least} stages keep the calculator's share below 10 %" if least
             else f"no odd length up to {SEARCH_LIMIT} keeps the share below 10 %")
     rows = [Comparison(kit=req.kit, reference="share", cell=transient.label(req), pin=pin, position="-", state="-",
-                       edge=str(least) if least else "none", role="least length", project=float(least or SEARCH_LIMIT),
-                       value=float(least or SEARCH_LIMIT), bound_pct=0.0, bound_abs=0.0, gated=False, unit="ps",
+                       edge=str(least) if least else "none", role=MARKER_ROLES[0], project=float(least or SEARCH_LIMIT),
+                       value=float(least or SEARCH_LIMIT), bound_pct=0.0, bound_abs=0.0, gated=False, unit="stages",
                        note=note)]
     lengths = {req.stages} | ({max(least - 2, FIRST_LENGTH), least} if least else set())
     for count in sorted(lengths):

@@ -141,3 +141,45 @@ def test_share_study_without_its_own_ring_fails():
 def test_share_that_no_length_meets_is_said_so():
     found = studies.share_table(pd.DataFrame([marker(None)] + study_rows()), [request()]).iloc[0]
     assert found["least length"] == "none up to 101" and found["13 stages keep below 10 %"] == "yes"
+
+
+# ----------------------------------------------------------------------
+# The least-length row in check's tables
+# ----------------------------------------------------------------------
+
+def share_rows(least):
+    from opal_ring.references import Comparison
+
+    marker_row = Comparison(kit="sky130", reference="share", cell="sky130_fd_sc_hd__nand3_1:A", pin="A", position="-",
+                            state="-", edge=str(least), role=studies.MARKER_ROLES[0], project=float(least),
+                            value=float(least), bound_pct=0.0, bound_abs=0.0, gated=False, unit="stages")
+    period = Comparison(kit="sky130", reference="share", cell="sky130_fd_sc_hd__nand3_1:A", pin="A", position="2/0",
+                        state="B=1 C=1", edge="-", role="period", project=1.05e-9, value=1.0e-9, bound_pct=10.0,
+                        bound_abs=0.0, unit="ps")
+    return marker_row, period
+
+
+def test_least_length_row_stands_in_the_table_and_out_of_the_histogram(tmp_path, capsys):
+    from opal_ring import check
+
+    marker_row, period = share_rows(9)
+    # In either order, the summary prints the length as a count and ranks only the period
+    for rows in ([marker_row, period], [period, marker_row]):
+        assert check.summary(rows, [], {}, tmp_path) == 0
+        out = capsys.readouterr().out
+        assert "worst sky130_fd_sc_hd__nand3_1:A A - period at +5.00 %" in out
+        assert "least length" in out and "9.0000" in out and "9000000000000" not in out
+        counts = [int(line.split()[-1]) for line in out.splitlines() if "% of bound" in line]
+        assert sum(counts) == 1 and "   50 to   75 % of bound " + "#" * 40 + " 1" in out
+    assert list(check.shares(check.measured([marker_row, period]))) == pytest.approx([50.0])
+
+
+def test_comparison_with_no_bound_fails():
+    from opal_ring import check
+
+    _, period = share_rows(9)
+    unbounded = period.__class__(**{**period.__dict__, "bound_pct": 0.0})
+    with pytest.raises(OpalError, match="no bound"):
+        check.shares([period, unbounded])
+    with pytest.raises(OpalError, match="no bound"):
+        check.worst([unbounded, period])
