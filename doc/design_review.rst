@@ -661,23 +661,98 @@ review.
        alone, about 9 s of each being the model load. In a ``.ci/run`` of
        commit bb20dd9 on two cores the first four sessions had taken 1434 s,
        and the twelve sessions of a run on six cores beside it came to 4025
-       core-seconds. Running each bench as a deck of its own (commit
-       e535a11) brought them to 908 core-seconds, but loaded the models up
-       to five times in a session, where the opal-ring specification asks
-       for one model load, and was withdrawn.
+       core-seconds.
      - The deck holds a copy of the arc bench for every arc. One transient
        drives every point of the same kind, slew and load, each bench at
-       most once: every arc's copy at one slew and load, and every pin's
-       capacitance bench at one slew. The points of a transient share their
-       edges and stop time, so each is measured as it would be alone. The
-       session keeps one control script and one model load, and the results
-       record its transients, points and model loads.
-     - ``tests/test_characterise.py::test_every_point_runs_once_with_its_own_kind_slew_and_load``,
+       most once: every arc's copy at one slew and load, and every
+       capacitance bench, or clamped copy, at one slew. The points of a
+       transient share their edges and stop time. The session keeps one
+       control script and one model load, and the results record its
+       transients and points.
+     - ``tests/test_characterise.py``:
+       ``test_every_point_runs_once_with_its_own_kind_slew_and_load``,
        ``test_two_points_on_one_bench_take_two_transients``,
-       ``test_each_point_is_measured_on_its_own_copy`` and
-       ``test_point_run_beside_other_copies_matches_a_point_run_alone`` (a
-       second simulation of three sg13g2_a21oi_1 B1 points, within 0.2 %).
-       The o211ai_1 session ran as 208 transients for its 1152 points in
-       442 s on one core, and its written values moved against the single
-       bench run by at most 0.18 % in the delay and transition tables, 0.05 %
-       in the capacitances and 0.40 % in the delay loads.
+       ``test_each_point_is_measured_on_its_own_copy``,
+       ``test_group_with_unequal_edges_fails``, and the second simulations
+       ``test_arc_copies_run_together_match_each_run_alone`` and
+       ``test_capacitance_benches_run_together_match_each_run_alone`` at
+       reltol 1e-5. The twelve sessions came to 2199 core-seconds on six
+       cores, the o211ai_1 session to 208 transients for its 1152 points.
+
+11 Review of change C11
+=======================
+
+Change C11 went through two reviewers who had no part in it, with the
+opal-ring specification and the opal-ring architecture. The first reviewed
+an earlier form of it (commit e535a11), in which each bench of a session ran
+as a deck of its own, and showed finding F9; that form was withdrawn. The
+second reviewed the grouped transients, ran all eight arc copies of
+sky130_fd_sc_hd__o211ai_1 together and each alone at four grid points (worst
+difference 0.154 %, a 5 ps transition) and 40 of its capacitance points
+(window charge within 0.031 %, delay charge within 0.40 %), found every point
+in exactly one transient, and showed findings F10 to F15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F9
+     - With a deck a bench, a session loaded the models up to five times
+       (sky130 o211ai_1), where the opal-ring specification asks that all
+       points of one cell loop in a single ngspice session, in one control
+       script, with one model load. It had brought the twelve sessions to
+       908 core-seconds.
+     - High
+     - Withdrawn; the grouped transients keep one deck, one control script
+       and one model load.
+     - ``tests/test_characterise.py::test_each_point_is_measured_on_its_own_copy``
+       (one deck, one ``tran`` a group).
+   * - F10
+     - At the session's reltol of 1e-3 the point run together and the point
+       run alone differ by solver noise alone: sg13g2_nor2_1 B falling at
+       158 ps and 72 fF by 0.31 % (229.44 against 228.72 ps), and at reltol
+       1e-5 by 0.018 %. A second simulation bounded at 0.2 % at 1e-3 passed
+       only on the point it took.
+     - Medium
+     - Both sides of each second simulation run at reltol 1e-5, bounded at
+       0.1 % (0.5 % for the delay charge).
+     - ``tests/test_characterise.py::test_arc_copies_run_together_match_each_run_alone``,
+       on that nor2_1 point and on sg13g2_a21oi_1 at 40 ps and 4 fF.
+   * - F11
+     - No test held a capacitance group, in which up to four benches share
+       a transient, against its points run alone.
+     - Medium
+     - Test added.
+     - ``tests/test_characterise.py::test_capacitance_benches_run_together_match_each_run_alone``.
+   * - F12
+     - The smallest-step test ran its point alone, where the session runs it
+       with its group (three copies on sky130 nand3_1).
+     - Low
+     - It runs the group that holds the point.
+     - ``tests/test_waveform.py::test_smallest_step_runs_with_the_waveform``.
+   * - F13
+     - Nothing tested that a group whose points' edges differ is refused.
+     - Low
+     - Test added.
+     - ``tests/test_characterise.py::test_group_with_unequal_edges_fails``.
+   * - F14
+     - The datasheet set the price of a transient, now of one copy per arc,
+       beside the plan's price for one cell, and showed a model-load column
+       that was written as a constant.
+     - Low
+     - The datasheet gives the price of a point beside it, and the constant
+       column is gone.
+     - ``tests/test_report.py`` and the characterisation datasheet, sections
+       1 and 2.
+   * - F15
+     - The clamp of a clamped copy outside a group kept the last clamp wave,
+       so it moved during other transients and added breakpoints.
+     - Low
+     - A resting clamped copy holds the level that its inputs, all low,
+       give.
+     - ``tests/test_characterise.py::test_single_input_cell_is_held_by_a_clamp``.

@@ -293,8 +293,8 @@ def groups(plan: Plan) -> list[list[Point]]:
 
     Every device of the deck is evaluated at every time point, the benches that rest too, so one transient
     drives every bench that has a point of the same kind, slew and load: each arc's copy at one (slew, load),
-    and each pin's capacitance bench at one slew. The points of a group have the same edges and stop time,
-    so each is measured as it would be alone.
+    and each pin's capacitance bench, or clamped copy, at one slew. The points of a group have the same edges
+    and stop time, so each is measured as it would be alone, within the solver's tolerance.
     """
     keyed = {}
     for point in plan.points:
@@ -323,6 +323,12 @@ def clamp_wave(plan: Plan, point: Point) -> str:
     return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
 
 
+def resting_clamp(plan: Plan) -> str:
+    """The clamp source of a clamped bench that rests: the output level with every input low."""
+    function = plan.functions[plan.cell.outputs[0]]
+    return constant(plan.corner.vdd * function({pin: 0 for pin in plan.cell.inputs}))
+
+
 def group_lines(plan: Plan, group: list[Point], sources: dict) -> tuple[list[str], list[str]]:
     """(control lines, names of the printed values) of one transient and its points."""
     vdd = plan.corner.vdd
@@ -332,7 +338,9 @@ def group_lines(plan: Plan, group: list[Point], sources: dict) -> tuple[list[str
     lines = [f"* {point.name} {point.kind} {point.pin} {logic.state_text(point.state)} slew {point.slew:.4e} "
              f"load {point.load:.4e}" for point in group]
 
+    # Benches outside the group rest with their inputs low and any clamp at the level that this gives
     wanted = {f"v{node(name, pin)}": constant(0) for name in benches(plan) for pin in plan.cell.inputs}
+    wanted |= {f"vclamp_{name[2:]}": resting_clamp(plan) for name in benches(plan) if name.startswith("h_")}
     for point in group:
         levels = dict(point.state)
         for pin in plan.cell.inputs:
@@ -434,7 +442,7 @@ def render(plan: Plan) -> tuple[str, list[str], list[str]]:
         inputs = {other: node(name, other) for other in cell.inputs}
         if name.startswith("h_"):
             cap_bench.append(instance(plan, f"xclamped_{pin.lower()}", inputs | {output: node(name, output)}))
-            cap_bench.append(f"vclamp_{pin.lower()} {node(name, output)} 0 pwl({constant(0)})")
+            cap_bench.append(f"vclamp_{pin.lower()} {node(name, output)} 0 pwl({resting_clamp(plan)})")
             continue
         cap_bench.append(instance(plan, f"xcap_{pin.lower()}", inputs | {output: node(name, output)}))
         cap_bench.append(instance(plan, f"xload_{pin.lower()}", inputs | {pin: node(name, output), output: node(name, "load")}))
@@ -475,7 +483,7 @@ class Session:
 
     @property
     def weight(self):
-        """Transients times the cell copies that each one evaluates, the cost of a session on either kit."""
+        """Transients times the benches of the deck, the cost of a session on either kit."""
         return self.transients * len(benches(self.plan))
 
 
@@ -513,9 +521,9 @@ def run(job: Session) -> tuple[dict, bool]:
     entries = store()
     entry_key = key(job)
     with spice.locked(job.folder):
-        # An entry written before the delay charges were kept is run again rather than read without them
+        # An entry written before the delay charges and point count were kept is run again
         entry = entries.get(entry_key)
-        if entry is not None and "delay_charges" in entry:
+        if entry is not None and "delay_charges" in entry and "points" in entry:
             return entry, True
         return run_session(job, entries, entry_key), False
 
@@ -528,9 +536,8 @@ def run_session(job: Session, entries: cache.Store, entry_key: str) -> dict:
     values = spice.parse_values(log, job.names, f"{job.folder}/session.log")
     slew_charges, delay_charges = charges(job)
     entry = {"cell": job.plan.cell.name, "kit": kit.name, "corner": job.plan.corner.name, "seconds": seconds,
-             "transients": job.transients, "points": len(job.plan.points), "model_loads": 1, "values": values,
-             "charges": slew_charges,
-             "delay_charges": delay_charges}
+             "transients": job.transients, "points": len(job.plan.points), "values": values,
+             "charges": slew_charges, "delay_charges": delay_charges}
     settled(job.plan, values)
     entries.put(entry_key, entry)
     for name in job.files:

@@ -19,7 +19,7 @@ from .errors import OpalError
 def pin_table(cell: results.CellResults) -> str:
     plan, entry = cell.plan, cell.entry
     lines = [f"{plan.cell.name}  {plan.kit.name} {plan.corner.name}  "
-             f"({entry['transients']} transients, {entry['seconds']:.1f} s, {entry['model_loads']} model load)",
+             f"({entry['points']} points in {entry['transients']} transients, {entry['seconds']:.1f} s)",
              f"{'pin':<5}{'stack n/p':>10}{'edge':>6}{'switching':>11}{'held':>9}{'Miller':>9}{'Miller':>8}"
              f"{'slew':>9}  ring state / held state",
              f"{'':<5}{'':>10}{'':>6}{'fF':>11}{'fF':>9}{'fF':>9}{'%':>8}{'ps':>9}"]

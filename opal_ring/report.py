@@ -33,15 +33,14 @@ def sessions(build: Path) -> pd.DataFrame:
                 raise OpalError(f"{path} is missing; run opal-ring caps --kit {name} --built first")
             table = pd.read_csv(path)
             figure = dict(zip(table["kind"], table["value"]))
-            if any(kind not in figure for kind in ("session_seconds", "transients", "points", "model_loads")):
-                raise OpalError(f"{path} has no session_seconds, transients, points or model_loads row")
+            if any(kind not in figure for kind in ("session_seconds", "transients", "points")):
+                raise OpalError(f"{path} has no session_seconds, transients or points row")
             rise = table[table["kind"] == "cell_rise"]
             arcs = rise.groupby(["pin", "state"]).ngroups
             found.append({"kit": name, "cell": cell, "corner": corner.name, "arcs": arcs,
                           "grid": f"{rise['slew_ps'].nunique()} x {rise['load_ff'].nunique()}",
                           "points": int(figure["points"]), "transients": int(figure["transients"]),
-                          "seconds": float(figure["session_seconds"]),
-                          "model_loads": int(figure["model_loads"])})
+                          "seconds": float(figure["session_seconds"])})
     return pd.DataFrame(found)
 
 
@@ -216,9 +215,9 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
         "## 1 Sessions",
         "",
         "Each cell runs in one ngspice session with one model load. The deck holds a copy of the arc bench for "
-        "every arc and a capacitance bench for every pin, and every device is evaluated at every time point, so "
-        "one transient drives every arc's copy at the same slew and load, or every pin's capacitance bench at "
-        "the same slew. Every arc has "
+        "every arc and a capacitance bench, or a clamped copy, for every pin. Every device is evaluated at every "
+        "time point, so one transient drives every arc's copy at one slew and load, or every capacitance bench "
+        "at one slew, and a transient costs about the same whichever of them it drives. Every arc has "
         f"{characterise.SLEW_POINTS + len(characterise.SLEW_SPLIT)} input slews and the cell's own count of loads, "
         "each transient giving both edges. Switching states are measured at every slew of the index and half way "
         "between (in log slew), held states at every second one, with one slow edge each. Every input edge is the kit's driver waveform (section 3). "
@@ -227,16 +226,18 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
         "",
     ]
     shown = found.assign(seconds=found["seconds"].map(lambda value: f"{value:.1f}"),
-                         per_transient=(found["seconds"] / found["transients"]).map(lambda value: f"{value:.2f}"))
+                         per_transient=(found["seconds"] / found["transients"]).map(lambda value: f"{value:.2f}"),
+                         per_point=(found["seconds"] / found["points"]).map(lambda value: f"{value:.3f}"))
     shown = shown[["kit", "cell", "corner", "arcs", "grid", "points", "transients", "seconds", "per_transient",
-                   "model_loads"]]
+                   "per_point"]]
     shown.columns = ["kit", "cell", "corner", "arcs", "slews x loads", "points", "transients", "session s",
-                     "s per transient", "model loads"]
+                     "s per transient", "s per point"]
     lines += markdown(shown)
 
     lines += ["", "## 2 Budget", "",
-              "The plan priced one transient at 0.3 s on sky130 and 1.3 s on sg13g2. The measured figures below "
-              "replace those prices. A two-core figure assumes the sessions share two cores with no idle time, "
+              "The plan priced one transient of one cell at 0.3 s on sky130 and 1.3 s on sg13g2. A transient of a "
+              "session now drives one copy per arc or one bench per pin, so the price of a point is the figure to "
+              "set beside the plan's. The measured figures below replace those prices. A two-core figure assumes the sessions share two cores with no idle time, "
               "and the longest session sets the floor.", ""]
     rows = []
     for name, group in found.groupby("kit", sort=False):
@@ -244,6 +245,7 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
                      "transients": int(group["transients"].sum()),
                      "core s": f"{group['seconds'].sum():.0f}",
                      "s per transient": f"{group['seconds'].sum() / group['transients'].sum():.2f}",
+                     "s per point": f"{group['seconds'].sum() / group['points'].sum():.3f}",
                      "planned s per transient": f"{PLANNED_SECONDS[name]:.1f}",
                      "longest session s": f"{group['seconds'].max():.0f}"})
     lines += markdown(pd.DataFrame(rows))

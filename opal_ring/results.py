@@ -192,8 +192,6 @@ def rows(results: CellResults) -> list[dict]:
                   "value": results.entry["transients"], "unit": ""})
     found.append({"kind": "points", "pin": "", "state": "", "edge": "", "slew_ps": "", "load_ff": "",
                   "value": results.entry["points"], "unit": ""})
-    found.append({"kind": "model_loads", "pin": "", "state": "", "edge": "", "slew_ps": "", "load_ff": "",
-                  "value": results.entry["model_loads"], "unit": ""})
     return found
 
 

@@ -3,11 +3,13 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
+import shutil
 
 import numpy as np
 import pytest
 
 from opal_ring import characterise, kits, logic
+from opal_ring.errors import OpalError
 from opal_ring.logic import CLAMPED
 
 
@@ -42,8 +44,21 @@ def test_single_input_cell_is_held_by_a_clamp():
     assert clamped and all(point.holding and point.state == CLAMPED for point in clamped)
     assert logic.state_text(CLAMPED) == "output clamped"
     deck, names, _ = characterise.render(plan)
-    assert "vclamp_a h_a__y 0" in deck
+    assert "vclamp_a h_a__y 0 pwl(0 1.2 1 1.2)" in deck
     assert not any(name.startswith(f"{point.name}_") for point in clamped for name in names)
+
+    # The clamp moves only in the transients of clamped points, and rests high, as the inverter's output with
+    # its input low, in every other one
+    level, seen = "0 1.2 1 1.2", []
+    groups = iter(characterise.groups(plan))
+    for line in deck.splitlines():
+        if line.startswith("alter @vclamp_a[pwl]"):
+            level = line.split("[ ", 1)[1].rstrip(" ]")
+        elif line.startswith("tran "):
+            group = next(groups)
+            seen.append(any(point.clamped for point in group))
+            assert (level == "0 1.2 1 1.2") == (not seen[-1])
+    assert any(seen) and not all(seen)
 
 
 def test_clamp_moves_between_the_edges():
@@ -198,15 +213,74 @@ def test_each_point_is_measured_on_its_own_copy():
         assert f"alter @vn2__{pin.lower()}[pwl] = [ {characterise.constant(level * plan.corner.vdd)} ]" in deck
 
 
+def test_group_with_unequal_edges_fails():
+    kit = kits.kit("sg13g2")
+    plan = characterise.plan(kit, kits.corner(kit, None), "sg13g2_nor2_1")
+    first, second = (next(point for point in plan.points if point.kind == "arc" and point.copy == copy) for copy in (0, 1))
+    heavy = dataclasses.replace(second, load=first.load * 40)
+    for group in ([first, heavy], [heavy, first]):
+        with pytest.raises(OpalError, match="differ in their edges"):
+            characterise.group_lines(plan, group, {})
+
+
+# ----------------------------------------------------------------------
+# Second simulation: points run together against each run alone
+# ----------------------------------------------------------------------
+
+@pytest.fixture
+def tight(tmp_path, monkeypatch):
+    """Session decks at reltol 1e-5, where the solver's own noise lies well inside the bounds below."""
+    folder = tmp_path / "decks"
+    shutil.copytree(characterise.DECKS, folder)
+    deck = folder / "session.sp"
+    assert "reltol=1e-3" in deck.read_text()
+    deck.write_text(deck.read_text().replace("reltol=1e-3", "reltol=1e-5"))
+    monkeypatch.setattr(characterise, "DECKS", folder)
+    monkeypatch.setattr(characterise, "BUILD", tmp_path / "build")
+    return tmp_path / "runs"
+
+
+def run_points(plan, points, folder):
+    single = dataclasses.replace(plan, points=points, dc_vectors=[])
+    deck, names, files = characterise.render(single)
+    entry, cached = characterise.run(characterise.Session(single, deck, names, files, folder))
+    assert not cached
+    return entry
+
+
+def nearest(plan, kind, slew, load=0.0):
+    """Every point of KIND at the grid slew and load nearest SLEW and LOAD."""
+    chosen = min((point for point in plan.points if point.kind == kind),
+                 key=lambda point: (abs(np.log(point.slew / slew)), abs(point.load - load)))
+    return [point for point in plan.points if (point.kind, point.slew, point.load) == (kind, chosen.slew, chosen.load)
+            and not point.holding]
+
+
 @pytest.mark.spice
-def test_point_run_beside_other_copies_matches_a_point_run_alone(tmp_path, monkeypatch):
-    # A second simulation: sg13g2_a21oi_1 B1 has three sensitizing states, so three copies share each transient
-    monkeypatch.setattr(characterise, "BUILD", tmp_path)
-    at = [(40e-12, 4e-15)]
-    plan, together = characterise.direct("sg13g2", "sg13g2_a21oi_1", "B1", at)
-    assert len(plan.arcs) == 3 and len(characterise.groups(plan)) == 1
-    for arc in plan.arcs:
-        _, alone = characterise.direct("sg13g2", "sg13g2_a21oi_1", "B1", at, state=arc.state)
-        point = next(point for point in plan.points if point.state == arc.state)
+@pytest.mark.parametrize("cell, slew, load", [("sg13g2_a21oi_1", 40e-12, 4e-15), ("sg13g2_nor2_1", 158e-12, 72e-15)])
+def test_arc_copies_run_together_match_each_run_alone(tight, cell, slew, load):
+    kit = kits.kit("sg13g2")
+    plan = characterise.plan(kit, kits.corner(kit, None), cell)
+    points = nearest(plan, "arc", slew, load)
+    assert len(points) == len(plan.arcs) and len(characterise.groups(dataclasses.replace(plan, points=points))) == 1
+    together = run_points(plan, points, tight / "together")["values"]
+    for point in points:
+        alone = run_points(plan, [point], tight / point.name)["values"]
         for tag in ("d1", "d2", "t1", "t2"):
-            assert together[f"{point.name}_{tag}"] == pytest.approx(alone[f"a0_{tag}"], rel=2e-3)
+            assert together[f"{point.name}_{tag}"] == pytest.approx(alone[f"{point.name}_{tag}"], rel=1e-3)
+
+
+@pytest.mark.spice
+def test_capacitance_benches_run_together_match_each_run_alone(tight):
+    kit = kits.kit("sg13g2")
+    plan = characterise.plan(kit, kits.corner(kit, None), "sg13g2_nor2_1")
+    points = nearest(plan, "cap", 40e-12)
+    points = [next(point for point in points if point.pin == pin) for pin in plan.cell.inputs]
+    assert len(characterise.groups(dataclasses.replace(plan, points=points))) == 1
+    together = run_points(plan, points, tight / "together")
+    for point in points:
+        alone = run_points(plan, [point], tight / point.name)
+        for edge in ("rise", "fall"):
+            assert together["charges"][point.name][edge] == pytest.approx(alone["charges"][point.name][edge], rel=1e-3)
+            assert together["delay_charges"][point.name][edge] == pytest.approx(
+                alone["delay_charges"][point.name][edge], rel=5e-3)

@@ -208,13 +208,17 @@ def test_smallest_step_runs_with_the_waveform(kit_name, tmp_path, monkeypatch):
     step, plan, point = chosen
     assert point.slew == characterise.FIRST_SLEW
 
-    single = dataclasses.replace(plan, points=[point], dc_vectors=[])
+    # The transient as the session runs it: the point with the rest of its group
+    group = next(group for group in characterise.groups(plan) if point in group)
+    single = dataclasses.replace(plan, points=group, dc_vectors=[])
     deck, names, files = characterise.render(single)
+    assert deck.count("\ntran ") == 1
     job = characterise.Session(single, deck, names, files, tmp_path / "runs" / "smallest")
     entry, cached = characterise.run(job)
     assert not cached
     assert all(np.isfinite(value) for value in entry["values"].values())
-    assert entry["values"][f"{point.name}_t1"] > 0 and entry["values"][f"{point.name}_t2"] > 0
+    for member in group:
+        assert entry["values"][f"{member.name}_t1"] > 0 and entry["values"][f"{member.name}_t2"] > 0
 
 
 # ----------------------------------------------------------------------

@@ -55,7 +55,7 @@ The ring lists are opal_ring/rings/all.txt (every input pin of both kits at 13 s
 
 ## 3 Runs
 
-All points of one cell run in one ngspice session, from one control script with one model load, in build/runs/KIT/CORNER/CELL. The deck holds a copy of the arc bench for every arc and a capacitance bench for every pin; one transient drives every arc's copy at the same slew and load, or every pin's capacitance bench at the same slew, because every device of the deck is evaluated at every time point whether its bench is driven or not. Sessions run in a process pool no larger than the core count, longest first, and each prints one progress line when it ends. Results are cached in build/cache by a SHA-256 key of the deck, the expanded `.spiceinit`, every model and OSDI file that the deck reaches, and the ngspice version. Cache entries, results and Liberty files are written to a temporary name and renamed, so a stopped run loses only the sessions that had not finished, and a rerun takes the finished ones from the cache.
+All points of one cell run in one ngspice session, from one control script with one model load, in build/runs/KIT/CORNER/CELL. The deck holds a copy of the arc bench for every arc and a capacitance bench, or a clamped copy, for every pin. Every device is evaluated at every time point, so one transient drives every arc's copy at one slew and load, or every capacitance bench at one slew. Sessions run in a process pool no larger than the core count, longest first, and each prints one progress line when it ends. Results are cached in build/cache by a SHA-256 key of the deck, the expanded `.spiceinit`, every model and OSDI file that the deck reaches, and the ngspice version. Cache entries, results and Liberty files are written to a temporary name and renamed, so a stopped run loses only the sessions that had not finished, and a rerun takes the finished ones from the cache.
 
 ## 4 Tools
 
