@@ -260,10 +260,15 @@ def study_tables(comparisons: list, chosen: tuple, rings: list, study_rings: lis
             print(f"check: error: {error}", file=sys.stderr)
             status = 1
     if "ring" in chosen:
-        kits_run = {req.kit for req in rings}
+        # A stack is studied where the ring list holds its cell; one end without the other is an absent row
+        listed = {(req.kit, req.stage[0]) for req in rings}
+        stacks = [stack for stack in studies.STACKS if stack[:2] in listed]
+        for kit, cell, _ in studies.STACKS:
+            if (kit, cell) not in listed and kit in {req.kit for req in rings}:
+                print(f"\ntop against bottom: the ring list holds no ring of {kit} {cell}, so this run does not "
+                      "study its stack", file=stream)
         positions = {(kit, cell): ring.cell_plan(kit, cell, kits.corner(kits.kit(kit), None).name).positions
-                     for kit, cell, _ in studies.STACKS if kit in kits_run}
-        stacks = [stack for stack in studies.STACKS if stack[0] in kits_run]
+                     for kit, cell, _ in stacks}
         if stacks:
             try:
                 table = studies.top_bottom(found, positions, stacks)

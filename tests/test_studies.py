@@ -183,3 +183,27 @@ def test_comparison_with_no_bound_fails():
         check.shares([period, unbounded])
     with pytest.raises(OpalError, match="no bound"):
         check.worst([unbounded, period])
+
+
+# ----------------------------------------------------------------------
+# Which stacks a run studies
+# ----------------------------------------------------------------------
+
+def ring_request(cell, pin):
+    return ring.Request("sg13g2", "typ", (cell, pin, None), ("sg13g2_nand2_1", "A"), 13, "measured")
+
+
+def test_ring_list_without_a_stack_cell_says_so_and_passes(capsys):
+    from opal_ring import check
+
+    assert check.study_tables([], ("ring",), [ring_request("sg13g2_nand2_1", "A")]) == 0
+    assert "holds no ring of sg13g2 sg13g2_nand3_1, so this run does not study its stack" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("pins", [("A",), ("C",), ("A", "C")])
+def test_stack_with_a_ring_absent_fails(pins, capsys):
+    from opal_ring import check
+
+    # Neither end has a result in this run, so the study has an absent row whichever end the list holds
+    assert check.study_tables([], ("ring",), [ring_request("sg13g2_nand3_1", pin) for pin in pins]) == 1
+    assert "has no ring of sg13g2 sg13g2_nand3_1" in capsys.readouterr().err
