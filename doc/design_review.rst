@@ -682,15 +682,17 @@ review.
 11 Review of change C11
 =======================
 
-Change C11 went through two reviewers who had no part in it, with the
-opal-ring specification and the opal-ring architecture. The first reviewed
-an earlier form of it (commit e535a11), in which each bench of a session ran
-as a deck of its own, and showed finding F9; that form was withdrawn. The
-second reviewed the grouped transients, ran all eight arc copies of
-sky130_fd_sc_hd__o211ai_1 together and each alone at four grid points (worst
-difference 0.154 %, a 5 ps transition) and 40 of its capacitance points
-(window charge within 0.031 %, delay charge within 0.40 %), found every point
-in exactly one transient, and showed findings F10 to F15.
+Change C11 was given to two reviewers who had no part in it, with the
+opal-ring specification and the opal-ring architecture. The first read an
+earlier form of it (commit e535a11), in which each bench of a session ran as
+a deck of its own, ran the sg13g2_inv_1 and sg13g2_nor2_1 sessions before and
+after it, and showed finding F9; that form was withdrawn. The second read the
+grouped transients, ran all eight arc copies of sky130_fd_sc_hd__o211ai_1
+together and each alone at four grid points (worst difference 0.154 %, a 5 ps
+transition) and 40 of its capacitance points (window charge within 0.031 %,
+delay charge within 0.40 %), found each point in exactly one transient, and
+showed findings F10 to F15. Neither ran the whole test
+suite or CI.
 
 .. list-table::
    :header-rows: 1
