@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_inv_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00283246;
-      rise_capacitance : 0.00283246;
-      fall_capacitance : 0.00272442;
+      capacitance : 0.00283241;
+      rise_capacitance : 0.00283241;
+      fall_capacitance : 0.00272369;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -99,72 +99,72 @@ library (opal_ring_sg13g2_inv_1_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.014924, 0.0181395, 0.024319, 0.036546, 0.0610139, 0.110736, 0.21203, 0.418552, 0.839917", \
-          "0.0174358, 0.0206349, 0.0268788, 0.0391783, 0.0637606, 0.113527, 0.214764, 0.421299, 0.842394", \
-          "0.0220288, 0.0258828, 0.0322446, 0.0446115, 0.069312, 0.119156, 0.220546, 0.427128, 0.848221", \
-          "0.0277557, 0.0327809, 0.0415249, 0.0556793, 0.0804275, 0.130429, 0.231783, 0.438351, 0.859659", \
-          "0.0360904, 0.0425494, 0.0535863, 0.0725099, 0.102652, 0.153016, 0.254501, 0.461289, 0.882516", \
-          "0.0467637, 0.0558442, 0.0709637, 0.0951025, 0.134758, 0.197257, 0.299994, 0.50674, 0.928113", \
-          "0.0597188, 0.0724098, 0.0936644, 0.127336, 0.178687, 0.260435, 0.388409, 0.597749, 1.01886", \
-          "0.0746739, 0.0921208, 0.121573, 0.16874, 0.240579, 0.347356, 0.51443, 0.774788, 1.20077", \
-          "0.0825422, 0.102859, 0.137451, 0.192952, 0.278028, 0.403999, 0.592971, 0.892843, 1.35093", \
-          "0.0902473, 0.113883, 0.154252, 0.219366, 0.3198, 0.469144, 0.687987, 1.02787, 1.55578", \
-          "0.0971967, 0.124739, 0.171573, 0.247902, 0.366013, 0.542824, 0.800948, 1.18554, 1.79378", \
-          "0.102741, 0.13442, 0.189007, 0.277853, 0.416331, 0.625033, 0.930943, 1.37602, 2.06583" \
+          "0.0149177, 0.0181401, 0.0243451, 0.036546, 0.0610272, 0.110736, 0.212006, 0.418581, 0.839661", \
+          "0.017444, 0.0206395, 0.0268744, 0.0392079, 0.0637526, 0.11354, 0.214874, 0.421386, 0.84263", \
+          "0.0220307, 0.0258841, 0.0322395, 0.0446179, 0.069298, 0.119155, 0.220489, 0.427116, 0.848188", \
+          "0.0277542, 0.0327718, 0.0415252, 0.0556792, 0.080427, 0.130414, 0.231849, 0.438397, 0.859934", \
+          "0.0360903, 0.0425469, 0.0535836, 0.0725074, 0.10265, 0.152954, 0.254569, 0.461276, 0.882591", \
+          "0.0467803, 0.0558442, 0.070962, 0.0950972, 0.134759, 0.197254, 0.299961, 0.506758, 0.92825", \
+          "0.0597303, 0.072419, 0.0936644, 0.127336, 0.178677, 0.260435, 0.388401, 0.597694, 1.01911", \
+          "0.0746962, 0.0921279, 0.121577, 0.168735, 0.240572, 0.347333, 0.514395, 0.774771, 1.20098", \
+          "0.0825568, 0.102872, 0.137451, 0.192952, 0.27802, 0.403992, 0.592938, 0.892826, 1.35126", \
+          "0.0902797, 0.11389, 0.154254, 0.219366, 0.319794, 0.469136, 0.687959, 1.02784, 1.55576", \
+          "0.0972143, 0.124759, 0.171582, 0.247902, 0.365961, 0.54281, 0.80093, 1.18546, 1.79372", \
+          "0.102767, 0.134438, 0.189021, 0.277855, 0.416331, 0.624915, 0.930929, 1.376, 2.06574" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0133227, 0.0158779, 0.0207761, 0.0304523, 0.0499187, 0.0894746, 0.170043, 0.334339, 0.669349", \
-          "0.0159773, 0.0185604, 0.0235378, 0.033324, 0.052824, 0.0923727, 0.173024, 0.337395, 0.67248", \
-          "0.0204916, 0.0237913, 0.0292122, 0.0390442, 0.0586841, 0.0983276, 0.178976, 0.343341, 0.678501", \
-          "0.0263972, 0.0307452, 0.038304, 0.0504973, 0.0704355, 0.110156, 0.190832, 0.355285, 0.690184", \
-          "0.0352567, 0.0409389, 0.0505868, 0.0669566, 0.0929307, 0.133928, 0.214648, 0.379044, 0.714305", \
-          "0.0472563, 0.0553935, 0.0688755, 0.0901426, 0.124429, 0.178414, 0.262326, 0.426713, 0.762", \
-          "0.0628597, 0.0745066, 0.0938646, 0.124117, 0.169615, 0.240391, 0.350965, 0.522117, 0.857203", \
-          "0.083014, 0.0994098, 0.126865, 0.170165, 0.23508, 0.32983, 0.474506, 0.699662, 1.04783", \
-          "0.095134, 0.114351, 0.146897, 0.198482, 0.27615, 0.38914, 0.554434, 0.813855, 1.20536", \
-          "0.108716, 0.131234, 0.169573, 0.230741, 0.323458, 0.458769, 0.653069, 0.94744, 1.40426", \
-          "0.123818, 0.150445, 0.19527, 0.267517, 0.377754, 0.539579, 0.771364, 1.1077, 1.63418", \
-          "0.140837, 0.171774, 0.224244, 0.309085, 0.439513, 0.632564, 0.910052, 1.30551, 1.90296" \
+          "0.0133228, 0.0158775, 0.0207672, 0.0304725, 0.0499188, 0.0894761, 0.170095, 0.334503, 0.669725", \
+          "0.0159773, 0.0185564, 0.023549, 0.0333069, 0.0528486, 0.0924399, 0.173079, 0.337504, 0.672874", \
+          "0.0204911, 0.0237934, 0.0292105, 0.0390622, 0.0586945, 0.0983222, 0.178981, 0.343357, 0.6788", \
+          "0.0263901, 0.030741, 0.0383039, 0.0505013, 0.0704346, 0.110151, 0.190848, 0.355376, 0.690493", \
+          "0.0352506, 0.040934, 0.0505849, 0.066936, 0.0929447, 0.133913, 0.214647, 0.379036, 0.714292", \
+          "0.0472283, 0.0553616, 0.0688633, 0.0901315, 0.124433, 0.17846, 0.262383, 0.426821, 0.762226", \
+          "0.0628323, 0.0745021, 0.0938605, 0.124115, 0.169619, 0.240366, 0.35107, 0.522114, 0.857201", \
+          "0.0829459, 0.0993796, 0.126828, 0.170145, 0.235071, 0.329832, 0.474546, 0.699855, 1.048", \
+          "0.0949393, 0.114288, 0.146854, 0.198445, 0.27613, 0.389127, 0.554436, 0.813963, 1.20582", \
+          "0.108489, 0.131124, 0.169529, 0.230707, 0.323412, 0.458731, 0.653078, 0.947531, 1.40464", \
+          "0.123815, 0.150177, 0.195219, 0.267434, 0.377688, 0.539512, 0.771341, 1.1077, 1.63433", \
+          "0.140801, 0.171632, 0.224022, 0.308966, 0.439436, 0.632493, 0.909979, 1.3055, 1.90305" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0107883, 0.0149698, 0.0234707, 0.0408181, 0.076186, 0.148293, 0.295462, 0.595333, 1.20774", \
-          "0.0109449, 0.0149581, 0.0234804, 0.0408869, 0.0762033, 0.148299, 0.295313, 0.595574, 1.20773", \
-          "0.0139503, 0.0171706, 0.0244989, 0.0408616, 0.0761085, 0.148312, 0.295507, 0.595473, 1.20796", \
-          "0.0184293, 0.0227652, 0.0303343, 0.0445924, 0.0769351, 0.148178, 0.295316, 0.59564, 1.208", \
-          "0.025407, 0.0303134, 0.0397827, 0.0565467, 0.0855631, 0.150448, 0.29524, 0.595263, 1.20744", \
-          "0.0375259, 0.04372, 0.0543173, 0.0741365, 0.109123, 0.168647, 0.300363, 0.595418, 1.20817", \
-          "0.0561422, 0.0647992, 0.0792377, 0.102596, 0.143365, 0.215322, 0.337263, 0.605792, 1.20811", \
-          "0.0851434, 0.0972127, 0.117627, 0.149829, 0.199646, 0.283342, 0.429961, 0.678816, 1.22724", \
-          "0.105922, 0.120092, 0.144209, 0.182356, 0.240377, 0.331, 0.491392, 0.757834, 1.27642", \
-          "0.132491, 0.149091, 0.177484, 0.222519, 0.291349, 0.394868, 0.566127, 0.864646, 1.37303", \
-          "0.16707, 0.186701, 0.219886, 0.273203, 0.354548, 0.475765, 0.661262, 0.988179, 1.52924", \
-          "0.213241, 0.235312, 0.274108, 0.337014, 0.433227, 0.576271, 0.788568, 1.13721, 1.74349" \
+          "0.0107823, 0.0149704, 0.0234696, 0.0408105, 0.0761918, 0.148286, 0.295255, 0.595204, 1.20743", \
+          "0.0109459, 0.0149403, 0.0234851, 0.040808, 0.0762119, 0.148265, 0.295451, 0.595577, 1.20715", \
+          "0.0139599, 0.0171804, 0.024503, 0.0408641, 0.0762155, 0.148312, 0.295429, 0.595516, 1.20791", \
+          "0.0184393, 0.0227743, 0.0303403, 0.0445764, 0.0769358, 0.148307, 0.295261, 0.595603, 1.20759", \
+          "0.025407, 0.0303144, 0.0397798, 0.0565559, 0.0855326, 0.150545, 0.29552, 0.595421, 1.20817", \
+          "0.0375766, 0.04372, 0.0543189, 0.0741407, 0.109111, 0.16868, 0.30028, 0.595258, 1.2077", \
+          "0.0562054, 0.0648176, 0.0792377, 0.102595, 0.143374, 0.215283, 0.337227, 0.604952, 1.20814", \
+          "0.0853574, 0.0973413, 0.117647, 0.149834, 0.199654, 0.283359, 0.43017, 0.678819, 1.22722", \
+          "0.106, 0.120215, 0.144218, 0.182356, 0.240386, 0.331006, 0.491415, 0.757845, 1.27719", \
+          "0.132602, 0.149434, 0.177549, 0.222519, 0.291356, 0.394876, 0.56615, 0.864862, 1.37304", \
+          "0.167163, 0.186806, 0.22024, 0.273213, 0.35461, 0.475781, 0.661279, 0.988232, 1.52928", \
+          "0.213393, 0.235444, 0.274551, 0.337123, 0.433227, 0.576408, 0.788582, 1.13695, 1.74355" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.00788975, 0.0109797, 0.01731, 0.0302372, 0.0564887, 0.110153, 0.21967, 0.442465, 0.897966", \
-          "0.00817652, 0.0109969, 0.0172824, 0.0302074, 0.0564984, 0.110186, 0.219647, 0.44267, 0.898169", \
-          "0.0110539, 0.0134004, 0.0186095, 0.0304693, 0.0565825, 0.110198, 0.219411, 0.442262, 0.89808", \
-          "0.0148772, 0.0183308, 0.0244517, 0.0346067, 0.0578949, 0.110233, 0.219579, 0.442695, 0.897986", \
-          "0.021436, 0.0252573, 0.0328015, 0.0460731, 0.0675386, 0.113748, 0.2197, 0.442187, 0.897913", \
-          "0.0329484, 0.0379408, 0.0465221, 0.0621142, 0.0898363, 0.134218, 0.227809, 0.442655, 0.897231", \
-          "0.0513161, 0.0585706, 0.0704045, 0.0893011, 0.121284, 0.178342, 0.269135, 0.45979, 0.897267", \
-          "0.0803066, 0.0909196, 0.108203, 0.134895, 0.175245, 0.241236, 0.357558, 0.541998, 0.930517", \
-          "0.101114, 0.113751, 0.134642, 0.166758, 0.214646, 0.286672, 0.413254, 0.624313, 0.989701", \
-          "0.127888, 0.14329, 0.168162, 0.206887, 0.264187, 0.348133, 0.482897, 0.719645, 1.09489", \
-          "0.162776, 0.181009, 0.210958, 0.257678, 0.326526, 0.426228, 0.573935, 0.83141, 1.25925", \
-          "0.209034, 0.230381, 0.266329, 0.321543, 0.404657, 0.524305, 0.696607, 0.970643, 1.45215" \
+          "0.00789155, 0.0109865, 0.0173267, 0.0302494, 0.0565557, 0.110128, 0.219811, 0.442404, 0.898601", \
+          "0.00817291, 0.0110102, 0.0173256, 0.0302369, 0.0565414, 0.110307, 0.219666, 0.442967, 0.897962", \
+          "0.0110602, 0.013401, 0.0185913, 0.0304517, 0.0565569, 0.110263, 0.219457, 0.442961, 0.898332", \
+          "0.0148801, 0.0183454, 0.0244705, 0.0347171, 0.0578396, 0.110297, 0.219411, 0.443076, 0.898668", \
+          "0.0214584, 0.0253083, 0.0328146, 0.0461173, 0.0676852, 0.11386, 0.219627, 0.443076, 0.898688", \
+          "0.0329825, 0.0379974, 0.0465613, 0.0621382, 0.0899941, 0.134303, 0.227953, 0.443167, 0.89785", \
+          "0.0513092, 0.0585677, 0.0704182, 0.0893145, 0.121434, 0.178638, 0.269566, 0.459616, 0.898903", \
+          "0.0802963, 0.0908995, 0.108253, 0.134923, 0.175302, 0.241322, 0.357758, 0.543483, 0.930876", \
+          "0.10123, 0.113753, 0.134647, 0.166932, 0.214819, 0.286815, 0.413474, 0.624882, 0.991276", \
+          "0.128037, 0.143253, 0.168192, 0.207003, 0.264357, 0.348268, 0.483023, 0.720262, 1.09639", \
+          "0.163105, 0.181037, 0.21093, 0.25774, 0.326848, 0.42644, 0.574219, 0.831799, 1.26037", \
+          "0.209046, 0.230478, 0.266258, 0.321848, 0.405, 0.524543, 0.696821, 0.970777, 1.45295" \
           );
         }
       }

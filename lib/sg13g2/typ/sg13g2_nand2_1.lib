@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_nand2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00291148;
-      rise_capacitance : 0.00270506;
-      fall_capacitance : 0.00291148;
+      capacitance : 0.00291182;
+      rise_capacitance : 0.00270482;
+      fall_capacitance : 0.00291182;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_nand2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00302544;
-      rise_capacitance : 0.00302544;
-      fall_capacitance : 0.00281247;
+      capacitance : 0.00302594;
+      rise_capacitance : 0.00302594;
+      fall_capacitance : 0.00281227;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -109,72 +109,72 @@ library (opal_ring_sg13g2_nand2_1_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0177133, 0.0208508, 0.026997, 0.0391626, 0.0636112, 0.113345, 0.214611, 0.421003, 0.842409", \
-          "0.0202521, 0.023434, 0.0296471, 0.0419224, 0.0664631, 0.116241, 0.217523, 0.423946, 0.845464", \
-          "0.0254237, 0.0287795, 0.0350282, 0.0474124, 0.0720573, 0.121933, 0.22327, 0.429679, 0.851241", \
-          "0.0320209, 0.0367026, 0.0449536, 0.0584526, 0.0832698, 0.133225, 0.234673, 0.441116, 0.862367", \
-          "0.0413694, 0.0472004, 0.0578174, 0.0761687, 0.105595, 0.155838, 0.257394, 0.46401, 0.885515", \
-          "0.0539284, 0.0620676, 0.0761315, 0.0994545, 0.138523, 0.200251, 0.302791, 0.509605, 0.9309", \
-          "0.0692151, 0.0806681, 0.100502, 0.132731, 0.183009, 0.264198, 0.391416, 0.60044, 1.02193", \
-          "0.0865148, 0.102449, 0.130172, 0.175547, 0.245852, 0.351501, 0.518098, 0.777759, 1.20388", \
-          "0.0951726, 0.113937, 0.146642, 0.200289, 0.283747, 0.408422, 0.596763, 0.896096, 1.35354", \
-          "0.103283, 0.125186, 0.163649, 0.226882, 0.325705, 0.47377, 0.691714, 1.03128, 1.55862", \
-          "0.109828, 0.135488, 0.18042, 0.25482, 0.371533, 0.547301, 0.804652, 1.18888, 1.79687", \
-          "0.113391, 0.14332, 0.195886, 0.283021, 0.420486, 0.628498, 0.934107, 1.37896, 2.06888" \
+          "0.0177161, 0.0208575, 0.0269822, 0.0391229, 0.0635981, 0.113277, 0.214528, 0.420946, 0.84215", \
+          "0.0202608, 0.0234397, 0.029634, 0.0419041, 0.0664405, 0.116204, 0.217436, 0.423945, 0.84505", \
+          "0.0254272, 0.0287811, 0.0350242, 0.0473933, 0.0720606, 0.121887, 0.223206, 0.429663, 0.850866", \
+          "0.0320209, 0.0367007, 0.0449454, 0.058438, 0.0832346, 0.133185, 0.234573, 0.441091, 0.862333", \
+          "0.0413705, 0.0472013, 0.057818, 0.0761574, 0.105555, 0.155772, 0.257304, 0.463933, 0.885187", \
+          "0.0539284, 0.0620627, 0.0761348, 0.0994544, 0.138516, 0.200231, 0.302698, 0.509416, 0.930724", \
+          "0.0692151, 0.0806681, 0.100501, 0.13273, 0.183009, 0.264186, 0.391372, 0.600348, 1.0217", \
+          "0.0865148, 0.102447, 0.130173, 0.175546, 0.245845, 0.351502, 0.518072, 0.777699, 1.20344", \
+          "0.0951724, 0.113934, 0.146641, 0.200289, 0.283747, 0.408439, 0.596767, 0.896136, 1.35359", \
+          "0.103283, 0.125205, 0.163646, 0.226882, 0.325708, 0.473771, 0.691715, 1.0313, 1.55855", \
+          "0.109828, 0.135467, 0.180389, 0.25482, 0.371533, 0.547301, 0.804652, 1.1889, 1.79687", \
+          "0.113479, 0.143328, 0.195873, 0.283051, 0.420486, 0.628498, 0.934127, 1.37896, 2.06887" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0259358, 0.0304723, 0.0394133, 0.057253, 0.0932806, 0.166531, 0.315814, 0.620254, 1.24138", \
-          "0.0277422, 0.0323542, 0.0414403, 0.059434, 0.0955756, 0.16891, 0.318217, 0.622725, 1.24382", \
-          "0.0320926, 0.0367268, 0.0458966, 0.0640542, 0.100381, 0.173855, 0.323252, 0.627803, 1.24892", \
-          "0.0396928, 0.0453845, 0.0554747, 0.0736974, 0.110192, 0.18385, 0.333373, 0.637947, 1.25916", \
-          "0.0499488, 0.057013, 0.0700154, 0.0925394, 0.130215, 0.203975, 0.353642, 0.658406, 1.27955", \
-          "0.0653249, 0.0743637, 0.0904561, 0.118662, 0.166705, 0.24472, 0.394392, 0.699213, 1.32052", \
-          "0.0861438, 0.0985448, 0.120275, 0.156629, 0.216358, 0.31633, 0.476502, 0.781044, 1.40226", \
-          "0.114386, 0.131232, 0.160864, 0.210333, 0.288996, 0.413532, 0.618787, 0.94561, 1.56602", \
-          "0.132178, 0.151744, 0.186294, 0.243965, 0.335838, 0.478202, 0.707231, 1.07727, 1.70213", \
-          "0.153004, 0.175838, 0.215975, 0.283214, 0.390446, 0.555862, 0.811972, 1.2305, 1.89522", \
-          "0.177476, 0.20388, 0.250687, 0.328889, 0.454003, 0.647053, 0.94054, 1.40757, 2.15947", \
-          "0.206606, 0.236997, 0.291322, 0.382366, 0.528086, 0.753506, 1.09467, 1.61734, 2.4678" \
+          "0.0259245, 0.0304701, 0.0394088, 0.0572561, 0.0932865, 0.166537, 0.315831, 0.620268, 1.24139", \
+          "0.0277287, 0.0323581, 0.04143, 0.0594317, 0.0955845, 0.168893, 0.318249, 0.622734, 1.24375", \
+          "0.0320734, 0.0367079, 0.0458926, 0.0640589, 0.100388, 0.173834, 0.323259, 0.627778, 1.24891", \
+          "0.0396885, 0.0453819, 0.0554719, 0.073693, 0.110198, 0.183826, 0.333363, 0.637937, 1.25911", \
+          "0.0499563, 0.057017, 0.0700233, 0.0925582, 0.130225, 0.203987, 0.353636, 0.658385, 1.27961", \
+          "0.0653094, 0.074375, 0.0904743, 0.118686, 0.166732, 0.244756, 0.39442, 0.699161, 1.32048", \
+          "0.0861589, 0.0985668, 0.120294, 0.156637, 0.21641, 0.316383, 0.476555, 0.781065, 1.40224", \
+          "0.114405, 0.131242, 0.160885, 0.210354, 0.289035, 0.413591, 0.618939, 0.945763, 1.56615", \
+          "0.132205, 0.151758, 0.186306, 0.243975, 0.335871, 0.478215, 0.7073, 1.07744, 1.70222", \
+          "0.15304, 0.175823, 0.215987, 0.283223, 0.390459, 0.555886, 0.812052, 1.23066, 1.89532", \
+          "0.177517, 0.203981, 0.250739, 0.328925, 0.45401, 0.647068, 0.940589, 1.40775, 2.15985", \
+          "0.206596, 0.237104, 0.291393, 0.38247, 0.5281, 0.753489, 1.09468, 1.61738, 2.46817" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0141454, 0.018318, 0.0268332, 0.0441315, 0.0794358, 0.151631, 0.298833, 0.598984, 1.21147", \
-          "0.0141446, 0.0182966, 0.0268182, 0.0441461, 0.0794455, 0.151669, 0.298514, 0.598927, 1.21087", \
-          "0.0163506, 0.0198013, 0.0274164, 0.0441017, 0.0795529, 0.151498, 0.298504, 0.598967, 1.21087", \
-          "0.0217988, 0.0258374, 0.0326441, 0.0472828, 0.0800913, 0.151687, 0.298658, 0.598978, 1.21121", \
-          "0.0292348, 0.0339762, 0.0430464, 0.0590842, 0.0880871, 0.153389, 0.298865, 0.598975, 1.21055", \
-          "0.0426824, 0.0481657, 0.0581894, 0.0775153, 0.111647, 0.171202, 0.303415, 0.598812, 1.21077", \
-          "0.0639565, 0.0713947, 0.084476, 0.106595, 0.146844, 0.217979, 0.339681, 0.608824, 1.21101", \
-          "0.0970522, 0.107648, 0.125975, 0.156108, 0.204166, 0.286988, 0.432722, 0.681545, 1.22954", \
-          "0.120467, 0.132966, 0.154712, 0.190507, 0.24624, 0.335162, 0.49476, 0.759988, 1.27991", \
-          "0.150178, 0.165054, 0.190908, 0.23318, 0.299213, 0.400329, 0.570137, 0.867497, 1.37521", \
-          "0.188368, 0.206193, 0.236861, 0.28706, 0.365179, 0.483009, 0.666378, 0.991508, 1.53117", \
-          "0.238305, 0.25885, 0.295498, 0.354785, 0.447562, 0.586829, 0.79552, 1.14179, 1.7473" \
+          "0.0141217, 0.0182944, 0.0267827, 0.0441074, 0.0793977, 0.151433, 0.298553, 0.598351, 1.21049", \
+          "0.0141135, 0.0182926, 0.0267746, 0.0441042, 0.0794285, 0.151523, 0.298579, 0.59826, 1.2099", \
+          "0.0163284, 0.0197534, 0.0273412, 0.0441009, 0.079382, 0.151515, 0.298335, 0.59835, 1.20958", \
+          "0.0217935, 0.0258201, 0.032644, 0.0471744, 0.0798807, 0.15149, 0.29861, 0.598377, 1.21045", \
+          "0.0292284, 0.0339957, 0.0430413, 0.0590318, 0.0879386, 0.153246, 0.298316, 0.598484, 1.21015", \
+          "0.0426722, 0.0481598, 0.058164, 0.0774445, 0.111566, 0.170983, 0.303001, 0.598598, 1.21035", \
+          "0.0639511, 0.0714061, 0.084469, 0.106566, 0.146716, 0.217764, 0.33945, 0.607687, 1.21036", \
+          "0.0970441, 0.107654, 0.125985, 0.156071, 0.204162, 0.286919, 0.432461, 0.68058, 1.22861", \
+          "0.120448, 0.132965, 0.154668, 0.190426, 0.246188, 0.335285, 0.49469, 0.759148, 1.27811", \
+          "0.15013, 0.164996, 0.190796, 0.23317, 0.299212, 0.400236, 0.569988, 0.866949, 1.37342", \
+          "0.188308, 0.206101, 0.236713, 0.286949, 0.365125, 0.482908, 0.666114, 0.99149, 1.52971", \
+          "0.238169, 0.258701, 0.295284, 0.354634, 0.447445, 0.586674, 0.795266, 1.14151, 1.74557" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0195483, 0.0252116, 0.0367364, 0.0602616, 0.108095, 0.205642, 0.404773, 0.810866, 1.63929", \
-          "0.0195582, 0.0252207, 0.0368001, 0.0602599, 0.108092, 0.205633, 0.404765, 0.810566, 1.63931", \
-          "0.0202919, 0.0254931, 0.036751, 0.0602293, 0.108102, 0.205609, 0.404776, 0.810746, 1.63942", \
-          "0.0256648, 0.0301845, 0.0399101, 0.0611756, 0.108111, 0.205547, 0.404581, 0.810776, 1.6395", \
-          "0.0326044, 0.0387095, 0.0501436, 0.069992, 0.111886, 0.205638, 0.40474, 0.81064, 1.63919", \
-          "0.0450383, 0.0517227, 0.0647738, 0.0892366, 0.131575, 0.215539, 0.404968, 0.810678, 1.63937", \
-          "0.0657189, 0.0744269, 0.0898213, 0.117067, 0.167971, 0.255992, 0.426095, 0.811561, 1.63927", \
-          "0.0982663, 0.110087, 0.130687, 0.165216, 0.222681, 0.327499, 0.507823, 0.854559, 1.64069", \
-          "0.121338, 0.135072, 0.159213, 0.199196, 0.263954, 0.374445, 0.573459, 0.916422, 1.66296", \
-          "0.150691, 0.16686, 0.195113, 0.241857, 0.316408, 0.435721, 0.649915, 1.01759, 1.72545", \
-          "0.189025, 0.207755, 0.240669, 0.295206, 0.381755, 0.517374, 0.743926, 1.14919, 1.8478", \
-          "0.238839, 0.260795, 0.299222, 0.363122, 0.464234, 0.620402, 0.865745, 1.3027, 2.04956" \
+          "0.0195405, 0.0252202, 0.0367313, 0.0602345, 0.108068, 0.205601, 0.404705, 0.810665, 1.63942", \
+          "0.0195369, 0.0252415, 0.0367297, 0.0602178, 0.10804, 0.205683, 0.404669, 0.810908, 1.63875", \
+          "0.0202676, 0.0254765, 0.0367855, 0.0602502, 0.108057, 0.205691, 0.404668, 0.810562, 1.6393", \
+          "0.0256199, 0.0301953, 0.0398615, 0.0611783, 0.10809, 0.205683, 0.404588, 0.810756, 1.63914", \
+          "0.0325759, 0.0387069, 0.0501537, 0.0700294, 0.111875, 0.205608, 0.404619, 0.810533, 1.63949", \
+          "0.0450495, 0.0516572, 0.0647392, 0.0892146, 0.131452, 0.215532, 0.404962, 0.810972, 1.639", \
+          "0.0656877, 0.0744116, 0.0897801, 0.117054, 0.168066, 0.25594, 0.42609, 0.811692, 1.63881", \
+          "0.0982128, 0.110032, 0.130661, 0.165196, 0.222638, 0.327373, 0.507762, 0.854619, 1.64092", \
+          "0.121242, 0.135014, 0.159197, 0.199189, 0.263919, 0.374548, 0.573378, 0.916316, 1.66288", \
+          "0.15054, 0.166748, 0.195023, 0.241829, 0.316377, 0.435669, 0.649815, 1.0175, 1.72578", \
+          "0.188653, 0.207637, 0.240553, 0.295193, 0.381743, 0.517284, 0.743685, 1.14878, 1.84743", \
+          "0.23828, 0.260642, 0.299068, 0.362918, 0.464134, 0.620383, 0.865658, 1.30265, 2.04948" \
           );
         }
       }
@@ -186,72 +186,72 @@ library (opal_ring_sg13g2_nand2_1_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0215699, 0.0246593, 0.0308015, 0.0430464, 0.0676672, 0.117513, 0.218917, 0.425473, 0.846725", \
-          "0.02416, 0.0272823, 0.0334594, 0.0457505, 0.0704178, 0.120284, 0.221691, 0.428214, 0.84946", \
-          "0.0295625, 0.0326981, 0.0389354, 0.0512822, 0.0760022, 0.125924, 0.227356, 0.433937, 0.855185", \
-          "0.0382229, 0.042331, 0.0497217, 0.0624717, 0.0872816, 0.137274, 0.238723, 0.445346, 0.866558", \
-          "0.0496006, 0.0548906, 0.0646918, 0.0818214, 0.10983, 0.159981, 0.26148, 0.46812, 0.889428", \
-          "0.0659468, 0.0728943, 0.0854429, 0.107321, 0.144842, 0.204893, 0.307027, 0.513699, 0.934991", \
-          "0.0869649, 0.0966833, 0.114126, 0.143645, 0.191586, 0.270969, 0.396275, 0.604777, 1.026", \
-          "0.112227, 0.125801, 0.150277, 0.191741, 0.258122, 0.360568, 0.525115, 0.782739, 1.20796", \
-          "0.126216, 0.142158, 0.170934, 0.219957, 0.298667, 0.41934, 0.60502, 0.902199, 1.35817", \
-          "0.140529, 0.159272, 0.193021, 0.250817, 0.34396, 0.487038, 0.701171, 1.03852, 1.56366", \
-          "0.154799, 0.176582, 0.216215, 0.28411, 0.394048, 0.563571, 0.816101, 1.19738, 1.80302", \
-          "0.168089, 0.193567, 0.239694, 0.319242, 0.448409, 0.648788, 0.948285, 1.38875, 2.07621" \
+          "0.0215671, 0.0246559, 0.0307991, 0.0430395, 0.0676821, 0.117545, 0.218913, 0.425468, 0.846724", \
+          "0.0241584, 0.027281, 0.0334632, 0.0457594, 0.070422, 0.120286, 0.221695, 0.428262, 0.849422", \
+          "0.0295619, 0.0326985, 0.0389298, 0.0512922, 0.0760139, 0.125921, 0.227345, 0.433925, 0.855132", \
+          "0.0382231, 0.0423309, 0.0497202, 0.0624694, 0.0872834, 0.137264, 0.238727, 0.445317, 0.866592", \
+          "0.0496054, 0.0548947, 0.0647017, 0.0818135, 0.109831, 0.15998, 0.261476, 0.468147, 0.889429", \
+          "0.0659639, 0.0728889, 0.0854444, 0.107306, 0.144836, 0.204887, 0.307006, 0.513702, 0.934973", \
+          "0.0869739, 0.0966779, 0.114117, 0.143643, 0.191574, 0.270947, 0.396276, 0.604732, 1.02605", \
+          "0.112217, 0.125789, 0.150267, 0.191735, 0.258115, 0.360571, 0.525121, 0.782717, 1.20789", \
+          "0.126157, 0.142145, 0.170921, 0.219945, 0.298661, 0.419325, 0.605019, 0.9022, 1.35815", \
+          "0.140528, 0.159247, 0.193005, 0.250809, 0.343953, 0.487026, 0.70114, 1.03851, 1.56364", \
+          "0.154783, 0.176599, 0.216185, 0.284091, 0.394035, 0.563567, 0.816068, 1.19734, 1.803", \
+          "0.168075, 0.193545, 0.239635, 0.319204, 0.448394, 0.648772, 0.948261, 1.38868, 2.07618" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0306926, 0.0350853, 0.0438934, 0.0616388, 0.0976031, 0.170826, 0.3201, 0.624529, 1.24565", \
-          "0.0331941, 0.037688, 0.0465962, 0.0644298, 0.100476, 0.173761, 0.323053, 0.627545, 1.24854", \
-          "0.0378782, 0.042413, 0.0514226, 0.0694061, 0.105588, 0.17894, 0.3283, 0.632762, 1.25393", \
-          "0.0459545, 0.0510103, 0.060357, 0.0784812, 0.114833, 0.188336, 0.337803, 0.642369, 1.26342", \
-          "0.0573241, 0.0633074, 0.0746206, 0.0953368, 0.132624, 0.206409, 0.356038, 0.660745, 1.28195", \
-          "0.0743639, 0.0818553, 0.0954566, 0.120203, 0.164367, 0.241776, 0.391862, 0.696817, 1.31829", \
-          "0.0968373, 0.107502, 0.126294, 0.157961, 0.211016, 0.303314, 0.462628, 0.768443, 1.39024", \
-          "0.124534, 0.140144, 0.167322, 0.212048, 0.282435, 0.394176, 0.584295, 0.910042, 1.53328", \
-          "0.141629, 0.160157, 0.192613, 0.245876, 0.329134, 0.457198, 0.664918, 1.02021, 1.65107", \
-          "0.162537, 0.18426, 0.222379, 0.285489, 0.384194, 0.533707, 0.764612, 1.15298, 1.81654", \
-          "0.188095, 0.213451, 0.258105, 0.332163, 0.448682, 0.624875, 0.889849, 1.31424, 2.03752", \
-          "0.218691, 0.248272, 0.300559, 0.387488, 0.524699, 0.732626, 1.04185, 1.51366, 2.30404" \
+          "0.0306747, 0.0350875, 0.0438877, 0.0616358, 0.0976023, 0.170826, 0.320097, 0.624544, 1.24563", \
+          "0.0331979, 0.0376807, 0.0465921, 0.0644399, 0.100476, 0.173762, 0.323056, 0.627518, 1.24857", \
+          "0.0378723, 0.0424082, 0.0514187, 0.0694123, 0.105591, 0.17895, 0.3283, 0.632814, 1.25393", \
+          "0.0459558, 0.051011, 0.0603558, 0.0784728, 0.114825, 0.188351, 0.337777, 0.642344, 1.26349", \
+          "0.0573228, 0.0633066, 0.0746202, 0.095335, 0.132619, 0.206407, 0.356014, 0.660772, 1.28197", \
+          "0.0743674, 0.0818486, 0.0954582, 0.120204, 0.164367, 0.241774, 0.391885, 0.696814, 1.31823", \
+          "0.0968389, 0.107503, 0.126295, 0.157962, 0.211017, 0.303312, 0.462639, 0.768377, 1.39014", \
+          "0.124535, 0.140147, 0.167323, 0.212049, 0.282437, 0.394184, 0.584296, 0.910024, 1.53335", \
+          "0.141629, 0.160157, 0.192613, 0.245877, 0.329134, 0.457198, 0.664922, 1.02021, 1.65111", \
+          "0.162537, 0.18426, 0.222379, 0.285489, 0.384195, 0.533707, 0.76461, 1.153, 1.81653", \
+          "0.188095, 0.213451, 0.258105, 0.332171, 0.448682, 0.624875, 0.889837, 1.31419, 2.03748", \
+          "0.21869, 0.248273, 0.300558, 0.387487, 0.524698, 0.732629, 1.04184, 1.51364, 2.304" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0182931, 0.0224884, 0.0310245, 0.0484008, 0.0838256, 0.155918, 0.303254, 0.60322, 1.2155", \
-          "0.0182641, 0.0224883, 0.0309878, 0.0483708, 0.0838027, 0.155909, 0.302968, 0.603239, 1.2153", \
-          "0.0194718, 0.0232317, 0.0313014, 0.0483872, 0.0838455, 0.15595, 0.303171, 0.603299, 1.21555", \
-          "0.025082, 0.0286931, 0.0356467, 0.0508111, 0.0840696, 0.156043, 0.302984, 0.603009, 1.21535", \
-          "0.0328033, 0.0375597, 0.0464853, 0.0619583, 0.0915084, 0.157636, 0.303182, 0.602912, 1.21446", \
-          "0.0459015, 0.051225, 0.0616424, 0.0810559, 0.114812, 0.174572, 0.307468, 0.603187, 1.21548", \
-          "0.0678115, 0.0750744, 0.0878726, 0.109996, 0.150618, 0.221287, 0.343193, 0.612044, 1.21542", \
-          "0.101476, 0.11188, 0.13001, 0.15978, 0.207483, 0.290647, 0.436126, 0.685088, 1.23431", \
-          "0.124474, 0.136996, 0.158684, 0.194183, 0.249814, 0.339069, 0.498668, 0.762704, 1.28247", \
-          "0.153227, 0.168173, 0.194338, 0.236856, 0.302829, 0.403752, 0.573911, 0.870214, 1.37841", \
-          "0.189507, 0.207453, 0.238504, 0.289501, 0.368288, 0.486223, 0.670055, 0.995215, 1.53332", \
-          "0.235349, 0.256852, 0.294302, 0.35513, 0.449128, 0.58949, 0.798942, 1.14542, 1.74967" \
+          "0.0182783, 0.0224845, 0.0310235, 0.048381, 0.08377, 0.156019, 0.303003, 0.603277, 1.21553", \
+          "0.0182692, 0.0224864, 0.0310267, 0.0483854, 0.0837952, 0.155884, 0.303267, 0.602773, 1.21502", \
+          "0.019463, 0.0232556, 0.0312941, 0.0483971, 0.0837741, 0.155959, 0.303096, 0.603273, 1.21438", \
+          "0.0250833, 0.028672, 0.0356709, 0.0507729, 0.0840694, 0.156015, 0.303169, 0.603284, 1.21546", \
+          "0.032803, 0.0375655, 0.0464901, 0.0619474, 0.0915339, 0.157525, 0.303182, 0.603087, 1.21482", \
+          "0.045893, 0.0512435, 0.0616867, 0.0810723, 0.114897, 0.17458, 0.307336, 0.603261, 1.21512", \
+          "0.0678226, 0.0751034, 0.0878707, 0.110039, 0.150576, 0.221224, 0.343039, 0.612397, 1.21543", \
+          "0.101462, 0.111865, 0.130036, 0.159771, 0.207464, 0.290629, 0.436091, 0.684732, 1.23334", \
+          "0.124477, 0.136945, 0.158691, 0.194171, 0.249812, 0.339089, 0.498421, 0.762568, 1.28234", \
+          "0.153202, 0.168099, 0.194272, 0.236862, 0.302826, 0.403793, 0.573956, 0.870791, 1.37765", \
+          "0.189249, 0.207459, 0.238509, 0.289508, 0.368292, 0.486215, 0.670145, 0.995579, 1.53357", \
+          "0.235286, 0.256907, 0.294295, 0.355056, 0.449206, 0.589495, 0.79894, 1.14587, 1.74971" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0195659, 0.0252165, 0.0367294, 0.0601912, 0.108092, 0.205586, 0.404708, 0.810655, 1.63946", \
-          "0.0195324, 0.0252453, 0.0367759, 0.0602232, 0.108095, 0.205648, 0.404608, 0.810809, 1.63893", \
-          "0.0196068, 0.02522, 0.0367416, 0.0602644, 0.108083, 0.205691, 0.404585, 0.810867, 1.63942", \
-          "0.0223469, 0.0274162, 0.038096, 0.0605721, 0.108098, 0.205685, 0.404731, 0.810802, 1.63872", \
-          "0.0272106, 0.0331798, 0.0446294, 0.0658659, 0.110339, 0.205628, 0.404569, 0.810892, 1.63935", \
-          "0.0360817, 0.0423016, 0.0546714, 0.0786601, 0.123091, 0.21238, 0.404949, 0.810913, 1.63952", \
-          "0.0546845, 0.0617891, 0.0750838, 0.099707, 0.148333, 0.23979, 0.420325, 0.811457, 1.63877", \
-          "0.0883715, 0.0971801, 0.113247, 0.141744, 0.192025, 0.290212, 0.476257, 0.84353, 1.64145", \
-          "0.112903, 0.122945, 0.141401, 0.173247, 0.227987, 0.327219, 0.521198, 0.88622, 1.65908", \
-          "0.143092, 0.154865, 0.17659, 0.213387, 0.274905, 0.378765, 0.577416, 0.955904, 1.70454", \
-          "0.18, 0.193935, 0.219775, 0.263451, 0.334318, 0.449314, 0.651969, 1.04597, 1.7893", \
-          "0.226274, 0.243103, 0.273444, 0.325621, 0.409286, 0.540337, 0.754908, 1.159, 1.93024" \
+          "0.0195546, 0.025229, 0.0367642, 0.0602568, 0.108066, 0.205646, 0.404591, 0.810532, 1.63936", \
+          "0.0195446, 0.0252218, 0.0367945, 0.0602275, 0.108098, 0.205565, 0.40456, 0.810913, 1.63893", \
+          "0.0195842, 0.0252276, 0.036747, 0.0602465, 0.108061, 0.205622, 0.404581, 0.810609, 1.63939", \
+          "0.0223523, 0.0274314, 0.0381108, 0.0605446, 0.108098, 0.205561, 0.404667, 0.810635, 1.63925", \
+          "0.0271829, 0.0331462, 0.0446416, 0.0658183, 0.110376, 0.205618, 0.404693, 0.810619, 1.63947", \
+          "0.0360733, 0.0423173, 0.0546884, 0.0787186, 0.123104, 0.212391, 0.405053, 0.81096, 1.63892", \
+          "0.0546662, 0.0617679, 0.075077, 0.0997499, 0.148315, 0.239821, 0.420294, 0.811838, 1.63915", \
+          "0.0883441, 0.0971618, 0.113245, 0.141746, 0.192073, 0.290181, 0.476257, 0.843194, 1.64097", \
+          "0.11286, 0.122948, 0.1414, 0.173246, 0.227986, 0.327146, 0.521172, 0.88625, 1.65876", \
+          "0.143075, 0.154852, 0.17659, 0.213386, 0.274902, 0.378754, 0.577573, 0.956116, 1.70461", \
+          "0.179945, 0.193901, 0.219775, 0.263452, 0.334318, 0.449314, 0.651928, 1.04611, 1.78977", \
+          "0.226237, 0.243046, 0.273438, 0.325622, 0.409286, 0.540336, 0.75491, 1.15902, 1.93025" \
           );
         }
       }

@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_nand2_2_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00518601;
-      rise_capacitance : 0.00482355;
-      fall_capacitance : 0.00518601;
+      capacitance : 0.00518565;
+      rise_capacitance : 0.00482327;
+      fall_capacitance : 0.00518565;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_nand2_2_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00536805;
-      rise_capacitance : 0.00536805;
-      fall_capacitance : 0.00501249;
+      capacitance : 0.00536873;
+      rise_capacitance : 0.00536873;
+      fall_capacitance : 0.00501272;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -109,72 +109,72 @@ library (opal_ring_sg13g2_nand2_2_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0136246, 0.0152876, 0.0184992, 0.0247049, 0.0369518, 0.0615781, 0.111608, 0.213297, 0.420109, 0.841455", \
-          "0.0161988, 0.0178524, 0.0210925, 0.0273829, 0.0397259, 0.0644384, 0.114517, 0.216037, 0.422788, 0.843609", \
-          "0.020443, 0.0225911, 0.0264144, 0.0327858, 0.0452402, 0.0700932, 0.120194, 0.221912, 0.428924, 0.850015", \
-          "0.0257491, 0.0284761, 0.03352, 0.0422665, 0.0563341, 0.0812279, 0.131482, 0.233244, 0.440244, 0.861501", \
-          "0.0333862, 0.0369565, 0.0434, 0.054489, 0.0734571, 0.103544, 0.154077, 0.256006, 0.462979, 0.88438", \
-          "0.0428235, 0.047897, 0.0568787, 0.0719594, 0.0961634, 0.13597, 0.198468, 0.301338, 0.508478, 0.929505", \
-          "0.0537452, 0.0608053, 0.0734861, 0.094726, 0.128417, 0.179923, 0.261939, 0.389911, 0.599138, 1.02066", \
-          "0.0649202, 0.0746931, 0.0922912, 0.122044, 0.16951, 0.241622, 0.348743, 0.516172, 0.776371, 1.20206", \
-          "0.0697679, 0.0811882, 0.101837, 0.136914, 0.193045, 0.278731, 0.405176, 0.59455, 0.894516, 1.35175", \
-          "0.0731773, 0.086555, 0.110696, 0.151939, 0.218102, 0.319611, 0.469758, 0.689277, 1.02943, 1.55655", \
-          "0.0742031, 0.089784, 0.117962, 0.166142, 0.244068, 0.363992, 0.542358, 0.801624, 1.18659, 1.79445", \
-          "0.0712902, 0.0892673, 0.122221, 0.178459, 0.269706, 0.411111, 0.622348, 0.930136, 1.37627, 2.06565" \
+          "0.0136256, 0.015288, 0.0184882, 0.0246946, 0.0369312, 0.061551, 0.111436, 0.212902, 0.419459, 0.839834", \
+          "0.0161992, 0.0178562, 0.0210845, 0.0273741, 0.0397053, 0.0643942, 0.114338, 0.215819, 0.422439, 0.842763", \
+          "0.0204447, 0.0225959, 0.0264145, 0.0327885, 0.0452277, 0.0699997, 0.120034, 0.221559, 0.428154, 0.848538", \
+          "0.0257462, 0.0284751, 0.0335209, 0.0422676, 0.0563209, 0.0812359, 0.131352, 0.232948, 0.439539, 0.860146", \
+          "0.0333874, 0.0369541, 0.0433985, 0.0544892, 0.0734535, 0.103509, 0.153997, 0.255694, 0.462342, 0.882848", \
+          "0.0428294, 0.0478869, 0.0568787, 0.0719604, 0.0961654, 0.135949, 0.198368, 0.301121, 0.507862, 0.928308", \
+          "0.0537452, 0.0608197, 0.0734712, 0.0947345, 0.128448, 0.179915, 0.261907, 0.389764, 0.598795, 1.01926", \
+          "0.0649202, 0.0747008, 0.0923033, 0.122036, 0.169524, 0.241672, 0.348713, 0.5161, 0.776138, 1.20105", \
+          "0.0697649, 0.0811865, 0.10184, 0.136912, 0.193057, 0.278741, 0.4052, 0.594548, 0.894385, 1.35131", \
+          "0.0732172, 0.0866023, 0.110706, 0.151914, 0.218106, 0.319611, 0.469879, 0.689172, 1.02931, 1.55611", \
+          "0.0742085, 0.0898249, 0.117991, 0.166164, 0.244129, 0.364017, 0.542415, 0.801625, 1.18655, 1.79406", \
+          "0.0713079, 0.089324, 0.12218, 0.178468, 0.26974, 0.41111, 0.622345, 0.930319, 1.37622, 2.06554" \
           );
         }
         cell_fall (opal_delay_12x10) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0201762, 0.0226595, 0.0274728, 0.0368277, 0.0554, 0.0927802, 0.168673, 0.322999, 0.636996, 1.27607", \
-          "0.0220032, 0.0245014, 0.0293841, 0.038892, 0.0576154, 0.0951016, 0.171093, 0.32545, 0.639507, 1.27847", \
-          "0.0264293, 0.028941, 0.0337942, 0.0433828, 0.0622849, 0.0999801, 0.176058, 0.330488, 0.644596, 1.28335", \
-          "0.0323517, 0.035737, 0.042006, 0.0529622, 0.0719665, 0.109823, 0.186066, 0.340567, 0.65475, 1.29382", \
-          "0.0412727, 0.0453793, 0.0530138, 0.0669168, 0.0907022, 0.129894, 0.20625, 0.36084, 0.674959, 1.31451", \
-          "0.0539098, 0.0594427, 0.0695415, 0.0869325, 0.116533, 0.166457, 0.24702, 0.401638, 0.715902, 1.35545", \
-          "0.0710241, 0.0786189, 0.0923065, 0.115829, 0.154217, 0.216301, 0.31928, 0.483791, 0.797668, 1.4372", \
-          "0.0945422, 0.104805, 0.123394, 0.155418, 0.207609, 0.289322, 0.417585, 0.628018, 0.962444, 1.60098", \
-          "0.109498, 0.121443, 0.143121, 0.180312, 0.241131, 0.336493, 0.482801, 0.71757, 1.09561, 1.73722", \
-          "0.127252, 0.141092, 0.166269, 0.209574, 0.280445, 0.391695, 0.561573, 0.823755, 1.25131, 1.92994", \
-          "0.148586, 0.164512, 0.193699, 0.24407, 0.326397, 0.45603, 0.654164, 0.953909, 1.43111, 2.19672", \
-          "0.174264, 0.192738, 0.226208, 0.284573, 0.380431, 0.5314, 0.7625, 1.11064, 1.64397, 2.51019" \
+          "0.0201703, 0.0226483, 0.0274483, 0.0368206, 0.0553966, 0.0927691, 0.168673, 0.32293, 0.637044, 1.27623", \
+          "0.0219964, 0.0244945, 0.0293752, 0.0388888, 0.0575954, 0.0950923, 0.171076, 0.325383, 0.639512, 1.27873", \
+          "0.0264241, 0.0289361, 0.0337869, 0.0433707, 0.0622732, 0.0999422, 0.176001, 0.330402, 0.644513, 1.2833", \
+          "0.0323467, 0.0357323, 0.0420015, 0.052956, 0.071955, 0.109823, 0.186068, 0.340613, 0.654774, 1.29399", \
+          "0.04128, 0.045381, 0.053022, 0.0669332, 0.0906972, 0.129858, 0.206226, 0.36089, 0.675182, 1.3145", \
+          "0.0539169, 0.0594665, 0.069557, 0.0869511, 0.116547, 0.166496, 0.247013, 0.401618, 0.716037, 1.35543", \
+          "0.0710402, 0.0786368, 0.0923452, 0.115862, 0.154258, 0.216338, 0.319366, 0.483754, 0.797904, 1.43676", \
+          "0.0945665, 0.104822, 0.123448, 0.155448, 0.207643, 0.289381, 0.417621, 0.628031, 0.96238, 1.60088", \
+          "0.109578, 0.12149, 0.143134, 0.18033, 0.241163, 0.336495, 0.482912, 0.717797, 1.09544, 1.73674", \
+          "0.127334, 0.141167, 0.166333, 0.209584, 0.280437, 0.391647, 0.561632, 0.823892, 1.25159, 1.9302", \
+          "0.148584, 0.164557, 0.193711, 0.244054, 0.326392, 0.456011, 0.654206, 0.954033, 1.43135, 2.1968", \
+          "0.174348, 0.192741, 0.226333, 0.284697, 0.380511, 0.531374, 0.762545, 1.11073, 1.64421, 2.51096" \
           );
         }
         rise_transition (opal_delay_12x10) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.00956099, 0.0116223, 0.0158578, 0.0244534, 0.0419314, 0.0775088, 0.150019, 0.297664, 0.598343, 1.21011", \
-          "0.00988414, 0.0117508, 0.0158527, 0.0244545, 0.0419365, 0.0774918, 0.150126, 0.297571, 0.597779, 1.20965", \
-          "0.0130576, 0.0145198, 0.017855, 0.0253193, 0.0419503, 0.0776062, 0.150128, 0.297781, 0.598343, 1.2097", \
-          "0.0170326, 0.01929, 0.0235539, 0.0309428, 0.0454483, 0.0781513, 0.150105, 0.297682, 0.598025, 1.20976", \
-          "0.0240325, 0.0264706, 0.0313418, 0.0407036, 0.057275, 0.0864132, 0.152074, 0.297719, 0.598027, 1.21013", \
-          "0.0359672, 0.0392034, 0.0451663, 0.0555177, 0.0752339, 0.110002, 0.170078, 0.302438, 0.598194, 1.20996", \
-          "0.0544577, 0.0590202, 0.0673487, 0.0812524, 0.104215, 0.144828, 0.21654, 0.339099, 0.607903, 1.21042", \
-          "0.0837043, 0.0901725, 0.1019, 0.12156, 0.153078, 0.202146, 0.285619, 0.431767, 0.68069, 1.22996", \
-          "0.104626, 0.11239, 0.126144, 0.149636, 0.186855, 0.243973, 0.333764, 0.493615, 0.759477, 1.27844", \
-          "0.131307, 0.140511, 0.157127, 0.184861, 0.229196, 0.296771, 0.399005, 0.569347, 0.866378, 1.37368", \
-          "0.166551, 0.177024, 0.196498, 0.229749, 0.282199, 0.362323, 0.481713, 0.66564, 0.990877, 1.52995", \
-          "0.21294, 0.225337, 0.247678, 0.286721, 0.349322, 0.444528, 0.585447, 0.795257, 1.14301, 1.74481" \
+          "0.00954468, 0.0116148, 0.0158296, 0.0244038, 0.0419002, 0.0774545, 0.149801, 0.297105, 0.596985, 1.20745", \
+          "0.00987175, 0.0117263, 0.0158283, 0.0244134, 0.0418833, 0.077429, 0.14974, 0.297119, 0.597175, 1.20789", \
+          "0.0130624, 0.0145277, 0.0178303, 0.025301, 0.0418812, 0.0774176, 0.149807, 0.29711, 0.597138, 1.20785", \
+          "0.0170227, 0.0192923, 0.0235548, 0.0309296, 0.0453617, 0.0780674, 0.149812, 0.297094, 0.596888, 1.20706", \
+          "0.0240357, 0.0264773, 0.0313389, 0.0407166, 0.057263, 0.0863715, 0.151873, 0.297084, 0.597004, 1.20759", \
+          "0.0359524, 0.0392018, 0.045141, 0.0555467, 0.0752258, 0.109936, 0.169614, 0.301924, 0.597186, 1.20763", \
+          "0.0544458, 0.0590148, 0.0673709, 0.0812709, 0.10416, 0.144752, 0.216243, 0.338393, 0.607083, 1.2075", \
+          "0.0836827, 0.0901519, 0.101938, 0.121523, 0.153037, 0.20214, 0.285231, 0.431325, 0.679801, 1.22766", \
+          "0.104616, 0.112366, 0.126145, 0.14961, 0.186778, 0.24386, 0.333686, 0.493489, 0.758153, 1.27613", \
+          "0.131322, 0.140477, 0.157085, 0.184787, 0.22908, 0.296669, 0.398917, 0.568972, 0.865384, 1.37145", \
+          "0.166509, 0.176949, 0.196451, 0.229659, 0.282127, 0.362304, 0.481614, 0.665146, 0.989704, 1.52743", \
+          "0.212831, 0.225127, 0.24762, 0.286632, 0.3492, 0.444336, 0.585138, 0.794722, 1.14159, 1.74299" \
           );
         }
         fall_transition (opal_delay_12x10) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0136253, 0.0165558, 0.0224765, 0.0345021, 0.0589187, 0.108732, 0.209957, 0.415946, 0.835716, 1.69012", \
-          "0.013613, 0.0165418, 0.0224602, 0.0344953, 0.0589476, 0.108739, 0.209872, 0.415916, 0.835466, 1.69019", \
-          "0.0153262, 0.0177833, 0.0230484, 0.0344614, 0.0589446, 0.108702, 0.209836, 0.41588, 0.835191, 1.69038", \
-          "0.019828, 0.0228553, 0.0282338, 0.0380802, 0.0600757, 0.108702, 0.209802, 0.416142, 0.835877, 1.69018", \
-          "0.0260401, 0.0294201, 0.0359727, 0.0481631, 0.0691594, 0.112485, 0.209878, 0.416229, 0.835923, 1.68956", \
-          "0.0375824, 0.0414767, 0.0487542, 0.0624126, 0.0880944, 0.132184, 0.21958, 0.416322, 0.835897, 1.68894", \
-          "0.0556067, 0.0609814, 0.0705483, 0.0871202, 0.115867, 0.168939, 0.259519, 0.436673, 0.836749, 1.68912", \
-          "0.0842675, 0.0915535, 0.104684, 0.12708, 0.163632, 0.223348, 0.331919, 0.517007, 0.877258, 1.691", \
-          "0.104711, 0.113363, 0.128638, 0.154829, 0.197196, 0.264714, 0.379119, 0.583931, 0.937569, 1.70984", \
-          "0.131448, 0.141455, 0.159341, 0.189764, 0.239365, 0.317021, 0.440364, 0.661657, 1.03761, 1.77221", \
-          "0.166171, 0.177986, 0.198772, 0.234338, 0.292087, 0.382137, 0.522123, 0.755941, 1.17142, 1.89123", \
-          "0.212169, 0.225885, 0.250094, 0.291716, 0.359104, 0.46432, 0.625495, 0.877696, 1.32664, 2.08978" \
+          "0.0136182, 0.0165459, 0.0224686, 0.0344721, 0.0589176, 0.108744, 0.209926, 0.416167, 0.835398, 1.68958", \
+          "0.0136114, 0.0165472, 0.0224545, 0.0344824, 0.0589675, 0.108715, 0.209979, 0.416164, 0.835504, 1.68941", \
+          "0.0153015, 0.0177496, 0.0230064, 0.0344815, 0.0589572, 0.108726, 0.209954, 0.416186, 0.835789, 1.69036", \
+          "0.0198147, 0.0228504, 0.0282012, 0.0380232, 0.0600466, 0.10868, 0.209869, 0.415889, 0.835488, 1.68987", \
+          "0.026043, 0.0294161, 0.0359541, 0.0481355, 0.0690784, 0.112556, 0.209833, 0.416131, 0.835522, 1.68963", \
+          "0.0375164, 0.0414511, 0.048722, 0.0624224, 0.0880657, 0.132014, 0.219272, 0.416181, 0.835537, 1.68956", \
+          "0.055553, 0.0608932, 0.0704927, 0.0870831, 0.115807, 0.168605, 0.259405, 0.436351, 0.835792, 1.69027", \
+          "0.0841565, 0.0914856, 0.104635, 0.126994, 0.163466, 0.223327, 0.331626, 0.516898, 0.876846, 1.6908", \
+          "0.104688, 0.113319, 0.128556, 0.154747, 0.197119, 0.264688, 0.379092, 0.583578, 0.937314, 1.71002", \
+          "0.131363, 0.141241, 0.159236, 0.189684, 0.239251, 0.316824, 0.440171, 0.660786, 1.03717, 1.77078", \
+          "0.166115, 0.17769, 0.198701, 0.234209, 0.292016, 0.382089, 0.522198, 0.75585, 1.17115, 1.88975", \
+          "0.212033, 0.225272, 0.249955, 0.291545, 0.358909, 0.46413, 0.625269, 0.877493, 1.32656, 2.08904" \
           );
         }
       }
@@ -186,72 +186,72 @@ library (opal_ring_sg13g2_nand2_2_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0170045, 0.0185898, 0.0217261, 0.0279241, 0.0402461, 0.0649816, 0.115007, 0.216566, 0.423174, 0.843629", \
-          "0.0195969, 0.0212012, 0.0243695, 0.0306126, 0.042974, 0.0677388, 0.117792, 0.219399, 0.425984, 0.846442", \
-          "0.024845, 0.0266243, 0.0298292, 0.0361183, 0.0485423, 0.0733626, 0.123434, 0.225054, 0.431674, 0.852126", \
-          "0.0318248, 0.0342181, 0.0386831, 0.0465661, 0.0597618, 0.0846523, 0.1348, 0.236458, 0.443088, 0.863544", \
-          "0.0416572, 0.0446545, 0.0502732, 0.0605983, 0.0784222, 0.107221, 0.157542, 0.259215, 0.465907, 0.886419", \
-          "0.0551129, 0.0592499, 0.0668921, 0.080301, 0.103016, 0.14141, 0.202352, 0.304772, 0.511444, 0.931935", \
-          "0.0717355, 0.077543, 0.0882452, 0.107048, 0.138069, 0.187284, 0.267688, 0.393911, 0.602509, 1.02284", \
-          "0.0908928, 0.0989403, 0.113853, 0.140166, 0.183795, 0.252311, 0.356449, 0.522062, 0.780336, 1.2048", \
-          "0.100875, 0.110313, 0.127864, 0.158808, 0.210442, 0.291729, 0.414516, 0.601537, 0.899494, 1.35513", \
-          "0.11057, 0.121648, 0.142181, 0.178564, 0.239353, 0.335541, 0.481271, 0.697215, 1.0354, 1.56043", \
-          "0.119346, 0.132194, 0.156176, 0.198789, 0.270227, 0.383758, 0.556493, 0.811373, 1.19372, 1.79925", \
-          "0.126081, 0.141011, 0.168987, 0.218602, 0.302284, 0.435719, 0.639938, 0.942426, 1.3844, 2.07177" \
+          "0.0169999, 0.0185852, 0.0217211, 0.0279138, 0.0402396, 0.0649787, 0.115007, 0.216589, 0.423193, 0.843624", \
+          "0.019594, 0.0211978, 0.0243677, 0.0306079, 0.0429688, 0.0677484, 0.117793, 0.219375, 0.426035, 0.846442", \
+          "0.0248414, 0.026624, 0.0298258, 0.0361131, 0.0485434, 0.0733656, 0.123435, 0.225067, 0.431704, 0.852133", \
+          "0.0318293, 0.0342205, 0.038682, 0.0465714, 0.0597495, 0.0846514, 0.134796, 0.236439, 0.443076, 0.863703", \
+          "0.0416688, 0.0446549, 0.0502807, 0.0606024, 0.0784241, 0.107226, 0.157534, 0.25922, 0.465861, 0.886399", \
+          "0.0551089, 0.0592434, 0.0668939, 0.0803005, 0.103003, 0.1414, 0.202349, 0.30478, 0.511456, 0.93186", \
+          "0.0717271, 0.0775359, 0.0882597, 0.107048, 0.138066, 0.187279, 0.267682, 0.393917, 0.60253, 1.02291", \
+          "0.0908838, 0.0989335, 0.113846, 0.140159, 0.183805, 0.252325, 0.356449, 0.522066, 0.780375, 1.2048", \
+          "0.100865, 0.110307, 0.127843, 0.158806, 0.210453, 0.291727, 0.41452, 0.601533, 0.899502, 1.35517", \
+          "0.110577, 0.12165, 0.142191, 0.178547, 0.239347, 0.335531, 0.481268, 0.697182, 1.0354, 1.56038", \
+          "0.119363, 0.132224, 0.156165, 0.198772, 0.270191, 0.383744, 0.556493, 0.811364, 1.19369, 1.79922", \
+          "0.126076, 0.141016, 0.168985, 0.218577, 0.302264, 0.435702, 0.639925, 0.942451, 1.38447, 2.07171" \
           );
         }
         cell_fall (opal_delay_12x10) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0245049, 0.0268731, 0.0315274, 0.0407567, 0.0592311, 0.0965818, 0.172368, 0.326736, 0.640755, 1.27985", \
-          "0.0268851, 0.0292973, 0.0340421, 0.043392, 0.0619709, 0.0994091, 0.175246, 0.329639, 0.643684, 1.2828", \
-          "0.0313932, 0.0338034, 0.038586, 0.0480414, 0.0667502, 0.10432, 0.180311, 0.334665, 0.648738, 1.28772", \
-          "0.0383151, 0.041199, 0.0467062, 0.0568332, 0.0757137, 0.11345, 0.189555, 0.344112, 0.657977, 1.29747", \
-          "0.0483681, 0.0517545, 0.058263, 0.0703958, 0.0922793, 0.131163, 0.207588, 0.362152, 0.676508, 1.31539", \
-          "0.0628027, 0.0673835, 0.0757543, 0.0905922, 0.116706, 0.162809, 0.242924, 0.398054, 0.712512, 1.35183", \
-          "0.0807591, 0.0874464, 0.0995603, 0.120192, 0.153988, 0.209394, 0.304898, 0.468855, 0.78421, 1.42406", \
-          "0.103155, 0.11283, 0.130314, 0.159952, 0.207519, 0.280983, 0.396388, 0.591995, 0.925994, 1.56734", \
-          "0.117907, 0.129271, 0.149802, 0.18491, 0.241277, 0.327958, 0.459978, 0.673451, 1.03762, 1.6852", \
-          "0.136307, 0.149535, 0.173539, 0.214639, 0.281117, 0.383607, 0.537411, 0.774099, 1.17225, 1.85094", \
-          "0.158716, 0.174135, 0.202165, 0.250306, 0.328283, 0.449022, 0.629932, 0.900763, 1.33539, 2.07478", \
-          "0.185751, 0.203644, 0.236301, 0.29265, 0.384285, 0.52644, 0.739574, 1.05506, 1.53692, 2.34524" \
+          "0.0244988, 0.0268661, 0.0315222, 0.0407468, 0.0592133, 0.0965651, 0.172407, 0.326703, 0.640779, 1.27995", \
+          "0.0268789, 0.0292871, 0.0340321, 0.0433737, 0.0619651, 0.0994038, 0.175266, 0.329614, 0.643701, 1.2829", \
+          "0.0313936, 0.0338054, 0.0385862, 0.0480201, 0.0667668, 0.104348, 0.180332, 0.334689, 0.648708, 1.28757", \
+          "0.0383142, 0.0411976, 0.0467069, 0.0568331, 0.0756996, 0.11346, 0.189626, 0.34411, 0.658228, 1.29742", \
+          "0.0483714, 0.0517556, 0.0582623, 0.0703952, 0.0922817, 0.131134, 0.207582, 0.362252, 0.676531, 1.31585", \
+          "0.0628082, 0.067386, 0.0757584, 0.0905961, 0.116709, 0.16281, 0.242899, 0.397942, 0.712596, 1.35214", \
+          "0.0807602, 0.0874465, 0.0995621, 0.120191, 0.153989, 0.2094, 0.304897, 0.468901, 0.78424, 1.42377", \
+          "0.103155, 0.112832, 0.130315, 0.159956, 0.20752, 0.280984, 0.396392, 0.59197, 0.926012, 1.56688", \
+          "0.117906, 0.129272, 0.149803, 0.184912, 0.241281, 0.327976, 0.459964, 0.673468, 1.03761, 1.68517", \
+          "0.136308, 0.149535, 0.17354, 0.214639, 0.28112, 0.383596, 0.53741, 0.774105, 1.17223, 1.85088", \
+          "0.158718, 0.174135, 0.202165, 0.250306, 0.328283, 0.449022, 0.629932, 0.900832, 1.33529, 2.07467", \
+          "0.185745, 0.203636, 0.236301, 0.292665, 0.384285, 0.526429, 0.739585, 1.05505, 1.53702, 2.34524" \
           );
         }
         rise_transition (opal_delay_12x10) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0130576, 0.0151459, 0.0193929, 0.0280285, 0.0455477, 0.0811323, 0.15364, 0.300996, 0.601079, 1.2116", \
-          "0.0130137, 0.0151349, 0.0193873, 0.0280296, 0.0455316, 0.0811723, 0.153645, 0.301053, 0.600991, 1.21118", \
-          "0.0151755, 0.0169407, 0.0206378, 0.0285682, 0.0455563, 0.0811854, 0.153588, 0.301009, 0.60109, 1.21203", \
-          "0.0200238, 0.022233, 0.0263199, 0.0334201, 0.0484328, 0.0816167, 0.153658, 0.30106, 0.601079, 1.21155", \
-          "0.026742, 0.0293557, 0.034406, 0.0437196, 0.0599263, 0.0894519, 0.155327, 0.301083, 0.600753, 1.21201", \
-          "0.0389464, 0.0420547, 0.0478288, 0.0585452, 0.078403, 0.112764, 0.172841, 0.305558, 0.600795, 1.21139", \
-          "0.0581597, 0.0626308, 0.0705987, 0.0842355, 0.107039, 0.148058, 0.219397, 0.341695, 0.611158, 1.21189", \
-          "0.0875101, 0.0939517, 0.105412, 0.125026, 0.156122, 0.204863, 0.288639, 0.434332, 0.683357, 1.23005", \
-          "0.107737, 0.11547, 0.129293, 0.152653, 0.189921, 0.246824, 0.33698, 0.496821, 0.761358, 1.28026", \
-          "0.133247, 0.142492, 0.159047, 0.187137, 0.231727, 0.299493, 0.401855, 0.57233, 0.868907, 1.37598", \
-          "0.165479, 0.176611, 0.196693, 0.230118, 0.283718, 0.364643, 0.484052, 0.668505, 0.99327, 1.53077", \
-          "0.206899, 0.220095, 0.244169, 0.284702, 0.348397, 0.445002, 0.587571, 0.797372, 1.14502, 1.74635" \
+          "0.013057, 0.0151365, 0.0194015, 0.0280204, 0.0455392, 0.081197, 0.153639, 0.300987, 0.600952, 1.21157", \
+          "0.0130075, 0.015131, 0.0194011, 0.0280109, 0.0455558, 0.0811709, 0.153646, 0.300941, 0.601256, 1.21199", \
+          "0.0151653, 0.0169174, 0.0206269, 0.0285433, 0.0455707, 0.0811293, 0.153584, 0.300921, 0.601056, 1.21197", \
+          "0.0200159, 0.0222143, 0.0263187, 0.0334154, 0.0484462, 0.081641, 0.15364, 0.301136, 0.600895, 1.21138", \
+          "0.0267366, 0.0293596, 0.0343946, 0.0437308, 0.0599061, 0.0894656, 0.155396, 0.301124, 0.601087, 1.21173", \
+          "0.0388989, 0.0420766, 0.0478349, 0.0584991, 0.078361, 0.112833, 0.172774, 0.305762, 0.601208, 1.21185", \
+          "0.0581773, 0.0626328, 0.0705748, 0.0842149, 0.107033, 0.148044, 0.219407, 0.341453, 0.610759, 1.21175", \
+          "0.0875156, 0.0939717, 0.105415, 0.125027, 0.156166, 0.204848, 0.288711, 0.434265, 0.683023, 1.23153", \
+          "0.107729, 0.115442, 0.129272, 0.152659, 0.189923, 0.246876, 0.336865, 0.496962, 0.761228, 1.27994", \
+          "0.133178, 0.142514, 0.159036, 0.187143, 0.231731, 0.299484, 0.401743, 0.572161, 0.868831, 1.37498", \
+          "0.165375, 0.176479, 0.196626, 0.230111, 0.283714, 0.364642, 0.484044, 0.668526, 0.993391, 1.53069", \
+          "0.206905, 0.220051, 0.244092, 0.284692, 0.348394, 0.445022, 0.587561, 0.79752, 1.14493, 1.74629" \
           );
         }
         fall_transition (opal_delay_12x10) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00203556, 0.0041435, 0.00843433, 0.0171686, 0.0349476, 0.0711379, 0.144805, 0.294759, 0.6");
           values ( \
-          "0.0136457, 0.0165345, 0.0224697, 0.034501, 0.0589507, 0.108701, 0.209977, 0.415839, 0.83558, 1.69005", \
-          "0.0136449, 0.0165497, 0.0224755, 0.0344821, 0.0589509, 0.108683, 0.21, 0.415918, 0.835528, 1.69", \
-          "0.0140356, 0.0167844, 0.0225121, 0.0344747, 0.0589688, 0.10874, 0.209922, 0.416177, 0.835789, 1.69035", \
-          "0.0170893, 0.0199468, 0.0252644, 0.0361934, 0.0594577, 0.108732, 0.209987, 0.415924, 0.835909, 1.68975", \
-          "0.0211868, 0.0243865, 0.0306472, 0.0427743, 0.0649988, 0.111153, 0.209832, 0.416257, 0.835896, 1.69032", \
-          "0.0302362, 0.0336278, 0.0401086, 0.0529578, 0.0778708, 0.124071, 0.216608, 0.416265, 0.835759, 1.69039", \
-          "0.04798, 0.0520226, 0.0597419, 0.0736163, 0.0993292, 0.149529, 0.244085, 0.430713, 0.836095, 1.68986", \
-          "0.0794153, 0.0844949, 0.0941357, 0.111358, 0.14137, 0.193592, 0.294836, 0.487119, 0.86639, 1.69141", \
-          "0.101409, 0.107284, 0.11861, 0.138492, 0.172308, 0.229388, 0.331915, 0.532076, 0.908883, 1.70799", \
-          "0.128141, 0.135199, 0.14848, 0.172227, 0.211713, 0.275956, 0.383619, 0.588593, 0.979208, 1.75226", \
-          "0.161191, 0.169792, 0.185573, 0.213714, 0.260522, 0.334936, 0.454082, 0.663254, 1.06955, 1.83517", \
-          "0.20376, 0.213747, 0.232232, 0.265798, 0.321338, 0.40893, 0.544878, 0.766362, 1.18294, 1.97588" \
+          "0.0136112, 0.0165401, 0.0224422, 0.0344875, 0.0589062, 0.108629, 0.209986, 0.416067, 0.83523, 1.68968", \
+          "0.013623, 0.0165374, 0.022443, 0.0344662, 0.0589562, 0.108658, 0.209987, 0.416048, 0.835283, 1.68954", \
+          "0.0140114, 0.0167648, 0.022487, 0.0344863, 0.0589471, 0.108679, 0.209838, 0.416082, 0.835861, 1.69037", \
+          "0.0170852, 0.0199362, 0.0252457, 0.0362056, 0.0594161, 0.108678, 0.209924, 0.416003, 0.835614, 1.68995", \
+          "0.0211936, 0.0243822, 0.0306428, 0.042782, 0.0649635, 0.111114, 0.209888, 0.416078, 0.835571, 1.68966", \
+          "0.0302307, 0.033608, 0.0400881, 0.0529884, 0.0778377, 0.123985, 0.216569, 0.416389, 0.835693, 1.68968", \
+          "0.0479671, 0.0520141, 0.0597421, 0.0736238, 0.0993043, 0.149536, 0.243892, 0.431049, 0.836344, 1.69027", \
+          "0.0793848, 0.0844896, 0.0941345, 0.11135, 0.141369, 0.1936, 0.294844, 0.486852, 0.866612, 1.69198", \
+          "0.101382, 0.107274, 0.118608, 0.138515, 0.172318, 0.229427, 0.332084, 0.5321, 0.908407, 1.70771", \
+          "0.128077, 0.135188, 0.14848, 0.172227, 0.211711, 0.275957, 0.383615, 0.588624, 0.978543, 1.7512", \
+          "0.161165, 0.169772, 0.185575, 0.213714, 0.260522, 0.334936, 0.454081, 0.66367, 1.06949, 1.83552", \
+          "0.203756, 0.213728, 0.232228, 0.265802, 0.321338, 0.408931, 0.544836, 0.766367, 1.1836, 1.97369" \
           );
         }
       }

@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_nand3_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00308201;
-      rise_capacitance : 0.00266961;
-      fall_capacitance : 0.00308201;
+      capacitance : 0.00308169;
+      rise_capacitance : 0.00266919;
+      fall_capacitance : 0.00308169;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_nand3_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00295728;
-      rise_capacitance : 0.00289889;
-      fall_capacitance : 0.00295728;
+      capacitance : 0.00295754;
+      rise_capacitance : 0.00289865;
+      fall_capacitance : 0.00295754;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sg13g2_nand3_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0030906;
-      rise_capacitance : 0.0030906;
-      fall_capacitance : 0.00288192;
+      capacitance : 0.00309068;
+      rise_capacitance : 0.00309068;
+      fall_capacitance : 0.00288248;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -119,72 +119,72 @@ library (opal_ring_sg13g2_nand3_1_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.020154, 0.0232132, 0.0292748, 0.0413726, 0.0658479, 0.115555, 0.216766, 0.423384, 0.844673", \
-          "0.0228066, 0.0259054, 0.0320418, 0.044257, 0.0687753, 0.118512, 0.219824, 0.426256, 0.847592", \
-          "0.0282282, 0.0313436, 0.0375311, 0.049832, 0.0744681, 0.124252, 0.225631, 0.432164, 0.853277", \
-          "0.0359627, 0.0403011, 0.0480441, 0.0609916, 0.0857436, 0.135684, 0.237052, 0.443711, 0.865072", \
-          "0.0461887, 0.0516902, 0.0618863, 0.0795886, 0.108237, 0.158331, 0.259877, 0.466382, 0.887703", \
-          "0.0604094, 0.0679101, 0.0811462, 0.103743, 0.142101, 0.203015, 0.305252, 0.512001, 0.93352", \
-          "0.077897, 0.0884257, 0.107076, 0.138069, 0.187337, 0.267821, 0.394178, 0.60299, 1.0244", \
-          "0.0975068, 0.112274, 0.138564, 0.182355, 0.251166, 0.355722, 0.521674, 0.780459, 1.20637", \
-          "0.107195, 0.124683, 0.155738, 0.207713, 0.289558, 0.412998, 0.600631, 0.899237, 1.35629", \
-          "0.115903, 0.13645, 0.173164, 0.234615, 0.331821, 0.478673, 0.695636, 1.03471, 1.56129", \
-          "0.12242, 0.146565, 0.189679, 0.262376, 0.37759, 0.552135, 0.808668, 1.19241, 1.79983", \
-          "0.124927, 0.153264, 0.203859, 0.289308, 0.425547, 0.632746, 0.937815, 1.38228, 2.07191" \
+          "0.0201546, 0.023207, 0.0292699, 0.0413661, 0.0658157, 0.115494, 0.216733, 0.423203, 0.844383", \
+          "0.0227931, 0.0259035, 0.0320371, 0.0442284, 0.0687535, 0.118459, 0.219723, 0.426208, 0.84741", \
+          "0.0282305, 0.0313407, 0.0375292, 0.0498299, 0.0744514, 0.124257, 0.225559, 0.432057, 0.853177", \
+          "0.035959, 0.0402939, 0.0480296, 0.0609806, 0.0857324, 0.13562, 0.237015, 0.443566, 0.864727", \
+          "0.0461921, 0.0516908, 0.061882, 0.0795776, 0.108205, 0.158296, 0.259787, 0.466372, 0.887549", \
+          "0.0604108, 0.0679102, 0.0811464, 0.103743, 0.142112, 0.202971, 0.305239, 0.511929, 0.933197", \
+          "0.0778977, 0.0884268, 0.107076, 0.138069, 0.187339, 0.267823, 0.394152, 0.602865, 1.02422", \
+          "0.0975068, 0.112275, 0.138564, 0.182354, 0.251166, 0.355724, 0.521655, 0.780432, 1.20589", \
+          "0.107197, 0.124683, 0.155738, 0.207713, 0.289558, 0.413009, 0.600628, 0.899271, 1.35608", \
+          "0.115906, 0.136467, 0.173165, 0.234615, 0.331821, 0.478674, 0.695656, 1.03474, 1.56121", \
+          "0.12244, 0.146565, 0.189707, 0.262376, 0.37759, 0.552135, 0.808668, 1.19243, 1.7999", \
+          "0.124888, 0.153214, 0.20386, 0.289369, 0.425547, 0.632746, 0.937838, 1.38228, 2.07197" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0411821, 0.0476415, 0.0605773, 0.0865746, 0.139208, 0.246246, 0.464414, 0.909355, 1.81697", \
-          "0.0424083, 0.0489972, 0.062099, 0.0882951, 0.141084, 0.248238, 0.466448, 0.911443, 1.8191", \
-          "0.0457681, 0.0524207, 0.0656966, 0.0921324, 0.145159, 0.252495, 0.470815, 0.915875, 1.82355", \
-          "0.0540178, 0.0605188, 0.0737766, 0.100365, 0.153669, 0.261277, 0.479803, 0.924951, 1.83271", \
-          "0.0661565, 0.0745771, 0.0902365, 0.11793, 0.171277, 0.279134, 0.497895, 0.94324, 1.8511", \
-          "0.0840647, 0.0940668, 0.113102, 0.147817, 0.207641, 0.315449, 0.534324, 0.979843, 1.88782", \
-          "0.109871, 0.122995, 0.146933, 0.188927, 0.262957, 0.388415, 0.608011, 1.05335, 1.96153", \
-          "0.145743, 0.163108, 0.194764, 0.249617, 0.340983, 0.495195, 0.754002, 1.20158, 2.10892", \
-          "0.168824, 0.18886, 0.225241, 0.288343, 0.392858, 0.563296, 0.851737, 1.32556, 2.23144", \
-          "0.196527, 0.219489, 0.261412, 0.333949, 0.454084, 0.647182, 0.964784, 1.49388, 2.40577", \
-          "0.229757, 0.256248, 0.304526, 0.388081, 0.526235, 0.747522, 1.09957, 1.689, 2.65363", \
-          "0.269894, 0.300459, 0.356137, 0.45235, 0.611364, 0.865634, 1.2656, 1.91483, 2.99146" \
+          "0.0411791, 0.0476421, 0.0605807, 0.0865781, 0.139208, 0.246251, 0.464402, 0.909328, 1.817", \
+          "0.0424087, 0.0489928, 0.0621012, 0.0882867, 0.141084, 0.248233, 0.46645, 0.911409, 1.81908", \
+          "0.0457505, 0.0524112, 0.0656804, 0.0921115, 0.145148, 0.252485, 0.470798, 0.915852, 1.82352", \
+          "0.0540076, 0.0605113, 0.073767, 0.10036, 0.153663, 0.26126, 0.479775, 0.924925, 1.83269", \
+          "0.0661584, 0.0745832, 0.0902454, 0.117936, 0.171287, 0.279121, 0.49789, 0.943201, 1.85106", \
+          "0.0840652, 0.0940803, 0.113126, 0.147836, 0.207685, 0.31549, 0.53438, 0.979858, 1.88782", \
+          "0.109881, 0.123022, 0.146956, 0.188954, 0.263004, 0.388478, 0.608105, 1.05344, 1.96147", \
+          "0.145766, 0.163128, 0.194788, 0.249648, 0.341024, 0.495275, 0.754134, 1.20175, 2.10903", \
+          "0.168886, 0.18892, 0.225274, 0.288376, 0.392899, 0.563348, 0.851857, 1.32572, 2.23171", \
+          "0.196563, 0.219527, 0.261454, 0.333979, 0.454114, 0.647249, 0.964908, 1.49411, 2.40593", \
+          "0.229775, 0.25635, 0.304538, 0.388101, 0.526254, 0.74754, 1.09966, 1.68922, 2.65412", \
+          "0.269888, 0.300552, 0.356237, 0.452335, 0.611379, 0.865656, 1.26562, 1.91492, 2.99188" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0175093, 0.0216464, 0.0301865, 0.0475542, 0.0828693, 0.15502, 0.302061, 0.60203, 1.21397", \
-          "0.0174962, 0.0216308, 0.0301201, 0.0475071, 0.0829111, 0.15503, 0.302139, 0.602353, 1.21364", \
-          "0.0190639, 0.0226404, 0.0305027, 0.0475333, 0.0829012, 0.154924, 0.301874, 0.602371, 1.21455", \
-          "0.0249759, 0.0285627, 0.0351985, 0.0500189, 0.0831736, 0.154994, 0.301998, 0.601909, 1.21395", \
-          "0.0329406, 0.0374893, 0.046188, 0.0615446, 0.0907584, 0.156518, 0.302088, 0.60234, 1.21418", \
-          "0.0471154, 0.0520417, 0.061825, 0.0808505, 0.114439, 0.173757, 0.306071, 0.602387, 1.21366", \
-          "0.0704778, 0.0771884, 0.0892405, 0.110497, 0.150315, 0.220728, 0.34235, 0.611937, 1.21443", \
-          "0.107179, 0.116597, 0.133621, 0.162, 0.20841, 0.290602, 0.435487, 0.684006, 1.23274", \
-          "0.132915, 0.144298, 0.164299, 0.197954, 0.251705, 0.339512, 0.498305, 0.762625, 1.28226", \
-          "0.165869, 0.179205, 0.203148, 0.242939, 0.306456, 0.405395, 0.574023, 0.870279, 1.3777", \
-          "0.207502, 0.223755, 0.252181, 0.299758, 0.374892, 0.489742, 0.671148, 0.995358, 1.53347", \
-          "0.261447, 0.280611, 0.314748, 0.371262, 0.460698, 0.596278, 0.80191, 1.1463, 1.74999" \
+          "0.0174926, 0.0216396, 0.0301375, 0.0474442, 0.0827969, 0.154805, 0.301924, 0.601807, 1.2139", \
+          "0.0174673, 0.0216577, 0.0301383, 0.0474628, 0.0827588, 0.154781, 0.301731, 0.601482, 1.21381", \
+          "0.0190165, 0.0226612, 0.0304753, 0.0474172, 0.0827858, 0.154875, 0.301822, 0.601972, 1.21377", \
+          "0.0249526, 0.0285532, 0.0351912, 0.0500056, 0.0831327, 0.154785, 0.301713, 0.601828, 1.21372", \
+          "0.0329348, 0.0374722, 0.0461708, 0.0615391, 0.0906066, 0.156466, 0.301671, 0.601406, 1.21286", \
+          "0.0471171, 0.0520198, 0.0618129, 0.0807625, 0.114282, 0.173584, 0.30587, 0.60193, 1.21366", \
+          "0.0704659, 0.0771909, 0.0892781, 0.110478, 0.150164, 0.220437, 0.342106, 0.611009, 1.214", \
+          "0.107173, 0.116598, 0.13358, 0.161996, 0.208336, 0.29047, 0.435329, 0.683399, 1.23154", \
+          "0.132907, 0.144299, 0.164298, 0.197924, 0.251724, 0.339454, 0.497937, 0.761758, 1.28117", \
+          "0.165807, 0.179183, 0.203083, 0.24295, 0.306354, 0.40532, 0.573526, 0.86951, 1.37614", \
+          "0.207437, 0.223669, 0.252078, 0.299628, 0.374854, 0.489655, 0.670787, 0.994908, 1.53227", \
+          "0.261382, 0.28052, 0.314588, 0.371244, 0.460612, 0.596181, 0.801735, 1.14589, 1.74848" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0361896, 0.0444233, 0.0611715, 0.0952383, 0.164727, 0.30645, 0.595373, 1.1851, 2.38786", \
-          "0.0362043, 0.0444321, 0.0611771, 0.095228, 0.164749, 0.30643, 0.595483, 1.18506, 2.38754", \
-          "0.0360487, 0.0443787, 0.0611715, 0.0952664, 0.164752, 0.30638, 0.595476, 1.18509, 2.38779", \
-          "0.039019, 0.0463283, 0.0618558, 0.0952124, 0.164761, 0.30639, 0.595394, 1.1851, 2.38734", \
-          "0.0477248, 0.0558939, 0.0701915, 0.100044, 0.165372, 0.306406, 0.595503, 1.18495, 2.38746", \
-          "0.0600798, 0.069106, 0.0865467, 0.119114, 0.178765, 0.309419, 0.595494, 1.18486, 2.38793", \
-          "0.0824365, 0.092628, 0.111694, 0.148501, 0.216575, 0.339098, 0.602897, 1.18513, 2.38739", \
-          "0.118101, 0.131088, 0.155057, 0.197184, 0.273361, 0.413922, 0.664469, 1.20147, 2.38795", \
-          "0.143139, 0.158095, 0.185154, 0.232696, 0.314084, 0.46373, 0.73026, 1.24374, 2.38951", \
-          "0.175023, 0.192267, 0.223431, 0.277263, 0.368173, 0.525668, 0.813606, 1.32505, 2.42002", \
-          "0.216041, 0.235896, 0.271619, 0.333393, 0.436318, 0.606421, 0.912738, 1.45642, 2.50399", \
-          "0.269373, 0.291786, 0.33338, 0.404147, 0.521625, 0.712671, 1.03572, 1.62317, 2.66633" \
+          "0.0361645, 0.0444104, 0.0611311, 0.0952658, 0.164697, 0.306454, 0.595483, 1.18496, 2.38754", \
+          "0.0361535, 0.0444036, 0.0611562, 0.0952354, 0.16471, 0.306457, 0.59549, 1.18508, 2.38779", \
+          "0.0360853, 0.0443867, 0.061141, 0.0952297, 0.164747, 0.30644, 0.595469, 1.18511, 2.38787", \
+          "0.0389709, 0.0462682, 0.0617887, 0.0951889, 0.164761, 0.30638, 0.595492, 1.1851, 2.38738", \
+          "0.0477407, 0.0558829, 0.0701992, 0.100046, 0.165389, 0.306437, 0.595435, 1.18509, 2.38777", \
+          "0.0600612, 0.0691341, 0.0865771, 0.11908, 0.178717, 0.309392, 0.595426, 1.18484, 2.38782", \
+          "0.0823968, 0.0926229, 0.111643, 0.148467, 0.216508, 0.338929, 0.603061, 1.18505, 2.38801", \
+          "0.118031, 0.13103, 0.155045, 0.197173, 0.273274, 0.413773, 0.664452, 1.20137, 2.38763", \
+          "0.143023, 0.158023, 0.185193, 0.232675, 0.314022, 0.463707, 0.730081, 1.24372, 2.38983", \
+          "0.174906, 0.192123, 0.223339, 0.277256, 0.368183, 0.525503, 0.813508, 1.325, 2.42035", \
+          "0.21587, 0.235736, 0.27149, 0.333324, 0.436297, 0.606383, 0.912666, 1.45583, 2.50445", \
+          "0.268766, 0.291851, 0.333215, 0.404073, 0.521593, 0.712652, 1.03576, 1.62318, 2.66603" \
           );
         }
       }
@@ -196,72 +196,72 @@ library (opal_ring_sg13g2_nand3_1_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0243132, 0.0273613, 0.0334542, 0.0456746, 0.070288, 0.120123, 0.221508, 0.428078, 0.849284", \
-          "0.0269915, 0.0300703, 0.036211, 0.0484606, 0.0731128, 0.122991, 0.224378, 0.43092, 0.852178", \
-          "0.0324119, 0.0355189, 0.0417162, 0.0540388, 0.0787581, 0.128669, 0.230068, 0.436679, 0.857924", \
-          "0.0418904, 0.0457308, 0.0527304, 0.065234, 0.0900393, 0.140013, 0.24149, 0.448096, 0.869354", \
-          "0.0541146, 0.0591821, 0.0686081, 0.0851895, 0.112567, 0.162719, 0.264246, 0.470904, 0.892118", \
-          "0.0715774, 0.0781025, 0.0900699, 0.111512, 0.148411, 0.207721, 0.309773, 0.516464, 0.937772", \
-          "0.0943748, 0.103528, 0.120118, 0.148695, 0.195854, 0.274615, 0.399152, 0.607483, 1.02879", \
-          "0.121613, 0.13443, 0.157836, 0.198058, 0.263213, 0.364751, 0.528736, 0.785601, 1.21065", \
-          "0.136297, 0.15143, 0.179087, 0.226798, 0.304221, 0.423814, 0.608874, 0.905408, 1.36076", \
-          "0.151028, 0.168859, 0.201508, 0.257907, 0.349777, 0.491758, 0.705048, 1.04197, 1.56642", \
-          "0.164844, 0.185757, 0.224201, 0.290807, 0.39958, 0.568242, 0.819992, 1.20088, 1.80605", \
-          "0.17652, 0.201028, 0.245987, 0.324472, 0.452796, 0.652685, 0.951851, 1.39194, 2.07934" \
+          "0.0243119, 0.0273586, 0.0334529, 0.0456618, 0.0702719, 0.120131, 0.221489, 0.428065, 0.849325", \
+          "0.0269923, 0.0300728, 0.0362067, 0.0484616, 0.0731106, 0.122984, 0.224362, 0.43091, 0.852199", \
+          "0.0324138, 0.0355244, 0.04172, 0.054044, 0.0787466, 0.128651, 0.230077, 0.43668, 0.857884", \
+          "0.0418928, 0.0457302, 0.0527301, 0.0652352, 0.0900206, 0.14003, 0.241477, 0.448111, 0.86935", \
+          "0.0541194, 0.0591819, 0.0686063, 0.0851996, 0.112571, 0.162733, 0.264238, 0.470921, 0.892124", \
+          "0.0715811, 0.0781037, 0.0900748, 0.111504, 0.148424, 0.207722, 0.309752, 0.516479, 0.937781", \
+          "0.0943802, 0.103528, 0.120117, 0.1487, 0.195854, 0.274614, 0.399159, 0.607483, 1.0288", \
+          "0.121613, 0.13443, 0.157835, 0.198058, 0.263215, 0.364763, 0.528748, 0.785579, 1.21058", \
+          "0.136296, 0.151429, 0.179087, 0.226797, 0.304221, 0.423812, 0.608889, 0.90541, 1.36078", \
+          "0.151027, 0.168858, 0.201507, 0.257906, 0.34977, 0.491764, 0.705062, 1.04198, 1.56642", \
+          "0.164827, 0.185757, 0.2242, 0.290807, 0.39958, 0.568225, 0.819988, 1.20088, 1.80611", \
+          "0.176542, 0.201043, 0.245987, 0.324471, 0.452795, 0.652684, 0.951851, 1.39197, 2.07932" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0508527, 0.0572002, 0.0700045, 0.0958904, 0.148442, 0.255447, 0.473576, 0.918518, 1.82616", \
-          "0.0527566, 0.0591973, 0.0721203, 0.0981353, 0.150787, 0.257868, 0.476049, 0.921006, 1.82858", \
-          "0.0568844, 0.0633974, 0.076456, 0.10265, 0.155489, 0.262683, 0.480928, 0.9259, 1.83361", \
-          "0.0648919, 0.0714324, 0.0845758, 0.110946, 0.163999, 0.2714, 0.489802, 0.934874, 1.8426", \
-          "0.0776991, 0.085343, 0.100016, 0.12713, 0.18044, 0.288147, 0.506794, 0.952047, 1.85984", \
-          "0.0963664, 0.105336, 0.12257, 0.154684, 0.21287, 0.32113, 0.540259, 0.985847, 1.89377", \
-          "0.123261, 0.135101, 0.156718, 0.19508, 0.263848, 0.38538, 0.606601, 1.05293, 1.96139", \
-          "0.158244, 0.174713, 0.204523, 0.255687, 0.340437, 0.484247, 0.734832, 1.18617, 2.09579", \
-          "0.180489, 0.199799, 0.234651, 0.294446, 0.392161, 0.550725, 0.823391, 1.29609, 2.20643", \
-          "0.208039, 0.230356, 0.270868, 0.340347, 0.453763, 0.634005, 0.930564, 1.44288, 2.36268", \
-          "0.242489, 0.268264, 0.31496, 0.395438, 0.527039, 0.734748, 1.06281, 1.61999, 2.58276", \
-          "0.284662, 0.314571, 0.368792, 0.461835, 0.614357, 0.854766, 1.22824, 1.83438, 2.87745" \
+          "0.050852, 0.0571987, 0.0699994, 0.0958921, 0.148445, 0.255444, 0.47358, 0.918495, 1.82614", \
+          "0.0527553, 0.0591941, 0.0721127, 0.0981302, 0.150792, 0.257866, 0.476041, 0.920999, 1.82861", \
+          "0.0568804, 0.0633937, 0.0764526, 0.102642, 0.155477, 0.262678, 0.48094, 0.92594, 1.83354", \
+          "0.0648828, 0.0714253, 0.0845697, 0.110937, 0.163995, 0.271389, 0.489788, 0.934874, 1.84259", \
+          "0.0776961, 0.0853385, 0.100011, 0.127121, 0.180421, 0.288124, 0.506749, 0.951982, 1.85978", \
+          "0.0963694, 0.10534, 0.122577, 0.154693, 0.212877, 0.321127, 0.54023, 0.985785, 1.8937", \
+          "0.123269, 0.135107, 0.156731, 0.195086, 0.263855, 0.385393, 0.606626, 1.05289, 1.96131", \
+          "0.158263, 0.174732, 0.204544, 0.255709, 0.340461, 0.484259, 0.734854, 1.18619, 2.09571", \
+          "0.18055, 0.199851, 0.234688, 0.294477, 0.392187, 0.550759, 0.823439, 1.29609, 2.20652", \
+          "0.208094, 0.230403, 0.270905, 0.340372, 0.453783, 0.634038, 0.930619, 1.44294, 2.36277", \
+          "0.242534, 0.268294, 0.314993, 0.395458, 0.527055, 0.734767, 1.06286, 1.6201, 2.58289", \
+          "0.284686, 0.3146, 0.368783, 0.461865, 0.614372, 0.854785, 1.22827, 1.83445, 2.87755" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0216796, 0.0258808, 0.0344056, 0.0517982, 0.0871268, 0.15931, 0.306329, 0.606753, 1.21823", \
-          "0.0216587, 0.0258768, 0.0343678, 0.0517861, 0.0871217, 0.159388, 0.30649, 0.606632, 1.21882", \
-          "0.0224301, 0.0263342, 0.034502, 0.0517809, 0.0871676, 0.159394, 0.306514, 0.606325, 1.21882", \
-          "0.027809, 0.0311823, 0.0383344, 0.0537521, 0.0873669, 0.159341, 0.306553, 0.606303, 1.21881", \
-          "0.0364515, 0.0410128, 0.0494514, 0.0643868, 0.0942493, 0.160653, 0.306439, 0.606201, 1.21851", \
-          "0.0501246, 0.0553201, 0.0653949, 0.0843399, 0.117425, 0.177189, 0.310308, 0.606336, 1.21883", \
-          "0.07399, 0.0806059, 0.0926073, 0.114017, 0.153998, 0.224008, 0.345765, 0.615849, 1.21892", \
-          "0.11125, 0.120699, 0.137302, 0.165439, 0.211759, 0.294295, 0.43884, 0.687692, 1.23713", \
-          "0.136913, 0.14822, 0.168175, 0.201596, 0.255239, 0.343161, 0.5018, 0.765424, 1.28526", \
-          "0.168805, 0.182355, 0.206443, 0.246593, 0.309953, 0.408717, 0.577852, 0.87309, 1.38113", \
-          "0.20906, 0.225385, 0.254204, 0.302463, 0.37808, 0.49307, 0.674871, 0.999032, 1.53631", \
-          "0.259666, 0.279492, 0.314259, 0.371965, 0.462674, 0.599168, 0.805264, 1.15009, 1.75244" \
+          "0.0216773, 0.0258761, 0.0344056, 0.0517845, 0.0871964, 0.159401, 0.306426, 0.606342, 1.21889", \
+          "0.0216761, 0.0258718, 0.034405, 0.0517559, 0.0871403, 0.159401, 0.306478, 0.606492, 1.21882", \
+          "0.0224337, 0.0263349, 0.0344862, 0.0517983, 0.0871684, 0.159301, 0.306326, 0.606741, 1.21874", \
+          "0.0278088, 0.0311796, 0.0383192, 0.0537684, 0.0874309, 0.159407, 0.306461, 0.606408, 1.21874", \
+          "0.0364505, 0.0409896, 0.0494919, 0.0644024, 0.0942341, 0.160811, 0.306538, 0.60646, 1.21806", \
+          "0.0501102, 0.0553066, 0.0654168, 0.0842947, 0.117482, 0.177217, 0.310296, 0.606559, 1.21872", \
+          "0.0739997, 0.080584, 0.0926194, 0.114008, 0.153959, 0.223968, 0.345723, 0.615636, 1.21884", \
+          "0.111263, 0.120647, 0.1373, 0.165441, 0.211746, 0.294248, 0.43885, 0.68736, 1.23647", \
+          "0.136907, 0.14815, 0.168175, 0.201573, 0.255239, 0.34319, 0.501674, 0.765342, 1.28529", \
+          "0.168788, 0.182332, 0.206438, 0.246585, 0.309987, 0.408662, 0.577795, 0.873547, 1.37989", \
+          "0.208976, 0.225344, 0.254183, 0.302433, 0.378082, 0.493077, 0.674901, 0.998827, 1.53584", \
+          "0.259578, 0.279454, 0.314206, 0.37197, 0.462663, 0.599168, 0.805264, 1.1503, 1.75258" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0361959, 0.0443894, 0.0611489, 0.0952486, 0.164746, 0.306447, 0.595488, 1.18496, 2.38736", \
-          "0.0362111, 0.0444325, 0.0611388, 0.0952645, 0.164758, 0.306412, 0.595376, 1.18508, 2.38794", \
-          "0.0361765, 0.0444243, 0.0611603, 0.0952725, 0.164711, 0.306413, 0.595488, 1.18502, 2.38767", \
-          "0.0372374, 0.0450184, 0.06126, 0.095262, 0.164738, 0.306397, 0.595329, 1.18494, 2.38761", \
-          "0.0437889, 0.0514516, 0.0663678, 0.0980921, 0.165028, 0.306444, 0.59535, 1.18509, 2.38758", \
-          "0.0530037, 0.0616521, 0.0785961, 0.111307, 0.174054, 0.308591, 0.595387, 1.18511, 2.38782", \
-          "0.072732, 0.0817218, 0.0990949, 0.133934, 0.201221, 0.329354, 0.60131, 1.18511, 2.388", \
-          "0.109279, 0.119919, 0.14003, 0.176962, 0.246972, 0.384004, 0.645106, 1.19803, 2.38778", \
-          "0.135897, 0.147735, 0.169958, 0.210414, 0.283087, 0.423435, 0.692592, 1.22853, 2.39015", \
-          "0.168754, 0.18233, 0.207756, 0.252925, 0.332214, 0.475618, 0.754705, 1.28683, 2.41384", \
-          "0.208891, 0.22482, 0.254445, 0.306532, 0.395233, 0.547349, 0.833401, 1.38209, 2.47467", \
-          "0.259137, 0.277835, 0.311927, 0.372486, 0.474149, 0.642731, 0.937304, 1.50627, 2.59025" \
+          "0.0361794, 0.0443892, 0.0611698, 0.0952685, 0.164739, 0.306403, 0.595335, 1.18509, 2.38772", \
+          "0.0362128, 0.0444081, 0.0611694, 0.0952527, 0.164751, 0.306417, 0.595365, 1.18511, 2.38789", \
+          "0.0362025, 0.04444, 0.0611632, 0.095232, 0.164758, 0.306378, 0.595382, 1.18507, 2.38794", \
+          "0.0372403, 0.0449981, 0.0612851, 0.0952291, 0.164709, 0.306418, 0.595411, 1.18509, 2.38753", \
+          "0.0437624, 0.051443, 0.0664307, 0.0980746, 0.164993, 0.306414, 0.595439, 1.18512, 2.38761", \
+          "0.0529928, 0.0616553, 0.078609, 0.111304, 0.174111, 0.308588, 0.595404, 1.18498, 2.3879", \
+          "0.0727172, 0.0816998, 0.0991331, 0.133939, 0.201205, 0.329345, 0.601333, 1.18506, 2.38801", \
+          "0.109229, 0.119859, 0.140015, 0.17696, 0.246923, 0.383977, 0.644902, 1.19795, 2.38754", \
+          "0.135769, 0.147748, 0.169908, 0.210389, 0.28303, 0.423434, 0.692544, 1.22864, 2.38995", \
+          "0.168675, 0.182276, 0.207707, 0.252989, 0.332258, 0.475675, 0.754478, 1.28687, 2.41308", \
+          "0.20884, 0.224742, 0.25441, 0.306473, 0.395218, 0.547332, 0.833407, 1.38186, 2.47453", \
+          "0.259186, 0.277649, 0.311951, 0.37242, 0.474145, 0.642714, 0.9373, 1.50625, 2.59094" \
           );
         }
       }
@@ -273,72 +273,72 @@ library (opal_ring_sg13g2_nand3_1_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.026325, 0.0295555, 0.0359506, 0.0485867, 0.0736558, 0.123937, 0.225675, 0.4325, 0.853905", \
-          "0.0289756, 0.0322187, 0.0386338, 0.0512761, 0.0763647, 0.12665, 0.22842, 0.435269, 0.856671", \
-          "0.0344722, 0.0377116, 0.044138, 0.0568123, 0.0819339, 0.132235, 0.234038, 0.440869, 0.862314", \
-          "0.0450035, 0.0486926, 0.0554056, 0.0680373, 0.0932086, 0.143554, 0.245385, 0.452261, 0.873716", \
-          "0.0589323, 0.0638273, 0.0729471, 0.0890194, 0.115842, 0.166312, 0.268166, 0.475065, 0.896526", \
-          "0.0786374, 0.0847951, 0.0962352, 0.117181, 0.153262, 0.211556, 0.313728, 0.520641, 0.942102", \
-          "0.105497, 0.113941, 0.129531, 0.15674, 0.202707, 0.280297, 0.403496, 0.611723, 1.03317", \
-          "0.138725, 0.150586, 0.172327, 0.210413, 0.273113, 0.372543, 0.535046, 0.790258, 1.21505", \
-          "0.15738, 0.171345, 0.197061, 0.242103, 0.316425, 0.433138, 0.616293, 0.91106, 1.36538", \
-          "0.177122, 0.193389, 0.223628, 0.276912, 0.364971, 0.503237, 0.713558, 1.04871, 1.57135", \
-          "0.197241, 0.216284, 0.251797, 0.314294, 0.418471, 0.582468, 0.830309, 1.2088, 1.81198", \
-          "0.216793, 0.239058, 0.280574, 0.35402, 0.476621, 0.670642, 0.964676, 1.40104, 2.08636" \
+          "0.0263196, 0.0295517, 0.0359435, 0.0485665, 0.0736332, 0.123918, 0.225679, 0.432509, 0.853999", \
+          "0.0289732, 0.0322181, 0.0386247, 0.0512685, 0.0763381, 0.126633, 0.228404, 0.435229, 0.856719", \
+          "0.0344696, 0.0377084, 0.0441305, 0.0568003, 0.0819197, 0.132246, 0.233982, 0.440879, 0.862317", \
+          "0.0450021, 0.0486879, 0.055399, 0.0680353, 0.0932063, 0.143569, 0.245339, 0.452237, 0.873703", \
+          "0.0589378, 0.0638381, 0.0729528, 0.0890187, 0.115825, 0.166308, 0.268132, 0.475044, 0.896468", \
+          "0.0786437, 0.0847959, 0.0962528, 0.117184, 0.15327, 0.211554, 0.313704, 0.520606, 0.942093", \
+          "0.105491, 0.113922, 0.129524, 0.156749, 0.202698, 0.280281, 0.403487, 0.611717, 1.03311", \
+          "0.138723, 0.150574, 0.172315, 0.210409, 0.273113, 0.372557, 0.53503, 0.790271, 1.21502", \
+          "0.157461, 0.171312, 0.197073, 0.242088, 0.316419, 0.433185, 0.616273, 0.911059, 1.36528", \
+          "0.177165, 0.193427, 0.223691, 0.276916, 0.364981, 0.503234, 0.713577, 1.0487, 1.57133", \
+          "0.197176, 0.21636, 0.251809, 0.314323, 0.418487, 0.58246, 0.830352, 1.20878, 1.81202", \
+          "0.216778, 0.239057, 0.280544, 0.354027, 0.476522, 0.670626, 0.964659, 1.40106, 2.08634" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.054922, 0.0612706, 0.0740716, 0.09996, 0.152513, 0.259503, 0.477649, 0.922585, 1.83015", \
-          "0.0573149, 0.0637487, 0.0766707, 0.102687, 0.155343, 0.262417, 0.480602, 0.925557, 1.83316", \
-          "0.0616809, 0.0681961, 0.0812547, 0.107452, 0.160289, 0.267474, 0.485742, 0.930744, 1.83838", \
-          "0.0695492, 0.0760819, 0.0892195, 0.115588, 0.168648, 0.276048, 0.494447, 0.939528, 1.84724", \
-          "0.0823658, 0.0895144, 0.103528, 0.130224, 0.183479, 0.291143, 0.509756, 0.954963, 1.86276", \
-          "0.10113, 0.109072, 0.124651, 0.154613, 0.211154, 0.319236, 0.538256, 0.98374, 1.89171", \
-          "0.128588, 0.138429, 0.156949, 0.191054, 0.254504, 0.372139, 0.593012, 1.0391, 1.94741", \
-          "0.16308, 0.176988, 0.202344, 0.246536, 0.322087, 0.454803, 0.697245, 1.14819, 2.05736", \
-          "0.182536, 0.199411, 0.229808, 0.281986, 0.368333, 0.512696, 0.769858, 1.23824, 2.14793", \
-          "0.204413, 0.224676, 0.261174, 0.323141, 0.423791, 0.585847, 0.860266, 1.35636, 2.27573", \
-          "0.231359, 0.255265, 0.298248, 0.371542, 0.489619, 0.675366, 0.975565, 1.50131, 2.45627", \
-          "0.266179, 0.293925, 0.344051, 0.429536, 0.567922, 0.783439, 1.12059, 1.6822, 2.6932" \
+          "0.0549187, 0.061265, 0.0740691, 0.0999585, 0.152511, 0.259513, 0.477654, 0.922574, 1.83021", \
+          "0.0573156, 0.0637422, 0.0766641, 0.102686, 0.155348, 0.262416, 0.4806, 0.925555, 1.83315", \
+          "0.061679, 0.0681961, 0.0812577, 0.107447, 0.160288, 0.267487, 0.485746, 0.930745, 1.83834", \
+          "0.0695609, 0.0760949, 0.0892328, 0.115599, 0.168659, 0.276063, 0.494461, 0.93954, 1.84725", \
+          "0.0823678, 0.0895161, 0.103528, 0.130226, 0.183486, 0.291153, 0.509763, 0.954999, 1.8628", \
+          "0.101131, 0.109072, 0.124653, 0.154615, 0.211156, 0.319242, 0.538247, 0.98374, 1.89165", \
+          "0.12859, 0.138431, 0.156951, 0.191051, 0.254503, 0.372135, 0.593013, 1.03909, 1.94736", \
+          "0.163078, 0.17699, 0.202346, 0.246538, 0.322081, 0.4548, 0.697266, 1.14821, 2.05739", \
+          "0.182536, 0.199409, 0.229811, 0.281989, 0.368334, 0.512696, 0.769869, 1.23823, 2.1479", \
+          "0.204413, 0.224684, 0.261178, 0.323141, 0.423792, 0.585843, 0.860279, 1.35633, 2.27576", \
+          "0.231358, 0.255266, 0.298245, 0.371541, 0.48962, 0.675365, 0.975573, 1.50136, 2.45629", \
+          "0.26618, 0.293925, 0.34405, 0.429536, 0.567922, 0.78343, 1.12059, 1.68221, 2.69314" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0254681, 0.0296885, 0.0382628, 0.0557187, 0.0912266, 0.163503, 0.310692, 0.610789, 1.22307", \
-          "0.0254126, 0.0296285, 0.0382706, 0.055752, 0.0912112, 0.163505, 0.310763, 0.611017, 1.22308", \
-          "0.0256926, 0.0297486, 0.0381718, 0.0557312, 0.0912136, 0.163466, 0.310762, 0.610611, 1.22312", \
-          "0.0303439, 0.0339106, 0.041353, 0.0572304, 0.0912929, 0.163433, 0.310724, 0.610702, 1.22318", \
-          "0.0396177, 0.0441236, 0.0524609, 0.0671461, 0.0975106, 0.164645, 0.310803, 0.610597, 1.22259", \
-          "0.0530477, 0.0583344, 0.0686103, 0.0875932, 0.120325, 0.180259, 0.314413, 0.61056, 1.22302", \
-          "0.0770763, 0.0835137, 0.0954276, 0.117073, 0.157346, 0.226988, 0.34904, 0.619514, 1.22261", \
-          "0.115099, 0.124235, 0.140482, 0.168351, 0.214628, 0.297737, 0.44207, 0.690648, 1.24141", \
-          "0.141079, 0.152096, 0.17173, 0.204772, 0.258176, 0.346532, 0.5053, 0.768343, 1.28953", \
-          "0.173172, 0.186496, 0.210072, 0.249834, 0.312995, 0.411655, 0.58125, 0.877072, 1.38447", \
-          "0.213166, 0.229116, 0.257564, 0.30535, 0.380915, 0.495835, 0.678269, 1.00271, 1.53878", \
-          "0.263435, 0.282488, 0.316715, 0.37419, 0.464887, 0.601758, 0.808042, 1.15359, 1.75557" \
+          "0.025442, 0.0296714, 0.0382502, 0.0556928, 0.0911149, 0.163389, 0.310558, 0.61051, 1.22334", \
+          "0.0253841, 0.0296189, 0.0382294, 0.0556579, 0.0911442, 0.163377, 0.310768, 0.610917, 1.22329", \
+          "0.0256566, 0.0297085, 0.0381257, 0.055677, 0.0911349, 0.16349, 0.31068, 0.61096, 1.22318", \
+          "0.0303107, 0.0338719, 0.041291, 0.0571521, 0.0912417, 0.163401, 0.310736, 0.610466, 1.22322", \
+          "0.039646, 0.0441083, 0.0524117, 0.0671144, 0.0975251, 0.164673, 0.310773, 0.610926, 1.22271", \
+          "0.0530533, 0.058352, 0.0686132, 0.0875333, 0.120245, 0.180344, 0.314388, 0.610658, 1.22324", \
+          "0.0770734, 0.0835025, 0.095435, 0.11707, 0.157306, 0.226792, 0.348751, 0.619702, 1.22316", \
+          "0.115129, 0.124234, 0.140532, 0.168318, 0.214533, 0.297763, 0.441958, 0.690929, 1.24085", \
+          "0.141053, 0.152012, 0.171731, 0.20476, 0.258189, 0.346548, 0.505219, 0.768408, 1.28891", \
+          "0.173127, 0.186434, 0.210007, 0.249809, 0.312928, 0.411579, 0.581191, 0.876989, 1.38372", \
+          "0.213232, 0.229032, 0.257485, 0.305312, 0.380943, 0.495782, 0.678228, 1.00211, 1.53893", \
+          "0.263312, 0.282333, 0.316664, 0.374108, 0.464832, 0.601742, 0.807758, 1.15394, 1.75615" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0361715, 0.0444207, 0.0611457, 0.0952679, 0.164735, 0.306374, 0.595485, 1.18499, 2.38794", \
-          "0.0361926, 0.0444334, 0.0611671, 0.0952695, 0.164753, 0.306392, 0.595445, 1.18508, 2.38788", \
-          "0.0362087, 0.0444378, 0.0611727, 0.0952723, 0.164709, 0.306414, 0.595488, 1.18509, 2.38791", \
-          "0.0364688, 0.0445188, 0.0611839, 0.0952376, 0.164754, 0.30636, 0.595343, 1.18503, 2.38776", \
-          "0.0407439, 0.0484218, 0.0641359, 0.0968629, 0.164801, 0.30647, 0.595502, 1.18496, 2.38796", \
-          "0.0467633, 0.0553472, 0.0724302, 0.105825, 0.171001, 0.308013, 0.595523, 1.18507, 2.38756", \
-          "0.0607724, 0.0694662, 0.0868286, 0.12166, 0.190248, 0.323166, 0.600443, 1.18503, 2.38771", \
-          "0.0919847, 0.10167, 0.120261, 0.155641, 0.224466, 0.362945, 0.633221, 1.1966, 2.38771", \
-          "0.117799, 0.128236, 0.148037, 0.185002, 0.254395, 0.392824, 0.668645, 1.22052, 2.39058", \
-          "0.153116, 0.164316, 0.185684, 0.22496, 0.297236, 0.43515, 0.714663, 1.2643, 2.41169", \
-          "0.197819, 0.210456, 0.234405, 0.277908, 0.355125, 0.496946, 0.775605, 1.33588, 2.46005", \
-          "0.252014, 0.266788, 0.294598, 0.344754, 0.43095, 0.581788, 0.86163, 1.42884, 2.54771" \
+          "0.0362096, 0.044419, 0.0611706, 0.0952501, 0.164739, 0.306456, 0.595404, 1.18511, 2.38778", \
+          "0.0361831, 0.0444175, 0.0611745, 0.095265, 0.164713, 0.306458, 0.59539, 1.18508, 2.38792", \
+          "0.036214, 0.0443933, 0.061135, 0.0952471, 0.164737, 0.30646, 0.595469, 1.18501, 2.38795", \
+          "0.0364636, 0.0445455, 0.0611929, 0.0952435, 0.164766, 0.306424, 0.595355, 1.18504, 2.38763", \
+          "0.0407221, 0.0484398, 0.0641362, 0.0968359, 0.164846, 0.306407, 0.595481, 1.18511, 2.38754", \
+          "0.0467568, 0.0553326, 0.07244, 0.105811, 0.171051, 0.308006, 0.595348, 1.18494, 2.38787", \
+          "0.0607112, 0.069452, 0.0868336, 0.121655, 0.190249, 0.323089, 0.600414, 1.18518, 2.38796", \
+          "0.0919614, 0.101654, 0.120238, 0.155643, 0.224365, 0.362966, 0.633243, 1.19665, 2.38808", \
+          "0.117783, 0.128254, 0.148031, 0.184963, 0.254388, 0.392846, 0.668546, 1.22057, 2.39126", \
+          "0.153059, 0.164277, 0.185648, 0.224927, 0.297134, 0.435119, 0.714646, 1.26433, 2.41153", \
+          "0.197843, 0.210416, 0.234531, 0.277758, 0.355124, 0.49677, 0.77563, 1.33596, 2.46011", \
+          "0.251979, 0.266692, 0.294455, 0.344718, 0.431115, 0.581769, 0.861554, 1.42895, 2.54806" \
           );
         }
       }

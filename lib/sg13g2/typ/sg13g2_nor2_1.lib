@@ -80,9 +80,9 @@ library (opal_ring_sg13g2_nor2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00297553;
-      rise_capacitance : 0.00297553;
-      fall_capacitance : 0.00291038;
+      capacitance : 0.00297625;
+      rise_capacitance : 0.00297625;
+      fall_capacitance : 0.00290988;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -90,9 +90,9 @@ library (opal_ring_sg13g2_nor2_1_typ) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00319772;
-      rise_capacitance : 0.00319772;
-      fall_capacitance : 0.00254523;
+      capacitance : 0.00319808;
+      rise_capacitance : 0.00319808;
+      fall_capacitance : 0.00254491;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -109,72 +109,72 @@ library (opal_ring_sg13g2_nor2_1_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0382348, 0.0444668, 0.0569452, 0.0820908, 0.132982, 0.236467, 0.447306, 0.87722, 1.75414", \
-          "0.0405202, 0.0468173, 0.0594188, 0.0847005, 0.135709, 0.239256, 0.450175, 0.880092, 1.757", \
-          "0.0449074, 0.0512176, 0.0639111, 0.089333, 0.140518, 0.244228, 0.45524, 0.885223, 1.76218", \
-          "0.0527377, 0.0592808, 0.0719829, 0.0974711, 0.148815, 0.252728, 0.463855, 0.893981, 1.771", \
-          "0.062925, 0.070701, 0.0854834, 0.112809, 0.164311, 0.268452, 0.47983, 0.910059, 1.78726", \
-          "0.0776999, 0.0870237, 0.104116, 0.135829, 0.193412, 0.29875, 0.510522, 0.941126, 1.8184", \
-          "0.0961127, 0.108691, 0.131062, 0.169462, 0.236234, 0.355502, 0.570784, 1.00206, 1.87983", \
-          "0.117944, 0.135275, 0.165816, 0.216986, 0.300169, 0.438945, 0.68358, 1.12267, 2.00151", \
-          "0.131249, 0.151359, 0.186872, 0.246257, 0.341894, 0.495535, 0.758676, 1.2219, 2.10191", \
-          "0.146625, 0.169964, 0.211097, 0.280017, 0.390497, 0.564734, 0.849545, 1.34852, 2.24306", \
-          "0.163975, 0.190966, 0.23875, 0.318637, 0.446649, 0.646719, 0.96264, 1.499, 2.44145", \
-          "0.182873, 0.214077, 0.269496, 0.362448, 0.511065, 0.74231, 1.10067, 1.6813, 2.6962" \
+          "0.0382302, 0.0444648, 0.0569548, 0.0820893, 0.132983, 0.236467, 0.447332, 0.877264, 1.75414", \
+          "0.0405063, 0.0468165, 0.0594212, 0.0846974, 0.13569, 0.239274, 0.450168, 0.880149, 1.75703", \
+          "0.0449083, 0.0512367, 0.0639219, 0.0893341, 0.140515, 0.244222, 0.455242, 0.885264, 1.76218", \
+          "0.05273, 0.0592835, 0.0719813, 0.0974692, 0.14882, 0.252715, 0.463873, 0.893949, 1.77102", \
+          "0.0629316, 0.0707029, 0.0854867, 0.11281, 0.164315, 0.268453, 0.479811, 0.910063, 1.78728", \
+          "0.077702, 0.0870251, 0.104116, 0.135836, 0.193412, 0.298741, 0.510525, 0.941091, 1.8184", \
+          "0.0961143, 0.108692, 0.131064, 0.169483, 0.236232, 0.355513, 0.570809, 1.00203, 1.87981", \
+          "0.117945, 0.135276, 0.165815, 0.216976, 0.300182, 0.438968, 0.683585, 1.12269, 2.00165", \
+          "0.131249, 0.151359, 0.186873, 0.246258, 0.341889, 0.49555, 0.758679, 1.2219, 2.10187", \
+          "0.146625, 0.169964, 0.211097, 0.280017, 0.390496, 0.564754, 0.849583, 1.3485, 2.24297", \
+          "0.163975, 0.190966, 0.23875, 0.318637, 0.446649, 0.646713, 0.962698, 1.49901, 2.44148", \
+          "0.182875, 0.214082, 0.269481, 0.362448, 0.511065, 0.742308, 1.10069, 1.6814, 2.69621" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0183488, 0.0209208, 0.0259716, 0.035909, 0.0556937, 0.0955301, 0.176335, 0.340811, 0.676112", \
-          "0.0211279, 0.0237122, 0.028784, 0.0387465, 0.0585479, 0.0983918, 0.179204, 0.343689, 0.678974", \
-          "0.0269482, 0.0295052, 0.0345653, 0.0445612, 0.0643929, 0.104252, 0.185085, 0.349584, 0.684869", \
-          "0.0356869, 0.0392485, 0.0456009, 0.0563566, 0.076226, 0.116111, 0.196964, 0.36147, 0.696816", \
-          "0.0476829, 0.0523037, 0.0608046, 0.0755452, 0.0996226, 0.139959, 0.220786, 0.385299, 0.720599", \
-          "0.0655048, 0.0716464, 0.0826574, 0.101641, 0.133986, 0.185719, 0.268556, 0.432945, 0.768243", \
-          "0.0896762, 0.0984429, 0.113975, 0.14016, 0.182079, 0.250547, 0.358709, 0.528455, 0.863452", \
-          "0.121095, 0.133506, 0.155787, 0.193252, 0.252598, 0.342943, 0.485057, 0.707725, 1.05424", \
-          "0.139885, 0.154538, 0.181072, 0.225815, 0.29697, 0.404479, 0.566286, 0.823149, 1.21227", \
-          "0.160775, 0.178195, 0.20951, 0.262872, 0.347941, 0.476808, 0.66638, 0.958088, 1.41246", \
-          "0.183922, 0.204391, 0.241513, 0.304703, 0.406221, 0.560582, 0.786552, 1.11946, 1.64334", \
-          "0.20943, 0.233471, 0.277041, 0.351772, 0.472254, 0.656639, 0.927526, 1.31841, 1.91325" \
+          "0.0183489, 0.0209195, 0.0259691, 0.0359088, 0.0556926, 0.0955255, 0.176333, 0.340812, 0.676122", \
+          "0.0211285, 0.0237124, 0.0287826, 0.0387473, 0.0585475, 0.098386, 0.179199, 0.343687, 0.678996", \
+          "0.0269495, 0.0295049, 0.0345656, 0.0445603, 0.0643956, 0.104261, 0.185087, 0.34959, 0.684908", \
+          "0.0356878, 0.0392466, 0.0456028, 0.0563555, 0.076225, 0.116121, 0.196964, 0.361458, 0.696796", \
+          "0.0476901, 0.0523106, 0.0607992, 0.0755499, 0.099624, 0.139955, 0.220786, 0.385303, 0.720612", \
+          "0.0655015, 0.0716454, 0.0826483, 0.101641, 0.134001, 0.185699, 0.268562, 0.432974, 0.768244", \
+          "0.0897104, 0.0984233, 0.113975, 0.14016, 0.182081, 0.250558, 0.358712, 0.528472, 0.863462", \
+          "0.121102, 0.133506, 0.155787, 0.193249, 0.252606, 0.34294, 0.485032, 0.707713, 1.05427", \
+          "0.139884, 0.154535, 0.181072, 0.225815, 0.296969, 0.404471, 0.566278, 0.823148, 1.21227", \
+          "0.160767, 0.178197, 0.209506, 0.262872, 0.347939, 0.476803, 0.666374, 0.958048, 1.41247", \
+          "0.183859, 0.204406, 0.241515, 0.3047, 0.406221, 0.560581, 0.786551, 1.11945, 1.64344", \
+          "0.209453, 0.233487, 0.277051, 0.351764, 0.472254, 0.656638, 0.927525, 1.31843, 1.91332" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0289322, 0.0373383, 0.0543417, 0.0890605, 0.159817, 0.304172, 0.59852, 1.19908, 2.42393", \
-          "0.028953, 0.0373385, 0.0543564, 0.0890558, 0.15981, 0.304124, 0.598597, 1.19906, 2.42448", \
-          "0.0289848, 0.0373595, 0.0543564, 0.0890452, 0.159782, 0.304173, 0.598517, 1.19891, 2.42412", \
-          "0.0314081, 0.0391538, 0.0552256, 0.0890839, 0.159803, 0.304172, 0.598503, 1.19914, 2.42403", \
-          "0.0373537, 0.0456648, 0.0614114, 0.0932374, 0.160871, 0.304152, 0.5986, 1.19909, 2.42425", \
-          "0.0468072, 0.0553417, 0.0725076, 0.106205, 0.170942, 0.307533, 0.598612, 1.1991, 2.42435", \
-          "0.0671013, 0.0759298, 0.093306, 0.127777, 0.196737, 0.329224, 0.606715, 1.19913, 2.42458", \
-          "0.102171, 0.112744, 0.132608, 0.169808, 0.24022, 0.380611, 0.65094, 1.21604, 2.42453", \
-          "0.126754, 0.138563, 0.160838, 0.201395, 0.275302, 0.417359, 0.696058, 1.24798, 2.42957", \
-          "0.156866, 0.170384, 0.195765, 0.241463, 0.3217, 0.467221, 0.753418, 1.30489, 2.45824", \
-          "0.194494, 0.209933, 0.239024, 0.291174, 0.380753, 0.535899, 0.82698, 1.3952, 2.52185", \
-          "0.242052, 0.259688, 0.293428, 0.353432, 0.454984, 0.625434, 0.925636, 1.50963, 2.63465" \
+          "0.0289484, 0.0373401, 0.0543291, 0.0890656, 0.159807, 0.304172, 0.598544, 1.19923, 2.42397", \
+          "0.0289944, 0.037347, 0.0543738, 0.0890709, 0.159842, 0.304138, 0.598597, 1.19915, 2.42451", \
+          "0.0290119, 0.0373657, 0.0543519, 0.0890356, 0.159817, 0.304163, 0.59854, 1.19911, 2.4241", \
+          "0.0314281, 0.0391387, 0.0552309, 0.0890688, 0.159824, 0.304137, 0.598432, 1.19905, 2.42395", \
+          "0.0373492, 0.0456761, 0.061408, 0.0932325, 0.160888, 0.304155, 0.59851, 1.19915, 2.42447", \
+          "0.0468239, 0.0553238, 0.0724743, 0.106195, 0.170954, 0.307598, 0.598611, 1.1991, 2.42435", \
+          "0.0671147, 0.0759369, 0.0933075, 0.127785, 0.196716, 0.329214, 0.606644, 1.19928, 2.42456", \
+          "0.102136, 0.112743, 0.13261, 0.169799, 0.240175, 0.380581, 0.650779, 1.21607, 2.42466", \
+          "0.126732, 0.138562, 0.160837, 0.201406, 0.275294, 0.417478, 0.696103, 1.24803, 2.4298", \
+          "0.156854, 0.170364, 0.195765, 0.241508, 0.321703, 0.467243, 0.753499, 1.30481, 2.45796", \
+          "0.194483, 0.209934, 0.238987, 0.291174, 0.380752, 0.535922, 0.82706, 1.39516, 2.52188", \
+          "0.242015, 0.259713, 0.293409, 0.353432, 0.454984, 0.625436, 0.925455, 1.5101, 2.63464" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0142147, 0.0173437, 0.0236836, 0.0366224, 0.0629041, 0.116489, 0.225716, 0.448396, 0.902906", \
-          "0.0141075, 0.0172885, 0.0236918, 0.0366198, 0.062873, 0.116474, 0.22572, 0.448489, 0.903237", \
-          "0.0155251, 0.0182831, 0.0241435, 0.0365848, 0.0628913, 0.116463, 0.225723, 0.448538, 0.903239", \
-          "0.020763, 0.0236816, 0.0288706, 0.0396616, 0.0636157, 0.116468, 0.22574, 0.448493, 0.903146", \
-          "0.0278279, 0.0316293, 0.0387814, 0.051076, 0.0722555, 0.119341, 0.225735, 0.448581, 0.903204", \
-          "0.040127, 0.0444886, 0.0527189, 0.0682174, 0.095176, 0.138806, 0.232962, 0.448409, 0.902826", \
-          "0.0614168, 0.0674104, 0.0778531, 0.0955116, 0.127591, 0.183792, 0.273668, 0.464294, 0.903214", \
-          "0.0953365, 0.104134, 0.119226, 0.143621, 0.182046, 0.247451, 0.362992, 0.546902, 0.934884", \
-          "0.118992, 0.129673, 0.148088, 0.177579, 0.222816, 0.293472, 0.419529, 0.628721, 0.993981", \
-          "0.148512, 0.161751, 0.184231, 0.220223, 0.274609, 0.356015, 0.489609, 0.725071, 1.09987", \
-          "0.186135, 0.202001, 0.229749, 0.273567, 0.339725, 0.436142, 0.581595, 0.83822, 1.26337", \
-          "0.233668, 0.253745, 0.287251, 0.340805, 0.421152, 0.537097, 0.7058, 0.977626, 1.4569" \
+          "0.0142043, 0.0173385, 0.0236845, 0.0366296, 0.0628613, 0.116425, 0.225711, 0.448568, 0.902738", \
+          "0.0140946, 0.0172809, 0.0236745, 0.0366321, 0.0628633, 0.116489, 0.225674, 0.448477, 0.903139", \
+          "0.0155291, 0.0182914, 0.024144, 0.0366292, 0.0628973, 0.11648, 0.225724, 0.44859, 0.903004", \
+          "0.0207551, 0.0236822, 0.0288468, 0.0396814, 0.0637098, 0.116465, 0.225743, 0.448516, 0.903024", \
+          "0.0278036, 0.0316177, 0.0387391, 0.0510801, 0.0722242, 0.119407, 0.22573, 0.448633, 0.902883", \
+          "0.0401264, 0.0444839, 0.0527095, 0.0682316, 0.0951561, 0.138739, 0.232862, 0.44866, 0.902926", \
+          "0.0614041, 0.0673933, 0.0778195, 0.0955303, 0.127621, 0.183726, 0.273738, 0.464465, 0.903225", \
+          "0.0953188, 0.104117, 0.11917, 0.1436, 0.182046, 0.247464, 0.362917, 0.546775, 0.935261", \
+          "0.118927, 0.129626, 0.148044, 0.177579, 0.222828, 0.293558, 0.419555, 0.628721, 0.994208", \
+          "0.148472, 0.161694, 0.184193, 0.220195, 0.274608, 0.356007, 0.489535, 0.724884, 1.09928", \
+          "0.186107, 0.201962, 0.229666, 0.273539, 0.339703, 0.436143, 0.581521, 0.838298, 1.26296", \
+          "0.233922, 0.253567, 0.287182, 0.340784, 0.421117, 0.537096, 0.705842, 0.978323, 1.45666" \
           );
         }
       }
@@ -186,72 +186,72 @@ library (opal_ring_sg13g2_nor2_1_typ) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0331225, 0.0396148, 0.0523453, 0.0776206, 0.128557, 0.232008, 0.442767, 0.872538, 1.74937", \
-          "0.034314, 0.0408749, 0.0537585, 0.07926, 0.130373, 0.233939, 0.444796, 0.874576, 1.75139", \
-          "0.0379404, 0.0444641, 0.0574, 0.083096, 0.13447, 0.238249, 0.449218, 0.879144, 1.75598", \
-          "0.045697, 0.0530591, 0.0659177, 0.0915831, 0.143157, 0.247169, 0.458346, 0.88841, 1.76531", \
-          "0.055522, 0.0645857, 0.0811956, 0.109838, 0.161295, 0.265482, 0.476884, 0.907076, 1.78413", \
-          "0.0700274, 0.0812302, 0.101262, 0.137143, 0.197998, 0.302794, 0.514242, 0.944635, 1.82183", \
-          "0.0889988, 0.103856, 0.130098, 0.174467, 0.249767, 0.376022, 0.589815, 1.02003, 1.89727", \
-          "0.113708, 0.133242, 0.167886, 0.226431, 0.321481, 0.477381, 0.736281, 1.17193, 2.0484", \
-          "0.128776, 0.151132, 0.190934, 0.258183, 0.367354, 0.54106, 0.830472, 1.29834, 2.17409", \
-          "0.145762, 0.171503, 0.21715, 0.294403, 0.419914, 0.618216, 0.937924, 1.46554, 2.35239", \
-          "0.165013, 0.194578, 0.24707, 0.335665, 0.479848, 0.707854, 1.06472, 1.65447, 2.6053", \
-          "0.186766, 0.22055, 0.28082, 0.382695, 0.548354, 0.810414, 1.21816, 1.86992, 2.94161" \
+          "0.0331276, 0.0396154, 0.0523283, 0.0776168, 0.128541, 0.231994, 0.442768, 0.872597, 1.74934", \
+          "0.0342888, 0.0408683, 0.0537593, 0.0792569, 0.130376, 0.233948, 0.444757, 0.874633, 1.75137", \
+          "0.0379212, 0.0444529, 0.057392, 0.0830881, 0.134469, 0.238243, 0.449208, 0.879112, 1.75593", \
+          "0.0456869, 0.0530516, 0.0659024, 0.0915903, 0.14315, 0.247182, 0.458356, 0.888366, 1.76528", \
+          "0.0555268, 0.0645918, 0.0811975, 0.10984, 0.161299, 0.265472, 0.47687, 0.907068, 1.78413", \
+          "0.0700356, 0.0812391, 0.10127, 0.137152, 0.198006, 0.302804, 0.514257, 0.944651, 1.82179", \
+          "0.089001, 0.103863, 0.130108, 0.174483, 0.249786, 0.376065, 0.589863, 1.0201, 1.89719", \
+          "0.113715, 0.133244, 0.16789, 0.22644, 0.321508, 0.477425, 0.736329, 1.17192, 2.04855", \
+          "0.12877, 0.151139, 0.190934, 0.258184, 0.367366, 0.541084, 0.830507, 1.29835, 2.17419", \
+          "0.145784, 0.171536, 0.217139, 0.294399, 0.41992, 0.618234, 0.937971, 1.4656, 2.35262", \
+          "0.165042, 0.194573, 0.24704, 0.335665, 0.479836, 0.70786, 1.06475, 1.65456, 2.60546", \
+          "0.186823, 0.220614, 0.280823, 0.382766, 0.548333, 0.810417, 1.21817, 1.87001, 2.94167" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.0152465, 0.0177324, 0.0225918, 0.0322474, 0.0517278, 0.0912615, 0.171899, 0.336292, 0.671359", \
-          "0.0180155, 0.0205557, 0.0254919, 0.03524, 0.0547816, 0.0943406, 0.174972, 0.339413, 0.674491", \
-          "0.0231912, 0.0261927, 0.0312751, 0.0410994, 0.0607284, 0.100401, 0.181075, 0.345505, 0.680762", \
-          "0.0298644, 0.0339631, 0.0411201, 0.0527891, 0.0725369, 0.112288, 0.192979, 0.357404, 0.69282", \
-          "0.0395405, 0.0447979, 0.0540887, 0.0700131, 0.0953818, 0.136061, 0.216836, 0.38137, 0.716652", \
-          "0.0529223, 0.060363, 0.0730951, 0.0937396, 0.127624, 0.180947, 0.264504, 0.429012, 0.764257", \
-          "0.070104, 0.0808589, 0.0991937, 0.128489, 0.173254, 0.243566, 0.353607, 0.524409, 0.859626", \
-          "0.0911076, 0.10648, 0.132875, 0.175113, 0.239116, 0.333272, 0.477622, 0.702464, 1.05024", \
-          "0.10276, 0.121101, 0.152559, 0.203222, 0.28016, 0.392582, 0.557585, 0.816704, 1.20797", \
-          "0.114925, 0.136594, 0.174071, 0.234522, 0.326881, 0.461925, 0.656064, 0.950352, 1.40685", \
-          "0.127142, 0.152659, 0.197042, 0.269045, 0.379562, 0.541824, 0.773884, 1.11035, 1.63666", \
-          "0.138547, 0.168678, 0.220797, 0.306245, 0.437985, 0.632648, 0.911385, 1.30759, 1.90526" \
+          "0.015247, 0.0177357, 0.0225901, 0.0322482, 0.0517011, 0.0912264, 0.171779, 0.336119, 0.671275", \
+          "0.0180184, 0.0205564, 0.0254991, 0.0352406, 0.0547572, 0.0943227, 0.174901, 0.339232, 0.674436", \
+          "0.0231893, 0.0261908, 0.0312743, 0.0411045, 0.06072, 0.100342, 0.18096, 0.345306, 0.680526", \
+          "0.0298631, 0.0339648, 0.0411137, 0.0527843, 0.0725366, 0.112246, 0.192926, 0.35731, 0.692546", \
+          "0.0395412, 0.0447973, 0.0540896, 0.0700097, 0.0953873, 0.136039, 0.216761, 0.38117, 0.716387", \
+          "0.0529224, 0.0603605, 0.0730988, 0.0937394, 0.127625, 0.180978, 0.264441, 0.428805, 0.764035", \
+          "0.070104, 0.0808589, 0.0991937, 0.128488, 0.173254, 0.243578, 0.353661, 0.524233, 0.859226", \
+          "0.0911069, 0.10648, 0.132875, 0.175112, 0.239116, 0.33331, 0.477642, 0.70246, 1.0499", \
+          "0.10276, 0.121101, 0.152559, 0.203222, 0.280159, 0.392582, 0.557571, 0.816803, 1.20782", \
+          "0.114924, 0.136593, 0.174071, 0.234522, 0.326881, 0.461931, 0.65613, 0.950432, 1.40708", \
+          "0.127141, 0.152658, 0.197012, 0.269043, 0.379562, 0.541834, 0.773884, 1.11044, 1.63693", \
+          "0.138653, 0.168685, 0.220797, 0.30627, 0.437985, 0.632648, 0.911446, 1.30777, 1.90555" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.028982, 0.0373332, 0.0543675, 0.0890707, 0.159823, 0.304168, 0.598593, 1.19891, 2.42435", \
-          "0.0289173, 0.0373211, 0.0543749, 0.0890427, 0.15984, 0.304143, 0.598455, 1.19899, 2.42451", \
-          "0.0291201, 0.0373064, 0.0543442, 0.0890296, 0.159784, 0.304168, 0.598534, 1.19919, 2.42441", \
-          "0.0343331, 0.0412666, 0.0563259, 0.0891426, 0.159831, 0.304074, 0.598436, 1.19911, 2.42421", \
-          "0.042503, 0.0512371, 0.0668269, 0.0963146, 0.161392, 0.30418, 0.598594, 1.19918, 2.42451", \
-          "0.0550387, 0.0644687, 0.082858, 0.116958, 0.177722, 0.30883, 0.598436, 1.19912, 2.42449", \
-          "0.0761888, 0.0877236, 0.108462, 0.1468, 0.217574, 0.342911, 0.608991, 1.19929, 2.42457", \
-          "0.108534, 0.123598, 0.150273, 0.196153, 0.275857, 0.421418, 0.677989, 1.22038, 2.42448", \
-          "0.131536, 0.148448, 0.179006, 0.231054, 0.31773, 0.472775, 0.747382, 1.26905, 2.42831", \
-          "0.160557, 0.180186, 0.214815, 0.274112, 0.371916, 0.536431, 0.834221, 1.3576, 2.4657", \
-          "0.198702, 0.220841, 0.260617, 0.32802, 0.439183, 0.619759, 0.936687, 1.49593, 2.56155", \
-          "0.248159, 0.273694, 0.318769, 0.396135, 0.522618, 0.726399, 1.06366, 1.67049, 2.73769" \
+          "0.0289458, 0.0373148, 0.0543364, 0.0890733, 0.159838, 0.304104, 0.598592, 1.19923, 2.42399", \
+          "0.0289643, 0.0373282, 0.0543435, 0.0890686, 0.15981, 0.304163, 0.598559, 1.19906, 2.42449", \
+          "0.0290825, 0.037297, 0.0543701, 0.0890648, 0.159768, 0.304113, 0.598596, 1.19898, 2.42393", \
+          "0.0343056, 0.0412237, 0.056316, 0.089078, 0.159787, 0.304143, 0.598547, 1.19915, 2.42405", \
+          "0.0424967, 0.0511913, 0.0668268, 0.0963016, 0.161393, 0.304087, 0.598559, 1.19919, 2.42449", \
+          "0.0549817, 0.0644583, 0.0828704, 0.117016, 0.177683, 0.308811, 0.59863, 1.19903, 2.4243", \
+          "0.0761938, 0.0877024, 0.108448, 0.146728, 0.217606, 0.342814, 0.608975, 1.19914, 2.42431", \
+          "0.10853, 0.123575, 0.150248, 0.196141, 0.275778, 0.421455, 0.677754, 1.22031, 2.42419", \
+          "0.131473, 0.148431, 0.179002, 0.231052, 0.317736, 0.472698, 0.747526, 1.26906, 2.4282", \
+          "0.160668, 0.180177, 0.214774, 0.274116, 0.371915, 0.53651, 0.834216, 1.35752, 2.466", \
+          "0.198431, 0.220669, 0.260511, 0.328009, 0.439195, 0.619745, 0.936726, 1.4958, 2.5615", \
+          "0.247849, 0.273372, 0.31845, 0.395978, 0.522626, 0.726396, 1.06391, 1.67026, 2.73742" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00997696, 0.0199079, 0.0397241, 0.0792652, 0.158165, 0.315602, 0.629749, 0.889573, 1.2566, 1.77505, 2.5074");
           index_2 ("0.001, 0.00204005, 0.00416179, 0.00849025, 0.0173205, 0.0353346, 0.0720843, 0.147055, 0.3");
           values ( \
-          "0.00990341, 0.0130084, 0.019323, 0.0321795, 0.058529, 0.112231, 0.221575, 0.444814, 0.900471", \
-          "0.00991998, 0.0129982, 0.0193303, 0.0321901, 0.0584839, 0.112187, 0.221611, 0.444832, 0.90047", \
-          "0.0123212, 0.0147407, 0.02017, 0.0322902, 0.0585443, 0.112062, 0.221588, 0.444488, 0.900254", \
-          "0.0168466, 0.0200786, 0.0257465, 0.035978, 0.0594805, 0.112213, 0.221718, 0.444982, 0.90037", \
-          "0.0235027, 0.0273298, 0.0345914, 0.0474881, 0.0687296, 0.115284, 0.221434, 0.444568, 0.900299", \
-          "0.0360565, 0.0404951, 0.0485922, 0.063943, 0.0913162, 0.135235, 0.229441, 0.444611, 0.900431", \
-          "0.0565427, 0.062868, 0.0736881, 0.0916089, 0.12322, 0.179875, 0.27048, 0.460911, 0.899892", \
-          "0.0893809, 0.0986552, 0.114382, 0.139331, 0.178034, 0.243227, 0.359152, 0.54418, 0.93163", \
-          "0.112778, 0.124047, 0.143097, 0.173255, 0.21893, 0.289354, 0.415315, 0.625597, 0.991248", \
-          "0.142758, 0.156457, 0.179582, 0.21598, 0.270684, 0.352139, 0.485472, 0.721593, 1.09788", \
-          "0.181351, 0.198131, 0.226068, 0.270327, 0.33632, 0.432596, 0.577516, 0.834147, 1.26105", \
-          "0.231552, 0.251639, 0.285666, 0.33908, 0.419015, 0.53454, 0.702702, 0.974242, 1.45415" \
+          "0.00990111, 0.0129998, 0.0193292, 0.0322231, 0.0584239, 0.111911, 0.221053, 0.443734, 0.898034", \
+          "0.00991942, 0.0129937, 0.0193107, 0.0322118, 0.0584238, 0.111917, 0.221116, 0.443849, 0.898105", \
+          "0.0123199, 0.0147377, 0.0201601, 0.0322838, 0.0584393, 0.111888, 0.221041, 0.443655, 0.898184", \
+          "0.0168459, 0.020089, 0.0257376, 0.0359483, 0.0594281, 0.111936, 0.221067, 0.443665, 0.897952", \
+          "0.023505, 0.0273368, 0.0345932, 0.0474612, 0.0686052, 0.115141, 0.221085, 0.443845, 0.897803", \
+          "0.0360655, 0.0404926, 0.0485829, 0.0639327, 0.0911798, 0.135152, 0.228723, 0.443787, 0.898137", \
+          "0.0565409, 0.0628613, 0.0736939, 0.091608, 0.123118, 0.179727, 0.27002, 0.460144, 0.89824", \
+          "0.0893848, 0.0986453, 0.114353, 0.1393, 0.177997, 0.243045, 0.358723, 0.543133, 0.930565", \
+          "0.112757, 0.124033, 0.143101, 0.173203, 0.218875, 0.289342, 0.415042, 0.624789, 0.990052", \
+          "0.142704, 0.156417, 0.179561, 0.215988, 0.270675, 0.352042, 0.485074, 0.720578, 1.09539", \
+          "0.181288, 0.198063, 0.226018, 0.270205, 0.336231, 0.432375, 0.577394, 0.833403, 1.25911", \
+          "0.231466, 0.251558, 0.285536, 0.339014, 0.418917, 0.534359, 0.702429, 0.973423, 1.4519" \
           );
         }
       }

@@ -92,7 +92,7 @@ library (opal_ring_sky130_fd_sc_hd__inv_8_tt) {
       related_ground_pin : VGND;
       capacitance : 0.0177484;
       rise_capacitance : 0.0177484;
-      fall_capacitance : 0.0157553;
+      fall_capacitance : 0.015756;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -109,72 +109,72 @@ library (opal_ring_sky130_fd_sc_hd__inv_8_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.000783499, 0.00122774, 0.00192387, 0.0030147, 0.00472404, 0.00740256, 0.0115998, 0.0181769, 0.0284832, 0.0446331, 0.06994, 0.109596, 0.171737, 0.269111, 0.421697, 0.660798, 1.03547");
           values ( \
-          "0.0174106, 0.0177463, 0.0182685, 0.0190702, 0.0203041, 0.022197, 0.0250414, 0.0293539, 0.0358355, 0.0456539, 0.0608749, 0.0844335, 0.121169, 0.178352, 0.268398, 0.408919, 0.628878, 0.974743", \
-          "0.0195666, 0.0198883, 0.0203848, 0.0211515, 0.0223549, 0.0242026, 0.0270028, 0.0313209, 0.0378653, 0.0478556, 0.0631115, 0.0867373, 0.123596, 0.181003, 0.270965, 0.411613, 0.631433, 0.977392", \
-          "0.0243154, 0.0246138, 0.0250774, 0.0258001, 0.0269326, 0.0286969, 0.0314461, 0.0356553, 0.0422039, 0.0522174, 0.0675372, 0.0914124, 0.128281, 0.185642, 0.275753, 0.416646, 0.636018, 0.98124", \
-          "0.0306265, 0.031059, 0.0317264, 0.0327421, 0.0342798, 0.0365724, 0.0399095, 0.0446656, 0.0511051, 0.0610361, 0.0763632, 0.100307, 0.137353, 0.195043, 0.285134, 0.426, 0.646588, 0.990714", \
-          "0.0399685, 0.0404898, 0.0412982, 0.0425377, 0.0444287, 0.0472754, 0.0514867, 0.0575751, 0.0661568, 0.0779632, 0.0937904, 0.11769, 0.154691, 0.212234, 0.302404, 0.443213, 0.663614, 1.0087", \
-          "0.0545891, 0.0552634, 0.0562968, 0.0578831, 0.0602653, 0.0638132, 0.0688386, 0.076265, 0.0870155, 0.102119, 0.122823, 0.150517, 0.187975, 0.245802, 0.335937, 0.477079, 0.696982, 1.0434", \
-          "0.0760043, 0.0769375, 0.0783656, 0.0805397, 0.0837966, 0.0886114, 0.0955603, 0.105238, 0.118754, 0.137197, 0.163208, 0.198886, 0.246645, 0.309307, 0.399271, 0.540126, 0.760878, 1.10652", \
-          "0.107933, 0.109219, 0.111203, 0.114198, 0.118713, 0.125363, 0.134934, 0.148312, 0.166697, 0.191329, 0.224118, 0.268011, 0.328648, 0.410093, 0.517323, 0.660787, 0.881775, 1.22651", \
-          "0.130037, 0.13153, 0.133847, 0.137326, 0.142568, 0.150273, 0.161453, 0.177187, 0.198758, 0.227654, 0.265669, 0.315574, 0.382546, 0.474309, 0.596356, 0.756319, 0.977254, 1.3225", \
-          "0.158037, 0.159759, 0.162418, 0.166444, 0.172508, 0.181451, 0.194427, 0.212707, 0.238002, 0.271903, 0.316414, 0.374211, 0.449417, 0.551132, 0.689264, 0.871691, 1.10891, 1.45411", \
-          "0.193984, 0.195947, 0.199009, 0.203593, 0.210575, 0.220868, 0.235813, 0.257022, 0.286398, 0.326039, 0.378252, 0.445868, 0.532765, 0.645957, 0.799895, 1.00658, 1.27834, 1.63478", \
-          "0.240723, 0.24293, 0.246361, 0.251562, 0.259487, 0.271261, 0.288421, 0.31276, 0.346765, 0.392836, 0.453874, 0.533096, 0.634864, 0.764865, 0.934846, 1.16674, 1.4754, 1.87924" \
+          "0.01741, 0.0177462, 0.0182551, 0.0190675, 0.0203064, 0.0222052, 0.0250498, 0.0293571, 0.0358358, 0.0456717, 0.0608648, 0.0844257, 0.121113, 0.178494, 0.268195, 0.408886, 0.628808, 0.974803", \
+          "0.0195668, 0.0198793, 0.0203784, 0.0211494, 0.022356, 0.0241997, 0.0270089, 0.0313321, 0.0378714, 0.0478561, 0.0631452, 0.0868262, 0.123654, 0.181023, 0.270846, 0.411676, 0.631949, 0.977276", \
+          "0.0243169, 0.0246135, 0.0250787, 0.0258003, 0.0269301, 0.0286972, 0.0314472, 0.0356812, 0.0421851, 0.0522183, 0.0675399, 0.0914158, 0.128357, 0.185658, 0.275691, 0.416611, 0.637073, 0.982341", \
+          "0.0306255, 0.0310591, 0.0317234, 0.032741, 0.0342817, 0.0365715, 0.0399119, 0.0446729, 0.0511054, 0.0610402, 0.0763995, 0.100244, 0.137367, 0.195073, 0.285144, 0.426028, 0.646513, 0.991848", \
+          "0.0399696, 0.0404906, 0.0412948, 0.0425367, 0.0444282, 0.0472738, 0.0514831, 0.0575651, 0.066159, 0.0779623, 0.0937761, 0.117722, 0.154691, 0.212247, 0.302423, 0.443185, 0.663887, 1.00862", \
+          "0.0545897, 0.0552623, 0.0562971, 0.0578857, 0.0602667, 0.06381, 0.0688387, 0.0762652, 0.0870064, 0.102119, 0.122812, 0.150562, 0.187976, 0.245644, 0.336033, 0.47714, 0.696923, 1.04328", \
+          "0.0760043, 0.0769377, 0.0783665, 0.0805374, 0.0838004, 0.0886138, 0.0955638, 0.105238, 0.118754, 0.137197, 0.163209, 0.198885, 0.24661, 0.309309, 0.399133, 0.540126, 0.76132, 1.1067", \
+          "0.107929, 0.109216, 0.111203, 0.114198, 0.118711, 0.12536, 0.134934, 0.148313, 0.166698, 0.191332, 0.224118, 0.268016, 0.328654, 0.410154, 0.517484, 0.660629, 0.881775, 1.22682", \
+          "0.130033, 0.131527, 0.133846, 0.137322, 0.142569, 0.150274, 0.161452, 0.177187, 0.198758, 0.22766, 0.265672, 0.315573, 0.382559, 0.474282, 0.596393, 0.756055, 0.977552, 1.3225", \
+          "0.158035, 0.159758, 0.162419, 0.16644, 0.172505, 0.181451, 0.19443, 0.212706, 0.238002, 0.271901, 0.316414, 0.374217, 0.449418, 0.55122, 0.689207, 0.871513, 1.10898, 1.4554", \
+          "0.193985, 0.195946, 0.199007, 0.203566, 0.210548, 0.220841, 0.235802, 0.25702, 0.286397, 0.326039, 0.378252, 0.445868, 0.532776, 0.645957, 0.799888, 1.00658, 1.27835, 1.63479", \
+          "0.240725, 0.242933, 0.246362, 0.251564, 0.25947, 0.271183, 0.288402, 0.312778, 0.346786, 0.392836, 0.453877, 0.533096, 0.634864, 0.764863, 0.934889, 1.1669, 1.47568, 1.8795" \
           );
         }
         cell_fall (opal_delay_12x18) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.000783499, 0.00122774, 0.00192387, 0.0030147, 0.00472404, 0.00740256, 0.0115998, 0.0181769, 0.0284832, 0.0446331, 0.06994, 0.109596, 0.171737, 0.269111, 0.421697, 0.660798, 1.03547");
           values ( \
-          "0.00991665, 0.0100586, 0.0102669, 0.0105988, 0.0111055, 0.0118785, 0.0130557, 0.0148553, 0.017598, 0.0218262, 0.0283939, 0.0385944, 0.0545641, 0.0795624, 0.118693, 0.180099, 0.275949, 0.426678", \
-          "0.0117309, 0.0118883, 0.0121351, 0.0125064, 0.0130439, 0.0138244, 0.0150227, 0.0168451, 0.0196242, 0.0238832, 0.0304715, 0.0407124, 0.0567281, 0.0816901, 0.120822, 0.182156, 0.278022, 0.42896", \
-          "0.0137863, 0.0139876, 0.0142949, 0.0147682, 0.0154848, 0.016556, 0.0181257, 0.0203647, 0.0235142, 0.0278374, 0.0344407, 0.0447226, 0.0607325, 0.085741, 0.124892, 0.186211, 0.282291, 0.432983", \
-          "0.0165701, 0.0168147, 0.0171927, 0.0177775, 0.018637, 0.0199177, 0.0218307, 0.0246301, 0.0286387, 0.0342054, 0.0418815, 0.0523472, 0.0683651, 0.0934359, 0.13258, 0.193845, 0.289774, 0.440183", \
-          "0.0198075, 0.0201437, 0.0206647, 0.0214408, 0.0226045, 0.0243296, 0.0268347, 0.0303503, 0.0352601, 0.042104, 0.0517384, 0.0650002, 0.0828493, 0.107889, 0.147122, 0.208506, 0.304592, 0.455195", \
-          "0.0226131, 0.023087, 0.0238073, 0.024897, 0.0265306, 0.0289476, 0.0323855, 0.0372064, 0.0438416, 0.0527446, 0.0646445, 0.080811, 0.103334, 0.133703, 0.174604, 0.235833, 0.331718, 0.482084", \
-          "0.0231378, 0.0237998, 0.0248142, 0.026349, 0.0286569, 0.0320657, 0.036937, 0.0437203, 0.0529731, 0.0652724, 0.0813773, 0.102275, 0.129715, 0.167247, 0.218668, 0.287616, 0.383669, 0.534061", \
-          "0.0174532, 0.0183847, 0.0198328, 0.0220387, 0.0253217, 0.0301346, 0.0370083, 0.0466089, 0.0596308, 0.076987, 0.0994826, 0.128301, 0.164965, 0.212119, 0.27471, 0.360634, 0.477027, 0.632248", \
-          "0.0100879, 0.011197, 0.0129173, 0.0155122, 0.0193968, 0.025092, 0.0333142, 0.0447295, 0.0601929, 0.0807644, 0.107519, 0.141745, 0.184884, 0.239566, 0.310123, 0.404396, 0.534252, 0.707932", \
-          "-0.00215341, -0.000833472, 0.00118518, 0.0042684, 0.00882127, 0.0155864, 0.0252681, 0.0388177, 0.0572707, 0.0816646, 0.113392, 0.153924, 0.205176, 0.269489, 0.350792, 0.45581, 0.598347, 0.792991", \
-          "-0.0214333, -0.019907, -0.0174927, -0.0138808, -0.00843045, -0.000420963, 0.0109503, 0.0269609, 0.0488097, 0.0778284, 0.115431, 0.163553, 0.224381, 0.300321, 0.395531, 0.516101, 0.673348, 0.889131", \
-          "-0.0507885, -0.0489678, -0.0461662, -0.0418968, -0.0355313, -0.0261214, -0.0126197, 0.00629438, 0.0320137, 0.0664377, 0.111142, 0.168293, 0.240483, 0.330227, 0.442587, 0.583204, 0.761621, 0.998299" \
+          "0.00992152, 0.0100582, 0.0102653, 0.0105999, 0.0111023, 0.0118732, 0.013056, 0.014857, 0.0175958, 0.0218281, 0.0283937, 0.038592, 0.0545873, 0.0795168, 0.11864, 0.180111, 0.276237, 0.426793", \
+          "0.0117292, 0.0118898, 0.0121354, 0.0125075, 0.0130442, 0.0138238, 0.0150199, 0.016844, 0.0196269, 0.0238972, 0.0304818, 0.0406974, 0.0567021, 0.081662, 0.12078, 0.182264, 0.278381, 0.428899", \
+          "0.0137856, 0.0139865, 0.0142957, 0.0147689, 0.0154847, 0.0165535, 0.0181255, 0.0203671, 0.0235097, 0.0278364, 0.0344524, 0.0447288, 0.0607097, 0.0857701, 0.124843, 0.186132, 0.282272, 0.433085", \
+          "0.0165684, 0.0168139, 0.0171922, 0.0177773, 0.0186361, 0.0199173, 0.02183, 0.0246341, 0.0286329, 0.0342118, 0.0418712, 0.0523439, 0.0683782, 0.0934377, 0.132503, 0.193822, 0.289838, 0.440279", \
+          "0.0198067, 0.0201426, 0.0206623, 0.0214386, 0.0226036, 0.024329, 0.0268338, 0.0303532, 0.0352602, 0.0421024, 0.0517109, 0.0649768, 0.0827968, 0.107899, 0.147143, 0.208498, 0.304588, 0.455245", \
+          "0.0226095, 0.0230802, 0.0237993, 0.0248984, 0.0265281, 0.0289431, 0.0323848, 0.0372118, 0.04384, 0.0527474, 0.0646446, 0.0808405, 0.103341, 0.133745, 0.174595, 0.23585, 0.331805, 0.482231", \
+          "0.0231238, 0.0237927, 0.0248138, 0.0263483, 0.0286492, 0.0320633, 0.0369353, 0.0437169, 0.0529731, 0.065271, 0.0813767, 0.102275, 0.129716, 0.167249, 0.218672, 0.287652, 0.383809, 0.534428", \
+          "0.0174643, 0.0183949, 0.0198291, 0.0220277, 0.0253129, 0.0300981, 0.0369997, 0.046601, 0.0596218, 0.0769847, 0.0994623, 0.128311, 0.164956, 0.212119, 0.274681, 0.36072, 0.476901, 0.632255", \
+          "0.0100883, 0.0111954, 0.0129086, 0.0155143, 0.0193877, 0.0250912, 0.0332805, 0.0447235, 0.0601869, 0.0807585, 0.107521, 0.141745, 0.184884, 0.239571, 0.310073, 0.404416, 0.534207, 0.707993", \
+          "-0.00215453, -0.000842071, 0.00118052, 0.00424083, 0.00881956, 0.0155526, 0.0252441, 0.0388129, 0.0572639, 0.0816616, 0.11338, 0.153918, 0.205176, 0.269488, 0.350791, 0.455792, 0.59893, 0.793245", \
+          "-0.0214859, -0.019926, -0.0175537, -0.0139262, -0.00849904, -0.000505798, 0.010895, 0.0269321, 0.0488348, 0.0778171, 0.115473, 0.163542, 0.224391, 0.300319, 0.395531, 0.516107, 0.673365, 0.889293", \
+          "-0.0508467, -0.0490164, -0.0461984, -0.0419276, -0.0355597, -0.0261888, -0.0126953, 0.00623383, 0.0319726, 0.0664386, 0.111129, 0.168268, 0.240472, 0.33022, 0.442586, 0.583214, 0.761617, 0.998337" \
           );
         }
         rise_transition (opal_delay_12x18) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.000783499, 0.00122774, 0.00192387, 0.0030147, 0.00472404, 0.00740256, 0.0115998, 0.0181769, 0.0284832, 0.0446331, 0.06994, 0.109596, 0.171737, 0.269111, 0.421697, 0.660798, 1.03547");
           values ( \
-          "0.0117688, 0.012141, 0.0127265, 0.013642, 0.0150815, 0.0173362, 0.0208578, 0.0263709, 0.035024, 0.0485955, 0.069815, 0.103074, 0.155188, 0.236867, 0.364758, 0.565078, 0.879743, 1.3714", \
-          "0.0117643, 0.0121372, 0.0127253, 0.0136464, 0.0150734, 0.0173329, 0.0208581, 0.0263865, 0.0350356, 0.0485448, 0.0698233, 0.103097, 0.15521, 0.236907, 0.364792, 0.565312, 0.87976, 1.37175", \
-          "0.013293, 0.013586, 0.0140617, 0.0148214, 0.0160212, 0.0180002, 0.0211539, 0.0263866, 0.0350162, 0.0485762, 0.0698285, 0.103071, 0.155117, 0.236938, 0.364629, 0.565211, 0.879289, 1.37221", \
-          "0.0176056, 0.0179985, 0.0186022, 0.0195227, 0.0208757, 0.0225192, 0.025191, 0.0296347, 0.0370526, 0.0493812, 0.0698317, 0.103075, 0.155166, 0.236853, 0.364743, 0.56517, 0.87926, 1.37221", \
-          "0.0218387, 0.0222971, 0.0230346, 0.0241456, 0.0258465, 0.0284062, 0.0323167, 0.0379108, 0.0453792, 0.0561365, 0.0742888, 0.104741, 0.155202, 0.236884, 0.364926, 0.565131, 0.878848, 1.37226", \
-          "0.0294642, 0.0299546, 0.0307049, 0.0319171, 0.0338092, 0.0367193, 0.0411733, 0.0477545, 0.0575084, 0.0711579, 0.0896442, 0.116582, 0.162064, 0.238656, 0.364842, 0.565164, 0.879724, 1.37141", \
-          "0.0425059, 0.0431519, 0.0440958, 0.0455947, 0.0478608, 0.0512798, 0.0562806, 0.0633763, 0.0742436, 0.090472, 0.113783, 0.145916, 0.18904, 0.257474, 0.372784, 0.565537, 0.87924, 1.37129", \
-          "0.0616205, 0.0625224, 0.063879, 0.0659855, 0.0690549, 0.0736772, 0.0802778, 0.0895442, 0.102411, 0.12033, 0.14673, 0.185549, 0.239702, 0.312709, 0.416828, 0.591767, 0.885233, 1.37139", \
-          "0.0741385, 0.0752373, 0.0767973, 0.0792839, 0.0830211, 0.0884951, 0.0962603, 0.107196, 0.122043, 0.142254, 0.170093, 0.211038, 0.270233, 0.352707, 0.461551, 0.62759, 0.906148, 1.37481", \
-          "0.0896099, 0.0907665, 0.0926667, 0.0955016, 0.0998484, 0.106272, 0.11546, 0.128301, 0.145861, 0.169317, 0.200574, 0.24351, 0.306701, 0.39694, 0.520421, 0.686954, 0.950408, 1.39732", \
-          "0.108962, 0.110347, 0.11235, 0.115744, 0.12071, 0.127915, 0.138683, 0.153921, 0.174647, 0.202175, 0.238331, 0.286239, 0.352112, 0.449584, 0.586502, 0.771427, 1.02862, 1.45064", \
-          "0.133419, 0.134878, 0.137479, 0.141011, 0.146725, 0.15521, 0.167547, 0.184798, 0.209264, 0.241894, 0.284412, 0.339307, 0.41188, 0.513394, 0.662969, 0.8685, 1.14474, 1.55009" \
+          "0.011764, 0.0121407, 0.0127268, 0.0136439, 0.0150843, 0.0173363, 0.0208602, 0.0263566, 0.0350326, 0.0485865, 0.0698194, 0.103032, 0.155214, 0.23682, 0.364978, 0.565399, 0.879883, 1.37158", \
+          "0.0117643, 0.0121443, 0.0127277, 0.0136465, 0.0150673, 0.0173185, 0.0208588, 0.026371, 0.0350343, 0.0485417, 0.0697764, 0.103055, 0.155171, 0.236899, 0.364868, 0.565248, 0.879577, 1.37192", \
+          "0.0132932, 0.0135892, 0.0140686, 0.0148124, 0.016035, 0.0180008, 0.0211568, 0.0263766, 0.0350416, 0.0485746, 0.0698251, 0.103071, 0.155178, 0.236923, 0.364682, 0.565194, 0.879331, 1.37186", \
+          "0.0176068, 0.0179993, 0.0185882, 0.0194934, 0.0208869, 0.0225193, 0.0251849, 0.0296446, 0.037049, 0.0493693, 0.069823, 0.103097, 0.155167, 0.236808, 0.364763, 0.565246, 0.87936, 1.3718", \
+          "0.0218099, 0.0222866, 0.02303, 0.0241533, 0.0258625, 0.0284317, 0.0322757, 0.037896, 0.0453885, 0.0561407, 0.0742822, 0.104721, 0.155202, 0.23694, 0.364999, 0.565145, 0.879394, 1.37247", \
+          "0.0294708, 0.0299566, 0.0307038, 0.0319303, 0.0338104, 0.0367099, 0.041201, 0.0477988, 0.057455, 0.0711533, 0.0895939, 0.116728, 0.162066, 0.238717, 0.364832, 0.565289, 0.879837, 1.37153", \
+          "0.0425119, 0.0431523, 0.0440953, 0.0455941, 0.0478658, 0.051288, 0.0563032, 0.063376, 0.0742369, 0.0904403, 0.113783, 0.145917, 0.188983, 0.25748, 0.372652, 0.565537, 0.879504, 1.37176", \
+          "0.0616308, 0.0625108, 0.063879, 0.0659855, 0.0690536, 0.0736821, 0.0802842, 0.0895501, 0.1024, 0.12034, 0.14665, 0.18556, 0.239669, 0.312856, 0.417231, 0.590928, 0.88517, 1.37199", \
+          "0.0741428, 0.0752407, 0.0768099, 0.0792857, 0.0830241, 0.0884959, 0.0962604, 0.107205, 0.122048, 0.142251, 0.170101, 0.211025, 0.270245, 0.352496, 0.46178, 0.627198, 0.9056, 1.37481", \
+          "0.0896161, 0.0907659, 0.0926778, 0.0955121, 0.0998717, 0.106277, 0.115465, 0.128313, 0.145868, 0.169329, 0.200652, 0.243559, 0.306773, 0.397066, 0.520739, 0.686268, 0.9508, 1.39702", \
+          "0.108959, 0.110345, 0.112386, 0.115764, 0.120734, 0.127968, 0.138684, 0.153923, 0.174647, 0.202246, 0.238331, 0.28627, 0.352089, 0.449583, 0.586502, 0.771427, 1.02862, 1.45087", \
+          "0.133425, 0.134883, 0.137482, 0.141041, 0.146793, 0.155272, 0.167534, 0.184934, 0.209285, 0.241894, 0.284429, 0.339307, 0.411826, 0.513396, 0.663174, 0.868803, 1.14502, 1.5497" \
           );
         }
         fall_transition (opal_delay_12x18) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.000783499, 0.00122774, 0.00192387, 0.0030147, 0.00472404, 0.00740256, 0.0115998, 0.0181769, 0.0284832, 0.0446331, 0.06994, 0.109596, 0.171737, 0.269111, 0.421697, 0.660798, 1.03547");
           values ( \
-          "0.00467847, 0.00483063, 0.00505823, 0.00543141, 0.00600549, 0.00691014, 0.00832594, 0.0105365, 0.0140227, 0.0194816, 0.028027, 0.0414058, 0.0623754, 0.0952949, 0.146722, 0.227582, 0.354093, 0.552355", \
-          "0.00537198, 0.0054894, 0.00569113, 0.00599605, 0.00649698, 0.00728789, 0.00857946, 0.0106443, 0.0140295, 0.0194843, 0.0280295, 0.0413943, 0.0624103, 0.0952746, 0.14677, 0.227596, 0.354009, 0.552341", \
-          "0.00682346, 0.00699755, 0.00725936, 0.00767429, 0.00829477, 0.00922242, 0.0105912, 0.0124376, 0.0153958, 0.0202785, 0.0282918, 0.0414231, 0.0624023, 0.0952965, 0.146839, 0.227409, 0.353899, 0.552489", \
-          "0.00879466, 0.00897855, 0.00925913, 0.00971348, 0.0104153, 0.011478, 0.0131224, 0.0155914, 0.0191523, 0.0241643, 0.0313475, 0.0432365, 0.0629358, 0.0953381, 0.146835, 0.22758, 0.354036, 0.552236", \
-          "0.0127826, 0.0130175, 0.0133444, 0.0138694, 0.0146318, 0.0158093, 0.0175411, 0.0201502, 0.0241501, 0.0301117, 0.0387469, 0.0505575, 0.0683728, 0.0980222, 0.147313, 0.227605, 0.354141, 0.552451", \
-          "0.0192765, 0.0195735, 0.0200319, 0.0207302, 0.0217757, 0.0233009, 0.0254631, 0.0286056, 0.0330149, 0.0393426, 0.0489117, 0.0631655, 0.083173, 0.110867, 0.155688, 0.230361, 0.354127, 0.552283", \
-          "0.0294707, 0.0298819, 0.0305343, 0.0314901, 0.0329034, 0.0350378, 0.0380262, 0.0422215, 0.0480211, 0.0557762, 0.0664388, 0.0815086, 0.104406, 0.137471, 0.183011, 0.250981, 0.364418, 0.553675", \
-          "0.0454802, 0.0460823, 0.0469436, 0.0483011, 0.050366, 0.0532951, 0.0575575, 0.0634076, 0.0712741, 0.081756, 0.0956737, 0.113824, 0.138799, 0.174769, 0.228758, 0.304713, 0.410418, 0.583182", \
-          "0.0567864, 0.0574963, 0.0586137, 0.0601687, 0.0625914, 0.0661361, 0.0711471, 0.0780099, 0.0874356, 0.0998049, 0.115834, 0.136845, 0.164231, 0.202268, 0.25827, 0.340432, 0.454906, 0.619822", \
-          "0.0711398, 0.0720349, 0.0733231, 0.075161, 0.0780869, 0.0822074, 0.0881648, 0.0963813, 0.10742, 0.122001, 0.141072, 0.165283, 0.196997, 0.238252, 0.296096, 0.382808, 0.507878, 0.678986", \
-          "0.0895597, 0.0904363, 0.0919763, 0.0943225, 0.0976729, 0.102664, 0.109659, 0.11938, 0.132271, 0.149644, 0.172069, 0.200861, 0.237188, 0.284511, 0.346841, 0.435598, 0.568926, 0.758634", \
-          "0.113108, 0.11426, 0.115973, 0.118657, 0.122584, 0.128459, 0.136837, 0.148372, 0.163874, 0.184364, 0.210858, 0.2447, 0.287508, 0.341768, 0.412273, 0.506497, 0.644189, 0.848495" \
+          "0.00468081, 0.00483057, 0.00506119, 0.00543224, 0.00600226, 0.00690689, 0.00832592, 0.0105398, 0.0140302, 0.0194814, 0.0280284, 0.0414038, 0.0624164, 0.0952416, 0.146784, 0.227517, 0.354112, 0.552586", \
+          "0.00536971, 0.00549382, 0.0056906, 0.00600088, 0.00649838, 0.00729271, 0.00857627, 0.0106567, 0.0140231, 0.0194881, 0.0280322, 0.0413934, 0.0624003, 0.0952547, 0.146776, 0.227577, 0.354184, 0.552435", \
+          "0.0068201, 0.00699663, 0.00726235, 0.00767176, 0.00829484, 0.00922052, 0.0105903, 0.0124384, 0.0154022, 0.0202788, 0.0282944, 0.0414015, 0.0623796, 0.0953025, 0.146783, 0.227488, 0.353866, 0.552422", \
+          "0.00879058, 0.00897658, 0.00926432, 0.00971376, 0.0104077, 0.0114763, 0.013134, 0.0155902, 0.0191583, 0.0241616, 0.031335, 0.0432436, 0.0629725, 0.0952725, 0.146757, 0.227541, 0.354042, 0.552286", \
+          "0.0127833, 0.0130173, 0.0133535, 0.0138708, 0.0146458, 0.0158086, 0.0175406, 0.020148, 0.0241492, 0.0301189, 0.0387508, 0.0505428, 0.0683761, 0.0980381, 0.147207, 0.227555, 0.354176, 0.55234", \
+          "0.0192928, 0.0195902, 0.0200481, 0.0207371, 0.0217768, 0.0233064, 0.0254631, 0.0286077, 0.0330136, 0.0393512, 0.0489286, 0.0631611, 0.0831657, 0.110875, 0.155657, 0.23029, 0.353977, 0.552148", \
+          "0.0294496, 0.0298984, 0.0305258, 0.0314635, 0.0329443, 0.0350346, 0.0380285, 0.0422231, 0.0480332, 0.0557755, 0.0664353, 0.0815094, 0.104409, 0.137472, 0.183022, 0.251017, 0.364658, 0.554092", \
+          "0.0454883, 0.0460841, 0.046948, 0.0482954, 0.0503636, 0.0532931, 0.0575757, 0.0634055, 0.0712744, 0.0817777, 0.0956771, 0.113827, 0.138817, 0.174762, 0.228727, 0.304741, 0.410527, 0.583186", \
+          "0.0567949, 0.0574994, 0.058612, 0.0601678, 0.0625844, 0.0661396, 0.0711392, 0.0780076, 0.0874335, 0.0998116, 0.115875, 0.136859, 0.16423, 0.202271, 0.2582, 0.340453, 0.454875, 0.619808", \
+          "0.0711911, 0.0720027, 0.0733152, 0.0751859, 0.0780793, 0.0822068, 0.0881677, 0.0963721, 0.107379, 0.122026, 0.14108, 0.165301, 0.197, 0.238254, 0.296027, 0.38286, 0.507755, 0.679148", \
+          "0.0895681, 0.0904829, 0.0920352, 0.0943314, 0.0976413, 0.10264, 0.109623, 0.119351, 0.132265, 0.149654, 0.172133, 0.200875, 0.237184, 0.284523, 0.346836, 0.435587, 0.569265, 0.758399", \
+          "0.113145, 0.114279, 0.115996, 0.118656, 0.122562, 0.128452, 0.136791, 0.148344, 0.163848, 0.184369, 0.210766, 0.244533, 0.287519, 0.341786, 0.412306, 0.506441, 0.644205, 0.848583" \
           );
         }
       }

@@ -90,9 +90,9 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00215734;
-      rise_capacitance : 0.00215734;
-      fall_capacitance : 0.00212263;
+      capacitance : 0.00215684;
+      rise_capacitance : 0.00215684;
+      fall_capacitance : 0.00212267;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00231921;
-      rise_capacitance : 0.00231921;
-      fall_capacitance : 0.00211597;
+      capacitance : 0.00231902;
+      rise_capacitance : 0.00231902;
+      fall_capacitance : 0.00211564;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -119,72 +119,72 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.027975, 0.0322997, 0.0408864, 0.0580963, 0.0930868, 0.164951, 0.313211, 0.61951, 1.25252", \
-          "0.0299897, 0.034391, 0.0431182, 0.0605064, 0.0956688, 0.167635, 0.315956, 0.622303, 1.25534", \
-          "0.0342779, 0.0386465, 0.0474559, 0.0650273, 0.100401, 0.172554, 0.321, 0.627359, 1.26045", \
-          "0.0429264, 0.0474442, 0.0561516, 0.0737774, 0.109358, 0.181747, 0.330358, 0.636836, 1.27", \
-          "0.0550729, 0.0610497, 0.0720403, 0.0909376, 0.126547, 0.199149, 0.347996, 0.65466, 1.28791", \
-          "0.0729871, 0.0803417, 0.0942064, 0.118809, 0.159663, 0.232299, 0.381362, 0.688219, 1.32163", \
-          "0.100821, 0.110215, 0.127238, 0.1578, 0.210505, 0.295431, 0.444615, 0.751664, 1.38522", \
-          "0.142025, 0.154874, 0.178005, 0.217134, 0.282292, 0.391757, 0.564706, 0.871717, 1.50533", \
-          "0.169634, 0.18476, 0.211832, 0.257473, 0.33103, 0.453309, 0.650596, 0.967374, 1.60085", \
-          "0.203619, 0.221322, 0.253145, 0.306663, 0.39198, 0.527708, 0.750946, 1.099, 1.73222", \
-          "0.246032, 0.266602, 0.303732, 0.366497, 0.466228, 0.619866, 0.869603, 1.26697, 1.9129", \
-          "0.299323, 0.323159, 0.366331, 0.439691, 0.556572, 0.73499, 1.0125, 1.46298, 2.16139" \
+          "0.0279764, 0.0322998, 0.0408871, 0.0580943, 0.093088, 0.164966, 0.31324, 0.619523, 1.25263", \
+          "0.0300004, 0.0343914, 0.043113, 0.0605102, 0.0956688, 0.167654, 0.315995, 0.622338, 1.25543", \
+          "0.0342875, 0.038643, 0.0474557, 0.0650266, 0.1004, 0.172566, 0.321012, 0.627429, 1.26048", \
+          "0.0429227, 0.047443, 0.056156, 0.0737696, 0.109361, 0.181755, 0.330381, 0.636887, 1.27002", \
+          "0.0550741, 0.0610508, 0.0720374, 0.0909343, 0.126551, 0.199156, 0.348014, 0.6547, 1.28799", \
+          "0.0729896, 0.0803424, 0.0942048, 0.118809, 0.159668, 0.232324, 0.381387, 0.688284, 1.32168", \
+          "0.100824, 0.110217, 0.127239, 0.157801, 0.210506, 0.295451, 0.444657, 0.751716, 1.38534", \
+          "0.142025, 0.154874, 0.178005, 0.217134, 0.282307, 0.391792, 0.564754, 0.87174, 1.50539", \
+          "0.169634, 0.18476, 0.211832, 0.257472, 0.331034, 0.453341, 0.650663, 0.967391, 1.60089", \
+          "0.203619, 0.221322, 0.253145, 0.306663, 0.39198, 0.527733, 0.751008, 1.09908, 1.7323", \
+          "0.246032, 0.266601, 0.303732, 0.366497, 0.466228, 0.61987, 0.869655, 1.26709, 1.91302", \
+          "0.299323, 0.323159, 0.366331, 0.439691, 0.556572, 0.734989, 1.01254, 1.46309, 2.1616" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.021566, 0.0245563, 0.0306202, 0.04296, 0.0682785, 0.120458, 0.228193, 0.450855, 0.911078", \
-          "0.0231777, 0.0262171, 0.0323459, 0.0447704, 0.0701518, 0.122354, 0.23013, 0.452804, 0.913018", \
-          "0.0264892, 0.0295638, 0.0357649, 0.0482782, 0.073746, 0.126025, 0.23383, 0.456517, 0.916708", \
-          "0.0314781, 0.0352778, 0.0423452, 0.0550819, 0.0806493, 0.133007, 0.240862, 0.463582, 0.923824", \
-          "0.0375938, 0.0421797, 0.050923, 0.0667116, 0.0938621, 0.146272, 0.254175, 0.476938, 0.937172", \
-          "0.0455797, 0.0514195, 0.0620836, 0.0811365, 0.114866, 0.171555, 0.27943, 0.502166, 0.962454", \
-          "0.0536649, 0.0615894, 0.0759016, 0.100316, 0.141028, 0.211099, 0.327435, 0.549969, 1.01016", \
-          "0.0584329, 0.0694278, 0.0891494, 0.122442, 0.175776, 0.260638, 0.403965, 0.640731, 1.10037", \
-          "0.0576845, 0.0705978, 0.0938367, 0.13296, 0.195192, 0.291728, 0.448779, 0.711156, 1.17234", \
-          "0.0532473, 0.0683791, 0.0956018, 0.141607, 0.214637, 0.326358, 0.49994, 0.790639, 1.27162", \
-          "0.0430864, 0.0608534, 0.0927764, 0.146773, 0.23257, 0.363073, 0.560158, 0.878903, 1.40739", \
-          "0.0246768, 0.0453357, 0.0827199, 0.145917, 0.246754, 0.399826, 0.627679, 0.979135, 1.56576" \
+          "0.0215686, 0.0245545, 0.0306169, 0.0429669, 0.0682834, 0.120455, 0.228198, 0.450853, 0.911086", \
+          "0.0231731, 0.0262138, 0.0323485, 0.0447695, 0.0701489, 0.122357, 0.230122, 0.452787, 0.91299", \
+          "0.0264831, 0.029554, 0.0357613, 0.0482854, 0.0737487, 0.126015, 0.233816, 0.456499, 0.916709", \
+          "0.0314716, 0.0352686, 0.0423407, 0.0550819, 0.0806428, 0.133001, 0.240855, 0.463576, 0.923808", \
+          "0.0375965, 0.0421848, 0.0509218, 0.0667235, 0.0938605, 0.146278, 0.254176, 0.476927, 0.937204", \
+          "0.0455818, 0.0514219, 0.062101, 0.0811461, 0.114888, 0.171572, 0.279442, 0.502178, 0.962458", \
+          "0.0536768, 0.0615937, 0.0759086, 0.100326, 0.141048, 0.211135, 0.327485, 0.550015, 1.01015", \
+          "0.0584372, 0.0694379, 0.089166, 0.122472, 0.175795, 0.260657, 0.404021, 0.640837, 1.10047", \
+          "0.0576952, 0.07061, 0.0938503, 0.13298, 0.195209, 0.291773, 0.448847, 0.711274, 1.17248", \
+          "0.0532414, 0.0683944, 0.0956203, 0.141631, 0.214674, 0.326401, 0.500013, 0.790753, 1.27177", \
+          "0.0431119, 0.0608666, 0.0928029, 0.146794, 0.232614, 0.363091, 0.560221, 0.879009, 1.40756", \
+          "0.0247313, 0.0453862, 0.0827788, 0.14599, 0.246773, 0.399883, 0.627756, 0.979228, 1.56596" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0239812, 0.0296341, 0.0411977, 0.065101, 0.114511, 0.216693, 0.427911, 0.864369, 1.76693", \
-          "0.0240383, 0.0296152, 0.0411998, 0.0651009, 0.114533, 0.216676, 0.427879, 0.864494, 1.76692", \
-          "0.0240305, 0.0296447, 0.0412062, 0.0651028, 0.114531, 0.216702, 0.427908, 0.86447, 1.76693", \
-          "0.0274195, 0.0321254, 0.042389, 0.0651208, 0.1145, 0.216661, 0.427911, 0.864489, 1.76678", \
-          "0.0353492, 0.0406122, 0.0498018, 0.0697337, 0.115339, 0.216652, 0.427859, 0.864431, 1.76676", \
-          "0.0447824, 0.0512658, 0.0635408, 0.085469, 0.125786, 0.218891, 0.427896, 0.864509, 1.76678", \
-          "0.0602015, 0.067295, 0.0815876, 0.108486, 0.155447, 0.239256, 0.431798, 0.864496, 1.76672", \
-          "0.0858306, 0.094604, 0.110775, 0.140772, 0.197493, 0.295023, 0.469205, 0.870084, 1.7669", \
-          "0.103044, 0.113334, 0.131755, 0.164048, 0.224346, 0.332258, 0.511315, 0.891551, 1.76692", \
-          "0.123859, 0.135844, 0.157563, 0.194351, 0.257709, 0.375076, 0.573933, 0.936041, 1.77336", \
-          "0.149041, 0.163257, 0.188721, 0.231594, 0.301288, 0.425989, 0.646604, 1.01276, 1.80828", \
-          "0.17999, 0.196603, 0.226582, 0.277064, 0.357193, 0.48904, 0.729481, 1.13075, 1.88606" \
+          "0.0239986, 0.029581, 0.0411464, 0.0650941, 0.114508, 0.216714, 0.427908, 0.864501, 1.76684", \
+          "0.0239887, 0.0295801, 0.0411633, 0.0650951, 0.114483, 0.216682, 0.427936, 0.864526, 1.76692", \
+          "0.0239967, 0.0295892, 0.0411607, 0.0650664, 0.114524, 0.216714, 0.427939, 0.864494, 1.76699", \
+          "0.0274282, 0.0320721, 0.0423203, 0.0650792, 0.114514, 0.216675, 0.427932, 0.864454, 1.767", \
+          "0.0352943, 0.0405824, 0.0497428, 0.0697255, 0.115345, 0.216728, 0.427872, 0.864445, 1.7668", \
+          "0.0447663, 0.0512636, 0.0635611, 0.0854454, 0.125778, 0.218879, 0.427889, 0.864522, 1.76685", \
+          "0.0601929, 0.067296, 0.0815586, 0.108475, 0.155423, 0.239307, 0.431818, 0.864551, 1.767", \
+          "0.0858146, 0.0945654, 0.110751, 0.140792, 0.197486, 0.295054, 0.469248, 0.870191, 1.76675", \
+          "0.102974, 0.113252, 0.131699, 0.164002, 0.224305, 0.332305, 0.511365, 0.891542, 1.76707", \
+          "0.123791, 0.135844, 0.157577, 0.194374, 0.257732, 0.375124, 0.573984, 0.936125, 1.77348", \
+          "0.148969, 0.163174, 0.1887, 0.231569, 0.30129, 0.426048, 0.646668, 1.01286, 1.8083", \
+          "0.179906, 0.196496, 0.226477, 0.277012, 0.357188, 0.489102, 0.729616, 1.13085, 1.88624" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0172629, 0.0210805, 0.0290031, 0.0453547, 0.0791222, 0.148868, 0.293013, 0.590929, 1.2067", \
-          "0.017239, 0.021079, 0.0290031, 0.0453442, 0.0790876, 0.148819, 0.292968, 0.590831, 1.2067", \
-          "0.0179551, 0.021503, 0.0290583, 0.0453599, 0.0791243, 0.148832, 0.292922, 0.59093, 1.20644", \
-          "0.0214827, 0.0249659, 0.0317597, 0.0465978, 0.0791327, 0.148858, 0.292924, 0.590892, 1.20653", \
-          "0.0256154, 0.0298192, 0.0380986, 0.0532048, 0.082922, 0.14918, 0.292996, 0.590898, 1.20665", \
-          "0.0338578, 0.0381564, 0.0469311, 0.064241, 0.0962381, 0.157241, 0.293601, 0.590802, 1.2067", \
-          "0.0480608, 0.0533826, 0.0633051, 0.0814167, 0.117, 0.182769, 0.308642, 0.591657, 1.20661", \
-          "0.0702344, 0.0773861, 0.0901993, 0.11225, 0.150254, 0.222951, 0.356707, 0.618182, 1.20737", \
-          "0.0852898, 0.0937173, 0.108661, 0.133903, 0.175798, 0.250333, 0.392943, 0.652786, 1.21878", \
-          "0.104001, 0.113806, 0.131341, 0.160714, 0.208115, 0.286745, 0.435485, 0.707276, 1.25137", \
-          "0.127239, 0.138769, 0.159282, 0.193717, 0.248422, 0.335302, 0.488173, 0.778567, 1.31322", \
-          "0.156423, 0.169759, 0.193911, 0.23423, 0.298044, 0.396659, 0.557445, 0.861579, 1.41383" \
+          "0.0172539, 0.0210845, 0.0290032, 0.0453455, 0.0791278, 0.148859, 0.292969, 0.590862, 1.20672", \
+          "0.0172475, 0.021079, 0.0289946, 0.0453415, 0.0791163, 0.14886, 0.292969, 0.590864, 1.20656", \
+          "0.0179421, 0.0214906, 0.0290549, 0.0453524, 0.0791182, 0.148809, 0.293011, 0.590879, 1.20641", \
+          "0.0214678, 0.024945, 0.0317514, 0.046592, 0.0791386, 0.148881, 0.292991, 0.590715, 1.20637", \
+          "0.0255844, 0.0298042, 0.0380776, 0.0531594, 0.082947, 0.149211, 0.292988, 0.590947, 1.20675", \
+          "0.033806, 0.0381539, 0.0469103, 0.0642185, 0.0962268, 0.157176, 0.293615, 0.590912, 1.20677", \
+          "0.0480242, 0.0533637, 0.0632533, 0.0813976, 0.116944, 0.182769, 0.308744, 0.591683, 1.20677", \
+          "0.0701775, 0.0773112, 0.0901616, 0.112231, 0.150201, 0.2229, 0.356726, 0.618091, 1.20703", \
+          "0.0852542, 0.0936322, 0.108598, 0.133887, 0.175729, 0.250302, 0.392999, 0.652793, 1.21873", \
+          "0.103901, 0.113734, 0.131289, 0.160691, 0.208099, 0.28671, 0.435334, 0.707188, 1.25096", \
+          "0.127073, 0.138587, 0.159192, 0.193655, 0.248379, 0.335277, 0.488111, 0.778598, 1.31277", \
+          "0.156129, 0.169571, 0.193747, 0.234147, 0.297992, 0.396633, 0.557355, 0.861497, 1.41375" \
           );
         }
       }
@@ -196,72 +196,72 @@ library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0366711, 0.0407831, 0.0491708, 0.0662615, 0.101239, 0.173164, 0.321503, 0.627896, 1.26102", \
-          "0.0389151, 0.0430624, 0.0514997, 0.0686542, 0.103688, 0.175651, 0.32402, 0.630411, 1.26353", \
-          "0.0434262, 0.0476176, 0.056118, 0.0733594, 0.108485, 0.180517, 0.328932, 0.635341, 1.26848", \
-          "0.0524122, 0.0566067, 0.065138, 0.082456, 0.11769, 0.189832, 0.338307, 0.644783, 1.27795", \
-          "0.0680711, 0.0730917, 0.0825552, 0.0999931, 0.135273, 0.207524, 0.35611, 0.662656, 1.29587", \
-          "0.0898419, 0.0962482, 0.108494, 0.130752, 0.168867, 0.241108, 0.389772, 0.696398, 1.32961", \
-          "0.12248, 0.130268, 0.145441, 0.173708, 0.223295, 0.304904, 0.453471, 0.7601, 1.39342", \
-          "0.172217, 0.182607, 0.20214, 0.237113, 0.299131, 0.404895, 0.574156, 0.880551, 1.51378", \
-          "0.2054, 0.217592, 0.240415, 0.280896, 0.349821, 0.468469, 0.661776, 0.976494, 1.60951", \
-          "0.246018, 0.260228, 0.286954, 0.334293, 0.413411, 0.544915, 0.764053, 1.10841, 1.74115", \
-          "0.295785, 0.312525, 0.343841, 0.399176, 0.4913, 0.639042, 0.884727, 1.27793, 1.92208", \
-          "0.357672, 0.377067, 0.413664, 0.47848, 0.586345, 0.757001, 1.0297, 1.47584, 2.17089" \
+          "0.0366664, 0.0407842, 0.0491697, 0.0662597, 0.10124, 0.173165, 0.321496, 0.627892, 1.26101", \
+          "0.0389138, 0.0430644, 0.0514999, 0.0686533, 0.103687, 0.175649, 0.324004, 0.630392, 1.26352", \
+          "0.0434231, 0.0476096, 0.0561149, 0.0733598, 0.108485, 0.180522, 0.328924, 0.635348, 1.26847", \
+          "0.0524109, 0.0566088, 0.0651387, 0.0824552, 0.117689, 0.18983, 0.338303, 0.644796, 1.27794", \
+          "0.0680732, 0.0730841, 0.0825615, 0.0999919, 0.135274, 0.207519, 0.356106, 0.66263, 1.29587", \
+          "0.0898514, 0.096256, 0.1085, 0.13075, 0.168866, 0.241105, 0.389765, 0.696393, 1.32961", \
+          "0.122475, 0.130265, 0.145439, 0.173703, 0.223281, 0.304894, 0.453478, 0.760084, 1.39344", \
+          "0.172211, 0.182604, 0.20214, 0.237105, 0.299116, 0.404878, 0.574149, 0.880554, 1.51379", \
+          "0.205397, 0.21759, 0.240412, 0.280876, 0.349806, 0.468455, 0.661769, 0.976496, 1.60948", \
+          "0.246009, 0.260223, 0.286921, 0.334249, 0.413392, 0.544907, 0.764045, 1.10841, 1.74107", \
+          "0.295785, 0.312519, 0.343819, 0.399144, 0.491275, 0.639025, 0.884712, 1.27794, 1.92209", \
+          "0.357678, 0.377081, 0.413592, 0.478416, 0.586316, 0.756988, 1.02969, 1.47584, 2.17086" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0252145, 0.0281618, 0.0341724, 0.0464651, 0.0717477, 0.123894, 0.231635, 0.454275, 0.914506", \
-          "0.0270036, 0.029985, 0.036052, 0.0483938, 0.0737185, 0.125895, 0.23365, 0.456294, 0.916534", \
-          "0.0299753, 0.0330037, 0.0391341, 0.0515665, 0.0769531, 0.129182, 0.236949, 0.459615, 0.919818", \
-          "0.0344634, 0.0378542, 0.044478, 0.0571221, 0.0826318, 0.134941, 0.24277, 0.46547, 0.925716", \
-          "0.0408027, 0.0446204, 0.0520706, 0.0662755, 0.0929612, 0.1455, 0.253452, 0.476217, 0.936511", \
-          "0.0498289, 0.0545256, 0.0633441, 0.0794568, 0.10943, 0.16495, 0.273311, 0.496311, 0.956673", \
-          "0.0599983, 0.0664615, 0.0782344, 0.0986772, 0.133437, 0.195751, 0.31008, 0.533758, 0.994514", \
-          "0.0679382, 0.0771624, 0.0938418, 0.122092, 0.167595, 0.240831, 0.369055, 0.603279, 1.0653", \
-          "0.0690254, 0.0801445, 0.100127, 0.133825, 0.187375, 0.27065, 0.40787, 0.655177, 1.12087", \
-          "0.0664037, 0.0797788, 0.103824, 0.144124, 0.207695, 0.304463, 0.455267, 0.717464, 1.19663", \
-          "0.0581262, 0.0742296, 0.103051, 0.151357, 0.227141, 0.341105, 0.512447, 0.792544, 1.29707", \
-          "0.0415512, 0.0608474, 0.095383, 0.153102, 0.243594, 0.378741, 0.577608, 0.883965, 1.41839" \
+          "0.02521, 0.0281513, 0.0341602, 0.0464583, 0.0717469, 0.123898, 0.231636, 0.454267, 0.914505", \
+          "0.0269964, 0.0299788, 0.0360407, 0.0483913, 0.0737155, 0.1259, 0.233653, 0.456288, 0.916488", \
+          "0.0299749, 0.0330026, 0.0391277, 0.0515583, 0.0769529, 0.129183, 0.236949, 0.459609, 0.919831", \
+          "0.0344588, 0.0378512, 0.0444747, 0.0571191, 0.0826299, 0.134933, 0.242771, 0.46547, 0.925703", \
+          "0.0408056, 0.0446227, 0.0520721, 0.0662757, 0.092961, 0.145499, 0.253452, 0.476219, 0.93651", \
+          "0.0498309, 0.054527, 0.0633461, 0.0794574, 0.109431, 0.164948, 0.273312, 0.496292, 0.956693", \
+          "0.0600024, 0.0664649, 0.0782374, 0.0986783, 0.133437, 0.195757, 0.310079, 0.533769, 0.994528", \
+          "0.0679408, 0.0771642, 0.0938432, 0.122093, 0.167595, 0.240831, 0.369055, 0.603268, 1.06528", \
+          "0.0690266, 0.0801463, 0.100127, 0.133825, 0.187375, 0.270649, 0.40787, 0.655177, 1.12091", \
+          "0.0664041, 0.0797812, 0.103825, 0.144125, 0.207695, 0.304464, 0.455267, 0.717464, 1.19664", \
+          "0.0581267, 0.0742307, 0.10305, 0.151357, 0.227141, 0.341103, 0.512448, 0.792544, 1.29707", \
+          "0.0415524, 0.0608475, 0.0953825, 0.153102, 0.243594, 0.378741, 0.577607, 0.883967, 1.41839" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.031702, 0.0373308, 0.0489384, 0.0729685, 0.122471, 0.224846, 0.43621, 0.87303, 1.77553", \
-          "0.0317097, 0.0373269, 0.048984, 0.0729691, 0.122473, 0.22482, 0.436195, 0.873019, 1.77565", \
-          "0.031713, 0.0373395, 0.0489598, 0.0729691, 0.122501, 0.224828, 0.436215, 0.873009, 1.77566", \
-          "0.0332231, 0.0383821, 0.0493733, 0.0729768, 0.122477, 0.22484, 0.436219, 0.872908, 1.77562", \
-          "0.0407898, 0.0453339, 0.055028, 0.0762377, 0.122977, 0.224843, 0.43624, 0.87296, 1.77547", \
-          "0.0515226, 0.0577377, 0.0695466, 0.0902077, 0.132064, 0.226567, 0.436178, 0.873001, 1.77571", \
-          "0.0664772, 0.0739207, 0.0882207, 0.114744, 0.160677, 0.245654, 0.439644, 0.872967, 1.77569", \
-          "0.0919904, 0.100503, 0.116418, 0.147345, 0.203994, 0.300516, 0.475833, 0.87833, 1.77546", \
-          "0.109878, 0.119522, 0.137594, 0.169985, 0.231007, 0.338435, 0.517132, 0.899156, 1.77574", \
-          "0.131609, 0.143056, 0.163748, 0.200107, 0.264217, 0.38179, 0.579573, 0.942889, 1.78192", \
-          "0.157933, 0.171357, 0.195923, 0.237572, 0.307, 0.432765, 0.652932, 1.01908, 1.81634", \
-          "0.189278, 0.205442, 0.234453, 0.283758, 0.363085, 0.495766, 0.736359, 1.1364, 1.89334" \
+          "0.0317144, 0.0373424, 0.0489644, 0.0729323, 0.122475, 0.224817, 0.436232, 0.872913, 1.77563", \
+          "0.0316918, 0.0373445, 0.0489801, 0.0729355, 0.12249, 0.224843, 0.436221, 0.872948, 1.77566", \
+          "0.0317122, 0.0373173, 0.048982, 0.0729707, 0.122489, 0.224838, 0.436194, 0.873025, 1.7756", \
+          "0.0332296, 0.038402, 0.049375, 0.0729758, 0.122514, 0.224819, 0.436208, 0.872994, 1.7756", \
+          "0.0407885, 0.045316, 0.0550339, 0.0762416, 0.122963, 0.224838, 0.436215, 0.873022, 1.77552", \
+          "0.0515063, 0.0577487, 0.069552, 0.090262, 0.132061, 0.226584, 0.436226, 0.872921, 1.77565", \
+          "0.0664863, 0.0739013, 0.0882129, 0.114739, 0.160683, 0.245605, 0.439695, 0.872912, 1.77559", \
+          "0.0919871, 0.100494, 0.11641, 0.147341, 0.203985, 0.300519, 0.475851, 0.87817, 1.77562", \
+          "0.109863, 0.119514, 0.137596, 0.169971, 0.230997, 0.338436, 0.517071, 0.899104, 1.77575", \
+          "0.131566, 0.142998, 0.163708, 0.200087, 0.264202, 0.381782, 0.579577, 0.942939, 1.78176", \
+          "0.157936, 0.171297, 0.195867, 0.237574, 0.306982, 0.432755, 0.652929, 1.01904, 1.81605", \
+          "0.189233, 0.205331, 0.234347, 0.283685, 0.363069, 0.495755, 0.736353, 1.1364, 1.89331" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00103352, 0.00213634, 0.0044159, 0.00912787, 0.0188677, 0.0390004, 0.0806156, 0.166636");
           values ( \
-          "0.0172662, 0.0210978, 0.0290053, 0.045326, 0.0790976, 0.148797, 0.292988, 0.590881, 1.20671", \
-          "0.0172538, 0.0210846, 0.0290126, 0.045365, 0.0791214, 0.14881, 0.292953, 0.590925, 1.20661", \
-          "0.0175345, 0.0212502, 0.0290435, 0.0453222, 0.0791247, 0.148854, 0.292999, 0.590929, 1.20641", \
-          "0.0194942, 0.023016, 0.0303871, 0.046051, 0.0791259, 0.148798, 0.292942, 0.590777, 1.20659", \
-          "0.0223772, 0.0261962, 0.0339545, 0.0493904, 0.0812456, 0.149177, 0.292972, 0.590933, 1.20656", \
-          "0.0285257, 0.0322663, 0.0400495, 0.0560502, 0.0882251, 0.153514, 0.293685, 0.590797, 1.20675", \
-          "0.0404245, 0.0446447, 0.0528855, 0.0687443, 0.101182, 0.167087, 0.301907, 0.591773, 1.20675", \
-          "0.0602835, 0.065568, 0.0755209, 0.0935402, 0.126531, 0.192545, 0.327663, 0.606465, 1.20779", \
-          "0.0744598, 0.0804699, 0.0916605, 0.111787, 0.146988, 0.212879, 0.348998, 0.624447, 1.21489", \
-          "0.0925388, 0.0993905, 0.112156, 0.13477, 0.173562, 0.241867, 0.37701, 0.654548, 1.23269", \
-          "0.115434, 0.123341, 0.138019, 0.16388, 0.207454, 0.280661, 0.415885, 0.695462, 1.26537", \
-          "0.144716, 0.153578, 0.170348, 0.200224, 0.249957, 0.330936, 0.471122, 0.749387, 1.31943" \
+          "0.0172549, 0.0210901, 0.029003, 0.045348, 0.0790656, 0.148824, 0.292901, 0.590909, 1.20671", \
+          "0.0172617, 0.0210944, 0.0290074, 0.0453631, 0.0790661, 0.148827, 0.292907, 0.590912, 1.20647", \
+          "0.0175392, 0.021242, 0.0290443, 0.0453663, 0.0790674, 0.148872, 0.293007, 0.590918, 1.20631", \
+          "0.0194864, 0.0230137, 0.0303678, 0.0460176, 0.0790974, 0.148878, 0.292952, 0.590774, 1.20643", \
+          "0.0223586, 0.0261866, 0.0339552, 0.0493691, 0.0812096, 0.149185, 0.292972, 0.590941, 1.20674", \
+          "0.0285184, 0.0322474, 0.0400354, 0.0560225, 0.0881576, 0.153525, 0.293649, 0.59075, 1.20672", \
+          "0.040395, 0.0446334, 0.0528233, 0.0687193, 0.101129, 0.167043, 0.30189, 0.591735, 1.20667", \
+          "0.0602564, 0.0655674, 0.0755196, 0.0934981, 0.126537, 0.192508, 0.327644, 0.606502, 1.20777", \
+          "0.0744363, 0.0804546, 0.0916601, 0.111786, 0.146976, 0.212845, 0.348912, 0.624572, 1.21514", \
+          "0.0925125, 0.0993741, 0.112155, 0.13477, 0.173562, 0.241835, 0.376856, 0.654278, 1.23277", \
+          "0.115391, 0.123314, 0.138018, 0.16388, 0.207454, 0.280662, 0.415803, 0.695393, 1.26504", \
+          "0.144701, 0.153559, 0.170344, 0.200224, 0.249958, 0.330936, 0.471123, 0.749182, 1.31917" \
           );
         }
       }

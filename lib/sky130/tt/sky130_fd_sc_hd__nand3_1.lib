@@ -90,9 +90,9 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00215352;
-      rise_capacitance : 0.00210499;
-      fall_capacitance : 0.00215352;
+      capacitance : 0.00215347;
+      rise_capacitance : 0.00210434;
+      fall_capacitance : 0.00215347;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00227209;
-      rise_capacitance : 0.00227209;
-      fall_capacitance : 0.00219817;
+      capacitance : 0.00227179;
+      rise_capacitance : 0.00227179;
+      fall_capacitance : 0.0021981;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -110,9 +110,9 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00234715;
-      rise_capacitance : 0.00234715;
-      fall_capacitance : 0.00214238;
+      capacitance : 0.00234736;
+      rise_capacitance : 0.00234736;
+      fall_capacitance : 0.00214203;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -129,72 +129,72 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0348929, 0.0389239, 0.0469608, 0.063016, 0.0953078, 0.160588, 0.293153, 0.562652, 1.11071", \
-          "0.0371607, 0.0412608, 0.0494088, 0.0656145, 0.0980287, 0.16341, 0.296054, 0.565583, 1.11366", \
-          "0.0416092, 0.0457429, 0.053993, 0.0703424, 0.102941, 0.168478, 0.301203, 0.5708, 1.1189", \
-          "0.0504306, 0.0545489, 0.062822, 0.0792824, 0.11207, 0.177807, 0.310693, 0.580331, 1.12854", \
-          "0.0649076, 0.0700704, 0.0796263, 0.0964683, 0.12937, 0.195314, 0.328418, 0.598214, 1.14647", \
-          "0.0849349, 0.0914615, 0.103748, 0.125699, 0.162507, 0.228558, 0.361845, 0.631887, 1.18027", \
-          "0.115686, 0.123641, 0.138622, 0.166225, 0.214008, 0.291469, 0.425175, 0.69536, 1.24389", \
-          "0.162016, 0.172825, 0.192567, 0.227153, 0.28633, 0.38627, 0.544544, 0.815415, 1.36406", \
-          "0.192936, 0.205572, 0.228787, 0.268875, 0.335254, 0.446897, 0.62735, 0.911125, 1.45961", \
-          "0.230664, 0.24555, 0.27273, 0.319778, 0.396553, 0.520308, 0.724239, 1.04205, 1.59104", \
-          "0.277029, 0.294447, 0.32642, 0.381519, 0.471248, 0.611471, 0.839125, 1.20159, 1.77171", \
-          "0.334718, 0.354955, 0.392194, 0.456966, 0.562123, 0.725056, 0.978118, 1.3881, 2.02022" \
+          "0.0348955, 0.0389243, 0.0469586, 0.0630192, 0.0953016, 0.160614, 0.293181, 0.562684, 1.11081", \
+          "0.0371705, 0.0412662, 0.0494127, 0.0656103, 0.0980301, 0.163442, 0.296086, 0.565612, 1.11374", \
+          "0.041608, 0.0457493, 0.0539993, 0.0703408, 0.102944, 0.168501, 0.301243, 0.570826, 1.11895", \
+          "0.050434, 0.0545594, 0.0628225, 0.0792834, 0.112063, 0.177829, 0.310723, 0.580382, 1.12862", \
+          "0.0649077, 0.0700711, 0.079627, 0.096482, 0.129373, 0.195351, 0.328454, 0.598296, 1.14652", \
+          "0.0849377, 0.0914639, 0.103751, 0.125701, 0.16251, 0.228576, 0.361875, 0.631942, 1.18034", \
+          "0.115686, 0.123641, 0.138621, 0.166226, 0.214008, 0.291489, 0.425213, 0.695424, 1.24401", \
+          "0.162016, 0.172824, 0.19257, 0.227153, 0.28633, 0.386309, 0.544596, 0.815489, 1.36414", \
+          "0.192936, 0.205572, 0.228787, 0.268877, 0.335258, 0.446929, 0.627422, 0.911157, 1.45967", \
+          "0.230663, 0.245549, 0.27273, 0.319778, 0.396554, 0.520337, 0.72431, 1.04214, 1.59113", \
+          "0.277029, 0.294447, 0.32642, 0.381519, 0.471249, 0.611475, 0.839192, 1.20173, 1.77186", \
+          "0.334718, 0.354955, 0.392194, 0.456966, 0.562123, 0.725057, 0.978163, 1.38821, 2.02034" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0352964, 0.0393172, 0.0474145, 0.0637798, 0.0968804, 0.164047, 0.30054, 0.578075, 1.14258", \
-          "0.0367451, 0.0408069, 0.0489835, 0.065412, 0.0985882, 0.165802, 0.302324, 0.579884, 1.14438", \
-          "0.0396746, 0.0437867, 0.0520408, 0.0685908, 0.101873, 0.16917, 0.305741, 0.583338, 1.14785", \
-          "0.0457691, 0.0498172, 0.0580996, 0.0747603, 0.108181, 0.175607, 0.312263, 0.589908, 1.15442", \
-          "0.0544644, 0.0595514, 0.0692267, 0.086852, 0.12032, 0.187871, 0.324645, 0.602364, 1.16694", \
-          "0.0654902, 0.0714918, 0.0831437, 0.10482, 0.143184, 0.211302, 0.348132, 0.625931, 1.19054", \
-          "0.0793938, 0.0871324, 0.10152, 0.127362, 0.17368, 0.254033, 0.392831, 0.670519, 1.23519", \
-          "0.0926326, 0.103116, 0.122438, 0.156296, 0.213224, 0.309445, 0.473762, 0.755247, 1.31947", \
-          "0.0971953, 0.109426, 0.131996, 0.171432, 0.236799, 0.3429, 0.5233, 0.823213, 1.38681", \
-          "0.0988456, 0.11312, 0.139496, 0.185522, 0.261394, 0.381936, 0.578552, 0.910058, 1.47966", \
-          "0.0959001, 0.112527, 0.143231, 0.196928, 0.285409, 0.424455, 0.641952, 1.00594, 1.60788", \
-          "0.0859482, 0.105258, 0.140939, 0.203461, 0.306685, 0.468351, 0.71582, 1.11271, 1.77654" \
+          "0.0352987, 0.0393149, 0.0474205, 0.0637776, 0.0968821, 0.16404, 0.300529, 0.578086, 1.14257", \
+          "0.0367465, 0.0408058, 0.0489811, 0.0654153, 0.098582, 0.165801, 0.302317, 0.57988, 1.14439", \
+          "0.0396681, 0.043783, 0.0520424, 0.0685841, 0.101869, 0.169165, 0.305731, 0.583327, 1.14786", \
+          "0.0457653, 0.0498118, 0.0580932, 0.0747532, 0.108178, 0.1756, 0.312249, 0.589892, 1.15442", \
+          "0.0544611, 0.0595577, 0.0692353, 0.0868586, 0.120323, 0.187878, 0.324637, 0.602362, 1.16692", \
+          "0.065495, 0.0714999, 0.0831505, 0.10483, 0.1432, 0.211318, 0.348153, 0.625928, 1.19056", \
+          "0.0793942, 0.0871258, 0.101528, 0.12737, 0.173694, 0.254055, 0.392878, 0.670551, 1.23517", \
+          "0.0926348, 0.103124, 0.122448, 0.156321, 0.213235, 0.309464, 0.473811, 0.755352, 1.31959", \
+          "0.0972082, 0.109437, 0.132018, 0.171452, 0.236817, 0.342923, 0.523357, 0.823307, 1.3869", \
+          "0.0988525, 0.113139, 0.139515, 0.185553, 0.261412, 0.38196, 0.578602, 0.91016, 1.47979", \
+          "0.0959347, 0.112561, 0.143298, 0.196984, 0.285442, 0.42449, 0.642008, 1.00604, 1.60809", \
+          "0.0860634, 0.105346, 0.140996, 0.203553, 0.306742, 0.468372, 0.71589, 1.11282, 1.77667" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0333069, 0.0387129, 0.0497469, 0.0722136, 0.117841, 0.210675, 0.399504, 0.783517, 1.56489", \
-          "0.0333086, 0.0387373, 0.0497819, 0.0722022, 0.117859, 0.210668, 0.399469, 0.78363, 1.56471", \
-          "0.033314, 0.038739, 0.0497874, 0.0721868, 0.117859, 0.210634, 0.39952, 0.783615, 1.56481", \
-          "0.0351725, 0.0400346, 0.0502828, 0.0722242, 0.117852, 0.210685, 0.399528, 0.783609, 1.56471", \
-          "0.0435202, 0.0476535, 0.0565113, 0.0758589, 0.118476, 0.210672, 0.39952, 0.783627, 1.56492", \
-          "0.0552916, 0.0609793, 0.071767, 0.0907516, 0.128406, 0.213065, 0.399523, 0.783555, 1.56475", \
-          "0.0720719, 0.0786658, 0.0915396, 0.115673, 0.157983, 0.233867, 0.404745, 0.783561, 1.56473", \
-          "0.100448, 0.107906, 0.121888, 0.149501, 0.200968, 0.289562, 0.444628, 0.792679, 1.56494", \
-          "0.120228, 0.12868, 0.144558, 0.173251, 0.228254, 0.326317, 0.487996, 0.817618, 1.56506", \
-          "0.144443, 0.154336, 0.172441, 0.204734, 0.26203, 0.368575, 0.549569, 0.866038, 1.57864", \
-          "0.173712, 0.185277, 0.206655, 0.243696, 0.306041, 0.41916, 0.619275, 0.94647, 1.62234", \
-          "0.20941, 0.223183, 0.248174, 0.291762, 0.36308, 0.482242, 0.699549, 1.06373, 1.70959" \
+          "0.0332993, 0.0387014, 0.0497518, 0.0722103, 0.11783, 0.210667, 0.399543, 0.783644, 1.56484", \
+          "0.0332874, 0.0387085, 0.0497561, 0.0722113, 0.117834, 0.210661, 0.399515, 0.783564, 1.56489", \
+          "0.0332824, 0.0387144, 0.0497447, 0.0721915, 0.117858, 0.210669, 0.399492, 0.783659, 1.56498", \
+          "0.0351546, 0.0399963, 0.0502314, 0.0721898, 0.11782, 0.210705, 0.399523, 0.783645, 1.56477", \
+          "0.0434887, 0.047651, 0.0564856, 0.0758037, 0.11847, 0.210705, 0.399546, 0.783578, 1.56499", \
+          "0.0552561, 0.0609466, 0.0717595, 0.0907066, 0.128346, 0.213035, 0.399561, 0.783616, 1.56484", \
+          "0.0720264, 0.0786588, 0.0915597, 0.115702, 0.158019, 0.233869, 0.404718, 0.7837, 1.56493", \
+          "0.100448, 0.107914, 0.121912, 0.149489, 0.200959, 0.28956, 0.444649, 0.792733, 1.56485", \
+          "0.120201, 0.128655, 0.144509, 0.17327, 0.228208, 0.326321, 0.488039, 0.817744, 1.56517", \
+          "0.144366, 0.15429, 0.172427, 0.204724, 0.262014, 0.368608, 0.549652, 0.866022, 1.57881", \
+          "0.173609, 0.185237, 0.2066, 0.243662, 0.306079, 0.419145, 0.619317, 0.946423, 1.62239", \
+          "0.209322, 0.223045, 0.248128, 0.291715, 0.363066, 0.482293, 0.699621, 1.06378, 1.70949" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0355563, 0.0408462, 0.0516052, 0.0734825, 0.117895, 0.20818, 0.391765, 0.765169, 1.52464", \
-          "0.0355182, 0.0408198, 0.0516066, 0.0734835, 0.117921, 0.208163, 0.391754, 0.765083, 1.52471", \
-          "0.0353088, 0.0407208, 0.051547, 0.0734959, 0.11792, 0.208198, 0.391794, 0.765219, 1.5247", \
-          "0.0370575, 0.0419527, 0.0520996, 0.0734008, 0.117922, 0.208166, 0.391756, 0.765214, 1.52473", \
-          "0.0427466, 0.0481831, 0.057714, 0.0773197, 0.118938, 0.208211, 0.391757, 0.765201, 1.52468", \
-          "0.0502806, 0.0561058, 0.067455, 0.0892961, 0.128917, 0.211761, 0.391808, 0.765233, 1.52473", \
-          "0.0656413, 0.0716629, 0.0832482, 0.106462, 0.151119, 0.232474, 0.399763, 0.765249, 1.52469", \
-          "0.0917537, 0.0990211, 0.112731, 0.137697, 0.184371, 0.274649, 0.439756, 0.779711, 1.52472", \
-          "0.109728, 0.118118, 0.133591, 0.161143, 0.209728, 0.302521, 0.476499, 0.806878, 1.52751", \
-          "0.131866, 0.141597, 0.159378, 0.190556, 0.243727, 0.338531, 0.520607, 0.854183, 1.54866", \
-          "0.158838, 0.170128, 0.190979, 0.226942, 0.286831, 0.387243, 0.574389, 0.924277, 1.59736", \
-          "0.19207, 0.205321, 0.22946, 0.271473, 0.340316, 0.451233, 0.64316, 1.01023, 1.68465" \
+          "0.0355246, 0.0408221, 0.0516058, 0.0734977, 0.117905, 0.208194, 0.391801, 0.765219, 1.52467", \
+          "0.0354994, 0.0408139, 0.0516034, 0.0734913, 0.117905, 0.208164, 0.391784, 0.765203, 1.5245", \
+          "0.0353002, 0.0406856, 0.0515592, 0.0734592, 0.117918, 0.208166, 0.391804, 0.765211, 1.52459", \
+          "0.0370075, 0.0419194, 0.0520972, 0.0733959, 0.117906, 0.208168, 0.391808, 0.765137, 1.52473", \
+          "0.0427701, 0.0481867, 0.057727, 0.0772996, 0.118923, 0.208216, 0.391787, 0.765151, 1.52474", \
+          "0.0502846, 0.0560667, 0.0674426, 0.0892849, 0.128863, 0.211808, 0.391821, 0.765214, 1.52474", \
+          "0.0655956, 0.0716341, 0.0832578, 0.106463, 0.151111, 0.232532, 0.399749, 0.765106, 1.52457", \
+          "0.0917567, 0.0990071, 0.112689, 0.137645, 0.184331, 0.274625, 0.439717, 0.779709, 1.52466", \
+          "0.109709, 0.118067, 0.133545, 0.161129, 0.209707, 0.302501, 0.476472, 0.806933, 1.52777", \
+          "0.131777, 0.141494, 0.159297, 0.190537, 0.243699, 0.33851, 0.520589, 0.854272, 1.54855", \
+          "0.158734, 0.170054, 0.190866, 0.226872, 0.286769, 0.387216, 0.574301, 0.924129, 1.5975", \
+          "0.191885, 0.205115, 0.229368, 0.271398, 0.340245, 0.451195, 0.643199, 1.01009, 1.68452" \
           );
         }
       }
@@ -206,72 +206,72 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0456562, 0.0496045, 0.0575703, 0.0735965, 0.105915, 0.171304, 0.303975, 0.573555, 1.12173", \
-          "0.0479968, 0.0519851, 0.0600028, 0.0760972, 0.108478, 0.173913, 0.306609, 0.576238, 1.12433", \
-          "0.0524706, 0.0565078, 0.0646057, 0.0808061, 0.113302, 0.178829, 0.311585, 0.581243, 1.1294", \
-          "0.0612236, 0.0652951, 0.073461, 0.0897838, 0.122435, 0.188112, 0.320977, 0.590689, 1.13891", \
-          "0.0779141, 0.082355, 0.0906901, 0.107049, 0.139827, 0.205686, 0.338702, 0.608517, 1.15681", \
-          "0.101805, 0.10757, 0.118542, 0.138548, 0.173103, 0.239043, 0.372237, 0.642203, 1.19054", \
-          "0.136521, 0.143651, 0.157429, 0.183034, 0.228045, 0.302472, 0.435707, 0.70577, 1.25423", \
-          "0.19019, 0.19931, 0.21659, 0.247931, 0.30446, 0.400971, 0.555728, 0.826025, 1.37448", \
-          "0.226189, 0.236835, 0.256825, 0.292938, 0.355403, 0.463657, 0.640328, 0.921827, 1.47011", \
-          "0.269916, 0.282363, 0.305841, 0.347796, 0.419294, 0.539153, 0.739162, 1.05323, 1.60162", \
-          "0.323407, 0.337994, 0.365464, 0.414633, 0.497676, 0.632305, 0.856131, 1.21453, 1.78255", \
-          "0.389052, 0.406107, 0.438344, 0.496032, 0.593293, 0.748942, 0.997219, 1.40298, 2.03121" \
+          "0.0456523, 0.0496068, 0.0575693, 0.0735974, 0.105914, 0.1713, 0.303963, 0.573555, 1.1217", \
+          "0.0479953, 0.0519849, 0.0600043, 0.0760977, 0.108477, 0.173908, 0.306611, 0.576212, 1.12434", \
+          "0.0524686, 0.0565062, 0.0646044, 0.0808066, 0.113303, 0.178825, 0.311592, 0.581222, 1.12938", \
+          "0.0612255, 0.0652954, 0.0734609, 0.089782, 0.122434, 0.188113, 0.320982, 0.590684, 1.1389", \
+          "0.0779185, 0.0823595, 0.0906928, 0.107051, 0.13983, 0.205683, 0.338716, 0.608498, 1.15678", \
+          "0.101809, 0.107576, 0.118547, 0.138545, 0.173105, 0.239043, 0.372236, 0.642177, 1.19052", \
+          "0.136518, 0.14366, 0.157434, 0.183031, 0.228053, 0.302479, 0.435715, 0.705764, 1.25424", \
+          "0.190194, 0.199312, 0.216588, 0.247925, 0.304469, 0.400972, 0.555751, 0.826003, 1.37453", \
+          "0.226189, 0.236835, 0.256825, 0.292934, 0.355403, 0.463664, 0.640328, 0.921832, 1.47013", \
+          "0.269916, 0.282364, 0.305842, 0.347805, 0.419301, 0.539161, 0.739172, 1.05323, 1.60169", \
+          "0.323407, 0.337995, 0.365465, 0.414633, 0.497675, 0.63232, 0.856135, 1.21454, 1.78252", \
+          "0.389053, 0.406109, 0.438346, 0.496032, 0.593304, 0.748942, 0.99722, 1.40297, 2.03124" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0443716, 0.048376, 0.0564661, 0.0728036, 0.105892, 0.173048, 0.309536, 0.587082, 1.15158", \
-          "0.0460468, 0.0500808, 0.0582274, 0.0746281, 0.107768, 0.174967, 0.311474, 0.58904, 1.15354", \
-          "0.0489513, 0.0530404, 0.0612552, 0.0777488, 0.110986, 0.178249, 0.314804, 0.592374, 1.1569", \
-          "0.0541443, 0.058298, 0.0666062, 0.0832328, 0.116604, 0.183983, 0.32062, 0.598245, 1.16279", \
-          "0.0618372, 0.0665582, 0.0757828, 0.0933003, 0.126935, 0.194547, 0.33135, 0.609057, 1.17366", \
-          "0.0731437, 0.0784577, 0.0888193, 0.108561, 0.145439, 0.214137, 0.351327, 0.629331, 1.19403", \
-          "0.088794, 0.0954895, 0.108036, 0.130898, 0.172574, 0.248595, 0.388516, 0.667153, 1.23234", \
-          "0.105127, 0.114318, 0.131357, 0.16136, 0.212129, 0.298814, 0.453813, 0.737588, 1.30383", \
-          "0.111591, 0.122513, 0.142674, 0.17793, 0.236476, 0.331892, 0.497054, 0.79288, 1.3602", \
-          "0.115282, 0.12827, 0.152203, 0.193921, 0.262435, 0.37108, 0.54882, 0.862411, 1.43703", \
-          "0.114338, 0.129786, 0.158237, 0.20766, 0.288458, 0.414561, 0.611323, 0.94547, 1.54162", \
-          "0.106508, 0.124763, 0.158414, 0.216975, 0.312483, 0.460398, 0.685028, 1.04475, 1.67625" \
+          "0.0443656, 0.0483683, 0.0564556, 0.0727956, 0.105891, 0.173044, 0.309533, 0.587062, 1.15157", \
+          "0.0460331, 0.050074, 0.0582185, 0.0746239, 0.107771, 0.174968, 0.311473, 0.589032, 1.15354", \
+          "0.0489375, 0.0530254, 0.0612444, 0.0777426, 0.110978, 0.178247, 0.314799, 0.592378, 1.15689", \
+          "0.0541307, 0.0582835, 0.0665941, 0.083218, 0.116594, 0.183979, 0.320607, 0.598238, 1.16277", \
+          "0.0618342, 0.0665564, 0.0757825, 0.0933008, 0.126934, 0.194533, 0.331327, 0.609038, 1.17362", \
+          "0.0731474, 0.0784605, 0.0888216, 0.108565, 0.145441, 0.214143, 0.351325, 0.629293, 1.194", \
+          "0.0887968, 0.0954937, 0.108043, 0.130903, 0.172582, 0.248609, 0.388527, 0.667141, 1.23231", \
+          "0.105135, 0.114325, 0.131364, 0.161367, 0.212144, 0.298822, 0.453836, 0.737623, 1.30385", \
+          "0.111606, 0.12253, 0.142688, 0.177944, 0.23649, 0.331909, 0.497087, 0.792899, 1.36021", \
+          "0.115311, 0.128293, 0.152223, 0.193936, 0.262448, 0.371104, 0.548854, 0.862461, 1.43707", \
+          "0.114403, 0.12985, 0.158287, 0.207694, 0.288484, 0.414609, 0.61135, 0.945522, 1.54171", \
+          "0.106588, 0.124857, 0.158503, 0.217033, 0.312521, 0.460451, 0.685063, 1.0448, 1.6763" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0413835, 0.0468264, 0.0578584, 0.080349, 0.126102, 0.219102, 0.408102, 0.792384, 1.57384", \
-          "0.0413723, 0.0468278, 0.0578736, 0.0803874, 0.12613, 0.219102, 0.408139, 0.792437, 1.5739", \
-          "0.041372, 0.0468206, 0.0578687, 0.0803899, 0.126127, 0.21911, 0.408136, 0.792328, 1.57386", \
-          "0.04185, 0.0470728, 0.0578802, 0.0803732, 0.126124, 0.219119, 0.408132, 0.792438, 1.57385", \
-          "0.0480908, 0.0527229, 0.0622901, 0.0826288, 0.126309, 0.219117, 0.408089, 0.792412, 1.57385", \
-          "0.0616806, 0.0670987, 0.0773279, 0.0956744, 0.134723, 0.220768, 0.408103, 0.792325, 1.57391", \
-          "0.0786469, 0.0852999, 0.0981541, 0.121845, 0.163124, 0.240117, 0.412555, 0.792396, 1.5739", \
-          "0.105956, 0.113356, 0.127954, 0.156107, 0.207471, 0.29515, 0.451044, 0.800807, 1.57398", \
-          "0.126156, 0.13442, 0.149889, 0.179339, 0.234842, 0.332549, 0.493662, 0.825012, 1.57418", \
-          "0.151034, 0.160477, 0.178297, 0.210061, 0.268569, 0.375318, 0.555336, 0.872756, 1.58701", \
-          "0.181068, 0.19233, 0.213196, 0.249503, 0.311845, 0.425997, 0.625776, 0.952363, 1.63011", \
-          "0.217674, 0.23088, 0.255338, 0.298065, 0.368813, 0.488779, 0.70644, 1.06972, 1.71672" \
+          "0.0413743, 0.0468173, 0.0578751, 0.0803853, 0.126127, 0.219099, 0.408136, 0.792397, 1.57392", \
+          "0.0413489, 0.0468206, 0.0578833, 0.0803835, 0.126121, 0.219108, 0.408094, 0.792439, 1.57393", \
+          "0.0413438, 0.0468223, 0.0578712, 0.0803606, 0.126092, 0.219111, 0.408083, 0.792359, 1.57388", \
+          "0.0418712, 0.0470785, 0.0578402, 0.0803711, 0.126128, 0.219063, 0.408114, 0.792397, 1.5739", \
+          "0.048121, 0.0526831, 0.0622779, 0.0825896, 0.12634, 0.219084, 0.408138, 0.792435, 1.57392", \
+          "0.0616478, 0.0670774, 0.0773026, 0.0956503, 0.134696, 0.220809, 0.408143, 0.792433, 1.57395", \
+          "0.078633, 0.0852964, 0.0981702, 0.121833, 0.163113, 0.240104, 0.412612, 0.792352, 1.57381", \
+          "0.105931, 0.113296, 0.127985, 0.156105, 0.207447, 0.295169, 0.451017, 0.800863, 1.57399", \
+          "0.126124, 0.134426, 0.149878, 0.179385, 0.234879, 0.332564, 0.493657, 0.825055, 1.5741", \
+          "0.15093, 0.160415, 0.178217, 0.210046, 0.268525, 0.375328, 0.555392, 0.872737, 1.58712", \
+          "0.181027, 0.192275, 0.213061, 0.249449, 0.311826, 0.42601, 0.625763, 0.952423, 1.63006", \
+          "0.217523, 0.230807, 0.255246, 0.297962, 0.368806, 0.488733, 0.706436, 1.06969, 1.71665" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0355559, 0.0408371, 0.0516366, 0.0734617, 0.11789, 0.208156, 0.391721, 0.765188, 1.52462", \
-          "0.0355721, 0.0408358, 0.0516217, 0.0734816, 0.117884, 0.208208, 0.391792, 0.765172, 1.52469", \
-          "0.0355848, 0.040861, 0.0516244, 0.0734705, 0.117906, 0.208179, 0.391764, 0.765142, 1.52455", \
-          "0.0365543, 0.041617, 0.0520086, 0.0735531, 0.117909, 0.208211, 0.391726, 0.765084, 1.52461", \
-          "0.0407727, 0.0456022, 0.0554581, 0.0759557, 0.118784, 0.208218, 0.391818, 0.765213, 1.52466", \
-          "0.0463804, 0.0517097, 0.0623816, 0.0835285, 0.124579, 0.210789, 0.391827, 0.765182, 1.52466", \
-          "0.0589463, 0.0642022, 0.0746897, 0.0961533, 0.1389, 0.222786, 0.397009, 0.765248, 1.52476", \
-          "0.0821481, 0.0881822, 0.0998477, 0.121897, 0.164388, 0.250441, 0.420346, 0.774681, 1.52479", \
-          "0.0990049, 0.105685, 0.118429, 0.142066, 0.185625, 0.271333, 0.443463, 0.79038, 1.52742", \
-          "0.12019, 0.127775, 0.142083, 0.168077, 0.214502, 0.300459, 0.473621, 0.817967, 1.54025", \
-          "0.146764, 0.155419, 0.171746, 0.200983, 0.25193, 0.341588, 0.514054, 0.861767, 1.5685", \
-          "0.180115, 0.190036, 0.208531, 0.242004, 0.299336, 0.395945, 0.570068, 0.920036, 1.61895" \
+          "0.0355526, 0.0408546, 0.0516292, 0.0734878, 0.117919, 0.208168, 0.391787, 0.765145, 1.52454", \
+          "0.0355689, 0.0408614, 0.0516168, 0.0734581, 0.117885, 0.208193, 0.391803, 0.765098, 1.52465", \
+          "0.0355756, 0.0408717, 0.0516405, 0.0734925, 0.117916, 0.208174, 0.391772, 0.765077, 1.5247", \
+          "0.0365521, 0.04163, 0.0519595, 0.07354, 0.117914, 0.208157, 0.391763, 0.765182, 1.52469", \
+          "0.0407674, 0.0455898, 0.0554471, 0.0759655, 0.118789, 0.208216, 0.391797, 0.765219, 1.52474", \
+          "0.0463723, 0.051676, 0.0623688, 0.0835509, 0.124625, 0.210777, 0.391824, 0.765234, 1.52472", \
+          "0.0588884, 0.0641515, 0.0746972, 0.0961169, 0.13889, 0.222717, 0.397037, 0.765176, 1.52451", \
+          "0.0821415, 0.0881329, 0.0998176, 0.121826, 0.164346, 0.250411, 0.420307, 0.7747, 1.52481", \
+          "0.0989486, 0.105676, 0.118389, 0.14203, 0.185588, 0.271239, 0.443397, 0.790397, 1.52731", \
+          "0.120152, 0.127731, 0.142027, 0.168064, 0.214511, 0.300502, 0.473608, 0.817974, 1.54013", \
+          "0.146699, 0.155344, 0.171568, 0.2009, 0.251794, 0.341613, 0.514043, 0.861794, 1.56844", \
+          "0.179915, 0.189768, 0.208444, 0.241877, 0.299198, 0.395914, 0.570073, 0.92002, 1.61911" \
           );
         }
       }
@@ -283,72 +283,72 @@ library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0513234, 0.055422, 0.0636378, 0.0800313, 0.112799, 0.17864, 0.311707, 0.581603, 1.13001", \
-          "0.0536579, 0.0577651, 0.0659879, 0.0824, 0.115179, 0.181033, 0.31411, 0.584007, 1.13241", \
-          "0.0582955, 0.0624259, 0.0706788, 0.0871225, 0.119948, 0.18583, 0.318921, 0.588846, 1.13723", \
-          "0.0673233, 0.0714794, 0.0797752, 0.0962833, 0.129177, 0.195127, 0.328261, 0.598194, 1.14663", \
-          "0.0849956, 0.0890795, 0.0973116, 0.113849, 0.146815, 0.212849, 0.346049, 0.61604, 1.16444", \
-          "0.11226, 0.11763, 0.127935, 0.146831, 0.180427, 0.246483, 0.379753, 0.649807, 1.19824", \
-          "0.150642, 0.157419, 0.170507, 0.194905, 0.238081, 0.310331, 0.443545, 0.713583, 1.26206", \
-          "0.209214, 0.217581, 0.233539, 0.263613, 0.318312, 0.412211, 0.564171, 0.834142, 1.38255", \
-          "0.248971, 0.258576, 0.277017, 0.310816, 0.371194, 0.476868, 0.650427, 0.930131, 1.47834", \
-          "0.297368, 0.30863, 0.330028, 0.369056, 0.437048, 0.554354, 0.751105, 1.0619, 1.60995", \
-          "0.356378, 0.369469, 0.394453, 0.440127, 0.51878, 0.649443, 0.870052, 1.22488, 1.79107", \
-          "0.428638, 0.443995, 0.473244, 0.526484, 0.618436, 0.768648, 1.01318, 1.41521, 2.03992" \
+          "0.0513241, 0.055425, 0.0636359, 0.0800345, 0.112798, 0.178639, 0.31171, 0.581609, 1.12996", \
+          "0.0536524, 0.057762, 0.0659876, 0.0824017, 0.11518, 0.181032, 0.314105, 0.583995, 1.13236", \
+          "0.0582902, 0.0624184, 0.0706759, 0.0871263, 0.119947, 0.185829, 0.318918, 0.588844, 1.13724", \
+          "0.0673277, 0.0714751, 0.0797799, 0.0962836, 0.129176, 0.195124, 0.328257, 0.598201, 1.1466", \
+          "0.0849966, 0.0890819, 0.0973129, 0.11385, 0.146816, 0.212848, 0.346048, 0.61604, 1.16448", \
+          "0.112261, 0.117651, 0.127941, 0.146848, 0.18042, 0.246486, 0.379761, 0.649806, 1.19825", \
+          "0.150657, 0.157421, 0.170515, 0.194906, 0.238069, 0.31032, 0.443541, 0.71359, 1.26205", \
+          "0.209236, 0.21759, 0.233525, 0.263565, 0.3183, 0.4122, 0.564158, 0.834136, 1.38251", \
+          "0.248968, 0.258579, 0.276999, 0.310809, 0.371168, 0.476847, 0.65041, 0.930125, 1.4783", \
+          "0.297326, 0.308624, 0.33002, 0.369034, 0.437011, 0.554332, 0.751078, 1.06188, 1.60997", \
+          "0.356353, 0.369477, 0.394484, 0.440065, 0.518728, 0.649415, 0.870031, 1.22487, 1.79104", \
+          "0.428642, 0.443975, 0.473238, 0.526419, 0.618363, 0.768617, 1.01316, 1.41518, 2.03994" \
           );
         }
         cell_fall (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0468724, 0.0508676, 0.0589332, 0.0752618, 0.10833, 0.175482, 0.311958, 0.589491, 1.154", \
-          "0.0486278, 0.0526518, 0.0607661, 0.0771463, 0.110272, 0.177455, 0.313955, 0.591506, 1.156", \
-          "0.0513978, 0.0554627, 0.0636532, 0.0801199, 0.113327, 0.180576, 0.317119, 0.594693, 1.15918", \
-          "0.0559442, 0.0600619, 0.0683312, 0.0849121, 0.118248, 0.185599, 0.322209, 0.59982, 1.16437", \
-          "0.0626636, 0.0670958, 0.0758862, 0.0929849, 0.126498, 0.19401, 0.330744, 0.608428, 1.17302", \
-          "0.0724237, 0.0771556, 0.0865391, 0.104906, 0.140409, 0.208682, 0.345649, 0.623501, 1.18816", \
-          "0.0864525, 0.0920054, 0.102655, 0.122814, 0.160912, 0.233731, 0.372745, 0.650917, 1.21583", \
-          "0.102183, 0.109607, 0.123511, 0.148444, 0.192274, 0.271186, 0.419611, 0.701896, 1.26729", \
-          "0.108532, 0.117404, 0.133885, 0.16299, 0.212371, 0.297048, 0.451081, 0.74178, 1.30792", \
-          "0.112059, 0.122718, 0.14242, 0.177004, 0.234387, 0.3281, 0.489966, 0.791097, 1.36353", \
-          "0.110606, 0.123477, 0.147228, 0.188595, 0.256509, 0.363683, 0.538426, 0.851064, 1.43928", \
-          "0.101377, 0.116941, 0.145544, 0.195272, 0.276228, 0.40177, 0.596382, 0.925124, 1.53426" \
+          "0.0468663, 0.0508573, 0.058931, 0.0752565, 0.108334, 0.175482, 0.311958, 0.589494, 1.154", \
+          "0.0486188, 0.0526414, 0.0607633, 0.0771456, 0.110272, 0.177456, 0.313951, 0.591514, 1.15601", \
+          "0.0513844, 0.0554543, 0.0636451, 0.0801161, 0.113328, 0.180575, 0.317115, 0.594695, 1.1592", \
+          "0.0559349, 0.0600573, 0.068326, 0.0849086, 0.118246, 0.185599, 0.322209, 0.599833, 1.16436", \
+          "0.0626531, 0.0670888, 0.0758768, 0.0929818, 0.126498, 0.19401, 0.330752, 0.608438, 1.173", \
+          "0.072423, 0.0771582, 0.0865397, 0.104901, 0.140406, 0.208687, 0.345651, 0.623494, 1.18815", \
+          "0.0864537, 0.092007, 0.102656, 0.122815, 0.160904, 0.233721, 0.372744, 0.650917, 1.21582", \
+          "0.102184, 0.109606, 0.123513, 0.148445, 0.192275, 0.271181, 0.419609, 0.701894, 1.26728", \
+          "0.108533, 0.117404, 0.133885, 0.162989, 0.21237, 0.297043, 0.45107, 0.741774, 1.30793", \
+          "0.112063, 0.122718, 0.142419, 0.177005, 0.234386, 0.3281, 0.489945, 0.791105, 1.36352", \
+          "0.110612, 0.123482, 0.147229, 0.188597, 0.25651, 0.363684, 0.538418, 0.851082, 1.43928", \
+          "0.101379, 0.116942, 0.14554, 0.195268, 0.276228, 0.40177, 0.596375, 0.925112, 1.53427" \
           );
         }
         rise_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0490137, 0.0544603, 0.0655162, 0.0879685, 0.133684, 0.226687, 0.415791, 0.800199, 1.58194", \
-          "0.0489926, 0.0544779, 0.0654989, 0.0879743, 0.133695, 0.22667, 0.415777, 0.800198, 1.58194", \
-          "0.0490096, 0.0544705, 0.0655331, 0.0879871, 0.133709, 0.226682, 0.415793, 0.800247, 1.58194", \
-          "0.0489661, 0.054362, 0.0654271, 0.0879848, 0.133677, 0.226653, 0.415791, 0.800147, 1.5818", \
-          "0.0537194, 0.0585367, 0.0685377, 0.0894548, 0.133735, 0.226692, 0.415792, 0.800262, 1.58194", \
-          "0.067636, 0.0728158, 0.0823913, 0.100989, 0.140954, 0.227983, 0.415766, 0.800183, 1.58196", \
-          "0.0854416, 0.0920011, 0.104549, 0.12776, 0.167963, 0.246082, 0.419747, 0.800282, 1.58178", \
-          "0.111896, 0.119488, 0.134371, 0.1625, 0.213438, 0.300256, 0.457013, 0.808055, 1.58192", \
-          "0.132047, 0.140095, 0.155561, 0.185575, 0.241109, 0.338252, 0.498786, 0.831828, 1.58189", \
-          "0.157099, 0.166379, 0.183922, 0.215435, 0.274662, 0.381403, 0.560544, 0.878858, 1.59452", \
-          "0.188132, 0.198868, 0.21887, 0.254897, 0.317279, 0.432175, 0.631563, 0.957684, 1.63702", \
-          "0.225346, 0.238143, 0.261885, 0.303416, 0.37382, 0.494602, 0.712571, 1.07494, 1.72305" \
+          "0.0490258, 0.054471, 0.0655209, 0.0879827, 0.133673, 0.22666, 0.415771, 0.800234, 1.58191", \
+          "0.0490142, 0.0544561, 0.065505, 0.087985, 0.133676, 0.226683, 0.415791, 0.800181, 1.58189", \
+          "0.0489934, 0.054449, 0.0655224, 0.087966, 0.133707, 0.226692, 0.415792, 0.800249, 1.58174", \
+          "0.0489747, 0.0543351, 0.0654524, 0.0879879, 0.13367, 0.226667, 0.415796, 0.800251, 1.58194", \
+          "0.0537238, 0.0585315, 0.0685053, 0.0894157, 0.133743, 0.226686, 0.415787, 0.800134, 1.58181", \
+          "0.0676439, 0.072781, 0.0823837, 0.100961, 0.140951, 0.228028, 0.415793, 0.80023, 1.58197", \
+          "0.0854305, 0.0919892, 0.104545, 0.127739, 0.167889, 0.246043, 0.419733, 0.800292, 1.58195", \
+          "0.111854, 0.119527, 0.134343, 0.162433, 0.213409, 0.300242, 0.45699, 0.808188, 1.58202", \
+          "0.132052, 0.140079, 0.155509, 0.185541, 0.241095, 0.338245, 0.498781, 0.83185, 1.58204", \
+          "0.157086, 0.166379, 0.18384, 0.215398, 0.274615, 0.3814, 0.560542, 0.878682, 1.59456", \
+          "0.188068, 0.198821, 0.218842, 0.254854, 0.317266, 0.43216, 0.631545, 0.957717, 1.63696", \
+          "0.225381, 0.238062, 0.26183, 0.303395, 0.373751, 0.494597, 0.712562, 1.07486, 1.72317" \
           );
         }
         fall_transition (opal_delay_12x9) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00101701, 0.00206863, 0.00420764, 0.00855845, 0.0174081, 0.0354085, 0.0720217, 0.146494");
           values ( \
-          "0.0355441, 0.0408739, 0.0516213, 0.0734913, 0.117885, 0.208207, 0.391802, 0.76517, 1.52448", \
-          "0.0355479, 0.0408646, 0.0516005, 0.0734656, 0.117918, 0.208162, 0.391782, 0.765199, 1.52468", \
-          "0.0355596, 0.0408469, 0.0516279, 0.0735014, 0.117921, 0.208203, 0.391764, 0.765217, 1.52473", \
-          "0.0360494, 0.0411788, 0.0517711, 0.0735004, 0.11792, 0.208198, 0.391806, 0.765205, 1.52453", \
-          "0.0385457, 0.0435837, 0.0537875, 0.0749251, 0.118429, 0.208189, 0.391772, 0.765213, 1.52467", \
-          "0.0422087, 0.0474731, 0.0581536, 0.0796263, 0.122149, 0.210009, 0.391832, 0.765235, 1.52457", \
-          "0.0508562, 0.0559914, 0.0663434, 0.0876852, 0.131162, 0.217827, 0.395824, 0.765215, 1.5246", \
-          "0.0697734, 0.0751597, 0.0856623, 0.1065, 0.148341, 0.235531, 0.411115, 0.772849, 1.5246", \
-          "0.0844674, 0.0902102, 0.101363, 0.122668, 0.16436, 0.249482, 0.426196, 0.783507, 1.52797", \
-          "0.103626, 0.109915, 0.122048, 0.144812, 0.187355, 0.270783, 0.44567, 0.801851, 1.53789", \
-          "0.128389, 0.135487, 0.148981, 0.173692, 0.218663, 0.302672, 0.473358, 0.830522, 1.55762", \
-          "0.160697, 0.168581, 0.183532, 0.211049, 0.259838, 0.34708, 0.514957, 0.868281, 1.59134" \
+          "0.0355425, 0.0408728, 0.0516336, 0.0734927, 0.11788, 0.208194, 0.391803, 0.765098, 1.52449", \
+          "0.0355824, 0.0408755, 0.0516062, 0.0734956, 0.117919, 0.20821, 0.391797, 0.765147, 1.52468", \
+          "0.0355543, 0.040882, 0.0516262, 0.0734699, 0.117905, 0.20821, 0.391798, 0.765123, 1.52472", \
+          "0.0360455, 0.0412068, 0.0517791, 0.073498, 0.11792, 0.208197, 0.391788, 0.765202, 1.52468", \
+          "0.0385469, 0.0435619, 0.0538119, 0.0749055, 0.118427, 0.208211, 0.391803, 0.765217, 1.52474", \
+          "0.0421611, 0.0474737, 0.0581764, 0.0796081, 0.122149, 0.209974, 0.391798, 0.765185, 1.52475", \
+          "0.0508868, 0.0559964, 0.0662896, 0.0876717, 0.131161, 0.217794, 0.395762, 0.765224, 1.52474", \
+          "0.0697466, 0.0751123, 0.0856335, 0.106449, 0.148295, 0.235485, 0.411103, 0.772778, 1.52474", \
+          "0.0844265, 0.0902324, 0.101324, 0.12268, 0.164283, 0.249428, 0.426103, 0.783669, 1.52781", \
+          "0.103616, 0.109929, 0.122028, 0.144812, 0.187296, 0.270736, 0.445625, 0.801661, 1.538", \
+          "0.128394, 0.13546, 0.149004, 0.173665, 0.218602, 0.30269, 0.473318, 0.830487, 1.55777", \
+          "0.160689, 0.168597, 0.183558, 0.211032, 0.259745, 0.347001, 0.514895, 0.868228, 1.59114" \
           );
         }
       }

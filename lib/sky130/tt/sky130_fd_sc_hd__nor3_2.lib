@@ -90,9 +90,9 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00470261;
-      rise_capacitance : 0.00470261;
-      fall_capacitance : 0.0040759;
+      capacitance : 0.00470213;
+      rise_capacitance : 0.00470213;
+      fall_capacitance : 0.004076;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -100,9 +100,9 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00501756;
-      rise_capacitance : 0.00501756;
-      fall_capacitance : 0.0038797;
+      capacitance : 0.00501793;
+      rise_capacitance : 0.00501793;
+      fall_capacitance : 0.0038794;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -110,9 +110,9 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
       direction : input;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
-      capacitance : 0.00541114;
-      rise_capacitance : 0.00541114;
-      fall_capacitance : 0.00377242;
+      capacitance : 0.00541144;
+      rise_capacitance : 0.00541144;
+      fall_capacitance : 0.00377227;
       driver_waveform_rise : "opal_driver";
       driver_waveform_fall : "opal_driver";
     }
@@ -129,72 +129,72 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.109555, 0.116528, 0.130994, 0.160866, 0.222598, 0.350841, 0.619035, 1.18218", \
-          "0.110552, 0.117597, 0.132207, 0.162339, 0.224435, 0.353037, 0.621497, 1.18481", \
-          "0.113669, 0.12071, 0.13535, 0.165639, 0.228083, 0.357161, 0.626052, 1.18966", \
-          "0.120563, 0.127536, 0.142077, 0.172301, 0.23487, 0.364397, 0.633866, 1.19795", \
-          "0.133528, 0.140431, 0.154839, 0.184838, 0.247209, 0.376856, 0.646843, 1.21158", \
-          "0.155318, 0.162649, 0.177455, 0.207506, 0.269573, 0.39893, 0.66905, 1.2344", \
-          "0.187105, 0.195021, 0.211271, 0.244136, 0.309506, 0.438875, 0.708724, 1.27432", \
-          "0.237532, 0.246291, 0.264086, 0.299822, 0.370751, 0.509482, 0.781248, 1.34674", \
-          "0.272276, 0.281747, 0.301025, 0.339079, 0.413264, 0.558117, 0.83796, 1.40346", \
-          "0.314618, 0.325372, 0.346739, 0.388173, 0.467306, 0.618787, 0.91093, 1.48088", \
-          "0.365403, 0.377858, 0.402444, 0.449206, 0.535623, 0.695644, 1.00124, 1.58681", \
-          "0.426574, 0.441214, 0.469978, 0.523945, 0.621035, 0.794331, 1.11446, 1.7258" \
+          "0.109556, 0.116528, 0.130997, 0.16087, 0.2226, 0.35084, 0.619028, 1.18218", \
+          "0.110557, 0.1176, 0.13221, 0.162343, 0.22443, 0.353039, 0.621489, 1.18481", \
+          "0.113676, 0.120713, 0.135355, 0.165644, 0.228083, 0.357167, 0.626035, 1.18964", \
+          "0.120569, 0.127543, 0.142084, 0.172303, 0.234872, 0.364399, 0.633848, 1.19795", \
+          "0.133535, 0.140439, 0.154846, 0.184836, 0.247208, 0.376864, 0.646834, 1.21157", \
+          "0.155323, 0.162658, 0.177464, 0.207517, 0.269579, 0.398932, 0.669045, 1.23439", \
+          "0.187117, 0.195032, 0.211273, 0.244141, 0.309533, 0.438887, 0.708734, 1.27432", \
+          "0.237531, 0.246294, 0.264091, 0.299835, 0.370773, 0.509506, 0.781273, 1.34677", \
+          "0.272272, 0.281751, 0.301026, 0.339086, 0.413281, 0.558136, 0.837988, 1.40347", \
+          "0.314622, 0.325371, 0.346744, 0.388179, 0.467316, 0.618812, 0.910981, 1.48095", \
+          "0.365409, 0.377858, 0.402448, 0.449213, 0.535634, 0.695668, 1.00127, 1.58684", \
+          "0.426572, 0.441218, 0.469983, 0.523952, 0.621045, 0.794351, 1.11448, 1.72582" \
           );
         }
         cell_fall (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0156991, 0.0168938, 0.0193589, 0.0243549, 0.0343132, 0.0539861, 0.093167, 0.172939", \
-          "0.0181201, 0.0192781, 0.02168, 0.0265927, 0.0364643, 0.056066, 0.0952108, 0.174976", \
-          "0.0228606, 0.0240145, 0.0262608, 0.0309627, 0.0406237, 0.0600745, 0.0991485, 0.178897", \
-          "0.0294197, 0.0308572, 0.0337004, 0.0390848, 0.0487593, 0.0678168, 0.106717, 0.186426", \
-          "0.0380814, 0.0397736, 0.0431697, 0.0497535, 0.0618484, 0.0828189, 0.121255, 0.200819", \
-          "0.0502679, 0.0523033, 0.05635, 0.0640802, 0.0784278, 0.10446, 0.148876, 0.228275", \
-          "0.0652125, 0.0678911, 0.073168, 0.0831867, 0.101182, 0.132355, 0.187284, 0.28006", \
-          "0.0805978, 0.0842171, 0.0913739, 0.104948, 0.129233, 0.170209, 0.237336, 0.352046", \
-          "0.0868733, 0.0911056, 0.099476, 0.115394, 0.143897, 0.191847, 0.269045, 0.395244", \
-          "0.09062, 0.0955762, 0.105396, 0.12412, 0.157697, 0.214169, 0.304272, 0.445986", \
-          "0.0899707, 0.0957599, 0.107318, 0.129393, 0.169073, 0.235816, 0.341853, 0.50539", \
-          "0.0821126, 0.088938, 0.102545, 0.128543, 0.175493, 0.254575, 0.380042, 0.571352" \
+          "0.0156998, 0.0168947, 0.0193586, 0.0243539, 0.034315, 0.0539895, 0.0931681, 0.17294", \
+          "0.0181196, 0.0192778, 0.0216794, 0.0265929, 0.0364647, 0.0560695, 0.0952106, 0.174975", \
+          "0.0228659, 0.0240169, 0.0262625, 0.0309644, 0.0406229, 0.0600767, 0.0991498, 0.178897", \
+          "0.0294248, 0.030861, 0.033704, 0.0390921, 0.048761, 0.0678192, 0.106719, 0.186426", \
+          "0.0380926, 0.0397824, 0.0431806, 0.0497708, 0.0618588, 0.0828251, 0.121256, 0.200816", \
+          "0.0502836, 0.0523132, 0.0563644, 0.064092, 0.0784429, 0.104478, 0.148887, 0.228271", \
+          "0.0652319, 0.0679038, 0.0731862, 0.0831936, 0.101198, 0.132381, 0.187288, 0.280062", \
+          "0.0806202, 0.0842323, 0.0913976, 0.104961, 0.129235, 0.170233, 0.237353, 0.352067", \
+          "0.0868981, 0.0911237, 0.0994854, 0.115392, 0.143918, 0.191863, 0.269095, 0.395282", \
+          "0.0906595, 0.0955974, 0.105409, 0.124151, 0.157727, 0.214194, 0.304303, 0.44601", \
+          "0.0899858, 0.0957795, 0.107339, 0.129402, 0.16908, 0.23585, 0.341883, 0.505437", \
+          "0.082142, 0.08896, 0.102558, 0.128552, 0.175497, 0.254592, 0.380056, 0.571405" \
           );
         }
         rise_transition (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0849623, 0.0936613, 0.112021, 0.150698, 0.231991, 0.4029, 0.762589, 1.52038", \
-          "0.0850117, 0.0937043, 0.112049, 0.150702, 0.231977, 0.402895, 0.762574, 1.52033", \
-          "0.0850885, 0.0937754, 0.112097, 0.150719, 0.23199, 0.402905, 0.762551, 1.52032", \
-          "0.0851969, 0.0938548, 0.112151, 0.150745, 0.231996, 0.402892, 0.762597, 1.52039", \
-          "0.0858326, 0.0943679, 0.11246, 0.150862, 0.23201, 0.402905, 0.76255, 1.52029", \
-          "0.0910926, 0.0991865, 0.11644, 0.153339, 0.232546, 0.402901, 0.762576, 1.52029", \
-          "0.101374, 0.109871, 0.127684, 0.163858, 0.240376, 0.405646, 0.762598, 1.52041", \
-          "0.115943, 0.124543, 0.142825, 0.181164, 0.260631, 0.421906, 0.76885, 1.5204", \
-          "0.128734, 0.137217, 0.155206, 0.193568, 0.274135, 0.438903, 0.780328, 1.522", \
-          "0.147623, 0.156128, 0.173909, 0.211508, 0.29198, 0.459666, 0.800477, 1.5315", \
-          "0.17386, 0.182453, 0.200502, 0.238245, 0.317281, 0.485772, 0.8325, 1.5527", \
-          "0.209136, 0.218096, 0.236775, 0.275359, 0.354785, 0.52108, 0.872742, 1.59027" \
+          "0.0849598, 0.0936733, 0.112025, 0.150697, 0.231972, 0.402889, 0.762544, 1.52037", \
+          "0.0850151, 0.0937017, 0.112051, 0.150706, 0.231974, 0.402902, 0.762567, 1.52035", \
+          "0.0850831, 0.0937763, 0.112084, 0.150719, 0.23197, 0.402901, 0.762593, 1.52038", \
+          "0.0852111, 0.0938712, 0.112163, 0.150732, 0.231984, 0.402904, 0.762576, 1.52029", \
+          "0.0858261, 0.0943765, 0.112469, 0.150843, 0.232006, 0.402905, 0.762607, 1.52036", \
+          "0.0910947, 0.0991789, 0.116426, 0.153332, 0.232564, 0.40291, 0.762592, 1.52034", \
+          "0.101367, 0.109878, 0.12768, 0.163874, 0.240366, 0.405677, 0.762616, 1.52039", \
+          "0.115931, 0.124569, 0.142801, 0.181168, 0.260605, 0.421872, 0.768891, 1.52038", \
+          "0.128699, 0.137184, 0.155215, 0.19354, 0.27413, 0.438906, 0.780323, 1.52205", \
+          "0.147572, 0.15612, 0.173914, 0.211539, 0.291912, 0.459596, 0.80037, 1.53154", \
+          "0.173874, 0.182437, 0.200455, 0.238256, 0.317309, 0.48576, 0.832516, 1.5526", \
+          "0.209107, 0.217951, 0.236692, 0.275272, 0.354671, 0.521097, 0.872694, 1.5902" \
           );
         }
         fall_transition (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0154321, 0.0169035, 0.0199546, 0.0260276, 0.0380898, 0.0620182, 0.110948, 0.213447", \
-          "0.0153294, 0.0167345, 0.0196395, 0.0257426, 0.0378415, 0.061848, 0.110865, 0.213439", \
-          "0.0168018, 0.0180064, 0.0205772, 0.0259868, 0.0374967, 0.0615792, 0.110703, 0.213252", \
-          "0.0208266, 0.0220919, 0.0245603, 0.0292096, 0.0394003, 0.0616601, 0.110554, 0.213233", \
-          "0.0258615, 0.0273539, 0.0303889, 0.0361728, 0.046758, 0.066717, 0.111736, 0.213262", \
-          "0.0337743, 0.0353556, 0.0386004, 0.0451769, 0.0578558, 0.0809585, 0.122505, 0.216161", \
-          "0.0472739, 0.0492641, 0.0531954, 0.0605257, 0.0741747, 0.100765, 0.149701, 0.237134", \
-          "0.0684704, 0.0711424, 0.0763375, 0.0859715, 0.102949, 0.132614, 0.187683, 0.289605", \
-          "0.0831059, 0.0862329, 0.092368, 0.103574, 0.123318, 0.15645, 0.213991, 0.323628", \
-          "0.101344, 0.104977, 0.112277, 0.125622, 0.148702, 0.186907, 0.249822, 0.364191", \
-          "0.123965, 0.12848, 0.137166, 0.153051, 0.18048, 0.224992, 0.29575, 0.415084", \
-          "0.152273, 0.157715, 0.168007, 0.187134, 0.219797, 0.272265, 0.353841, 0.484178" \
+          "0.0154086, 0.0168854, 0.0199271, 0.0260122, 0.0380449, 0.0620128, 0.11096, 0.213443", \
+          "0.0153072, 0.0166988, 0.0196128, 0.0257082, 0.0377916, 0.0618384, 0.110808, 0.213419", \
+          "0.0167698, 0.0179719, 0.0205285, 0.025964, 0.037456, 0.0615592, 0.110758, 0.213387", \
+          "0.0208097, 0.0220755, 0.0245495, 0.0291902, 0.0393464, 0.0616433, 0.110537, 0.213339", \
+          "0.0258272, 0.0273287, 0.030348, 0.0361426, 0.0467524, 0.0666823, 0.11163, 0.213239", \
+          "0.0337515, 0.0353227, 0.0385664, 0.04515, 0.057822, 0.0808938, 0.122472, 0.216019", \
+          "0.0472619, 0.0492393, 0.0531346, 0.0604962, 0.0741514, 0.100752, 0.149667, 0.236968", \
+          "0.06842, 0.0711067, 0.0762984, 0.0859142, 0.102893, 0.132577, 0.187687, 0.289544", \
+          "0.0830435, 0.0861785, 0.0923017, 0.103538, 0.123278, 0.156387, 0.213942, 0.323553", \
+          "0.101251, 0.104909, 0.112224, 0.125566, 0.148657, 0.186809, 0.249729, 0.363992", \
+          "0.123867, 0.128378, 0.137068, 0.15299, 0.180388, 0.224888, 0.295662, 0.415098", \
+          "0.152128, 0.157612, 0.167936, 0.187026, 0.219781, 0.272188, 0.353822, 0.48444" \
           );
         }
       }
@@ -206,72 +206,72 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.100361, 0.107253, 0.121572, 0.151179, 0.212497, 0.340209, 0.607816, 1.17039", \
-          "0.100739, 0.107699, 0.122162, 0.152044, 0.213744, 0.341831, 0.609711, 1.17245", \
-          "0.103101, 0.110063, 0.124551, 0.154584, 0.216635, 0.345211, 0.61353, 1.17656", \
-          "0.109492, 0.116374, 0.130759, 0.160709, 0.22288, 0.351894, 0.620786, 1.18429", \
-          "0.122573, 0.129402, 0.143666, 0.173387, 0.235334, 0.364437, 0.63382, 1.19795", \
-          "0.144656, 0.152348, 0.167884, 0.198052, 0.259762, 0.388578, 0.658053, 1.22275", \
-          "0.17725, 0.185866, 0.203401, 0.238276, 0.305911, 0.435171, 0.704494, 1.26947", \
-          "0.229023, 0.239087, 0.259327, 0.299353, 0.376359, 0.52065, 0.793014, 1.35818", \
-          "0.26404, 0.275492, 0.29832, 0.341964, 0.424735, 0.579288, 0.863339, 1.42891", \
-          "0.306475, 0.319742, 0.345855, 0.395197, 0.485294, 0.651495, 0.955128, 1.52608", \
-          "0.358247, 0.373558, 0.40373, 0.460454, 0.561823, 0.741056, 1.06713, 1.65918", \
-          "0.422972, 0.440667, 0.475442, 0.540509, 0.656169, 0.85398, 1.20467, 1.83639" \
+          "0.100368, 0.107259, 0.121579, 0.151186, 0.212504, 0.340217, 0.607808, 1.17039", \
+          "0.100741, 0.107704, 0.122167, 0.152044, 0.21374, 0.341837, 0.609707, 1.17245", \
+          "0.103101, 0.110054, 0.124551, 0.154578, 0.216632, 0.345209, 0.613504, 1.17655", \
+          "0.109488, 0.116377, 0.130762, 0.16071, 0.22288, 0.351892, 0.620766, 1.18428", \
+          "0.122572, 0.129406, 0.143666, 0.173387, 0.235329, 0.364438, 0.633809, 1.19796", \
+          "0.144659, 0.152352, 0.167892, 0.198064, 0.259776, 0.388579, 0.658045, 1.22274", \
+          "0.177256, 0.185869, 0.203407, 0.238286, 0.305929, 0.435191, 0.704484, 1.26942", \
+          "0.229026, 0.239092, 0.259332, 0.299359, 0.376373, 0.520681, 0.793047, 1.35818", \
+          "0.264043, 0.275495, 0.298326, 0.34197, 0.424748, 0.579316, 0.863385, 1.42894", \
+          "0.306484, 0.319751, 0.345867, 0.395211, 0.485313, 0.651519, 0.955186, 1.52614", \
+          "0.358266, 0.373584, 0.40376, 0.460479, 0.561841, 0.741088, 1.06718, 1.65926", \
+          "0.423044, 0.440732, 0.475516, 0.540602, 0.656221, 0.854027, 1.20473, 1.83648" \
           );
         }
         cell_fall (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0169812, 0.0180817, 0.0203289, 0.0248561, 0.0339146, 0.0522113, 0.089839, 0.168332", \
-          "0.0192422, 0.0203227, 0.0225424, 0.0270402, 0.0360822, 0.0543743, 0.0920048, 0.1705", \
-          "0.0236655, 0.0247025, 0.0268227, 0.0312127, 0.0401799, 0.0584525, 0.0960816, 0.174578", \
-          "0.0297519, 0.0310855, 0.0337397, 0.0388099, 0.0480314, 0.0661719, 0.103781, 0.18227", \
-          "0.0374496, 0.0390469, 0.042271, 0.0485561, 0.060217, 0.0807878, 0.118361, 0.196801", \
-          "0.0477011, 0.0497316, 0.0537367, 0.0614035, 0.0754954, 0.101191, 0.145529, 0.224325", \
-          "0.0591856, 0.0619507, 0.0674093, 0.0777094, 0.0961063, 0.127551, 0.182494, 0.275704", \
-          "0.069012, 0.0728438, 0.0804624, 0.0948327, 0.120267, 0.162618, 0.230904, 0.346143", \
-          "0.0714941, 0.0760442, 0.0850521, 0.102061, 0.132223, 0.182171, 0.261243, 0.388533", \
-          "0.0705902, 0.0759942, 0.0866842, 0.106887, 0.142672, 0.201875, 0.294635, 0.438331", \
-          "0.0642304, 0.0706426, 0.0833442, 0.107347, 0.149954, 0.220304, 0.329964, 0.496401", \
-          "0.0492638, 0.0569491, 0.0720747, 0.100642, 0.151343, 0.235068, 0.36527, 0.560481" \
+          "0.0169816, 0.0180815, 0.0203298, 0.0248557, 0.0339151, 0.0522114, 0.0898397, 0.16833", \
+          "0.019242, 0.0203234, 0.0225426, 0.0270409, 0.0360822, 0.0543745, 0.0920032, 0.170497", \
+          "0.0236632, 0.0247038, 0.0268236, 0.0312135, 0.0401808, 0.0584531, 0.0960836, 0.174577", \
+          "0.0297564, 0.0310931, 0.0337417, 0.0388109, 0.0480331, 0.0661754, 0.103783, 0.182272", \
+          "0.0374549, 0.0390529, 0.0422818, 0.0485607, 0.0602227, 0.0807848, 0.118361, 0.196805", \
+          "0.0477123, 0.0497404, 0.0537453, 0.0614109, 0.0755042, 0.1012, 0.145534, 0.224327", \
+          "0.059192, 0.0619588, 0.067423, 0.0777159, 0.0961168, 0.127561, 0.182494, 0.275701", \
+          "0.0690214, 0.0728536, 0.0804692, 0.094838, 0.12028, 0.162621, 0.23091, 0.346141", \
+          "0.0715034, 0.0760521, 0.0850544, 0.102074, 0.13224, 0.182195, 0.261275, 0.388535", \
+          "0.0705981, 0.0759977, 0.0866757, 0.10689, 0.142682, 0.201898, 0.294684, 0.438396", \
+          "0.0642405, 0.0706512, 0.0833559, 0.107344, 0.149939, 0.220305, 0.329986, 0.4964", \
+          "0.0492823, 0.0569212, 0.0720895, 0.100664, 0.151345, 0.235078, 0.365286, 0.560505" \
           );
         }
         rise_transition (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0848883, 0.0936194, 0.112005, 0.150684, 0.231988, 0.402901, 0.762576, 1.52032", \
-          "0.0849324, 0.0936508, 0.112022, 0.150677, 0.23199, 0.402904, 0.762601, 1.52038", \
-          "0.0849784, 0.0936877, 0.112047, 0.150682, 0.231992, 0.402906, 0.762553, 1.52035", \
-          "0.0850847, 0.09376, 0.112102, 0.150716, 0.231994, 0.402881, 0.762579, 1.52031", \
-          "0.0862192, 0.0946653, 0.11264, 0.150934, 0.232028, 0.402907, 0.762546, 1.52028", \
-          "0.0948945, 0.10276, 0.119571, 0.155619, 0.233269, 0.402936, 0.762571, 1.52039", \
-          "0.108772, 0.117666, 0.135988, 0.171803, 0.245599, 0.407458, 0.762618, 1.5203", \
-          "0.129614, 0.138694, 0.157698, 0.196902, 0.276195, 0.431785, 0.771327, 1.52037", \
-          "0.147231, 0.156296, 0.175263, 0.214863, 0.296037, 0.457232, 0.787726, 1.52182", \
-          "0.171576, 0.180968, 0.19997, 0.239618, 0.321936, 0.488319, 0.817259, 1.53387", \
-          "0.20213, 0.212131, 0.232684, 0.273789, 0.35653, 0.52674, 0.864894, 1.5631", \
-          "0.239749, 0.250632, 0.273184, 0.31734, 0.403363, 0.575955, 0.924665, 1.61708" \
+          "0.0848937, 0.0936199, 0.112, 0.150681, 0.231985, 0.402902, 0.762588, 1.5203", \
+          "0.084932, 0.0936473, 0.112007, 0.150681, 0.231969, 0.402901, 0.762567, 1.52037", \
+          "0.0849789, 0.093689, 0.112036, 0.150681, 0.231968, 0.402871, 0.762603, 1.52028", \
+          "0.0850731, 0.09377, 0.112104, 0.150725, 0.231974, 0.402897, 0.762595, 1.52038", \
+          "0.0862269, 0.0946565, 0.112643, 0.150936, 0.232017, 0.402883, 0.762588, 1.52036", \
+          "0.0948776, 0.102749, 0.119559, 0.155635, 0.233241, 0.402931, 0.762573, 1.52039", \
+          "0.108787, 0.117673, 0.135993, 0.171779, 0.245582, 0.407439, 0.762632, 1.52036", \
+          "0.129625, 0.138656, 0.15768, 0.196905, 0.276196, 0.431725, 0.771271, 1.52037", \
+          "0.147242, 0.156276, 0.17528, 0.214875, 0.296042, 0.457224, 0.78766, 1.52191", \
+          "0.171475, 0.180926, 0.200019, 0.23961, 0.321917, 0.488319, 0.817252, 1.53402", \
+          "0.202093, 0.212063, 0.232554, 0.273756, 0.356507, 0.52673, 0.864852, 1.56303", \
+          "0.239567, 0.250582, 0.27298, 0.317244, 0.403284, 0.575931, 0.924622, 1.61707" \
           );
         }
         fall_transition (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.013959, 0.0151919, 0.017754, 0.0230468, 0.0340021, 0.0570689, 0.105708, 0.208479", \
-          "0.0136956, 0.0149349, 0.0175408, 0.0228949, 0.0339404, 0.0570144, 0.105754, 0.208521", \
-          "0.0147055, 0.0157955, 0.0181119, 0.023058, 0.0338101, 0.057001, 0.105694, 0.208533", \
-          "0.0180932, 0.0192876, 0.0216295, 0.0260671, 0.0357666, 0.057396, 0.105752, 0.208511", \
-          "0.0221815, 0.0236247, 0.0265487, 0.0322747, 0.042946, 0.062722, 0.10734, 0.208566", \
-          "0.0294152, 0.0310227, 0.0342063, 0.0406173, 0.0533323, 0.0767343, 0.118596, 0.21192", \
-          "0.0421736, 0.0441715, 0.0481591, 0.055732, 0.0695271, 0.0961735, 0.145707, 0.233394", \
-          "0.062613, 0.0653497, 0.0707508, 0.0808206, 0.0983819, 0.128411, 0.183697, 0.286012", \
-          "0.0767429, 0.0800697, 0.086518, 0.098281, 0.11877, 0.152465, 0.210116, 0.319799", \
-          "0.0945083, 0.0985332, 0.106143, 0.120206, 0.144121, 0.182981, 0.246295, 0.360468", \
-          "0.116688, 0.121541, 0.130697, 0.147501, 0.175911, 0.221213, 0.292823, 0.411654", \
-          "0.144597, 0.15051, 0.161512, 0.181577, 0.21541, 0.268936, 0.351198, 0.481543" \
+          "0.0139488, 0.0151785, 0.0177347, 0.0230323, 0.0340052, 0.0570421, 0.105746, 0.208423", \
+          "0.0136837, 0.0149156, 0.017525, 0.0228926, 0.0339493, 0.0570448, 0.10573, 0.208446", \
+          "0.014706, 0.015779, 0.0180965, 0.0230521, 0.0338025, 0.0569697, 0.105731, 0.208451", \
+          "0.0180932, 0.0192745, 0.0216253, 0.0260704, 0.0357626, 0.0573817, 0.105728, 0.208471", \
+          "0.0221785, 0.023602, 0.0265409, 0.0322497, 0.0429308, 0.0627011, 0.107247, 0.208536", \
+          "0.0294022, 0.0310034, 0.0341545, 0.0405964, 0.0532877, 0.0767516, 0.118554, 0.211741", \
+          "0.0421354, 0.0441475, 0.0481498, 0.0556736, 0.0695183, 0.0961857, 0.145725, 0.233463", \
+          "0.0625379, 0.065319, 0.0707154, 0.0807767, 0.0983408, 0.128352, 0.183654, 0.285929", \
+          "0.0767246, 0.080057, 0.0864465, 0.0982512, 0.118701, 0.152416, 0.210082, 0.319764", \
+          "0.094454, 0.0984808, 0.106084, 0.120124, 0.144084, 0.182986, 0.246202, 0.360206", \
+          "0.116679, 0.121435, 0.130627, 0.147419, 0.175848, 0.221165, 0.292759, 0.411614", \
+          "0.144668, 0.15034, 0.161515, 0.181528, 0.215368, 0.268919, 0.351179, 0.481494" \
           );
         }
       }
@@ -283,72 +283,72 @@ library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0664981, 0.073407, 0.0877437, 0.117351, 0.178506, 0.305849, 0.572909, 1.13487", \
-          "0.0662991, 0.073274, 0.087786, 0.117752, 0.17942, 0.307262, 0.574673, 1.13687", \
-          "0.0679804, 0.0748937, 0.0893925, 0.119535, 0.181669, 0.310141, 0.578114, 1.14067", \
-          "0.07396, 0.0806629, 0.0948846, 0.124841, 0.187097, 0.316107, 0.584773, 1.14788", \
-          "0.0888795, 0.0949672, 0.10837, 0.137621, 0.199488, 0.328554, 0.597784, 1.16162", \
-          "0.11306, 0.120763, 0.136144, 0.165515, 0.225818, 0.354271, 0.6235, 1.18794", \
-          "0.146603, 0.155934, 0.174789, 0.21144, 0.278985, 0.405979, 0.674321, 1.2387", \
-          "0.198271, 0.2095, 0.231695, 0.275177, 0.357969, 0.505549, 0.773655, 1.33669", \
-          "0.233163, 0.245856, 0.270879, 0.318643, 0.408617, 0.57218, 0.854103, 1.41582", \
-          "0.275854, 0.290276, 0.318795, 0.372641, 0.470666, 0.650173, 0.962395, 1.52557", \
-          "0.328951, 0.345305, 0.37754, 0.438705, 0.548673, 0.743543, 1.08928, 1.67772", \
-          "0.395672, 0.414138, 0.450622, 0.51974, 0.644159, 0.858571, 1.23769, 1.88545" \
+          "0.0665014, 0.0734085, 0.0877505, 0.117352, 0.178513, 0.305849, 0.572906, 1.13488", \
+          "0.0663044, 0.0732761, 0.0877912, 0.117751, 0.179421, 0.307262, 0.574674, 1.13687", \
+          "0.0679762, 0.07489, 0.0893978, 0.119532, 0.181669, 0.310137, 0.578098, 1.14065", \
+          "0.0739664, 0.08066, 0.0948881, 0.124834, 0.187094, 0.316092, 0.58475, 1.14785", \
+          "0.088877, 0.0949593, 0.108365, 0.137613, 0.199472, 0.328528, 0.597762, 1.1616", \
+          "0.113065, 0.120766, 0.136148, 0.165513, 0.225819, 0.354258, 0.623473, 1.18791", \
+          "0.146605, 0.155936, 0.174799, 0.211447, 0.278992, 0.405993, 0.674314, 1.23866", \
+          "0.198269, 0.209494, 0.231698, 0.275184, 0.35798, 0.505564, 0.773677, 1.33671", \
+          "0.233156, 0.245851, 0.270876, 0.318646, 0.408632, 0.572203, 0.85414, 1.41588", \
+          "0.275851, 0.290273, 0.318797, 0.372648, 0.470682, 0.650197, 0.96243, 1.52565", \
+          "0.328953, 0.345303, 0.377544, 0.43872, 0.548693, 0.743575, 1.08934, 1.67781", \
+          "0.395664, 0.41413, 0.450638, 0.519774, 0.6442, 0.858626, 1.23777, 1.88553" \
           );
         }
         cell_fall (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0138544, 0.014799, 0.0167538, 0.0208068, 0.0292288, 0.0468633, 0.0839279, 0.162017", \
-          "0.0159494, 0.0169033, 0.0188927, 0.0229782, 0.0314463, 0.0491068, 0.0861927, 0.164335", \
-          "0.0194568, 0.0206116, 0.0228679, 0.027068, 0.0355746, 0.0532774, 0.0903954, 0.168551", \
-          "0.0237112, 0.0251629, 0.0280384, 0.0334873, 0.043248, 0.0610678, 0.0982058, 0.176382", \
-          "0.0293743, 0.0311886, 0.0347344, 0.0414116, 0.0537363, 0.0752201, 0.112888, 0.191024", \
-          "0.0358252, 0.0383426, 0.0431479, 0.0519537, 0.0672119, 0.0938811, 0.139481, 0.218577", \
-          "0.0412999, 0.0448184, 0.0516319, 0.0639137, 0.0847097, 0.118411, 0.17467, 0.269401", \
-          "0.0421009, 0.0471309, 0.0567683, 0.0742243, 0.103583, 0.149796, 0.221175, 0.33801", \
-          "0.0385722, 0.0445899, 0.0561049, 0.0769225, 0.111847, 0.166709, 0.249886, 0.379429", \
-          "0.0303897, 0.0375906, 0.0513531, 0.0762244, 0.11792, 0.183176, 0.281079, 0.428382", \
-          "0.0151889, 0.0237527, 0.0402794, 0.0700378, 0.119736, 0.197546, 0.313634, 0.484752", \
-          "-0.01032, -3.05613e-05, 0.0196335, 0.0551787, 0.114667, 0.207435, 0.345585, 0.54667" \
+          "0.01385, 0.0147925, 0.0167507, 0.0208014, 0.0292239, 0.0468469, 0.0839102, 0.161975", \
+          "0.0159436, 0.0169016, 0.0188863, 0.0229731, 0.0314342, 0.0490939, 0.0861752, 0.16425", \
+          "0.0194565, 0.0206074, 0.0228644, 0.0270648, 0.0355636, 0.0532603, 0.0903687, 0.168461", \
+          "0.0237109, 0.025163, 0.0280392, 0.0334842, 0.0432575, 0.0610643, 0.0981879, 0.176294", \
+          "0.0293721, 0.0311926, 0.0347326, 0.0414152, 0.053742, 0.0752336, 0.112871, 0.190946", \
+          "0.0358406, 0.0383393, 0.043148, 0.0519577, 0.0672178, 0.0939021, 0.13952, 0.218552", \
+          "0.0412968, 0.0448219, 0.0516276, 0.0639345, 0.0847375, 0.118427, 0.174689, 0.269476", \
+          "0.042098, 0.0471292, 0.0567716, 0.0742422, 0.103589, 0.149833, 0.221197, 0.338083", \
+          "0.0385738, 0.0445913, 0.0561065, 0.0769398, 0.111888, 0.16677, 0.249911, 0.379521", \
+          "0.0303807, 0.0375828, 0.0513673, 0.0762227, 0.117913, 0.183207, 0.281148, 0.428445", \
+          "0.0151845, 0.0237495, 0.0402913, 0.0700428, 0.119764, 0.197554, 0.313701, 0.484781", \
+          "-0.0103808, -4.40054e-05, 0.0196515, 0.0552148, 0.114665, 0.207466, 0.345566, 0.546717" \
           );
         }
         rise_transition (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.0831437, 0.0922025, 0.111084, 0.150306, 0.231933, 0.402875, 0.762596, 1.52038", \
-          "0.0827302, 0.0918689, 0.110867, 0.150212, 0.231914, 0.402904, 0.762605, 1.5203", \
-          "0.0819202, 0.0911964, 0.110414, 0.150024, 0.231891, 0.402904, 0.762548, 1.52031", \
-          "0.0800522, 0.0895468, 0.109219, 0.149467, 0.231807, 0.402877, 0.762602, 1.52039", \
-          "0.0830763, 0.0914882, 0.109407, 0.147898, 0.231235, 0.402893, 0.762608, 1.52039", \
-          "0.0955528, 0.103198, 0.119666, 0.154842, 0.231738, 0.402561, 0.762575, 1.52038", \
-          "0.107775, 0.11795, 0.138433, 0.17852, 0.24961, 0.406959, 0.762512, 1.52037", \
-          "0.131136, 0.141718, 0.163706, 0.2076, 0.291821, 0.443887, 0.77241, 1.52043", \
-          "0.149543, 0.160404, 0.182724, 0.228313, 0.317305, 0.481102, 0.796977, 1.52084", \
-          "0.171669, 0.183799, 0.208212, 0.255067, 0.34843, 0.524329, 0.842193, 1.53672", \
-          "0.198683, 0.212259, 0.238922, 0.290446, 0.387173, 0.574045, 0.912728, 1.58024", \
-          "0.230972, 0.246086, 0.276379, 0.333401, 0.437465, 0.63379, 0.998692, 1.66251" \
+          "0.0831165, 0.0921821, 0.111061, 0.150273, 0.231917, 0.402898, 0.762544, 1.52036", \
+          "0.0827099, 0.0918483, 0.110834, 0.150199, 0.231893, 0.402902, 0.762574, 1.52033", \
+          "0.0819251, 0.0911681, 0.110395, 0.150021, 0.231874, 0.402869, 0.762579, 1.52035", \
+          "0.0800421, 0.0895562, 0.109218, 0.14945, 0.231786, 0.402894, 0.76255, 1.52038", \
+          "0.0830658, 0.0914839, 0.109392, 0.147887, 0.231224, 0.402865, 0.762611, 1.52038", \
+          "0.0955369, 0.103187, 0.119662, 0.154824, 0.231723, 0.402541, 0.762562, 1.52037", \
+          "0.107788, 0.117948, 0.138396, 0.178515, 0.2496, 0.406928, 0.762566, 1.52036", \
+          "0.131107, 0.141712, 0.163682, 0.207563, 0.291857, 0.443875, 0.772369, 1.52043", \
+          "0.149475, 0.160419, 0.182684, 0.228325, 0.317292, 0.481069, 0.797042, 1.52079", \
+          "0.171593, 0.183812, 0.208127, 0.255033, 0.348436, 0.524336, 0.842286, 1.53675", \
+          "0.19856, 0.21218, 0.238963, 0.290424, 0.387161, 0.574078, 0.912708, 1.58026", \
+          "0.23087, 0.246112, 0.276339, 0.33326, 0.437431, 0.633774, 0.998542, 1.66242" \
           );
         }
         fall_transition (opal_delay_12x8) {
           index_1 ("0.005, 0.00942336, 0.0177599, 0.0334716, 0.0630831, 0.118891, 0.22407, 0.422299, 0.579746, 0.795895, 1.09263, 1.5");
           index_2 ("0.0005, 0.00105399, 0.0022218, 0.00468351, 0.00987275, 0.0208116, 0.0438705, 0.0924782");
           values ( \
-          "0.00940581, 0.0105741, 0.0130356, 0.0182428, 0.0292339, 0.0523927, 0.101212, 0.204134", \
-          "0.00955125, 0.0106553, 0.0130383, 0.0182424, 0.0292252, 0.0523743, 0.101213, 0.204137", \
-          "0.0113457, 0.0123112, 0.014415, 0.0190555, 0.0294, 0.0523978, 0.101224, 0.20414", \
-          "0.0141111, 0.01538, 0.0179402, 0.0228484, 0.032144, 0.0532748, 0.101198, 0.20404", \
-          "0.0182551, 0.0196207, 0.0225297, 0.0283489, 0.0394622, 0.0594078, 0.103275, 0.204059", \
-          "0.0261071, 0.0277352, 0.0309183, 0.0370485, 0.0495229, 0.0733642, 0.115408, 0.207919", \
-          "0.0390104, 0.0411302, 0.0452788, 0.0528253, 0.0666545, 0.0927878, 0.142457, 0.230292", \
-          "0.0596557, 0.0625493, 0.0681401, 0.0783748, 0.0959711, 0.125825, 0.180117, 0.282927", \
-          "0.0741581, 0.0775595, 0.0842136, 0.0961741, 0.116576, 0.150222, 0.207237, 0.316506", \
-          "0.0925001, 0.0965315, 0.104377, 0.118503, 0.14253, 0.181107, 0.243839, 0.356827", \
-          "0.115741, 0.120697, 0.129943, 0.146642, 0.174854, 0.219789, 0.29061, 0.408706", \
-          "0.14541, 0.151147, 0.162331, 0.1821, 0.21542, 0.268008, 0.349524, 0.479061" \
+          "0.0093969, 0.0105736, 0.013033, 0.0182443, 0.0292234, 0.0523542, 0.101171, 0.204008", \
+          "0.0095403, 0.0106438, 0.013031, 0.0182481, 0.0292315, 0.0523602, 0.101146, 0.204005", \
+          "0.0113358, 0.0122934, 0.0143999, 0.0190407, 0.0294024, 0.0523657, 0.101172, 0.204006", \
+          "0.0140975, 0.0153644, 0.0179345, 0.0228349, 0.0321466, 0.0532629, 0.101177, 0.204", \
+          "0.0182498, 0.0196288, 0.0225245, 0.0283319, 0.0394519, 0.0593657, 0.103254, 0.203985", \
+          "0.0261102, 0.0276894, 0.030867, 0.0370443, 0.0495031, 0.0733274, 0.115268, 0.207807", \
+          "0.0389961, 0.0411035, 0.0452112, 0.0528015, 0.0666084, 0.0926781, 0.142386, 0.230071", \
+          "0.05963, 0.062523, 0.0681317, 0.0783038, 0.0959215, 0.125816, 0.180275, 0.282693", \
+          "0.0740633, 0.0775122, 0.084173, 0.096171, 0.116548, 0.150226, 0.207235, 0.316291", \
+          "0.0924461, 0.0964993, 0.104328, 0.11846, 0.142423, 0.181064, 0.243723, 0.356723", \
+          "0.115644, 0.120602, 0.129859, 0.146543, 0.174792, 0.21973, 0.290478, 0.408745", \
+          "0.145319, 0.151035, 0.162177, 0.182012, 0.215356, 0.267909, 0.349369, 0.478869" \
           );
         }
       }
