@@ -322,7 +322,7 @@ def comparison_section(build: Path, run: str, ci: tuple | None, baseline: Path) 
     after = run_figures(build, ci[0] if ci else None)
     lines = ["", "## 5 Ramp and driver waveform", "",
              f"The figures below set the run of this datasheet, driven by the kit's driver waveform, beside "
-             f"{before_run}, driven by an ideal ramp. Each self-loaded slew error is the written figure against the "
+             f"{before_run}. Each self-loaded slew error is the written figure against the "
              "bench's slew, and the median is that of the absolute errors. The two CI times cover different work, "
              "because the ramp-driven run had no ring transient, OpenSTA run, variable-length ring or study.", ""]
     return lines + markdown(side_by_side(before, after))
