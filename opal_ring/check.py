@@ -237,8 +237,9 @@ def summary(comparisons: list, failures: list, wanted: dict, folder: Path, strea
                   f"bound, worst {top.cell} {top.pin} {top.edge} {top.role} at {top.error_pct:+.2f} %; "
                   f"{len(group) - len(gated)} not gated; {len(listed)} listed misses", file=stream)
             print("\n".join(table(group)), file=stream)
-            print("\n".join(histogram(shares(measured(group)))), file=stream)
-            path = png(shares(measured(group)), f"{kit} {reference} reference", folder / f"{kit}_{reference}.png")
+            spread = shares(measured(group))
+            print("\n".join(histogram(spread)), file=stream)
+            path = png(spread, f"{kit} {reference} reference", folder / f"{kit}_{reference}.png")
             print(f"wrote {path}", file=stream)
     return status
 
@@ -262,9 +263,10 @@ def study_tables(comparisons: list, chosen: tuple, rings: list, study_rings: lis
     if "ring" in chosen:
         # A stack is studied where the ring list holds its cell; one end without the other is an absent row
         listed = {(req.kit, req.stage[0]) for req in rings}
+        kits_run = {req.kit for req in rings}
         stacks = [stack for stack in studies.STACKS if stack[:2] in listed]
         for kit, cell, _ in studies.STACKS:
-            if (kit, cell) not in listed and kit in {req.kit for req in rings}:
+            if (kit, cell) not in listed and kit in kits_run:
                 print(f"\ntop against bottom: the ring list holds no ring of {kit} {cell}, so this run does not "
                       "study its stack", file=stream)
         positions = {(kit, cell): ring.cell_plan(kit, cell, kits.corner(kits.kit(kit), None).name).positions

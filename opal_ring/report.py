@@ -237,8 +237,8 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
     lines += ["", "## 2 Budget", "",
               "The plan priced one transient of one cell at 0.3 s on sky130 and 1.3 s on sg13g2. A transient of a "
               "session now drives one copy per arc or one bench per pin, so the price of a point is the figure to "
-              "set beside the plan's. The measured figures below replace those prices. A two-core figure assumes the sessions share two cores with no idle time, "
-              "and the longest session sets the floor.", ""]
+              "set beside the plan's. The measured figures below replace those prices. A two-core figure assumes "
+              "the sessions share two cores with no idle time, and the longest session sets the floor.", ""]
     rows = []
     for name, group in found.groupby("kit", sort=False):
         rows.append({"kit": name, "cells": len(group), "points": int(group["points"].sum()),

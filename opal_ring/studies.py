@@ -87,11 +87,11 @@ def share_table(comparisons: pd.DataFrame, rings: list) -> pd.DataFrame:
         name = transient.label(req)
         study = comparisons[(comparisons["kit"] == req.kit) & (comparisons["reference"] == "share")
                             & comparisons["cell"].map(lambda label: same_ring(label, name))]
-        marker = study[study["role"] == "least length"]
+        marker = study[study["role"].isin(MARKER_ROLES)]
         if len(marker) != 1:
             raise OpalError(f"the share study has {len(marker)} least-length rows of {req.kit} {name}, where one is due")
         lengths = {_stages(label): shares(group, f"{req.kit} {label}")
-                   for label, group in study[study["role"] != "least length"].groupby("cell", sort=False)}
+                   for label, group in study[~study["role"].isin(MARKER_ROLES)].groupby("cell", sort=False)}
         if req.stages not in lengths:
             raise OpalError(f"the share study has no {req.stages}-stage ring of {req.kit} {name}")
         own = lengths[req.stages]
