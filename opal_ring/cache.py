@@ -196,26 +196,41 @@ def _add(hasher, label: str, data: bytes):
     hasher.update(data)
 
 
+def relative_text(text: str, root: Path, run_folder: Path) -> str:
+    """TEXT with every absolute path under ROOT written relative to RUN_FOLDER."""
+    root, run_folder = Path(root).resolve(), Path(run_folder).resolve()
+    pattern = re.compile(re.escape(str(root)) + r"(?=[/\"'\s]|$)")
+    return pattern.sub(os.path.relpath(root, run_folder).replace("\\", "/"), text)
+
+
 def session_key(deck: str, spiceinit: str, environment: dict[str, str],
-                source_path: list[Path]) -> str:
+                source_path: list[Path], root: Path | None = None) -> str:
+    """SHA-256 of the ngspice version, the deck, the expanded .spiceinit and every file that they reach.
+
+    The run folder is source_path[0]. Paths under ROOT, the project's build folder, are keyed relative to
+    the run folder in the deck's text and in the file names, so a copy of the project finds the same key.
+    """
     source_path = [Path(folder) for folder in source_path]
     files = model_files(deck, spiceinit, environment, source_path)
 
     # Files in the run folder are named relative to it, because every
     # session runs in a new temporary folder.
     run_folder = source_path[0].resolve() if source_path else None
+    own = Path(root).resolve() if root is not None and run_folder is not None else None
     named = []
     for path in files:
         name = str(path)
         if run_folder is not None and path.is_relative_to(run_folder):
             name = "./" + path.relative_to(run_folder).as_posix()
+        elif own is not None and path.is_relative_to(own):
+            name = Path(os.path.relpath(path, run_folder)).as_posix()
         digest, _ = _scan(path, netlist=False)
         named.append((name, digest))
     named.sort()
 
     hasher = hashlib.sha256()
     _add(hasher, "ngspice", ngspice_version().encode())
-    _add(hasher, "deck", deck.encode())
+    _add(hasher, "deck", (relative_text(deck, own, run_folder) if own is not None else deck).encode())
     _add(hasher, "spiceinit", expand(spiceinit, environment).encode())
     for name, digest in named:
         _add(hasher, "file", name.encode())

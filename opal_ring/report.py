@@ -373,10 +373,10 @@ def vro_section(build: Path) -> list[str]:
     found = comparisons(build)
     rows_vro = found[found["reference"] == "vro"]
     lines = ["", "## 11 Variable-length rings", "",
-             "Each family below is a set of loops that differ by a fixed count of stages, as in the fixed- and "
-             "variable-length ring paper (Section II.B). The unit delay t = 1/f(i+1) - 1/f(i) is the period that one "
-             "step adds (Section III.D). The calculator's unit delay is 2 x step x its stage delay of the shorter "
-             "loop, set against the difference of the two transient periods, within 10 %. Each loop's period is "
+             "Each family below is a set of loops that differ by a fixed count of stages, as in \"Fixed- and "
+             "Variable-Length Ring Oscillators for Variability Characterization in 45nm CMOS\" (Section II.B). The "
+             "unit delay t = 1/f(i+1) - 1/f(i) is the period that one step adds (Section III.D). The calculator's "
+             "unit delay is 2 x step x its stage delay of the shorter loop, set against the difference of the two transient periods, within 10 %. Each loop's period is "
              "held to its transient within 10 % as well.", ""]
     if rows_vro.empty:
         return lines + ["This run held no variable-length ring."]
@@ -541,8 +541,8 @@ def studies_sheet(build: Path, root: Path, run: str | None = None) -> str:
         named = ", ".join(f"{row['kit']} {row['ring']} ({row['transient share %']} %)" for _, row in failing.iterrows())
         lines += ["", f"Thirteen stages keep the transient's share below 10 % on {len(shares) - len(failing)} of the "
                   f"{len(shares)} rings. They do not on {named}."]
-    lines += ["", "The fixed- and variable-length ring paper (Section II.A) chose thirteen stages so that the "
-              "enabling NAND stays below 10 % of the total delay, for its own 45 nm gates. The table recomputes that "
+    lines += ["", "\"Fixed- and Variable-Length Ring Oscillators for Variability Characterization in 45nm CMOS\" "
+              "(Section II.A) chose thirteen stages so that the enabling NAND stays below 10 % of the total delay, for its own 45 nm gates. The table recomputes that "
               "share for each kit's cells rather than assuming it."]
 
     lines += ["", "## 2 Top against bottom switching", "",
@@ -557,7 +557,8 @@ def studies_sheet(build: Path, root: Path, run: str | None = None) -> str:
     lines += ["", ". ".join(sentences) + "."]
     if ("sky130", "NMOS") in gains and ("sky130", "PMOS") in gains:
         larger = abs(gains[("sky130", "PMOS")]) > abs(gains[("sky130", "NMOS")])
-        lines += ["", "The fixed- and variable-length ring paper (Section III.B) finds top switching faster and its "
+        lines += ["", "\"Fixed- and Variable-Length Ring Oscillators for Variability Characterization in 45nm CMOS\" "
+                  "(Section III.B) finds top switching faster and its "
                   "speed gain larger in the PMOS stack than in the NMOS stack, because the PMOS stack has more "
                   f"internal capacitance. On sky130 the PMOS gain is {'larger' if larger else 'not larger'} here "
                   f"({abs(gains[('sky130', 'PMOS')]):.1f} % against {abs(gains[('sky130', 'NMOS')]):.1f} %). The "

@@ -19,7 +19,9 @@ from .logic import State
 PASSES          = 100        # fixed-point passes before a ring counts as unsettled
 TOLERANCE       = 0.01e-12   # s, largest slew change of a settled pass
 START_SLEW      = 20e-12     # s, every node's slew before the first pass
-SHARE_LIMIT     = 0.10       # enable share of the fixed- and variable-length ring paper, Section II.A
+# The share limit is the enable rule of "Fixed- and Variable-Length Ring Oscillators for Variability
+# Characterization in 45nm CMOS", Section II.A
+SHARE_LIMIT     = 0.10       # enable share of the period
 SWING_SHARE     = 0.9        # share of its swing that a node must pass between its edges
 CAPS_MODES      = ("measured", "liberty", "kit")
 EDGES           = ("rise", "fall")

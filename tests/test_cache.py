@@ -397,3 +397,67 @@ def test_unwritable_entry_fails(tmp_path, entry):
     with pytest.raises(OpalError, match=KEY):
         Store(tmp_path).put(KEY, entry)
     assert not (tmp_path / KEY[:2]).exists() or not any((tmp_path / KEY[:2]).iterdir())
+
+
+# ----------------------------------------------------------------------
+# Key of a moved project
+# ----------------------------------------------------------------------
+
+def session_paths(project: Path) -> tuple[Path, str, Path]:
+    """(netlist, deck, run folder) of a session whose netlist lies in the project's build folder."""
+    netlist = project / "build/extract/sky130_fd_sc_hd__inv_1.spice"
+    deck = f'* session\n.include "{netlist.resolve()}"\n.end\n'
+    return netlist, deck, project / "build/runs/sky130/tt/sky130_fd_sc_hd__inv_1"
+
+
+def moved_key(project: Path, monkeypatch) -> tuple[str, Store]:
+    from opal_ring import characterise, kits
+
+    netlist, deck, folder = session_paths(project)
+    if not netlist.exists():
+        write(netlist, ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nC0 A Y 0.12f\n.ends\n")
+        folder.mkdir(parents=True)
+    monkeypatch.setattr(characterise, "BUILD", project / "build")
+    return characterise.deck_key(deck, kits.kit("sky130"), folder), characterise.store()
+
+
+def test_moved_project_hits_the_cache(tmp_path, monkeypatch):
+    first, store = moved_key(tmp_path / "one", monkeypatch)
+    store.put(first, {"values": {"a0_d1": 1e-11}})
+
+    shutil.copytree(tmp_path / "one", tmp_path / "elsewhere/two")
+    second, moved = moved_key(tmp_path / "elsewhere/two", monkeypatch)
+    assert second == first
+    assert moved.get(second) == {"values": {"a0_d1": 1e-11}}
+
+
+def test_moved_project_with_a_changed_netlist_misses(tmp_path, monkeypatch):
+    first, store = moved_key(tmp_path / "one", monkeypatch)
+    store.put(first, {"values": {"a0_d1": 1e-11}})
+
+    shutil.copytree(tmp_path / "one", tmp_path / "two")
+    flip_byte(tmp_path / "two/build/extract/sky130_fd_sc_hd__inv_1.spice")
+    second, moved = moved_key(tmp_path / "two", monkeypatch)
+    assert second != first
+    assert moved.get(second) is None
+
+
+def test_path_outside_the_build_folder_stays_absolute(tmp_path):
+    netlist = tmp_path / "kit/cells.spice"
+    write(netlist, ".subckt inv A Y\n.ends\n")
+    keys = []
+    for name in ("one", "two"):
+        folder = tmp_path / name / "build/runs/cell"
+        folder.mkdir(parents=True)
+        deck = f'* session\n.include "{netlist}"\n.end\n'
+        keys.append(session_key(deck, "", {}, [folder], root=tmp_path / name / "build"))
+    assert keys[0] == keys[1]
+    assert cache.relative_text(f'.include "{netlist}"', tmp_path / "one/build",
+                               tmp_path / "one/build/runs/cell") == f'.include "{netlist}"'
+
+
+def test_build_path_is_written_relative_to_the_run_folder(tmp_path):
+    root = tmp_path / "build"
+    text = f'.include "{root}/extract/a.spice"\n.include {root}2/b.spice\n'
+    assert cache.relative_text(text, root, root / "runs/sky130/tt/cell") == \
+        f'.include "../../../../extract/a.spice"\n.include {root}2/b.spice\n'

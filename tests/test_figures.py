@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -62,6 +63,18 @@ def test_nearest_holding_rejects_garbled_states():
         nearest_holding(RING, {ONE_A: math.nan})
     with pytest.raises(OpalError, match="not a positive number"):
         nearest_holding(RING, {ONE_A: 0.0})
+
+
+def test_holding_state_named_in_full():
+    message = "holding state A=1, B=1 does not set the same side inputs as ring state A=0, B=1, C=1"
+    with pytest.raises(OpalError, match=f"^{re.escape(message)}$"):
+        nearest_holding(RING, {(("B", 1), ("A", 1)): 2.0 * FF})
+
+
+def test_empty_ring_state_named_in_full():
+    message = "no holding state to compare with ring state (no side inputs)"
+    with pytest.raises(OpalError, match=f"^{re.escape(message)}$"):
+        nearest_holding({}, {})
 
 
 # ----------------------------------------------------------------------

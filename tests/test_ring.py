@@ -108,6 +108,16 @@ def test_point_past_the_grid_is_flagged():
     assert found.period == pytest.approx(3 * 222.4 / 7 * PS, abs=0.05 * PS)
 
 
+@pytest.mark.parametrize("rise_ff, fall_ff, period", [
+    (1.0, 2.0, 3 * 202.8 / 7),          # only the falling node's 2 fF lies past the 1.5 fF grid
+    (2.0, 1.0, 3 * 222.4 / 7),          # only the rising node's
+])
+def test_one_edge_past_the_grid_is_flagged(rise_ff, fall_ff, period):
+    found = ring.solve(three(rise_ff, fall_ff, loads=np.array([0.5, 1.5]) * FF))
+    assert found.extrapolated and all(stage.extrapolated for stage in found.stages)
+    assert found.period == pytest.approx(period * PS, abs=0.05 * PS)
+
+
 @pytest.mark.parametrize("count", [1, 2, 4])
 def test_even_or_short_ring_fails(count):
     stages = three()

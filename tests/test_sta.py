@@ -2,14 +2,16 @@
 # test_sta.py    report_dcalc reader, arc pick and a hand-summed path
 # ----------------------------------------------------------------------
 
+import re
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from opal_ring import sta
+from opal_ring import ring, sta
 from opal_ring.errors import OpalError
 
 ROOT  = Path(__file__).parent.parent
@@ -210,3 +212,46 @@ def test_warning_error_or_early_stop_fails(tmp_path, text, message):
 
 def test_clean_run_returns_its_log(tmp_path):
     assert "opal: end" in sta.run_sta('puts "opal: end"\n', tmp_path, "case")
+
+
+# ----------------------------------------------------------------------
+# Opened ring written as Verilog
+# ----------------------------------------------------------------------
+
+A21OI = "sky130_fd_sc_hd__a21oi_1"
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+
+
+def cell_results(name, pin, ring_state):
+    return SimpleNamespace(plan=SimpleNamespace(cell=SimpleNamespace(name=name, outputs=("Y",))),
+                           pins={pin: SimpleNamespace(ring_state=ring_state)})
+
+
+def read_verilog(text):
+    """(module name, ports, {instance: (cell, {pin: net})}) of a flat netlist of one module."""
+    header = re.search(r"^module (\w+) \(([^)]*)\);$", text, re.M)
+    instances = {}
+    for cell, name, body in re.findall(r"^  (\w+) (\w+) \((.*)\);$", text, re.M):
+        instances[name] = (cell, dict(re.findall(r"\.(\w+)\((\w+)\)", body)))
+    return header[1], [port.strip() for port in header[2].split(",")], instances
+
+
+def test_opened_ring_written_and_read_back(tmp_path):
+    # The request names its side levels, so the a21oi ring state in the results is passed over
+    req = ring.Request("sky130", "tt", (A21OI, "B1", (("A1", 0), ("A2", 1))), (NAND2, "A"), 3, "measured")
+    found = {A21OI: cell_results(A21OI, "B1", (("A1", 0), ("A2", 0))),
+             NAND2: cell_results(NAND2, "A", (("B", 1),))}
+    text, top = sta.verilog(req, found)
+    path = tmp_path / "opened.v"
+    path.write_text(text)
+
+    module, ports, instances = read_verilog(path.read_text())
+    assert top == module == "opened_sky130_sky130_fd_sc_hd__a21oi_1_B1_A10_A21_3_sky130_fd_sc_hd__nand2_1_A_measured"
+    assert ports == ["in", "tie_lo", "tie_hi", "out"]
+    assert "  wire n0, n1, spare;" in text.splitlines()
+    assert instances == {
+        "s0":   (NAND2, {"A": "in", "Y": "n0", "B": "tie_hi"}),
+        "s1":   (A21OI, {"B1": "n0", "Y": "n1", "A1": "tie_lo", "A2": "tie_hi"}),
+        "s2":   (A21OI, {"B1": "n1", "Y": "out", "A1": "tie_lo", "A2": "tie_hi"}),
+        "load": (NAND2, {"A": "out", "Y": "spare", "B": "tie_hi"}),
+    }

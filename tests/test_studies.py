@@ -23,6 +23,14 @@ def test_least_length_where_the_share_crosses(at_eleven, at_thirteen, least):
     assert studies.least_length(shares.get) == least
 
 
+@pytest.mark.parametrize("crossing, least", [
+    (studies.SEARCH_LIMIT, studies.SEARCH_LIMIT),          # below only at the longest length searched
+    (studies.SEARCH_LIMIT + 2, None),                      # below only just past it
+])
+def test_least_length_at_the_search_limit(crossing, least):
+    assert studies.least_length(lambda count: 0.0999 if count >= crossing else 0.1001) == least
+
+
 def test_share_that_never_falls_below_is_no_length():
     assert studies.least_length(lambda count: 0.25, limit=41) is None
 

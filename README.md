@@ -49,7 +49,7 @@ The ring transient reference of `check --spice` runs the same ring in ngspice, h
 
 The variable-length ring reference of `check --spice` runs every loop of the families in opal_ring/rings/families.txt (sg13g2_nand3_1 A at 13 to 29 stages and sky130_fd_sc_hd__nand3_1 C at 13 to 21, in steps of 4) and holds each loop's period and each unit delay t = 1/f(i+1) - 1/f(i) to the calculator's within 10 %, the calculator's unit delay being 2 x step x its stage delay.
 
-`check --spice` also runs two studies. The enable-share study searches each ring's least odd length at which the calculator keeps the enable gate below 10 % of the period (the rule of thirteen stages of the fixed- and variable-length ring paper, Section II.A) and runs the ring's transients at 13 stages, at that length and two stages shorter. The top-against-bottom study sets the rings of each nand3_1 driven on its top and on its bottom input, and of sky130 nor3_2 on the top and the bottom of its PMOS stack, side by side, and `check` prints the difference. It covers each stack whose cell the ring list holds, and names the stacks that it leaves out. A study that lacks a ring's result fails the check. `opal-ring report --studies` writes both to doc/studies.md.
+`check --spice` also runs two studies. The enable-share study searches each ring's least odd length at which the calculator keeps the enable gate below 10 % of the period (the rule of thirteen stages of "Fixed- and Variable-Length Ring Oscillators for Variability Characterization in 45nm CMOS", Section II.A) and runs the ring's transients at 13 stages, at that length and two stages shorter. The top-against-bottom study sets the rings of each nand3_1 driven on its top and on its bottom input, and of sky130 nor3_2 on the top and the bottom of its PMOS stack, side by side, and `check` prints the difference. It covers each stack whose cell the ring list holds, and names the stacks that it leaves out. A study that lacks a ring's result fails the check. `opal-ring report --studies` writes both to doc/studies.md.
 
 The ring lists are opal_ring/rings/all.txt (every input pin of both kits at 13 stages, and each sensitizing state of a pin that has several, 37 rings) and opal_ring/rings/ci.txt, a fixed part of it that CI runs because the whole list with its OpenSTA runs and the studies outgrew the hour on two cores; opal_ring/rings/studies_ci.txt is the part that CI's enable-share study runs on. A release runs `opal-ring check --spice --sta` on the whole list.
 

@@ -198,7 +198,7 @@ Each ring of the run was opened at its enable gate into a path from an input por
 
 ## 11 Variable-length rings
 
-Each family below is a set of loops that differ by a fixed count of stages, as in the fixed- and variable-length ring paper (Section II.B). The unit delay t = 1/f(i+1) - 1/f(i) is the period that one step adds (Section III.D). The calculator's unit delay is 2 x step x its stage delay of the shorter loop, set against the difference of the two transient periods, within 10 %. Each loop's period is held to its transient within 10 % as well.
+Each family below is a set of loops that differ by a fixed count of stages, as in "Fixed- and Variable-Length Ring Oscillators for Variability Characterization in 45nm CMOS" (Section II.B). The unit delay t = 1/f(i+1) - 1/f(i) is the period that one step adds (Section III.D). The calculator's unit delay is 2 x step x its stage delay of the shorter loop, set against the difference of the two transient periods, within 10 %. Each loop's period is held to its transient within 10 % as well.
 
 | kit | family | figure | loops | calculated ps | transient ps | error % | result | s |
 |---|---|---|---|---|---|---|---|---|

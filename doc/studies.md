@@ -48,7 +48,7 @@ A ring of N stages holds the enable gate (the kit's nand2_1 on A) and N - 1 stag
 
 Thirteen stages keep the transient's share below 10 % on 36 of the 37 rings. They do not on sky130 sky130_fd_sc_hd__inv_8:A (22.87 %).
 
-The fixed- and variable-length ring paper (Section II.A) chose thirteen stages so that the enabling NAND stays below 10 % of the total delay, for its own 45 nm gates. The table recomputes that share for each kit's cells rather than assuming it.
+"Fixed- and Variable-Length Ring Oscillators for Variability Characterization in 45nm CMOS" (Section II.A) chose thirteen stages so that the enabling NAND stays below 10 % of the total delay, for its own 45 nm gates. The table recomputes that share for each kit's cells rather than assuming it.
 
 ## 2 Top against bottom switching
 
@@ -77,4 +77,4 @@ Each stack below is driven once on its top input and once on its bottom input, w
 
 On sky130 the NMOS stack's top input gives a period 14.9 % shorter than its bottom input. On sky130 the PMOS stack's top input gives a period 26.2 % shorter than its bottom input. On sg13g2 the NMOS stack's top input gives a period 15.7 % shorter than its bottom input.
 
-The fixed- and variable-length ring paper (Section III.B) finds top switching faster and its speed gain larger in the PMOS stack than in the NMOS stack, because the PMOS stack has more internal capacitance. On sky130 the PMOS gain is larger here (26.2 % against 14.9 %). The paper's subject there is the spread of the frequency (sigma over mean), which is left to the Monte Carlo release.
+"Fixed- and Variable-Length Ring Oscillators for Variability Characterization in 45nm CMOS" (Section III.B) finds top switching faster and its speed gain larger in the PMOS stack than in the NMOS stack, because the PMOS stack has more internal capacitance. On sky130 the PMOS gain is larger here (26.2 % against 14.9 %). The paper's subject there is the spread of the frequency (sigma over mean), which is left to the Monte Carlo release.
