@@ -9,7 +9,7 @@ from string import Template
 
 import numpy as np
 
-from . import cache, driver, kits, logic, measure, netlist
+from . import cache, driver, kits, logic, measure, models, netlist
 from .errors import OpalError
 from .logic import CLAMPED, State
 
@@ -459,7 +459,7 @@ def render(plan: Plan) -> tuple[str, list[str], list[str]]:
     template = Template((DECKS / "session.sp").read_text())
     deck = template.substitute(
         cell=cell.name, kit=kit.name, corner=corner.name,
-        models="\n".join(corner.models), netlist=str(plan.netlist.resolve()), temperature=f"{corner.temperature:g}",
+        models="\n".join(models.lines(BUILD, kit, corner)), netlist=str(plan.netlist.resolve()), temperature=f"{corner.temperature:g}",
         supplies="\n".join(supplies), sources="\n".join(sources), arc_bench="\n".join(arc_bench),
         cap_bench="\n".join(cap_bench), points="\n".join(control))
     return deck, names, files

@@ -27,6 +27,8 @@ class Corner:
     temperature: float
     liberty: Path
     models: tuple[str, ...]
+    library: Path | None = None      # model library whose section the decks include on its own
+    section: str | None = None
 
 
 @dataclass(frozen=True)
@@ -74,6 +76,8 @@ def _sky130(root: Path) -> Kit:
         temperature = 25.0,
         liberty     = _require(reference / "lib" / f"{library}__tt_025C_1v80.lib"),
         models      = (f'.lib "{models}" tt',),
+        library     = models,
+        section     = "tt",
     )
 
     return Kit(

@@ -10,7 +10,7 @@ from string import Template
 
 import numpy as np
 
-from . import characterise, driver, logic, netlist
+from . import characterise, driver, logic, models, netlist
 from .characterise import DECKS, Plan, instance, slew_measure
 from .errors import OpalError
 from .logic import CLAMPED
@@ -97,7 +97,8 @@ def bench(plan: Plan, tag: str, pin: str, state, driven: str, clamp: float | Non
 
 def render(template: str, plan: Plan, **fields) -> str:
     return Template((DECKS / template).read_text()).substitute(
-        cell=plan.cell.name, kit=plan.kit.name, corner=plan.corner.name, models="\n".join(plan.corner.models),
+        cell=plan.cell.name, kit=plan.kit.name, corner=plan.corner.name,
+        models="\n".join(models.lines(characterise.BUILD, plan.kit, plan.corner)),
         netlist=str(plan.netlist.resolve()), temperature=f"{plan.corner.temperature:g}", supplies=supplies(plan), **fields)
 
 

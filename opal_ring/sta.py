@@ -11,7 +11,7 @@ from string import Template
 
 from liberty.parser import parse_liberty
 
-from . import characterise, files, kits, logic, ring, transient
+from . import characterise, files, kits, logic, models, ring, transient
 from .characterise import instance
 from .errors import OpalError
 
@@ -339,7 +339,8 @@ def path_deck(req: ring.Request, found: dict, slews: dict, period: float) -> tup
     step = period / transient.STEPS_PER_PERIOD
     netlists = sorted({str(found[name].plan.netlist.resolve()) for name in (req.stage[0], req.enable[0])})
     deck = Template((characterise.DECKS / "sta_path.sp").read_text()).substitute(
-        name=req.name, kit=req.kit, corner=req.corner, models="\n".join(plan.corner.models),
+        name=req.name, kit=req.kit, corner=req.corner,
+        models="\n".join(models.lines(characterise.BUILD, plan.kit, plan.corner)),
         netlists="\n".join(f'.include "{path}"' for path in netlists), temperature=f"{plan.corner.temperature:g}",
         supplies=f"vvdd vdd 0 {vdd}", source=f"vin in 0 pwl({wave})", path="\n".join(lines),
         step=f"{step / 10:.4e}", stop=f"{stop:.6e}", step_max=f"{step:.4e}", measures="\n".join(measures))

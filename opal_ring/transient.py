@@ -9,7 +9,7 @@ from string import Template
 
 import numpy as np
 
-from . import characterise, driver, kits, logic, measure, ring
+from . import characterise, driver, kits, logic, measure, models, ring
 from .characterise import instance
 from .errors import OpalError
 
@@ -102,7 +102,8 @@ def deck(req: ring.Request, found: dict, period: float, length: int = 1) -> str:
     netlists = sorted({str(found[name].plan.netlist.resolve()) for name in (cell, gate)})
     return Template((characterise.DECKS / "ring.sp").read_text()).substitute(
         stages=req.stages, cell=cell, pin=pin, gate=f"{gate} {gate_pin}", kit=kit.name, corner=plan.corner.name,
-        models="\n".join(plan.corner.models), netlists="\n".join(f'.include "{path}"' for path in netlists),
+        models="\n".join(models.lines(characterise.BUILD, plan.kit, plan.corner)),
+        netlists="\n".join(f'.include "{path}"' for path in netlists),
         temperature=f"{plan.corner.temperature:g}", supplies=f"vvdd vdd 0 {vdd}", enable="\n".join(lines),
         ring="\n".join(ring_lines), step=f"{step / 10:.4e}", stop=f"{stop:.6e}", step_max=f"{step:.4e}",
         nodes=" ".join(f"v({node(k)})" for k in range(req.stages)))
