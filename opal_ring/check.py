@@ -2,7 +2,13 @@
 # check.py    The references, error tables and histograms
 # ----------------------------------------------------------------------
 
+import csv
+import dataclasses
+import io
 import os
+import re
+import shlex
+import subprocess
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
@@ -188,9 +194,11 @@ def png(values: np.ndarray, title: str, path: Path) -> Path:
     return path
 
 
-def write_csv(comparisons: list, path: Path) -> Path:
+def write_csv(comparisons: list, path: Path, run: "Run | None" = None) -> Path:
+    """The comparisons as CSV, under a first line that names RUN where one is given."""
+    text = frame(comparisons).to_csv(index=False, float_format="%.6g", lineterminator="\n")
     with files.atomic(path) as temporary:
-        frame(comparisons).to_csv(temporary, index=False, float_format="%.6g")
+        temporary.write_text((run.line(len(comparisons)) + "\n" if run else "") + text)
     return path
 
 
@@ -203,15 +211,142 @@ def frame(comparisons: list):
              "project": item.project * item.scale, "reference_value": item.value * item.scale,
              "error_pct": item.error_pct, "allowed": item.allowed * item.scale, "gated": item.gated,
              "passed": item.passed, "note": item.note, "seconds": item.seconds} for item in comparisons],
-                        columns=["kit", "reference", "cell", "pin", "position", "state", "edge", "role", "unit", "project",
-                                 "reference_value", "error_pct", "allowed", "gated", "passed", "note", "seconds"])
+                        columns=COLUMNS)
 
 
-def summary(comparisons: list, failures: list, wanted: dict, folder: Path, stream=None) -> int:
+# ----------------------------------------------------------------------
+# Row files
+# ----------------------------------------------------------------------
+
+# Each (kit, reference) that a run chose has its own file under check/rows, so a partial run replaces only the
+# files of what it ran. comparisons.csv is their union, rewritten after every run.
+COLUMNS  = ["kit", "reference", "cell", "pin", "position", "state", "edge", "role", "unit", "project",
+            "reference_value", "error_pct", "allowed", "gated", "passed", "note", "seconds"]
+FIGURES  = ("project", "reference_value", "error_pct", "allowed", "seconds")
+FLAGS    = ("gated", "passed")
+RUN_LINE = re.compile(r"# check run of commit (?P<commit>\S+) at (?P<time>\d{4}-\d\d-\d\d \d\d:\d\d UTC), "
+                      r"row count (?P<rows>\d+): (?P<command>.+)")
+ROOT     = Path(__file__).resolve().parent.parent
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    commit: str               # short hash, or "unknown" outside a git checkout
+    time: str                 # UTC, to the minute
+    command: str
+
+    def line(self, rows: int) -> str:
+        return f"# check run of commit {self.commit} at {self.time}, row count {rows}: {self.command}"
+
+    def text(self) -> str:
+        commit = "an unknown commit" if self.commit == "unknown" else f"commit {self.commit}"
+        return f"the check run of {commit} at {self.time} (`{self.command}`)"
+
+
+def this_run(command: str | None = None) -> Run:
+    from datetime import datetime, timezone
+
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = ""
+    command = command or shlex.join(["opal-ring", *sys.argv[1:]])
+    return Run(commit or "unknown", datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+               " ".join(command.splitlines()))
+
+
+def row_path(folder: Path, kit: str, reference: str) -> Path:
+    return folder / "rows" / f"{kit}_{reference}.csv"
+
+
+def row_pair(path: Path) -> tuple[str, str]:
+    kit, _, reference = path.stem.partition("_")
+    if path.suffix != ".csv" or kit not in kits.KITS or reference not in REFERENCES:
+        raise OpalError(f"{path} is not the row file of a kit ({', '.join(kits.KITS)}) and a reference "
+                        f"({', '.join(REFERENCES)})")
+    return kit, reference
+
+
+def read_rows(path: Path) -> tuple:
+    """(the run named in the first line, the rows); a missing, garbled or cut file fails."""
+    import pandas as pd
+
+    kit, reference = row_pair(path)
+    if not path.is_file():
+        raise OpalError(f"{path} is missing; rerun opal-ring check on {kit} {reference}")
+    first, _, body = path.read_text(errors="replace").partition("\n")
+    named = RUN_LINE.fullmatch(first)
+    if not named:
+        raise OpalError(f"{path}: the first line must name the check run that wrote the file")
+    records = list(csv.reader(io.StringIO(body)))
+    if not records or records[0] != COLUMNS:
+        raise OpalError(f"{path}: the second line must hold the columns {', '.join(COLUMNS)}")
+    rows = records[1:]
+    if len(rows) != int(named["rows"]):
+        raise OpalError(f"{path} holds {len(rows)} rows where its first line gives a row count of {named['rows']}")
+
+    # Every field but the note is due, and each row belongs to the file's own pair
+    for number, fields in enumerate(rows, 1):
+        if len(fields) != len(COLUMNS):
+            raise OpalError(f"{path}: row {number} has {len(fields)} fields, {len(COLUMNS)} are due")
+        empty = [column for column, value in zip(COLUMNS, fields) if not value and column != "note"]
+        if empty:
+            raise OpalError(f"{path}: row {number} has no {', '.join(empty)}")
+        if tuple(fields[:2]) != (kit, reference):
+            raise OpalError(f"{path}: row {number} is a {fields[0]} {fields[1]} row")
+        flags = [fields[COLUMNS.index(column)] for column in FLAGS]
+        if any(flag not in ("True", "False") for flag in flags):
+            raise OpalError(f"{path}: row {number} has {', '.join(FLAGS)} of {', '.join(flags)}, not True or False")
+    table = pd.DataFrame(rows, columns=COLUMNS)
+    for column in FIGURES:
+        try:
+            table[column] = pd.to_numeric(table[column])
+        except ValueError as error:
+            raise OpalError(f"{path}: {column}: {error}") from None
+    for column in FLAGS:
+        table[column] = table[column] == "True"
+    return Run(named["commit"], named["time"], named["command"]), table
+
+
+def read_row_files(folder: Path) -> dict:
+    """{(kit, reference): (run, rows)} of every row file, in the order of the kits and the references."""
+    rows = folder / "rows"
+    if not rows.is_dir():
+        raise OpalError(f"{rows} is missing; opal-ring check writes it, so rerun it")
+    pairs = sorted((row_pair(path) for path in rows.iterdir() if not path.name.startswith(".")),
+                   key=lambda pair: (kits.KITS.index(pair[0]), REFERENCES.index(pair[1])))
+    return {pair: read_rows(row_path(folder, *pair)) for pair in pairs}
+
+
+def write_rows(comparisons: list, pairs: set, folder: Path, run: Run) -> None:
+    """Replace the row file of every pair that this run chose; a pair that gave no row keeps an empty file naming
+    the run, so no older rows stand for it."""
+    for kit, reference in pairs:
+        group = [item for item in comparisons if (item.kit, item.reference) == (kit, reference)]
+        write_csv(group, row_path(folder, kit, reference), run)
+        if not group:
+            (folder / f"{kit}_{reference}.png").unlink(missing_ok=True)
+
+
+def write_union(folder: Path) -> Path:
+    import pandas as pd
+
+    tables = [table for _, table in read_row_files(folder).values() if len(table)]
+    union = pd.concat(tables, ignore_index=True) if tables else frame([])
+    with files.atomic(folder / "comparisons.csv") as temporary:
+        union.to_csv(temporary, index=False, float_format="%.6g")
+    return folder / "comparisons.csv"
+
+
+def summary(comparisons: list, failures: list, wanted: dict, folder: Path, stream=None, run: Run | None = None) -> int:
     """Print every table and histogram; the status is 1 when a bound is missed or a comparison is absent."""
     stream = stream or sys.stdout
-    if comparisons:
-        write_csv(comparisons, folder / "comparisons.csv")
+
+    # The run chose every pair that has a due count or a row
+    pairs = {(kit, reference) for kit, reference, _ in wanted} | {(item.kit, item.reference) for item in comparisons}
+    if pairs:
+        write_rows(comparisons, pairs, folder, run or this_run())
     status = 1 if failures else 0
     for failure in failures:
         print(f"check: error: {failure}", file=sys.stderr)
@@ -241,6 +376,14 @@ def summary(comparisons: list, failures: list, wanted: dict, folder: Path, strea
             print("\n".join(histogram(spread)), file=stream)
             path = png(spread, f"{kit} {reference} reference", folder / f"{kit}_{reference}.png")
             print(f"wrote {path}", file=stream)
+
+    # The union comes last, so a garbled row file of another run still leaves this run's tables printed
+    if pairs:
+        try:
+            print(f"wrote {write_union(folder)}", file=stream)
+        except OpalError as error:
+            print(f"check: error: {error}", file=sys.stderr)
+            status = 1
     return status
 
 

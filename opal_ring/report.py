@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import characterise, driver, files, kits
+from . import characterise, check, driver, files, kits
 from .errors import OpalError
 
 # Architecture budget, seconds per transient with one thread
@@ -103,12 +103,64 @@ def comparisons_path(build: Path) -> Path:
     return build / "check" / "comparisons.csv"
 
 
-def comparisons(build: Path) -> pd.DataFrame:
-    """The comparison rows of the last opal-ring check --spice."""
+def row_files(build: Path) -> dict:
+    """{(kit, reference): (run, rows)} of the row files that comparisons.csv is the union of."""
     path = comparisons_path(build)
     if not path.is_file():
         raise OpalError(f"{path} is missing; run opal-ring check --spice first")
-    return pd.read_csv(path)
+    found = check.read_row_files(path.parent)
+
+    # The union names every pair with rows, so a row file that went missing cannot pass for an empty one
+    try:
+        union = pd.read_csv(path, usecols=["kit", "reference"], dtype=str, keep_default_na=False)
+    except (ValueError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+        raise OpalError(f"{path} does not parse: {error}") from None
+    counts = union.groupby(["kit", "reference"], sort=False).size().to_dict()
+    for (kit, reference), count in counts.items():
+        if (kit, reference) not in found:
+            raise OpalError(f"{check.row_path(path.parent, kit, reference)} is missing, where {path} holds "
+                            f"{kit} {reference} rows; rerun opal-ring check on them")
+    for pair, (_, rows) in found.items():
+        if counts.get(pair, 0) != len(rows):
+            raise OpalError(f"{path} differs from {check.row_path(path.parent, *pair)} in its count of rows "
+                            f"({counts.get(pair, 0)} against {len(rows)}); rerun opal-ring check")
+    return found
+
+
+def comparisons(build: Path) -> pd.DataFrame:
+    """The comparison rows of the last check run of each kit and reference, with the run that wrote them."""
+    tables = [rows.assign(run=run.text()) for run, rows in row_files(build).values() if len(rows)]
+    return pd.concat(tables, ignore_index=True) if tables else pd.DataFrame(columns=check.COLUMNS + ["run"])
+
+
+def sources(build: Path, references: tuple, subject: str = "The rows below") -> str:
+    """Sentences naming the check run behind the rows of REFERENCES, and any run that chose a pair and wrote none."""
+    chosen = {pair: value for pair, value in row_files(build).items() if pair[1] in references}
+    filled, empty = {}, {}
+    for (kit, reference), (run, rows) in chosen.items():
+        (filled if len(rows) else empty).setdefault(run, []).append(f"{kit} {reference}")
+    sentences = []
+    if len(filled) == 1:
+        sentences.append(f"{subject} come from {next(iter(filled)).text()}.")
+    elif filled:
+        sentences.append(f"{subject} come from several check runs: " + joined(
+            [f"those of {joined(pairs)} from {run.text()}" for run, pairs in filled.items()]) + ".")
+    for run, pairs in empty.items():
+        text = run.text()
+        sentences.append(f"{text[0].upper()}{text[1:]} chose {joined(pairs)} and wrote no row for "
+                         f"{'it' if len(pairs) == 1 else 'them'}.")
+    return " ".join(sentences)
+
+
+def joined(names: list[str]) -> str:
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def sourced(lines: list[str], build: Path, references: tuple, subject: str = "The rows below") -> None:
+    """Close the last paragraph of LINES, which ends in a blank line, with the runs behind the rows of REFERENCES."""
+    text = sources(build, references, subject)
+    if text:
+        lines[-2] += " " + text
 
 
 def run_figures(build: Path, ci: float | None = None) -> pd.DataFrame:
@@ -325,6 +377,7 @@ def comparison_section(build: Path, run: str, ci: tuple | None, baseline: Path) 
              f"{before_run}. Each self-loaded slew error is the written figure against the "
              "bench's slew, and the median is that of the absolute errors. The two CI times cover different work, "
              "because the ramp-driven run had no ring transient, OpenSTA run, variable-length ring or study.", ""]
+    sourced(lines, build, ("stage", "chain"), "The single stage and chain bench figures below")
     return lines + markdown(side_by_side(before, after))
 
 
@@ -337,8 +390,9 @@ def ring_section(build: Path) -> list[str]:
              "the stages of the cell under test (their mean) and of the enable gate at 10 %, and the mean rise and "
              "the mean fall delay of the stages on their own at 20 %. Every stage's input and stack position was "
              "traced from the simulated deck. The seconds are those of one ngspice run on one core.", ""]
+    sourced(lines, build, ("ring",))
     if rings.empty:
-        return lines + ["This run held no ring transient."]
+        return lines + ["No check run holds a ring transient."]
     rows = []
     for (kit, name), group in rings.groupby(["kit", "cell"], sort=False):
         role = {(row.role, row.edge): row for row in group.itertuples(index=False)}
@@ -378,8 +432,9 @@ def vro_section(build: Path) -> list[str]:
              "unit delay t = 1/f(i+1) - 1/f(i) is the period that one step adds (Section III.D). The calculator's "
              "unit delay is 2 x step x its stage delay of the shorter loop, set against the difference of the two transient periods, within 10 %. Each loop's period is "
              "held to its transient within 10 % as well.", ""]
+    sourced(lines, build, ("vro",))
     if rows_vro.empty:
-        return lines + ["This run held no variable-length ring."]
+        return lines + ["No check run holds a variable-length ring."]
     rows = []
     for item in rows_vro.itertuples(index=False):
         rows.append({"kit": item.kit, "family": item.cell, "figure": item.role, "loops": item.edge,
@@ -399,8 +454,9 @@ def sta_section(build: Path) -> list[str]:
              "against an ngspice transient of the same path driven at the same slew (10 %), and the arrival read "
              "back from the written SDF against the first (0.5 ps). The figures below are the worst of each kind per "
              "kit.", ""]
+    sourced(lines, build, ("sta",))
     if rows_sta.empty:
-        return lines + ["This run held no OpenSTA reference."]
+        return lines + ["No check run holds an OpenSTA reference."]
     rows = []
     for kit, group in rows_sta.groupby("kit", sort=False):
         for kind, chosen in (("arc delay and slew", group[group["role"].str.startswith("stage ")]),
@@ -461,6 +517,7 @@ def references_section(build: Path) -> list[str]:
              "slows the node that drives it and takes more Miller charge inside the threshold window than the "
              "capacitance bench's copy does, and a real stage's edge differs from the driver waveform. Their "
              "misses, with those of the floating held states, are listed in section 7.", ""]
+    sourced(lines, build, check.REFERENCES)
     rows = []
     for (kit, reference), group in found.groupby(["kit", "reference"], sort=False):
         gated = group[group["gated"]]
@@ -473,9 +530,10 @@ def references_section(build: Path) -> list[str]:
     lines += markdown(pd.DataFrame(rows))
     listed = found[~found["gated"] & ~found["passed"]]
     lines += ["", "## 7 Listed misses", "",
-              "Each comparison below missed its bound or aim and does not fail CI, for the reason given in section 6.", ""]
+              "Each comparison below missed its bound or aim and does not fail CI, for the reason given in section 6. "
+              "Its rows come from the same check runs as those of section 6.", ""]
     if listed.empty:
-        lines.append("There is none in this run.")
+        lines.append("There is none in these runs.")
     else:
         shown = listed[["kit", "reference", "cell", "pin", "state", "edge", "role", "project", "reference_value",
                         "error_pct", "unit", "note"]].copy()
@@ -534,6 +592,7 @@ def studies_sheet(build: Path, root: Path, run: str | None = None) -> str:
         "one where it cannot hold), and the transient's share at that N and two stages shorter.",
         "",
     ]
+    sourced(lines, build, ("share",))
     lines += markdown(shares)
     if failing.empty:
         lines += ["", f"Thirteen stages keep the transient's share below 10 % on every one of the {len(shares)} rings."]
@@ -549,6 +608,7 @@ def studies_sheet(build: Path, root: Path, run: str | None = None) -> str:
               "Each stack below is driven once on its top input and once on its bottom input, with the positions "
               "traced from the simulated decks (n/p, 0 next to the output). Top minus bottom is given for the period "
               "and the mean rise and fall stage delays, from the calculator and from the transient.", ""]
+    sourced(lines, build, ("ring",))
     lines += markdown(stacks)
     period = stacks[(stacks["figure"] == "period") & (stacks["source"] == "transient")]
     gains = {(row["kit"], row["stack"]): float(row["top - bottom %"]) for _, row in period.iterrows()}

@@ -6,8 +6,12 @@ import json
 
 import pytest
 
-from opal_ring import report
+from opal_ring import check, report
 from opal_ring.errors import OpalError
+from opal_ring.references import Comparison
+
+FULL    = check.Run("abc1234", "2026-12-21 00:10 UTC", "opal-ring check --spice --sta")
+PARTIAL = check.Run("def5678", "2026-12-22 09:30 UTC", "opal-ring check --spice --kit sky130 --reference stage")
 
 
 def item(name, table, values, status="pass"):
@@ -130,18 +134,21 @@ def test_side_by_side_marks_a_figure_one_run_lacks():
     assert rows[("all", "whole .ci/run, s")] == ("2014", "not run")
 
 
-def comparisons(tmp_path, errors):
-    import pandas as pd
+def bench(kit, reference, error, cell="cell"):
+    """A self-loaded slew row ERROR percent off a 100 ps bench."""
+    return Comparison(kit, reference, cell, "A", "0/0", "B=1", "rise", "self-loaded slew", (100 + error) * 1e-12,
+                      100e-12, 5.0, 0.0, False, unit="ps")
 
-    rows = [{"kit": kit, "reference": reference, "error_pct": error} for kit, reference, error in errors]
-    folder = tmp_path / "check"
-    folder.mkdir(parents=True, exist_ok=True)
-    pd.DataFrame(rows).to_csv(folder / "comparisons.csv", index=False)
+
+def comparisons(tmp_path, errors, run=FULL):
+    rows = [bench(kit, reference, error) for kit, reference, error in errors]
+    check.write_rows(rows, {(item.kit, item.reference) for item in rows}, tmp_path / "check", run)
+    check.write_union(tmp_path / "check")
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_bench_worst_and_median_in_both_orders(tmp_path, monkeypatch, order):
-    errors = [("sky130", "ramp", -12.0), ("sky130", "ramp", 3.0), ("sky130", "ramp", 5.0),
+    errors = [("sky130", "stage", -12.0), ("sky130", "stage", 3.0), ("sky130", "stage", 5.0),
               ("sky130", "chain", 20.0), ("sky130", "chain", -30.0)][::order]
     comparisons(tmp_path, errors)
     monkeypatch.setattr(report.kits, "KITS", ("sky130",))
@@ -161,3 +168,46 @@ def test_bench_missing_from_a_run_fails(tmp_path, monkeypatch):
         "medians": {"m": 7.5}, "worst_pct": 4.0, "worst_ps": 1.5, "worst": "x", "passed": 1, "items": 1})
     with pytest.raises(OpalError, match="no stage bench"):
         report.run_figures(tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Runs named by each section
+# ----------------------------------------------------------------------
+
+def test_section_names_the_run_of_its_rows(tmp_path):
+    comparisons(tmp_path, [("sky130", "stage", 3.0), ("sky130", "chain", 20.0), ("sg13g2", "stage", -4.0)])
+    text = "\n".join(report.references_section(tmp_path))
+    assert ("The rows below come from the check run of commit abc1234 at 2026-12-21 00:10 UTC "
+            "(`opal-ring check --spice --sta`).") in text
+    assert "Its rows come from the same check runs as those of section 6." in text
+
+
+def test_partial_run_is_named_beside_the_full_one(tmp_path):
+    comparisons(tmp_path, [("sky130", "stage", 3.0), ("sky130", "chain", 20.0), ("sg13g2", "stage", -4.0)])
+    comparisons(tmp_path, [("sky130", "stage", 7.0)], PARTIAL)
+    found = report.comparisons(tmp_path)
+    assert sorted(zip(found["kit"], found["reference"], found["error_pct"].round(2))) == [
+        ("sg13g2", "stage", -4.0), ("sky130", "chain", 20.0), ("sky130", "stage", 7.0)]
+    text = "\n".join(report.references_section(tmp_path))
+    assert ("The rows below come from several check runs: those of sky130 stage from the check run of commit "
+            "def5678 at 2026-12-22 09:30 UTC (`opal-ring check --spice --kit sky130 --reference stage`) and those "
+            "of sky130 chain and sg13g2 stage from the check run of commit abc1234 at 2026-12-21 00:10 UTC "
+            "(`opal-ring check --spice --sta`).") in text
+
+
+def test_pair_without_rows_is_named_in_its_section(tmp_path):
+    comparisons(tmp_path, [("sky130", "stage", 3.0)])
+    check.write_rows([], {("sky130", "ring")}, tmp_path / "check", PARTIAL)
+    check.write_union(tmp_path / "check")
+    text = "\n".join(report.ring_section(tmp_path))
+    assert ("The check run of commit def5678 at 2026-12-22 09:30 UTC (`opal-ring check --spice --kit sky130 "
+            "--reference stage`) chose sky130 ring and wrote no row for it.") in text
+    assert text.endswith("No check run holds a ring transient.")
+    assert "The rows below" not in text
+
+
+def test_section_of_a_reference_no_run_chose(tmp_path):
+    comparisons(tmp_path, [("sky130", "stage", 3.0)])
+    lines = report.vro_section(tmp_path)
+    assert lines[-1] == "No check run holds a variable-length ring."
+    assert "check run of" not in "\n".join(lines)
