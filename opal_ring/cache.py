@@ -7,8 +7,9 @@ import hashlib
 import json
 import os
 import re
+import secrets
 import subprocess
-import tempfile
+import sys
 import time
 from pathlib import Path
 
@@ -242,59 +243,116 @@ def session_key(deck: str, spiceinit: str, environment: dict[str, str],
 # Entry store
 # ----------------------------------------------------------------------
 
-class Store:
-    """Cached session results as root/KEY[:2]/KEY.json."""
+# Keys of a session's entry and the type of each
+SESSION = {"cell": str, "kit": str, "corner": str, "seconds": (int, float), "transients": int, "points": int,
+           "values": dict, "charges": dict, "delay_charges": dict}
 
-    def __init__(self, root: Path):
+
+def canonical(entry: dict) -> bytes:
+    return json.dumps(entry, sort_keys=True, separators=(",", ":"), allow_nan=False).encode()
+
+
+def entry_digest(entry: dict) -> str:
+    return hashlib.sha256(canonical(entry)).hexdigest()
+
+
+def opened(data: bytes, fields: dict) -> tuple[dict | None, str]:
+    """(entry, "") of a stored file, or (None, the reason why it cannot be used)."""
+    if not data.strip():
+        return None, "is empty"
+    try:
+        stored = json.loads(data.decode("utf-8"))
+    except UnicodeDecodeError:
+        return None, "is not UTF-8 text"
+    except json.JSONDecodeError as error:
+        return None, f"is not JSON ({error.msg}, line {error.lineno})"
+    if not isinstance(stored, dict):
+        return None, f"holds a JSON {type(stored).__name__}, not an object"
+    if "digest" not in stored:
+        return None, "holds no digest, so it was written by an older opal-ring or by hand"
+    if set(stored) != {"digest", "entry"} or not isinstance(stored["entry"], dict):
+        return None, "holds more than its digest and entry"
+    entry = stored["entry"]
+    try:
+        found = entry_digest(entry)
+    except ValueError as error:
+        return None, f"holds a value that JSON does not allow ({error})"
+    if stored["digest"] != found:
+        return None, "does not match its digest, so its content was changed after it was written"
+
+    missing = [name for name in fields if name not in entry]
+    if missing:
+        return None, f"lacks {', '.join(missing)}"
+    for name, kind in fields.items():
+        if not isinstance(entry[name], kind) or isinstance(entry[name], bool):
+            return None, f"holds a {type(entry[name]).__name__} as {name}"
+    return entry, ""
+
+
+class Store:
+    """Cached session results as root/KEY[:2]/KEY.json, each with the SHA-256 digest of its content.
+
+    An entry that fails its digest or lacks a field that the reader asks for is named on the stream, set aside
+    as KEY.json.bad and reported absent, so the session runs again.
+    """
+
+    def __init__(self, root: Path, stream=None):
         self.root = Path(root)
+        self.stream = stream
 
     def path(self, key: str) -> Path:
         if not isinstance(key, str) or not _KEY.fullmatch(key):
             raise OpalError(f"cache key {key!r} is not a SHA-256 hex digest")
         return self.root / key[:2] / f"{key}.json"
 
-    def get(self, key: str) -> dict | None:
+    def get(self, key: str, fields: dict | None = None) -> dict | None:
         path = self.path(key)
         try:
-            text = path.read_text(encoding="utf-8")
+            data = path.read_bytes()
         except FileNotFoundError:
             return None
-        except UnicodeDecodeError:
-            text = None
-
-        entry = None
-        if text is not None:
-            try:
-                entry = json.loads(text)
-            except json.JSONDecodeError:
-                entry = None
-        if not isinstance(entry, dict):
-            path.unlink(missing_ok=True)
-            return None
+        entry, fault = opened(data, fields or {})
+        if entry is None:
+            self.set_aside(path, fault)
         return entry
+
+    def set_aside(self, path: Path, fault: str) -> None:
+        spare = path.with_name(f"{path.name}.bad")
+        try:
+            os.replace(path, spare)
+            kept = f"set aside as {spare.name}"
+        except FileNotFoundError:
+            # another process set it aside first
+            return
+        except OSError as error:
+            kept = f"left in place ({error.strerror})"
+        print(f"opal-ring: cache entry {path} {fault}; {kept}, and its session runs again",
+              file=self.stream or sys.stderr, flush=True)
 
     def put(self, key: str, entry: dict) -> Path:
         path = self.path(key)
         if not isinstance(entry, dict):
             raise OpalError(f"cache entry for {key} is a {type(entry).__name__}, not a dict")
         try:
-            text = json.dumps(entry, indent=1, sort_keys=True, allow_nan=False)
+            text = json.dumps({"digest": entry_digest(entry), "entry": entry}, indent=1, sort_keys=True,
+                              allow_nan=False)
         except (TypeError, ValueError) as error:
             raise OpalError(f"cache entry for {key} cannot be written as JSON: {error}") from None
 
         # Write under a temporary name and rename, so a stopped run leaves
-        # only a stray temporary file that get never reads.
+        # no entry or a whole one. The mode follows the umask, as for every
+        # other file of the build.
         path.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(prefix=f".{key}.", suffix=".tmp",
-                                             dir=path.parent)
+        temporary = path.parent / f".{key}.{os.getpid()}.{secrets.token_hex(4)}.tmp"
         try:
+            handle = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
             with os.fdopen(handle, "w", encoding="utf-8") as stream:
                 stream.write(text)
                 stream.flush()
                 os.fsync(stream.fileno())
             os.replace(temporary, path)
         except BaseException:
-            Path(temporary).unlink(missing_ok=True)
+            temporary.unlink(missing_ok=True)
             raise
 
         folder = os.open(path.parent, os.O_RDONLY)

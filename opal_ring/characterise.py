@@ -516,19 +516,28 @@ def key(job: Session) -> str:
 
 def run(job: Session) -> tuple[dict, bool]:
     """(entry, taken from the cache). The entry holds every measurement of the session."""
+    from . import files
     from . import session as spice
 
+    # A stored entry is read without the lock, so a read-only build still serves it
     entries = store()
     entry_key = key(job)
-    with spice.locked(job.folder):
-        # An entry written before the delay charges and point count were kept is run again
-        entry = entries.get(entry_key)
-        if entry is not None and "delay_charges" in entry and "points" in entry:
+    entry = entries.get(entry_key, cache.SESSION)
+    if entry is not None:
+        return entry, True
+
+    purpose = f"the session of {job.plan.label} could not be cached"
+    for folder in (entries.path(entry_key).parent, job.folder, job.folder.parent):
+        files.writable(folder, purpose)
+    with spice.locked(job.folder) as held:
+        # Read again, because another process may have stored it while this one waited
+        entry = entries.get(entry_key, cache.SESSION)
+        if entry is not None:
             return entry, True
-        return run_session(job, entries, entry_key), False
+        return run_session(job, entries, entry_key, held), False
 
 
-def run_session(job: Session, entries: cache.Store, entry_key: str) -> dict:
+def run_session(job: Session, entries: cache.Store, entry_key: str, held=lambda: True) -> dict:
     from . import session as spice
 
     kit = job.plan.kit
@@ -539,9 +548,17 @@ def run_session(job: Session, entries: cache.Store, entry_key: str) -> dict:
              "transients": job.transients, "points": len(job.plan.points), "values": values,
              "charges": slew_charges, "delay_charges": delay_charges}
     settled(job.plan, values)
+
+    # Once the lock file is gone another process may have used the folder, so its files may not be this session's
+    if not held():
+        raise OpalError(f"the lock file beside {job.folder} was removed while the session ran, so its results are "
+                        f"not cached; run it again")
     entries.put(entry_key, entry)
     for name in job.files:
         (job.folder / name).unlink()
+
+    # The key that the folder last ran under, so that a later miss can tell a changed key from a lost entry
+    (job.folder / "session.key").write_text(entry_key + "\n")
     return entry
 
 

@@ -11,7 +11,7 @@ import shlex
 import subprocess
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, wait
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +20,7 @@ from . import characterise, files, kits, references, results, ring, sta, studies
 from .errors import OpalError
 
 REFERENCES = ("ac", "edge", "stage", "chain", "ring", "share", "vro", "sta")
+ROW_REFERENCES = REFERENCES + ("mc",)   # mc rows are written by check --mc from signoff's Monte Carlo report
 CELL_REFERENCES = ("ac", "edge", "stage", "chain")
 SPICE_REFERENCES = ("ac", "edge", "stage", "chain", "ring", "share", "vro")
 BINS       = (-100, -75, -50, -25, 0, 25, 50, 75, 100)   # error as a share of its bound, percent
@@ -104,7 +105,8 @@ def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=No
     if not jobs:
         return comparisons, failures
     count = max(1, min(workers or len(os.sched_getaffinity(0)), len(jobs)))
-    with ProcessPoolExecutor(max_workers=count) as pool:
+    from . import runs
+    with runs.pool(count) as pool:
         pending = {pool.submit(function, *arguments): name for function, arguments, name in jobs}
         while pending:
             done, _ = wait(pending, return_when=FIRST_COMPLETED)
@@ -262,9 +264,9 @@ def row_path(folder: Path, kit: str, reference: str) -> Path:
 
 def row_pair(path: Path) -> tuple[str, str]:
     kit, _, reference = path.stem.partition("_")
-    if path.suffix != ".csv" or kit not in kits.KITS or reference not in REFERENCES:
+    if path.suffix != ".csv" or kit not in kits.KITS or reference not in ROW_REFERENCES:
         raise OpalError(f"{path} is not the row file of a kit ({', '.join(kits.KITS)}) and a reference "
-                        f"({', '.join(REFERENCES)})")
+                        f"({', '.join(ROW_REFERENCES)})")
     return kit, reference
 
 
@@ -315,7 +317,7 @@ def read_row_files(folder: Path) -> dict:
     if not rows.is_dir():
         raise OpalError(f"{rows} is missing; opal-ring check writes it, so rerun it")
     pairs = sorted((row_pair(path) for path in rows.iterdir() if not path.name.startswith(".")),
-                   key=lambda pair: (kits.KITS.index(pair[0]), REFERENCES.index(pair[1])))
+                   key=lambda pair: (kits.KITS.index(pair[0]), ROW_REFERENCES.index(pair[1])))
     return {pair: read_rows(row_path(folder, *pair)) for pair in pairs}
 
 

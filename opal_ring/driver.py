@@ -5,6 +5,7 @@
 import functools
 import math
 import re
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,8 +15,11 @@ from .errors import OpalError
 
 FOLDER        = Path(__file__).parent / "waveforms"
 SHARES        = tuple(round(0.05 * step, 2) for step in range(17))    # measured part, 0 to 0.8 of swing
+FILE_SHARES   = SHARES + (1.0,)                                        # and the closing segment's end
 GENERATOR     = "opal-ring waveform"
 COLUMNS       = "time_slews,share"
+SIGNOFF       = Path(__file__).resolve().parent.parent / "signoff"
+SIGNOFF_TIME  = 0.5e-6       # slews, half the last place of the configuration's six decimals
 
 
 # ----------------------------------------------------------------------
@@ -258,15 +262,94 @@ def parse(content: str, source: str) -> Waveform:
         raise OpalError(f"{source}: {error}") from None
 
 
-@functools.lru_cache(maxsize=8)
-def _load(file: Path, stamp: tuple[int, int]) -> Waveform:
-    return parse(file.read_text(), str(file))
+def listed(shares: list[str]) -> str:
+    return f"share {shares[0]} is" if len(shares) == 1 else f"shares {', '.join(shares)} are"
 
 
-def load(kit: str, folder: Path | None = None) -> Waveform:
-    file = (folder or FOLDER) / f"{kit}.csv"
+def held_shares(waveform: Waveform, source: str) -> Waveform:
+    """WAVEFORM, if it holds exactly the shares that opal-ring waveform writes."""
+    found = [float(share) for share in waveform.shares]
+    if found != list(FILE_SHARES):
+        missing = [f"{share:g}" for share in FILE_SHARES if share not in found]
+        extra = [f"{share:g}" for share in found if share not in FILE_SHARES]
+        what = "; ".join(([f"{listed(missing)} missing"] if missing else [])
+                         + ([f"{listed(extra)} not one of them"] if extra else []))
+        raise OpalError(f"{source}: {GENERATOR} writes the shares 0 to 0.8 in steps of 0.05 and 1, "
+                        f"{len(FILE_SHARES)} points, where this file holds {len(found)}: {what}")
+    return waveform
+
+
+def signoff_points(path: Path) -> list[tuple[float, float]]:
+    """The [models] waveform of a signoff configuration, as (time from the edge's start, share)."""
+    try:
+        content = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise OpalError(f"{path} is missing; it declares the driver waveform that the Liberty must carry") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise OpalError(f"{path} cannot be read: {error}") from None
+    models = content.get("models")
+    points = models.get("waveform") if isinstance(models, dict) else None
+    try:
+        return [(float(time), float(share)) for time, share in points]
+    except (TypeError, ValueError):
+        raise OpalError(f"{path}: [models] waveform must be a list of [time, share] pairs") from None
+
+
+def signoff_difference(waveform: Waveform, points: list[tuple[float, float]]) -> str | None:
+    """Where WAVEFORM, timed from its start, departs from the configuration's POINTS; None where it does not."""
+    if len(points) != len(waveform.times):
+        return f"{len(waveform.times)} points against {len(points)}"
+    for time, share, (written_time, written_share) in zip(waveform.times - waveform.times[0], waveform.shares, points):
+        if abs(share - written_share) > 1e-9:
+            return f"share {share:g} against {written_share:g}"
+        if abs(time - written_time) > SIGNOFF_TIME + 1e-12:
+            return f"share {share:g} at {time:.6f} slews against {written_time:.6f}"
+    return None
+
+
+def hold_to_signoff(waveform: Waveform, kit: str, file: Path, folder: Path | None = None) -> Waveform:
+    """WAVEFORM, if the signoff configuration of KIT declares the same points; FILE names its source."""
+    configuration = (folder or SIGNOFF) / f"{kit}.toml"
+    difference = signoff_difference(waveform, signoff_points(configuration))
+    if difference:
+        raise OpalError(f"{file} and {configuration} hold different driver waveforms ({difference}); "
+                        f"run opal-ring waveform --kit {kit}, which writes both")
+    return waveform
+
+
+def _stamp(file: Path, missing: str) -> tuple[int, int]:
     try:
         status = file.stat()
     except OSError:
-        raise OpalError(f"{file} is missing; run opal-ring waveform --kit {kit} to measure it") from None
-    return _load(file, (status.st_mtime_ns, status.st_size))
+        raise OpalError(missing) from None
+    return status.st_mtime_ns, status.st_size
+
+
+@functools.lru_cache(maxsize=8)
+def _load(file: Path, stamp: tuple[int, int]) -> Waveform:
+    try:
+        content = file.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise OpalError(f"{file} cannot be read as text: {error}") from None
+    return held_shares(parse(content, str(file)), str(file))
+
+
+@functools.lru_cache(maxsize=8)
+def _committed(kit: str, file: Path, stamp: tuple, configuration: Path, configuration_stamp: tuple) -> Waveform:
+    return hold_to_signoff(_load(file, stamp), kit, file, configuration.parent)
+
+
+def load(kit: str, folder: Path | None = None) -> Waveform:
+    """The driver waveform of KIT. The committed one, from no FOLDER, must equal the signoff configuration's.
+
+    Every session's deck is drawn with it, so a file that departs from the configuration stops the command
+    before any session runs, not when the Liberty is written.
+    """
+    file = (folder or FOLDER) / f"{kit}.csv"
+    stamp = _stamp(file, f"{file} is missing; run opal-ring waveform --kit {kit} to measure it")
+    if folder is not None:
+        return _load(file, stamp)
+    configuration = SIGNOFF / f"{kit}.toml"
+    configuration_stamp = _stamp(configuration, f"{configuration} is missing; it declares the driver waveform "
+                                                "that the Liberty must carry")
+    return _committed(kit, file, stamp, configuration, configuration_stamp)

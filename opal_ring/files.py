@@ -6,6 +6,8 @@ import contextlib
 import os
 from pathlib import Path
 
+from .errors import OpalError
+
 
 @contextlib.contextmanager
 def atomic(path: Path):
@@ -21,3 +23,18 @@ def atomic(path: Path):
         temporary.replace(path)
     finally:
         temporary.unlink(missing_ok=True)
+
+
+def writable(folder: Path, purpose: str) -> None:
+    """Stop with a message naming FOLDER when no file can be made in it, before any work that would be lost.
+
+    A folder not made yet is judged by its nearest existing parent, which must take the new folder.
+    """
+    place = Path(folder)
+    while not place.exists() and place.parent != place:
+        place = place.parent
+    if not place.is_dir():
+        raise OpalError(f"{place} is not a folder, so {purpose}")
+    if not os.access(place, os.W_OK | os.X_OK):
+        raise OpalError(f"{place} is not writable, so {purpose} (make it writable, or set OPAL_RING_BUILD to "
+                        f"another build folder)")

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from . import files, logic
+from . import driver, files, logic
 from .results import TABLES, CellResults
 
 TIME_UNITS      = {1e-9: "1ns", 1e-12: "1ps"}
@@ -104,7 +104,7 @@ def driver_names(results: CellResults) -> dict:
 def driver_lines(results: CellResults) -> list[str]:
     """The kit's driver waveform at every slew of the index, time from the edge's start."""
     plan, header = results.plan, results.plan.header
-    wave = plan.driver
+    wave = driver.hold_to_signoff(plan.driver, plan.kit.name, driver.path(plan.kit.name))
     slews = f'    index_1 ("{row(plan.slews / header.time_unit)}");'
     shares = f'    index_2 ("{row(wave.shares)}");'
     lines = [f"  lu_table_template ({DRIVER_TEMPLATE}) {{", "    variable_1 : input_net_transition;",

@@ -10,7 +10,7 @@ from string import Template
 
 import numpy as np
 
-from . import characterise, driver, logic, models, netlist
+from . import characterise, logic, models, netlist
 from .characterise import DECKS, Plan, instance, slew_measure
 from .errors import OpalError
 from .logic import CLAMPED
@@ -113,6 +113,11 @@ def run_cached(deck: str, plan: Plan, folder: Path, names: list[str], files: tup
 
     kit = plan.kit
     key, entries = characterise.deck_key(deck, kit, folder), characterise.store()
+
+    # A stored entry is read without the lock, so a read-only build still serves it
+    entry = entries.get(key)
+    if entry is not None:
+        return entry
     with spice.locked(folder):
         entry = entries.get(key)
         if entry is None:

@@ -4,7 +4,6 @@
 
 import dataclasses
 import math
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import logic, ring, transient
@@ -43,6 +42,13 @@ def family(kit: str, stage: str, loops: int, step: int, stages: int = FIRST_STAG
         raise OpalError(f"--loops must be at least 2, not {loops}: a unit delay needs two loops")
     if not isinstance(step, int) or step < 2 or step % 2:
         raise OpalError(f"--step must be even and at least 2, not {step}: every loop must stay odd and grow")
+    if not isinstance(stages, int):
+        raise OpalError(f"--stages must be a whole number, not {stages!r}")
+    ring.stage_count(stages)
+    longest = stages + step * (loops - 1)
+    if longest > ring.LONGEST_RING:
+        raise OpalError(f"the longest loop has {longest} stages ({stages} + {step} x {loops - 1}), more than "
+                        f"{ring.LONGEST_RING}, the longest ring that the studies use")
     lengths = [stages + step * index for index in range(loops)]
     requests = tuple(ring.request(kit, stage, length, enable, caps, side) for length in lengths)
     return Family(requests, step)
@@ -78,7 +84,8 @@ def simulate(chosen: Family, found: dict, rings: list, jobs: int = 1) -> list:
     arguments = [(req, found, solved.period) for req, solved in zip(chosen.loops, rings)]
     if jobs <= 1:
         return [transient.simulate(*item)[0] for item in arguments]
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
+    from . import runs
+    with runs.pool(jobs) as pool:
         futures = [pool.submit(transient.simulate, *item) for item in arguments]
         return [future.result()[0] for future in futures]
 
@@ -111,16 +118,10 @@ def vro_reference(chosen: Family) -> list:
 
 def read_list(path: Path = LIST) -> list[Family]:
     """Families of a list file: KIT CELL:PIN loops=L step=S [stages=N0] [SIDE]."""
-    if not path.is_file():
-        raise OpalError(f"{path} is missing")
     found = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
+    for number, text in transient.list_lines(path):
         parts = text.split()
-        options = dict(part.split("=", 1) for part in parts[2:] if part.startswith(("loops=", "step=", "stages=")))
-        rest = [part for part in parts[2:] if not part.startswith(("loops=", "step=", "stages="))]
+        options, rest = transient.list_options(parts[2:], ("loops", "step", "stages"), f"{path}:{number}")
         try:
             if len(parts) < 2 or len(rest) > 1 or not {"loops", "step"} <= set(options):
                 raise ValueError

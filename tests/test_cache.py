@@ -461,3 +461,110 @@ def test_build_path_is_written_relative_to_the_run_folder(tmp_path):
     text = f'.include "{root}/extract/a.spice"\n.include {root}2/b.spice\n'
     assert cache.relative_text(text, root, root / "runs/sky130/tt/cell") == \
         f'.include "../../../../extract/a.spice"\n.include {root}2/b.spice\n'
+
+
+# ----------------------------------------------------------------------
+# Entry digest and shape
+# ----------------------------------------------------------------------
+
+SESSION_ENTRY = {"cell": "sg13g2_inv_1", "kit": "sg13g2", "corner": "typ", "seconds": 21.5, "transients": 132,
+                 "points": 698, "values": {"a0_d1": 2.5e-11, "a0_d2": 1.75e-11}, "charges": {"c10": {"rise": 1e-15}},
+                 "delay_charges": {"c10": {"rise": 6e-16}}}
+
+
+def stored(path: Path) -> dict:
+    return json.loads(path.read_text())
+
+
+def rewritten(path: Path, change) -> bytes:
+    """The stored file with CHANGE applied to its parsed form, its digest kept."""
+    content = stored(path)
+    change(content)
+    path.write_text(json.dumps(content, indent=1, sort_keys=True))
+    return path.read_bytes()
+
+
+def set_aside(store: Store, path: Path, capsys, why: str):
+    kept = path.read_bytes()
+    assert store.get(KEY, cache.SESSION) is None
+    assert not path.exists()
+    assert path.with_name(f"{KEY}.json.bad").read_bytes() == kept
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1
+    assert str(path) in lines[0] and why in lines[0] and f"set aside as {KEY}.json.bad" in lines[0]
+
+
+def test_entry_is_stored_with_its_digest(tmp_path):
+    path = Store(tmp_path).put(KEY, SESSION_ENTRY)
+    assert stored(path) == {"digest": cache.entry_digest(SESSION_ENTRY), "entry": SESSION_ENTRY}
+    assert Store(tmp_path).get(KEY, cache.SESSION) == SESSION_ENTRY
+
+
+def test_changed_number_fails_the_digest(tmp_path, capsys):
+    store = Store(tmp_path)
+    path = store.put(KEY, SESSION_ENTRY)
+    rewritten(path, lambda content: content["entry"]["values"].update(a0_d1=5e-11))
+    set_aside(store, path, capsys, "does not match its digest")
+
+
+def test_entry_without_values_is_set_aside(tmp_path, capsys):
+    store = Store(tmp_path)
+    path = store.put(KEY, {name: value for name, value in SESSION_ENTRY.items() if name != "values"})
+    set_aside(store, path, capsys, "lacks values")
+
+
+def test_entry_with_a_field_of_the_wrong_type_is_set_aside(tmp_path, capsys):
+    store = Store(tmp_path)
+    path = store.put(KEY, SESSION_ENTRY | {"seconds": "21.5"})
+    set_aside(store, path, capsys, "holds a str as seconds")
+
+
+def test_entry_without_a_digest_is_set_aside(tmp_path, capsys):
+    store = Store(tmp_path)
+    path = store.put(KEY, SESSION_ENTRY)
+    path.write_text(json.dumps(SESSION_ENTRY))
+    set_aside(store, path, capsys, "holds no digest")
+
+
+def test_digest_beside_extra_keys_is_set_aside(tmp_path, capsys):
+    store = Store(tmp_path)
+    path = store.put(KEY, SESSION_ENTRY)
+    rewritten(path, lambda content: content.update(note="kept"))
+    set_aside(store, path, capsys, "holds more than its digest and entry")
+
+
+def test_unparsable_entry_is_named(tmp_path, capsys):
+    store = Store(tmp_path)
+    path = store.put(KEY, SESSION_ENTRY)
+    path.write_text('{"digest": "ab", "entry": {"cell"')
+    set_aside(store, path, capsys, "is not JSON")
+
+
+def test_reference_entry_needs_only_its_digest(tmp_path):
+    store = Store(tmp_path)
+    store.put(KEY, {"nodes": [[1e-9, 2e-9]], "seconds": 3.0})
+    assert store.get(KEY) == {"nodes": [[1e-9, 2e-9]], "seconds": 3.0}
+
+
+def test_set_aside_entry_is_replaced_by_the_next_put(tmp_path, capsys):
+    store = Store(tmp_path)
+    path = store.put(KEY, SESSION_ENTRY)
+    path.write_text("{}")
+    assert store.get(KEY, cache.SESSION) is None
+    store.put(KEY, SESSION_ENTRY)
+    assert store.get(KEY, cache.SESSION) == SESSION_ENTRY
+    assert path.with_name(f"{KEY}.json.bad").read_text() == "{}"
+
+
+# ----------------------------------------------------------------------
+# Entry file mode
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("umask, mode", [(0o022, 0o644), (0o027, 0o640), (0o077, 0o600)])
+def test_entry_mode_follows_the_umask(tmp_path, umask, mode):
+    previous = os.umask(umask)
+    try:
+        path = Store(tmp_path).put(KEY, SESSION_ENTRY)
+    finally:
+        os.umask(previous)
+    assert path.stat().st_mode & 0o777 == mode

@@ -221,9 +221,10 @@ def test_file_round_trip(tmp_path):
     wave = driver.parse(GOOD, "good")
     assert wave.facts == {"segment_slews": "0.6"}
     assert near(wave.times, [-0.8, 0.0, 0.6, 1.2])
-    (tmp_path / "sky130.csv").write_text(driver.text(wave, "sky130"))
+    full = driver.measured(hand_times(), hand_times(), 0.6, wave.facts)
+    (tmp_path / "sky130.csv").write_text(driver.text(full, "sky130"))
     again = driver.load("sky130", tmp_path)
-    assert near(again.times, wave.times) and near(again.shares, wave.shares) and again.facts == wave.facts
+    assert near(again.times, full.times, 1e-6) and near(again.shares, full.shares) and again.facts == full.facts
 
 
 @pytest.mark.parametrize("content, message", [

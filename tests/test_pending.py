@@ -2,11 +2,15 @@
 # test_pending.py    The list of unmet figures and its guard
 # ----------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from opal_ring import pending
 from opal_ring.cli import main
 from opal_ring.errors import OpalError
+
+ROOT = Path(__file__).parents[1]
 
 
 def write(tmp_path, text):
@@ -59,4 +63,17 @@ def test_rough_signoff_item_stands_only_as_a_tool_fault(tmp_path):
     delay = "sg13g2:arcs:sg13g2_inv_1/typ/delay/A-Y/fall  tool: a delay can't stand as a tool fault\n"
     assert pending.accuracy_rows(pending.read(write(tmp_path, tool))) == []
     assert len(pending.accuracy_rows(pending.read(write(tmp_path, plain)))) == 1
+    assert len(pending.accuracy_rows(pending.read(write(tmp_path, delay)))) == 1
+
+
+# the study's configuration is named sg13g2-mc, so the row stands for both names
+def test_row_for_both_configurations_of_a_kit():
+    rows = pending.read(ROOT / "signoff" / "pending")
+    starred = [row for row in rows if row.key.startswith("sg13g2*:arcs:")]
+    assert len(starred) == 1 and starred[0].reason.startswith("tool:")
+    assert pending.accuracy_rows(starred) == []
+
+
+def test_starred_delay_row_still_parks_an_accuracy_check(tmp_path):
+    delay = "sg13g2*:arcs:sg13g2_inv_1/typ/delay/A-Y/fall  tool: a delay can't stand as a tool fault\n"
     assert len(pending.accuracy_rows(pending.read(write(tmp_path, delay)))) == 1

@@ -1,6 +1,12 @@
 # ----------------------------------------------------------------------
-# test_session.py    Values printed in an ngspice session log
+# test_session.py    ngspice session: printed values, run folder lock, children
 # ----------------------------------------------------------------------
+
+import contextlib
+import os
+import signal
+import threading
+import time
 
 import pytest
 
@@ -181,3 +187,98 @@ def test_run_folder_is_held_while_a_session_runs(tmp_path):
             fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
     with open(tmp_path / "runs" / ".cell.lock") as other:
         fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
+
+
+def open_on(path) -> int:
+    """Descriptors of this process open on PATH."""
+    count = 0
+    for name in os.listdir("/proc/self/fd"):
+        with contextlib.suppress(OSError):
+            count += os.readlink(f"/proc/self/fd/{name}") == str(path)
+    return count
+
+
+def test_waiter_takes_the_lock_file_that_replaced_the_one_it_waited_on(tmp_path):
+    import fcntl
+
+    folder, path = tmp_path / "runs" / "cell", tmp_path / "runs" / ".cell.lock"
+    inside, leave = threading.Event(), threading.Event()
+
+    def second():
+        with session.locked(folder):
+            inside.set()
+            leave.wait(30)
+
+    with session.locked(folder):
+        waiter = threading.Thread(target=second)
+        waiter.start()
+        for _ in range(400):
+            if open_on(path) == 2:
+                break
+            time.sleep(0.005)
+        assert open_on(path) == 2 and not inside.is_set()
+
+        # the runs folder is cleaned while both wait on the first file
+        path.unlink()
+        path.touch()
+    try:
+        assert inside.wait(30)
+        with open(path) as other, pytest.raises(BlockingIOError):
+            fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    finally:
+        leave.set()
+        waiter.join()
+
+
+def test_lock_reports_a_removed_lock_file(tmp_path):
+    with session.locked(tmp_path / "cell") as held:
+        assert held()
+        (tmp_path / ".cell.lock").unlink()
+        assert not held()
+
+
+def test_lock_file_is_not_truncated(tmp_path):
+    path = tmp_path / ".cell.lock"
+    path.write_text("kept\n")
+    with session.locked(tmp_path / "cell"):
+        assert path.read_text() == "kept\n"
+
+
+# ----------------------------------------------------------------------
+# Stopped children
+# ----------------------------------------------------------------------
+
+def running(pid: int) -> bool:
+    try:
+        with open(f"/proc/{pid}/stat") as stream:
+            return stream.read().rsplit(")", 1)[1].split()[0] != "Z"
+    except FileNotFoundError:
+        return False
+
+
+def test_stopped_wait_kills_the_whole_child_group(tmp_path):
+    # The child starts a grandchild, as a shell inside ngspice would, and both must end with the stop
+    def stop(signum, frame):
+        raise KeyboardInterrupt
+
+    previous = signal.signal(signal.SIGALRM, stop)
+    signal.setitimer(signal.ITIMER_REAL, 0.5)
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            session.spawn(["sh", "-c", "sleep 30 & echo $! > grandchild; echo $$ > child; wait"], tmp_path,
+                          dict(os.environ))
+    finally:
+        signal.setitimer(signal.ITIMER_REAL, 0)
+        signal.signal(signal.SIGALRM, previous)
+    pids = [int((tmp_path / name).read_text()) for name in ("child", "grandchild")]
+    for _ in range(200):
+        if not any(running(pid) for pid in pids):
+            break
+        time.sleep(0.01)
+    assert not any(running(pid) for pid in pids)
+
+
+def test_child_runs_in_a_group_of_its_own(tmp_path):
+    log, status = session.spawn(["sh", "-c", "ps -o pgid= -p $$; echo $$"], tmp_path, dict(os.environ))
+    group, pid = log.split()
+    assert status == 0 and group == pid and int(group) != os.getpgrp()

@@ -42,7 +42,7 @@ def test_bad_loops_or_step_stop_first(loops_count, step, message, monkeypatch):
 
 
 def test_every_loop_length_is_checked():
-    with pytest.raises(OpalError, match="odd and at least 3"):
+    with pytest.raises(OpalError, match="--stages 12 is even, and an even ring latches"):
         vro.family(KIT, STAGE, 3, 4, stages=12)
 
 

@@ -1,0 +1,494 @@
+# ----------------------------------------------------------------------
+# inputs.toml    Bad opal-ring inputs and the message each must give
+# ----------------------------------------------------------------------
+#
+# Each case runs `python3 -m opal_ring ARGS` in a copy of the package with an empty build and must exit with
+# EXIT, write exactly one line to standard error, matching MESSAGE as a whole, and start no tool. A file of a
+# case is written into the copy before the run: TEXT as it stands, HEX as bytes, or SOURCE, a file of the
+# copy, with the lines matching DROP left out or the time of the row at SHIFT[0] of swing moved by SHIFT[1]
+# slews. MISS names a fault that stands, and the case must still fail.
+
+# ----------------------------------------------------------------------
+# Kits, cells and corners
+# ----------------------------------------------------------------------
+
+[[case]]
+name    = "unknown kit"
+args    = ["caps", "--kit", "nokit", "--cell", "x"]
+exit    = 2
+message = "opal-ring: error: unknown kit 'nokit', known kits: sky130, sg13g2"
+
+[[case]]
+name    = "unknown cell"
+args    = ["caps", "--kit", "sg13g2", "--cell", "sg13g2_nand9_1"]
+exit    = 2
+message = "opal-ring: error: sg13g2_nand9_1 is not in the sg13g2 cell set; known cells: sg13g2_nor2_1, .*"
+
+[[case]]
+name    = "unknown corner"
+args    = ["caps", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--corner", "ff"]
+exit    = 2
+message = "opal-ring: error: unknown corner 'ff' for kit sg13g2, known corners: typ"
+
+[[case]]
+name    = "extracted on sg13g2"
+args    = ["caps", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--extracted"]
+exit    = 2
+message = "opal-ring: error: sg13g2 cells are simulated from the kit's plain netlists; --extracted is for sky130"
+
+[[case]]
+name    = "caps jobs 0"
+args    = ["caps", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--jobs", "0"]
+exit    = 2
+message = "opal-ring: error: --jobs must be at least 1, not 0"
+
+[[case]]
+name    = "kit all with cell"
+args    = ["caps", "--kit", "all", "--built", "--cell", "sg13g2_nand2_1"]
+exit    = 2
+message = "opal-ring: error: --kit all takes --built alone, at each kit's typical corner"
+
+[[case]]
+name    = "caps without cell"
+args    = ["caps", "--kit", "sg13g2"]
+exit    = 2
+message = "opal-ring: error: give --built or at least one --cell; the sg13g2 cells are .*"
+
+[[case]]
+name    = "check unknown kit"
+args    = ["check", "--spice", "--kit", "nokit"]
+exit    = 2
+message = "opal-ring: error: unknown kit 'nokit', known kits: sky130, sg13g2"
+
+[[case]]
+name    = "check unknown cell"
+args    = ["check", "--spice", "--kit", "sg13g2", "--cell", "sg13g2_nand9_1"]
+exit    = 2
+message = "opal-ring: error: sg13g2_nand9_1 is not in the sg13g2 cell set; known cells: .*"
+
+[[case]]
+name    = "map without Liberty"
+args    = ["map", "--kit", "sg13g2"]
+exit    = 2
+message = 'opal-ring: error: .*/build/lib/sg13g2/typ holds no Liberty file; run opal-ring caps --kit sg13g2 --built first'
+
+[[case]]
+name    = "waveform unknown kit"
+args    = ["waveform", "--kit", "nokit"]
+exit    = 2
+message = "opal-ring: error: unknown kit 'nokit', known kits: sky130, sg13g2"
+
+[[case]]
+name    = "waveform without signoff folder"
+args    = ["waveform", "--kit", "sg13g2", "--signoff-folder", "nowhere"]
+exit    = 2
+message = 'opal-ring: error: nowhere/sg13g2\.toml is missing; give --signoff-folder the folder of the signoff configurations'
+
+[[case]]
+name    = "pending file missing"
+args    = ["pending", "--file", "nofile"]
+exit    = 2
+message = "opal-ring: error: nofile does not exist; an empty list is an empty file"
+
+[[case]]
+name    = "report ci log missing"
+args    = ["report", "--ci-log", "nofile"]
+exit    = 2
+message = "opal-ring: error: nofile is missing"
+
+# ----------------------------------------------------------------------
+# check
+# ----------------------------------------------------------------------
+
+[[case]]
+name    = "check without reference kind"
+args    = ["check"]
+exit    = 2
+message = 'opal-ring: error: give --spice \(the ngspice references\), --sta \(OpenSTA on the opened rings\), or both'
+
+[[case]]
+name    = "check spice reference with sta alone"
+args    = ["check", "--sta", "--reference", "ac"]
+exit    = 2
+message = "opal-ring: error: --reference ac needs --spice"
+
+[[case]]
+name    = "check sta without Liberty"
+args    = ["check", "--sta", "--kit", "sg13g2", "--cell", "sg13g2_nand3_1", "--rings", "opal_ring/rings/studies_ci.txt"]
+exit    = 2
+message = 'opal-ring: error: the sta reference reads the written Liberty, and \S+/build/lib/sg13g2/typ/sg13g2_nand3_1\.lib, \S+/build/lib/sg13g2/typ/sg13g2_nand2_1\.lib are missing; run opal-ring caps --kit sg13g2 --cell sg13g2_nand3_1 --cell sg13g2_nand2_1 first'
+
+[[case]]
+name    = "check edge without Liberty"
+args    = ["check", "--spice", "--reference", "edge", "--kit", "sg13g2", "--cell", "sg13g2_nor2_1"]
+exit    = 2
+message = 'opal-ring: error: the edge reference reads the written Liberty, and \S+/build/lib/sg13g2/typ/sg13g2_nor2_1\.lib is missing; run opal-ring caps --kit sg13g2 --cell sg13g2_nor2_1 first'
+
+[[case]]
+name    = "check jobs 0"
+args    = ["check", "--spice", "--reference", "ac", "--kit", "sg13g2", "--cell", "sg13g2_nor2_1", "--jobs", "0"]
+exit    = 2
+message = "opal-ring: error: --jobs must be at least 1, not 0"
+
+# ----------------------------------------------------------------------
+# Ring lists and family lists
+# ----------------------------------------------------------------------
+
+[[case]]
+name    = "rings list missing"
+args    = ["check", "--spice", "--reference", "ring", "--rings", "cases/none.txt"]
+exit    = 2
+message = "opal-ring: error: cases/none.txt is missing"
+
+[[case]]
+name    = "rings list binary"
+args    = ["check", "--spice", "--reference", "ring", "--rings", "cases/binary.txt"]
+exit    = 2
+message = "opal-ring: error: cases/binary.txt is not a text file; a list holds one entry a line"
+[[case.file]]
+path = "cases/binary.txt"
+hex  = "1882e579013cf61f270956a1eedeec9c6ffc6967939f418980b186eb620bd6af50635004294e19349d0bd4fc7a26c6440fd840b4e90ba6e9969dd2cd23dfeea1"
+
+[[case]]
+name    = "rings list garbled line"
+args    = ["check", "--spice", "--reference", "ring", "--rings", "cases/rings.txt"]
+exit    = 2
+message = "opal-ring: error: cases/rings.txt:2: a ring is KIT CELL:PIN \\[SIDE\\] \\[enable=CELL\\[:PIN\\]\\] \\[stages=N\\], not 'sg13g2 sg13g2_nand3_1:A B=1 C=1'"
+[[case.file]]
+path = "cases/rings.txt"
+text = "# two levels apart\nsg13g2 sg13g2_nand3_1:A B=1 C=1\n"
+
+[[case]]
+name    = "rings list stages not a number"
+args    = ["check", "--spice", "--reference", "ring", "--rings", "cases/rings.txt"]
+exit    = 2
+message = "opal-ring: error: cases/rings.txt:1: stages=x is not a whole number"
+[[case.file]]
+path = "cases/rings.txt"
+text = "sg13g2 sg13g2_nand3_1:A stages=x\n"
+
+[[case]]
+name    = "rings list even stages"
+args    = ["check", "--spice", "--reference", "ring", "--rings", "cases/rings.txt"]
+exit    = 2
+message = "opal-ring: error: cases/rings.txt:1: stages=14 is even, and an even ring latches; give an odd count"
+[[case.file]]
+path = "cases/rings.txt"
+text = "sg13g2 sg13g2_nand3_1:A stages=14\n"
+
+[[case]]
+name    = "rings list empty enable"
+args    = ["check", "--spice", "--reference", "ring", "--rings", "cases/rings.txt"]
+exit    = 2
+message = "opal-ring: error: cases/rings.txt:1: enable= has no value; leave the option out to take its default"
+[[case.file]]
+path = "cases/rings.txt"
+text = "sg13g2 sg13g2_nand3_1:A enable=\n"
+
+[[case]]
+name    = "rings list option twice"
+args    = ["check", "--spice", "--reference", "ring", "--rings", "cases/rings.txt"]
+exit    = 2
+message = "opal-ring: error: cases/rings.txt:1: stages= stands twice"
+[[case.file]]
+path = "cases/rings.txt"
+text = "sg13g2 sg13g2_nand3_1:A stages=13 stages=15\n"
+
+[[case]]
+name    = "rings list side pin twice"
+args    = ["check", "--spice", "--reference", "ring", "--rings", "cases/rings.txt"]
+exit    = 2
+message = "opal-ring: error: cases/rings.txt:1: --side A1=0,A1=1 names A1 twice; give each pin one level"
+[[case.file]]
+path = "cases/rings.txt"
+text = "sg13g2 sg13g2_a21oi_1:B1 A1=0,A1=1\n"
+
+[[case]]
+name    = "rings list ring twice"
+args    = ["check", "--spice", "--reference", "ring", "--rings", "cases/rings.txt"]
+exit    = 2
+message = "opal-ring: error: cases/rings.txt:2: sg13g2 sg13g2_nand3_1:A stands twice"
+[[case.file]]
+path = "cases/rings.txt"
+text = "sg13g2 sg13g2_nand3_1:A\nsg13g2 sg13g2_nand3_1:A\n"
+
+[[case]]
+name    = "rings list without ring"
+args    = ["check", "--spice", "--reference", "ring", "--rings", "cases/rings.txt"]
+exit    = 2
+message = "opal-ring: error: cases/rings.txt lists no ring"
+[[case.file]]
+path = "cases/rings.txt"
+text = "# nothing\n"
+
+[[case]]
+name    = "families list binary"
+args    = ["check", "--spice", "--reference", "vro", "--families", "cases/binary.txt"]
+exit    = 2
+message = "opal-ring: error: cases/binary.txt is not a text file; a list holds one entry a line"
+[[case.file]]
+path = "cases/binary.txt"
+hex  = "1882e579013cf61f270956a1eedeec9c6ffc6967939f418980b186eb620bd6af50635004294e19349d0bd4fc7a26c6440fd840b4e90ba6e9969dd2cd23dfeea1"
+
+[[case]]
+name    = "families list garbled line"
+args    = ["check", "--spice", "--reference", "vro", "--families", "cases/families.txt"]
+exit    = 2
+message = "opal-ring: error: cases/families.txt:1: a family is KIT CELL:PIN loops=L step=S \\[stages=N0\\] \\[SIDE\\], not 'sg13g2 sg13g2_nand3_1:A step=4'"
+[[case.file]]
+path = "cases/families.txt"
+text = "sg13g2 sg13g2_nand3_1:A step=4\n"
+
+[[case]]
+name    = "families list option twice"
+args    = ["check", "--spice", "--reference", "vro", "--families", "cases/families.txt"]
+exit    = 2
+message = "opal-ring: error: cases/families.txt:1: loops= stands twice"
+[[case.file]]
+path = "cases/families.txt"
+text = "sg13g2 sg13g2_nand3_1:A loops=3 step=4 loops=5\n"
+
+# ----------------------------------------------------------------------
+# Driver waveform
+# ----------------------------------------------------------------------
+
+[[case]]
+name    = "waveform row missing, caps"
+args    = ["caps", "--kit", "sg13g2", "--cell", "sg13g2_nor2_1"]
+exit    = 2
+message = 'opal-ring: error: \S+/opal_ring/waveforms/sg13g2\.csv: opal-ring waveform writes the shares 0 to 0\.8 in steps of 0\.05 and 1, 18 points, where this file holds 17: share 0\.4 is missing'
+[[case.file]]
+path   = "opal_ring/waveforms/sg13g2.csv"
+source = "opal_ring/waveforms/sg13g2.csv"
+drop   = '^-?[0-9.]+,0\.4$'
+
+[[case]]
+name    = "waveform row missing, check"
+args    = ["check", "--spice", "--reference", "ac", "--kit", "sg13g2", "--cell", "sg13g2_nor2_1"]
+exit    = 2
+message = 'opal-ring: error: \S+/opal_ring/waveforms/sg13g2\.csv: opal-ring waveform writes the shares .*: share 0\.4 is missing'
+[[case.file]]
+path   = "opal_ring/waveforms/sg13g2.csv"
+source = "opal_ring/waveforms/sg13g2.csv"
+drop   = '^-?[0-9.]+,0\.4$'
+
+[[case]]
+name    = "waveform row missing, ring"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A"]
+exit    = 2
+message = 'opal-ring: error: \S+/opal_ring/waveforms/sg13g2\.csv: opal-ring waveform writes the shares .*: share 0\.4 is missing'
+[[case.file]]
+path   = "opal_ring/waveforms/sg13g2.csv"
+source = "opal_ring/waveforms/sg13g2.csv"
+drop   = '^-?[0-9.]+,0\.4$'
+
+[[case]]
+name    = "waveform unlike the signoff configuration"
+args    = ["caps", "--kit", "sg13g2", "--cell", "sg13g2_nor2_1"]
+exit    = 2
+message = 'opal-ring: error: \S+/opal_ring/waveforms/sg13g2\.csv and \S+/signoff/sg13g2\.toml hold different driver waveforms \(share 0\.4 at .*\); run opal-ring waveform --kit sg13g2, which writes both'
+[[case.file]]
+path   = "opal_ring/waveforms/sg13g2.csv"
+source = "opal_ring/waveforms/sg13g2.csv"
+shift  = [0.4, 0.001]
+
+[[case]]
+name    = "waveform file binary"
+args    = ["caps", "--kit", "sg13g2", "--cell", "sg13g2_nor2_1"]
+exit    = 2
+message = 'opal-ring: error: \S+/opal_ring/waveforms/sg13g2\.csv cannot be read as text: .*'
+[[case.file]]
+path = "opal_ring/waveforms/sg13g2.csv"
+hex  = "1882e579013cf61f270956a1eedeec9c6ffc6967939f418980b186eb620bd6af50635004294e19349d0bd4fc7a26c6440fd840b4e90ba6e9969dd2cd23dfeea1"
+
+# ----------------------------------------------------------------------
+# ring
+# ----------------------------------------------------------------------
+
+[[case]]
+name    = "ring stage without pin"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1"]
+exit    = 2
+message = "opal-ring: error: --stage takes CELL:PIN, not 'sg13g2_nand3_1'"
+
+[[case]]
+name    = "ring unknown pin"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:Z"]
+exit    = 2
+message = "opal-ring: error: sg13g2_nand3_1 has no input Z; its inputs are A, B, C"
+
+[[case]]
+name    = "ring caps bogus"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--caps", "bogus"]
+exit    = 2
+message = "opal-ring ring: error: argument --caps: invalid choice: 'bogus' .*"
+
+[[case]]
+name    = "ring stages not a number"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--stages", "13.5"]
+exit    = 2
+message = "opal-ring ring: error: argument --stages: invalid int value: '13.5'"
+
+[[case]]
+name    = "ring stages 1"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--stages", "1"]
+exit    = 2
+message = "opal-ring: error: --stages 1 is below 3: a ring needs the enable gate and at least two stages of the cell under test"
+
+[[case]]
+name    = "ring stages 0"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--stages", "0"]
+exit    = 2
+message = "opal-ring: error: --stages 0 is not a positive count of stages"
+
+[[case]]
+name    = "ring stages negative"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--stages", "-13"]
+exit    = 2
+message = "opal-ring: error: --stages -13 is not a positive count of stages"
+
+[[case]]
+name    = "ring stages even"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--stages", "12"]
+exit    = 2
+message = "opal-ring: error: --stages 12 is even, and an even ring latches; give an odd count"
+
+[[case]]
+name    = "ring stages past the longest ring"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--stages", "10001"]
+exit    = 2
+message = 'opal-ring: error: --stages 10001 is more than 101, the longest ring that the studies use \(the enable-share search ends there\)'
+
+[[case]]
+name    = "ring stages just past the longest ring"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--stages", "103"]
+exit    = 2
+message = 'opal-ring: error: --stages 103 is more than 101, .*'
+
+[[case]]
+name    = "ring side pin twice"
+args    = ["ring", "--kit", "sky130", "--stage", "sky130_fd_sc_hd__nand3_1:A", "--side", "B=0,B=1"]
+exit    = 2
+message = "opal-ring: error: --side B=0,B=1 names B twice; give each pin one level"
+
+[[case]]
+name    = "ring side level 2"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--side", "B=2"]
+exit    = 2
+message = "opal-ring: error: --side takes PIN=0 or PIN=1, separated by commas, not 'B=2'"
+
+[[case]]
+name    = "ring side names the driven pin"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--side", "A=1"]
+exit    = 2
+message = "opal-ring: error: sg13g2_nand3_1 A: --side names A, which are no side inputs; they are B, C"
+
+[[case]]
+name    = "ring side picks no state"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--side", "B=0"]
+exit    = 2
+message = "opal-ring: error: sg13g2_nand3_1 A: --side B=0 picks 0 of the sensitizing states, where one is due; they are B=1 C=1"
+
+[[case]]
+name    = "ring enable with one input"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--enable", "sg13g2_inv_1"]
+exit    = 2
+message = "opal-ring: error: sg13g2_inv_1 has one input, so no level of another input can enable it"
+
+[[case]]
+name    = "ring enable with empty pin"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--enable", "sg13g2_nand2_1:"]
+exit    = 2
+message = "opal-ring: error: --enable takes CELL\\[:PIN\\], not 'sg13g2_nand2_1:'"
+
+# ----------------------------------------------------------------------
+# vro
+# ----------------------------------------------------------------------
+
+[[case]]
+name    = "vro step odd"
+args    = ["vro", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--loops", "3", "--step", "3"]
+exit    = 2
+message = "opal-ring: error: --step must be even and at least 2, not 3: every loop must stay odd and grow"
+
+[[case]]
+name    = "vro step 0"
+args    = ["vro", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--loops", "3", "--step", "0"]
+exit    = 2
+message = "opal-ring: error: --step must be even and at least 2, not 0: every loop must stay odd and grow"
+
+[[case]]
+name    = "vro loops 1"
+args    = ["vro", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--loops", "1", "--step", "4"]
+exit    = 2
+message = "opal-ring: error: --loops must be at least 2, not 1: a unit delay needs two loops"
+
+[[case]]
+name    = "vro stages 1"
+args    = ["vro", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--loops", "3", "--step", "4", "--stages", "1"]
+exit    = 2
+message = "opal-ring: error: --stages 1 is below 3: a ring needs the enable gate and at least two stages of the cell under test"
+
+[[case]]
+name    = "vro stages 0"
+args    = ["vro", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--loops", "3", "--step", "4", "--stages", "0"]
+exit    = 2
+message = "opal-ring: error: --stages 0 is not a positive count of stages"
+
+[[case]]
+name    = "vro stages negative"
+args    = ["vro", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--loops", "3", "--step", "4", "--stages", "-13"]
+exit    = 2
+message = "opal-ring: error: --stages -13 is not a positive count of stages"
+
+[[case]]
+name    = "vro stages even"
+args    = ["vro", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--loops", "3", "--step", "4", "--stages", "12"]
+exit    = 2
+message = "opal-ring: error: --stages 12 is even, and an even ring latches; give an odd count"
+
+[[case]]
+name    = "vro longest loop past the longest ring"
+args    = ["vro", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--loops", "100000000", "--step", "2"]
+exit    = 2
+message = 'opal-ring: error: the longest loop has 200000011 stages \(13 \+ 2 x 99999999\), more than 101, the longest ring that the studies use'
+
+[[case]]
+name    = "vro jobs 0"
+args    = ["vro", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--loops", "2", "--step", "2", "--jobs", "0"]
+exit    = 2
+message = "opal-ring: error: --jobs must be at least 1, not 0"
+
+# ----------------------------------------------------------------------
+# probe and settle
+# ----------------------------------------------------------------------
+
+[[case]]
+name    = "probe at garbled"
+args    = ["probe", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--pin", "A", "--at", "x:y"]
+exit    = 2
+message = "opal-ring: error: --at takes SLEW:LOAD in seconds and farads, not 'x:y'"
+
+[[case]]
+name    = "probe at one number"
+args    = ["probe", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--pin", "A", "--at", "1e-11"]
+exit    = 2
+message = "opal-ring: error: --at takes SLEW:LOAD in seconds and farads, not '1e-11'"
+
+[[case]]
+name    = "probe at negative slew"
+args    = ["probe", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--pin", "A", "--at=-1e-11:1e-15"]
+exit    = 2
+message = "opal-ring: error: --at takes a positive slew and load in seconds and farads, not '-1e-11:1e-15'"
+
+[[case]]
+name    = "probe unknown pin"
+args    = ["probe", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--pin", "Z", "--at", "1e-11:1e-15"]
+exit    = 2
+message = "opal-ring: error: sg13g2_nand2_1 has no input Z; its inputs are A, B"
+
+[[case]]
+name    = "settle unknown pin"
+args    = ["settle", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--pin", "Z"]
+exit    = 2
+message = "opal-ring: error: sg13g2_nand2_1 has no input Z; its inputs are A, B"
