@@ -2,17 +2,25 @@
 # kits.py    Kit table, Liberty header and kit cell facts
 # ----------------------------------------------------------------------
 
+from __future__ import annotations
+
+import contextlib
+import dataclasses
 import functools
+import hashlib
 import math
 import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+from typing import TYPE_CHECKING, Callable
 
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString, Group
-
+from opal_ring import generated
 from opal_ring.errors import OpalError
+
+# liberty-parser imports sympy, most of a second, so it is imported where a Liberty file is parsed
+if TYPE_CHECKING:
+    from liberty.types import Group
 
 
 # ----------------------------------------------------------------------
@@ -191,6 +199,8 @@ def _header_text(text: str) -> str:
 
 
 def _parse(text: str, path: Path) -> Group:
+    from liberty.parser import parse_liberty
+
     # liberty-parser raises several exception types of its own on bad
     # syntax, so every one is turned into a message that names the file.
     try:
@@ -204,6 +214,8 @@ def _parse(text: str, path: Path) -> Group:
 
 
 def _text(value) -> str:
+    from liberty.types import EscapedString
+
     if isinstance(value, EscapedString):
         return str(value.value)
     return str(value)
@@ -316,6 +328,11 @@ def _operating_conditions(library: Group, path: Path) -> str:
 
 @functools.lru_cache(maxsize=16)
 def _read_header(path: Path, stamp: tuple[int, int]) -> Header:
+    return _kept(path, "header", lambda: {"liberty": _stamp(path)}, lambda: _parsed_header(path, stamp),
+                 lambda facts: Header(**facts))
+
+
+def _parsed_header(path: Path, stamp: tuple[int, int]) -> Header:
     library = _parse(_header_text(_cached_text(path, stamp)), path)
     if not library.args:
         raise OpalError(f"{path}: library group has no name")
@@ -517,6 +534,21 @@ def kit_cell(kit: Kit, corner: Corner, cell: str) -> KitCell:
     if corner not in kit.corners.values():
         raise OpalError(f"corner {corner.name} does not belong to kit {kit.name}")
 
+    def key() -> dict:
+        files = {"liberty": corner.liberty, "netlist": kit.netlist, "lef": kit.lef}
+        return {name: _stamp(path) for name, path in files.items()} | {"cell": cell,
+                                                                         "supplies": [*kit.power, *kit.ground]}
+
+    def build(facts: dict) -> KitCell:
+        return KitCell(name=str(facts["name"]), inputs=tuple(facts["inputs"]), outputs=tuple(facts["outputs"]),
+                       functions=dict(facts["functions"]), area=float(facts["area"]),
+                       slew_range=tuple(facts["slew_range"]), load_range=tuple(facts["load_range"]),
+                       capacitance=dict(facts["capacitance"]))
+
+    return _kept(corner.liberty, cell, key, lambda: _parsed_cell(kit, corner, cell), build)
+
+
+def _parsed_cell(kit: Kit, corner: Corner, cell: str) -> KitCell:
     path = corner.liberty
     header = read_header(path)
     library, group = _cell_group(corner, cell)
@@ -558,3 +590,58 @@ def kit_cell(kit: Kit, corner: Corner, cell: str) -> KitCell:
         load_range  = (min(loads) * header.capacitance_unit, max(loads) * header.capacitance_unit),
         capacitance = capacitance,
     )
+
+
+# ----------------------------------------------------------------------
+# Kept facts
+# ----------------------------------------------------------------------
+
+# A command that must answer well inside a second sets FACTS to a folder of the build, where the facts read from
+# each kit file are kept across runs, keyed by the files' stamps and this file's code; None reads them every run
+FACTS: Path | None = None
+FACTS_GENERATOR = "opal-ring: facts read from the kit's Liberty, netlist and LEF"
+
+
+@contextlib.contextmanager
+def kept_facts(folder: Path):
+    """Keep the facts read inside the block under FOLDER."""
+    global FACTS
+    before, FACTS = FACTS, Path(folder)
+    try:
+        yield
+    finally:
+        FACTS = before
+
+
+@functools.cache
+def _code() -> str:
+    return hashlib.sha256(Path(__file__).read_bytes()).hexdigest()
+
+
+def _stamp(path: Path) -> list:
+    """What tells a rewritten file: the kit files carry a fixed modification time, so the change time and inode,
+    which no copy or install can set, stand beside it."""
+    try:
+        status = Path(path).stat()
+    except OSError:
+        raise OpalError(f"file {path} is missing") from None
+    return [str(path), status.st_size, status.st_mtime_ns, status.st_ctime_ns, status.st_ino]
+
+
+def _kept(liberty: Path, name: str, key: Callable[[], dict], read: Callable, build: Callable):
+    """The facts NAME of a Liberty file: BUILD of their kept file under FACTS while KEY holds, else READ now and
+    kept."""
+    if FACTS is None:
+        return read()
+    path = Path(FACTS) / Path(liberty).name / f"{name}.json"
+    wanted = key() | {"code": _code()}
+    action = "they are read from the kit again"
+    found = generated.read(path, FACTS_GENERATOR, wanted, action)
+    if found is not None:
+        try:
+            return build(found)
+        except (KeyError, TypeError, ValueError) as error:
+            generated.note(path, f"is garbled ({type(error).__name__}: {error})", action)
+    facts = read()
+    generated.write(path, FACTS_GENERATOR, wanted, dataclasses.asdict(facts))
+    return facts

@@ -6,9 +6,8 @@ import dataclasses
 from pathlib import Path
 
 import numpy as np
-import pandas as pd
 
-from . import figures, files, logic, nldm
+from . import characterise, figures, files, logic, nldm
 from .characterise import SLOW_SLEW, Arc, Plan, output_edge
 from .errors import OpalError
 from .logic import CLAMPED, State
@@ -47,6 +46,11 @@ class CellResults:
     def ring_arc(self, pin: str) -> Arc:
         state = self.pins[pin].ring_state
         return next(arc for arc in self.tables if arc.pin == pin and arc.state == state)
+
+    def curve(self, purpose: str, key: tuple):
+        """slew -> F of the capacitance points of KEY, for the slew or the delay, read as nldm.smooth_in_log does."""
+        slews, values = (self.delay_caps if purpose == "delay" else self.caps)[key]
+        return lambda slew: nldm.smooth_in_log(slews, values, slew)[0]
 
 
 # ----------------------------------------------------------------------
@@ -195,7 +199,24 @@ def rows(results: CellResults) -> list[dict]:
     return found
 
 
+def csv_path(plan: Plan) -> Path:
+    return characterise.BUILD / "results" / plan.kit.name / plan.corner.name / f"{plan.cell.name}.csv"
+
+
+def csv_text(results: CellResults) -> str:
+    import pandas as pd
+
+    return pd.DataFrame(rows(results)).to_csv(index=False, float_format="%.6g", lineterminator="\n")
+
+
 def write_csv(results: CellResults, path: Path) -> Path:
     with files.atomic(path) as temporary:
-        pd.DataFrame(rows(results)).to_csv(temporary, index=False, float_format="%.6g")
+        temporary.write_bytes(csv_text(results).encode())
     return path
+
+
+def stage_figures(plan: Plan, entry: dict):
+    """The ring calculator's figures of a cell: those kept for this session entry, or assembled now and kept."""
+    from . import stages
+
+    return stages.from_session(plan, entry)

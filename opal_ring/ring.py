@@ -8,7 +8,7 @@ import json
 import math
 from typing import Callable
 
-from . import characterise, files, kits, logic, nldm
+from . import characterise, files, kits, logic
 from .errors import OpalError
 from .logic import State
 
@@ -23,6 +23,9 @@ START_SLEW      = 20e-12     # s, every node's slew before the first pass
 # Characterization in 45nm CMOS", Section II.A
 SHARE_LIMIT     = 0.10       # enable share of the period
 SWING_SHARE     = 0.9        # share of its swing that a node must pass between its edges
+# The enable-share study searches up to 101 stages (studies.SEARCH_LIMIT), past every ring of the ring and
+# family lists (29 stages at most, the longest sg13g2 nand3_1 loop), so no study asks for a longer ring
+LONGEST_RING    = 101        # stages
 CAPS_MODES      = ("measured", "liberty", "kit")
 EDGES           = ("rise", "fall")
 
@@ -212,8 +215,26 @@ def parse_side(text: str | None) -> dict:
         name, _, value = part.partition("=")
         if not name.strip() or value.strip() not in ("0", "1"):
             raise OpalError(f"--side takes PIN=0 or PIN=1, separated by commas, not {part!r}")
+        if name.strip() in levels:
+            raise OpalError(f"--side {text} names {name.strip()} twice; give each pin one level")
         levels[name.strip()] = int(value)
     return levels
+
+
+def stage_count(stages: int, given: str | None = None) -> int:
+    """STAGES, if a ring of that many stages can be timed; GIVEN names it as the user wrote it."""
+    given = given or f"--stages {stages}"
+    if stages < 1:
+        raise OpalError(f"{given} is not a positive count of stages")
+    if stages < 3:
+        raise OpalError(f"{given} is below 3: a ring needs the enable gate and at least two stages of the "
+                        "cell under test")
+    if stages % 2 == 0:
+        raise OpalError(f"{given} is even, and an even ring latches; give an odd count")
+    if stages > LONGEST_RING:
+        raise OpalError(f"{given} is more than {LONGEST_RING}, the longest ring that the studies use "
+                        "(the enable-share search ends there)")
+    return stages
 
 
 def ring_state(plan: characterise.Plan, pin: str, side: dict, default: State | None) -> State:
@@ -279,8 +300,7 @@ def request(kit_name: str, stage: str, stages: int, enable: str | None = None, c
     corner_name = kits.corner(kit, corner).name
     if caps not in CAPS_MODES:
         raise OpalError(f"--caps takes {', '.join(CAPS_MODES)}, not {caps!r}")
-    if stages < 3 or stages % 2 == 0:
-        raise OpalError(f"--stages must be odd and at least 3, not {stages}: an even ring latches")
+    stage_count(stages)
 
     cell, pin = split(stage, "--stage", True)
     known_cell(kit, cell)
@@ -332,9 +352,8 @@ def capacitance(mode: str, found, pin: str, state: State, kit: kits.Kit, corner:
     which OpenSTA and today's flow take for both.
     """
     if mode == "measured":
-        source = found.delay_caps if purpose == "delay" else found.caps
-        curves = {edge: source[(pin, state, edge)] for edge in EDGES}
-        return lambda edge, slew: nldm.smooth_in_log(*curves[edge], slew)[0]
+        curves = {edge: found.curve(purpose, (pin, state, edge)) for edge in EDGES}
+        return lambda edge, slew: curves[edge](slew)
     if mode == "liberty":
         figure = found.pins[pin]
         values = {"rise": figure.rise_capacitance, "fall": figure.fall_capacitance}
@@ -408,14 +427,16 @@ def write(ring: Ring, req: Request) -> str:
 def results(req: Request, progress=None) -> dict:
     """{cell: CellResults} of the stage cell and the enable gate, from the cache or a session run now."""
     from . import results as assembled
+    from . import runs
 
     found = {}
     for cell in dict.fromkeys((req.stage[0], req.enable[0])):
         job = characterise.session(req.kit, cell, req.corner)
-        if progress and characterise.store().get(characterise.key(job)) is None:
-            progress(f"{job.plan.label}: not characterised yet, running its session of {job.transients} transients")
+        line = runs.absent(job) if progress else None
+        if line:
+            progress(line)
         entry, _ = characterise.run(job)
-        found[cell] = assembled.assemble(job.plan, entry)
+        found[cell] = assembled.stage_figures(job.plan, entry)
     return found
 
 

@@ -11,7 +11,7 @@ from string import Template
 
 from liberty.parser import parse_liberty
 
-from . import characterise, files, kits, logic, models, ring, transient
+from . import characterise, files, logic, models, ring, transient
 from .characterise import instance
 from .errors import OpalError
 

@@ -9,6 +9,7 @@ import pytest
 
 from opal_ring import nldm, ring
 from opal_ring.errors import OpalError
+from opal_ring.results import CellResults
 
 PS = 1e-12
 FF = 1e-15
@@ -154,8 +155,8 @@ def results():
     }
     delay_caps = {key: (slews, values * 0.9) for key, (slews, values) in caps.items()}
     pins = {"A": SimpleNamespace(rise_capacitance=2.5 * FF, fall_capacitance=1.7 * FF)}
-    return SimpleNamespace(caps=caps, delay_caps=delay_caps, pins=pins,
-                           plan=SimpleNamespace(cell=SimpleNamespace(name="cell")))
+    return CellResults(plan=SimpleNamespace(cell=SimpleNamespace(name="cell")), entry={}, tables={}, caps=caps,
+                       slow={}, pins=pins, delay_caps=delay_caps)
 
 
 @pytest.mark.parametrize("edge, expected", [("rise", 2.2), ("fall", 1.6)])
