@@ -758,3 +758,118 @@ suite or CI.
      - A resting clamped copy holds the level that its inputs, all low,
        give.
      - ``tests/test_characterise.py::test_single_input_cell_is_held_by_a_clamp``.
+
+12 Review of the Monte Carlo change
+===================================
+
+The change of the sky130 section loader, the Monte Carlo samples and the
+distributed runs was given, with the opal-ring specification and the whole
+opal-ring architecture, to one reviewer who had no part in it (findings M1 to
+M6), and the revised Monte Carlo plan, with the sampling left to signoff, to
+a second one (findings M7 to M11). The findings are those of Design review of
+the architecture plan, section 3. The benches are kept in a folder a kit
+(signoff/benches/KIT/ring_CELL_PIN.sp), because both kits have a nand3_1 and
+signoff names a bench's figures by the bench alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - A worker that does not share the caller's folders re-runs whole
+       sessions or Magic, because every sky130 deck names the extraction by
+       an absolute path and the cache lies under the worker's own build
+       folder.
+     - High
+     - Not built yet. Distributed runs wait for the corners and flavours
+       that need them, and then come as self-contained jobs with every
+       non-kit include carried as text. They stand on signoff/pending under
+       ``opal:more-corners`` and ``opal:asap7-flavours``.
+     - None yet; the planned test is a local cluster whose workers have
+       separate folders.
+   * - M2
+     - Both runs of "the same seed twice" rendered one deck, so the second
+       was a cache hit, and a seed written as ``set rndseed`` would pass.
+     - Medium
+     - The project runs no samples and no seed check. signoff sets
+       ``.option seed`` for each sample, and a bench sets none.
+     - ``tests/test_bench.py::test_bench_holds_no_seed_models_or_cells``.
+   * - M3
+     - The sky130 trial ran the kit's schematic netlist, whose nand3_1 A ring
+       runs at 1153 ps against 1826 ps on the Magic extraction.
+     - Medium
+     - The benches run on the configured netlists, and each ring's nominal
+       period from signoff is held to the project's ring transient reference
+       within 0.1 %.
+     - ``tests/test_montecarlo.py::test_nominal_against_the_ring_transient``
+       and ``opal-ring check --mc`` on the CI subset in every ``.ci/run``.
+   * - M4
+     - A section file written in the run folder is missing when the key is
+       taken, or deleted before ngspice reads it.
+     - Medium
+     - One file a kit and section, build/models/sky130_tt.lib.spice,
+       written before any key and again only when the kit's library changes.
+     - ``tests/test_models.py::test_second_run_hits_and_a_nested_byte_misses``
+       and ``tests/test_models.py::test_characterise_key_reads_the_section_file``.
+   * - M5
+     - A bootstrap interval of the σ/μ ratio excluded 1 in 5.8 % to 9.1 % of
+       trials with equal variances.
+     - Low
+     - The F test decides, and the ratio's F interval is printed beside
+       the verdict.
+     - ``tests/test_montecarlo.py::test_equal_spread_with_unequal_means_is_not_decided``
+       and ``tests/test_montecarlo.py::test_ratio_of_one_and_a_half_is_decided_in_both_orders``.
+   * - M6
+     - The CI subset with its nominal runs was priced at 3.5 core-minutes
+       on sky130 and 8 on sg13g2 only under signoff.
+     - Low
+     - The subset is the three nand3_1 rings of each kit at 10 samples, and
+       ``.ci/run`` is timed on two cores.
+     - The two-core ``.ci/run`` of the characterisation datasheet,
+       section 2.
+   * - M7
+     - An F test on raw periods compares σ, not σ/μ: with equal σ/μ the
+       slower bottom ring of sky130 nand3_1 would be called more variable.
+     - High
+     - The F test is taken on the ratio of squared σ/μ.
+     - ``tests/test_montecarlo.py::test_equal_spread_with_unequal_means_is_not_decided``.
+   * - M8
+     - A ring with one sample that prints no ``period``, or with no bench,
+       leaves its stretch rows unmeasured, which signoff only notes.
+     - High
+     - ``opal-ring check --mc`` fails on every figure that its ring list
+       expects and the report lacks, and ``.ci/run`` runs it after the
+       sign-off runs.
+     - ``tests/test_montecarlo.py::test_garbled_report_fails``,
+       ``tests/test_montecarlo.py::test_every_absent_figure_is_listed`` and
+       the ``bench_on_c`` fault of signoff/sky130.toml, which wires the A
+       bench on pin C.
+   * - M9
+     - The kits' locked limits did not hold the CI subset.
+     - Medium
+     - The locked sky130 and sg13g2 limits hold the nine rows of the
+       nand3_1 rings at 10 samples.
+     - ``signoff lock``, and the spec rows of each ``signoff run`` in
+       ``.ci/run``.
+   * - M10
+     - The pending row ``sg13g2:arcs:...`` does not match the configuration
+       name ``sg13g2-mc``, so a release of the study fails on the true
+       'tool:' item.
+     - Medium
+     - The row is keyed ``sg13g2*:arcs:...``, and a release runs the study's
+       configurations with ``--only arcs`` first.
+     - ``tests/test_pending.py::test_row_for_both_configurations_of_a_kit``.
+   * - M11
+     - signoff's seed of sample k does not depend on the bench, so the rings
+       of one cell draw the same mismatch device for device, while the F
+       test assumes independent samples.
+     - Medium
+     - The benches stay one ring each, the pairing is stated in the check
+       and the study, and the F test is kept, because positive pairing makes
+       it conservative.
+     - ``tests/test_montecarlo.py::test_paired_samples_reject_less_often_than_the_level``.

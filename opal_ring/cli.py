@@ -3,13 +3,60 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import collections.abc
+import functools
+import importlib
+import math
 import os
 import sys
 from pathlib import Path
 
-from . import (characterise, check, driver, kits, liberty, logic, mapping, pending, report, results, ring, runs, settle,
-               transient, vro, waveform)
+from . import characterise, driver, kits, logic, results, ring, runs, stages, transient, vro
 from .errors import OpalError
+
+
+# ----------------------------------------------------------------------
+# Modules of the longer commands
+# ----------------------------------------------------------------------
+
+class Deferred:
+    """A command's module, imported when a command first reads from it.
+
+    check, mapping and report bring in sympy, pandas and matplotlib, most of two seconds, which the ring
+    calculator must not wait for, and every module is compiled afresh where no bytecode is written.
+    """
+
+    def __init__(self, module: str):
+        self._module = module
+
+    def __getattr__(self, attribute: str):
+        return getattr(importlib.import_module(f"{__package__}.{self._module}"), attribute)
+
+
+class DeferredChoices(collections.abc.Sequence):
+    """An option's choices, read from their module only when an argument or the help is checked against them."""
+
+    def __init__(self, read):
+        self._read = read
+
+    def __getitem__(self, index):
+        return self._read()[index]
+
+    def __len__(self) -> int:
+        return len(self._read())
+
+
+check, liberty, mapping, pending, report, settle, waveform = (
+    Deferred(name) for name in ("check", "liberty", "mapping", "pending", "report", "settle", "waveform"))
+
+
+def with_kept_facts(command):
+    """COMMAND with the kit facts that it reads kept in the build, so a later run parses no Liberty."""
+    @functools.wraps(command)
+    def run(arguments) -> int:
+        with kits.kept_facts(characterise.BUILD / "kits"):
+            return command(arguments)
+    return run
 
 
 # ----------------------------------------------------------------------
@@ -80,6 +127,9 @@ def pending_list(arguments) -> int:
 
 
 def check_references(arguments) -> int:
+    if arguments.mc or arguments.report:
+        from . import montecarlo
+        return montecarlo.check_command(arguments)
     if not (arguments.spice or arguments.sta):
         raise OpalError("give --spice (the ngspice references), --sta (OpenSTA on the opened rings), or both")
     allowed = (check.SPICE_REFERENCES if arguments.spice else ()) + (("sta",) if arguments.sta else ())
@@ -114,6 +164,32 @@ def check_references(arguments) -> int:
                     if item.first.kit in names and (not arguments.cell or item.first.stage[0] in arguments.cell)]
         if not families and arguments.reference:
             raise OpalError("the family lists hold no family of the chosen kits and cells")
+
+    # Every input of the runs, before the first of them
+    runs.workers(arguments.jobs, 1)
+    for name in names:
+        driver.load(name)
+    written = {}
+    if "edge" in chosen:
+        written |= {(kit, kits.corner(kits.kit(kit), None).name, cell): None for kit, cell in cells}
+    if "sta" in chosen:
+        written |= {(req.kit, req.corner, cell): None for req in rings for cell in (req.stage[0], req.enable[0])}
+
+    def library(kit: str, corner: str, cell: str) -> Path:
+        return characterise.BUILD / "lib" / kit / corner / f"{cell}.lib"
+
+    missing = [item for item in written if not library(*item).is_file()]
+    if missing:
+        groups = {}
+        for kit, _, cell in missing:
+            groups.setdefault(kit, []).append(cell)
+        paths = ", ".join(str(library(*item)) for item in missing)
+        commands = " and ".join(f"opal-ring caps --kit {kit} " + " ".join(f"--cell {cell}" for cell in group)
+                                for kit, group in groups.items())
+        readers = " and ".join(name for name in ("edge", "sta") if name in chosen)
+        raise OpalError(f"the {readers} reference reads the written Liberty, and {paths} "
+                        f"{'is' if len(missing) == 1 else 'are'} missing; run {commands} first")
+
     comparisons, failures = check.run(cells, chosen, arguments.jobs, rings=rings, families=families,
                                       study_rings=study_rings)
     status = check.summary(comparisons, failures, check.expected(cells, chosen, rings, families, study_rings),
@@ -128,6 +204,8 @@ def probe(arguments) -> int:
             slew, load = (float(value) for value in text.split(":"))
         except ValueError:
             raise OpalError(f"--at takes SLEW:LOAD in seconds and farads, not {text!r}") from None
+        if not (math.isfinite(slew) and math.isfinite(load) and slew > 0 and load > 0):
+            raise OpalError(f"--at takes a positive slew and load in seconds and farads, not {text!r}")
         at.append(("point", slew, load))
     misses = settle.compare(arguments.kit, arguments.cell, arguments.pin, at, "all")
     print(f"{'state':<16}{'table':<17}{'slew ps':>9}{'load fF':>9}{'table ps':>10}{'ngspice ps':>11}{'error %':>9}")
@@ -164,6 +242,9 @@ def settle_grid(arguments) -> int:
 
 
 def report_sheet(arguments) -> int:
+    if arguments.monte_carlo or arguments.report:
+        from . import montecarlo
+        return montecarlo.report_command(arguments)
     ci = None
     if arguments.ci_log:
         ci = (report.ci_seconds(Path(arguments.ci_log)), arguments.ci_cores, arguments.ci_name)
@@ -179,15 +260,17 @@ def report_sheet(arguments) -> int:
     else:
         path = report.write(characterise.BUILD, Path.cwd(), Path(arguments.out or "doc/characterisation.md"), ci,
                             arguments.run_name,
-                            Path(arguments.baseline))
+                            Path(arguments.baseline or report.BASELINE))
     print(f"wrote {path}")
     return 0
 
 
 def measure_waveform(arguments) -> int:
     names = list(kits.KITS) if arguments.kit == "all" else [kits.kit(arguments.kit).name]
-    configurations = {name: Path(arguments.signoff_folder) / f"{name}.toml" for name in names}
-    for path in configurations.values():
+    # The study's configuration signs off the same Liberty, so it carries the same waveform
+    folder = Path(arguments.signoff_folder)
+    configurations = {name: [folder / f"{name}.toml", folder / f"{name}-mc.toml"] for name in names}
+    for path in (path for paths in configurations.values() for path in paths):
         if not path.is_file():
             raise OpalError(f"{path} is missing; give --signoff-folder the folder of the signoff configurations")
     status = 0
@@ -204,36 +287,61 @@ def measure_waveform(arguments) -> int:
 
         # The configuration takes the points as the file rounds them, so the two stay equal
         found = driver.load(name, path.parent)
-        waveform.write_signoff(found, configurations[name])
+        for configuration in configurations[name]:
+            waveform.write_signoff(found, configuration)
         print(f"{name}: closing segment {float(found.facts['segment_slews']):.4f} slews, stage mean "
-              f"{found.facts['stage_error_pct']} % against the chain; wrote {path} and {configurations[name]}")
+              f"{found.facts['stage_error_pct']} % against the chain; wrote {path} and "
+              f"{' and '.join(str(path) for path in configurations[name])}")
     return status
 
 
+@with_kept_facts
 def vro_command(arguments) -> int:
     chosen = vro.family(arguments.kit, arguments.stage, arguments.loops, arguments.step, arguments.stages,
                         arguments.enable, arguments.caps, arguments.side)
+    jobs = runs.workers(arguments.jobs, len(chosen.loops))
     found, rings = vro.calculate(chosen)
     measured = None
     if not arguments.no_transient:
         print(f"running the transients of {len(chosen.loops)} loops", file=sys.stderr, flush=True)
-        measured = vro.simulate(chosen, found, rings, runs.workers(arguments.jobs, len(chosen.loops)))
+        measured = vro.simulate(chosen, found, rings, jobs)
     print(vro.text(chosen, rings, measured))
     return 0
 
 
+def bench_command(arguments) -> int:
+    from . import bench
+
+    names = list(kits.KITS) if arguments.kit == "all" else [kits.kit(arguments.kit).name]
+    rings = [req for req in bench.read_list(Path(arguments.rings)) if req.kit in names]
+    if not rings:
+        raise OpalError(f"{arguments.rings} lists no ring of {', '.join(names)}")
+    for req in rings:
+        path, period = bench.write(req, Path(arguments.folder), progress=lambda line: print(line, file=sys.stderr, flush=True))
+        print(f"{req.kit} {transient.label(req)}: calculator period {period * 1e12:.2f} ps, wrote {path}")
+    return 0
+
+
+@with_kept_facts
 def ring_command(arguments) -> int:
     req = ring.request(arguments.kit, arguments.stage, arguments.stages, arguments.enable, arguments.caps,
                        arguments.side, arguments.corner)
-    found = ring.results(req, progress=lambda line: print(line, file=sys.stderr, flush=True))
+    found = stages.ring_results(req, progress=lambda line: print(line, file=sys.stderr, flush=True))
     solved = ring.calculate(req, found)
     print(ring.text(solved, req))
     print(f"wrote {ring.write(solved, req)}")
     return 0
 
 
+class Parser(argparse.ArgumentParser):
+    """Command line errors as one line, without the usage lines before them."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
 def parser() -> argparse.ArgumentParser:
-    top = argparse.ArgumentParser(prog="opal-ring", description="Pin capacitance, NLDM tables and ring-oscillator prediction")
+    top = Parser(prog="opal-ring", description="Pin capacitance, NLDM tables and ring-oscillator prediction")
     commands = top.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("caps", help="characterise cells and write per-cell Liberty")
@@ -254,7 +362,8 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--sta", action="store_true", help="OpenSTA on the opened rings, and their timed paths")
     command.add_argument("--kit", help=f"one of {', '.join(kits.KITS)}; both by default")
     command.add_argument("--cell", action="append", help="cell name; may repeat")
-    command.add_argument("--reference", action="append", choices=check.REFERENCES, help=f"one of {', '.join(check.REFERENCES)}; every one by default")
+    command.add_argument("--reference", action="append", choices=DeferredChoices(lambda: check.REFERENCES),
+                         metavar="REFERENCE", help="one of %(choices)s; every one by default")
     command.add_argument("--rings", action="append",
                          help="a ring list that the ring reference judges; may repeat; every ring of both kits "
                               "(opal_ring/rings/all.txt) by default")
@@ -264,6 +373,11 @@ def parser() -> argparse.ArgumentParser:
                          help="a list of variable-length ring families; may repeat; opal_ring/rings/families.txt "
                               "by default")
     command.add_argument("--jobs", type=int, help="cells and rings at once; the core count by default")
+    command.add_argument("--mc", action="store_true",
+                         help="hold signoff's Monte Carlo figures of the --rings list to the ring transients, "
+                              "and compare σ/μ top against bottom")
+    command.add_argument("--report", action="append",
+                         help="with --mc, a signoff report.json; may repeat; build/signoff/KIT/report.json by default")
     command.set_defaults(handler=check_references)
 
     command = commands.add_parser("probe", help="direct ngspice runs of one pin's arcs against its tables")
@@ -294,9 +408,14 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--run-name", help="names the run that made the build, in place of the commit and core count")
     command.add_argument("--ci-name", default="a clean clone with an empty HOME under taskset -c 0,1",
                          help="how that run was made")
-    command.add_argument("--baseline", default=str(report.BASELINE),
-                         help="figures of the ramp-driven run, set beside this run's")
+    command.add_argument("--baseline", help="figures of the ramp-driven run, set beside this run's; "
+                         "doc/ramp_figures.csv by default")
     command.add_argument("--figures-out", help="write only this run's figures to FILE, for a later side-by-side table")
+    command.add_argument("--monte-carlo", action="store_true",
+                         help="write doc/monte_carlo.md from the reports of signoff/KIT-mc.toml")
+    command.add_argument("--report", action="append",
+                         help="with --monte-carlo, a signoff report.json; may repeat; "
+                              "build/signoff/KIT-mc/report.json by default")
     command.set_defaults(handler=report_sheet)
 
     command = commands.add_parser("waveform", help="measure the kit's driver waveform on a chain of enable gates")
@@ -318,6 +437,13 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--corner", help="corner name; the kit's typical one by default")
     command.set_defaults(handler=ring_command)
 
+    command = commands.add_parser("bench", help="write the Monte Carlo ring benches that signoff runs")
+    command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}, or all")
+    command.add_argument("--rings", default=str(transient.LIST_FOLDER / "mc.txt"),
+                         help="the study's ring list; opal_ring/rings/mc.txt by default")
+    command.add_argument("--folder", default="signoff/benches", help="where KIT/ring_CELL_PIN.sp is written")
+    command.set_defaults(handler=bench_command)
+
     command = commands.add_parser("vro", help="variable-length rings: every loop's report and the unit delay between loops")
     command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}")
     command.add_argument("--stage", required=True, help="CELL:PIN, the cell under test and the pin that the ring drives")
@@ -334,19 +460,36 @@ def parser() -> argparse.ArgumentParser:
 
 
 def main(argv=None) -> int:
+    import errno
+    import signal
+    import threading
+
     arguments = parser().parse_args(argv)
+
+    # SIGTERM stops a command as Ctrl-C does
+    previous = None
+    if threading.current_thread() is threading.main_thread():
+        previous = signal.signal(signal.SIGTERM, runs.raise_stop)
     try:
         return arguments.handler(arguments)
     except OpalError as error:
         print(f"opal-ring: error: {error}", file=sys.stderr)
         return 2
-    except KeyboardInterrupt:
+    except KeyboardInterrupt as stop:
         print("opal-ring: stopped; finished sessions are cached and no half file was written", file=sys.stderr)
-        return 130
+        return 128 + getattr(stop, "signum", signal.SIGINT)
     except BrokenPipeError:
         # A reader such as head closed the pipe, so the rest of the report goes nowhere
         os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
         return 141
+    except OSError as error:
+        if error.errno not in (errno.EACCES, errno.EPERM, errno.EROFS) or error.filename is None:
+            raise
+        print(f"opal-ring: error: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 2
+    finally:
+        if previous is not None:
+            signal.signal(signal.SIGTERM, previous)
 
 
 if __name__ == "__main__":

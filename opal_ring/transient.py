@@ -2,6 +2,7 @@
 # transient.py    Ring transient: deck, crossings and traced inputs
 # ----------------------------------------------------------------------
 
+import contextlib
 import dataclasses
 import re
 from pathlib import Path
@@ -68,9 +69,8 @@ def enable_levels(plan: characterise.Plan, pin: str, state) -> tuple[str, int, d
                     "held still before it starts")
 
 
-def deck(req: ring.Request, found: dict, period: float, length: int = 1) -> str:
-    """The ring of REQ, held by its enable gate, started by the driver waveform on the enable input."""
-    kit = kits.kit(req.kit)
+def parts(req: ring.Request, found: dict) -> tuple[list[str], list[str], float]:
+    """(enable source lines, stage instance lines, end of the enable edge) of the ring of REQ."""
     cell, pin, state = req.stage
     gate, gate_pin = req.enable
     plan, gate_plan = found[cell].plan, found[gate].plan
@@ -95,8 +95,17 @@ def deck(req: ring.Request, found: dict, period: float, length: int = 1) -> str:
         nets = {name: level_net(value) for name, value in stage_state}
         nets |= {pin: node(k - 1), plan.cell.outputs[0]: node(k)}
         ring_lines.append(instance(plan, f"xs{k}", nets))
+    return lines, ring_lines, points[-1][0]
 
-    end = points[-1][0]
+
+def deck(req: ring.Request, found: dict, period: float, length: int = 1) -> str:
+    """The ring of REQ, held by its enable gate, started by the driver waveform on the enable input."""
+    kit = kits.kit(req.kit)
+    cell, pin, _ = req.stage
+    gate, gate_pin = req.enable
+    plan = found[cell].plan
+    vdd = plan.corner.vdd
+    lines, ring_lines, end = parts(req, found)
     stop = end + STOP_PERIODS * period * length
     step = period / STEPS_PER_PERIOD
     netlists = sorted({str(found[name].plan.netlist.resolve()) for name in (cell, gate)})
@@ -229,8 +238,9 @@ def simulate(req: ring.Request, found: dict, period: float) -> tuple[Measured, s
         text = deck(req, found, period, length)
         folder = run_folder(req)
         key, entries = characterise.deck_key(text, kit, folder), characterise.store()
-        with spice.locked(folder):
-            entry = entries.get(key)
+        entry = entries.get(key)
+        with spice.locked(folder) if entry is None else contextlib.nullcontext():
+            entry = entry or entries.get(key)
             if entry is None:
                 log, seconds = spice.run(text, folder, list(kit.spiceinit), kit.environment)
                 spice.parse_values(log, [], f"{folder}/session.log")
@@ -260,21 +270,45 @@ EDGE_BOUND_PCT  = 20.0
 ROWS_PER_RING   = 5
 
 
+def list_lines(path: Path) -> list[tuple[int, str]]:
+    """(line number, text) of every line of a list file that holds an entry, comments cut off."""
+    if not path.is_file():
+        raise OpalError(f"{path} is missing")
+    try:
+        content = path.read_text()
+    except UnicodeDecodeError:
+        raise OpalError(f"{path} is not a text file; a list holds one entry a line") from None
+    except OSError as error:
+        raise OpalError(f"{path} cannot be read: {error.strerror or error}") from None
+    lines = ((number, line.split("#", 1)[0].strip()) for number, line in enumerate(content.splitlines(), 1))
+    return [(number, text) for number, text in lines if text]
+
+
+def list_options(parts: list[str], names: tuple, where: str) -> tuple[dict, list]:
+    """(the NAME=VALUE options among PARTS, the other parts). An option given twice or left empty fails."""
+    options, rest = {}, []
+    for part in parts:
+        name, equals, value = part.partition("=")
+        if not equals or name not in names:
+            rest.append(part)
+            continue
+        if name in options:
+            raise OpalError(f"{where}: {name}= stands twice")
+        if not value:
+            raise OpalError(f"{where}: {name}= has no value; leave the option out to take its default")
+        options[name] = value
+    return options, rest
+
+
 def read_list(path: Path) -> list[ring.Request]:
     """Rings of a list file, one a line: KIT CELL:PIN [SIDE] [enable=CELL[:PIN]] [stages=N].
 
     A ring has 13 stages and the kit's nand2_1 as enable gate unless the line says otherwise.
     """
-    if not path.is_file():
-        raise OpalError(f"{path} is missing")
     found, names = [], set()
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
+    for number, text in list_lines(path):
         parts = text.split()
-        options = dict(part.split("=", 1) for part in parts[2:] if part.startswith(("enable=", "stages=")))
-        rest = [part for part in parts[2:] if not part.startswith(("enable=", "stages="))]
+        options, rest = list_options(parts[2:], ("enable", "stages"), f"{path}:{number}")
         if len(parts) < 2 or len(rest) > 1:
             raise OpalError(f"{path}:{number}: a ring is KIT CELL:PIN [SIDE] [enable=CELL[:PIN]] [stages=N], "
                             f"not {text!r}")
@@ -283,8 +317,8 @@ def read_list(path: Path) -> list[ring.Request]:
         except ValueError:
             raise OpalError(f"{path}:{number}: stages={options['stages']} is not a whole number") from None
         try:
-            req = ring.request(parts[0], parts[1], stages, enable=options.get("enable"),
-                               side=rest[0] if rest else None)
+            ring.stage_count(stages, f"stages={stages}")
+            req = ring.request(parts[0], parts[1], stages, enable=options.get("enable"), side=rest[0] if rest else None)
         except OpalError as error:
             raise OpalError(f"{path}:{number}: {error}") from None
         if req.name in names:

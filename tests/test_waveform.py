@@ -102,8 +102,9 @@ def test_signoff_without_one_waveform_line_fails(tmp_path, content):
 
 
 @pytest.mark.parametrize("kit", kits.KITS)
-def test_signoff_declares_the_committed_waveform(kit):
-    line = re.search(r"^waveform = .*$", (ROOT / "signoff" / f"{kit}.toml").read_text(), re.M)
+@pytest.mark.parametrize("study", ["", "-mc"])
+def test_signoff_declares_the_committed_waveform(kit, study):
+    line = re.search(r"^waveform = .*$", (ROOT / "signoff" / f"{kit}{study}.toml").read_text(), re.M)
     assert line and line[0] == waveform.toml_points(driver.load(kit))
 
 
