@@ -16,7 +16,10 @@ from .errors import OpalError
 FOLDER          = Path("signoff/benches")   # a folder a kit, because both kits have a nand3_1
 LIST            = transient.LIST_FOLDER / "mc.txt"
 CI_LIST         = transient.LIST_FOLDER / "mc_ci.txt"
-RUN_PERIODS     = 10         # nominal periods after the enable edge
+# The measure needs 9 rising edges of node 0, about 8.5 periods after the enable edge. A run of 12 nominal
+# periods still gives them for a ring 40 % slower than its nominal, such as a bench wired on the wrong pin
+# (17.5 % slower on the bottom input of sky130 nand3_1), where 10 periods left the measure empty.
+RUN_PERIODS     = 12         # nominal periods after the enable edge
 SKIPPED         = 3          # start-up periods left out
 MEAN_PERIODS    = 5          # periods averaged
 

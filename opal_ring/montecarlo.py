@@ -612,9 +612,12 @@ def run_check(lists: list, given: list = (), workers: int | None = None, build: 
               f"bound (nominal against the ring transient {NOMINAL_BOUND_PCT:g} %, sample mean against the nominal "
               f"{MEAN_BOUND_PCT:g} %)", file=stream)
         print("\n".join(ring_lines(found)), file=stream)
-        failures += [f"{kit} {row.cell}: {row.role} {row.project * 1e12:.2f} ps lies {row.error_pct:+.3f} % from "
-                     f"{'the ring transient' if row.role == 'nominal period' else 'the nominal'} "
-                     f"{row.value * 1e12:.2f} ps, past {row.bound_pct:g} %" for row in rows if not row.passed]
+        missed = [f"{kit} {row.cell}: {row.role} {row.project * 1e12:.2f} ps lies {row.error_pct:+.3f} % from "
+                  f"{'the ring transient' if row.role == 'nominal period' else 'the nominal'} "
+                  f"{row.value * 1e12:.2f} ps, past {row.bound_pct:g} %" for row in rows if not row.passed]
+        for line in missed:
+            print(line, file=stream)
+        failures += missed
 
         pairs, notes = stack_pairs(found)
         if pairs:

@@ -77,7 +77,7 @@ def test_bench_read_back(build, kit_name, cell, ring_state, side):
         assert set(supplies.values()) <= {"vdd", "0"}
 
 
-def test_bench_runs_ten_periods_and_measures_five_after_three(build):
+def test_bench_runs_twelve_periods_and_measures_five_after_three(build):
     req, found = found_for("sky130", "sky130_fd_sc_hd__nand3_1", (("B", 1), ("C", 1)))
     text = bench.deck(req, found, PERIOD)
     lines = text.splitlines()
@@ -88,7 +88,7 @@ def test_bench_runs_ten_periods_and_measures_five_after_three(build):
 
     _, _, end = transient.parts(req, found)
     tran = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", text, re.M)
-    assert float(tran[2]) == pytest.approx(end + 10 * PERIOD, rel=1e-6)
+    assert float(tran[2]) == pytest.approx(end + 12 * PERIOD, rel=1e-6)
     assert float(tran[3]) == pytest.approx(PERIOD / transient.STEPS_PER_PERIOD, rel=1e-3)
     assert ".meas tran span trig v(n0) val=0.9 rise=4 targ v(n0) val=0.9 rise=9" in lines
     assert ".meas tran period param='span/5'" in lines
