@@ -18,7 +18,9 @@ SHARES        = tuple(round(0.05 * step, 2) for step in range(17))    # measured
 FILE_SHARES   = SHARES + (1.0,)                                        # and the closing segment's end
 GENERATOR     = "opal-ring waveform"
 COLUMNS       = "time_slews,share"
-SIGNOFF       = Path(__file__).resolve().parent.parent / "signoff"
+# The project's signoff configurations, beside its build folder where every command runs; an installed
+# package has no copy of its own
+SIGNOFF       = Path("signoff")
 SIGNOFF_TIME  = 0.5e-6       # slews, half the last place of the configuration's six decimals
 
 

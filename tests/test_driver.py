@@ -2,6 +2,8 @@
 # test_driver.py    Driver waveform: normalisation, fit, file, edges
 # ----------------------------------------------------------------------
 
+import shutil
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -254,3 +256,17 @@ def test_committed_waveform_reads_and_names_its_generator(kit):
     assert near(wave.shares[:-1], SHARES)
     assert 0 < wave.segment < 3
     assert wave.time_at(0.8) - wave.time_at(0.2) == pytest.approx(1.0, abs=1e-5)
+
+
+# ----------------------------------------------------------------------
+# Signoff configuration of the working folder
+# ----------------------------------------------------------------------
+
+# An installed package has no signoff folder beside it, so the project's own is read where the command runs
+def test_signoff_configuration_is_read_from_the_working_folder(tmp_path, monkeypatch):
+    root = Path(__file__).parents[1]
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(OpalError, match=r"^signoff/sg13g2\.toml is missing"):
+        driver.load("sg13g2")
+    shutil.copytree(root / "signoff", tmp_path / "signoff")
+    assert driver.load("sg13g2").facts["kit"] == "sg13g2"

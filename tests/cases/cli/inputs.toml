@@ -286,7 +286,7 @@ drop   = '^-?[0-9.]+,0\.4$'
 name    = "waveform unlike the signoff configuration"
 args    = ["caps", "--kit", "sg13g2", "--cell", "sg13g2_nor2_1"]
 exit    = 2
-message = 'opal-ring: error: \S+/opal_ring/waveforms/sg13g2\.csv and \S+/signoff/sg13g2\.toml hold different driver waveforms \(share 0\.4 at .*\); run opal-ring waveform --kit sg13g2, which writes both'
+message = 'opal-ring: error: \S+/opal_ring/waveforms/sg13g2\.csv and \S*signoff/sg13g2\.toml hold different driver waveforms \(share 0\.4 at .*\); run opal-ring waveform --kit sg13g2, which writes both'
 [[case.file]]
 path   = "opal_ring/waveforms/sg13g2.csv"
 source = "opal_ring/waveforms/sg13g2.csv"
