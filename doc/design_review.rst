@@ -806,8 +806,10 @@ signoff names a bench's figures by the bench alone.
      - The benches run on the configured netlists, and each ring's nominal
        period from signoff is held to the project's ring transient reference
        within 0.1 %.
-     - ``tests/test_montecarlo.py::test_nominal_against_the_ring_transient``
-       and ``opal-ring check --mc`` on the CI subset in every ``.ci/run``.
+     - ``tests/test_montecarlo.py::test_nominal_against_the_ring_transient``,
+       ``opal-ring check --mc`` on the CI subset in every ``.ci/run``, and
+       the ``bench_on_c`` fault of signoff/sky130.toml, which wires the A
+       bench on pin C (2144.97 ps against the A ring's 1825.87 ps).
    * - M4
      - A section file written in the run folder is missing when the key is
        taken, or deleted before ngspice reads it.
@@ -847,8 +849,11 @@ signoff names a bench's figures by the bench alone.
        sign-off runs.
      - ``tests/test_montecarlo.py::test_garbled_report_fails``,
        ``tests/test_montecarlo.py::test_every_absent_figure_is_listed`` and
-       the ``bench_on_c`` fault of signoff/sky130.toml, which wires the A
-       bench on pin C.
+       ``tests/test_montecarlo.py::test_sim_values_without_a_figure_list_each_one``,
+       on the header-only table that ``signoff sim`` leaves when a bench's
+       measure finds nothing. No planted fault drives this path on signoff's
+       own output in CI, because a second bench fault would cost about a
+       minute of the two-core budget.
    * - M9
      - The kits' locked limits did not hold the CI subset.
      - Medium
@@ -873,3 +878,88 @@ signoff names a bench's figures by the bench alone.
        and the study, and the F test is kept, because positive pairing makes
        it conservative.
      - ``tests/test_montecarlo.py::test_paired_samples_reject_less_often_than_the_level``.
+
+13 Change made with the Monte Carlo benches
+===========================================
+
+The change below was made to the plan of the Monte Carlo study while its
+planted fault was being built, and was given to one reviewer who had no
+part in it, with the opal-ring specification and the whole opal-ring
+architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Change
+     - Measured cause
+     - Change
+     - Test or run
+   * - C12
+     - A bench ran 10 periods of the calculator's period and measured from
+       the 4th to the 9th rising edge of node 0, about 8.5 periods after the
+       enable edge. The sky130 nand3_1 A bench wired on pin C (the
+       ``bench_on_c`` fault) runs 18.9 % slower than the period that it
+       runs for: its 9th rising edge came at 18.445 ns against a stop of
+       18.244 ns, so the measure found nothing, signoff left the rows
+       unmeasured with a note, and the nominal check could not compare it.
+     - A bench runs 12 periods, which gives the measure's edges to a ring up
+       to 1.41 times the period that it runs for. The measured window is
+       counted in edges, so it does not move.
+     - ``tests/test_bench.py::test_bench_runs_twelve_periods_and_measures_five_after_three``,
+       and the ``bench_on_c`` fault of signoff/sky130.toml, measured at
+       2144.97 ps and failed at +17.5 % by ``opal-ring check --mc``.
+
+The reviewer ran the sky130 nand3_1 A bench and the sg13g2 nand3_1 C bench
+through plain ngspice at 10 and 12 periods (1825.87 ps and 1666.19 ps, every
+printed digit equal, so the nominal and mean checks and the sample pairing
+are unchanged), checked that all 19 benches measure from the 4th to the 9th
+rising edge, and found every wrong-pin bench of the study list within the
+new margin (the slowest, sky130 nor3_2 C wired on A, at 1.345 times its
+period). A run costs about 20 % more transient iterations. The findings and
+what was done about each are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - A copy of the A bench wired on pin C, left by applying the fault's
+       patch by hand, was committed beside the benches, and the bench test
+       looked at ``*.sp`` files alone.
+     - Medium
+     - The file is removed, and every file of a kit's bench folder must be
+       a bench of the study list.
+     - ``tests/test_bench.py::test_committed_benches_are_the_study_list``.
+   * - G2
+     - Finding M8 named the ``bench_on_c`` fault as its test, which after
+       C12 measures every figure and is caught by the nominal check.
+     - Medium
+     - ``bench_on_c`` stands under M3. M8 is held by the tests of absent
+       figures, one of them on the header-only table that ``signoff sim``
+       leaves when a measure finds nothing.
+     - Rows M3 and M8 of section 12.
+   * - G3
+     - The two-core time of ``.ci/run`` was not measured with the Monte
+       Carlo subset and the bench fault, which add about 55 sky130 and 33
+       sg13g2 bench runs.
+     - Medium
+     - ``.ci/run`` is timed on two cores.
+     - The characterisation datasheet, section 2.
+   * - G4
+     - The fault patch said "about 15 % slower" where the ring is 17.5 %
+       slower than the A ring's transient and 18.9 % slower than the period
+       that the bench runs for.
+     - Low
+     - Both figures are given.
+     - tests/faults/bench_on_c.patch.
+   * - G5
+     - The README cited change C12 before this section existed.
+     - Low
+     - This section.
+     - None.

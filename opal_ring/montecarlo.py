@@ -194,10 +194,14 @@ def sim_values(path: Path) -> dict:
     if path.parent.name != "spec" or ".sim." not in run:
         raise OpalError(f"{path} is not the spec/values.csv of a signoff sim run folder (CONFIG.sim.BENCH)")
     try:
-        rows = list(csv.DictReader(io.StringIO(path.read_text())))
+        text = path.read_text()
+        header = next(csv.reader(io.StringIO(text)), [])
+        rows = list(csv.DictReader(io.StringIO(text)))
     except (UnicodeDecodeError, csv.Error) as error:
         raise OpalError(f"{path} does not parse: {error}") from None
-    if not rows or not {"row", "value"} <= set(rows[0]):
+
+    # A table with its header alone is what signoff sim leaves when the bench's measure found nothing
+    if not {"row", "value"} <= set(header):
         raise OpalError(f"{path} has no row and value columns")
     figures = {}
     for row in rows:

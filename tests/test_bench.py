@@ -111,7 +111,9 @@ def test_bench_name_drops_the_library_prefix():
 
 def test_committed_benches_are_the_study_list():
     names = {(req.kit, bench.name(req)) for req in bench.read_list(bench.LIST)}
-    committed = {(path.parent.name, path.stem) for path in (ROOT / "signoff" / "benches").glob("*/*.sp")}
+    found = [path for path in (ROOT / "signoff" / "benches").glob("*/*")]
+    assert all(path.suffix == ".sp" for path in found), "a kit folder holds a file that is no bench"
+    committed = {(path.parent.name, path.stem) for path in found}
     assert committed == names
     subset = {(req.kit, bench.name(req)) for req in bench.read_list(bench.CI_LIST)}
     assert subset <= names and {name for _, name in subset} == {"ring_nand3_1_a", "ring_nand3_1_b", "ring_nand3_1_c"}

@@ -330,6 +330,16 @@ def test_garbled_sim_values_fail(tmp_path, change, message):
     assert report is None and len(failures) == 1 and message in failures[0]
 
 
+# signoff sim leaves the header alone when a bench's measure finds nothing, as on a ring that runs too slowly
+def test_sim_values_without_a_figure_list_each_one(tmp_path):
+    rings = rings_of(CI_LIST, "sg13g2")[:1]
+    path = write_values(tmp_path, "sg13g2", {})
+    report, failures = montecarlo.read_report(path, rings, folder=LIMITS)
+    assert report.figures == {}
+    assert [failure.rsplit(" ", 1)[1] for failure in failures] == [
+        "spec.ring_nand3_1_a_nominal", "spec.ring_nand3_1_a_mean", "spec.ring_nand3_1_a_sigma"]
+
+
 def test_every_absent_figure_is_listed(tmp_path):
     rings = rings_of(CI_LIST)
     values = made_up(rings_of(CI_LIST, "sg13g2"))
