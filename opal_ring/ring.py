@@ -425,7 +425,8 @@ def write(ring: Ring, req: Request) -> str:
 # ----------------------------------------------------------------------
 
 def results(req: Request, progress=None) -> dict:
-    """{cell: CellResults} of the stage cell and the enable gate, from the cache or a session run now."""
+    """{cell: stage figures} of the stage cell and the enable gate, from their kept file, the cache or a session
+    run now."""
     from . import results as assembled
     from . import runs
 
