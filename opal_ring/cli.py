@@ -127,7 +127,7 @@ def pending_list(arguments) -> int:
 
 
 def check_references(arguments) -> int:
-    if arguments.mc or arguments.report:
+    if arguments.mc or arguments.report or arguments.nominal:
         from . import montecarlo
         return montecarlo.check_command(arguments)
     if not (arguments.spice or arguments.sta):
@@ -378,6 +378,8 @@ def parser() -> argparse.ArgumentParser:
                               "and compare σ/μ top against bottom")
     command.add_argument("--report", action="append",
                          help="with --mc, a signoff report.json; may repeat; build/signoff/KIT/report.json by default")
+    command.add_argument("--nominal", action="store_true",
+                         help="with --mc, the nominal periods alone, as `signoff sim CONFIG BENCH --samples 0` gives")
     command.set_defaults(handler=check_references)
 
     command = commands.add_parser("probe", help="direct ngspice runs of one pin's arcs against its tables")

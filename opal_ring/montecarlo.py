@@ -212,7 +212,8 @@ def sim_values(path: Path) -> dict:
     return {"name": run.split(".sim.", 1)[0], "checks": {"spec": {"figures": figures}}}
 
 
-def read_report(path: Path, rings: list, kit: str | None = None, folder: Path = LIMITS_FOLDER) -> tuple:
+def read_report(path: Path, rings: list, kit: str | None = None, folder: Path = LIMITS_FOLDER,
+                kinds: tuple = tuple(ROW_KINDS)) -> tuple:
     """(the Report or None, every failure): each figure that the rings of its kit expect and the report lacks,
     a figure that is not a finite positive number, and a row that the limits file lacks."""
     path = Path(path)
@@ -256,7 +257,7 @@ def read_report(path: Path, rings: list, kit: str | None = None, folder: Path = 
     for req in chosen:
         bench_name = bench.name(req)
         values, counts = {}, {}
-        for kind, statistic in ROW_KINDS.items():
+        for kind, statistic in ((kind, ROW_KINDS[kind]) for kind in kinds):
             row_name = f"{bench_name}_{kind}"
             key = f"spec.{row_name}"
             if key not in measured:
@@ -273,18 +274,20 @@ def read_report(path: Path, rings: list, kit: str | None = None, folder: Path = 
                     counts[kind] = sample_count(rows, row_name, statistic, bench_name, limits_path)
                 except OpalError as error:
                     failures.append(str(error))
-        if len(values) == len(counts) == len(ROW_KINDS):
-            found[req] = Figures(values["nominal"], values["mean"], values["sigma"], counts["mean"], counts["sigma"])
+        if len(values) == len(counts) == len(kinds):
+            found[req] = Figures(values["nominal"], values.get("mean"), values.get("sigma"), counts.get("mean", 0),
+                                 counts.get("sigma", 0))
     seconds = float(seconds) if _positive(seconds) else None
     return Report(found_kit, name, path, seconds, found, path.stat().st_mtime), failures
 
 
-def read_reports(rings: list, given: list, build: Path, folder: Path = LIMITS_FOLDER, study: bool = False) -> tuple:
+def read_reports(rings: list, given: list, build: Path, folder: Path = LIMITS_FOLDER, study: bool = False,
+                 kinds: tuple = tuple(ROW_KINDS)) -> tuple:
     """({kit: Report}, failures) for every kit of RINGS: a given report names its kit, and every other kit takes
     the report of its last signoff run."""
     found, failures = {}, []
     for path in given:
-        report, missed = read_report(Path(path), rings, None, folder)
+        report, missed = read_report(Path(path), rings, None, folder, kinds)
         failures += missed
         if report is None:
             continue
@@ -295,7 +298,7 @@ def read_reports(rings: list, given: list, build: Path, folder: Path = LIMITS_FO
     for kit in dict.fromkeys(req.kit for req in rings):
         if kit in found:
             continue
-        report, missed = read_report(default_report(build, kit, study), rings, kit, folder)
+        report, missed = read_report(default_report(build, kit, study), rings, kit, folder, kinds)
         failures += missed
         if report is not None:
             found[kit] = report
@@ -644,9 +647,36 @@ def run_check(lists: list, given: list = (), workers: int | None = None, build: 
     return status
 
 
+def run_nominal(lists: list, given: list = (), workers: int | None = None, build: Path | None = None,
+                folder: Path = LIMITS_FOLDER, stream=None) -> int:
+    """Hold each ring's nominal period alone to its ring transient, as after `signoff sim ... --samples 0`;
+    1 on a missed bound, an absent figure or a reference that cannot run."""
+    stream = stream or sys.stdout
+    rings = read_rings(lists)
+    reports, failures = read_reports(rings, list(given), build or characterise.BUILD, folder, kinds=("nominal",))
+    if not failures:
+        references, failures = reference_periods(rings, workers)
+        for req in rings:
+            if req not in references:
+                continue
+            nominal, reference = reports[req.kit].figures[req].nominal, references[req][0]
+            error = 100 * (nominal / reference - 1)
+            passed = abs(error) <= NOMINAL_BOUND_PCT
+            print(f"{req.kit} {transient.label(req)}  nominal {nominal * 1e12:.2f} ps  ring transient "
+                  f"{reference * 1e12:.2f} ps  {error:+.3f} %  {'within' if passed else 'past'} "
+                  f"{NOMINAL_BOUND_PCT:g} %", file=stream)
+            if not passed:
+                failures.append(f"{req.kit} {transient.label(req)}: nominal period {nominal * 1e12:.2f} ps lies "
+                                f"{error:+.3f} % from the ring transient {reference * 1e12:.2f} ps, past "
+                                f"{NOMINAL_BOUND_PCT:g} %")
+    for line in failures:
+        print(f"check: error: {line}", file=sys.stderr)
+    return 1 if failures else 0
+
+
 def check_command(arguments) -> int:
     if not arguments.mc:
-        raise OpalError("--report belongs to --mc, the check of signoff's Monte Carlo report")
+        raise OpalError("--report and --nominal belong to --mc, the check of signoff's Monte Carlo report")
     others = [flag for flag, given in (("--spice", arguments.spice), ("--sta", arguments.sta),
                                        ("--kit", arguments.kit), ("--cell", arguments.cell),
                                        ("--reference", arguments.reference), ("--study-rings", arguments.study_rings),
@@ -656,6 +686,8 @@ def check_command(arguments) -> int:
     if not arguments.rings:
         raise OpalError(f"--mc needs --rings FILE, the study's ring list ({bench.LIST}) or its CI subset "
                         f"({bench.CI_LIST})")
+    if arguments.nominal:
+        return run_nominal(arguments.rings, arguments.report or [], arguments.jobs)
     return run_check(arguments.rings, arguments.report or [], arguments.jobs)
 
 

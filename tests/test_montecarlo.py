@@ -471,10 +471,41 @@ def test_command_line_runs_the_check(tmp_path, monkeypatch, capsys):
     assert "sg13g2 top against bottom" in capsys.readouterr().out
 
 
+def nominal_values(tmp_path, values):
+    """The spec/values.csv of signoff sim at --samples 0: the nominal rows alone."""
+    path = write_values(tmp_path, "sg13g2", values)
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if "_mean," not in line and "_sigma," not in line) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("share, status", [(1.000999, 0), (1.001001, 1), (0.998999, 1)])
+def test_nominal_alone_against_the_ring_transient(tmp_path, monkeypatch, capsys, share, status):
+    rings = rings_of(SG13G2)[:1]
+    values = {"ring_nand3_1_a": made_up(rings)["ring_nand3_1_a"]}
+    path = nominal_values(tmp_path, values)
+    monkeypatch.setattr(montecarlo, "reference_period", lambda req: (values["ring_nand3_1_a"][0] / share, 60.0))
+    lists = tmp_path / "ring.txt"
+    lists.write_text("sg13g2 sg13g2_nand3_1:A\n")
+    assert montecarlo.run_nominal([lists], [path], 1, tmp_path, LIMITS) == status
+    printed = capsys.readouterr()
+    assert ("within 0.1 %" if status == 0 else "past 0.1 %") in printed.out
+    assert ("nominal period" in printed.err) == bool(status)
+
+
+def test_nominal_alone_without_its_figure_fails(tmp_path, no_transient, capsys):
+    path = nominal_values(tmp_path, {})
+    lists = tmp_path / "ring.txt"
+    lists.write_text("sg13g2 sg13g2_nand3_1:A\n")
+    assert montecarlo.run_nominal([lists], [path], 1, tmp_path, LIMITS) == 1
+    assert "has no figure spec.ring_nand3_1_a_nominal" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("arguments, message", [
     (["check", "--mc"], "--mc needs --rings FILE"),
     (["check", "--mc", "--spice", "--rings", "x.txt"], "--mc takes --rings, --report and --jobs, not --spice"),
-    (["check", "--spice", "--report", "x.json"], "--report belongs to --mc"),
+    (["check", "--spice", "--report", "x.json"], "--report and --nominal belong to --mc"),
+    (["check", "--spice", "--nominal"], "--report and --nominal belong to --mc"),
     (["report", "--report", "x.json"], "--report belongs to --monte-carlo"),
     (["report", "--monte-carlo", "--studies"], "not --studies"),
 ])

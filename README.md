@@ -28,7 +28,7 @@ The commands built so far are listed below.
 | `opal-ring vro --kit K --stage CELL:PIN --loops L --step S [--stages N0] [--enable CELL[:PIN]] [--caps M] [--no-transient]` | the ring report of every loop of N0 + S x i stages, and the unit delay of each pair of loops from the calculator and from the transients |
 | `opal-ring check [--spice] [--sta] [--kit K] [--cell CELL] [--reference ac\|edge\|stage\|chain\|ring\|sta] [--rings FILE ...]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png, the rows of each kit and reference in build/check/rows/KIT_REFERENCE.csv and their union build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
 | `opal-ring bench --kit K\|all [--rings FILE]` | the Monte Carlo ring benches signoff/benches/KIT/ring_CELL_PIN.sp of the study list (opal_ring/rings/mc.txt by default) |
-| `opal-ring check --mc --rings FILE [--report FILE ...]` | signoff's Monte Carlo figures of the listed rings held to the ring transient reference and to their nominal, σ/μ with its interval, the top-against-bottom F tests and build/check/KIT_mc.png; exit 1 on a missed bound or an absent figure |
+| `opal-ring check --mc --rings FILE [--report FILE ...] [--nominal]` | signoff's Monte Carlo figures of the listed rings held to the ring transient reference and to their nominal, σ/μ with its interval, the top-against-bottom F tests and build/check/KIT_mc.png; exit 1 on a missed bound or an absent figure |
 | `opal-ring map --kit K [--design FILE --top NAME]` | Yosys maps the design (tests/cases/mapping/adder2.v by default) onto the kit's written cells, proves the netlist equal to the design and prints cell counts and area |
 | `opal-ring probe --kit K --cell CELL --pin P --at SLEW:LOAD [--at ...]` | direct ngspice runs of the pin's arcs at the given points against its tables |
 | `opal-ring report [--out doc/characterisation.md] [--ci-log FILE --ci-cores N] [--baseline FILE]` | the characterisation datasheet, from the last characterisation, check, settle and sign-off run, with the whole CI time read from a `.ci/run` log and the ramp-driven run's figures (doc/ramp_figures.csv) set beside it |
@@ -58,7 +58,7 @@ The ring lists are opal_ring/rings/all.txt (every input pin of both kits at 13 s
 
 The Monte Carlo study measures σ/μ of the ring period per stacking and switching position from local mismatch. signoff runs the samples: each ring of opal_ring/rings/mc.txt (every input pin of sky130 nand2_1, nand3_1, nor3_2 and inv_8, and of sg13g2 inv_1, nand2_1, nand2_2, nand3_1 and nor2_1, at 13 stages) has a bench, signoff/benches/KIT/ring_CELL_PIN.sp, built as the ring transient reference builds it and written by `opal-ring bench` from opal_ring/decks/ring_bench.sp. A bench runs 12 periods of the calculator's period and prints `period`, the mean of 5 periods after 3 skipped. The plan's 10 periods left the measure empty on a ring 18.9 % slower than the period that its bench runs for, the sky130 nand3_1 A bench wired on pin C, where 12 periods give up to 1.41 times that period (Design review, section 13, change C12). Each ring has three stretch rows (its nominal period, the mean of its samples and their σ/μ), with the sample counts of the locked limits: the nand3_1 rings at 10 samples in signoff/KIT.limits.toml, which every CI run measures, and every ring at 100 samples in signoff/KIT-mc.limits.toml, the study, which signoff/KIT-mc.toml runs with the same Liberty. A folder a kit holds the benches, because both kits have a nand3_1.
 
-signoff gives a stretch row that is not measured only a note, so `check --mc` is what fails a broken study. It reads the spec figures of each kit's last `signoff run` (build/signoff/KIT/report.json, or the given `--report`, which may also be the spec/values.csv of a `signoff sim` run), takes each row's sample count from the locked limits file, and fails on every figure that the list expects and the report lacks. It holds each ring's nominal period to the project's ring transient reference of the same ring within 0.1 % and each ring's sample mean to its nominal within 1 %. It prints σ/μ with its chi-square 95 % interval, and compares the top and the bottom ring of each stack by the F test on the ratio of their squared σ/μ, two-sided at 5 %, with the ratio and its F interval beside the verdict. signoff's seed of sample k does not depend on the bench, so the samples of a cell's rings are paired, and the F test taken as for independent samples is conservative: a decided verdict stands. `opal-ring report --monte-carlo` writes doc/monte_carlo.md from the release run of both study configurations, with a verdict on each claim of "Fixed- and Variable-Length Ring Oscillators for Variability Characterization in 45nm CMOS" (Section III.B). A release runs `signoff run signoff/KIT-mc.toml --only arcs`, then the whole configuration.
+signoff gives a stretch row that is not measured only a note, so `check --mc` is what fails a broken study. It reads the spec figures of each kit's last `signoff run` (build/signoff/KIT/report.json, or the given `--report`, which may also be the spec/values.csv of a `signoff sim` run), takes each row's sample count from the locked limits file, and fails on every figure that the list expects and the report lacks. It holds each ring's nominal period to the project's ring transient reference of the same ring within 0.1 % and each ring's sample mean to its nominal within 1 %. With `--nominal` it holds the nominal periods alone, as `signoff sim CONFIG BENCH --samples 0` gives them, which is how the planted fault of a bench wired on the wrong pin is caught without running samples. It prints σ/μ with its chi-square 95 % interval, and compares the top and the bottom ring of each stack by the F test on the ratio of their squared σ/μ, two-sided at 5 %, with the ratio and its F interval beside the verdict. signoff's seed of sample k does not depend on the bench, so the samples of a cell's rings are paired, and the F test taken as for independent samples is conservative: a decided verdict stands. `opal-ring report --monte-carlo` writes doc/monte_carlo.md from the release run of both study configurations, with a verdict on each claim of "Fixed- and Variable-Length Ring Oscillators for Variability Characterization in 45nm CMOS" (Section III.B). A release runs `signoff run signoff/KIT-mc.toml --only arcs`, then the whole configuration.
 
 ## 3 Runs
 
