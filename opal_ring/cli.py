@@ -2,6 +2,8 @@
 # cli.py    The opal-ring command
 # ----------------------------------------------------------------------
 
+from __future__ import annotations
+
 import argparse
 import collections.abc
 import functools
@@ -11,8 +13,10 @@ import os
 import sys
 from pathlib import Path
 
-from . import characterise, driver, kits, logic, results, ring, runs, stages, transient, vro
+from . import characterise, driver, kits, logic, ring, runs, stages
 from .errors import OpalError
+
+RINGS = Path(__file__).parent / "rings"
 
 
 # ----------------------------------------------------------------------
@@ -46,8 +50,9 @@ class DeferredChoices(collections.abc.Sequence):
         return len(self._read())
 
 
-check, liberty, mapping, pending, report, settle, waveform = (
-    Deferred(name) for name in ("check", "liberty", "mapping", "pending", "report", "settle", "waveform"))
+check, liberty, mapping, pending, report, results, settle, transient, vro, waveform = (
+    Deferred(name) for name in ("check", "liberty", "mapping", "pending", "report", "results", "settle", "transient",
+                                "vro", "waveform"))
 
 
 def with_kept_facts(command):
@@ -297,7 +302,8 @@ def measure_waveform(arguments) -> int:
 
 @with_kept_facts
 def vro_command(arguments) -> int:
-    chosen = vro.family(arguments.kit, arguments.stage, arguments.loops, arguments.step, arguments.stages,
+    first = vro.FIRST_STAGES if arguments.stages is None else arguments.stages
+    chosen = vro.family(arguments.kit, arguments.stage, arguments.loops, arguments.step, first,
                         arguments.enable, arguments.caps, arguments.side)
     jobs = runs.workers(arguments.jobs, len(chosen.loops))
     found, rings = vro.calculate(chosen)
@@ -441,7 +447,7 @@ def parser() -> argparse.ArgumentParser:
 
     command = commands.add_parser("bench", help="write the Monte Carlo ring benches that signoff runs")
     command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}, or all")
-    command.add_argument("--rings", default=str(transient.LIST_FOLDER / "mc.txt"),
+    command.add_argument("--rings", default=str(RINGS / "mc.txt"),
                          help="the study's ring list; opal_ring/rings/mc.txt by default")
     command.add_argument("--folder", default="signoff/benches", help="where KIT/ring_CELL_PIN.sp is written")
     command.set_defaults(handler=bench_command)
@@ -451,7 +457,7 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--stage", required=True, help="CELL:PIN, the cell under test and the pin that the ring drives")
     command.add_argument("--loops", type=int, required=True, help="count of loops, at least 2")
     command.add_argument("--step", type=int, required=True, help="stages added from one loop to the next, even")
-    command.add_argument("--stages", type=int, default=vro.FIRST_STAGES, help="stages of the shortest loop")
+    command.add_argument("--stages", type=int, help="stages of the shortest loop; 13 by default")
     command.add_argument("--enable", help="CELL[:PIN], the enable gate; the kit's nand2_1 on its top input by default")
     command.add_argument("--caps", default="measured", choices=ring.CAPS_MODES, help="the calculator's load model")
     command.add_argument("--side", help="PIN=V,... side levels of the stage cell")
