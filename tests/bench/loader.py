@@ -109,13 +109,14 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="time sky130 runs with the section file and the whole library")
     parser.add_argument("--out", help="write the figures to this CSV, for the datasheet")
     parser.add_argument("--folder", default=str(characterise.BUILD / "bench" / "loader"))
+    parser.add_argument("--condition", help="how the machine stood during the run, for the CSV's first line")
     arguments = parser.parse_args(argv)
 
     kit = kits.kit("sky130")
     corner = kits.corner(kit, None)
     folder = Path(arguments.folder)
     rows = [model_load(folder, kit, corner), characterisation(folder), ring_transient(folder)]
-    name = run_name()
+    name = run_name() + (f", {arguments.condition}" if arguments.condition else "")
     print(f"{'item':<52}{'section s':>11}{'combined s':>12}{'saved s':>9}  bit-identical")
     for row in rows:
         row["saved_s"] = row["combined_s"] - row["section_s"]
