@@ -204,12 +204,35 @@ def relative_text(text: str, root: Path, run_folder: Path) -> str:
     return pattern.sub(os.path.relpath(root, run_folder).replace("\\", "/"), text)
 
 
+def portable(text: str, roots: dict[str, Path] | None) -> str:
+    """TEXT with every path under a root of ROOTS, as given or through its links, written as $NAME."""
+    spellings = {}
+    for name, folder in (roots or {}).items():
+        for path in (os.path.abspath(folder), os.path.realpath(folder)):
+            if path != "/":
+                spellings[path] = f"${name}"
+    for path in sorted(spellings, key=len, reverse=True):
+        pattern = re.compile(r"(?<![\w.\-/$])" + re.escape(path) + r"(?=[/\"'\s]|$)", re.M)
+        text = pattern.sub(lambda match, name=spellings[path]: name, text)
+    return text
+
+
+def _build_digest(path: Path, roots: dict[str, Path] | None) -> bytes:
+    # A file that the project wrote into its build folder may name kit files by their absolute path
+    text = path.read_bytes().decode("latin-1")
+    return hashlib.sha256(portable(text, roots).encode("latin-1")).digest()
+
+
 def session_key(deck: str, spiceinit: str, environment: dict[str, str],
-                source_path: list[Path], root: Path | None = None) -> str:
+                source_path: list[Path], root: Path | None = None,
+                roots: dict[str, Path] | None = None) -> str:
     """SHA-256 of the ngspice version, the deck, the expanded .spiceinit and every file that they reach.
 
     The run folder is source_path[0]. Paths under ROOT, the project's build folder, are keyed relative to
     the run folder in the deck's text and in the file names, so a copy of the project finds the same key.
+    Paths under each of ROOTS (the kit folders, such as PDK_ROOT) are keyed as $NAME, in the text, the file
+    names and the build folder's own files, so a kit installed elsewhere or reached through a link gives the
+    same key while its content is the same.
     """
     source_path = [Path(folder) for folder in source_path]
     files = model_files(deck, spiceinit, environment, source_path)
@@ -225,14 +248,19 @@ def session_key(deck: str, spiceinit: str, environment: dict[str, str],
             name = "./" + path.relative_to(run_folder).as_posix()
         elif own is not None and path.is_relative_to(own):
             name = Path(os.path.relpath(path, run_folder)).as_posix()
-        digest, _ = _scan(path, netlist=False)
+        else:
+            name = portable(name, roots)
+        if roots and own is not None and path.is_relative_to(own):
+            digest = _build_digest(path, roots)
+        else:
+            digest, _ = _scan(path, netlist=False)
         named.append((name, digest))
     named.sort()
 
     hasher = hashlib.sha256()
     _add(hasher, "ngspice", ngspice_version().encode())
-    _add(hasher, "deck", (relative_text(deck, own, run_folder) if own is not None else deck).encode())
-    _add(hasher, "spiceinit", expand(spiceinit, environment).encode())
+    _add(hasher, "deck", portable(relative_text(deck, own, run_folder) if own is not None else deck, roots).encode())
+    _add(hasher, "spiceinit", portable(expand(spiceinit, environment), roots).encode())
     for name, digest in named:
         _add(hasher, "file", name.encode())
         _add(hasher, "content", digest)

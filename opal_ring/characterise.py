@@ -503,7 +503,7 @@ def deck_key(deck: str, kit: kits.Kit, folder: Path) -> str:
     environment = dict(os.environ) | kit.environment
     spiceinit = "\n".join(kit.spiceinit) + "\n"
     folders = cache.source_folders(folder.resolve(), spiceinit, environment)
-    return cache.session_key(deck, spiceinit, environment, folders, root=BUILD)
+    return cache.session_key(deck, spiceinit, environment, folders, root=BUILD, roots=kits.roots())
 
 
 def store() -> cache.Store:

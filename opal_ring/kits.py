@@ -65,6 +65,16 @@ def _pdk_root() -> Path:
     return Path(os.path.abspath(os.environ.get("PDK_ROOT") or "/opt/pdk"))
 
 
+def _flow_home() -> Path:
+    # signoff takes the same default
+    return Path(os.path.abspath(os.environ.get("FLOW_HOME") or "/opt/orfs/flow"))
+
+
+def roots() -> dict[str, Path]:
+    """The kit folders that a session key names by their variable, so a kit installed elsewhere keys the same."""
+    return {"PDK_ROOT": _pdk_root(), "FLOW_HOME": _flow_home()}
+
+
 def _require(path: Path) -> Path:
     if not path.is_file():
         raise OpalError(f"PDK file {path} is missing")
