@@ -90,36 +90,58 @@ def ring_job(req, chosen: tuple) -> list:
 
 def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=None, rings: list = (),
         families: list = (), study_rings: list = ()) -> list:
-    """Every cell's references, every family's loops and every ring's transient in one pool, the longest first."""
+    """Every cell's references, every family's loops and every ring's transient in one pool, the longest first.
+
+    Each loop of a family is a job of its own, and the family's rows are compared once all its loops are in.
+    """
     stream = stream or sys.stderr
     comparisons, failures = [], []
     started = time.monotonic()
-    jobs = [(vro.vro_reference, (chosen_family,), f"{chosen_family.first.kit} family {chosen_family.label}")
-            for chosen_family in families if "vro" in chosen]
-    jobs += [(studies.share_job, (req,), f"{req.kit} share {transient.label(req)}") for req in study_rings
+    jobs, loops = [], {}
+    if "vro" in chosen:
+        for number, chosen_family in enumerate(families):
+            loops[number] = [None] * len(chosen_family.loops)
+            jobs += [(vro.loop_job, (chosen_family, index),
+                      f"{chosen_family.first.kit} family {chosen_family.label} loop {req.stages}", (number, index))
+                     for index, req in enumerate(chosen_family.loops)]
+    jobs += [(studies.share_job, (req,), f"{req.kit} share {transient.label(req)}", None) for req in study_rings
              if "share" in chosen]
-    jobs += [(ring_job, (req, chosen), f"{req.kit} ring {transient.label(req)}") for req in rings
+    jobs += [(ring_job, (req, chosen), f"{req.kit} ring {transient.label(req)}", None) for req in rings
              if any(reference in chosen for reference in ("ring", "sta"))]
     if any(reference in chosen for reference in CELL_REFERENCES):
-        jobs += [(cell_job, (kit, cell, chosen), f"{kit} {cell}") for kit, cell in cells]
+        jobs += [(cell_job, (kit, cell, chosen), f"{kit} {cell}", None) for kit, cell in cells]
     if not jobs:
         return comparisons, failures
     count = max(1, min(workers or len(os.sched_getaffinity(0)), len(jobs)))
     from . import runs
     with runs.pool(count) as pool:
-        pending = {pool.submit(function, *arguments): name for function, arguments, name in jobs}
+        pending = {pool.submit(function, *arguments): (name, loop) for function, arguments, name, loop in jobs}
         while pending:
             done, _ = wait(pending, return_when=FIRST_COMPLETED)
             for future in done:
-                name = pending.pop(future)
+                name, loop = pending.pop(future)
                 try:
-                    comparisons += future.result()
+                    found = future.result()
                     state = "done"
                 except OpalError as error:
                     failures.append(f"{name}: {error}")
                     state = "failed"
+                else:
+                    if loop is None:
+                        comparisons += found
+                    else:
+                        loops[loop[0]][loop[1]] = found
                 print(f"[{len(jobs) - len(pending)}/{len(jobs)}] check {name}: {state}, "
                       f"{time.monotonic() - started:.0f} s elapsed", file=stream, flush=True)
+
+    # A family with a failed loop gives no row, which its due count then reports
+    for number, measured in loops.items():
+        if all(item is not None for item in measured):
+            chosen_family = families[number]
+            try:
+                comparisons += vro.family_rows(chosen_family, measured)
+            except OpalError as error:
+                failures.append(f"{chosen_family.first.kit} family {chosen_family.label}: {error}")
     return comparisons, failures
 
 

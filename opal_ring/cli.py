@@ -13,7 +13,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import characterise, driver, kits, logic, ring, runs, stages
+from . import characterise, driver, files, kits, logic, ring, runs, stages
 from .errors import OpalError
 
 RINGS = Path(__file__).parent / "rings"
@@ -86,9 +86,19 @@ def pin_table(cell: results.CellResults) -> str:
 
 
 def caps(arguments) -> int:
+    from . import library
+
+    if arguments.stale:
+        if arguments.cell or arguments.built or arguments.cells or arguments.commit or arguments.corner:
+            raise OpalError("--stale judges the committed library and takes --kit alone")
+        names = None if arguments.kit in (None, "all") else [kits.kit(arguments.kit).name]
+        return library.stale(names)
+    if arguments.kit is None:
+        raise OpalError(f"caps needs --kit, one of {', '.join(kits.KITS)}, or all with --built or --cells")
+    listed = library.read_cells(Path(arguments.cells)) if arguments.cells else []
     if arguments.kit == "all":
-        if not arguments.built or arguments.cell or arguments.corner:
-            raise OpalError("--kit all takes --built alone, at each kit's typical corner")
+        if not (arguments.built or arguments.cells) or arguments.cell or arguments.corner:
+            raise OpalError("--kit all takes --built or --cells alone, at each kit's typical corner")
         names = list(kits.KITS)
     else:
         names = [arguments.kit]
@@ -99,19 +109,33 @@ def caps(arguments) -> int:
         if arguments.extracted and not kit.extracted:
             raise OpalError(f"{kit.name} cells are simulated from the kit's plain netlists; --extracted is for "
                             f"{', '.join(other for other in kits.KITS if kits.kit(other).extracted)}")
-        cells = [*(arguments.cell or []), *(characterise.BUILT[kit.name] if arguments.built else ())]
-        if not cells:
-            raise OpalError(f"give --built or at least one --cell; the {kit.name} cells are {', '.join(kit.cells)}")
+        cells = [*(arguments.cell or []), *(characterise.BUILT[kit.name] if arguments.built else ()),
+                 *(cell for listed_kit, cell in listed if listed_kit == kit.name)]
+        if not cells and arguments.kit != "all":
+            raise OpalError(f"give --built, --cells or at least one --cell; the {kit.name} cells are "
+                            f"{', '.join(kit.cells)}")
         jobs += [characterise.session(kit.name, cell, corner.name) for cell in dict.fromkeys(cells)]
+    if not jobs:
+        raise OpalError(f"{arguments.cells} lists no cell of {', '.join(names)}")
+
+    # The committed library must take every file before the first session
+    if arguments.commit:
+        for job in jobs:
+            target = library.committed(job.plan.kit.name, job.plan.corner.name, job.plan.cell.name)
+            files.writable(target.parent, f"{target} cannot be committed; no session was started")
 
     # One pool for every session, so the longest start first across the kits
     for job, entry, _ in runs.run_all(jobs, arguments.jobs):
         cell = results.assemble(job.plan, entry)
         plan, base = job.plan, characterise.BUILD
         csv = results.write_csv(cell, base / "results" / plan.kit.name / plan.corner.name / f"{plan.cell.name}.csv")
-        lib = liberty.write(cell, base / "lib" / plan.kit.name / plan.corner.name / f"{plan.cell.name}.lib")
+        lib = liberty.write(cell, library.built(plan.kit.name, plan.corner.name, plan.cell.name),
+                            characterise.key(job))
         print(pin_table(cell))
-        print(f"wrote {lib} and {csv}\n")
+        print(f"wrote {lib} and {csv}")
+        if arguments.commit:
+            print(f"wrote {library.commit(plan.kit.name, plan.corner.name, plan.cell.name)}")
+        print()
     return 0
 
 
@@ -142,6 +166,8 @@ def check_references(arguments) -> int:
         if reference not in allowed:
             raise OpalError(f"--reference {reference} needs {'--sta' if reference == 'sta' else '--spice'}")
     names = [arguments.kit] if arguments.kit else list(kits.KITS)
+    from . import library
+    listed = library.read_cells(Path(arguments.cells)) if arguments.cells else None
     cells = []
     for name in names:
         kit = kits.kit(name)
@@ -149,9 +175,10 @@ def check_references(arguments) -> int:
         for cell in chosen:
             if cell not in kit.cells:
                 raise OpalError(f"{cell} is not in the {kit.name} cell set; known cells: {', '.join(kit.cells)}")
-        cells += [(kit.name, cell) for cell in chosen if cell in characterise.BUILT[kit.name]]
+        cells += [(kit.name, cell) for cell in chosen if cell in characterise.BUILT[kit.name]
+                  and (listed is None or (kit.name, cell) in listed)]
     if not cells:
-        raise OpalError("no characterised cell is chosen")
+        raise OpalError("no characterised cell is chosen" + (f" that {arguments.cells} lists" if listed else ""))
     chosen = tuple(arguments.reference or allowed)
     def ring_list(lists: list[str]) -> list:
         found = [req for path in lists for req in transient.read_list(Path(path))
@@ -169,6 +196,17 @@ def check_references(arguments) -> int:
                     if item.first.kit in names and (not arguments.cell or item.first.stage[0] in arguments.cell)]
         if not families and arguments.reference:
             raise OpalError("the family lists hold no family of the chosen kits and cells")
+
+    # A ring starts the session of every cell that it needs, so with a cell list each ring must keep to it
+    if listed is not None:
+        needed = [(req.kit, cell, transient.label(req)) for req in [*rings, *study_rings]
+                  for cell in (req.stage[0], req.enable[0])]
+        needed += [(req.kit, cell, chosen_family.label) for chosen_family in families for req in chosen_family.loops
+                   for cell in (req.stage[0], req.enable[0])]
+        for kit, cell, label in needed:
+            if (kit, cell) not in listed:
+                raise OpalError(f"{kit} {label} needs {cell}, which {arguments.cells} does not list; check would "
+                                f"characterise it unasked")
 
     # Every input of the runs, before the first of them
     runs.workers(arguments.jobs, 1)
@@ -223,12 +261,15 @@ def probe(arguments) -> int:
 def map_library(arguments) -> int:
     kit = kits.kit(arguments.kit)
     corner = kits.corner(kit, arguments.corner)
-    folder = characterise.BUILD / "lib" / kit.name / corner.name
-    libraries = sorted(folder.glob("*.lib"))
-    if not libraries:
-        raise OpalError(f"{folder} holds no Liberty file; run opal-ring caps --kit {kit.name} --built first")
+    from . import library
+
+    # The cells just built, and the committed library for the rest, as signoff reads them
+    chosen = library.liberty_files(kit.name, corner.name)
+    libraries = [path for path, _ in chosen]
     found = mapping.map_design(kit.name, libraries, Path(arguments.design), arguments.top)
-    print(f"{kit.name} {corner.name}: {arguments.top} mapped with {len(libraries)} written cells")
+    fresh = sum(origin == "built" for _, origin in chosen)
+    print(f"{kit.name} {corner.name}: {arguments.top} mapped with {len(libraries)} written cells, {fresh} built "
+          f"under {characterise.BUILD / 'lib'} and {len(libraries) - fresh} committed under {library.LIBRARY}")
     print(mapping.report(found))
     return 0
 
@@ -252,7 +293,8 @@ def report_sheet(arguments) -> int:
         return montecarlo.report_command(arguments)
     ci = None
     if arguments.ci_log:
-        ci = (report.ci_seconds(Path(arguments.ci_log)), arguments.ci_cores, arguments.ci_name)
+        ci = (report.ci_seconds(Path(arguments.ci_log)), arguments.ci_cores, arguments.ci_name,
+              report.ci_phases(Path(arguments.ci_log)))
     if arguments.studies:
         path = report.write_studies(characterise.BUILD, Path.cwd(), Path(arguments.out or report.STUDIES),
                                     arguments.run_name)
@@ -351,9 +393,14 @@ def parser() -> argparse.ArgumentParser:
     commands = top.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("caps", help="characterise cells and write per-cell Liberty")
-    command.add_argument("--kit", required=True, help=f"one of {', '.join(kits.KITS)}, or all with --built")
+    command.add_argument("--kit", help=f"one of {', '.join(kits.KITS)}, or all with --built or --cells")
     command.add_argument("--cell", action="append", help="cell name; may repeat")
     command.add_argument("--built", action="store_true", help="every cell of the kit built so far")
+    command.add_argument("--cells", help="a cell list, KIT CELL a line, such as opal_ring/cells/ci.txt, the CI sample")
+    command.add_argument("--commit", action="store_true", help="copy each written Liberty file into lib/KIT/CORNER")
+    command.add_argument("--stale", action="store_true",
+                         help="fail on every committed Liberty file under lib/ whose session key its deck no longer "
+                              "gives; runs no session")
     command.add_argument("--extracted", action="store_true", help="simulate the Magic extraction (sky130 default)")
     command.add_argument("--corner", help="corner name; the kit's typical one by default")
     command.add_argument("--jobs", type=int, help="sessions at once; the core count by default")
@@ -368,6 +415,8 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--sta", action="store_true", help="OpenSTA on the opened rings, and their timed paths")
     command.add_argument("--kit", help=f"one of {', '.join(kits.KITS)}; both by default")
     command.add_argument("--cell", action="append", help="cell name; may repeat")
+    command.add_argument("--cells", help="a cell list, KIT CELL a line: the cells whose references run, and every "
+                                         "cell that a ring of the lists may need")
     command.add_argument("--reference", action="append", choices=DeferredChoices(lambda: check.REFERENCES),
                          metavar="REFERENCE", help="one of %(choices)s; every one by default")
     command.add_argument("--rings", action="append",

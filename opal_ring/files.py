@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# files.py    Whole-file writes through a temporary name
+# files.py    Whole-file writes, writable folders and list files
 # ----------------------------------------------------------------------
 
 import contextlib
@@ -38,3 +38,17 @@ def writable(folder: Path, purpose: str) -> None:
     if not os.access(place, os.W_OK | os.X_OK):
         raise OpalError(f"{place} is not writable, so {purpose} (make it writable, or set OPAL_RING_BUILD to "
                         f"another build folder)")
+
+
+def list_lines(path: Path) -> list[tuple[int, str]]:
+    """(line number, text) of every line of a list file that holds an entry, comments cut off."""
+    if not path.is_file():
+        raise OpalError(f"{path} is missing")
+    try:
+        content = path.read_text()
+    except UnicodeDecodeError:
+        raise OpalError(f"{path} is not a text file; a list holds one entry a line") from None
+    except OSError as error:
+        raise OpalError(f"{path} cannot be read: {error.strerror or error}") from None
+    lines = ((number, line.split("#", 1)[0].strip()) for number, line in enumerate(content.splitlines(), 1))
+    return [(number, text) for number, text in lines if text]

@@ -2,14 +2,22 @@
 # liberty.py    Per-cell Liberty writer
 # ----------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 from . import driver, files, logic
+from .errors import OpalError
 from .results import TABLES, CellResults
 
 TIME_UNITS      = {1e-9: "1ns", 1e-12: "1ps"}
 DRIVER_TEMPLATE = "opal_driver_template"
 DRIVER_NAME     = "opal_driver"
+GENERATOR       = "opal-ring caps"
+
+_COMMENT   = re.compile(r"\A\s*/\*(.*?)\*/", re.S)
+_KEY_LINE  = re.compile(r"^[ \t*]*session key[ \t]*:[ \t]*(.*?)[ \t]*$", re.M)
+_GENERATED = re.compile(r"^[ \t*]*generator[ \t]*:[ \t]*(.*?)[ \t]*$", re.M)
+_HEX_KEY   = re.compile(r"[0-9a-f]{64}")
 
 
 def number(value: float) -> str:
@@ -38,12 +46,17 @@ def sdf_cond(state) -> str:
 # Groups
 # ----------------------------------------------------------------------
 
-def header_lines(results: CellResults) -> list[str]:
+def header_lines(results: CellResults, key: str) -> list[str]:
     plan, header = results.plan, results.plan.header
     time_unit = TIME_UNITS[header.time_unit]
     voltages = {pin: plan.corner.vdd for pin in plan.kit.power} | {pin: 0.0 for pin in plan.kit.ground}
+    if not _HEX_KEY.fullmatch(key):
+        raise OpalError(f"{plan.label}: session key {key!r} is not a SHA-256 hex digest")
     lines = [
-        f"/* {plan.cell.name} at {plan.corner.name}, written by opal-ring caps from its own ngspice session. */",
+        f"/* {plan.cell.name} at {plan.corner.name}, from its own ngspice session.",
+        f" * generator   : {GENERATOR}",
+        f" * session key : {key}",
+        " */",
         f"library ({library_name(results)}) {{",
         "  delay_model : table_lookup;",
         "  technology (cmos);",
@@ -180,8 +193,40 @@ def cell_lines(results: CellResults) -> list[str]:
     return lines
 
 
-def write(results: CellResults, path: Path) -> Path:
-    text = "\n".join([*header_lines(results), *cell_lines(results), "}"]) + "\n"
+def write(results: CellResults, path: Path, key: str) -> Path:
+    """The cell's Liberty file, whose header comment names its generator and the session KEY it came from."""
+    text = "\n".join([*header_lines(results, key), *cell_lines(results), "}"]) + "\n"
     with files.atomic(path) as temporary:
         temporary.write_text(text)
     return path
+
+
+# ----------------------------------------------------------------------
+# Session key of a written file
+# ----------------------------------------------------------------------
+
+def read_key(path: Path) -> str:
+    """The session key that the header comment of a written Liberty file names; a missing or garbled one fails."""
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise OpalError(f"{path} is missing") from None
+    except UnicodeDecodeError:
+        raise OpalError(f"{path} is not UTF-8 text, so it is no Liberty file that opal-ring wrote") from None
+    except OSError as error:
+        raise OpalError(f"{path} cannot be read ({error.strerror})") from None
+    comment = _COMMENT.match(text)
+    if comment is None:
+        raise OpalError(f"{path} opens with no header comment, so it names no generator or session key")
+    generator = _GENERATED.findall(comment[1])
+    if generator != [GENERATOR]:
+        found = ", ".join(repr(name) for name in generator) or "none"
+        raise OpalError(f"{path}: its header comment names generator {found}, not {GENERATOR!r}")
+    keys = _KEY_LINE.findall(comment[1])
+    if not keys:
+        raise OpalError(f"{path}: its header comment has no session key line")
+    if len(keys) > 1:
+        raise OpalError(f"{path}: its header comment has {len(keys)} session key lines")
+    if not _HEX_KEY.fullmatch(keys[0]):
+        raise OpalError(f"{path}: its session key line is garbled ({keys[0][:80]!r} is no SHA-256 hex digest)")
+    return keys[0]

@@ -26,14 +26,17 @@ LOADER          = Path("doc") / "loader_times.csv"
 # ----------------------------------------------------------------------
 
 def sessions(build: Path) -> pd.DataFrame:
+    """The session figures of every cell that the build characterised: the CI sample in a CI run."""
     found = []
     for name in kits.KITS:
         kit = kits.kit(name)
         corner = kits.corner(kit, None)
-        for cell in characterise.BUILT[name]:
-            path = build / "results" / name / corner.name / f"{cell}.csv"
-            if not path.is_file():
-                raise OpalError(f"{path} is missing; run opal-ring caps --kit {name} --built first")
+        folder = build / "results" / name / corner.name
+        cells = [cell for cell in characterise.BUILT[name] if (folder / f"{cell}.csv").is_file()]
+        if not cells:
+            raise OpalError(f"{folder} holds no results file; run opal-ring caps --kit {name} first")
+        for cell in cells:
+            path = folder / f"{cell}.csv"
             table = pd.read_csv(path)
             figure = dict(zip(table["kind"], table["value"]))
             if any(kind not in figure for kind in ("session_seconds", "transients", "points")):
@@ -243,6 +246,40 @@ def markdown(table: pd.DataFrame) -> list[str]:
     return lines
 
 
+# Phases of .ci/run in their order, with the plan's minutes on two cores where the plan prices one
+CI_PHASES = ("tests", "stale", "sample", "references", "waveform", "mapping", "signoff", "monte-carlo")
+PLANNED_MINUTES = {"tests": 4, "sample": 6, "references": 12, "signoff": 10}
+
+
+def ci_phases(log: Path) -> dict[str, float]:
+    """{phase: seconds} of every line 'ci: phase NAME N s' of a .ci/run log; each phase must stand exactly once."""
+    import re
+
+    if not log.is_file():
+        raise OpalError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    found = {}
+    for name, seconds in re.findall(r"^ci: phase (\S+) (\d+) s$", text, re.M):
+        if name not in CI_PHASES:
+            raise OpalError(f"{log} names a phase {name}, which .ci/run does not have ({', '.join(CI_PHASES)})")
+        if name in found:
+            raise OpalError(f"{log} times the phase {name} twice")
+        found[name] = float(seconds)
+    missing = [name for name in CI_PHASES if name not in found]
+    if missing:
+        raise OpalError(f"{log} has no time for the phase{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
+    return {name: found[name] for name in CI_PHASES}
+
+
+def phase_table(phases: dict[str, float]) -> pd.DataFrame:
+    rows = []
+    for name, seconds in phases.items():
+        planned = PLANNED_MINUTES.get(name)
+        rows.append({"phase": name, "measured s": f"{seconds:.0f}", "measured min": f"{seconds / 60:.1f}",
+                     "planned min": f"{planned}" if planned is not None else "not priced"})
+    return pd.DataFrame(rows)
+
+
 def ci_seconds(log: Path) -> float:
     """The whole run's time from the last line 'ci: N s' of a .ci/run log."""
     import re
@@ -277,7 +314,10 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
         "each transient giving both edges. Switching states are measured at every slew of the index and half way "
         "between (in log slew), held states at every second one, with one slow edge each. Every input edge is the kit's driver waveform (section 3). "
         "The session times below were taken with every session of "
-        "both kits sharing the machine's cores, so they are wall times of one worker, not of an idle core.",
+        "both kits sharing the machine's cores, so they are wall times of one worker, not of an idle core. "
+        "The table holds the cells that the run characterised, which in a CI run are the sample of "
+        "opal_ring/cells/ci.txt. Every other cell is signed off as committed under lib/ and held to its session "
+        "deck by `opal-ring caps --stale`.",
         "",
     ]
     shown = found.assign(seconds=found["seconds"].map(lambda value: f"{value:.1f}"),
@@ -309,9 +349,13 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
               f"{max(total / 2, longest) / 60:.1f} minutes on two cores, against {CI_MINUTES} minutes for the whole "
               "of CI."]
     if ci:
-        seconds, cores, name = ci
+        seconds, cores, name, phases = ci
         lines[-1] += (f" The whole of `.ci/run` took {seconds / 60:.1f} minutes on {cores} cores in {name}, "
                       f"{'within' if seconds <= CI_MINUTES * 60 else 'over'} the {CI_MINUTES} minutes.")
+        lines += ["", "The phases of that run are set beside the plan's two-core minutes in the table below. The "
+                  "waveform check runs beside the sample's sessions and the references, so its time overlaps theirs, "
+                  "and the Monte Carlo subset is priced with sign-off.", ""]
+        lines += markdown(phase_table(phases))
     else:
         lines[-1] += " The whole of `.ci/run` was not timed on two cores for this datasheet."
 

@@ -10,7 +10,7 @@ from string import Template
 
 import numpy as np
 
-from . import characterise, driver, kits, logic, measure, models, ring
+from . import characterise, driver, files, kits, logic, measure, models, ring
 from .characterise import instance
 from .errors import OpalError
 
@@ -270,20 +270,6 @@ EDGE_BOUND_PCT  = 20.0
 ROWS_PER_RING   = 5
 
 
-def list_lines(path: Path) -> list[tuple[int, str]]:
-    """(line number, text) of every line of a list file that holds an entry, comments cut off."""
-    if not path.is_file():
-        raise OpalError(f"{path} is missing")
-    try:
-        content = path.read_text()
-    except UnicodeDecodeError:
-        raise OpalError(f"{path} is not a text file; a list holds one entry a line") from None
-    except OSError as error:
-        raise OpalError(f"{path} cannot be read: {error.strerror or error}") from None
-    lines = ((number, line.split("#", 1)[0].strip()) for number, line in enumerate(content.splitlines(), 1))
-    return [(number, text) for number, text in lines if text]
-
-
 def list_options(parts: list[str], names: tuple, where: str) -> tuple[dict, list]:
     """(the NAME=VALUE options among PARTS, the other parts). An option given twice or left empty fails."""
     options, rest = {}, []
@@ -306,7 +292,7 @@ def read_list(path: Path) -> list[ring.Request]:
     A ring has 13 stages and the kit's nand2_1 as enable gate unless the line says otherwise.
     """
     found, names = [], set()
-    for number, text in list_lines(path):
+    for number, text in files.list_lines(path):
         parts = text.split()
         options, rest = list_options(parts[2:], ("enable", "stages"), f"{path}:{number}")
         if len(parts) < 2 or len(rest) > 1:

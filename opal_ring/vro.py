@@ -6,7 +6,7 @@ import dataclasses
 import math
 from pathlib import Path
 
-from . import logic, ring, transient
+from . import files, logic, ring, transient
 from .errors import OpalError
 
 # ----------------------------------------------------------------------
@@ -111,15 +111,22 @@ def rows(chosen: Family, rings: list, measured: list) -> list:
     return found
 
 
-def vro_reference(chosen: Family) -> list:
+def loop_job(chosen: Family, index: int):
+    """The averaged transient of one loop, a job of its own so that the loops of a family share the cores."""
     found, rings = calculate(chosen)
-    return rows(chosen, rings, simulate(chosen, found, rings))
+    return transient.simulate(chosen.loops[index], found, rings[index].period)[0]
+
+
+def family_rows(chosen: Family, measured: list) -> list:
+    """The rows of a family whose loops ran as jobs of their own, MEASURED in loop order."""
+    _, rings = calculate(chosen)
+    return rows(chosen, rings, measured)
 
 
 def read_list(path: Path = LIST) -> list[Family]:
     """Families of a list file: KIT CELL:PIN loops=L step=S [stages=N0] [SIDE]."""
     found = []
-    for number, text in transient.list_lines(path):
+    for number, text in files.list_lines(path):
         parts = text.split()
         options, rest = transient.list_options(parts[2:], ("loops", "step", "stages"), f"{path}:{number}")
         try:

@@ -568,3 +568,88 @@ def test_entry_mode_follows_the_umask(tmp_path, umask, mode):
     finally:
         os.umask(previous)
     assert path.stat().st_mode & 0o777 == mode
+
+
+# ----------------------------------------------------------------------
+# Key of a kit installed elsewhere
+# ----------------------------------------------------------------------
+
+def rooted(kit_root: Path, flow: Path) -> dict:
+    return {"PDK_ROOT": kit_root, "FLOW_HOME": flow}
+
+
+def portable_keys(kit_root: Path, run_folder: Path, flow: Path) -> tuple[str, str]:
+    variables = environment(kit_root)
+    folders = source_folders(run_folder, SG13G2_SPICEINIT, variables)
+    sg13g2 = session_key(SG13G2_DECK.replace("$PDK_ROOT", str(kit_root)), SG13G2_SPICEINIT, variables, folders,
+                         roots=rooted(kit_root, flow))
+    sky130 = session_key(SKY130_DECK.replace("${PDK_ROOT}", str(kit_root)), SKY130_SPICEINIT,
+                         environment(kit_root, "sky130A"), [run_folder], roots=rooted(kit_root, flow))
+    return sg13g2, sky130
+
+
+def test_linked_kit_root_gives_the_key_of_the_real_path(kit, tmp_path, run_folder):
+    link = tmp_path / "linked"
+    link.symlink_to(kit)
+    assert portable_keys(link, run_folder, tmp_path / "flow") == portable_keys(kit, run_folder, tmp_path / "flow")
+
+
+def test_kit_copied_elsewhere_gives_the_same_key(kit, tmp_path, run_folder):
+    other = tmp_path / "elsewhere/pdk"
+    shutil.copytree(kit, other)
+    assert portable_keys(other, run_folder, tmp_path / "flow") == portable_keys(kit, run_folder, tmp_path / "flow")
+
+    # without the roots the key holds the path
+    assert sky130_key(other, run_folder) != sky130_key(kit, run_folder)
+
+
+@pytest.mark.parametrize("changed", ["sky130A/libs.ref/sky130_fd_pr/spice/nfet_01v8__tt.pm3.spice",
+                                     "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
+                                     "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"])
+def test_a_changed_byte_changes_the_portable_key(kit, tmp_path, run_folder, changed):
+    link = tmp_path / "linked"
+    link.symlink_to(kit)
+    before = portable_keys(link, run_folder, tmp_path / "flow")
+    flip_byte(kit / changed)
+    after = portable_keys(link, run_folder, tmp_path / "flow")
+    assert (after[0] != before[0]) or (after[1] != before[1])
+    assert after[0 if "sg13g2" in changed else 1] != before[0 if "sg13g2" in changed else 1]
+
+
+def test_build_file_naming_the_kit_keys_the_same_through_a_link(kit, tmp_path):
+    link = tmp_path / "linked"
+    link.symlink_to(kit)
+    keys = []
+    for root in (kit, link):
+        build = tmp_path / f"build_{root.name}"
+        section = build / "models/sky130_tt.lib.spice"
+        write(section, f'* section tt of {root}/sky130A/libs.tech/combined/sky130.lib.spice\n'
+                       f'.include "{root}/sky130A/libs.tech/combined/corners/tt.spice"\n')
+        folder = build / "runs/cell"
+        folder.mkdir(parents=True)
+        deck = f'* session\n.include "{section}"\n.end\n'
+        keys.append(session_key(deck, "", {}, [folder], root=build, roots=rooted(root, tmp_path / "flow")))
+    assert keys[0] == keys[1]
+
+
+def test_portable_text_names_each_root():
+    roots = {"PDK_ROOT": Path("/opt/pdk"), "FLOW_HOME": Path("/opt/pdk/flow")}
+    text = ('.lib "/opt/pdk/sky130A/x.lib" tt\n.include /opt/pdk/flow/a.lib\n.include /opt/pdk2/b.lib\n'
+            '.include /x/opt/pdk/c.lib\n/opt/pdk')
+    assert cache.portable(text, roots) == ('.lib "$PDK_ROOT/sky130A/x.lib" tt\n.include $FLOW_HOME/a.lib\n'
+                                           '.include /opt/pdk2/b.lib\n.include /x/opt/pdk/c.lib\n$PDK_ROOT')
+    assert cache.portable(text, None) == text
+
+
+def test_installed_kit_through_a_link_keys_as_the_real_path(tmp_path, monkeypatch):
+    from opal_ring import characterise
+
+    real = Path(os.environ.get("PDK_ROOT") or "/opt/pdk").resolve()
+    link = tmp_path / "pdk"
+    link.symlink_to(real)
+    monkeypatch.setattr(characterise, "BUILD", tmp_path / "build")
+    keys = []
+    for root in (real, link):
+        monkeypatch.setenv("PDK_ROOT", str(root))
+        keys.append(characterise.key(characterise.session("sg13g2", "sg13g2_nand2_1")))
+    assert keys[0] == keys[1]

@@ -17,7 +17,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from opal_ring import characterise, driver, kits, liberty, ring, studies, transient, vro, waveform
+from opal_ring import characterise, driver, files, kits, liberty, ring, studies, transient, vro, waveform
 from opal_ring.errors import OpalError
 
 ROOT     = Path(__file__).parents[1]
@@ -166,7 +166,7 @@ def listed_lengths() -> list[int]:
     """Every ring length that the ring and family lists ask for, read from their stages, loops and step."""
     found = []
     for path in transient.LIST_FOLDER.glob("*.txt"):
-        for _, text in transient.list_lines(path):
+        for _, text in files.list_lines(path):
             options = {"stages": transient.RING_STAGES, "step": 0, "loops": 1}
             for part in text.split()[2:]:
                 name, _, value = part.partition("=")

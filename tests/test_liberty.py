@@ -12,7 +12,10 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from opal_ring import characterise, kits, liberty, nldm
+from opal_ring.errors import OpalError
 from opal_ring.results import TABLES, CellResults, PinFigures
+
+SESSION_KEY = "5e55" * 16
 
 EXTRACTS = Path(__file__).parent / "cases" / "extract"
 
@@ -112,7 +115,7 @@ def with_header(plan, **changes):
 
 
 def written(results: CellResults, folder: Path):
-    path = liberty.write(results, folder / "lib" / f"{results.plan.cell.name}.lib")
+    path = liberty.write(results, folder / "lib" / f"{results.plan.cell.name}.lib", SESSION_KEY)
     library = parse_liberty(path.read_text())
     assert library.group_name == "library"
     return library
@@ -414,8 +417,24 @@ def test_cell_name_and_area(build, kit_name, cell):
 
 def test_write_leaves_only_the_file(tmp_path):
     plan = cell_plan("sg13g2", SG13G2_NAND2)
-    path = liberty.write(hand_results(plan), tmp_path / "lib" / f"{SG13G2_NAND2}.lib")
+    path = liberty.write(hand_results(plan), tmp_path / "lib" / f"{SG13G2_NAND2}.lib", SESSION_KEY)
     assert sorted((tmp_path / "lib").iterdir()) == [path]
+
+
+def test_the_header_names_the_generator_and_the_session_key(tmp_path):
+    plan = cell_plan("sg13g2", SG13G2_NAND2)
+    path = liberty.write(hand_results(plan), tmp_path / f"{SG13G2_NAND2}.lib", SESSION_KEY)
+    assert path.read_text().splitlines()[:4] == [
+        f"/* {SG13G2_NAND2} at typ, from its own ngspice session.", " * generator   : opal-ring caps",
+        f" * session key : {SESSION_KEY}", " */"]
+    assert liberty.read_key(path) == SESSION_KEY
+
+
+def test_a_garbled_session_key_is_not_written(tmp_path):
+    plan = cell_plan("sg13g2", SG13G2_NAND2)
+    with pytest.raises(OpalError, match="is not a SHA-256 hex digest"):
+        liberty.write(hand_results(plan), tmp_path / f"{SG13G2_NAND2}.lib", SESSION_KEY[:-1])
+    assert not (tmp_path / f"{SG13G2_NAND2}.lib").exists()
 
 
 # ----------------------------------------------------------------------

@@ -10,7 +10,7 @@ import pytest
 
 ROOT    = Path(__file__).parents[1]
 PACKAGE = ROOT / "opal_ring"
-FOLDERS = ("decks", "rings", "waveforms")
+FOLDERS = ("decks", "rings", "waveforms", "cells")
 
 
 def shipped_patterns(pyproject: Path) -> list[str]:
@@ -47,12 +47,16 @@ def test_the_sta_template_is_shipped():
 
 # the patterns that lost the OpenSTA template
 def test_a_deck_template_left_out_is_found():
-    assert unshipped(["decks/*.sp", "waveforms/*.csv", "rings/*.txt"]) == ["decks/sta_ring.tcl"]
+    assert unshipped(["decks/*.sp", "waveforms/*.csv", "rings/*.txt", "cells/*"]) == ["decks/sta_ring.tcl"]
 
 
 def test_a_folder_left_out_is_found():
-    missing = unshipped(["decks/*", "rings/*"])
+    missing = unshipped(["decks/*", "rings/*", "cells/*"])
     assert missing and all(name.startswith("waveforms/") for name in missing)
+
+
+def test_the_sample_list_left_out_is_found():
+    assert unshipped(["decks/*", "rings/*", "waveforms/*"]) == ["cells/ci.txt"]
 
 
 def test_garbled_pyproject_fails(tmp_path):

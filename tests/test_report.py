@@ -244,3 +244,46 @@ def test_missing_or_garbled_run_table_fails(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(OpalError, match=message):
         report.reliability_section(path)
+
+
+# ----------------------------------------------------------------------
+# Phases of a .ci/run log
+# ----------------------------------------------------------------------
+
+PHASE_LOG = "".join(f"ci: phase {name} {10 * (index + 1)} s\n" for index, name in enumerate(report.CI_PHASES))
+
+
+def test_ci_phases_are_read_in_order(tmp_path):
+    log = tmp_path / "ci.log"
+    log.write_text("noise\n" + PHASE_LOG + "ci: 400 s\nexit=0\n")
+    phases = report.ci_phases(log)
+    assert list(phases) == list(report.CI_PHASES)
+    assert phases["tests"] == 10.0 and phases["monte-carlo"] == 80.0
+
+
+@pytest.mark.parametrize("text, message", [
+    (PHASE_LOG.replace("ci: phase mapping 60 s\n", ""), "no time for the phase mapping"),
+    (PHASE_LOG + "ci: phase tests 5 s\n", "times the phase tests twice"),
+    (PHASE_LOG + "ci: phase nophase 5 s\n", "names a phase nophase"),
+    ("", "no time for the phases tests, stale"),
+])
+def test_ci_phases_refuse_a_missing_repeated_or_unknown_phase(tmp_path, text, message):
+    log = tmp_path / "ci.log"
+    log.write_text(text)
+    with pytest.raises(OpalError, match=message):
+        report.ci_phases(log)
+
+
+def test_phase_table_sets_the_plan_beside_each_phase():
+    table = report.phase_table({"tests": 240.0, "stale": 30.0})
+    assert table.to_dict("records") == [
+        {"phase": "tests", "measured s": "240", "measured min": "4.0", "planned min": "4"},
+        {"phase": "stale", "measured s": "30", "measured min": "0.5", "planned min": "not priced"}]
+
+
+def test_sessions_take_the_cells_of_the_build(tmp_path):
+    folder = tmp_path / "results/sg13g2/typ"
+    folder.mkdir(parents=True)
+    (folder / "sg13g2_nand2_1.csv").write_text("kind,pin,state,slew_ps,load_ff,value\n")
+    with pytest.raises(OpalError, match="sky130/tt holds no results file"):
+        report.sessions(tmp_path)

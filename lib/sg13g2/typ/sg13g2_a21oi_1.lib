@@ -1,4 +1,7 @@
-/* sg13g2_a21oi_1 at typ, written by opal-ring caps from its own ngspice session. */
+/* sg13g2_a21oi_1 at typ, from its own ngspice session.
+ * generator   : opal-ring caps
+ * session key : 5c2f8e12d407e3469704f5f62d34e7abce19492c5b3655c2e9017575e9057d8f
+ */
 library (opal_ring_sg13g2_a21oi_1_typ) {
   delay_model : table_lookup;
   technology (cmos);

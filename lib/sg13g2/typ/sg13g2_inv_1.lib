@@ -1,4 +1,7 @@
-/* sg13g2_inv_1 at typ, written by opal-ring caps from its own ngspice session. */
+/* sg13g2_inv_1 at typ, from its own ngspice session.
+ * generator   : opal-ring caps
+ * session key : 718ebdd45d9850a6abb611c365e53679595ecdb8c28d148d16b03b73b9cc5b98
+ */
 library (opal_ring_sg13g2_inv_1_typ) {
   delay_model : table_lookup;
   technology (cmos);

@@ -1,4 +1,7 @@
-/* sg13g2_nand2_1 at typ, written by opal-ring caps from its own ngspice session. */
+/* sg13g2_nand2_1 at typ, from its own ngspice session.
+ * generator   : opal-ring caps
+ * session key : cb8ddfead3674c5aa6a848f63e6f2a1ab636eb9d71f5d4b615f8ce6b6a994b1a
+ */
 library (opal_ring_sg13g2_nand2_1_typ) {
   delay_model : table_lookup;
   technology (cmos);

@@ -1,4 +1,7 @@
-/* sg13g2_nand2_2 at typ, written by opal-ring caps from its own ngspice session. */
+/* sg13g2_nand2_2 at typ, from its own ngspice session.
+ * generator   : opal-ring caps
+ * session key : 8846162812c140d02830cda5d7b506f0ac14ed83c829b74ca5158c6d5e4b8f2a
+ */
 library (opal_ring_sg13g2_nand2_2_typ) {
   delay_model : table_lookup;
   technology (cmos);

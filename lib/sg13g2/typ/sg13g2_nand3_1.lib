@@ -1,4 +1,7 @@
-/* sg13g2_nand3_1 at typ, written by opal-ring caps from its own ngspice session. */
+/* sg13g2_nand3_1 at typ, from its own ngspice session.
+ * generator   : opal-ring caps
+ * session key : f6f6c5104acd7375e07653f4f0f8f0413cabb8f1a55a1ed055fa5313ec8a976f
+ */
 library (opal_ring_sg13g2_nand3_1_typ) {
   delay_model : table_lookup;
   technology (cmos);

@@ -1,4 +1,7 @@
-/* sg13g2_nor2_1 at typ, written by opal-ring caps from its own ngspice session. */
+/* sg13g2_nor2_1 at typ, from its own ngspice session.
+ * generator   : opal-ring caps
+ * session key : 41a55134aaea8e0b5ce8f9db11094f281bb0174c586b2a8dffbd24013a57cdf4
+ */
 library (opal_ring_sg13g2_nor2_1_typ) {
   delay_model : table_lookup;
   technology (cmos);

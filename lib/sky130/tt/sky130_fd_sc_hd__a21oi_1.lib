@@ -1,4 +1,7 @@
-/* sky130_fd_sc_hd__a21oi_1 at tt, written by opal-ring caps from its own ngspice session. */
+/* sky130_fd_sc_hd__a21oi_1 at tt, from its own ngspice session.
+ * generator   : opal-ring caps
+ * session key : 34c54ff24a8d7cce7db9dd54955559c519900e5868974fb710c3077113c735d1
+ */
 library (opal_ring_sky130_fd_sc_hd__a21oi_1_tt) {
   delay_model : table_lookup;
   technology (cmos);

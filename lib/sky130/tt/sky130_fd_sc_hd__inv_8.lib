@@ -1,4 +1,7 @@
-/* sky130_fd_sc_hd__inv_8 at tt, written by opal-ring caps from its own ngspice session. */
+/* sky130_fd_sc_hd__inv_8 at tt, from its own ngspice session.
+ * generator   : opal-ring caps
+ * session key : 4b9593808267153cbfa8f1798a123db2eba432aaed2e9e4842ed014a894db43b
+ */
 library (opal_ring_sky130_fd_sc_hd__inv_8_tt) {
   delay_model : table_lookup;
   technology (cmos);

@@ -1,4 +1,7 @@
-/* sky130_fd_sc_hd__nand2_1 at tt, written by opal-ring caps from its own ngspice session. */
+/* sky130_fd_sc_hd__nand2_1 at tt, from its own ngspice session.
+ * generator   : opal-ring caps
+ * session key : b1fbf2d792195ef709ad5728ec7ddc654b8097a19527d922631272cffa74d338
+ */
 library (opal_ring_sky130_fd_sc_hd__nand2_1_tt) {
   delay_model : table_lookup;
   technology (cmos);

@@ -1,4 +1,7 @@
-/* sky130_fd_sc_hd__nand3_1 at tt, written by opal-ring caps from its own ngspice session. */
+/* sky130_fd_sc_hd__nand3_1 at tt, from its own ngspice session.
+ * generator   : opal-ring caps
+ * session key : dccb84760b4a7c0e20d4bd8f601f705ed7d63b7bd839ab24f1150c6ecf661eb6
+ */
 library (opal_ring_sky130_fd_sc_hd__nand3_1_tt) {
   delay_model : table_lookup;
   technology (cmos);

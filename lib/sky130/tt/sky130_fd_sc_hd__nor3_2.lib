@@ -1,4 +1,7 @@
-/* sky130_fd_sc_hd__nor3_2 at tt, written by opal-ring caps from its own ngspice session. */
+/* sky130_fd_sc_hd__nor3_2 at tt, from its own ngspice session.
+ * generator   : opal-ring caps
+ * session key : e514984b4038603f07f19589e8d26ca0fd3206b709bc03323bcf10ec529b5154
+ */
 library (opal_ring_sky130_fd_sc_hd__nor3_2_tt) {
   delay_model : table_lookup;
   technology (cmos);
