@@ -130,15 +130,17 @@ def test_committed_list_holds_every_pin_and_state():
 
 
 def test_committed_ci_list_lies_within_the_whole_list():
+    from opal_ring import library
+
     whole = {req.name for req in transient.read_list(transient.LIST_FOLDER / "all.txt")}
     chosen = transient.read_list(transient.LIST_FOLDER / "ci.txt")
     assert {req.name for req in chosen} <= whole
+
+    # every sample cell has a ring, and no other cell has one
     cells = {(req.kit, req.stage[0]) for req in chosen}
-    for kit in ("sky130", "sg13g2"):
-        assert len([cell for known, cell in cells if known == kit]) == 6
+    assert cells == set(library.sample())
     pins = {req.stage[:2] for req in chosen}
-    for cell, pins_due in (("sky130_fd_sc_hd__nand3_1", ("A", "C")), ("sg13g2_nand3_1", ("A", "C")),
-                           ("sky130_fd_sc_hd__nor3_2", ("A", "C"))):
+    for cell, pins_due in (("sky130_fd_sc_hd__nand3_1", ("A", "C")), ("sg13g2_nand3_1", ("A", "C"))):
         assert all((cell, pin) in pins for pin in pins_due)
 
 

@@ -46,13 +46,57 @@ message = "opal-ring: error: --jobs must be at least 1, not 0"
 name    = "kit all with cell"
 args    = ["caps", "--kit", "all", "--built", "--cell", "sg13g2_nand2_1"]
 exit    = 2
-message = "opal-ring: error: --kit all takes --built alone, at each kit's typical corner"
+message = "opal-ring: error: --kit all takes --built or --cells alone, at each kit's typical corner"
 
 [[case]]
 name    = "caps without cell"
 args    = ["caps", "--kit", "sg13g2"]
 exit    = 2
-message = "opal-ring: error: give --built or at least one --cell; the sg13g2 cells are .*"
+message = "opal-ring: error: give --built, --cells or at least one --cell; the sg13g2 cells are .*"
+
+[[case]]
+name    = "caps without kit"
+args    = ["caps", "--cell", "sg13g2_nand2_1"]
+exit    = 2
+message = "opal-ring: error: caps needs --kit, one of sky130, sg13g2, or all with --built or --cells"
+
+[[case]]
+name    = "caps cell list missing"
+args    = ["caps", "--kit", "all", "--cells", "none.txt"]
+exit    = 2
+message = "opal-ring: error: none.txt is missing"
+
+[[case]]
+name    = "caps cell list of an unknown kit"
+args    = ["caps", "--kit", "all", "--cells", "cells.txt"]
+exit    = 2
+message = "opal-ring: error: cells.txt:1: unknown kit 'nokit', known kits: sky130, sg13g2"
+file    = [{path = "cells.txt", text = "nokit sg13g2_nand2_1\n"}]
+
+[[case]]
+name    = "caps commit into a file"
+args    = ["caps", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--commit"]
+exit    = 2
+message = "opal-ring: error: lib/sg13g2 is not a folder, so lib/sg13g2/typ/sg13g2_nand2_1.lib cannot be committed; no session was started"
+file    = [{path = "lib/sg13g2", text = "not a folder\n"}]
+
+[[case]]
+name    = "caps stale with a cell"
+args    = ["caps", "--stale", "--cell", "sg13g2_nand2_1"]
+exit    = 2
+message = "opal-ring: error: --stale judges the committed library and takes --kit alone"
+
+[[case]]
+name    = "caps stale unknown kit"
+args    = ["caps", "--stale", "--kit", "nokit"]
+exit    = 2
+message = "opal-ring: error: unknown kit 'nokit', known kits: sky130, sg13g2"
+
+[[case]]
+name    = "caps stale without a library"
+args    = ["caps", "--stale"]
+exit    = 2
+message = "opal-ring: error: lib is missing; run opal-ring caps --stale from the project's root"
 
 [[case]]
 name    = "check unknown kit"
@@ -67,10 +111,17 @@ exit    = 2
 message = "opal-ring: error: sg13g2_nand9_1 is not in the sg13g2 cell set; known cells: .*"
 
 [[case]]
+name    = "check ring outside its cell list"
+args    = ["check", "--spice", "--reference", "ring", "--kit", "sg13g2", "--cells", "opal_ring/cells/ci.txt", "--rings", "rings.txt"]
+exit    = 2
+message = "opal-ring: error: sg13g2 sg13g2_inv_1:A needs sg13g2_inv_1, which opal_ring/cells/ci.txt does not list; check would characterise it unasked"
+file    = [{path = "rings.txt", text = "sg13g2 sg13g2_inv_1:A\n"}]
+
+[[case]]
 name    = "map without Liberty"
 args    = ["map", "--kit", "sg13g2"]
 exit    = 2
-message = 'opal-ring: error: .*/build/lib/sg13g2/typ holds no Liberty file; run opal-ring caps --kit sg13g2 --built first'
+message = 'opal-ring: error: no Liberty file of sg13g2_nor2_1, sg13g2_nand3_1, sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_nand2_1 at sg13g2 typ is built under \S+/build/lib or committed under lib; run opal-ring caps --kit sg13g2 --cell sg13g2_nor2_1 --cell sg13g2_nand3_1 --cell sg13g2_inv_1 --cell sg13g2_nand2_2 --cell sg13g2_a21oi_1 --cell sg13g2_nand2_1 first'
 
 [[case]]
 name    = "waveform unknown kit"
