@@ -10,6 +10,7 @@ from opal_ring import check, report
 from opal_ring.errors import OpalError
 from opal_ring.references import Comparison
 
+PS      = 1e-12
 FULL    = check.Run("abc1234", "2026-12-21 00:10 UTC", "opal-ring check --spice --sta")
 PARTIAL = check.Run("def5678", "2026-12-22 09:30 UTC", "opal-ring check --spice --kit sky130 --reference stage")
 
@@ -244,3 +245,55 @@ def test_missing_or_garbled_run_table_fails(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(OpalError, match=message):
         report.reliability_section(path)
+
+
+# ----------------------------------------------------------------------
+# Ring studies
+# ----------------------------------------------------------------------
+
+def ring_figure(kit, reference, cell, role, edge, calculator, transient, position="0/0"):
+    return Comparison(kit, reference, cell, "A", position, "-", edge, role, calculator * PS, transient * PS, 10.0, 0.0,
+                      unit="ps")
+
+
+def share_study(kit, name, least, lengths):
+    """The share rows of one ring: its least length, and {stages: ((calculator, transient) period, enable)} in ps."""
+    rows = [Comparison(kit, "share", name, "A", "-", "-", str(least), "least length", float(least), float(least), 0.0,
+                       0.0, False, unit="stages")]
+    for count, (period, enable) in lengths.items():
+        label = name if count == 13 else f"{name} stages={count}"
+        rows += [ring_figure(kit, "share", label, "period", "-", *period),
+                 ring_figure(kit, "share", label, "enable rise+fall", "-", *enable)]
+    return rows
+
+
+def stack_rings():
+    """Top and bottom rings of every studied stack: period, rise and fall in ps."""
+    rows = []
+    for kit, cell, top, bottom, lowest in (("sky130", "sky130_fd_sc_hd__nand3_1", "A", "C", "2/0"),
+                                           ("sky130", "sky130_fd_sc_hd__nor3_2", "C", "A", "0/2"),
+                                           ("sg13g2", "sg13g2_nand3_1", "A", "C", "2/0")):
+        for pin, position, period, rise, fall in ((top, "0/0", (1400, 1420), (45, 47), (62, 61)),
+                                                  (bottom, lowest, (1700, 1680), (60, 58), (70, 71))):
+            name = f"{cell}:{pin}"
+            rows += [ring_figure(kit, "ring", name, "period", "-", *period, position),
+                     ring_figure(kit, "ring", name, "stage edge", "rise", *rise, position),
+                     ring_figure(kit, "ring", name, "stage edge", "fall", *fall, position)]
+    return rows
+
+
+def test_studies_sheet_names_a_ring_that_thirteen_stages_leave_at_ten_percent(tmp_path):
+    # Transient share at 13 stages: 140 / 1401 on A, exactly 140 / 1400 on B
+    rows = share_study("sg13g2", "sg13g2_nand3_1:A", 13, {13: ((1400, 1401), (139, 140)),
+                                                          11: ((1200, 1200), (130, 130))})
+    rows += share_study("sg13g2", "sg13g2_nand3_1:B", 15, {13: ((1390, 1400), (140, 140)),
+                                                           15: ((1600, 1600), (140, 140))})
+    rows += stack_rings()
+    check.write_rows(rows, {(item.kit, item.reference) for item in rows}, tmp_path / "check", FULL)
+    check.write_union(tmp_path / "check")
+
+    lines = report.studies_sheet(tmp_path, tmp_path, FULL.text()).splitlines()
+    assert any(line.startswith("| sg13g2 | sg13g2_nand3_1:A | 9.93 | 9.99 | yes |") for line in lines)
+    assert any(line.startswith("| sg13g2 | sg13g2_nand3_1:B | 10.07 | 10.00 | no |") for line in lines)
+    assert ("Thirteen stages keep the transient's share below 10 % on 1 of the 2 rings. They do not on "
+            "sg13g2 sg13g2_nand3_1:B (10.00 %).") in lines
