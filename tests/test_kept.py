@@ -141,6 +141,16 @@ def test_garbled_curve_fails(change):
         stages.Curve(*arguments)
 
 
+@pytest.mark.parametrize("slews, farads", [
+    ([0.0, 10 * PS], [2 * FF, 2.1 * FF]),                 # zero first slew, finite values
+    ([5 * PS, 10 * PS], [math.nan, 2.1 * FF]),            # positive slews, a NaN value
+])
+def test_curve_refuses_a_zero_slew_or_a_value_that_is_not_finite(slews, farads):
+    # Rising, finite log slews, so only the slew or the value can be refused
+    with pytest.raises(OpalError, match="at or below zero or a value that is not finite"):
+        stages.Curve(slews, [-26.0, -25.0], farads, None)
+
+
 # ----------------------------------------------------------------------
 # Kept against fresh
 # ----------------------------------------------------------------------
