@@ -10,6 +10,7 @@ from opal_ring.errors import OpalError
 from opal_ring.settle import Miss
 
 PS = 1e-12
+FF = 1e-15
 
 
 def test_midpoints_cover_each_axis_and_both():
@@ -41,6 +42,17 @@ def test_intervals_pick_single_axis_misses_past_the_margin(order):
               Miss("cell_fall", "load", 2.0, 30.0, 103 * PS, 100 * PS),        # 0.6 of the bound
               Miss("cell_fall", "both", 6.0, 15.0, 120 * PS, 100 * PS)][::order]
     assert settle.intervals(misses, slews, loads) == ([1], [1])
+
+
+def test_miss_table_columns_by_hand():
+    misses = [Miss("cell_rise", "load", 25 * PS, 3.7 * FF, 41 * PS, 40 * PS),
+              Miss("fall_transition", "both", 130 * PS, 12.5 * FF, 95 * PS, 100 * PS)]
+    header, *rows = settle.text(misses).splitlines()
+    assert header.split() == ["table", "axis", "slew", "ps", "load", "fF", "table", "ps", "ngspice", "ps", "error",
+                              "%", "of", "bound"]
+    assert [row.split() for row in rows] == [
+        ["cell_rise", "load", "25.0", "3.70", "41.00", "40.00", "2.50", "50%"],
+        ["fall_transition", "both", "130.0", "12.50", "95.00", "100.00", "-5.00", "100%"]]
 
 
 def test_settle_file_round_trip_and_garbled(tmp_path):
