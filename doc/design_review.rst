@@ -963,3 +963,85 @@ what was done about each are given below.
      - Low
      - This section.
      - None.
+
+14 Review of the CI sample, ASAP7 and layout changes
+====================================================
+
+Changes C13 (CI on a fixed sample of a committed library), C14 (the ASAP7
+flavours) and C15 (the layout by stage) were given to one reviewer who had
+no part in them, with the opal-ring specification and the whole opal-ring
+architecture. The findings are those of Design review of the architecture
+plan, section 4, with the severity given there. Findings N3 and N5 come with
+the ASAP7 libraries, and their rows name the part that will bring the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - A sample of one cell of every kind took 1301 of the twelve cells'
+       2037 core-seconds, and the CI ring list still held a pin of every
+       cell, so ``check`` started the other cells' sessions from an empty
+       cache and brought the whole characterisation back unseen.
+     - High
+     - The sample (opal_ring/cells/ci.txt) is the enable gate and nand3 of
+       each kit, the cells that planted faults build and sky130 a21oi_1.
+       Every ring list that CI names holds sample cells and sample enable
+       gates only, and ``check --cells`` refuses a ring that needs another
+       cell before any run. The CI families run three loops, one job a
+       loop.
+     - ``tests/test_library.py::test_every_ring_of_the_ci_lists_has_sample_cells``,
+       ``test_check_refuses_a_ring_outside_its_cell_list``,
+       ``test_the_ci_families_run_three_loops_each``,
+       ``tests/test_check_run.py::test_every_loop_is_a_job_and_a_family_is_compared_once_all_its_loops_are_in``,
+       and the two-core ``.ci/run`` with each phase timed in the
+       characterisation datasheet, section 2.
+   * - N2
+     - The sg13g2 pF fault builds sg13g2_nor2_1 under ``build/lib`` while
+       the configuration read the committed nor2_1 from ``lib/``, so the
+       arcs passed and the fault was not caught.
+     - High
+     - Every cell that a fault builds is in the sample and read from
+       ``build/lib``, and each configuration lists its Liberty files one by
+       one, with one ``[[rebuilt]]`` entry per sample cell.
+     - ``tests/test_library.py::test_every_fault_build_cell_is_in_the_sample``,
+       ``test_each_configuration_signs_off_the_sample_as_built_and_the_rest_as_committed``,
+       and signoff's fault check in every ``.ci/run``.
+   * - N3
+     - ASAP7 netlists reach each device through ``PM_`` parasitic
+       subcircuits, so stack positions, the floating-net check and the
+       ring trace find no device on a pin.
+     - High
+     - A topology view that flattens the ``PM_`` instances, merges nets
+       joined by resistors and drops capacitors.
+     - Not built yet. The ASAP7 kit module brings it, with its test on
+       NAND3xp33, NOR3xp33 and NAND2xp33.
+   * - N4
+     - The sg13g2 ``.spiceinit`` with ``$PDK_ROOT`` expanded gave one key
+       with PDK_ROOT=/opt/pdk and another through a symbolic link to the
+       same tree, so a library written on one machine was stale on
+       another.
+     - Medium
+     - The session key writes paths under ``$PDK_ROOT`` and ``$FLOW_HOME``,
+       as given or through their links, as those names, in the deck, the
+       ``.spiceinit``, the names of the files reached and the build
+       folder's own files. ``$FLOW_HOME`` defaults to /opt/orfs/flow.
+     - ``tests/test_cache.py::test_linked_kit_root_gives_the_key_of_the_real_path``,
+       ``test_kit_copied_elsewhere_gives_the_same_key``,
+       ``test_a_changed_byte_changes_the_portable_key``,
+       ``test_build_file_naming_the_kit_keys_the_same_through_a_link`` and
+       ``test_installed_kit_through_a_link_keys_as_the_real_path``.
+   * - N5
+     - ``waveform``, ``map``, ``caps --built``, ``caps --stale`` and
+       ``check`` name no cell, so an ASAP7 flavour could not follow from a
+       cell's suffix.
+     - Medium
+     - Each flavour is a kit on the command line, a bare ``asap7`` is an
+       error that lists the three, and a cell whose suffix is not its kit's
+       is an error.
+     - Not built yet. The ASAP7 kit module brings it.

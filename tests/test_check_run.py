@@ -94,3 +94,40 @@ def test_ring_job_runs_only_the_chosen_references(monkeypatch, chosen, reference
     assert [item.reference for item in found] == references
     assert reached == references
     assert all(item.cell == f"{NAND3}:A" for item in found)
+
+
+# ----------------------------------------------------------------------
+# Family loops, a job each
+# ----------------------------------------------------------------------
+
+def family_of(loops: int, stages: int = 13) -> "vro.Family":
+    from opal_ring import vro
+
+    requests = tuple(ring.Request("sg13g2", "typ", ("sg13g2_nand3_1", "A", None), ("sg13g2_nand2_1", "A"),
+                                  stages + 4 * index, "measured") for index in range(loops))
+    return vro.Family(requests, 4)
+
+
+def loop_period(chosen, index):
+    if chosen.loops[index].stages == 17 and len(chosen.loops) == 2:
+        raise OpalError("no operating point")
+    return 1e-9 * chosen.loops[index].stages
+
+
+def loop_rows(chosen, measured):
+    return [comparison(chosen.first.kit, "vro", f"{chosen.label} {period:.0e}", "ps") for period in measured]
+
+
+def test_every_loop_is_a_job_and_a_family_is_compared_once_all_its_loops_are_in(monkeypatch):
+    from opal_ring import vro
+
+    monkeypatch.setattr(vro, "loop_job", loop_period)
+    monkeypatch.setattr(vro, "family_rows", loop_rows)
+    whole, broken = family_of(3), family_of(2)
+    stream = io.StringIO()
+    found, failures = check.run([], ("vro",), workers=2, stream=stream, families=[whole, broken])
+
+    # the whole family's periods in loop order, none of the broken one
+    assert [item.cell for item in found] == [f"{whole.label} {period:.0e}" for period in (13e-9, 17e-9, 21e-9)]
+    assert failures == [f"sg13g2 family {broken.label} loop 17: no operating point"]
+    assert len(stream.getvalue().splitlines()) == 5

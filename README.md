@@ -10,7 +10,7 @@ Run the tests:
 
 ## 1 Design
 
-opal-ring measures the input capacitance of standard cells per pin and per edge, once with the side inputs set so that the output switches and once with them set so that it is held, so the Miller part stands apart. From the same ngspice session it writes NLDM tables and a per-cell Liberty file. The ring and variable-length ring calculators, the references and OpenSTA agreement follow (section 5). Both kits are handled side by side: sky130_fd_sc_hd (sky130A, 1.80 V, Magic extraction with coupling capacitance) and sg13g2_stdcell (ihp-sg13g2, 1.20 V, the kit's plain netlists).
+opal-ring measures the input capacitance of standard cells per pin and per edge, once with the side inputs set so that the output switches and once with them set so that it is held, so the Miller part stands apart. From the same ngspice session it writes NLDM tables and a per-cell Liberty file. The ring and variable-length ring calculators, the references and OpenSTA agreement follow (section 7). Both kits are handled side by side: sky130_fd_sc_hd (sky130A, 1.80 V, Magic extraction with coupling capacitance) and sg13g2_stdcell (ihp-sg13g2, 1.20 V, the kit's plain netlists).
 
 Every number in a written model comes from the project's own ngspice runs. Slew thresholds, delay thresholds, derate and units are read from the header of each kit's Liberty, and a missing or garbled value stops the run.
 
@@ -22,14 +22,15 @@ The commands built so far are listed below.
 
 | command | produces |
 |---|---|
-| `opal-ring caps --kit K --cell CELL [--cell ...] [--built] [--extracted] [--corner C] [--jobs N]` | the pin table on standard output, build/lib/K/CORNER/CELL.lib and build/results/K/CORNER/CELL.csv |
+| `opal-ring caps --kit K --cell CELL [--cell ...] [--built] [--cells FILE] [--commit] [--extracted] [--corner C] [--jobs N]` | the pin table on standard output, build/lib/K/CORNER/CELL.lib and build/results/K/CORNER/CELL.csv, and with `--commit` a copy of the Liberty file in lib/K/CORNER |
+| `opal-ring caps --stale [--kit K]` | every committed Liberty file under lib/ whose session key its deck no longer gives, with the command that renews it; exit 1 on one, and on a file with no key line, a garbled one or an unknown kit, corner or cell |
 | `opal-ring waveform --kit K\|all` | the kit's driver waveform, opal_ring/waveforms/KIT.csv, and the `waveform` line of signoff/KIT.toml |
 | `opal-ring ring --kit K --stage CELL:PIN [--stages N] [--enable CELL[:PIN]] [--caps measured\|liberty\|kit] [--side PIN=V,...]` | the ring's period, frequency, stage table and enable share on standard output, and build/rings/NAME.json |
 | `opal-ring vro --kit K --stage CELL:PIN --loops L --step S [--stages N0] [--enable CELL[:PIN]] [--caps M] [--no-transient]` | the ring report of every loop of N0 + S x i stages, and the unit delay of each pair of loops from the calculator and from the transients |
-| `opal-ring check [--spice] [--sta] [--kit K] [--cell CELL] [--reference ac\|edge\|stage\|chain\|ring\|sta] [--rings FILE ...]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png, the rows of each kit and reference in build/check/rows/KIT_REFERENCE.csv and their union build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
+| `opal-ring check [--spice] [--sta] [--kit K] [--cell CELL] [--cells FILE] [--reference ac\|edge\|stage\|chain\|ring\|sta] [--rings FILE ...] [--study-rings FILE ...] [--families FILE ...]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png, the rows of each kit and reference in build/check/rows/KIT_REFERENCE.csv and their union build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
 | `opal-ring bench --kit K\|all [--rings FILE]` | the Monte Carlo ring benches signoff/benches/KIT/ring_CELL_PIN.sp of the study list (opal_ring/rings/mc.txt by default) |
 | `opal-ring check --mc --rings FILE [--report FILE ...] [--nominal]` | signoff's Monte Carlo figures of the listed rings held to the ring transient reference and to their nominal, σ/μ with its interval, the top-against-bottom F tests and build/check/KIT_mc.png; exit 1 on a missed bound or an absent figure |
-| `opal-ring map --kit K [--design FILE --top NAME]` | Yosys maps the design (tests/cases/mapping/adder2.v by default) onto the kit's written cells, proves the netlist equal to the design and prints cell counts and area |
+| `opal-ring map --kit K [--design FILE --top NAME]` | Yosys maps the design (tests/cases/mapping/adder2.v by default) onto the kit's written cells (each cell's Liberty under build/lib where it was built, else the committed one), proves the netlist equal to the design and prints cell counts and area |
 | `opal-ring probe --kit K --cell CELL --pin P --at SLEW:LOAD [--at ...]` | direct ngspice runs of the pin's arcs at the given points against its tables |
 | `opal-ring report [--out doc/characterisation.md] [--ci-log FILE --ci-cores N] [--baseline FILE]` | the characterisation datasheet, from the last characterisation, check, settle and sign-off run, with the whole CI time read from a `.ci/run` log and the ramp-driven run's figures (doc/ramp_figures.csv) set beside it |
 | `opal-ring report --figures-out FILE [--ci-log FILE]` | the figures of the last run alone, for a later side-by-side table |
@@ -38,7 +39,7 @@ The commands built so far are listed below.
 | `opal-ring settle --kit K --cell CELL --pin P` | direct runs half way between every pair of index entries of the pin's ring arc, against its tables |
 | `opal-ring pending [--file signoff/pending]` | the list of unmet figures; exit 1 when a row parks an accuracy check |
 
-`--built` takes every cell of the kit characterised so far, and `--kit all --built` runs both kits' cells in one pool. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `vro` checks every loop length before any run: the step must be even and at least 2, and there must be at least two loops. A ring has an odd count of at least 3 and at most 101 stages, the longest that the enable-share search reaches. A side level names each pin once, and an option of a ring or family list (`enable=`, `stages=`) is given once and never empty. Every command checks the files that it needs (the written Liberty for `--sta` and the edge reference, the ring and family lists, the driver waveform and its signoff line) before its first run, and a bad input gets one line of message and exit status 2.
+`--built` takes every cell of the kit characterised so far, `--cells FILE` every cell of a cell list (KIT CELL a line, such as the CI sample opal_ring/cells/ci.txt), and `--kit all` with either runs both kits' cells in one pool. `check --cells FILE` runs the cell references on the list's cells and refuses, before any run, a ring that needs a cell or enable gate outside the list, because `check` starts the session of every cell that a ring needs. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `vro` checks every loop length before any run: the step must be even and at least 2, and there must be at least two loops. A ring has an odd count of at least 3 and at most 101 stages, the longest that the enable-share search reaches. A side level names each pin once, and an option of a ring or family list (`enable=`, `stages=`) is given once and never empty. Every command checks the files that it needs (the written Liberty for `--sta` and the edge reference, the ring and family lists, the driver waveform and its signoff line) before its first run, and a bad input gets one line of message and exit status 2.
 
 The pin table gives, for each pin and edge, the stack position in the pull-down and pull-up networks (0 is next to the output), the switching capacitance in the ring state, the held capacitance in the nearest holding state, and the Miller part in fF and in percent, all at the self-loaded slew.
 
@@ -54,7 +55,7 @@ The variable-length ring reference of `check --spice` runs every loop of the fam
 
 `check --spice` also runs two studies. The enable-share study searches each ring's least odd length at which the calculator keeps the enable gate below 10 % of the period (the rule of thirteen stages of "Fixed- and Variable-Length Ring Oscillators for Variability Characterization in 45nm CMOS", Section II.A) and runs the ring's transients at 13 stages, at that length and two stages shorter. The top-against-bottom study sets the rings of each nand3_1 driven on its top and on its bottom input, and of sky130 nor3_2 on the top and the bottom of its PMOS stack, side by side, and `check` prints the difference. It covers each stack whose cell the ring list holds, and names the stacks that it leaves out. A study that lacks a ring's result fails the check. `opal-ring report --studies` writes both to doc/studies.md.
 
-The ring lists are opal_ring/rings/all.txt (every input pin of both kits at 13 stages, and each sensitizing state of a pin that has several, 37 rings) and opal_ring/rings/ci.txt, a fixed part of it that CI runs because the whole list with its OpenSTA runs and the studies outgrew the hour on two cores; opal_ring/rings/studies_ci.txt is the part that CI's enable-share study runs on. A release runs `opal-ring check --spice --sta` on the whole list.
+The ring lists are opal_ring/rings/all.txt (every input pin of both kits at 13 stages, and each sensitizing state of a pin that has several, 37 rings) and the lists that CI runs, which hold the CI sample's cells alone (section 5): opal_ring/rings/ci.txt (8 rings), studies_ci.txt (the enable-share study on both nand3_1 ends of each kit) and families_ci.txt (sky130 nand3_1 C and sg13g2_nand3_1 A at 13 to 21 stages, three loops each). Each loop of a family is a job of its own. A release runs `opal-ring check --spice --sta` on the whole lists (section 6).
 
 The Monte Carlo study measures σ/μ of the ring period per stacking and switching position from local mismatch. signoff runs the samples: each ring of opal_ring/rings/mc.txt (every input pin of sky130 nand2_1, nand3_1, nor3_2 and inv_8, and of sg13g2 inv_1, nand2_1, nand2_2, nand3_1 and nor2_1, at 13 stages) has a bench, signoff/benches/KIT/ring_CELL_PIN.sp, built as the ring transient reference builds it and written by `opal-ring bench` from opal_ring/decks/ring_bench.sp. A bench runs 12 periods of the calculator's period and prints `period`, the mean of 5 periods after 3 skipped. The plan's 10 periods left the measure empty on a ring 18.9 % slower than the period that its bench runs for, the sky130 nand3_1 A bench wired on pin C, where 12 periods give up to 1.41 times that period (Design review, section 13, change C12). Each ring has three stretch rows (its nominal period, the mean of its samples and their σ/μ), with the sample counts of the locked limits: the nand3_1 rings at 10 samples in signoff/KIT.limits.toml, which every CI run measures, and every ring at 100 samples in signoff/KIT-mc.limits.toml, the study, which signoff/KIT-mc.toml runs with the same Liberty. A folder a kit holds the benches, because both kits have a nand3_1.
 
@@ -66,7 +67,7 @@ All points of one cell run in one ngspice session, from one control script with 
 
 Every sky130 deck includes the tt section of the kit's combined model library from build/models/sky130_tt.lib.spice, a file that holds the section's own `.param` and `.include` lines pointing at the kit's model files. It is written before any cache key is computed and again only when the kit's library changes, because ngspice reads every section of the whole library whichever one a deck calls.
 
-Results are cached in build/cache by a SHA-256 key of the deck, the expanded `.spiceinit`, every model and OSDI file that the deck reaches, and the ngspice version. Paths inside the build folder are keyed relative to the run folder, so a copy of the project (such as signoff's fault copies) finds the same entries. Each entry is stored with a digest of its content, and one that fails its digest or its shape is named, set aside as KEY.json.bad and run again. Cache entries, results and Liberty files are written to a temporary name and renamed, so a stopped run loses only the sessions that had not finished, and a rerun takes the finished ones from the cache. Every folder that a run will write is checked before the first session, and a run whose sessions are all in the cache reads them without writing. Ctrl-C and SIGTERM stop the pool and every ngspice run with one line of message. A run folder is held by a lock, so a second command on the same cell waits and then takes the first one's entry.
+Results are cached in build/cache by a SHA-256 key of the deck, the expanded `.spiceinit`, every model and OSDI file that the deck reaches, and the ngspice version. Paths inside the build folder are keyed relative to the run folder, so a copy of the project (such as signoff's fault copies) finds the same entries. Paths under `$PDK_ROOT` and `$FLOW_HOME` (/opt/orfs/flow where it is not set, as signoff takes it), as given or through their links, are keyed as those names, in the deck, the `.spiceinit`, the names of the files reached and the build folder's own files, so a kit installed at another path gives the same key while its content is the same. Each entry is stored with a digest of its content, and one that fails its digest or its shape is named, set aside as KEY.json.bad and run again. Cache entries, results and Liberty files are written to a temporary name and renamed, so a stopped run loses only the sessions that had not finished, and a rerun takes the finished ones from the cache. Every folder that a run will write is checked before the first session, and a run whose sessions are all in the cache reads them without writing. Ctrl-C and SIGTERM stop the pool and every ngspice run with one line of message. A run folder is held by a lock, so a second command on the same cell waits and then takes the first one's entry.
 
 The ring calculator reads a cell through its stage figures: the tables of its arcs, the ring state and written capacitance of each pin, and the capacitance curves of its sensitizing states with the coefficients of their cubics, which are summed in scipy's order, so the figures need no scipy and give the fresh assembly's numbers to the last bit. They are kept beside the results as build/results/KIT/CORNER/CELL.figures.json, keyed by the SHA-256 of the session entry, of the results file that the same assembly writes, and of the assembly's code with the scipy and numpy versions. `opal-ring ring` reads them without opening the session while the results file is unchanged, so it answers for the written results, and a deck or model changed since then is taken up by the next `opal-ring caps`. Every other reader takes them by the session entry. A garbled or stale figures file is named on standard error and assembled again, and a build that cannot take the file gets a note and the run goes on. `ring` and `vro` also keep the facts that they read from each kit's Liberty, netlist and LEF in build/kits, keyed by each file's size, times and inode, so a later run parses no Liberty.
 
@@ -88,6 +89,33 @@ The tools below must be on PATH. They come with this kind of machine, and `.ci/r
 
 The Python packages named by the specification are all served: numpy, scipy, pandas, matplotlib, liberty-parser and pytest.
 
-## 5 Status
+## 5 Committed library and CI
+
+The library is committed whole as lib/KIT/CORNER/CELL.lib, one file a cell and corner, each generated by `opal-ring caps --commit`. The header comment of every written Liberty file names its generator and its session key. `opal-ring caps --stale` renders the session deck of every committed file, computes its key with no ngspice run (the sky130 extraction runs, because the deck includes it), and fails on every file whose key differs, which catches a changed deck, netlist, model file, driver waveform or ngspice version on every cell.
+
+CI characterises a fixed sample afresh, the cells of opal_ring/cells/ci.txt listed below, and signs it off together with the rest of the library as committed.
+
+| kit | sample cells | why |
+|---|---|---|
+| sky130 | nand2_1, nand3_1, a21oi_1 | the enable gate, the nand3 of the kit and the cell that planted faults build, and a pin with several sensitizing states (conditional arcs) |
+| sg13g2 | sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2_1 | the enable gate, the nand3 of the kit and the cell that planted faults build |
+
+Each signoff configuration lists its corner's Liberty files one by one, the sample's from build/lib and every other cell's from lib/, and has one `[[rebuilt]]` entry per sample cell, which holds the committed file to the one just built. A change in the assembly from session to Liberty is so caught on the sample, and every other change by `caps --stale`. `.ci/run` prints one line per phase with its time in seconds (`ci: phase NAME N s`), which the characterisation datasheet reads.
+
+## 6 Release
+
+A release runs the commands below in this order, on a machine with enough cores for the whole library, and commits what they write. No release is cut while signoff/pending holds a row.
+
+| step | command | what it does |
+|---|---|---|
+| 1 | `opal-ring caps --kit all --built --commit` | rebuilds every cell's session and writes the whole library under lib/ |
+| 2 | `opal-ring caps --stale` | holds every committed file to its deck |
+| 3 | `opal-ring check --spice --sta` | the whole ring list with OpenSTA, the enable-share and top-against-bottom studies on it and the whole families, with every cell reference |
+| 4 | `opal-ring report --studies` | doc/studies.md from that run |
+| 5 | `signoff run signoff/KIT-mc.toml --only arcs`, then `signoff run signoff/KIT-mc.toml`, for each kit | the Monte Carlo study at 100 samples a ring |
+| 6 | `opal-ring check --mc --rings opal_ring/rings/mc.txt --report build/signoff/sky130-mc/report.json --report build/signoff/sg13g2-mc/report.json`, then `opal-ring report --monte-carlo` | the study's checks and doc/monte_carlo.md |
+| 7 | `signoff run signoff/NAME.toml --release` on every configuration (sky130, sg13g2, sky130-mc, sg13g2-mc) | the release bars, with nothing open |
+
+## 7 Status
 
 The typical corner of both kits is built for the whole cell set: sky130_fd_sc_hd__nand3_1, nand2_1, nor3_2, a21oi_1, o211ai_1 and inv_8, and sg13g2_nor2_1, nand3_1, inv_1, nand2_2, a21oi_1 and nand2_1, all driven by each kit's driver waveform. The capacitance references, Yosys mapping, the ring calculator and the ring transient reference, the OpenSTA references of every opened ring, the variable-length rings, the two studies and the Monte Carlo study are built. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures, the driver waveform against the ramp, the sign-off results, every ring, the bad-input cases and the calculator's answer time, doc/studies.md the enable-share and top-against-bottom studies, doc/monte_carlo.md the Monte Carlo study, and doc/design_review.rst keeps the review table.
