@@ -413,21 +413,28 @@ def chain_reference(results: CellResults) -> list[Comparison]:
 # Self-loaded slew against one stage into a real next stage
 # ----------------------------------------------------------------------
 
-# Listed, not gated: a real next stage slows the node that drives it and so takes more Miller charge inside
-# the threshold window than the capacitance bench's copy does. The fixed point itself is held to hand-solved
-# cases in the tests.
+# Listed, not gated, because on rising outputs through stacked pull-ups a real next stage still loads the node
+# a few percent more than its switching C does as a lumped load. The fixed point itself is held to hand-solved
+# cases in tests/test_figures.py.
 STAGE_AIM_PCT   = 5.0
 
 
 def stage_deck(results: CellResults, pin: str) -> tuple[str, dict]:
-    """The driver waveform at each self-loaded input slew into the cell, loaded by a copy of itself."""
+    """The driver waveform at each self-loaded input slew into the cell, loaded by a copy that drives a third."""
     plan = results.plan
+    output = plan.cell.outputs[0]
     figure = results.pins[pin]
     arc = results.ring_arc(pin)
     settle = characterise.settle_time(2 * characterise.PARASITIC_LOAD)
     start, second, stop, wave = characterise.edges(plan, figure.self_loaded, settle)
     lines = [f"vin r__in 0 pwl({wave})"]
     lines += bench(plan, "r", pin, figure.ring_state, "r__in")
+
+    # The next stage drives one more copy, as in a ring. Left open, its output swings early and its input
+    # takes more Miller charge from the node under test.
+    further = {other: f"r__{other.lower()}" for other in plan.cell.inputs} | {pin: "r__load", output: "r__next"}
+    lines.append(instance(plan, "xnext_r", further))
+
     control, names = [], {}
     for in_edge, begin in (("rise", start), ("fall", second)):
         edge = characterise.output_edge(arc.sense, in_edge)
@@ -452,5 +459,5 @@ def stage_reference(results: CellResults) -> list[Comparison]:
             found.append(Comparison(plan.kit.name, "stage", plan.cell.name, pin, position(results, pin),
                                     logic.state_text(figure.ring_state), edge, "self-loaded slew",
                                     figure.self_loaded[edge], measured, STAGE_AIM_PCT, 0.0, unit="ps", gated=False,
-                                    note="a real next stage loads more than its switching C"))
+                                    note="a real next stage, not a lumped switching C"))
     return found

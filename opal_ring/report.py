@@ -552,7 +552,8 @@ def settle_section(build: Path) -> list[str]:
 REFERENCE_TEXT = {
     "ac": "small-signal AC capacitance against the slow-ramp charge (5 % or 0.1 fF)",
     "edge": "per-edge charge from ngspice's own integration against the written Liberty (1 %)",
-    "stage": "self-loaded slew against the driver waveform at the self-loaded slew into a real next stage (listed, aim 5 %)",
+    "stage": "self-loaded slew against the driver waveform at the self-loaded slew into a next stage loaded as in a "
+             "ring (listed, aim 5 %)",
     "chain": "self-loaded slew against a chain of the same cell (listed, aim 10 %)",
     "ring": "ring calculator against the ring transient: period and rise plus fall stage delays (10 %), single edges (20 %)",
     "vro": "variable-length ring families: each loop's period and the unit delay between loops (10 %)",
@@ -566,9 +567,9 @@ def references_section(build: Path) -> list[str]:
     lines = ["", "## 6 References", "",
              "The references of `opal-ring check --spice` gave the figures below. A held state in which a stack node "
              "floats is compared but not gated, because its DC operating point rests on leakage while the transient "
-             "keeps the node's charge. The single stage and chain benches are listed, not gated: a real next stage "
-             "slows the node that drives it and takes more Miller charge inside the threshold window than the "
-             "capacitance bench's copy does, and a real stage's edge differs from the driver waveform. Their "
+             "keeps the node's charge. The single stage and chain benches are listed, not gated, because a real next "
+             "stage still loads some rising nodes a few percent more than its switching C does as a lumped load, "
+             "and a real stage's edge differs from the driver waveform. Their "
              "misses, with those of the floating held states, are listed in section 7.", ""]
     sourced(lines, build, check.REFERENCES)
     rows = []

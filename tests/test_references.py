@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------
-# test_references.py    Capacitance references: bounds, sums, hand cases
+# test_references.py    References: bounds, sums, hand cases, bench wiring
 # ----------------------------------------------------------------------
 
+import re
 import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
-from opal_ring import check, references, session
+from opal_ring import characterise, check, kits, references, session
 from opal_ring.errors import OpalError
 from opal_ring.references import AC_BOUND_F, AC_BOUND_PCT, EDGE_BOUND_PCT, Comparison, within
 
@@ -338,3 +339,77 @@ def test_edge_reference_refuses_a_missing_pin_and_a_reversed_charge(monkeypatch)
     results = edge_stand_in(monkeypatch, WRITTEN, reversed_charges, [SIDE_LOW, SIDE_HIGH])
     with pytest.raises(OpalError, match="per-edge charge"):
         references.edge_reference(results, Path("cell.lib"))
+
+
+# ----------------------------------------------------------------------
+# Stage bench wiring
+# ----------------------------------------------------------------------
+
+EXTRACTS = Path(__file__).parent / "cases" / "extract"
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """A build folder holding the committed extractions, so no cell is extracted again."""
+    folder = tmp_path / "build"
+    (folder / "extract").mkdir(parents=True)
+    for path in EXTRACTS.glob("*.spice"):
+        shutil.copy(path, folder / "extract" / path.name)
+    monkeypatch.setattr(characterise, "BUILD", folder)
+    return folder
+
+
+def stage_stand_in(kit_name: str, cell: str, pin: str, ring_state: tuple) -> SimpleNamespace:
+    kit = kits.kit(kit_name)
+    plan = characterise.plan(kit, kits.corner(kit, None), cell)
+    figure = SimpleNamespace(self_loaded={"rise": 30e-12, "fall": 40e-12}, ring_state=ring_state)
+    return SimpleNamespace(plan=plan, pins={pin: figure},
+                           ring_arc=lambda name: SimpleNamespace(sense=plan.states[name].sense))
+
+
+def instances(deck: str, plan) -> dict:
+    """{instance: {port: net}} of every subcircuit line of a deck."""
+    found = {}
+    for name, body in re.findall(r"^(x\S+) (.*)$", deck, re.M):
+        nets = body.split()
+        assert nets.pop() == plan.cell.name
+        found[name] = dict(zip(plan.subckt.ports, nets))
+    return found
+
+
+@pytest.mark.parametrize("kit_name, cell, pin, ring_state", [
+    ("sg13g2", "sg13g2_inv_1", "A", ()),
+    ("sg13g2", "sg13g2_nor2_1", "B", (("A", 0),)),
+    ("sky130", "sky130_fd_sc_hd__nand3_1", "A", (("B", 1), ("C", 1))),
+])
+def test_stage_deck_loads_the_next_stage_with_a_further_copy(build, kit_name, cell, pin, ring_state):
+    results = stage_stand_in(kit_name, cell, pin, ring_state)
+    plan = results.plan
+    output = plan.cell.outputs[0]
+    deck, names = references.stage_deck(results, pin)
+    found = instances(deck, plan)
+    by_input = {nets[pin]: name for name, nets in found.items()}
+
+    # Three copies in a row, the last on the next stage's output
+    tested = by_input["r__in"]
+    following = by_input[found[tested][output]]
+    further = by_input[found[following][output]]
+    assert len({tested, following, further}) == 3 == len(found)
+    assert found[further][output] not in by_input
+
+    # Same side state on every copy
+    levels = dict(re.findall(r"^v(r__\w+) \S+ 0 dc (\S+)$", deck, re.M))
+    for side, level in ring_state:
+        net = f"r__{side.lower()}"
+        assert float(levels[net]) == pytest.approx(plan.corner.vdd * level, rel=1e-12, abs=0)
+        assert {nets[side] for nets in found.values()} == {net}
+
+    # Each output edge read on the node under test after its own input edge
+    start, second, _, _ = characterise.edges(plan, {"rise": 30e-12, "fall": 40e-12},
+                                             characterise.settle_time(2 * characterise.PARASITIC_LOAD))
+    sense = plan.states[pin].sense
+    for in_edge, begin in (("rise", start), ("fall", second)):
+        edge = characterise.output_edge(sense, in_edge)
+        line = next(line for line in deck.splitlines() if line.startswith(f"meas tran slew_{edge} "))
+        assert f"v({found[tested][output]})" in line and f"{edge}=1 td={begin:.6e}" in line
+        assert names[f"slew_{edge}"] == edge

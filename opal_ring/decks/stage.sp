@@ -1,4 +1,4 @@
-* opal-ring driver edge at the self-loaded slews on ${pin} into a copy of the cell: ${cell} ${kit} ${corner}
+* opal-ring driver edge at the self-loaded slews on ${pin} into a copy loaded as in a ring: ${cell} ${kit} ${corner}
 ${models}
 .include "${netlist}"
 .temp ${temperature}
@@ -7,7 +7,7 @@ ${models}
 * supplies
 ${supplies}
 
-* cell under test into a copy of itself
+* cell under test into a copy, which drives one more
 ${bench}
 
 .control
