@@ -78,13 +78,32 @@ def expected(cells: list[tuple], chosen: tuple, rings: list = (), families: list
     return found
 
 
+class PartlyMeasured(OpalError):
+    """A job that failed after some of its references gave their rows, which are still written."""
+
+    def __init__(self, message: str, rows: list):
+        super().__init__(message)
+        self.rows = rows
+
+    def __reduce__(self):
+        return PartlyMeasured, (str(self), self.rows)
+
+
 def ring_job(req, chosen: tuple) -> list:
-    """The ring transient and the OpenSTA rows of one ring, which share its cells' results."""
-    comparisons = []
-    if "ring" in chosen:
-        comparisons += transient.ring_reference(req)
-    if "sta" in chosen:
-        comparisons += sta.sta_reference(req)
+    """The ring transient and the OpenSTA rows of one ring, which share its cells' results.
+
+    Each reference runs even where the other fails, so a failed OpenSTA run leaves the transient's rows standing.
+    """
+    comparisons, failures = [], []
+    for reference, function in (("ring", transient.ring_reference), ("sta", sta.sta_reference)):
+        if reference not in chosen:
+            continue
+        try:
+            comparisons += function(req)
+        except OpalError as error:
+            failures.append(str(error))
+    if failures:
+        raise PartlyMeasured("; ".join(failures), comparisons) if comparisons else OpalError("; ".join(failures))
     return comparisons
 
 
@@ -126,6 +145,8 @@ def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=No
                 except OpalError as error:
                     failures.append(f"{name}: {error}")
                     state = "failed"
+                    if isinstance(error, PartlyMeasured):
+                        comparisons += error.rows
                 else:
                     if loop is None:
                         comparisons += found
@@ -218,14 +239,6 @@ def png(values: np.ndarray, title: str, path: Path) -> Path:
     return path
 
 
-def write_csv(comparisons: list, path: Path, run: "Run | None" = None) -> Path:
-    """The comparisons as CSV, under a first line that names RUN where one is given."""
-    text = frame(comparisons).to_csv(index=False, float_format="%.6g", lineterminator="\n")
-    with files.atomic(path) as temporary:
-        temporary.write_text((run.line(len(comparisons)) + "\n" if run else "") + text)
-    return path
-
-
 def frame(comparisons: list):
     """The comparisons as the columns of comparisons.csv, figures in their own units."""
     import pandas as pd
@@ -234,23 +247,26 @@ def frame(comparisons: list):
              "state": item.state, "edge": item.edge, "role": item.role, "unit": item.unit,
              "project": item.project * item.scale, "reference_value": item.value * item.scale,
              "error_pct": item.error_pct, "allowed": item.allowed * item.scale, "gated": item.gated,
-             "passed": item.passed, "note": item.note, "seconds": item.seconds} for item in comparisons],
-                        columns=COLUMNS)
+             "passed": item.passed, "note": " ".join(item.note.splitlines()), "seconds": item.seconds}
+                         for item in comparisons], columns=COLUMNS)
 
 
 # ----------------------------------------------------------------------
 # Row files
 # ----------------------------------------------------------------------
 
-# Each (kit, reference) that a run chose has its own file under check/rows, so a partial run replaces only the
-# files of what it ran. comparisons.csv is their union, rewritten after every run.
-COLUMNS  = ["kit", "reference", "cell", "pin", "position", "state", "edge", "role", "unit", "project",
-            "reference_value", "error_pct", "allowed", "gated", "passed", "note", "seconds"]
-FIGURES  = ("project", "reference_value", "error_pct", "allowed", "seconds")
-FLAGS    = ("gated", "passed")
-RUN_LINE = re.compile(r"# check run of commit (?P<commit>\S+) at (?P<time>\d{4}-\d\d-\d\d \d\d:\d\d UTC), "
-                      r"row count (?P<rows>\d+): (?P<command>.+)")
-ROOT     = Path(__file__).resolve().parent.parent
+# Each (kit, reference) has its own file under check/rows. A run replaces the rows of the items that it ran (a cell,
+# a ring, a family, a study's ring) and keeps every other row as it stood, under the run that wrote it. The file
+# opens with one line for each run whose rows it holds, the newest first, each followed by the items that the run
+# chose and wrote no row for, and the rows follow in the same order of runs. comparisons.csv is their union.
+COLUMNS     = ["kit", "reference", "cell", "pin", "position", "state", "edge", "role", "unit", "project",
+               "reference_value", "error_pct", "allowed", "gated", "passed", "note", "seconds"]
+FIGURES     = ("project", "reference_value", "error_pct", "allowed", "seconds")
+FLAGS       = ("gated", "passed")
+RUN_LINE    = re.compile(r"# check run of commit (?P<commit>\S+) at (?P<time>\d{4}-\d\d-\d\d \d\d:\d\d UTC), "
+                         r"row count (?P<rows>\d+): (?P<command>.+)")
+MISSED_LINE = re.compile(r"# no row for (?P<item>.+)")
+ROOT        = Path(__file__).resolve().parent.parent
 
 
 @dataclasses.dataclass(frozen=True)
@@ -267,6 +283,15 @@ class Run:
         return f"the check run of {commit} at {self.time} (`{self.command}`)"
 
 
+@dataclasses.dataclass(frozen=True)
+class Part:
+    """The rows of one run that a row file still holds, and the items that the run chose and wrote no row for."""
+    run: Run
+    lines: tuple              # the rows as written, one a line
+    missed: tuple = ()
+    table: object = dataclasses.field(default=None, compare=False, repr=False)   # the rows read back
+
+
 def this_run(command: str | None = None) -> Run:
     from datetime import datetime, timezone
 
@@ -278,6 +303,14 @@ def this_run(command: str | None = None) -> Run:
     command = command or shlex.join(["opal-ring", *sys.argv[1:]])
     return Run(commit or "unknown", datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
                " ".join(command.splitlines()))
+
+
+def row_item(reference: str, cell: str) -> str:
+    """What a row measures, and what a run replaces: its cell, ring or family, and for the share study its ring at
+    every length that the study ran."""
+    if reference == "share":
+        return " ".join(part for part in cell.split() if not part.startswith("stages="))
+    return cell
 
 
 def row_path(folder: Path, kit: str, reference: str) -> Path:
@@ -292,26 +325,52 @@ def row_pair(path: Path) -> tuple[str, str]:
     return kit, reference
 
 
-def read_rows(path: Path) -> tuple:
-    """(the run named in the first line, the rows); a missing, garbled or cut file fails."""
+def row_lines(comparisons: list) -> list[str]:
+    """The comparisons as rows of a row file, one a line."""
+    return frame(comparisons).to_csv(index=False, header=False, float_format="%.6g", lineterminator="\n").splitlines()
+
+
+def read_rows(path: Path) -> list:
+    """Every Part of a row file, the newest run first; a missing, garbled or cut file fails."""
     import pandas as pd
 
     kit, reference = row_pair(path)
     if not path.is_file():
         raise OpalError(f"{path} is missing; rerun opal-ring check on {kit} {reference}")
-    first, _, body = path.read_text(errors="replace").partition("\n")
-    named = RUN_LINE.fullmatch(first)
-    if not named:
+    lines = path.read_text(errors="replace").split("\n")
+    if lines[-1] == "":
+        lines.pop()
+
+    # Run lines, each with the items that it wrote no row for
+    heads, position = [], 0
+    while position < len(lines) and lines[position].startswith("#"):
+        named, missed = RUN_LINE.fullmatch(lines[position]), MISSED_LINE.fullmatch(lines[position])
+        if named:
+            heads.append((Run(named["commit"], named["time"], named["command"]), int(named["rows"]), []))
+        elif missed and heads:
+            heads[-1][2].append(missed["item"])
+        elif position:
+            raise OpalError(f"{path}: line {position + 1} names neither a check run nor an item that a run wrote "
+                            "no row for")
+        else:
+            break
+        position += 1
+    if not heads:
         raise OpalError(f"{path}: the first line must name the check run that wrote the file")
-    records = list(csv.reader(io.StringIO(body)))
-    if not records or records[0] != COLUMNS:
-        raise OpalError(f"{path}: the second line must hold the columns {', '.join(COLUMNS)}")
-    rows = records[1:]
-    if len(rows) != int(named["rows"]):
-        raise OpalError(f"{path} holds {len(rows)} rows where its first line gives a row count of {named['rows']}")
+    if position == len(lines) or lines[position] != ",".join(COLUMNS):
+        raise OpalError(f"{path}: the line after the run lines must hold the columns {', '.join(COLUMNS)}")
+    rows = lines[position + 1:]
+    total = sum(count for _, count, _ in heads)
+    if len(rows) != total:
+        raise OpalError(f"{path} holds {len(rows)} rows where its run lines give a row count of {total}")
 
     # Every field but the note is due, and each row belongs to the file's own pair
-    for number, fields in enumerate(rows, 1):
+    records = []
+    for number, line in enumerate(rows, 1):
+        try:
+            fields = next(iter(csv.reader([line], strict=True)), [])
+        except csv.Error as error:
+            raise OpalError(f"{path}: row {number} does not parse: {error}") from None
         if len(fields) != len(COLUMNS):
             raise OpalError(f"{path}: row {number} has {len(fields)} fields, {len(COLUMNS)} are due")
         empty = [column for column, value in zip(COLUMNS, fields) if not value and column != "note"]
@@ -322,87 +381,175 @@ def read_rows(path: Path) -> tuple:
         flags = [fields[COLUMNS.index(column)] for column in FLAGS]
         if any(flag not in ("True", "False") for flag in flags):
             raise OpalError(f"{path}: row {number} has {', '.join(FLAGS)} of {', '.join(flags)}, not True or False")
-    table = pd.DataFrame(rows, columns=COLUMNS)
-    for column in FIGURES:
-        try:
-            table[column] = pd.to_numeric(table[column])
-        except ValueError as error:
-            raise OpalError(f"{path}: {column}: {error}") from None
-    for column in FLAGS:
-        table[column] = table[column] == "True"
-    return Run(named["commit"], named["time"], named["command"]), table
+        records.append(fields)
+
+    # A run replaces an item whole, so its rows stand under one run, and a miss is newer than the item's rows
+    owner, start = {}, 0
+    for index, (_, count, _) in enumerate(heads):
+        for fields in records[start:start + count]:
+            name = row_item(reference, fields[COLUMNS.index("cell")])
+            if owner.setdefault(name, index) != index:
+                raise OpalError(f"{path}: the rows of {name} stand under two runs")
+        start += count
+    noted = set()
+    for index, (_, count, missed) in enumerate(heads):
+        if index and not count and not missed:
+            raise OpalError(f"{path}: run line {index + 1} has no row and names no item")
+        for name in missed:
+            if name in noted:
+                raise OpalError(f"{path}: {name} is named twice as an item without rows")
+            noted.add(name)
+            if owner.get(name, len(heads)) <= index:
+                raise OpalError(f"{path}: {name} has rows of the run that names it as written without rows, "
+                                "or of a later run")
+
+    parts, start = [], 0
+    for run, count, missed in heads:
+        table = pd.DataFrame(records[start:start + count], columns=COLUMNS)
+        for column in FIGURES:
+            try:
+                table[column] = pd.to_numeric(table[column])
+            except ValueError as error:
+                raise OpalError(f"{path}: {column}: {error}") from None
+        for column in FLAGS:
+            table[column] = table[column] == "True"
+        parts.append(Part(run, tuple(rows[start:start + count]), tuple(missed), table))
+        start += count
+    return parts
 
 
 def read_row_files(folder: Path) -> dict:
-    """{(kit, reference): (run, rows)} of every row file, in the order of the kits and the references."""
+    """{(kit, reference): [Part]} of every row file, in the order of the kits and the references."""
     rows = folder / "rows"
     if not rows.is_dir():
         raise OpalError(f"{rows} is missing; opal-ring check writes it, so rerun it")
-    pairs = sorted((row_pair(path) for path in rows.iterdir() if not path.name.startswith(".")),
-                   key=lambda pair: (kits.KITS.index(pair[0]), ROW_REFERENCES.index(pair[1])))
+    pairs = sorted((row_pair(path) for path in rows.iterdir() if not path.name.startswith(".")), key=pair_order)
     return {pair: read_rows(row_path(folder, *pair)) for pair in pairs}
 
 
-def write_rows(comparisons: list, pairs: set, folder: Path, run: Run) -> None:
-    """Replace the row file of every pair that this run chose; a pair that gave no row keeps an empty file naming
-    the run, so no older rows stand for it."""
-    for kit, reference in pairs:
-        group = [item for item in comparisons if (item.kit, item.reference) == (kit, reference)]
-        write_csv(group, row_path(folder, kit, reference), run)
-        if not group:
-            (folder / f"{kit}_{reference}.png").unlink(missing_ok=True)
+def pair_order(pair: tuple) -> tuple:
+    return kits.KITS.index(pair[0]), ROW_REFERENCES.index(pair[1])
+
+
+def write_rows(comparisons: list, pairs: set, folder: Path, run: Run, chosen=()) -> dict:
+    """Write the row file of every pair that this run chose; {(kit, reference, item): (older run, rows)} of each
+    chosen item that gave no row and keeps older rows.
+
+    CHOSEN holds the (kit, reference, cell) that the run chose, beside those that gave rows. This run's rows
+    replace every older row of their items. A chosen item that gave no row keeps its older rows under their own
+    run, and the file names it under this run. A file that cannot be read is left as it stands, and the write
+    fails once the other files are written.
+    """
+    kept, errors = {}, []
+    for kit, reference in sorted(pairs, key=pair_order):
+        path = row_path(folder, kit, reference)
+        group = [entry for entry in comparisons if (entry.kit, entry.reference) == (kit, reference)]
+        written = set(row_item(reference, entry.cell) for entry in group)
+        asked = dict.fromkeys(row_item(reference, cell) for name, chosen_reference, cell in chosen
+                              if (name, chosen_reference) == (kit, reference))
+        missed = tuple(name for name in asked if name not in written)
+        try:
+            older = read_rows(path) if path.exists() else []
+        except OpalError as error:
+            errors.append(f"{error}; the file is left as it stands, without this run's {kit} {reference} rows")
+            continue
+
+        parts = [Part(run, tuple(row_lines(group)), missed)]
+        for part in older:
+            cells = [row_item(reference, cell) for cell in part.table["cell"]]
+            lines = tuple(line for line, name in zip(part.lines, cells) if name not in written)
+            for name in set(cells) & set(missed):
+                kept[(kit, reference, name)] = (part.run, cells.count(name))
+            names = tuple(name for name in part.missed if name not in written and name not in missed)
+            if lines or names:
+                parts.append(Part(part.run, lines, names))
+        heads = [line for part in parts for line in (part.run.line(len(part.lines)),
+                                                     *(f"# no row for {name}" for name in part.missed))]
+        with files.atomic(path) as temporary:
+            temporary.write_text("\n".join([*heads, ",".join(COLUMNS), *(line for part in parts for line in part.lines)])
+                                 + "\n")
+    if errors:
+        raise OpalError("\n".join(errors))
+    return kept
 
 
 def write_union(folder: Path) -> Path:
+    """comparisons.csv, every row of every row file with the run that wrote it."""
     import pandas as pd
 
-    tables = [table for _, table in read_row_files(folder).values() if len(table)]
-    union = pd.concat(tables, ignore_index=True) if tables else frame([])
+    tables = [part.table.assign(run=part.run.text()) for parts in read_row_files(folder).values() for part in parts
+              if part.lines]
+    union = pd.concat(tables, ignore_index=True) if tables else pd.DataFrame(columns=COLUMNS + ["run"])
     with files.atomic(folder / "comparisons.csv") as temporary:
         union.to_csv(temporary, index=False, float_format="%.6g")
     return folder / "comparisons.csv"
 
 
+def file_histogram(folder: Path, kit: str, reference: str, stream) -> None:
+    """KIT_REFERENCE.png of every row of the pair's file, this run's and the older ones that it kept."""
+    import pandas as pd
+
+    path = folder / f"{kit}_{reference}.png"
+    try:
+        tables = [part.table for part in read_rows(row_path(folder, kit, reference)) if part.lines]
+    except OpalError:
+        return
+    if not tables:
+        path.unlink(missing_ok=True)
+        return
+    rows = pd.concat(tables, ignore_index=True)
+    rows = rows[~rows["role"].isin(studies.MARKER_ROLES)]
+    spread = (100 * (rows["project"] - rows["reference_value"]) / rows["allowed"]).to_numpy()
+    print(f"wrote {png(spread, f'{kit} {reference} reference', path)}", file=stream)
+
+
 def summary(comparisons: list, failures: list, wanted: dict, folder: Path, stream=None, run: Run | None = None) -> int:
     """Print every table and histogram; the status is 1 when a bound is missed or a comparison is absent."""
     stream = stream or sys.stdout
+    status = 1 if failures else 0
 
     # The run chose every pair that has a due count or a row
     pairs = {(kit, reference) for kit, reference, _ in wanted} | {(item.kit, item.reference) for item in comparisons}
+    kept = {}
     if pairs:
-        write_rows(comparisons, pairs, folder, run or this_run())
-    status = 1 if failures else 0
+        try:
+            kept = write_rows(comparisons, pairs, folder, run or this_run(), wanted)
+        except OpalError as error:
+            print(f"check: error: {error}", file=sys.stderr)
+            status = 1
     for failure in failures:
         print(f"check: error: {failure}", file=sys.stderr)
     for (kit, reference, cell), least in wanted.items():
         # A share study row names its ring with the length it ran at
-        have = [item for item in comparisons if (item.kit, item.reference) == (kit, reference)
-                and (item.cell == cell or (reference == "share" and studies.same_ring(item.cell, cell)))]
+        have = [entry for entry in comparisons if (entry.kit, entry.reference) == (kit, reference)
+                and (entry.cell == cell or (reference == "share" and studies.same_ring(entry.cell, cell)))]
         if len(have) < least:
-            print(f"check: error: {kit} {cell} has {len(have)} {reference} comparisons, at least {least} are due",
+            older = kept.get((kit, reference, row_item(reference, cell))) if not have else None
+            print(f"check: error: {kit} {cell} has {len(have)} {reference} comparisons, at least {least} are due"
+                  + (f"; its {older[1]} older rows stay in the row file under {older[0].text()}" if older else ""),
                   file=sys.stderr)
             status = 1
     for kit in kits.KITS:
         for reference in REFERENCES:
-            group = [item for item in comparisons if (item.kit, item.reference) == (kit, reference)]
+            group = [entry for entry in comparisons if (entry.kit, entry.reference) == (kit, reference)]
             if not group:
                 continue
-            gated = [item for item in group if item.gated]
-            missed = [item for item in gated if not item.passed]
-            listed = [item for item in group if not item.gated and not item.passed]
+            gated = [entry for entry in group if entry.gated]
+            missed = [entry for entry in gated if not entry.passed]
+            listed = [entry for entry in group if not entry.gated and not entry.passed]
             status = max(status, 1 if missed else 0)
             top = worst(gated) if gated else worst(measured(group))
             print(f"\n{kit} {reference} reference: {len(gated) - len(missed)} of {len(gated)} gated comparisons within "
                   f"bound, worst {top.cell} {top.pin} {top.edge} {top.role} at {top.error_pct:+.2f} %; "
                   f"{len(group) - len(gated)} not gated; {len(listed)} listed misses", file=stream)
             print("\n".join(table(group)), file=stream)
-            spread = shares(measured(group))
-            print("\n".join(histogram(spread)), file=stream)
-            path = png(spread, f"{kit} {reference} reference", folder / f"{kit}_{reference}.png")
-            print(f"wrote {path}", file=stream)
+            print("\n".join(histogram(shares(measured(group)))), file=stream)
 
     # The union comes last, so a garbled row file of another run still leaves this run's tables printed
     if pairs:
+        print("", file=stream)
+        for kit, reference in sorted(pairs, key=pair_order):
+            file_histogram(folder, kit, reference, stream)
         try:
             print(f"wrote {write_union(folder)}", file=stream)
         except OpalError as error:

@@ -592,14 +592,16 @@ def run_check(lists: list, given: list = (), workers: int | None = None, build: 
     chosen_kits = list(dict.fromkeys(req.kit for req in rings))
     out = build / "check"
     run = run or check.this_run()
+    row_pairs = {(kit, REFERENCE) for kit in chosen_kits}
+    chosen = [(req.kit, REFERENCE, transient.label(req)) for req in rings]
     reports, failures = read_reports(rings, list(given), build, folder)
 
-    # Every absent figure is listed before any transient runs
+    # Every absent figure is listed before any transient runs, and every ring keeps its older rows
     if failures:
         for line in failures:
             print(f"check: error: {line}", file=sys.stderr)
-        check.write_rows([], {(kit, REFERENCE) for kit in chosen_kits}, out, run)
         try:
+            check.write_rows([], row_pairs, out, run, chosen)
             check.write_union(out)
         except OpalError as error:
             print(f"check: error: {error}", file=sys.stderr)
@@ -638,8 +640,8 @@ def run_check(lists: list, given: list = (), workers: int | None = None, build: 
 
     for line in failures:
         print(f"check: error: {line}", file=sys.stderr)
-    check.write_rows(comparisons, {(kit, REFERENCE) for kit in chosen_kits}, out, run)
     try:
+        check.write_rows(comparisons, row_pairs, out, run, chosen)
         print(f"wrote {check.write_union(out)}", file=stream)
     except OpalError as error:
         print(f"check: error: {error}", file=sys.stderr)

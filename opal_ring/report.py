@@ -110,7 +110,7 @@ def comparisons_path(build: Path) -> Path:
 
 
 def row_files(build: Path) -> dict:
-    """{(kit, reference): (run, rows)} of the row files that comparisons.csv is the union of."""
+    """{(kit, reference): [check.Part]} of the row files that comparisons.csv is the union of."""
     path = comparisons_path(build)
     if not path.is_file():
         raise OpalError(f"{path} is missing; run opal-ring check --spice first")
@@ -126,31 +126,60 @@ def row_files(build: Path) -> dict:
         if (kit, reference) not in found:
             raise OpalError(f"{check.row_path(path.parent, kit, reference)} is missing, where {path} holds "
                             f"{kit} {reference} rows; rerun opal-ring check on them")
-    for pair, (_, rows) in found.items():
-        if counts.get(pair, 0) != len(rows):
+    for pair, parts in found.items():
+        rows = sum(len(part.lines) for part in parts)
+        if counts.get(pair, 0) != rows:
             raise OpalError(f"{path} differs from {check.row_path(path.parent, *pair)} in its count of rows "
-                            f"({counts.get(pair, 0)} against {len(rows)}); rerun opal-ring check")
+                            f"({counts.get(pair, 0)} against {rows}); rerun opal-ring check")
     return found
 
 
 def comparisons(build: Path) -> pd.DataFrame:
-    """The comparison rows of the last check run of each kit and reference, with the run that wrote them."""
-    tables = [rows.assign(run=run.text()) for run, rows in row_files(build).values() if len(rows)]
+    """The comparison rows that the row files hold, each with the check run that wrote it."""
+    tables = [part.table.assign(run=part.run.text()) for parts in row_files(build).values() for part in parts
+              if part.lines]
     return pd.concat(tables, ignore_index=True) if tables else pd.DataFrame(columns=check.COLUMNS + ["run"])
 
 
 def sources(build: Path, references: tuple, subject: str = "The rows below") -> str:
-    """Sentences naming the check run behind the rows of REFERENCES, and any run that chose a pair and wrote none."""
-    chosen = {pair: value for pair, value in row_files(build).items() if pair[1] in references}
-    filled, empty = {}, {}
-    for (kit, reference), (run, rows) in chosen.items():
-        (filled if len(rows) else empty).setdefault(run, []).append(f"{kit} {reference}")
+    """Sentences naming the check run behind the rows of REFERENCES, and each run that chose an item and wrote no
+    row for it."""
+    filled, missed, empty = {}, {}, {}
+    for (kit, reference), parts in row_files(build).items():
+        if reference not in references:
+            continue
+        holding = [part for part in parts if part.lines]
+        older = {check.row_item(reference, cell) for part in holding for cell in part.table["cell"]}
+        for part in parts:
+            if part.lines:
+                # A newer run that replaced some items is named by them, and the oldest holds the rest
+                if len(holding) == 1:
+                    text = f"{kit} {reference}"
+                elif part is holding[-1]:
+                    text = f"the rest of {kit} {reference}"
+                else:
+                    names = dict.fromkeys(check.row_item(reference, cell) for cell in part.table["cell"])
+                    text = f"{kit} {reference} of {joined(list(names))}"
+                filled.setdefault(part.run, []).append(text)
+            if part.missed:
+                missed.setdefault(part.run, []).append((f"{kit} {reference} of {joined(list(part.missed))}",
+                                                        part.missed, [name for name in part.missed if name in older]))
+            elif not part.lines:
+                empty.setdefault(part.run, []).append(f"{kit} {reference}")
     sentences = []
     if len(filled) == 1:
         sentences.append(f"{subject} come from {next(iter(filled)).text()}.")
     elif filled:
         sentences.append(f"{subject} come from several check runs: " + joined(
             [f"those of {joined(pairs)} from {run.text()}" for run, pairs in filled.items()]) + ".")
+    for run, chosen in missed.items():
+        text = run.text()
+        count = sum(len(names) for _, names, _ in chosen)
+        sentences.append(f"{text[0].upper()}{text[1:]} chose {joined([pair for pair, _, _ in chosen])} and wrote no "
+                         f"row for {'it' if count == 1 else 'them'}.")
+        kept = [name for _, _, names in chosen for name in names]
+        if kept:
+            sentences.append(f"The rows below of {joined(kept)} come from an earlier run.")
     for run, pairs in empty.items():
         text = run.text()
         sentences.append(f"{text[0].upper()}{text[1:]} chose {joined(pairs)} and wrote no row for "

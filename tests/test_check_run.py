@@ -96,6 +96,31 @@ def test_ring_job_runs_only_the_chosen_references(monkeypatch, chosen, reference
     assert all(item.cell == f"{NAND3}:A" for item in found)
 
 
+def test_ring_rows_stand_when_opensta_fails(monkeypatch):
+    def sta_fails(req):
+        raise OpalError("OpenSTA: the Liberty does not parse")
+
+    monkeypatch.setattr(transient, "ring_reference", lambda req: [comparison(req.kit, "ring", transient.label(req), "ps")])
+    monkeypatch.setattr(sta, "sta_reference", sta_fails)
+    stream = io.StringIO()
+    found, failures = check.run([], ("ring", "sta"), workers=2, stream=stream, rings=[RING])
+    assert [(item.reference, item.cell) for item in found] == [("ring", f"{NAND3}:A")]
+    assert failures == [f"sky130 ring {NAND3}:A: OpenSTA: the Liberty does not parse"]
+    assert f"check sky130 ring {NAND3}:A: failed" in stream.getvalue()
+
+
+def test_failed_ring_transient_leaves_opensta_its_rows(monkeypatch):
+    def transient_fails(req):
+        raise OpalError("ngspice exited with 1")
+
+    monkeypatch.setattr(transient, "ring_reference", transient_fails)
+    monkeypatch.setattr(sta, "sta_reference", lambda req: [comparison(req.kit, "sta", transient.label(req), "ps")])
+    with pytest.raises(check.PartlyMeasured) as raised:
+        check.ring_job(RING, ("ring", "sta"))
+    assert str(raised.value) == "ngspice exited with 1"
+    assert [item.reference for item in raised.value.rows] == ["sta"]
+
+
 # ----------------------------------------------------------------------
 # Family loops, a job each
 # ----------------------------------------------------------------------

@@ -453,6 +453,53 @@ def test_check_fails_where_the_reference_cannot_run(tmp_path, monkeypatch, capsy
     assert "sg13g2_nand3_1:B: the ring transient reference failed: ngspice exited with 1" in capsys.readouterr().err
 
 
+LATER    = check.Run("0a1b2c3", "2026-12-23 14:05 UTC", "opal-ring check --mc --rings opal_ring/rings/mc_ci.txt")
+
+
+def mc_lines(build, kit):
+    return (build / "check" / "rows" / f"{kit}_mc.csv").read_text().splitlines()
+
+
+def test_absent_figure_keeps_the_rows_of_both_kits(tmp_path, monkeypatch, capsys):
+    values = {kit: made_up(rings_of(CI_LIST, kit)) for kit in ("sky130", "sg13g2")}
+    for kit, found in values.items():
+        write_report(tmp_path / "signoff", kit, found)
+    monkeypatch.setattr(montecarlo, "reference_period", references_from(None, values))
+    assert montecarlo.run_check([CI_LIST], [], 1, tmp_path, LIMITS, run=RUN) == 0
+    before = {kit: mc_lines(tmp_path, kit) for kit in values}
+    assert [len(lines) for lines in before.values()] == [8, 8]
+
+    # One figure goes from the sky130 report; no row of either kit goes with it
+    del values["sky130"]["ring_nand3_1_b"]
+    write_report(tmp_path / "signoff", "sky130", values["sky130"])
+    assert montecarlo.run_check([CI_LIST], [], 1, tmp_path, LIMITS, run=LATER) == 1
+    assert "sky130_fd_sc_hd__nand3_1:B has no figure" in capsys.readouterr().err
+    for kit, lines in before.items():
+        after = mc_lines(tmp_path, kit)
+        assert after[4:] == lines
+        cell = {"sky130": "sky130_fd_sc_hd__nand3_1", "sg13g2": "sg13g2_nand3_1"}[kit]
+        assert after[:4] == [LATER.line(0), *(f"# no row for {cell}:{pin}" for pin in "ABC")]
+    assert "sky130,mc,sky130_fd_sc_hd__nand3_1:B" in (tmp_path / "check" / "comparisons.csv").read_text()
+
+
+def test_narrowed_ring_list_keeps_the_other_rings(tmp_path, monkeypatch):
+    values = made_up(rings_of(SG13G2))
+    path = write_report(tmp_path / "signoff", "sg13g2", values)
+    monkeypatch.setattr(montecarlo, "reference_period", references_from(values))
+    assert montecarlo.run_check([SG13G2], [path], 1, tmp_path, LIMITS, run=RUN) == 0
+    before = mc_lines(tmp_path, "sg13g2")
+
+    one = tmp_path / "one.txt"
+    one.write_text("sg13g2 sg13g2_nand3_1:B\n")
+    monkeypatch.setattr(montecarlo, "reference_period", lambda req: (values[bench.name(req)][0] * 1.0005, 60.0))
+    assert montecarlo.run_check([one], [path], 1, tmp_path, LIMITS, run=LATER) == 0
+    after = mc_lines(tmp_path, "sg13g2")
+    assert after[0] == LATER.line(2) and after[1] == RUN.line(4) and len(after) == 9
+    untouched = [line for line in before[2:] if ",sg13g2_nand3_1:B," not in line]
+    assert [line for line in after[3:] if ",sg13g2_nand3_1:B," not in line] == untouched
+    assert len(untouched) == 4
+
+
 def test_two_reports_of_one_kit_fail(tmp_path, no_transient, capsys):
     values = made_up(rings_of(SG13G2))
     first = write_report(tmp_path / "one", "sg13g2", values)
