@@ -71,6 +71,17 @@ Results are cached in build/cache by a SHA-256 key of the deck, the expanded `.s
 
 The ring calculator reads a cell through its stage figures: the tables of its arcs, the ring state and written capacitance of each pin, and the capacitance curves of its sensitizing states with the coefficients of their cubics, which are summed in scipy's order, so the figures need no scipy and give the fresh assembly's numbers to the last bit. They are kept beside the results as build/results/KIT/CORNER/CELL.figures.json, keyed by the SHA-256 of the session entry, of the results file that the same assembly writes, and of the assembly's code with the scipy and numpy versions. `opal-ring ring` reads them without opening the session while the results file is unchanged, so it answers for the written results, and a deck or model changed since then is taken up by the next `opal-ring caps`. Every other reader takes them by the session entry. A garbled or stale figures file is named on standard error and assembled again, and a build that cannot take the file gets a note and the run goes on. `ring` and `vro` also keep the facts that they read from each kit's Liberty, netlist and LEF in build/kits, keyed by each file's size, times and inode, so a later run parses no Liberty.
 
+`opal-ring check` keeps its comparison rows in one file a kit and reference, build/check/rows/KIT_REFERENCE.csv, and writes their union, with the run of each row, to build/check/comparisons.csv. A run replaces the rows of the items that it ran and keeps every other row of the file byte for byte, so a narrowed run (one `--cell`, a short `--rings` list) leaves the datasheet's counts those of the last whole run. The item of a row is given in the table below.
+
+| reference | item of a row |
+|---|---|
+| ac, edge, stage, chain | its cell |
+| ring, sta, mc | its ring |
+| vro | its family |
+| share | its ring, at every length that the study ran |
+
+A chosen item that gives no row, because its session, its ngspice or OpenSTA run or its signoff figures failed, keeps its older rows under their own run. The file names the item under the failed run, the datasheet names that run as one that wrote no row for it, and the run exits 1. An item that gives part of its rows, such as the ring transient of a ring whose OpenSTA run failed, has that part written. `check --mc` with an absent figure writes no row at all, so every ring of its list keeps its older rows. A row file opens with one line for each run whose rows it holds, the newest first, each followed by a line `# no row for ITEM` for every item that the run chose and wrote no row for. The rows follow in the same order of runs, so the row counts of the run lines give each row its run. A file that does not read back in this form fails the datasheet and the next check, which leaves it as it stands. A run is named by its commit, its minute and its command, so two runs of one command in the same minute read alike in the datasheet, although the file keeps them apart. Each histogram build/check/KIT_REFERENCE.png holds every row of its file.
+
 Two benchmarks time this on a built library, and are not part of the test suite. `python3 tests/bench/calculator.py [--out FILE --before FILE]` times `opal-ring ring`, `opal-ring vro --no-transient`, one ring's whole least-length search and a bare start, each the best of five, against the aims of 0.5 s over a bare start for `ring` and 0.1 s for the search. `python3 tests/bench/loader.py [--out FILE]` runs one nfet's model load, the sky130 nand2_1 session and the 13-stage sky130 nand3_1 A ring with the section file and with the whole library, and compares each pair's results bit for bit. doc/calculator_times.csv and doc/loader_times.csv are their outputs, which the characterisation datasheet shows.
 
 ## 4 Tools
