@@ -250,11 +250,7 @@ def probe(arguments) -> int:
         if not (math.isfinite(slew) and math.isfinite(load) and slew > 0 and load > 0):
             raise OpalError(f"--at takes a positive slew and load in seconds and farads, not {text!r}")
         at.append(("point", slew, load))
-    misses = settle.compare(arguments.kit, arguments.cell, arguments.pin, at, "all")
-    print(f"{'state':<16}{'table':<17}{'slew ps':>9}{'load fF':>9}{'table ps':>10}{'ngspice ps':>11}{'error %':>9}")
-    for miss in misses:
-        print(f"{miss.state:<16}{miss.table:<17}{miss.slew * 1e12:>9.1f}{miss.load * 1e15:>9.2f}"
-              f"{miss.table_value * 1e12:>10.2f}{miss.direct_value * 1e12:>11.2f}{miss.error_pct:>9.2f}")
+    print(settle.probe_text(settle.compare(arguments.kit, arguments.cell, arguments.pin, at, "all")))
     return 0
 
 
@@ -291,23 +287,34 @@ def report_sheet(arguments) -> int:
     if arguments.monte_carlo or arguments.report:
         from . import montecarlo
         return montecarlo.report_command(arguments)
+
+    # Every option and input file before the build is read
+    if arguments.ci_cores is not None and arguments.ci_cores < 1:
+        raise OpalError(f"--ci-cores must be at least 1, not {arguments.ci_cores}")
+    if arguments.figures_out:
+        out = Path(arguments.figures_out)
+        files.target(out, "--figures-out")
+    else:
+        out = Path(arguments.out or (report.STUDIES if arguments.studies else "doc/characterisation.md"))
+        files.target(out, "--out")
     ci = None
     if arguments.ci_log:
         ci = (report.ci_seconds(Path(arguments.ci_log)), arguments.ci_cores, arguments.ci_name,
               report.ci_phases(Path(arguments.ci_log)))
+        if arguments.ci_cores is None:
+            raise OpalError("--ci-log needs --ci-cores N, the cores of the logged run, because a .ci/run log does not "
+                            "name them")
+    baseline = Path(arguments.baseline or report.BASELINE)
+    if not (arguments.studies or arguments.figures_out):
+        report.read_figures(baseline)
+    run = arguments.run_name or report.run_name(Path.cwd(), arguments.ci_cores)
+
     if arguments.studies:
-        path = report.write_studies(characterise.BUILD, Path.cwd(), Path(arguments.out or report.STUDIES),
-                                    arguments.run_name)
-        print(f"wrote {path}")
-        return 0
-    if arguments.figures_out:
-        run = arguments.run_name or report.run_name(Path.cwd())
-        path = report.write_figures(report.run_figures(characterise.BUILD, ci[0] if ci else None), run,
-                                    Path(arguments.figures_out))
+        path = report.write_studies(characterise.BUILD, Path.cwd(), out, run)
+    elif arguments.figures_out:
+        path = report.write_figures(report.run_figures(characterise.BUILD, ci[0] if ci else None), run, out)
     else:
-        path = report.write(characterise.BUILD, Path.cwd(), Path(arguments.out or "doc/characterisation.md"), ci,
-                            arguments.run_name,
-                            Path(arguments.baseline or report.BASELINE))
+        path = report.write(characterise.BUILD, Path.cwd(), out, ci, run, baseline)
     print(f"wrote {path}")
     return 0
 
@@ -361,17 +368,33 @@ def bench_command(arguments) -> int:
     from . import bench
 
     names = list(kits.KITS) if arguments.kit == "all" else [kits.kit(arguments.kit).name]
+
+    # The signoff configurations name the benches in place, so a missing folder is a slip, not one to make
+    folder = Path(arguments.folder)
+    wanted = f"give the folder that holds a folder of benches for each kit ({bench.FOLDER})"
+    if not folder.exists():
+        raise OpalError(f"--folder {folder} does not exist; {wanted}")
+    if not folder.is_dir():
+        raise OpalError(f"--folder {folder} is a file, not a folder; {wanted}")
+    for name in names:
+        files.writable(folder / name, f"the {name} benches cannot be written; no ring was calculated",
+                       "make it writable, or give --folder another folder")
+
     rings = [req for req in bench.read_list(Path(arguments.rings)) if req.kit in names]
     if not rings:
         raise OpalError(f"{arguments.rings} lists no ring of {', '.join(names)}")
     for req in rings:
-        path, period = bench.write(req, Path(arguments.folder), progress=lambda line: print(line, file=sys.stderr, flush=True))
+        path, period = bench.write(req, folder, progress=lambda line: print(line, file=sys.stderr, flush=True))
         print(f"{req.kit} {transient.label(req)}: calculator period {period * 1e12:.2f} ps, wrote {path}")
     return 0
 
 
 @with_kept_facts
 def ring_command(arguments) -> int:
+    # Checked ahead of the request, because reading the kit keeps its facts in the build and notes every file
+    # that a read-only build refuses
+    folder = characterise.BUILD / "rings"
+    files.writable(folder, f"the ring's report cannot be written in {folder}; nothing was calculated")
     req = ring.request(arguments.kit, arguments.stage, arguments.stages, arguments.enable, arguments.caps,
                        arguments.side, arguments.corner)
     found = stages.ring_results(req, progress=lambda line: print(line, file=sys.stderr, flush=True))
@@ -461,10 +484,11 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--out", help="doc/characterisation.md, or doc/studies.md with --studies, by default")
     command.add_argument("--studies", action="store_true", help="write the enable-share and top-against-bottom studies")
     command.add_argument("--ci-log", help="a .ci/run log whose 'ci: N s' line gives the whole run's time")
-    command.add_argument("--ci-cores", type=int, default=2, help="cores that run had")
+    command.add_argument("--ci-cores", type=int,
+                         help="cores that the run had, which its log does not name; --ci-log needs it")
     command.add_argument("--run-name", help="names the run that made the build, in place of the commit and core count")
-    command.add_argument("--ci-name", default="a clean clone with an empty HOME under taskset -c 0,1",
-                         help="how that run was made")
+    command.add_argument("--ci-name", default="a clean clone with an empty HOME",
+                         help="how that run was made, beside its --ci-cores")
     command.add_argument("--baseline", help="figures of the ramp-driven run, set beside this run's; "
                          "doc/ramp_figures.csv by default")
     command.add_argument("--figures-out", help="write only this run's figures to FILE, for a later side-by-side table")

@@ -16,6 +16,8 @@ def atomic(path: Path):
     A stopped run so leaves either the old file or the new one, never half of one.
     """
     path = Path(path)
+    if path.is_dir():
+        raise OpalError(f"{path} is a folder, where a file is due")
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.stem}.{os.getpid()}{path.suffix}")
     try:
@@ -25,7 +27,8 @@ def atomic(path: Path):
         temporary.unlink(missing_ok=True)
 
 
-def writable(folder: Path, purpose: str) -> None:
+def writable(folder: Path, purpose: str,
+             remedy: str = "make it writable, or set OPAL_RING_BUILD to another build folder") -> None:
     """Stop with a message naming FOLDER when no file can be made in it, before any work that would be lost.
 
     A folder not made yet is judged by its nearest existing parent, which must take the new folder.
@@ -36,8 +39,15 @@ def writable(folder: Path, purpose: str) -> None:
     if not place.is_dir():
         raise OpalError(f"{place} is not a folder, so {purpose}")
     if not os.access(place, os.W_OK | os.X_OK):
-        raise OpalError(f"{place} is not writable, so {purpose} (make it writable, or set OPAL_RING_BUILD to "
-                        f"another build folder)")
+        raise OpalError(f"{place} is not writable, so {purpose} ({remedy})")
+
+
+def target(path: Path, option: str) -> None:
+    """Stop when the file that OPTION names cannot be written, before the work that would fill it."""
+    path = Path(path)
+    if path.is_dir():
+        raise OpalError(f"{option} {path} is a folder; give the file to write")
+    writable(path.parent, f"{option} {path} cannot be written", "make it writable, or name a file elsewhere")
 
 
 def list_lines(path: Path) -> list[tuple[int, str]]:

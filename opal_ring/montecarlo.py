@@ -28,6 +28,9 @@ from .errors import OpalError
 
 NOMINAL_BOUND_PCT = 0.1        # signoff's nominal period against the ring transient reference
 MEAN_BOUND_PCT    = 1.0        # sample mean against the nominal period
+# Local mismatch spreads a ring's period by a few percent at most, and a reported σ/μ past half of the mean
+# can only be a garbled figure, so it fails as an absent one does
+SIGMA_LIMIT       = 0.5        # σ/μ of the period
 LEVEL             = 0.05       # two-sided, for the F test and every interval
 REFERENCE         = "mc"       # reference name of the check rows
 LIMITS_FOLDER     = Path("signoff")
@@ -265,10 +268,13 @@ def read_report(path: Path, rings: list, kit: str | None = None, folder: Path = 
             else:
                 entry = measured[key]
                 value = entry.get("value") if isinstance(entry, dict) else entry
-                if _positive(value):
-                    values[kind] = float(value)
-                else:
+                if not _positive(value):
                     failures.append(f"{path}: {key} is {value!r}, not a finite positive number")
+                elif kind == "sigma" and value > SIGMA_LIMIT:
+                    failures.append(f"{path}: {key} is {value!r}, past {SIGMA_LIMIT:g}, a σ/μ of "
+                                    f"{100 * SIGMA_LIMIT:g} % that no ring reaches")
+                else:
+                    values[kind] = float(value)
             if rows is not None:
                 try:
                     counts[kind] = sample_count(rows, row_name, statistic, bench_name, limits_path)
@@ -930,10 +936,13 @@ def write_sheet(path: Path, given: list = (), workers: int | None = None, build:
 def report_command(arguments) -> int:
     if not arguments.monte_carlo:
         raise OpalError("--report belongs to --monte-carlo, the datasheet of signoff's Monte Carlo reports")
-    others = [flag for flag, given in (("--studies", arguments.studies), ("--figures-out", arguments.figures_out),
-                                       ("--ci-log", arguments.ci_log)) if given]
+    refused = (("--studies", arguments.studies), ("--figures-out", arguments.figures_out),
+               ("--ci-log", arguments.ci_log), ("--ci-cores", arguments.ci_cores is not None))
+    others = [flag for flag, given in refused if given]
     if others:
         raise OpalError(f"--monte-carlo takes --out, --report and --run-name, not {', '.join(others)}")
-    path = write_sheet(Path(arguments.out or SHEET), arguments.report or [], name=arguments.run_name)
+    out = Path(arguments.out or SHEET)
+    files.target(out, "--out")
+    path = write_sheet(out, arguments.report or [], name=arguments.run_name)
     print(f"wrote {path}")
     return 0

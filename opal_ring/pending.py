@@ -29,10 +29,16 @@ class Row:
 
 
 def read(path: Path) -> list[Row]:
+    if path.is_dir():
+        raise OpalError(f"{path} is a folder, not a file; give --file the list of unmet figures")
     if not path.is_file():
         raise OpalError(f"{path} does not exist; an empty list is an empty file")
+    try:
+        content = path.read_text()
+    except UnicodeDecodeError:
+        raise OpalError(f"{path} is not a text file; the list of unmet figures holds one row a line") from None
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(content.splitlines(), 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue

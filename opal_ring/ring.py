@@ -298,6 +298,11 @@ def request(kit_name: str, stage: str, stages: int, enable: str | None = None, c
             side: str | None = None, corner: str | None = None) -> Request:
     kit = kits.kit(kit_name)
     corner_name = kits.corner(kit, corner).name
+
+    # An empty value is a slip of the command line, never a request for the default
+    for option, given in (("--enable", enable), ("--side", side)):
+        if given is not None and not given.strip():
+            raise OpalError(f"{option} has no value; leave the option out to take its default")
     if caps not in CAPS_MODES:
         raise OpalError(f"--caps takes {', '.join(CAPS_MODES)}, not {caps!r}")
     stage_count(stages)

@@ -23,6 +23,7 @@ class Miss:
     table_value: float
     direct_value: float
     state: str = ""
+    outside: str = ""        # axes of the table's index that the point lies outside
 
     @property
     def error_pct(self) -> float:
@@ -45,6 +46,13 @@ def midpoints(slews: np.ndarray, loads: np.ndarray) -> list[tuple[str, float, fl
     return points
 
 
+def outside_axes(table, slew: float, load: float) -> str:
+    """The axes of TABLE's index that (SLEW, LOAD) lies outside: "", "slew", "load" or "slew, load"."""
+    axes = [name for name, index, value in (("slew", table.slews, slew), ("load", table.loads, load))
+            if not index[0] <= value <= index[-1]]
+    return ", ".join(axes)
+
+
 def compare(kit: str, cell: str, pin: str, at: list[tuple[str, float, float]], state=None) -> list[Miss]:
     """Every table of the pin's arcs (the ring state's, or STATE's, or every state's with "all") against direct
     runs at the (axis, slew, load) points given, in the order run."""
@@ -62,7 +70,8 @@ def compare(kit: str, cell: str, pin: str, at: list[tuple[str, float, float]], s
             for name, measured in ((f"cell_{edge}", values[f"{point.name}_d{tag}"]),
                                    (f"{edge}_transition", values[f"{point.name}_t{tag}"] / plan.header.slew_derate)):
                 table, _ = found.tables[arc][name].lookup(point.slew, point.load)
-                misses.append(Miss(name, axis, point.slew, point.load, table, measured, logic.state_text(arc.state)))
+                misses.append(Miss(name, axis, point.slew, point.load, table, measured, logic.state_text(arc.state),
+                                   outside_axes(found.tables[arc][name], point.slew, point.load)))
     if not misses:
         raise OpalError(f"{cell} {pin}: no point to compare")
     return misses
@@ -84,13 +93,40 @@ def intervals(misses: list[Miss], slews: np.ndarray, loads: np.ndarray) -> tuple
     return slew_bad, load_bad
 
 
+def column(value: float, width: int, decimals: int) -> str:
+    """VALUE right-aligned in WIDTH characters with a space before it, in exponent form where the fixed form
+    would not fit, so that no value runs into the column before it."""
+    found = f"{value:.{decimals}f}"
+    for digits in range(3, -1, -1):
+        if len(found) < width:
+            break
+        found = f"{value:.{digits}e}"
+    return found.rjust(width)
+
+
+def value_columns(miss: Miss) -> str:
+    return (f"{column(miss.slew * 1e12, 9, 1)}{column(miss.load * 1e15, 9, 2)}{column(miss.table_value * 1e12, 10, 2)}"
+            f"{column(miss.direct_value * 1e12, 11, 2)}{column(miss.error_pct, 9, 2)}")
+
+
 def text(misses: list[Miss], count: int = 12) -> str:
     lines = [f"{'table':<17}{'axis':<6}{'slew ps':>9}{'load fF':>9}{'table ps':>10}{'ngspice ps':>11}{'error %':>9}"
              f"{'of bound':>9}"]
     for miss in misses[:count]:
-        lines.append(f"{miss.table:<17}{miss.axis:<6}{miss.slew * 1e12:>9.1f}{miss.load * 1e15:>9.2f}"
-                     f"{miss.table_value * 1e12:>10.2f}{miss.direct_value * 1e12:>11.2f}{miss.error_pct:>9.2f}"
-                     f"{100 * miss.share:>8.0f}%")
+        lines.append(f"{miss.table:<17}{miss.axis:<6}{value_columns(miss)}{column(100 * miss.share, 8, 0)}%")
+    return "\n".join(lines)
+
+
+def probe_text(misses: list[Miss]) -> str:
+    """The table of `opal-ring probe`, every point outside its table's index flagged by its axes."""
+    width = max([16, *(len(miss.state) + 2 for miss in misses)])
+    lines = [f"{'state':<{width}}{'table':<17}{'slew ps':>9}{'load fF':>9}{'table ps':>10}{'ngspice ps':>11}"
+             f"{'error %':>9}  outside"]
+    for miss in misses:
+        lines.append(f"{miss.state:<{width}}{miss.table:<17}{value_columns(miss)}  {miss.outside or '-'}")
+    if any(miss.outside for miss in misses):
+        lines.append("A point flagged outside lies past its table's index on the axes named, where the table value "
+                     "is a linear extrapolation from the end interval, as OpenSTA reads it.")
     return "\n".join(lines)
 
 

@@ -17,7 +17,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from opal_ring import characterise, driver, files, kits, liberty, ring, studies, transient, vro, waveform
+from opal_ring import characterise, cli, driver, files, kits, liberty, nldm, results, ring, stages, studies, transient
+from opal_ring import vro, waveform
 from opal_ring.errors import OpalError
 
 ROOT     = Path(__file__).parents[1]
@@ -156,6 +157,115 @@ def test_bad_input_is_refused(case, tools, outcomes, tmp_path):
             pytest.fail(f"{case['name']} now comes out right; take its miss line out of the case list")
         pytest.xfail(f"{case['miss']}: {'; '.join(found)}")
     assert not found, f"{'; '.join(found)}\nstderr:\n{done.stderr}"
+
+
+# ----------------------------------------------------------------------
+# Cases run in process
+# ----------------------------------------------------------------------
+
+def in_process(arguments: list[str], capsys) -> SimpleNamespace:
+    status = cli.main(arguments)
+    captured = capsys.readouterr()
+    return SimpleNamespace(returncode=status, stdout=captured.out, stderr=captured.err)
+
+
+def listed(outcomes: list, name: str, arguments: list[str], due: int, done: SimpleNamespace | None,
+           found: list[str], reason: str = "") -> None:
+    """A row of the outcome table; a case that cannot run here is listed with its reason."""
+    row = {"case": name, "command": shlex.join(["opal-ring", *arguments]), "expected_exit": due}
+    if done is None:
+        outcomes.append(row | {"exit": "not run", "message": reason, "outcome": "not run"})
+        return
+    outcomes.append(row | {"exit": done.returncode, "message": " | ".join(done.stderr.splitlines()),
+                           "outcome": "pass" if not found else "FAIL"})
+
+
+def read_only(folder: Path):
+    """FOLDER made read-only, or None where no mode stops this user (root) and the immutable attribute is refused."""
+    folder.chmod(0o555)
+    if not os.access(folder, os.W_OK):
+        return lambda: folder.chmod(0o755)
+    done = subprocess.run(["chattr", "+i", str(folder)], capture_output=True)
+    if done.returncode == 0 and not os.access(folder, os.W_OK):
+        return lambda: (subprocess.run(["chattr", "-i", str(folder)], capture_output=True), folder.chmod(0o755))
+    folder.chmod(0o755)
+    return None
+
+
+RING = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A"]
+
+
+def test_ring_into_a_read_only_build_stops_before_its_table(tmp_path, monkeypatch, capsys, outcomes):
+    build = tmp_path / "build"
+    build.mkdir()
+    monkeypatch.setattr(characterise, "BUILD", build)
+    monkeypatch.setattr(stages, "ring_results", lambda *arguments, **options: {})
+    monkeypatch.setattr(ring, "calculate", lambda *arguments, **options: None)
+    monkeypatch.setattr(ring, "text", lambda *arguments: "stage table")
+    restore = read_only(build)
+    if restore is None:
+        reason = ("running as root on a file system without the immutable attribute, so no folder is read-only; "
+                  "the case 'ring rings folder is a file' holds the same check")
+        listed(outcomes, "ring into a read-only build", RING, 2, None, [], reason)
+        pytest.skip(reason)
+    try:
+        done = in_process(RING, capsys)
+    finally:
+        restore()
+
+    due = (f"opal-ring: error: {build} is not writable, so the ring's report cannot be written in {build / 'rings'}; "
+           "nothing was calculated (make it writable, or set OPAL_RING_BUILD to another build folder)")
+    found = [fault for fault, seen in (("exit 2 is due", done.returncode != 2), ("the table was printed", done.stdout),
+                                       ("the message differs", done.stderr.splitlines() != [due])) if seen]
+    listed(outcomes, "ring into a read-only build", RING, 2, done, found)
+    assert not found, f"{'; '.join(found)}\nstdout:\n{done.stdout}\nstderr:\n{done.stderr}"
+
+
+def far_tables(kit: str, cell: str, pin: str):
+    """Stand-ins for the session and the direct runs of PIN: tables of 0.5 per slew and 5 kOhm, and direct
+    values of 50 ps."""
+    plan = characterise.session(kit, cell).plan
+    slews, loads = np.asarray(plan.slews), np.asarray(plan.loads)
+    values = 10e-12 + 0.5 * slews[:, None] + 5e3 * loads[None, :]
+    table = nldm.Table(slews, loads, values)
+    arcs = [arc for arc in plan.arcs if arc.pin == pin]
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    found = SimpleNamespace(tables={arc: {name: table for name in names} for arc in arcs},
+                            ring_arc=lambda chosen: arcs[0])
+
+    def run(job):
+        return {"values": {f"{point.name}_{tag}": 50e-12 for point in job.plan.points
+                           for tag in ("d1", "d2", "t1", "t2")}}, True
+
+    return found, run, slews, loads
+
+
+def test_probe_flags_points_outside_the_table(monkeypatch, capsys, outcomes):
+    session, run, slews, loads = far_tables("sg13g2", "sg13g2_nand2_1", "A")
+    monkeypatch.setattr(characterise, "run", run)
+    monkeypatch.setattr(results, "assemble", lambda plan, entry: session)
+    inside = f"{slews[2]:.6g}:{loads[2]:.6g}"
+    arguments = ["probe", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--pin", "A", "--at", inside,
+                 "--at", "1e-3:1e-3", "--at", f"{slews[0] / 2:.6g}:{loads[2]:.6g}"]
+    done = in_process(arguments, capsys)
+
+    header, *rows = done.stdout.splitlines()
+    table = [row for row in rows if row.split()[:1] and row.split()[0] == "B=1"]
+    flag = header.find("outside")
+    flags = [row[flag:].strip() if flag > 0 else "" for row in table]
+    faults_found = [] if flag > 0 else ["no outside column"]
+    if done.returncode != 0 or done.stderr:
+        faults_found.append(f"exit {done.returncode} and {done.stderr!r}, where exit 0 and no message are due")
+    if len(table) != 12:
+        faults_found.append(f"{len(table)} rows, where 12 are due")
+    if flags != ["-"] * 4 + ["slew, load"] * 4 + ["slew"] * 4:
+        faults_found.append(f"the points are flagged {flags}")
+    if any(len(row[:flag].split()) != 7 or row[flag - 1] != " " for row in table):
+        faults_found.append("a column runs into the next")
+    if not any("outside" in row and "extrapolat" in row for row in rows if row not in table):
+        faults_found.append("no line says what a flag means")
+    listed(outcomes, "probe far outside the table", arguments, 0, done, faults_found)
+    assert not faults_found, f"{'; '.join(faults_found)}\n{done.stdout}"
 
 
 # ----------------------------------------------------------------------

@@ -295,6 +295,42 @@ def test_garbled_report_fails(tmp_path, case, message):
     assert report is None or rings[4] not in report.figures
 
 
+@pytest.mark.parametrize("sigma, message", [
+    (0.5000001, "is 0.5000001, past 0.5, a σ/μ of 50 % that no ring reaches"),
+    (1e300, "is 1e+300, past 0.5, a σ/μ of 50 % that no ring reaches"),
+    (float("nan"), "is nan, not a finite positive number"),
+    (float("inf"), "is inf, not a finite positive number"),
+    (0.0, "is 0.0, not a finite positive number"),
+    (-0.006, "is -0.006, not a finite positive number"),
+])
+def test_garbled_spread_fails_the_report(tmp_path, sigma, message):
+    rings = rings_of(CI_LIST)
+    values = made_up(rings_of(CI_LIST, "sg13g2"), sigma={"ring_nand3_1_b": sigma})
+    path = write_report(tmp_path, "sg13g2", values)
+    report, failures = montecarlo.read_report(path, rings, folder=LIMITS)
+    assert failures == [f"{path}: spec.ring_nand3_1_b_sigma {message}"]
+    assert rings[4] not in report.figures
+
+
+@pytest.mark.parametrize("sigma", [0.4999999, 0.5])
+def test_spread_just_under_the_bound_is_read(tmp_path, sigma):
+    rings = rings_of(CI_LIST)
+    values = made_up(rings_of(CI_LIST, "sg13g2"), sigma={"ring_nand3_1_b": sigma})
+    report, failures = montecarlo.read_report(write_report(tmp_path, "sg13g2", values), rings, folder=LIMITS)
+    assert failures == []
+    assert report.figures[rings[4]].sigma == sigma
+
+
+def test_spread_past_the_bound_in_sim_values_fails(tmp_path):
+    rings = rings_of(CI_LIST, "sg13g2")[:1]
+    nominal, mean, _ = made_up(rings)["ring_nand3_1_a"]
+    path = write_values(tmp_path, "sg13g2", {"ring_nand3_1_a": (nominal, mean, 0.5000001)})
+    report, failures = montecarlo.read_report(path, rings, folder=LIMITS)
+    assert len(failures) == 1 and failures[0].endswith("spec.ring_nand3_1_a_sigma is 0.5000001, past 0.5, a σ/μ of "
+                                                      "50 % that no ring reaches")
+    assert report.figures == {}
+
+
 def write_values(folder, name, values, bench_name="ring_nand3_1_a"):
     """The spec/values.csv of signoff sim NAME BENCH."""
     path = Path(folder) / f"{name}.sim.{bench_name}" / "spec" / "values.csv"

@@ -77,3 +77,15 @@ def test_row_for_both_configurations_of_a_kit():
 def test_starred_delay_row_still_parks_an_accuracy_check(tmp_path):
     delay = "sg13g2*:arcs:sg13g2_inv_1/typ/delay/A-Y/fall  tool: a delay can't stand as a tool fault\n"
     assert len(pending.accuracy_rows(pending.read(write(tmp_path, delay)))) == 1
+
+
+def test_folder_given_as_the_list_is_named_a_folder(tmp_path):
+    with pytest.raises(OpalError, match=f"^{tmp_path} is a folder, not a file; give --file the list of unmet figures$"):
+        pending.read(tmp_path)
+
+
+def test_binary_list_fails_naming_the_file(tmp_path):
+    path = tmp_path / "pending"
+    path.write_bytes(bytes.fromhex("1882e579013cf61f270956a1eedeec9c"))
+    with pytest.raises(OpalError, match=f"^{path} is not a text file"):
+        pending.read(path)

@@ -120,6 +120,31 @@ def test_missing_figures_fail(tmp_path):
         report.read_figures(tmp_path / "none.csv")
 
 
+def test_binary_figures_fail_naming_the_file(tmp_path):
+    path = tmp_path / "figures.csv"
+    path.write_bytes(bytes.fromhex("1882e579013cf61f270956a1eedeec9c"))
+    with pytest.raises(OpalError, match=f"^{path} is not a text file"):
+        report.read_figures(path)
+
+
+def test_figures_into_a_folder_fail_naming_it(tmp_path):
+    import pandas as pd
+
+    with pytest.raises(OpalError, match=f"^{tmp_path} is a folder, where a file is due$"):
+        report.write_figures(pd.DataFrame(columns=report.FIGURE_COLUMNS), "a run", tmp_path)
+
+
+def test_run_name_takes_no_core_count_from_its_own_process(monkeypatch):
+    import os
+    from pathlib import Path
+
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1, 2, 3})
+    root = Path(__file__).parents[1]
+    assert "4 cores" not in report.run_name(root)
+    assert "core count was not given" in report.run_name(root)
+    assert report.run_name(root, 2).endswith(" on 2 cores")
+
+
 def test_side_by_side_marks_a_figure_one_run_lacks():
     import pandas as pd
 
@@ -339,3 +364,10 @@ def test_studies_sheet_names_a_ring_that_thirteen_stages_leave_at_ten_percent(tm
     assert any(line.startswith("| sg13g2 | sg13g2_nand3_1:B | 10.07 | 10.00 | no |") for line in lines)
     assert ("Thirteen stages keep the transient's share below 10 % on 1 of the 2 rings. They do not on "
             "sg13g2 sg13g2_nand3_1:B (10.00 %).") in lines
+
+
+def test_reliability_section_names_a_case_that_could_not_run(tmp_path):
+    path = tmp_path / "reliability.csv"
+    path.write_text(OUTCOMES + "read-only,opal-ring ring,2,not run,running as root,not run\n")
+    text = "\n".join(report.reliability_section(path))
+    assert "1 of 3 cases come out right, 1 are listed misses and 0 fail. 1 could not run on the machine" in text

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from opal_ring import report, settle
+from opal_ring import nldm, report, settle
 from opal_ring.errors import OpalError
 from opal_ring.settle import Miss
 
@@ -63,3 +63,34 @@ def test_settle_file_round_trip_and_garbled(tmp_path):
     path.write_text("table,axis\n")
     with pytest.raises(OpalError):
         report.settle_section(tmp_path)
+
+
+def test_miss_table_keeps_its_columns_for_any_value():
+    misses = [Miss("cell_rise", "load", 25 * PS, 3.7 * FF, 6.3e5, 40 * PS),
+              Miss("fall_transition", "both", 1e-3, 1e-3, -2.5e300, 100 * PS)]
+    header, *rows = settle.text(misses).splitlines()
+    ends = [header.index(label) + len(label) for label in ("slew ps", "load fF", "table ps", "ngspice ps", "error %")]
+    for row in rows:
+        assert len(row.split()) == 8
+        assert all(row[end - 1] != " " and row[end] == " " for end in ends)
+
+
+@pytest.mark.parametrize("slew, load, axes", [
+    (1.0, 10.0, ""), (4.0, 40.0, ""), (2.0, 20.0, ""),
+    (0.999, 20.0, "slew"), (4.001, 20.0, "slew"), (2.0, 9.99, "load"), (2.0, 40.01, "load"),
+    (1e-3, 1e-3, "slew, load"), (1e3, 1e3, "slew, load"),
+])
+def test_outside_axes_at_and_past_each_end(slew, load, axes):
+    table = nldm.Table(np.array([1.0, 2.0, 4.0]), np.array([10.0, 20.0, 40.0]), np.ones((3, 3)))
+    assert settle.outside_axes(table, slew, load) == axes
+
+
+def test_probe_table_flags_only_the_points_outside():
+    misses = [Miss("cell_rise", "point", 1e-3, 1e-3, 6.3e5, 4e0, "A1=1 A2=0 B1=1 C1=1", "slew, load"),
+              Miss("cell_rise", "point", 25 * PS, 3.7 * FF, 41 * PS, 40 * PS, "A1=1 A2=0 B1=1 C1=1")]
+    header, *rows = settle.probe_text(misses).splitlines()
+    flag = header.index("outside")
+    assert [row[flag:] for row in rows[:2]] == ["slew, load", "-"]
+    assert all(len(row[:flag].split()) == 10 and row[flag - 1] == " " for row in rows[:2])
+    assert "linear extrapolation" in rows[2]
+    assert len(settle.probe_text(misses[1:]).splitlines()) == 2

@@ -452,6 +452,25 @@ args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--enable",
 exit    = 2
 message = "opal-ring: error: --enable takes CELL\\[:PIN\\], not 'sg13g2_nand2_1:'"
 
+[[case]]
+name    = "ring enable empty"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--enable", ""]
+exit    = 2
+message = "opal-ring: error: --enable has no value; leave the option out to take its default"
+
+[[case]]
+name    = "ring side empty"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--side", ""]
+exit    = 2
+message = "opal-ring: error: --side has no value; leave the option out to take its default"
+
+[[case]]
+name    = "ring rings folder is a file"
+args    = ["ring", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A"]
+exit    = 2
+message = "opal-ring: error: \\S+/build/rings is not a folder, so the ring's report cannot be written in \\S+/build/rings; nothing was calculated"
+file    = [{path = "build/rings", text = "not a folder\n"}]
+
 # ----------------------------------------------------------------------
 # vro
 # ----------------------------------------------------------------------
@@ -510,6 +529,18 @@ args    = ["vro", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--loops", "
 exit    = 2
 message = "opal-ring: error: --jobs must be at least 1, not 0"
 
+[[case]]
+name    = "vro enable empty"
+args    = ["vro", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--loops", "2", "--step", "2", "--enable", ""]
+exit    = 2
+message = "opal-ring: error: --enable has no value; leave the option out to take its default"
+
+[[case]]
+name    = "vro side empty"
+args    = ["vro", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--loops", "2", "--step", "2", "--side", ""]
+exit    = 2
+message = "opal-ring: error: --side has no value; leave the option out to take its default"
+
 # ----------------------------------------------------------------------
 # probe and settle
 # ----------------------------------------------------------------------
@@ -543,3 +574,132 @@ name    = "settle unknown pin"
 args    = ["settle", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--pin", "Z"]
 exit    = 2
 message = "opal-ring: error: sg13g2_nand2_1 has no input Z; its inputs are A, B"
+
+# ----------------------------------------------------------------------
+# pending, report and bench
+# ----------------------------------------------------------------------
+
+[[case]]
+name    = "pending file a folder"
+args    = ["pending", "--file", "opal_ring"]
+exit    = 2
+message = "opal-ring: error: opal_ring is a folder, not a file; give --file the list of unmet figures"
+
+[[case]]
+name    = "pending file binary"
+args    = ["pending", "--file", "cases/binary"]
+exit    = 2
+message = "opal-ring: error: cases/binary is not a text file; the list of unmet figures holds one row a line"
+[[case.file]]
+path = "cases/binary"
+hex  = "1882e579013cf61f270956a1eedeec9c6ffc6967939f418980b186eb620bd6af50635004294e19349d0bd4fc7a26c6440fd840b4e90ba6e9969dd2cd23dfeea1"
+
+[[case]]
+name    = "report baseline binary"
+args    = ["report", "--baseline", "cases/binary.csv"]
+exit    = 2
+message = "opal-ring: error: cases/binary.csv is not a text file, so it holds no run figures"
+[[case.file]]
+path = "cases/binary.csv"
+hex  = "1882e579013cf61f270956a1eedeec9c6ffc6967939f418980b186eb620bd6af50635004294e19349d0bd4fc7a26c6440fd840b4e90ba6e9969dd2cd23dfeea1"
+
+[[case]]
+name    = "report out a folder"
+args    = ["report", "--out", "cases"]
+exit    = 2
+message = "opal-ring: error: --out cases is a folder; give the file to write"
+file    = [{path = "cases/keep", text = ""}]
+
+[[case]]
+name    = "report figures out a folder"
+args    = ["report", "--figures-out", "cases"]
+exit    = 2
+message = "opal-ring: error: --figures-out cases is a folder; give the file to write"
+file    = [{path = "cases/keep", text = ""}]
+
+[[case]]
+name    = "report ci cores negative"
+args    = ["report", "--ci-log", "ci.log", "--ci-cores", "-3"]
+exit    = 2
+message = "opal-ring: error: --ci-cores must be at least 1, not -3"
+[[case.file]]
+path = "ci.log"
+text = """
+ci: phase tests 240 s
+ci: phase stale 30 s
+ci: phase sample 400 s
+ci: phase references 900 s
+ci: phase waveform 600 s
+ci: phase mapping 20 s
+ci: phase signoff 700 s
+ci: phase monte-carlo 90 s
+ci: 2400 s
+exit=0
+"""
+
+[[case]]
+name    = "report ci cores 0"
+args    = ["report", "--ci-cores", "0"]
+exit    = 2
+message = "opal-ring: error: --ci-cores must be at least 1, not 0"
+
+[[case]]
+name    = "report ci log without cores"
+args    = ["report", "--ci-log", "ci.log"]
+exit    = 2
+message = 'opal-ring: error: --ci-log needs --ci-cores N, the cores of the logged run, because a \.ci/run log does not name them'
+[[case.file]]
+path = "ci.log"
+text = """
+ci: phase tests 240 s
+ci: phase stale 30 s
+ci: phase sample 400 s
+ci: phase references 900 s
+ci: phase waveform 600 s
+ci: phase mapping 20 s
+ci: phase signoff 700 s
+ci: phase monte-carlo 90 s
+ci: 2400 s
+exit=0
+"""
+
+[[case]]
+name    = "bench folder missing"
+args    = ["bench", "--kit", "sg13g2", "--folder", "nowhere"]
+exit    = 2
+message = 'opal-ring: error: --folder nowhere does not exist; give the folder that holds a folder of benches for each kit \(signoff/benches\)'
+
+[[case]]
+name    = "bench folder a file"
+args    = ["bench", "--kit", "sg13g2", "--folder", "cases/benches"]
+exit    = 2
+message = 'opal-ring: error: --folder cases/benches is a file, not a folder; give the folder that holds a folder of benches for each kit \(signoff/benches\)'
+file    = [{path = "cases/benches", text = "not a folder\n"}]
+
+# ----------------------------------------------------------------------
+# check --mc
+# ----------------------------------------------------------------------
+
+[[case]]
+name    = "check mc sigma past any ring"
+args    = ["check", "--mc", "--rings", "cases/rings.txt", "--report", "cases/report.json"]
+exit    = 1
+message = 'check: error: cases/report\.json: spec\.ring_nand3_1_a_sigma is 1e\+300, past 0\.5, a σ/μ of 50 % that no ring reaches'
+file    = [{path = "cases/rings.txt", text = "sg13g2 sg13g2_nand3_1:A\n"},
+           {path = "cases/report.json", text = "{\"name\": \"sg13g2\", \"checks\": {\"spec\": {\"seconds\": 136.3, \"figures\": {\"spec.ring_nand3_1_a_nominal\": {\"value\": 1.4e-09}, \"spec.ring_nand3_1_a_mean\": {\"value\": 1.4028e-09}, \"spec.ring_nand3_1_a_sigma\": {\"value\": 1e300}}}}}\n"}]
+
+[[case]]
+name    = "check mc sigma just past 50 %"
+args    = ["check", "--mc", "--rings", "cases/rings.txt", "--report", "cases/report.json"]
+exit    = 1
+message = 'check: error: cases/report\.json: spec\.ring_nand3_1_a_sigma is 0\.5000001, past 0\.5, a σ/μ of 50 % that no ring reaches'
+file    = [{path = "cases/rings.txt", text = "sg13g2 sg13g2_nand3_1:A\n"},
+           {path = "cases/report.json", text = "{\"name\": \"sg13g2\", \"checks\": {\"spec\": {\"seconds\": 136.3, \"figures\": {\"spec.ring_nand3_1_a_nominal\": {\"value\": 1.4e-09}, \"spec.ring_nand3_1_a_mean\": {\"value\": 1.4028e-09}, \"spec.ring_nand3_1_a_sigma\": {\"value\": 0.5000001}}}}}\n"}]
+
+[[case]]
+name    = "check mc sigma not a number"
+args    = ["check", "--mc", "--rings", "cases/rings.txt", "--report", "cases/report.json"]
+exit    = 1
+message = 'check: error: cases/report\.json: spec\.ring_nand3_1_a_sigma is nan, not a finite positive number'
+file    = [{path = "cases/rings.txt", text = "sg13g2 sg13g2_nand3_1:A\n"},
+           {path = "cases/report.json", text = "{\"name\": \"sg13g2\", \"checks\": {\"spec\": {\"seconds\": 136.3, \"figures\": {\"spec.ring_nand3_1_a_nominal\": {\"value\": 1.4e-09}, \"spec.ring_nand3_1_a_mean\": {\"value\": 1.4028e-09}, \"spec.ring_nand3_1_a_sigma\": {\"value\": NaN}}}}}\n"}]

@@ -28,10 +28,10 @@ The commands built so far are listed below.
 | `opal-ring ring --kit K --stage CELL:PIN [--stages N] [--enable CELL[:PIN]] [--caps measured\|liberty\|kit] [--side PIN=V,...]` | the ring's period, frequency, stage table and enable share on standard output, and build/rings/NAME.json |
 | `opal-ring vro --kit K --stage CELL:PIN --loops L --step S [--stages N0] [--enable CELL[:PIN]] [--caps M] [--no-transient]` | the ring report of every loop of N0 + S x i stages, and the unit delay of each pair of loops from the calculator and from the transients |
 | `opal-ring check [--spice] [--sta] [--kit K] [--cell CELL] [--cells FILE] [--reference ac\|edge\|stage\|chain\|ring\|sta] [--rings FILE ...] [--study-rings FILE ...] [--families FILE ...]` | the references' error tables and text histograms, build/check/KIT_REFERENCE.png, the rows of each kit and reference in build/check/rows/KIT_REFERENCE.csv and their union build/check/comparisons.csv; exit 1 on a missed bound or an absent comparison |
-| `opal-ring bench --kit K\|all [--rings FILE]` | the Monte Carlo ring benches signoff/benches/KIT/ring_CELL_PIN.sp of the study list (opal_ring/rings/mc.txt by default) |
+| `opal-ring bench --kit K\|all [--rings FILE] [--folder DIR]` | the Monte Carlo ring benches DIR/KIT/ring_CELL_PIN.sp of the study list (opal_ring/rings/mc.txt by default), in an existing folder DIR (signoff/benches by default) |
 | `opal-ring check --mc --rings FILE [--report FILE ...] [--nominal]` | signoff's Monte Carlo figures of the listed rings held to the ring transient reference and to their nominal, σ/μ with its interval, the top-against-bottom F tests and build/check/KIT_mc.png; exit 1 on a missed bound or an absent figure |
 | `opal-ring map --kit K [--design FILE --top NAME]` | Yosys maps the design (tests/cases/mapping/adder2.v by default) onto the kit's written cells (each cell's Liberty under build/lib where it was built, else the committed one), proves the netlist equal to the design and prints cell counts and area |
-| `opal-ring probe --kit K --cell CELL --pin P --at SLEW:LOAD [--at ...]` | direct ngspice runs of the pin's arcs at the given points against its tables |
+| `opal-ring probe --kit K --cell CELL --pin P --at SLEW:LOAD [--at ...]` | direct ngspice runs of the pin's arcs at the given points against its tables, each point outside a table's slew or load index flagged with the axes that it lies outside |
 | `opal-ring report [--out doc/characterisation.md] [--ci-log FILE --ci-cores N] [--baseline FILE]` | the characterisation datasheet, from the last characterisation, check, settle and sign-off run, with the whole CI time read from a `.ci/run` log and the ramp-driven run's figures (doc/ramp_figures.csv) set beside it |
 | `opal-ring report --figures-out FILE [--ci-log FILE]` | the figures of the last run alone, for a later side-by-side table |
 | `opal-ring report --studies [--out doc/studies.md]` | the enable-share and top-against-bottom studies of the last check run |
@@ -39,7 +39,7 @@ The commands built so far are listed below.
 | `opal-ring settle --kit K --cell CELL --pin P` | direct runs half way between every pair of index entries of the pin's ring arc, against its tables |
 | `opal-ring pending [--file signoff/pending]` | the list of unmet figures; exit 1 when a row parks an accuracy check |
 
-`--built` takes every cell of the kit characterised so far, `--cells FILE` every cell of a cell list (KIT CELL a line, such as the CI sample opal_ring/cells/ci.txt), and `--kit all` with either runs both kits' cells in one pool. `check --cells FILE` runs the cell references on the list's cells and refuses, before any run, a ring that needs a cell or enable gate outside the list, because `check` starts the session of every cell that a ring needs. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `vro` checks every loop length before any run: the step must be even and at least 2, and there must be at least two loops. A ring has an odd count of at least 3 and at most 101 stages, the longest that the enable-share search reaches. A side level names each pin once, and an option of a ring or family list (`enable=`, `stages=`) is given once and never empty. Every command checks the files that it needs (the written Liberty for `--sta` and the edge reference, the ring and family lists, the driver waveform and its signoff line) before its first run, and a bad input gets one line of message and exit status 2.
+`--built` takes every cell of the kit characterised so far, `--cells FILE` every cell of a cell list (KIT CELL a line, such as the CI sample opal_ring/cells/ci.txt), and `--kit all` with either runs both kits' cells in one pool. `check --cells FILE` runs the cell references on the list's cells and refuses, before any run, a ring that needs a cell or enable gate outside the list, because `check` starts the session of every cell that a ring needs. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `vro` checks every loop length before any run: the step must be even and at least 2, and there must be at least two loops. A ring has an odd count of at least 3 and at most 101 stages, the longest that the enable-share search reaches. A side level names each pin once, an option of a ring or family list (`enable=`, `stages=`) is given once and never empty, and `--enable` and `--side` are never empty either. Every command checks the files that it needs (the written Liberty for `--sta` and the edge reference, the ring and family lists, the driver waveform and its signoff line) before its first run, and a bad input gets one line of message and exit status 2.
 
 The pin table gives, for each pin and edge, the stack position in the pull-down and pull-up networks (0 is next to the output), the switching capacitance in the ring state, the held capacitance in the nearest holding state, and the Miller part in fF and in percent, all at the self-loaded slew.
 
@@ -59,7 +59,7 @@ The ring lists are opal_ring/rings/all.txt (every input pin of both kits at 13 s
 
 The Monte Carlo study measures σ/μ of the ring period per stacking and switching position from local mismatch. signoff runs the samples: each ring of opal_ring/rings/mc.txt (every input pin of sky130 nand2_1, nand3_1, nor3_2 and inv_8, and of sg13g2 inv_1, nand2_1, nand2_2, nand3_1 and nor2_1, at 13 stages) has a bench, signoff/benches/KIT/ring_CELL_PIN.sp, built as the ring transient reference builds it and written by `opal-ring bench` from opal_ring/decks/ring_bench.sp. A bench runs 12 periods of the calculator's period and prints `period`, the mean of 5 periods after 3 skipped. The plan's 10 periods left the measure empty on a ring 18.9 % slower than the period that its bench runs for, the sky130 nand3_1 A bench wired on pin C, where 12 periods give up to 1.41 times that period (Design review, section 13, change C12). Each ring has three stretch rows (its nominal period, the mean of its samples and their σ/μ), with the sample counts of the locked limits: the nand3_1 rings at 10 samples in signoff/KIT.limits.toml, which every CI run measures, and every ring at 100 samples in signoff/KIT-mc.limits.toml, the study, which signoff/KIT-mc.toml runs with the same Liberty. A folder a kit holds the benches, because both kits have a nand3_1.
 
-signoff gives a stretch row that is not measured only a note, so `check --mc` is what fails a broken study. It reads the spec figures of each kit's last `signoff run` (build/signoff/KIT/report.json, or the given `--report`, which may also be the spec/values.csv of a `signoff sim` run), takes each row's sample count from the locked limits file, and fails on every figure that the list expects and the report lacks. It holds each ring's nominal period to the project's ring transient reference of the same ring within 0.1 % and each ring's sample mean to its nominal within 1 %. With `--nominal` it holds the nominal periods alone, as `signoff sim CONFIG BENCH --samples 0` gives them, which is how the planted fault of a bench wired on the wrong pin is caught without running samples. It prints σ/μ with its chi-square 95 % interval, and compares the top and the bottom ring of each stack by the F test on the ratio of their squared σ/μ, two-sided at 5 %, with the ratio and its F interval beside the verdict. signoff's seed of sample k does not depend on the bench, so the samples of a cell's rings are paired, and the F test taken as for independent samples is conservative: a decided verdict stands. `opal-ring report --monte-carlo` writes doc/monte_carlo.md from the release run of both study configurations, with a verdict on each claim of "Fixed- and Variable-Length Ring Oscillators for Variability Characterization in 45nm CMOS" (Section III.B). A release runs `signoff run signoff/KIT-mc.toml --only arcs`, then the whole configuration.
+signoff gives a stretch row that is not measured only a note, so `check --mc` is what fails a broken study. It reads the spec figures of each kit's last `signoff run` (build/signoff/KIT/report.json, or the given `--report`, which may also be the spec/values.csv of a `signoff sim` run), takes each row's sample count from the locked limits file, and fails on every figure that the list expects and the report lacks, on a figure that is not a finite positive number, and on a σ/μ above 0.5 (50 %), which no ring reaches. It holds each ring's nominal period to the project's ring transient reference of the same ring within 0.1 % and each ring's sample mean to its nominal within 1 %. With `--nominal` it holds the nominal periods alone, as `signoff sim CONFIG BENCH --samples 0` gives them, which is how the planted fault of a bench wired on the wrong pin is caught without running samples. It prints σ/μ with its chi-square 95 % interval, and compares the top and the bottom ring of each stack by the F test on the ratio of their squared σ/μ, two-sided at 5 %, with the ratio and its F interval beside the verdict. signoff's seed of sample k does not depend on the bench, so the samples of a cell's rings are paired, and the F test taken as for independent samples is conservative: a decided verdict stands. `opal-ring report --monte-carlo` writes doc/monte_carlo.md from the release run of both study configurations, with a verdict on each claim of "Fixed- and Variable-Length Ring Oscillators for Variability Characterization in 45nm CMOS" (Section III.B). A release runs `signoff run signoff/KIT-mc.toml --only arcs`, then the whole configuration.
 
 ## 3 Runs
 
@@ -67,7 +67,7 @@ All points of one cell run in one ngspice session, from one control script with 
 
 Every sky130 deck includes the tt section of the kit's combined model library from build/models/sky130_tt.lib.spice, a file that holds the section's own `.param` and `.include` lines pointing at the kit's model files. It is written before any cache key is computed and again only when the kit's library changes, because ngspice reads every section of the whole library whichever one a deck calls.
 
-Results are cached in build/cache by a SHA-256 key of the deck, the expanded `.spiceinit`, every model and OSDI file that the deck reaches, and the ngspice version. Paths inside the build folder are keyed relative to the run folder, so a copy of the project (such as signoff's fault copies) finds the same entries. Paths under `$PDK_ROOT` and `$FLOW_HOME` (/opt/orfs/flow where it is not set, as signoff takes it), as given or through their links, are keyed as those names, in the deck, the `.spiceinit`, the names of the files reached and the build folder's own files, so a kit installed at another path gives the same key while its content is the same. Each entry is stored with a digest of its content, and one that fails its digest or its shape is named, set aside as KEY.json.bad and run again. Cache entries, results and Liberty files are written to a temporary name and renamed, so a stopped run loses only the sessions that had not finished, and a rerun takes the finished ones from the cache. Every folder that a run will write is checked before the first session, and a run whose sessions are all in the cache reads them without writing. Ctrl-C and SIGTERM stop the pool and every ngspice run with one line of message. A run folder is held by a lock, so a second command on the same cell waits and then takes the first one's entry.
+Results are cached in build/cache by a SHA-256 key of the deck, the expanded `.spiceinit`, every model and OSDI file that the deck reaches, and the ngspice version. Paths inside the build folder are keyed relative to the run folder, so a copy of the project (such as signoff's fault copies) finds the same entries. Paths under `$PDK_ROOT` and `$FLOW_HOME` (/opt/orfs/flow where it is not set, as signoff takes it), as given or through their links, are keyed as those names, in the deck, the `.spiceinit`, the names of the files reached and the build folder's own files, so a kit installed at another path gives the same key while its content is the same. Each entry is stored with a digest of its content, and one that fails its digest or its shape is named, set aside as KEY.json.bad and run again. Cache entries, results and Liberty files are written to a temporary name and renamed, so a stopped run loses only the sessions that had not finished, and a rerun takes the finished ones from the cache. Every folder that a run will write is checked before the first session, and a run whose sessions are all in the cache reads them without writing. `opal-ring ring` checks build/rings before it reads the kit, so a read-only build stops it with one line before any table is printed. Ctrl-C and SIGTERM stop the pool and every ngspice run with one line of message. A run folder is held by a lock, so a second command on the same cell waits and then takes the first one's entry.
 
 The ring calculator reads a cell through its stage figures: the tables of its arcs, the ring state and written capacitance of each pin, and the capacitance curves of its sensitizing states with the coefficients of their cubics, which are summed in scipy's order, so the figures need no scipy and give the fresh assembly's numbers to the last bit. They are kept beside the results as build/results/KIT/CORNER/CELL.figures.json, keyed by the SHA-256 of the session entry, of the results file that the same assembly writes, and of the assembly's code with the scipy and numpy versions. `opal-ring ring` reads them without opening the session while the results file is unchanged, so it answers for the written results, and a deck or model changed since then is taken up by the next `opal-ring caps`. Every other reader takes them by the session entry. A garbled or stale figures file is named on standard error and assembled again, and a build that cannot take the file gets a note and the run goes on. `ring` and `vro` also keep the facts that they read from each kit's Liberty, netlist and LEF in build/kits, keyed by each file's size, times and inode, so a later run parses no Liberty.
 
@@ -100,7 +100,7 @@ CI characterises a fixed sample afresh, the cells of opal_ring/cells/ci.txt list
 | sky130 | nand2_1, nand3_1, a21oi_1 | the enable gate, the nand3 of the kit and the cell that planted faults build, and a pin with several sensitizing states (conditional arcs) |
 | sg13g2 | sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2_1 | the enable gate, the nand3 of the kit and the cell that planted faults build |
 
-Each signoff configuration lists its corner's Liberty files one by one, the sample's from build/lib and every other cell's from lib/, and has one `[[rebuilt]]` entry per sample cell, which holds the committed file to the one just built. A change in the assembly from session to Liberty is so caught on the sample, and every other change by `caps --stale`. `.ci/run` prints one line per phase with its time in seconds (`ci: phase NAME N s`), which the characterisation datasheet reads.
+Each signoff configuration lists its corner's Liberty files one by one, the sample's from build/lib and every other cell's from lib/, and has one `[[rebuilt]]` entry per sample cell, which holds the committed file to the one just built. A change in the assembly from session to Liberty is so caught on the sample, and every other change by `caps --stale`. `.ci/run` prints one line per phase with its time in seconds (`ci: phase NAME N s`) and the whole run's time last (`ci: N s`), which the characterisation datasheet reads. The log does not name the cores that the run had, so `opal-ring report --ci-log FILE` needs `--ci-cores N`, a count of at least 1. The datasheet names its run by the commit and that count, and says that the core count was not given where no `--ci-cores` is given. It never takes the cores of the process that writes the report, because that process may run under another affinity than the run.
 
 ## 6 Release
 
