@@ -49,6 +49,7 @@ _LINES = {
 _ARRIVAL = re.compile(rf"^\s*({_NUMBER})\s+data arrival time$")
 _PROBLEM = re.compile(r"^\s*(warning|error)\b", re.I)
 EDGES = {"^": "rise", "v": "fall"}
+_TCL_SPECIAL = set('\\{}[]$";')
 
 
 # ----------------------------------------------------------------------
@@ -90,6 +91,15 @@ def verilog(req: ring.Request, found: dict) -> tuple[str, str]:
     return "\n".join(lines) + "\n", top
 
 
+def tcl_word(path: Path) -> str:
+    """PATH as one Tcl word: in braces, or with each special character escaped where braces cannot hold it."""
+    text = str(path)
+    if text and not re.search(r"[{}\\]", text):
+        return f"{{{text}}}"
+    return "".join("\\n" if char == "\n" else f"\\{char}" if char in _TCL_SPECIAL or char.isspace() else char
+                   for char in text)
+
+
 def script(req: ring.Request, found: dict, libraries: list[Path], netlist: Path, top: str, slews: dict,
            time_unit: float, sdf_in: Path | None = None, sdf_out: Path | None = None, digits: int = DIGITS) -> str:
     stages = stage_nets(req, found)
@@ -107,13 +117,13 @@ def script(req: ring.Request, found: dict, libraries: list[Path], netlist: Path,
         dcalc += [f'puts "opal: dcalc {name}"',
                   f"report_dcalc -digits {digits} -from [get_pins {name}/{pin}] -to [get_pins {name}/{plan.cell.outputs[0]}]"]
     return Template((characterise.DECKS / "sta_ring.tcl").read_text()).substitute(
-        name=req.name, libraries="\n".join(f"read_liberty {Path(path).resolve()}" for path in libraries),
-        netlist=netlist, top=top,
-        sdf_in=f"read_sdf {sdf_in}" if sdf_in else "",
+        name=req.name, libraries="\n".join(f"read_liberty {tcl_word(Path(path).resolve())}" for path in libraries),
+        netlist=tcl_word(netlist), top=top,
+        sdf_in=f"read_sdf {tcl_word(sdf_in)}" if sdf_in else "",
         cases="\n".join(f"set_case_analysis {level} [get_ports tie_{'hi' if level else 'lo'}]" for level in levels),
         disables="\n".join(disables),
         rise=f"{slews['rise'] / time_unit:.6g}", fall=f"{slews['fall'] / time_unit:.6g}", dcalc="\n".join(dcalc),
-        digits=digits, sdf_out=f"write_sdf -digits {digits} {sdf_out}" if sdf_out else "")
+        digits=digits, sdf_out=f"write_sdf -digits {digits} {tcl_word(sdf_out)}" if sdf_out else "")
 
 
 def run_sta(text: str, folder: Path, name: str) -> str:

@@ -2,8 +2,11 @@
 # test_sta.py    report_dcalc reader, arc pick and a hand-summed path
 # ----------------------------------------------------------------------
 
+import csv
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -11,8 +14,9 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from opal_ring import ring, sta
+from opal_ring import characterise, ring, sta
 from opal_ring.errors import OpalError
+from test_kept import entry as stand_in_entry
 
 ROOT  = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "sta"
@@ -255,3 +259,51 @@ def test_opened_ring_written_and_read_back(tmp_path):
         "s2":   (A21OI, {"B1": "n1", "Y": "out", "A1": "tie_lo", "A2": "tie_hi"}),
         "load": (NAND2, {"A": "out", "Y": "spare", "B": "tie_hi"}),
     }
+
+
+# ----------------------------------------------------------------------
+# A build under a folder whose name has a space
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", ["/tmp/a b/c.lib", "/x/{y}/z", "/x/{y/z", "/x/y}", "/a\\b c", "/d$e[f]\"g;",
+                                  "/n\nl", "/tab\there", "plain"])
+def test_tcl_word_reads_back_as_the_path(tmp_path, text):
+    (tmp_path / "expected.txt").write_bytes(text.encode())
+    (tmp_path / "word.tcl").write_text("set chan [open expected.txt]\nfconfigure $chan -translation binary\n"
+                                       f"puts \"word [string equal {sta.tcl_word(text)} [read $chan]]\"\n")
+    done = subprocess.run(["sta", "-no_init", "-exit", "word.tcl"], cwd=tmp_path, capture_output=True, text=True)
+    assert "word 1" in done.stdout.splitlines(), done.stdout + done.stderr
+
+
+@pytest.mark.spice
+def test_caps_and_check_sta_in_a_build_whose_path_has_a_space(tmp_path, monkeypatch):
+    # The session stands in the cache as a copied cache leaves it, from a plausible cell rather than ngspice
+    build = tmp_path / "with space" / "build"
+    monkeypatch.setattr(characterise, "BUILD", build)
+    job = characterise.session("sg13g2", "sg13g2_nand2_1")
+    characterise.store().put(characterise.key(job), stand_in_entry(job.plan))
+    (tmp_path / "rings.txt").write_text("sg13g2 sg13g2_nand2_1:A stages=3\n")
+    environment = os.environ | {"OPAL_RING_BUILD": str(build), "PYTHONPATH": str(ROOT)}
+
+    def command(*words):
+        return subprocess.run([sys.executable, "-m", "opal_ring", *words], cwd=ROOT, env=environment,
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+
+    done = command("caps", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--jobs", "1")
+    lib = build / "lib" / "sg13g2" / "typ" / "sg13g2_nand2_1.lib"
+    assert done.returncode == 0, done.stderr
+    assert f"wrote {lib} and {build / 'results' / 'sg13g2' / 'typ' / 'sg13g2_nand2_1.csv'}" in done.stdout
+
+    done = command("check", "--sta", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--rings", str(tmp_path / "rings.txt"),
+                   "--jobs", "1")
+    assert "OpenSTA reported" not in done.stderr and "error: sg13g2 ring" not in done.stderr, done.stderr
+    lines = (build / "check" / "rows" / "sg13g2_sta.csv").read_text().splitlines()
+    rows = list(csv.DictReader(lines[1:]))
+    assert len(rows) == 4 * 3 + 4
+
+    # OpenSTA read the Liberty, the netlist and the SDF that it wrote, and ngspice ran the path, all under the space
+    roles = {row["role"] for row in rows}
+    assert roles == {f"stage {k} {kind}" for k in range(3) for kind in ("delay", "slew")} | {"timed path",
+                                                                                             "path from SDF"}
+    assert all(row["passed"] == "True" for row in rows if row["role"] != "timed path")
+    assert all(float(row["reference_value"]) > 0 for row in rows if row["role"] == "timed path")

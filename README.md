@@ -69,6 +69,8 @@ Every sky130 deck includes the tt section of the kit's combined model library fr
 
 Results are cached in build/cache by a SHA-256 key of the deck, the expanded `.spiceinit`, every model and OSDI file that the deck reaches, and the ngspice version. Paths inside the build folder are keyed relative to the run folder, so a copy of the project (such as signoff's fault copies) finds the same entries. Paths under `$PDK_ROOT` and `$FLOW_HOME` (/opt/orfs/flow where it is not set, as signoff takes it), as given or through their links, are keyed as those names, in the deck, the `.spiceinit`, the names of the files reached and the build folder's own files, so a kit installed at another path gives the same key while its content is the same. Each entry is stored with a digest of its content, and one that fails its digest or its shape is named, set aside as KEY.json.bad and run again. Cache entries, results and Liberty files are written to a temporary name and renamed, so a stopped run loses only the sessions that had not finished, and a rerun takes the finished ones from the cache. Every folder that a run will write is checked before the first session, and a run whose sessions are all in the cache reads them without writing. Ctrl-C and SIGTERM stop the pool and every ngspice run with one line of message. A run folder is held by a lock, so a second command on the same cell waits and then takes the first one's entry.
 
+Every path that a generated deck or OpenSTA script names is quoted (`.include "PATH"` and `.lib "PATH" SECTION` in SPICE, braces in Tcl), and ngspice writes its `wrdata` files into the run folder under plain names, so a build folder whose path holds a space runs as any other.
+
 The ring calculator reads a cell through its stage figures: the tables of its arcs, the ring state and written capacitance of each pin, and the capacitance curves of its sensitizing states with the coefficients of their cubics, which are summed in scipy's order, so the figures need no scipy and give the fresh assembly's numbers to the last bit. They are kept beside the results as build/results/KIT/CORNER/CELL.figures.json, keyed by the SHA-256 of the session entry, of the results file that the same assembly writes, and of the assembly's code with the scipy and numpy versions. `opal-ring ring` reads them without opening the session while the results file is unchanged, so it answers for the written results, and a deck or model changed since then is taken up by the next `opal-ring caps`. Every other reader takes them by the session entry. A garbled or stale figures file is named on standard error and assembled again, and a build that cannot take the file gets a note and the run goes on. `ring` and `vro` also keep the facts that they read from each kit's Liberty, netlist and LEF in build/kits, keyed by each file's size, times and inode, so a later run parses no Liberty.
 
 Two benchmarks time this on a built library, and are not part of the test suite. `python3 tests/bench/calculator.py [--out FILE --before FILE]` times `opal-ring ring`, `opal-ring vro --no-transient`, one ring's whole least-length search and a bare start, each the best of five, against the aims of 0.5 s over a bare start for `ring` and 0.1 s for the search. `python3 tests/bench/loader.py [--out FILE]` runs one nfet's model load, the sky130 nand2_1 session and the 13-stage sky130 nand3_1 A ring with the section file and with the whole library, and compares each pair's results bit for bit. doc/calculator_times.csv and doc/loader_times.csv are their outputs, which the characterisation datasheet shows.
