@@ -93,6 +93,7 @@ class StageCell:
     tables: dict                    # Arc -> {table name: nldm.Table}
     pins: dict                      # pin -> StagePin
     curves: dict                    # (purpose, pin, state, edge) -> Curve
+    results: str | None = None      # SHA-256 of the results file that the same assembly writes
 
     def curve(self, purpose: str, key: tuple) -> Curve:
         return self.curves[(purpose, *key)]
@@ -203,9 +204,11 @@ def readable(plan: Plan, wanted: dict) -> tuple[StageCell | None, str, list]:
     if parts:
         return None, generated.stale(parts), parts
     try:
-        return stage_cell(plan, stored["content"]), "", []
+        found = stage_cell(plan, stored["content"])
     except (OpalError, KeyError, TypeError, ValueError) as error:
         return None, f"is garbled ({type(error).__name__}: {error})", []
+    found.results = stored["key"].get("results")
+    return found, "", []
 
 
 def from_session(plan: Plan, entry: dict, stream=None) -> StageCell:
@@ -225,7 +228,9 @@ def from_session(plan: Plan, entry: dict, stream=None) -> StageCell:
     key = {"session": session, "results": hashlib.sha256(results.csv_text(cell).encode()).hexdigest(),
            "code": code_version()}
     generated.write(path(plan), GENERATOR, key, kept, stream)
-    return stage_cell(plan, kept)
+    found = stage_cell(plan, kept)
+    found.results = key["results"]
+    return found
 
 
 def ring_results(req, progress=None, stream=None) -> dict:
@@ -237,16 +242,28 @@ def ring_results(req, progress=None, stream=None) -> dict:
     """
     from . import ring
 
+    plans = {cell: ring.cell_plan(req.kit, cell, req.corner) for cell in dict.fromkeys((req.stage[0], req.enable[0]))}
+    written = {cell: generated.file_digest(results.csv_path(plan)) for cell, plan in plans.items()}
     found = {}
-    for cell in dict.fromkeys((req.stage[0], req.enable[0])):
-        plan = ring.cell_plan(req.kit, cell, req.corner)
-        written = generated.file_digest(results.csv_path(plan))
-        kept, why, parts = readable(plan, {"results": written, "code": code_version()})
+    for cell, plan in plans.items():
+        kept, _, _ = readable(plan, {"results": written[cell], "code": code_version()})
         if kept is None:
-            # ring.results names every other fault, but it reads the kept file by its session alone
-            if parts == ["results"] and written is not None:
-                generated.note(path(plan), f"was kept for other results than {results.csv_path(plan)}",
-                               "the cell's session is read instead", stream)
-            return ring.results(req, progress)
+            break
         found[cell] = kept
+    else:
+        return found
+
+    # ring.results names a garbled or stale figures file; a results file unlike its session is named here
+    found = ring.results(req, progress)
+    for cell, digest in written.items():
+        figures = found.get(cell)
+        if digest is None or figures is None or figures.results in (None, digest):
+            continue
+        plan = figures.plan
+        command = f"opal-ring caps --kit {plan.kit.name} --cell {cell}"
+        if plan.corner.name != next(iter(plan.kit.corners)):
+            command += f" --corner {plan.corner.name}"
+        generated.note(results.csv_path(plan), "does not hold the results of the cell's session (a row changed, "
+                       "missing or added since caps wrote it, or an older session's)",
+                       f"the ring is timed from the session, and {command} writes the file again", stream)
     return found

@@ -24,6 +24,7 @@ CELL  = "sg13g2_nand3_1"
 GATE  = "sg13g2_nand2_1"
 RING  = ["ring", "--kit", KIT, "--stage", f"{CELL}:A", "--stages", "13", "--enable", GATE]
 HEAVY = ("sympy", "liberty", "pandas", "matplotlib", "scipy")
+FROM_SESSION = {}    # what the stand-in for ring.results returns
 
 
 # ----------------------------------------------------------------------
@@ -83,8 +84,14 @@ def request(caps: str = "measured", count: int = 13) -> ring.Request:
 def refused_by_ring_command(monkeypatch, req):
     """Stand in for ring.results, which would run or read the sessions, and record that it was reached."""
     reached = []
-    monkeypatch.setattr(ring, "results", lambda req, progress=None: reached.append(req) or "session")
+    monkeypatch.setattr(ring, "results", lambda req, progress=None: reached.append(req) or FROM_SESSION)
     return reached
+
+
+def cached(sessions: dict) -> None:
+    """SESSIONS in the cache under the keys of their decks, as a finished opal-ring caps leaves them."""
+    for plan, session in sessions.values():
+        characterise.store().put(characterise.key(characterise.session(KIT, plan.cell.name)), session)
 
 
 # ----------------------------------------------------------------------
@@ -201,9 +208,45 @@ def test_kept_figures_are_refused_when_the_results_file_changes(build, monkeypat
     csv = results.csv_path(plan)
     csv.write_text(csv.read_text().replace("session_seconds,,,,,,12.5,s", "session_seconds,,,,,,12.6,s"))
     reached = refused_by_ring_command(monkeypatch, req)
-    assert stages.ring_results(req) == "session"
+    assert stages.ring_results(req) == FROM_SESSION
     assert reached == [req]
-    assert str(stages.path(plan)) in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("damage", ["row deleted", "older session"])
+def test_results_file_unlike_its_session_is_named_with_the_command_that_renews_it(build, capsys, damage):
+    sessions = cells()
+    written(sessions)
+    cached(sessions)
+    plan, session = sessions[CELL]
+    csv = results.csv_path(plan)
+    if damage == "row deleted":
+        lines = csv.read_text().splitlines(keepends=True)
+        csv.write_text("".join(lines[:5] + lines[6:]))
+    else:
+        results.write_csv(results.assemble(plan, entry(plan, scale=1.5)), csv)
+    req = request()
+    fresh = ring.calculate(req, {cell: results.assemble(*pair) for cell, pair in sessions.items()})
+    capsys.readouterr()
+
+    # Every run names it, and times the ring from the session
+    for _ in range(2):
+        solved = ring.calculate(req, stages.ring_results(req))
+        assert capsys.readouterr().err.splitlines() == [
+            f"opal-ring: {csv} does not hold the results of the cell's session (a row changed, missing or added "
+            f"since caps wrote it, or an older session's); the ring is timed from the session, and opal-ring caps "
+            f"--kit {KIT} --cell {CELL} writes the file again"]
+        assert solved == fresh
+
+
+def test_results_file_of_its_session_is_not_named_when_the_figures_are_rebuilt(build, capsys):
+    sessions = cells()
+    written(sessions)
+    cached(sessions)
+    plan, _ = sessions[CELL]
+    stages.path(plan).unlink()
+    capsys.readouterr()
+    assert set(stages.ring_results(request())) == {CELL, GATE}
+    assert capsys.readouterr().err == ""
 
 
 def test_kept_figures_are_refused_without_a_results_file(build, monkeypatch):
@@ -212,7 +255,7 @@ def test_kept_figures_are_refused_without_a_results_file(build, monkeypatch):
     results.csv_path(sessions[GATE][0]).unlink()
     req = request()
     reached = refused_by_ring_command(monkeypatch, req)
-    assert stages.ring_results(req) == "session"
+    assert stages.ring_results(req) == FROM_SESSION
     assert reached == [req]
 
 
@@ -300,7 +343,7 @@ def test_stale_figures_are_never_read_by_the_ring_command(build, monkeypatch):
     stages.from_session(plan, entry(plan, scale=2.0))
     req = request()
     reached = refused_by_ring_command(monkeypatch, req)
-    assert stages.ring_results(req) == "session"
+    assert stages.ring_results(req) == FROM_SESSION
     assert reached == [req]
 
 

@@ -71,7 +71,7 @@ Results are cached in build/cache by a SHA-256 key of the deck, the expanded `.s
 
 Every path that a generated deck or OpenSTA script names is quoted (`.include "PATH"` and `.lib "PATH" SECTION` in SPICE, braces in Tcl), and ngspice writes its `wrdata` files into the run folder under plain names, so a build folder whose path holds a space runs as any other.
 
-The ring calculator reads a cell through its stage figures: the tables of its arcs, the ring state and written capacitance of each pin, and the capacitance curves of its sensitizing states with the coefficients of their cubics, which are summed in scipy's order, so the figures need no scipy and give the fresh assembly's numbers to the last bit. They are kept beside the results as build/results/KIT/CORNER/CELL.figures.json, keyed by the SHA-256 of the session entry, of the results file that the same assembly writes, and of the assembly's code with the scipy and numpy versions. `opal-ring ring` reads them without opening the session while the results file is unchanged, so it answers for the written results, and a deck or model changed since then is taken up by the next `opal-ring caps`. Every other reader takes them by the session entry. A garbled or stale figures file is named on standard error and assembled again, and a build that cannot take the file gets a note and the run goes on. `ring` and `vro` also keep the facts that they read from each kit's Liberty, netlist and LEF in build/kits, keyed by each file's size, times and inode, so a later run parses no Liberty.
+The ring calculator reads a cell through its stage figures: the tables of its arcs, the ring state and written capacitance of each pin, and the capacitance curves of its sensitizing states with the coefficients of their cubics, which are summed in scipy's order, so the figures need no scipy and give the fresh assembly's numbers to the last bit. They are kept beside the results as build/results/KIT/CORNER/CELL.figures.json, keyed by the SHA-256 of the session entry, of the results file that the same assembly writes, and of the assembly's code with the scipy and numpy versions. `opal-ring ring` reads them without opening the session while the results file is unchanged, so it answers for the written results, and a deck or model changed since then is taken up by the next `opal-ring caps`. Every other reader takes them by the session entry. A results file that differs from the one that its session's assembly writes (a row deleted or changed, or the file of an older session) is named on standard error on every run with `opal-ring caps --kit K --cell C`, which writes it again, and the ring is timed from the session with exit status 0, because the session is what caps itself would write the file from. A garbled or stale figures file is named on standard error and assembled again, and a build that cannot take the file gets a note and the run goes on. `ring` and `vro` also keep the facts that they read from each kit's Liberty, netlist and LEF in build/kits, keyed by each file's size, times and inode, so a later run parses no Liberty.
 
 Two benchmarks time this on a built library, and are not part of the test suite. `python3 tests/bench/calculator.py [--out FILE --before FILE]` times `opal-ring ring`, `opal-ring vro --no-transient`, one ring's whole least-length search and a bare start, each the best of five, against the aims of 0.5 s over a bare start for `ring` and 0.1 s for the search. `python3 tests/bench/loader.py [--out FILE]` runs one nfet's model load, the sky130 nand2_1 session and the 13-stage sky130 nand3_1 A ring with the section file and with the whole library, and compares each pair's results bit for bit. doc/calculator_times.csv and doc/loader_times.csv are their outputs, which the characterisation datasheet shows.
 
