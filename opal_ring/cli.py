@@ -218,20 +218,20 @@ def check_references(arguments) -> int:
     if "sta" in chosen:
         written |= {(req.kit, req.corner, cell): None for req in rings for cell in (req.stage[0], req.enable[0])}
 
-    def library(kit: str, corner: str, cell: str) -> Path:
-        return characterise.BUILD / "lib" / kit / corner / f"{cell}.lib"
-
-    missing = [item for item in written if not library(*item).is_file()]
+    missing = [item for item in written if not library.built(*item).is_file()]
     if missing:
         groups = {}
         for kit, _, cell in missing:
             groups.setdefault(kit, []).append(cell)
-        paths = ", ".join(str(library(*item)) for item in missing)
+        paths = ", ".join(str(library.built(*item)) for item in missing)
         commands = " and ".join(f"opal-ring caps --kit {kit} " + " ".join(f"--cell {cell}" for cell in group)
                                 for kit, group in groups.items())
         readers = " and ".join(name for name in ("edge", "sta") if name in chosen)
         raise OpalError(f"the {readers} reference reads the written Liberty, and {paths} "
                         f"{'is' if len(missing) == 1 else 'are'} missing; run {commands} first")
+
+    # A cut file would otherwise be found only when its reader comes up, after the other cells have run
+    library.whole([(library.built(*item), *item, False) for item in written])
 
     comparisons, failures = check.run(cells, chosen, arguments.jobs, rings=rings, families=families,
                                       study_rings=study_rings)

@@ -73,12 +73,13 @@ def commit(kit: str, corner: str, cell: str) -> Path:
 
 def liberty_files(kit: str, corner: str) -> list[tuple[Path, str]]:
     """[(Liberty file, "built" or "committed")] of every cell of the kit's set: the one written under the build
-    folder where it exists, else the committed one."""
-    found, missing = [], []
+    folder where it exists, else the committed one. Each is parsed here, before any tool reads it."""
+    found, missing, chosen = [], [], []
     for cell in characterise.BUILT[kit]:
         for path, origin in ((built(kit, corner, cell), "built"), (committed(kit, corner, cell), "committed")):
             if path.is_file():
                 found.append((path, origin))
+                chosen.append((path, kit, corner, cell, origin == "committed"))
                 break
         else:
             missing.append(cell)
@@ -86,7 +87,62 @@ def liberty_files(kit: str, corner: str) -> list[tuple[Path, str]]:
         raise OpalError(f"no Liberty file of {', '.join(missing)} at {kit} {corner} is built under "
                         f"{characterise.BUILD / 'lib'} or committed under {LIBRARY}; run "
                         f"opal-ring caps --kit {kit} --cell {' --cell '.join(missing)} first")
+    whole(chosen)
     return found
+
+
+# ----------------------------------------------------------------------
+# Whole Liberty files
+# ----------------------------------------------------------------------
+
+def liberty_fault(path: Path, cell: str) -> str | None:
+    """What keeps PATH from serving as the Liberty file of CELL, or None.
+
+    A cut or half-written file fails to parse, and a file of another cell holds no cell group of this one.
+    """
+    from liberty.parser import parse_liberty
+
+    try:
+        text = Path(path).read_text()
+    except UnicodeDecodeError:
+        return "is not a text file"
+    except OSError as error:
+        return f"cannot be read ({error.strerror})"
+
+    # liberty-parser raises several exception types of its own, each with the line and position first
+    try:
+        parsed = parse_liberty(text)
+    except Exception as error:
+        first = " ".join(str(error).strip().splitlines()[:1]) or type(error).__name__
+        return f"does not parse as Liberty ({first})"
+    if parsed.group_name != "library":
+        return "holds no library group"
+    count = sum(bool(group.args) and str(group.args[0]).strip('"') == cell for group in parsed.get_groups("cell"))
+    if count != 1:
+        return f"holds {count} cell groups {cell}, where one is due"
+    return None
+
+
+def whole(chosen: list[tuple]) -> None:
+    """Stop where a file of CHOSEN, each (path, kit, corner, cell, committed), is not a whole Liberty file of its
+    cell, naming every such file and the commands that write them again."""
+    faults, groups = [], {}
+    for path, kit, corner, cell, is_committed in chosen:
+        fault = liberty_fault(path, cell)
+        if fault is None:
+            continue
+        faults.append(f"{path} {fault}")
+        default = kits.corner(kits.kit(kit), None).name
+        options = ("--corner", corner) if corner != default or is_committed else ()
+        groups.setdefault((kit, options, is_committed), []).append(cell)
+    if not faults:
+        return
+    commands = []
+    for (kit, options, is_committed), cells in groups.items():
+        words = ["opal-ring caps --kit", kit, *(part for cell in cells for part in ("--cell", cell)), *options]
+        commands.append(" ".join(words) + (" --commit" if is_committed else ""))
+    raise OpalError(f"{'; '.join(faults)}; run {' and '.join(commands)} to write "
+                    f"{'it' if len(faults) == 1 else 'them'} again")
 
 
 # ----------------------------------------------------------------------

@@ -124,6 +124,30 @@ exit    = 2
 message = 'opal-ring: error: no Liberty file of sg13g2_nor2_1, sg13g2_nand3_1, sg13g2_inv_1, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_nand2_1 at sg13g2 typ is built under \S+/build/lib or committed under lib; run opal-ring caps --kit sg13g2 --cell sg13g2_nor2_1 --cell sg13g2_nand3_1 --cell sg13g2_inv_1 --cell sg13g2_nand2_2 --cell sg13g2_a21oi_1 --cell sg13g2_nand2_1 first'
 
 [[case]]
+name    = "map with a cut Liberty"
+args    = ["map", "--kit", "sg13g2"]
+exit    = 2
+message = 'opal-ring: error: \S+/build/lib/sg13g2/typ/sg13g2_nand3_1\.lib does not parse as Liberty \(.*\); run opal-ring caps --kit sg13g2 --cell sg13g2_nand3_1 to write it again'
+[[case.file]]
+path = "build/lib/sg13g2/typ/sg13g2_nor2_1.lib"
+text = "library (opal_ring_sg13g2_nor2_1_typ) {\n  cell (sg13g2_nor2_1) {\n    area : 9.072;\n  }\n}\n"
+[[case.file]]
+path = "build/lib/sg13g2/typ/sg13g2_nand3_1.lib"
+text = "library (opal_ring_sg13g2_nand3_1_typ) {\n  cell (sg13g2_nand3_1) {\n    area : 9.072;\n  }\n"
+[[case.file]]
+path = "build/lib/sg13g2/typ/sg13g2_inv_1.lib"
+text = "library (opal_ring_sg13g2_inv_1_typ) {\n  cell (sg13g2_inv_1) {\n    area : 9.072;\n  }\n}\n"
+[[case.file]]
+path = "build/lib/sg13g2/typ/sg13g2_nand2_2.lib"
+text = "library (opal_ring_sg13g2_nand2_2_typ) {\n  cell (sg13g2_nand2_2) {\n    area : 9.072;\n  }\n}\n"
+[[case.file]]
+path = "build/lib/sg13g2/typ/sg13g2_a21oi_1.lib"
+text = "library (opal_ring_sg13g2_a21oi_1_typ) {\n  cell (sg13g2_a21oi_1) {\n    area : 9.072;\n  }\n}\n"
+[[case.file]]
+path = "build/lib/sg13g2/typ/sg13g2_nand2_1.lib"
+text = "library (opal_ring_sg13g2_nand2_1_typ) {\n  cell (sg13g2_nand2_1) {\n    area : 9.072;\n  }\n}\n"
+
+[[case]]
 name    = "waveform unknown kit"
 args    = ["waveform", "--kit", "nokit"]
 exit    = 2
@@ -174,6 +198,32 @@ name    = "check edge without Liberty"
 args    = ["check", "--spice", "--reference", "edge", "--kit", "sg13g2", "--cell", "sg13g2_nor2_1"]
 exit    = 2
 message = 'opal-ring: error: the edge reference reads the written Liberty, and \S+/build/lib/sg13g2/typ/sg13g2_nor2_1\.lib is missing; run opal-ring caps --kit sg13g2 --cell sg13g2_nor2_1 first'
+
+[[case]]
+name    = "check edge with a cut Liberty"
+args    = ["check", "--spice", "--reference", "edge", "--kit", "sg13g2", "--cell", "sg13g2_nor2_1"]
+exit    = 2
+message = 'opal-ring: error: \S+/build/lib/sg13g2/typ/sg13g2_nor2_1\.lib does not parse as Liberty \(Error on line 6, .*\); run opal-ring caps --kit sg13g2 --cell sg13g2_nor2_1 to write it again'
+file    = [{path = "build/lib/sg13g2/typ/sg13g2_nor2_1.lib", text = "library (opal_ring_sg13g2_nor2_1_typ) {\n  delay_model : table_lookup;\n  cell (sg13g2_nor2_1) {\n    area : 7.2576;\n    pin (A) {\n      direction : input;\n      rise_capac"}]
+
+[[case]]
+name    = "check edge with the Liberty of another cell"
+args    = ["check", "--spice", "--reference", "edge", "--kit", "sg13g2", "--cell", "sg13g2_nor2_1"]
+exit    = 2
+message = 'opal-ring: error: \S+/build/lib/sg13g2/typ/sg13g2_nor2_1\.lib holds 0 cell groups sg13g2_nor2_1, where one is due; run opal-ring caps --kit sg13g2 --cell sg13g2_nor2_1 to write it again'
+file    = [{path = "build/lib/sg13g2/typ/sg13g2_nor2_1.lib", text = "library (opal_ring_sg13g2_nand2_1_typ) {\n  cell (sg13g2_nand2_1) {\n    area : 7.2576;\n  }\n}\n"}]
+
+[[case]]
+name    = "check sta with a cut Liberty"
+args    = ["check", "--sta", "--kit", "sg13g2", "--cell", "sg13g2_nand3_1", "--rings", "opal_ring/rings/studies_ci.txt"]
+exit    = 2
+message = 'opal-ring: error: \S+/build/lib/sg13g2/typ/sg13g2_nand3_1\.lib does not parse as Liberty \(.*\); run opal-ring caps --kit sg13g2 --cell sg13g2_nand3_1 to write it again'
+[[case.file]]
+path = "build/lib/sg13g2/typ/sg13g2_nand3_1.lib"
+text = "library (opal_ring_sg13g2_nand3_1_typ) {\n  cell (sg13g2_nand3_1) {\n    area : 9.072;\n  }\n"
+[[case.file]]
+path = "build/lib/sg13g2/typ/sg13g2_nand2_1.lib"
+text = "library (opal_ring_sg13g2_nand2_1_typ) {\n  cell (sg13g2_nand2_1) {\n    area : 7.2576;\n  }\n}\n"
 
 [[case]]
 name    = "check jobs 0"

@@ -39,7 +39,7 @@ The commands built so far are listed below.
 | `opal-ring settle --kit K --cell CELL --pin P` | direct runs half way between every pair of index entries of the pin's ring arc, against its tables |
 | `opal-ring pending [--file signoff/pending]` | the list of unmet figures; exit 1 when a row parks an accuracy check |
 
-`--built` takes every cell of the kit characterised so far, `--cells FILE` every cell of a cell list (KIT CELL a line, such as the CI sample opal_ring/cells/ci.txt), and `--kit all` with either runs both kits' cells in one pool. `check --cells FILE` runs the cell references on the list's cells and refuses, before any run, a ring that needs a cell or enable gate outside the list, because `check` starts the session of every cell that a ring needs. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `vro` checks every loop length before any run: the step must be even and at least 2, and there must be at least two loops. A ring has an odd count of at least 3 and at most 101 stages, the longest that the enable-share search reaches. A side level names each pin once, and an option of a ring or family list (`enable=`, `stages=`) is given once and never empty. Every command checks the files that it needs (the written Liberty for `--sta` and the edge reference, the ring and family lists, the driver waveform and its signoff line) before its first run, and a bad input gets one line of message and exit status 2.
+`--built` takes every cell of the kit characterised so far, `--cells FILE` every cell of a cell list (KIT CELL a line, such as the CI sample opal_ring/cells/ci.txt), and `--kit all` with either runs both kits' cells in one pool. `check --cells FILE` runs the cell references on the list's cells and refuses, before any run, a ring that needs a cell or enable gate outside the list, because `check` starts the session of every cell that a ring needs. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `vro` checks every loop length before any run: the step must be even and at least 2, and there must be at least two loops. A ring has an odd count of at least 3 and at most 101 stages, the longest that the enable-share search reaches. A side level names each pin once, and an option of a ring or family list (`enable=`, `stages=`) is given once and never empty. Every command checks the files that it needs (the written Liberty for `--sta` and the edge reference, the ring and family lists, the driver waveform and its signoff line) before its first run, and a bad input gets one line of message and exit status 2. Every Liberty file that `check` or `map` will read is parsed then and must hold its cell's group once, so a cut or half-written file is named with the `opal-ring caps` command that writes it again before any session, OpenSTA or Yosys run.
 
 The pin table gives, for each pin and edge, the stack position in the pull-down and pull-up networks (0 is next to the output), the switching capacitance in the ring state, the held capacitance in the nearest holding state, and the Miller part in fF and in percent, all at the self-loaded slew.
 
