@@ -24,6 +24,9 @@ _SETTLE   = 2_000_000_000   # ns
 # (path, size, mtime_ns) -> (content digest, include references or None)
 _file_memo: dict[tuple[str, int, int], tuple[bytes, list | None]] = {}
 
+# Entries of this process that could not be written, each named by its note
+unsaved: list[str] = []
+
 
 # ----------------------------------------------------------------------
 # Text helpers
@@ -389,3 +392,19 @@ class Store:
         finally:
             os.close(folder)
         return path
+
+    def keep(self, key: str, entry: dict, label: str) -> bool:
+        """Put ENTRY, or note on the stream that it cannot be stored and leave it to the caller in memory.
+
+        A cache that stops taking files (a folder made read-only, a full disk) so costs the next run its time,
+        never this run its results. The note is kept in unsaved as well, for the command's exit status.
+        """
+        try:
+            self.put(key, entry)
+        except OSError as error:
+            note = (f"opal-ring: cache entry {self.path(key)} cannot be written ({error.strerror or error}); "
+                    f"{label} goes on from memory and runs again next time")
+            print(note, file=self.stream or sys.stderr, flush=True)
+            unsaved.append(note)
+            return False
+        return True

@@ -553,7 +553,7 @@ def run_session(job: Session, entries: cache.Store, entry_key: str, held=lambda:
     if not held():
         raise OpalError(f"the lock file beside {job.folder} was removed while the session ran, so its results are "
                         f"not cached; run it again")
-    entries.put(entry_key, entry)
+    entries.keep(entry_key, entry, f"the session of {job.plan.label}")
     for name in job.files:
         (job.folder / name).unlink()
 

@@ -121,7 +121,7 @@ def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=No
             for future in done:
                 name, loop = pending.pop(future)
                 try:
-                    found = future.result()
+                    found = runs.result(future)
                     state = "done"
                 except OpalError as error:
                     failures.append(f"{name}: {error}")

@@ -13,10 +13,11 @@ import os
 import sys
 from pathlib import Path
 
-from . import characterise, driver, files, kits, logic, ring, runs, stages
+from . import cache, characterise, driver, files, kits, logic, ring, runs, stages
 from .errors import OpalError
 
-RINGS = Path(__file__).parent / "rings"
+RINGS    = Path(__file__).parent / "rings"
+UNCACHED = 3          # exit status of a run that wrote every output but left a finished run out of the cache
 
 
 # ----------------------------------------------------------------------
@@ -233,6 +234,8 @@ def check_references(arguments) -> int:
     # A cut file would otherwise be found only when its reader comes up, after the other cells have run
     library.whole([(library.built(*item), *item, False) for item in written])
 
+    runs.cache_writable("check")
+
     comparisons, failures = check.run(cells, chosen, arguments.jobs, rings=rings, families=families,
                                       study_rings=study_rings)
     status = check.summary(comparisons, failures, check.expected(cells, chosen, rings, families, study_rings),
@@ -320,6 +323,7 @@ def measure_waveform(arguments) -> int:
     for path in (path for paths in configurations.values() for path in paths):
         if not path.is_file():
             raise OpalError(f"{path} is missing; give --signoff-folder the folder of the signoff configurations")
+    runs.cache_writable("waveform")
     status = 0
     for name in names:
         found = waveform.fit(name, progress=lambda line: print(line, file=sys.stderr, flush=True))
@@ -348,6 +352,8 @@ def vro_command(arguments) -> int:
     chosen = vro.family(arguments.kit, arguments.stage, arguments.loops, arguments.step, first,
                         arguments.enable, arguments.caps, arguments.side)
     jobs = runs.workers(arguments.jobs, len(chosen.loops))
+    if not arguments.no_transient:
+        runs.cache_writable("vro")
     found, rings = vro.calculate(chosen)
     measured = None
     if not arguments.no_transient:
@@ -527,8 +533,17 @@ def main(argv=None) -> int:
     previous = None
     if threading.current_thread() is threading.main_thread():
         previous = signal.signal(signal.SIGTERM, runs.raise_stop)
+    cache.unsaved.clear()
     try:
-        return arguments.handler(arguments)
+        status = arguments.handler(arguments)
+
+        # The outputs stand, and the status still tells a script that the build is not what a clean run leaves
+        count = len(cache.unsaved)
+        if count:
+            print(f"opal-ring: {count} finished {'run is' if count == 1 else 'runs are'} not cached, so the next "
+                  f"command runs {'it' if count == 1 else 'them'} again; every output of this one was written",
+                  file=sys.stderr)
+        return status or (UNCACHED if count else 0)
     except OpalError as error:
         print(f"opal-ring: error: {error}", file=sys.stderr)
         return 2

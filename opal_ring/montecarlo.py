@@ -346,7 +346,7 @@ def reference_periods(rings: list, workers: int | None = None, stream=None) -> t
         while pending:
             done, _ = wait(pending, return_when=FIRST_COMPLETED)
             for future in done:
-                finished(pending.pop(future), future.result)
+                finished(pending.pop(future), lambda: runs.result(future))
     return found, failures
 
 
@@ -605,6 +605,7 @@ def run_check(lists: list, given: list = (), workers: int | None = None, build: 
             print(f"check: error: {error}", file=sys.stderr)
         return 1
 
+    runs.cache_writable("check --mc")
     references, failures = reference_periods(rings, workers)
     status = 1 if failures else 0
     comparisons = []

@@ -124,7 +124,7 @@ def run_cached(deck: str, plan: Plan, folder: Path, names: list[str], files: tup
             log, seconds = spice.run(deck, folder, list(kit.spiceinit), kit.environment)
             entry = {"values": spice.parse_values(log, names, f"{folder}/session.log"), "seconds": seconds,
                      "files": {name: measure.read_wrdata(folder / name, columns).tolist() for name in files}}
-            entries.put(key, entry)
+            entries.keep(key, entry, f"the run in {folder}")
     return entry
 
 

@@ -52,14 +52,23 @@ def _worker_stop(signum, frame):
 
 
 def _call(function, *arguments):
+    # The notes of entries left uncached go back with the value, because the parent sets the exit status
     global _busy
     _busy = True
+    cache.unsaved.clear()
     try:
-        return function(*arguments)
+        return function(*arguments), list(cache.unsaved)
     except Stopped as stop:
         os._exit(128 + stop.signum)
     finally:
         _busy = False
+
+
+def result(future):
+    """The value of a pool job, its uncached entries added to this process's own."""
+    value, unsaved = future.result()
+    cache.unsaved.extend(unsaved)
+    return value
 
 
 def stop(executor: ProcessPoolExecutor) -> None:
@@ -146,6 +155,15 @@ def writable(jobs: list) -> None:
             files.writable(folder, purpose)
 
 
+def cache_writable(command: str) -> None:
+    """Stop before the first run of a command whose decks are known only once the sessions it reads are in.
+
+    Such a command cannot tell beforehand whether the cache holds every run, so it takes the cache as
+    caps takes it for a session still to run.
+    """
+    files.writable(characterise.store().root, f"the runs of {command} could not be cached; no run was started")
+
+
 def absent(job) -> str | None:
     """The progress line of a session that the cache lacks, or None when it holds it."""
     entry_key = characterise.key(job)
@@ -191,7 +209,7 @@ def run_all(jobs: list, requested: int | None = None, stream=sys.stderr) -> list
                 index = pending.pop(future)
                 job = jobs[index]
                 try:
-                    entry, cached = future.result()
+                    entry, cached = result(future)
                 except (OpalError, BrokenProcessPool) as error:
                     failures.append(f"{job.plan.label}: {error}")
                     print(f"[{len(found) + len(failures)}/{len(jobs)}] {job.plan.label}: failed", file=stream, flush=True)

@@ -246,7 +246,7 @@ def simulate(req: ring.Request, found: dict, period: float) -> tuple[Measured, s
                 spice.parse_values(log, [], f"{folder}/session.log")
                 columns = measure.read_wrdata(folder / "ring.txt", req.stages)
                 entry = {"nodes": node_crossings(columns, plan.corner.vdd, plan.header), "seconds": seconds}
-                entries.put(key, entry)
+                entries.keep(key, entry, f"the ring transient of {req.name}")
                 (folder / "ring.txt").unlink()
         try:
             return average(entry["nodes"], entry["seconds"]), text

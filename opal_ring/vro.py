@@ -87,7 +87,7 @@ def simulate(chosen: Family, found: dict, rings: list, jobs: int = 1) -> list:
     from . import runs
     with runs.pool(jobs) as pool:
         futures = [pool.submit(transient.simulate, *item) for item in arguments]
-        return [future.result()[0] for future in futures]
+        return [runs.result(future)[0] for future in futures]
 
 
 def rows(chosen: Family, rings: list, measured: list) -> list:

@@ -11,8 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from opal_ring import characterise, cli, ring
+from opal_ring import cache, characterise, cli, references, ring, session
 from opal_ring.errors import OpalError
+from test_kept import entry as stand_in_entry
 
 ROOT   = Path(__file__).parents[1]
 STUB   = Path(__file__).parent / "cases" / "runs"
@@ -106,6 +107,32 @@ def test_read_only_cache_stops_caps_before_its_session(tmp_path):
                                   f"{CELL} typ could not be cached; no session was started")
 
 
+@pytest.mark.parametrize("words, cells", [
+    (["check", "--spice", "--reference", "ac", "--kit", "sg13g2", "--cell", CELL], [CELL]),
+    (["vro", "--kit", "sg13g2", "--stage", f"{CELL}:A", "--loops", "2", "--step", "2"], [CELL, "sg13g2_nand2_1"]),
+    (["waveform", "--kit", "sg13g2"], []),
+])
+def test_read_only_cache_stops_a_command_before_its_first_run(build, monkeypatch, words, cells):
+    # The sessions stand in the cache, so only the runs that follow them would need a new entry
+    log = build.parent / "sessions.txt"
+    environment = stand_in(build, log)
+    monkeypatch.setenv("PATH", environment["PATH"])
+    cache.ngspice_version.cache_clear()
+    for cell in cells:
+        job = characterise.session("sg13g2", cell)
+        characterise.store().put(characterise.key(job), stand_in_entry(job.plan))
+    cache.ngspice_version.cache_clear()
+    (build / "cache").mkdir(parents=True, exist_ok=True)
+    with read_only(*(path for path in [build / "cache", *(build / "cache").iterdir()] if path.is_dir())):
+        done = subprocess.run([sys.executable, "-m", "opal_ring", *words], cwd=ROOT, env=environment,
+                              capture_output=True, text=True, timeout=120)
+    assert sessions(log) == 0, log.read_text()
+    assert done.returncode == 2
+    assert done.stderr.splitlines() == [f"opal-ring: error: {build / 'cache'} is not writable, so the runs of {words[0]} "
+                                        f"could not be cached; no run was started (make it writable, or set "
+                                        f"OPAL_RING_BUILD to another build folder)"]
+
+
 def test_cached_session_is_read_from_a_read_only_build(build):
     job = characterise.session("sg13g2", CELL)
     entry = session_entry(job)
@@ -138,6 +165,88 @@ def test_missing_entry_in_a_read_only_run_folder_fails_before_the_session(build,
     (build / "cache").mkdir()
     with read_only(job.folder.parent), pytest.raises(OpalError, match="runs/sg13g2/typ is not writable"):
         characterise.run(job)
+
+
+# ----------------------------------------------------------------------
+# Cache that stops taking entries during a run
+# ----------------------------------------------------------------------
+
+def immutable(folder: Path) -> None:
+    """FOLDER takes no new entry from now on, for root as well; read_only's cleanup is left to the caller."""
+    folder.chmod(0o555)
+    if os.geteuid() == 0:
+        subprocess.run(["chattr", "+i", str(folder)], check=True, capture_output=True)
+
+
+def writable_again(folder: Path) -> None:
+    if os.geteuid() == 0:
+        subprocess.run(["chattr", "-i", str(folder)], capture_output=True)
+    folder.chmod(0o755)
+
+
+def test_caps_whose_cache_turns_read_only_during_its_session_writes_every_output(build, monkeypatch, capfd):
+    # The stand-in ngspice runs the session, and its measurements are replaced by those of a plausible cell.
+    # capfd takes the note, because the pool's worker prints it.
+    monkeypatch.setenv("PATH", f"{STUB}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("OPAL_RING_STUB_LOG", str(build.parent / "sessions.txt"))
+    job = characterise.session("sg13g2", CELL)
+    measured = stand_in_entry(job.plan)
+    (build / "cache").mkdir(parents=True)
+
+    def charges(job):
+        immutable(build / "cache")
+        return measured["charges"], measured["delay_charges"]
+
+    monkeypatch.setattr(session, "parse_values", lambda log, names, source="": measured["values"])
+    monkeypatch.setattr(characterise, "charges", charges)
+    monkeypatch.setattr(characterise, "settled", lambda plan, values: None)
+    try:
+        status = cli.main(["caps", "--kit", "sg13g2", "--cell", CELL, "--jobs", "1"])
+    finally:
+        writable_again(build / "cache")
+    captured = capfd.readouterr()
+
+    assert sessions(build.parent / "sessions.txt") == 1
+    assert status == cli.UNCACHED == 3
+    lib, csv = build / "lib" / "sg13g2" / "typ" / f"{CELL}.lib", build / "results" / "sg13g2" / "typ" / f"{CELL}.csv"
+    assert lib.is_file() and csv.is_file()
+    assert f"wrote {lib} and {csv}" in captured.out.splitlines()
+    assert captured.out.startswith(f"{CELL}  sg13g2 typ")
+    notes = [line for line in captured.err.splitlines() if not line.startswith("[")]
+    assert len(notes) == 2
+    key = characterise.key(job)
+    refused = "Operation not permitted" if os.geteuid() == 0 else "Permission denied"
+    assert notes[0] == (f"opal-ring: cache entry {build / 'cache' / key[:2] / key}.json cannot be written ({refused}); "
+                        f"the session of sg13g2 {CELL} typ goes on from memory and runs again next time")
+    assert notes[1] == ("opal-ring: 1 finished run is not cached, so the next command runs it again; every output of "
+                        "this one was written")
+    assert not list((build / "cache").rglob("*.json"))
+
+
+def test_reference_run_whose_cache_takes_no_entry_is_kept_in_memory(build, monkeypatch, capsys):
+    plan = characterise.session("sg13g2", CELL).plan
+    (build / "cache").mkdir(parents=True)
+    monkeypatch.setattr(session, "run", lambda deck, folder, spiceinit, environment: ("charge = -2.5e-15\n", 0.5))
+    monkeypatch.setattr(cache, "unsaved", [], raising=False)
+    immutable(build / "cache")
+    try:
+        found = references.run_cached("* a reference deck\n.end\n", plan, build / "check" / "runs" / "deck", ["charge"])
+    finally:
+        writable_again(build / "cache")
+    assert found["values"] == {"charge": -2.5e-15}
+    err = capsys.readouterr().err.splitlines()
+    assert len(err) == 1 and err[0].startswith("opal-ring: cache entry ") and "goes on from memory" in err[0]
+    assert cache.unsaved == err
+
+
+@pytest.mark.parametrize("status, unsaved, expected", [
+    (0, [], 0), (0, ["note"], cli.UNCACHED), (1, ["note"], 1), (1, [], 1),
+])
+def test_uncached_run_sets_the_exit_status_only_where_the_command_gave_none(monkeypatch, capsys, status, unsaved,
+                                                                            expected):
+    monkeypatch.setattr(cli, "pending_list", lambda arguments: cache.unsaved.extend(unsaved) or status)
+    assert cli.main(["pending"]) == expected
+    assert ("not cached" in capsys.readouterr().err) == bool(unsaved)
 
 
 # ----------------------------------------------------------------------

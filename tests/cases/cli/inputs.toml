@@ -593,3 +593,43 @@ name    = "settle unknown pin"
 args    = ["settle", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--pin", "Z"]
 exit    = 2
 message = "opal-ring: error: sg13g2_nand2_1 has no input Z; its inputs are A, B"
+
+# ----------------------------------------------------------------------
+# Cache that takes no entry
+# ----------------------------------------------------------------------
+
+[[case]]
+name    = "check with the cache a file"
+args    = ["check", "--spice", "--reference", "ac", "--kit", "sg13g2", "--cell", "sg13g2_nor2_1"]
+exit    = 2
+message = 'opal-ring: error: \S+/build/cache is not a folder, so the runs of check could not be cached; no run was started'
+file    = [{path = "build/cache", text = "not a folder\n"}]
+
+[[case]]
+name    = "check sta with the cache a file"
+args    = ["check", "--sta", "--kit", "sg13g2", "--cell", "sg13g2_nand3_1", "--rings", "opal_ring/rings/studies_ci.txt"]
+exit    = 2
+message = 'opal-ring: error: \S+/build/cache is not a folder, so the runs of check could not be cached; no run was started'
+[[case.file]]
+path = "build/cache"
+text = "not a folder\n"
+[[case.file]]
+path = "build/lib/sg13g2/typ/sg13g2_nand3_1.lib"
+text = "library (opal_ring_sg13g2_nand3_1_typ) {\n  cell (sg13g2_nand3_1) {\n    area : 9.072;\n  }\n}\n"
+[[case.file]]
+path = "build/lib/sg13g2/typ/sg13g2_nand2_1.lib"
+text = "library (opal_ring_sg13g2_nand2_1_typ) {\n  cell (sg13g2_nand2_1) {\n    area : 7.2576;\n  }\n}\n"
+
+[[case]]
+name    = "vro with the cache a file"
+args    = ["vro", "--kit", "sg13g2", "--stage", "sg13g2_nand3_1:A", "--loops", "2", "--step", "4"]
+exit    = 2
+message = 'opal-ring: error: \S+/build/cache is not a folder, so the runs of vro could not be cached; no run was started'
+file    = [{path = "build/cache", text = "not a folder\n"}]
+
+[[case]]
+name    = "waveform with the cache a file"
+args    = ["waveform", "--kit", "sg13g2"]
+exit    = 2
+message = 'opal-ring: error: \S+/build/cache is not a folder, so the runs of waveform could not be cached; no run was started'
+file    = [{path = "build/cache", text = "not a folder\n"}]

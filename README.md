@@ -67,7 +67,9 @@ All points of one cell run in one ngspice session, from one control script with 
 
 Every sky130 deck includes the tt section of the kit's combined model library from build/models/sky130_tt.lib.spice, a file that holds the section's own `.param` and `.include` lines pointing at the kit's model files. It is written before any cache key is computed and again only when the kit's library changes, because ngspice reads every section of the whole library whichever one a deck calls.
 
-Results are cached in build/cache by a SHA-256 key of the deck, the expanded `.spiceinit`, every model and OSDI file that the deck reaches, and the ngspice version. Paths inside the build folder are keyed relative to the run folder, so a copy of the project (such as signoff's fault copies) finds the same entries. Paths under `$PDK_ROOT` and `$FLOW_HOME` (/opt/orfs/flow where it is not set, as signoff takes it), as given or through their links, are keyed as those names, in the deck, the `.spiceinit`, the names of the files reached and the build folder's own files, so a kit installed at another path gives the same key while its content is the same. Each entry is stored with a digest of its content, and one that fails its digest or its shape is named, set aside as KEY.json.bad and run again. Cache entries, results and Liberty files are written to a temporary name and renamed, so a stopped run loses only the sessions that had not finished, and a rerun takes the finished ones from the cache. Every folder that a run will write is checked before the first session, and a run whose sessions are all in the cache reads them without writing. Ctrl-C and SIGTERM stop the pool and every ngspice run with one line of message. A run folder is held by a lock, so a second command on the same cell waits and then takes the first one's entry.
+Results are cached in build/cache by a SHA-256 key of the deck, the expanded `.spiceinit`, every model and OSDI file that the deck reaches, and the ngspice version. Paths inside the build folder are keyed relative to the run folder, so a copy of the project (such as signoff's fault copies) finds the same entries. Paths under `$PDK_ROOT` and `$FLOW_HOME` (/opt/orfs/flow where it is not set, as signoff takes it), as given or through their links, are keyed as those names, in the deck, the `.spiceinit`, the names of the files reached and the build folder's own files, so a kit installed at another path gives the same key while its content is the same. Each entry is stored with a digest of its content, and one that fails its digest or its shape is named, set aside as KEY.json.bad and run again. Cache entries, results and Liberty files are written to a temporary name and renamed, so a stopped run loses only the sessions that had not finished, and a rerun takes the finished ones from the cache. Every folder that a run will write is checked before the first session, and a run whose sessions are all in the cache reads them without writing. `ring`, `probe` and `settle` run sessions alone, and each session is checked so before it starts. `check`, `vro` with its transients and `waveform` render most of their decks only from the sessions that they read, so they cannot tell beforehand whether the cache holds every run, and each of them stops before its first run when the cache folder takes no new file. Ctrl-C and SIGTERM stop the pool and every ngspice run with one line of message. A run folder is held by a lock, so a second command on the same cell waits and then takes the first one's entry.
+
+A cache that stops taking files during a run (a folder made read-only, a full disk) costs the next run its time, never this run its results. The finished run is kept in memory, a note on standard error names the entry that could not be written, and the command prints and writes every other output. It then ends with a closing note and exit status 3, or with its own status where that is not 0 (a missed bound of `check` stays 1). The status is not 0, because a script or CI that takes 0 for a clean run would otherwise miss that every later run simulates again. It is not 1 or 2 either, so a wrapper can tell figures that are correct but uncached from a missed bound or a bad input.
 
 Every path that a generated deck or OpenSTA script names is quoted (`.include "PATH"` and `.lib "PATH" SECTION` in SPICE, braces in Tcl), and ngspice writes its `wrdata` files into the run folder under plain names, so a build folder whose path holds a space runs as any other.
 
