@@ -448,11 +448,15 @@ def reliability_section(path: Path) -> list[str]:
     lines = ["", "## 12 Reliability", "",
              "Every bad input of the list below is run as a subprocess with stand-ins for ngspice, Magic, OpenSTA and "
              "Yosys that record any start, and is held to its exit status and one line of message with no traceback, "
-             "before any simulation. Two cases are run in the test process instead, with the calculation or the "
-             "direct runs stood in: `ring` into a read-only build, which must stop before its table, and `probe` far "
-             "outside its table, which must exit 0 and flag the point in a column of its own. Interrupts (SIGINT and "
-             "SIGTERM on a running session), a read-only cache or build under `caps`, damaged cache entries and two "
-             "runs of one cell at once are held by their own tests in the suite and are not listed here. The "
+             "before any simulation. The other cases are held by tests of their own, and the message column says "
+             "what each stood in: `ring` into a read-only build, which must stop before its table, `probe` far outside "
+             "its table, which must exit 0 and flag the point in a column of its own, narrowed and failed `check` runs, "
+             "which must keep every row that they did not replace byte for byte, a cache that turns read-only during a "
+             "`caps` session, a results file unlike its session, and OpenSTA in a build whose path holds a space. "
+             "Interrupts (SIGINT and SIGTERM on a running session), damaged cache entries and two runs of one cell at "
+             "once are held by their own tests in the suite and are not listed here. The table is written by "
+             "`OPAL_RING_OUTCOMES=doc/reliability.csv python3 -m pytest tests/test_inputs.py tests/test_check_rows.py "
+             "tests/test_montecarlo.py tests/test_runs.py tests/test_kept.py tests/test_sta.py`. The "
              f"outcomes come from {run}: {counts.get('pass', 0)} of {len(table)} cases come out right, "
              f"{counts.get('listed miss', 0)} are listed misses and {counts.get('FAIL', 0)} fail.", ""]
     skipped = len(table) - sum(counts.get(outcome, 0) for outcome in ("pass", "listed miss", "FAIL"))

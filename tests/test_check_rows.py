@@ -13,6 +13,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
+from conftest import passed
 from opal_ring import characterise, check, report
 from opal_ring.errors import OpalError
 from opal_ring.references import Comparison
@@ -282,7 +283,7 @@ def test_narrowed_cell_run_keeps_the_rows_of_every_other_cell(tmp_path):
     assert sorted(found.loc[found["cell"] == "sg13g2_inv_1", "project"].round(4)) == [2.01, 2.01]
 
 
-def test_narrowed_ring_list_keeps_the_rows_of_every_other_ring(tmp_path):
+def test_narrowed_ring_list_keeps_the_rows_of_every_other_ring(tmp_path, outcomes):
     whole = [row for name in RINGS for row in timed_rows("ring", name, 5)]
     assert check.summary(whole, [], due(whole), tmp_path / "check", run=FULL) == 0
     before = body(tmp_path, "sg13g2_ring")
@@ -297,6 +298,9 @@ def test_narrowed_ring_list_keeps_the_rows_of_every_other_ring(tmp_path):
     assert len(kept) == 35
     text = "\n".join(report.ring_section(tmp_path))
     assert sum(line.startswith("| sg13g2 |") for line in text.splitlines()) == 8
+    passed(outcomes, "one-ring check keeps the other rings' rows",
+           ["check", "--spice", "--kit", "sg13g2", "--reference", "ring", "--rings", "one.txt"], 0, 0,
+           "35 of 40 rows stay byte for byte; the check run stood in")
 
 
 @pytest.mark.parametrize("reference, names, count, cells", [
@@ -354,7 +358,7 @@ def test_failed_cell_keeps_its_older_rows_under_their_own_run(tmp_path, capsys):
             "for it. The rows below of sg13g2_inv_1 come from an earlier run.") in text
 
 
-def test_failed_opensta_run_keeps_every_ring(tmp_path):
+def test_failed_opensta_run_keeps_every_ring(tmp_path, outcomes):
     whole = [row for name in RINGS for row in timed_rows("sta", name, 56)]
     wanted = {("sg13g2", "sta", name): 56 for name in RINGS}
     assert check.summary(whole, [], wanted, tmp_path / "check", run=FULL) == 0
@@ -368,6 +372,8 @@ def test_failed_opensta_run_keeps_every_ring(tmp_path):
     assert after[9:] == before
     found = report.comparisons(tmp_path)
     assert len(found) == 448 and set(found["run"]) == {FULL.text()}
+    passed(outcomes, "failed OpenSTA run keeps every ring's rows", ["check", "--sta", "--kit", "sg13g2"], 1, 1,
+           "448 of 448 rows stay under the run that wrote them; the check run stood in")
 
 
 def test_first_run_that_fails_names_its_misses(tmp_path):
@@ -478,14 +484,16 @@ ROOT = Path(__file__).parents[1]
 INV  = "sg13g2_inv_1"
 
 
-def opal(build, *arguments):
+def opal(build, *arguments, path=None):
     environment = os.environ | {"OPAL_RING_BUILD": str(build), "PYTHONPATH": str(ROOT)}
+    if path is not None:
+        environment["PATH"] = f"{path}{os.pathsep}{environment['PATH']}"
     return subprocess.run([sys.executable, "-m", "opal_ring", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
 @pytest.mark.spice
-def test_command_line_runs_keep_the_rows_they_did_not_replace(tmp_path):
+def test_command_line_runs_keep_the_rows_they_did_not_replace(tmp_path, outcomes):
     # The session cache of the project's own build is taken where there is one, because its keys are relative
     build = tmp_path / "build"
     cache = characterise.BUILD.resolve() / "cache"
@@ -512,12 +520,23 @@ def test_command_line_runs_keep_the_rows_they_did_not_replace(tmp_path):
     assert len(measured) == 2 and not set(measured) & set(made_up.splitlines())
     assert [line for line in body(build, "sg13g2_edge") if cell_of(line) != INV] == other
     assert len(report.comparisons(build)) == 6
+    narrowed_done = done
 
-    # A Liberty cut in half fails the run, and every row stays
+    # A Liberty cut in half is refused before any run, and the file stays as it stood
     library = build / "lib" / "sg13g2" / "typ" / f"{INV}.lib"
     text = library.read_text()
     library.write_text(text[:len(text) // 2])
-    done = opal(build, *narrowed)
+    refused = opal(build, *narrowed)
+    assert refused.returncode == 2 and "Traceback" not in refused.stderr
+    assert row_file(build, "sg13g2_edge").read_text().splitlines() == lines
+    library.write_text(text)
+
+    # An ngspice that runs nothing fails the run itself, and every row stays under its own run
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text('#!/bin/sh\n[ "$1" = "-v" ] && { echo "** ngspice-0 : stand-in"; exit 0; }\nexit 1\n')
+    (tools / "ngspice").chmod(0o755)
+    done = opal(build, *narrowed, path=tools)
     assert done.returncode == 1
     assert f"{INV} has 0 edge comparisons" in done.stderr and "Traceback" not in done.stderr
     after = row_file(build, "sg13g2_edge").read_text().splitlines()
@@ -528,3 +547,9 @@ def test_command_line_runs_keep_the_rows_they_did_not_replace(tmp_path):
     assert set(found.loc[found["cell"] == INV, "run"]) == {check.Run(named["commit"], named["time"],
                                                                      named["command"]).text()}
     assert set(found.loc[found["cell"] != INV, "run"]) == {FULL.text()}
+    passed(outcomes, "narrowed check keeps the other cells' rows", narrowed[:-2], 0, narrowed_done.returncode,
+           "the rows of sg13g2_nand2_1 stay byte for byte")
+    passed(outcomes, "check with a cut Liberty leaves its rows", narrowed[:-2], 2, refused.returncode,
+           refused.stderr)
+    passed(outcomes, "failed check keeps its rows", narrowed[:-2], 1, done.returncode,
+           [line for line in done.stderr.splitlines() if "edge comparisons" in line][0])

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import passed
 from opal_ring import characterise, generated, kits, nldm, ring, results, stages
 from opal_ring.characterise import SLOW_SLEW, output_edge
 from opal_ring.errors import OpalError
@@ -213,7 +214,7 @@ def test_kept_figures_are_refused_when_the_results_file_changes(build, monkeypat
 
 
 @pytest.mark.parametrize("damage", ["row deleted", "older session"])
-def test_results_file_unlike_its_session_is_named_with_the_command_that_renews_it(build, capsys, damage):
+def test_results_file_unlike_its_session_is_named_with_the_command_that_renews_it(build, capsys, damage, outcomes):
     sessions = cells()
     written(sessions)
     cached(sessions)
@@ -236,6 +237,9 @@ def test_results_file_unlike_its_session_is_named_with_the_command_that_renews_i
             f"since caps wrote it, or an older session's); the ring is timed from the session, and opal-ring caps "
             f"--kit {KIT} --cell {CELL} writes the file again"]
         assert solved == fresh
+    passed(outcomes, f"ring on a results file with {'a row deleted' if damage == 'row deleted' else 'an older session'}",
+           ["ring", "--kit", KIT, "--stage", f"{CELL}:A"], 0, 0,
+           "opal-ring: the results file is named with opal-ring caps; the calculator run in the test process")
 
 
 def test_results_file_of_its_session_is_not_named_when_the_figures_are_rebuilt(build, capsys):

@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 from scipy import special, stats
 
+from conftest import passed
 from opal_ring import bench, check, cli, montecarlo, ring
 from opal_ring.errors import OpalError
 
@@ -496,7 +497,7 @@ def mc_lines(build, kit):
     return (build / "check" / "rows" / f"{kit}_mc.csv").read_text().splitlines()
 
 
-def test_absent_figure_keeps_the_rows_of_both_kits(tmp_path, monkeypatch, capsys):
+def test_absent_figure_keeps_the_rows_of_both_kits(tmp_path, monkeypatch, capsys, outcomes):
     values = {kit: made_up(rings_of(CI_LIST, kit)) for kit in ("sky130", "sg13g2")}
     for kit, found in values.items():
         write_report(tmp_path / "signoff", kit, found)
@@ -516,6 +517,9 @@ def test_absent_figure_keeps_the_rows_of_both_kits(tmp_path, monkeypatch, capsys
         cell = {"sky130": "sky130_fd_sc_hd__nand3_1", "sg13g2": "sg13g2_nand3_1"}[kit]
         assert after[:4] == [LATER.line(0), *(f"# no row for {cell}:{pin}" for pin in "ABC")]
     assert "sky130,mc,sky130_fd_sc_hd__nand3_1:B" in (tmp_path / "check" / "comparisons.csv").read_text()
+    passed(outcomes, "check --mc with one figure absent keeps both kits' rows",
+           ["check", "--mc", "--rings", "opal_ring/rings/mc_ci.txt"], 1, 1,
+           "every ring keeps its rows; the report and the ring transients stood in")
 
 
 def test_narrowed_ring_list_keeps_the_other_rings(tmp_path, monkeypatch):

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import passed
 from opal_ring import cache, characterise, cli, references, ring, session
 from opal_ring.errors import OpalError
 from test_kept import entry as stand_in_entry
@@ -184,7 +185,8 @@ def writable_again(folder: Path) -> None:
     folder.chmod(0o755)
 
 
-def test_caps_whose_cache_turns_read_only_during_its_session_writes_every_output(build, monkeypatch, capfd):
+def test_caps_whose_cache_turns_read_only_during_its_session_writes_every_output(build, monkeypatch, capfd,
+                                                                                outcomes):
     # The stand-in ngspice runs the session, and its measurements are replaced by those of a plausible cell.
     # capfd takes the note, because the pool's worker prints it.
     monkeypatch.setenv("PATH", f"{STUB}{os.pathsep}{os.environ['PATH']}")
@@ -221,6 +223,8 @@ def test_caps_whose_cache_turns_read_only_during_its_session_writes_every_output
     assert notes[1] == ("opal-ring: 1 finished run is not cached, so the next command runs it again; every output of "
                         "this one was written")
     assert not list((build / "cache").rglob("*.json"))
+    passed(outcomes, "caps whose cache turns read-only during its session", ["caps", "--kit", "sg13g2", "--cell", CELL],
+           3, status, notes[1] + "; ngspice and the measurements stood in")
 
 
 def test_reference_run_whose_cache_takes_no_entry_is_kept_in_memory(build, monkeypatch, capsys):

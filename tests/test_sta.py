@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from conftest import passed
 from opal_ring import characterise, ring, sta
 from opal_ring.errors import OpalError
 from test_kept import entry as stand_in_entry
@@ -276,7 +277,7 @@ def test_tcl_word_reads_back_as_the_path(tmp_path, text):
 
 
 @pytest.mark.spice
-def test_caps_and_check_sta_in_a_build_whose_path_has_a_space(tmp_path, monkeypatch):
+def test_caps_and_check_sta_in_a_build_whose_path_has_a_space(tmp_path, monkeypatch, outcomes):
     # The session stands in the cache as a copied cache leaves it, from a plausible cell rather than ngspice
     build = tmp_path / "with space" / "build"
     monkeypatch.setattr(characterise, "BUILD", build)
@@ -307,3 +308,9 @@ def test_caps_and_check_sta_in_a_build_whose_path_has_a_space(tmp_path, monkeypa
                                                                                              "path from SDF"}
     assert all(row["passed"] == "True" for row in rows if row["role"] != "timed path")
     assert all(float(row["reference_value"]) > 0 for row in rows if row["role"] == "timed path")
+
+    # The timed path is held to an ngspice run of the real cell against the stand-in's tables, so it may miss
+    assert done.returncode in (0, 1) and "Traceback" not in done.stderr
+    passed(outcomes, "check --sta in a build whose path has a space",
+           ["check", "--sta", "--kit", "sg13g2", "--cell", "sg13g2_nand2_1", "--rings", "rings.txt"], "0 or 1",
+           done.returncode, f"{len(rows)} OpenSTA rows written under the folder 'with space'; the session stood in")
