@@ -13,8 +13,11 @@ import os
 import sys
 from pathlib import Path
 
-from . import cache, characterise, driver, files, kits, logic, ring, runs, stages
+from . import files
+from .characterise import cache, characterise, driver, runs, stages
 from .errors import OpalError
+from .kit import kits, logic
+from .ring import ring
 
 RINGS    = Path(__file__).parent / "rings"
 UNCACHED = 3          # exit status of a run that wrote every output but left a finished run out of the cache
@@ -52,8 +55,9 @@ class DeferredChoices(collections.abc.Sequence):
 
 
 check, liberty, mapping, pending, report, results, settle, transient, vro, waveform = (
-    Deferred(name) for name in ("check", "liberty", "mapping", "pending", "report", "results", "settle", "transient",
-                                "vro", "waveform"))
+    Deferred(name) for name in ("check.check", "characterise.liberty", "check.mapping", "check.pending", "check.report",
+                                "characterise.results", "check.settle", "ring.transient", "ring.vro",
+                                "characterise.waveform"))
 
 
 def with_kept_facts(command):
@@ -87,7 +91,7 @@ def pin_table(cell: results.CellResults) -> str:
 
 
 def caps(arguments) -> int:
-    from . import library
+    from .characterise import library
 
     if arguments.stale:
         if arguments.cell or arguments.built or arguments.cells or arguments.commit or arguments.corner:
@@ -158,7 +162,7 @@ def pending_list(arguments) -> int:
 
 def check_references(arguments) -> int:
     if arguments.mc or arguments.report or arguments.nominal:
-        from . import montecarlo
+        from .check import montecarlo
         return montecarlo.check_command(arguments)
     if not (arguments.spice or arguments.sta):
         raise OpalError("give --spice (the ngspice references), --sta (OpenSTA on the opened rings), or both")
@@ -167,7 +171,7 @@ def check_references(arguments) -> int:
         if reference not in allowed:
             raise OpalError(f"--reference {reference} needs {'--sta' if reference == 'sta' else '--spice'}")
     names = [arguments.kit] if arguments.kit else list(kits.KITS)
-    from . import library
+    from .characterise import library
     listed = library.read_cells(Path(arguments.cells)) if arguments.cells else None
     cells = []
     for name in names:
@@ -260,7 +264,7 @@ def probe(arguments) -> int:
 def map_library(arguments) -> int:
     kit = kits.kit(arguments.kit)
     corner = kits.corner(kit, arguments.corner)
-    from . import library
+    from .characterise import library
 
     # The cells just built, and the committed library for the rest, as signoff reads them
     chosen = library.liberty_files(kit.name, corner.name)
@@ -288,7 +292,7 @@ def settle_grid(arguments) -> int:
 
 def report_sheet(arguments) -> int:
     if arguments.monte_carlo or arguments.report:
-        from . import montecarlo
+        from .check import montecarlo
         return montecarlo.report_command(arguments)
 
     # Every option and input file before the build is read
@@ -371,7 +375,7 @@ def vro_command(arguments) -> int:
 
 
 def bench_command(arguments) -> int:
-    from . import bench
+    from .ring import bench
 
     names = list(kits.KITS) if arguments.kit == "all" else [kits.kit(arguments.kit).name]
 

@@ -9,8 +9,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from opal_ring import bench, characterise, kits, ring, transient
+from opal_ring.characterise import characterise, stages
 from opal_ring.errors import OpalError
+from opal_ring.kit import kits
+from opal_ring.ring import bench, ring, transient
 
 ROOT     = Path(__file__).parents[1]
 EXTRACTS = Path(__file__).parent / "cases" / "extract"
@@ -25,9 +27,9 @@ def build(tmp_path, monkeypatch):
     for path in EXTRACTS.glob("*.spice"):
         shutil.copy(path, folder / "extract" / path.name)
     monkeypatch.setattr(characterise, "BUILD", folder)
-    ring.cell_plan.cache_clear()
+    stages.cell_plan.cache_clear()
     yield folder
-    ring.cell_plan.cache_clear()
+    stages.cell_plan.cache_clear()
 
 
 def found_for(kit_name: str, cell: str, ring_state: tuple) -> tuple[ring.Request, dict]:

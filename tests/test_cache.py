@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from opal_ring import cache
-from opal_ring.cache import Store, model_files, session_key, source_folders
+from opal_ring.characterise import cache
+from opal_ring.characterise.cache import Store, model_files, session_key, source_folders
 from opal_ring.errors import OpalError
 
 
@@ -411,7 +411,8 @@ def session_paths(project: Path) -> tuple[Path, str, Path]:
 
 
 def moved_key(project: Path, monkeypatch) -> tuple[str, Store]:
-    from opal_ring import characterise, kits
+    from opal_ring.characterise import characterise
+    from opal_ring.kit import kits
 
     netlist, deck, folder = session_paths(project)
     if not netlist.exists():
@@ -642,7 +643,7 @@ def test_portable_text_names_each_root():
 
 
 def test_installed_kit_through_a_link_keys_as_the_real_path(tmp_path, monkeypatch):
-    from opal_ring import characterise
+    from opal_ring.characterise import characterise
 
     real = Path(os.environ.get("PDK_ROOT") or "/opt/pdk").resolve()
     link = tmp_path / "pdk"

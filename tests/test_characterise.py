@@ -8,9 +8,10 @@ import shutil
 import numpy as np
 import pytest
 
-from opal_ring import characterise, kits, logic
+from opal_ring.characterise import characterise
 from opal_ring.errors import OpalError
-from opal_ring.logic import CLAMPED
+from opal_ring.kit import kits, logic
+from opal_ring.kit.logic import CLAMPED
 
 
 def test_slew_index_splits_the_top_intervals():

@@ -14,9 +14,10 @@ import pandas as pd
 import pytest
 
 from conftest import passed
-from opal_ring import characterise, check, report
+from opal_ring.characterise import characterise
+from opal_ring.characterise.comparison import Comparison
+from opal_ring.check import check, report
 from opal_ring.errors import OpalError
-from opal_ring.references import Comparison
 
 FF = 1e-15
 PS = 1e-12

@@ -6,9 +6,10 @@ import io
 
 import pytest
 
-from opal_ring import check, ring, sta, transient
+from opal_ring.characterise.comparison import Comparison
+from opal_ring.check import check
 from opal_ring.errors import OpalError
-from opal_ring.references import Comparison
+from opal_ring.ring import ring, sta, transient
 
 FF     = 1e-15
 PS     = 1e-12
@@ -126,7 +127,7 @@ def test_failed_ring_transient_leaves_opensta_its_rows(monkeypatch):
 # ----------------------------------------------------------------------
 
 def family_of(loops: int, stages: int = 13) -> "vro.Family":
-    from opal_ring import vro
+    from opal_ring.ring import vro
 
     requests = tuple(ring.Request("sg13g2", "typ", ("sg13g2_nand3_1", "A", None), ("sg13g2_nand2_1", "A"),
                                   stages + 4 * index, "measured") for index in range(loops))
@@ -144,7 +145,7 @@ def loop_rows(chosen, measured):
 
 
 def test_every_loop_is_a_job_and_a_family_is_compared_once_all_its_loops_are_in(monkeypatch):
-    from opal_ring import vro
+    from opal_ring.ring import vro
 
     monkeypatch.setattr(vro, "loop_job", loop_period)
     monkeypatch.setattr(vro, "family_rows", loop_rows)

@@ -10,7 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from opal_ring import characterise, cli, extract, runs, session
+from opal_ring import cli
+from opal_ring.characterise import characterise, runs, session
+from opal_ring.kit import sky130
 
 ROOT     = Path(__file__).parents[1]
 EXTRACTS = Path(__file__).parent / "cases" / "extract"
@@ -38,7 +40,7 @@ def no_simulation(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "BUILD", tmp_path / "build")
     monkeypatch.setattr(characterise, "run", refuse)
     monkeypatch.setattr(session, "run", refuse)
-    monkeypatch.setattr(extract, "extract", refuse)
+    monkeypatch.setattr(sky130, "extract", refuse)
     monkeypatch.setattr(runs, "ProcessPoolExecutor", pool)
 
 

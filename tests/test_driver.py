@@ -9,8 +9,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from opal_ring import driver
-from opal_ring.driver import SHARES, Waveform
+from opal_ring.characterise import driver
+from opal_ring.characterise.driver import SHARES, Waveform
 from opal_ring.errors import OpalError
 
 HEADER = SimpleNamespace(

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from opal_ring import extract as extraction
 from opal_ring.errors import OpalError
-from opal_ring.extract import check_ports, extract
-from opal_ring.netlist import read_subckt
+from opal_ring.kit import sky130 as extraction
+from opal_ring.kit.netlist import read_subckt
+from opal_ring.kit.sky130 import check_ports, extract
 
 HERE     = Path(__file__).parent
 KIT      = HERE / "fixtures" / "netlists" / "sky130_fd_sc_hd_stacks.spice"

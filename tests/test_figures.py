@@ -8,9 +8,9 @@ import re
 import numpy as np
 import pytest
 
+from opal_ring.characterise.figures import miller_part, nearest_holding, self_loaded_slew
+from opal_ring.characterise.nldm import Table
 from opal_ring.errors import OpalError
-from opal_ring.figures import miller_part, nearest_holding, self_loaded_slew
-from opal_ring.nldm import Table
 
 FF = 1e-15
 PS = 1e-12

@@ -15,9 +15,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from opal_ring import characterise, cli, driver, files, kits, liberty, nldm, results, ring, stages, studies, transient
-from opal_ring import vro, waveform
+from opal_ring import cli, files
+from opal_ring.characterise import characterise, driver, liberty, nldm, results, stages, waveform
 from opal_ring.errors import OpalError
+from opal_ring.kit import kits
+from opal_ring.ring import ring, studies, transient, vro
 
 ROOT     = Path(__file__).parents[1]
 CASES    = tomllib.loads((ROOT / "tests" / "cases" / "cli" / "inputs.toml").read_text())["case"]

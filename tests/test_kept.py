@@ -13,9 +13,12 @@ import numpy as np
 import pytest
 
 from conftest import passed
-from opal_ring import characterise, generated, kits, nldm, ring, results, stages
-from opal_ring.characterise import SLOW_SLEW, output_edge
+from opal_ring import generated
+from opal_ring.characterise import characterise, nldm, results, stages
+from opal_ring.characterise.characterise import SLOW_SLEW, output_edge
 from opal_ring.errors import OpalError
+from opal_ring.kit import facts, kits
+from opal_ring.ring import ring
 
 ROOT  = Path(__file__).parents[1]
 PS    = 1e-12
@@ -25,7 +28,7 @@ CELL  = "sg13g2_nand3_1"
 GATE  = "sg13g2_nand2_1"
 RING  = ["ring", "--kit", KIT, "--stage", f"{CELL}:A", "--stages", "13", "--enable", GATE]
 HEAVY = ("sympy", "liberty", "pandas", "matplotlib", "scipy")
-FROM_SESSION = {}    # what the stand-in for ring.results returns
+FROM_SESSION = {}    # what the stand-in for stages.from_sessions returns
 
 
 # ----------------------------------------------------------------------
@@ -66,7 +69,7 @@ def cells(scale: float = 1.0) -> dict:
     """{cell: (plan, entry)} of the ring's two cells."""
     found = {}
     for cell in (CELL, GATE):
-        plan = ring.cell_plan(KIT, cell, None if KIT == "sky130" else "typ")
+        plan = stages.cell_plan(KIT, cell, None if KIT == "sky130" else "typ")
         found[cell] = (plan, entry(plan, scale))
     return found
 
@@ -83,9 +86,9 @@ def request(caps: str = "measured", count: int = 13) -> ring.Request:
 
 
 def refused_by_ring_command(monkeypatch, req):
-    """Stand in for ring.results, which would run or read the sessions, and record that it was reached."""
+    """Stand in for stages.from_sessions, which would run or read the sessions, and record that it was reached."""
     reached = []
-    monkeypatch.setattr(ring, "results", lambda req, progress=None: reached.append(req) or FROM_SESSION)
+    monkeypatch.setattr(stages, "from_sessions", lambda req, progress=None: reached.append(req) or FROM_SESSION)
     return reached
 
 
@@ -394,17 +397,17 @@ def test_kept_kit_facts_equal_the_parsed_ones(tmp_path, capsys):
     kit = kits.kit(KIT)
     corner = kits.corner(kit, None)
     parsed = kits.kit_cell(kit, corner, CELL)
-    kits._read_header.cache_clear()
+    facts._read_header.cache_clear()
     header = kits.read_header(corner.liberty)
     with kits.kept_facts(tmp_path / "kits"):
         assert kits.kit_cell(kit, corner, CELL) == parsed
         kept = kits.kit_cell(kit, corner, CELL)
-        kits._read_header.cache_clear()
+        facts._read_header.cache_clear()
         assert kits.read_header(corner.liberty) == header
-        kits._read_header.cache_clear()
+        facts._read_header.cache_clear()
         assert kits.read_header(corner.liberty) == header
     assert kept == parsed
-    assert kits.FACTS is None
+    assert facts.FACTS is None
     assert capsys.readouterr().err == ""
     assert sorted(path.name for path in (tmp_path / "kits" / corner.liberty.name).iterdir()) == \
         sorted([f"{CELL}.json", "header.json"])
@@ -428,14 +431,14 @@ def test_kit_facts_of_a_rewritten_file_are_read_again(tmp_path, capsys):
     kit = kits.kit(KIT)
     liberty.write_bytes(kits.corner(kit, None).liberty.read_bytes()[:200_000])
     with kits.kept_facts(tmp_path / "kits"):
-        kits._read_header.cache_clear()
+        facts._read_header.cache_clear()
         first = kits.read_header(liberty)
         text = liberty.read_text().replace("nom_voltage : 1.2", "nom_voltage : 1.3", 1)
         liberty.unlink()
         liberty.write_text(text)
-        kits._read_header.cache_clear()
+        facts._read_header.cache_clear()
         second = kits.read_header(liberty)
-    kits._read_header.cache_clear()
+    facts._read_header.cache_clear()
     assert (first.nom_voltage, second.nom_voltage) == (1.2, 1.3)
     assert "stale" in capsys.readouterr().err
 
@@ -466,15 +469,16 @@ def test_ring_command_on_kept_figures_imports_no_heavy_module(build):
     kit = kits.kit(KIT)
     corner = kits.corner(kit, None)
     with kits.kept_facts(build / "kits"):
-        kits._read_header.cache_clear()
+        facts._read_header.cache_clear()
         kits.read_header(corner.liberty)
         for cell in sessions:
             kits.kit_cell(kit, corner, cell)
     written(sessions)
 
     done = run_python("import sys\n"
-                      "from opal_ring import cli, ring\n"
-                      "ring.results = lambda *arguments, **options: sys.exit('the command opened the sessions')\n"
+                      "from opal_ring import cli\n"
+                      "from opal_ring.characterise import stages\n"
+                      "stages.from_sessions = lambda *arguments, **options: sys.exit('the command opened the sessions')\n"
                       f"status = cli.main({RING!r})\n"
                       f"print(status, sorted(name for name in {HEAVY!r} if name in sys.modules))\n", build)
     assert done.returncode == 0, done.stderr

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from opal_ring import kits
 from opal_ring.errors import OpalError
+from opal_ring.kit import kits
 
 FIXTURES = Path(__file__).parent / "fixtures" / "liberty"
 SKY130_HEADER = FIXTURES / "sky130_fd_sc_hd__tt_025C_1v80.header.lib"

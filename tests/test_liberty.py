@@ -11,9 +11,10 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from opal_ring import characterise, kits, liberty, nldm
+from opal_ring.characterise import characterise, liberty, nldm
+from opal_ring.characterise.results import TABLES, CellResults, PinFigures
 from opal_ring.errors import OpalError
-from opal_ring.results import TABLES, CellResults, PinFigures
+from opal_ring.kit import kits
 
 SESSION_KEY = "5e55" * 16
 

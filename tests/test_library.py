@@ -12,8 +12,9 @@ from pathlib import Path
 
 import pytest
 
-from opal_ring import characterise, library, liberty, transient, vro
+from opal_ring.characterise import characterise, library, liberty
 from opal_ring.errors import OpalError
+from opal_ring.ring import transient, vro
 
 ROOT    = Path(__file__).parents[1]
 CI_RUN  = ROOT / ".ci" / "run"

@@ -5,7 +5,7 @@
 import pytest
 
 from opal_ring.errors import OpalError
-from opal_ring.logic import Function, side_states, when_text
+from opal_ring.kit.logic import Function, side_states, when_text
 
 
 def test_kit_spellings_agree():

@@ -10,9 +10,9 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from opal_ring import mapping
+from opal_ring.check import mapping
+from opal_ring.check.mapping import Mapped, map_design
 from opal_ring.errors import OpalError
-from opal_ring.mapping import Mapped, map_design
 
 ROOT    = Path(__file__).parent.parent
 CASES   = Path(__file__).parent / "cases" / "mapping"

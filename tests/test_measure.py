@@ -8,8 +8,8 @@ import subprocess
 import numpy as np
 import pytest
 
+from opal_ring.characterise.measure import charge_capacitance, charge_from_rail, crossing, read_wrdata
 from opal_ring.errors import OpalError
-from opal_ring.measure import charge_capacitance, charge_from_rail, crossing, read_wrdata
 
 
 def near(expected, rel=1e-9):

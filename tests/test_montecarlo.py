@@ -12,8 +12,10 @@ import pytest
 from scipy import special, stats
 
 from conftest import passed
-from opal_ring import bench, check, cli, montecarlo, ring
+from opal_ring import cli
+from opal_ring.check import check, montecarlo
 from opal_ring.errors import OpalError
+from opal_ring.ring import bench, ring
 
 ROOT     = Path(__file__).parents[1]
 LIMITS   = ROOT / "signoff"

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from opal_ring.errors import OpalError
-from opal_ring.netlist import read_subckt, stack_positions
+from opal_ring.kit.netlist import read_subckt, stack_positions
 
 HERE     = Path(__file__).parent
 KIT      = HERE / "fixtures" / "netlists" / "sky130_fd_sc_hd_stacks.spice"

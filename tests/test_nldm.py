@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
+from opal_ring.characterise.nldm import Table, geometric_index, interpolate_1d, table_from_points
 from opal_ring.errors import OpalError
-from opal_ring.nldm import Table, geometric_index, interpolate_1d, table_from_points
 
 SLEWS = [1.0, 2.0, 5.0]
 LOADS = [1.0, 3.0, 4.0, 8.0]
@@ -213,7 +213,7 @@ def test_geometric_index_rejects_bad_range(first, last, count):
 # Capacitance curves against log slew
 # ----------------------------------------------------------------------
 
-from opal_ring.nldm import smooth_in_log
+from opal_ring.characterise.nldm import smooth_in_log
 
 
 def test_smooth_in_log_hits_points_and_bends_with_the_data():

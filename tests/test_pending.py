@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from opal_ring import pending
+from opal_ring.check import pending
 from opal_ring.cli import main
 from opal_ring.errors import OpalError
 

@@ -9,9 +9,12 @@ import subprocess
 import numpy as np
 import pytest
 
-from opal_ring import characterise, check, kits, references, session
+from opal_ring.characterise import characterise, session
+from opal_ring.characterise.comparison import Comparison, within
+from opal_ring.check import check, references
+from opal_ring.check.references import AC_BOUND_F, AC_BOUND_PCT, EDGE_BOUND_PCT
 from opal_ring.errors import OpalError
-from opal_ring.references import AC_BOUND_F, AC_BOUND_PCT, EDGE_BOUND_PCT, Comparison, within
+from opal_ring.kit import kits
 
 FF = 1e-15
 
@@ -180,7 +183,7 @@ def test_ac_point_on_a_miller_capacitor(tmp_path):
 
 from pathlib import Path
 
-from opal_ring import netlist
+from opal_ring.kit import netlist
 
 CASES = Path(__file__).parent / "cases" / "extract"
 SKY130 = ({"VPWR", "VPB"}, {"VGND", "VNB"})

@@ -6,9 +6,9 @@ import json
 
 import pytest
 
-from opal_ring import check, report
+from opal_ring.characterise.comparison import Comparison
+from opal_ring.check import check, report
 from opal_ring.errors import OpalError
-from opal_ring.references import Comparison
 
 PS      = 1e-12
 FULL    = check.Run("abc1234", "2026-12-21 00:10 UTC", "opal-ring check --spice --sta")

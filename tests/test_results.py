@@ -7,11 +7,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from opal_ring import results
-from opal_ring.characterise import Arc
+from opal_ring.characterise import results
+from opal_ring.characterise.characterise import Arc
+from opal_ring.characterise.nldm import Table
 from opal_ring.errors import OpalError
-from opal_ring.logic import CLAMPED, PinStates
-from opal_ring.nldm import Table
+from opal_ring.kit.logic import CLAMPED, PinStates
 
 FF = 1e-15
 PS = 1e-12
@@ -128,7 +128,7 @@ def test_pin_without_holding_state_or_clamp_fails(monkeypatch):
 # ----------------------------------------------------------------------
 
 def test_delay_capacitance_curves_per_edge_without_the_slow_point():
-    from opal_ring.characterise import SLOW_SLEW, Point
+    from opal_ring.characterise.characterise import SLOW_SLEW, Point
 
     state = (("B", 1),)
     points = [Point("c0", "cap", "A", state, 20 * PS), Point("c1", "cap", "A", state, 10 * PS),

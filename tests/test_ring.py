@@ -7,9 +7,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from opal_ring import nldm, ring
+from opal_ring.characterise import nldm
+from opal_ring.characterise.results import CellResults
 from opal_ring.errors import OpalError
-from opal_ring.results import CellResults
+from opal_ring.ring import ring
 
 PS = 1e-12
 FF = 1e-15
@@ -229,7 +230,7 @@ HEADER = SimpleNamespace(slew_lower={"rise": 0.2, "fall": 0.2}, slew_upper={"ris
 
 def waveform(tail):
     """Shares 0, 0.5, 0.8 and 1 at -0.5, 0, 0.5 and 0.5 + TAIL slews."""
-    from opal_ring.driver import Waveform
+    from opal_ring.characterise.driver import Waveform
 
     return Waveform(np.array([-0.5, 0.0, 0.5, 0.5 + tail]), np.array([0.0, 0.5, 0.8, 1.0]))
 

@@ -12,8 +12,10 @@ from pathlib import Path
 import pytest
 
 from conftest import passed
-from opal_ring import cache, characterise, cli, references, ring, session
+from opal_ring import cli
+from opal_ring.characterise import cache, characterise, comparison, session, stages
 from opal_ring.errors import OpalError
+from opal_ring.ring import ring
 from test_kept import entry as stand_in_entry
 
 ROOT   = Path(__file__).parents[1]
@@ -24,7 +26,7 @@ POLLS  = 400          # waits of 25 ms for a stand-in session to start
 
 # One session of CELL whose measurements are not judged, because the stand-in ngspice prints placeholders
 DRIVER = """
-from opal_ring import characterise
+from opal_ring.characterise import characterise
 characterise.charges = lambda job: ({}, {})
 characterise.settled = lambda plan, values: None
 entry, cached = characterise.run(characterise.session("sg13g2", "sg13g2_inv_1"))
@@ -234,7 +236,7 @@ def test_reference_run_whose_cache_takes_no_entry_is_kept_in_memory(build, monke
     monkeypatch.setattr(cache, "unsaved", [], raising=False)
     immutable(build / "cache")
     try:
-        found = references.run_cached("* a reference deck\n.end\n", plan, build / "check" / "runs" / "deck", ["charge"])
+        found = comparison.run_cached("* a reference deck\n.end\n", plan, build / "check" / "runs" / "deck", ["charge"])
     finally:
         writable_again(build / "cache")
     assert found["values"] == {"charge": -2.5e-15}
@@ -301,7 +303,7 @@ def progress_line(monkeypatch) -> str:
     monkeypatch.setattr(characterise, "run", stop)
     request = ring.request("sg13g2", f"{CELL}:A", 13)
     with pytest.raises(Reached):
-        ring.results(request, progress=lines.append)
+        stages.from_sessions(request, progress=lines.append)
     assert len(lines) == 1
     return lines[0]
 

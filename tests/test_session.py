@@ -10,9 +10,9 @@ import time
 
 import pytest
 
+from opal_ring.characterise import session
+from opal_ring.characterise.session import parse_values
 from opal_ring.errors import OpalError
-from opal_ring import session
-from opal_ring.session import parse_values
 
 # Lines as ngspice-45 writes them for meas, print and a failed measurement
 CLEAN = """\

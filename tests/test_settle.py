@@ -5,9 +5,10 @@
 import numpy as np
 import pytest
 
-from opal_ring import nldm, report, settle
+from opal_ring.characterise import nldm
+from opal_ring.check import report, settle
+from opal_ring.check.settle import Miss
 from opal_ring.errors import OpalError
-from opal_ring.settle import Miss
 
 PS = 1e-12
 FF = 1e-15

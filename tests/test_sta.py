@@ -15,8 +15,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import passed
-from opal_ring import characterise, ring, sta
+from opal_ring.characterise import characterise
 from opal_ring.errors import OpalError
+from opal_ring.ring import ring, sta
 from test_kept import entry as stand_in_entry
 
 ROOT  = Path(__file__).parent.parent
@@ -88,7 +89,7 @@ def test_resolution_against_a_fifth_of_half_a_picosecond(places, passes):
 
 @pytest.mark.parametrize("offset_ps, passes", [(0.4, True), (0.6, False), (-0.4, True), (-0.6, False)])
 def test_arc_bound_of_half_a_picosecond(offset_ps, passes):
-    from opal_ring.references import Comparison
+    from opal_ring.characterise.comparison import Comparison
 
     value = 20e-12                       # 1 % of 20 ps is 0.2 ps, so the 0.5 ps floor rules
     item = Comparison(kit="sg13g2", reference="sta", cell="x", pin="A", position="0/0", state="B=1", edge="rise",

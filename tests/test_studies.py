@@ -5,8 +5,8 @@
 import pandas as pd
 import pytest
 
-from opal_ring import ring, studies, transient
 from opal_ring.errors import OpalError
+from opal_ring.ring import ring, studies, transient
 
 
 # ----------------------------------------------------------------------
@@ -156,7 +156,7 @@ def test_share_that_no_length_meets_is_said_so():
 # ----------------------------------------------------------------------
 
 def share_rows(least):
-    from opal_ring.references import Comparison
+    from opal_ring.characterise.comparison import Comparison
 
     marker_row = Comparison(kit="sky130", reference="share", cell="sky130_fd_sc_hd__nand3_1:A", pin="A", position="-",
                             state="-", edge=str(least), role=studies.MARKER_ROLES[0], project=float(least),
@@ -168,7 +168,7 @@ def share_rows(least):
 
 
 def test_least_length_row_stands_in_the_table_and_out_of_the_histogram(tmp_path, capsys):
-    from opal_ring import check
+    from opal_ring.check import check
 
     marker_row, period = share_rows(9)
     # In either order, the summary prints the length as a count and ranks only the period
@@ -183,7 +183,7 @@ def test_least_length_row_stands_in_the_table_and_out_of_the_histogram(tmp_path,
 
 
 def test_comparison_with_no_bound_fails():
-    from opal_ring import check
+    from opal_ring.check import check
 
     _, period = share_rows(9)
     unbounded = period.__class__(**{**period.__dict__, "bound_pct": 0.0})
@@ -202,7 +202,7 @@ def ring_request(cell, pin):
 
 
 def test_ring_list_without_a_stack_cell_says_so_and_passes(capsys):
-    from opal_ring import check
+    from opal_ring.check import check
 
     assert check.study_tables([], ("ring",), [ring_request("sg13g2_nand2_1", "A")]) == 0
     assert "holds no ring of sg13g2 sg13g2_nand3_1, so this run does not study its stack" in capsys.readouterr().out
@@ -210,7 +210,7 @@ def test_ring_list_without_a_stack_cell_says_so_and_passes(capsys):
 
 @pytest.mark.parametrize("pins", [("A",), ("C",), ("A", "C")])
 def test_stack_with_a_ring_absent_fails(pins, capsys):
-    from opal_ring import check
+    from opal_ring.check import check
 
     # Neither end has a result in this run, so the study has an absent row whichever end the list holds
     assert check.study_tables([], ("ring",), [ring_request("sg13g2_nand3_1", pin) for pin in pins]) == 1

@@ -7,8 +7,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from opal_ring import ring, transient
 from opal_ring.errors import OpalError
+from opal_ring.ring import ring, transient
 
 PS = 1e-12
 
@@ -130,7 +130,7 @@ def test_committed_list_holds_every_pin_and_state():
 
 
 def test_committed_ci_list_lies_within_the_whole_list():
-    from opal_ring import library
+    from opal_ring.characterise import library
 
     whole = {req.name for req in transient.read_list(transient.LIST_FOLDER / "all.txt")}
     chosen = transient.read_list(transient.LIST_FOLDER / "ci.txt")
@@ -164,7 +164,7 @@ def test_garbled_list_fails(tmp_path, text, message):
 # ----------------------------------------------------------------------
 
 def ring_rows(name, error_pct=0.0):
-    from opal_ring.references import Comparison
+    from opal_ring.characterise.comparison import Comparison
 
     return [Comparison(kit="sg13g2", reference="ring", cell=name, pin="A", position="0/0", state="B=1", edge="-",
                        role=role, project=100e-12 * (1 + error_pct / 100), value=100e-12, bound_pct=10.0,
@@ -173,7 +173,7 @@ def ring_rows(name, error_pct=0.0):
 
 
 def test_check_fails_on_a_listed_ring_with_no_result(tmp_path, capsys):
-    from opal_ring import check
+    from opal_ring.check import check
 
     first = ring.Request("sg13g2", "typ", ("sg13g2_nand2_1", "A", None), ("sg13g2_nand2_1", "A"), 13, "measured")
     second = ring.Request("sg13g2", "typ", ("sg13g2_nand2_1", "B", None), ("sg13g2_nand2_1", "A"), 13, "measured")
@@ -186,7 +186,7 @@ def test_check_fails_on_a_listed_ring_with_no_result(tmp_path, capsys):
 
 @pytest.mark.parametrize("error_pct, status", [(9.99, 0), (10.01, 1), (-10.01, 1)])
 def test_ring_period_just_inside_and_past_ten_percent(tmp_path, error_pct, status):
-    from opal_ring import check
+    from opal_ring.check import check
 
     req = ring.Request("sg13g2", "typ", ("sg13g2_nand2_1", "A", None), ("sg13g2_nand2_1", "A"), 13, "measured")
     rows = ring_rows(transient.label(req))

@@ -7,8 +7,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from opal_ring import ring, transient, vro
 from opal_ring.errors import OpalError
+from opal_ring.ring import ring, transient, vro
 
 from test_ring import PS, three
 

@@ -12,8 +12,9 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from opal_ring import driver, kits, session, waveform
+from opal_ring.characterise import driver, session, waveform
 from opal_ring.errors import OpalError
+from opal_ring.kit import kits
 
 from test_driver import HEADER
 
@@ -189,7 +190,7 @@ def test_smallest_step_runs_with_the_waveform(kit_name, tmp_path, monkeypatch):
     import dataclasses
     import shutil
 
-    from opal_ring import characterise
+    from opal_ring.characterise import characterise
 
     monkeypatch.setattr(characterise, "BUILD", tmp_path)
     (tmp_path / "extract").mkdir()

@@ -11,7 +11,10 @@ import sys
 import time
 from pathlib import Path
 
-from opal_ring import characterise, files, kits, models, ring, session, transient
+from opal_ring import files
+from opal_ring.characterise import characterise, session, stages
+from opal_ring.kit import kits
+from opal_ring.ring import ring, transient
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -40,7 +43,7 @@ quit
 
 def combined(deck: str, kit, corner) -> str:
     """DECK with the section file's include replaced by the kit's own .lib line of the whole library."""
-    section = "\n".join(models.lines(characterise.BUILD, kit, corner))
+    section = "\n".join(kit.model_lines(corner, characterise.BUILD))
     if deck.count(section) != 1:
         raise SystemExit("loader: the deck does not include the section file once")
     return deck.replace(section, "\n".join(corner.models))
@@ -61,7 +64,7 @@ def same_files(first: Path, second: Path, pattern: str) -> tuple[int, int]:
 # ----------------------------------------------------------------------
 
 def model_load(folder: Path, kit, corner) -> dict:
-    deck = LOAD_DECK.format(models="\n".join(models.lines(characterise.BUILD, kit, corner)))
+    deck = LOAD_DECK.format(models="\n".join(kit.model_lines(corner, characterise.BUILD)))
     times, logs = {}, {}
     for tag, text in (("section", deck), ("combined", combined(deck, kit, corner))):
         best = None
@@ -87,7 +90,7 @@ def characterisation(folder: Path) -> dict:
 
 def ring_transient(folder: Path) -> dict:
     req = ring.request("sky130", RING_STAGE, transient.RING_STAGES)
-    found = ring.results(req)
+    found = stages.from_sessions(req)
     solved = ring.calculate(req, found, "measured")
     deck = transient.deck(req, found, solved.period)
     kit, corner = found[req.stage[0]].plan.kit, found[req.stage[0]].plan.corner
