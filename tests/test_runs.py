@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_runs.py    Read-only builds, the run folder lock, progress lines
+# test_runs.py    Read-only builds, the run folder lock, the pool loop
 # ----------------------------------------------------------------------
 
 import contextlib
@@ -13,7 +13,7 @@ import pytest
 
 from conftest import passed
 from opal_ring import cli
-from opal_ring.characterise import cache, characterise, comparison, session, stages
+from opal_ring.characterise import cache, characterise, comparison, runs, session, stages
 from opal_ring.errors import OpalError
 from opal_ring.ring import ring
 from test_kept import entry as stand_in_entry
@@ -328,3 +328,32 @@ def test_lost_entry_under_the_same_key_says_so(build, monkeypatch):
     job.folder.mkdir(parents=True)
     (job.folder / "session.key").write_text(characterise.key(job) + "\n")
     assert "its cache entry is missing" in progress_line(monkeypatch)
+
+
+# ----------------------------------------------------------------------
+# Pool loop
+# ----------------------------------------------------------------------
+
+def halved(value: int) -> int:
+    if value % 2:
+        raise OpalError(f"{value} is odd")
+    return value // 2
+
+
+def ended(value: int) -> int:
+    if value == 3:
+        os._exit(1)
+    return value
+
+
+@pytest.mark.parametrize("in_process", [False, True])
+def test_each_job_gives_its_value_or_its_error(in_process):
+    found = dict(runs.finished([(halved, (value,)) for value in (4, 7, 10)], 2, in_process))
+    assert found[0] == 2 and found[2] == 5
+    assert isinstance(found[1], OpalError) and str(found[1]) == "7 is odd"
+
+
+def test_a_worker_that_dies_fails_its_job():
+    found = dict(runs.finished([(ended, (3,))], 1))
+    assert isinstance(found[0], OpalError) and "terminated abruptly" in str(found[0])
+

@@ -23,7 +23,7 @@ _busy = False          # a worker is inside a job
 
 
 # ----------------------------------------------------------------------
-# Stops
+# Pool and stops
 # ----------------------------------------------------------------------
 
 class Stopped(KeyboardInterrupt):
@@ -126,6 +126,36 @@ def pool(count: int):
     chosen.executor.shutdown(wait=True)
 
 
+def finished(jobs: list, count: int, in_process: bool = False):
+    """(index, value) of each job (function, arguments) of JOBS as it ends, the value an OpalError where the job
+    failed. The jobs start in the order given, in a pool of COUNT workers, or one after another in this process
+    where IN_PROCESS is set."""
+    if in_process:
+        for index, (function, arguments) in enumerate(jobs):
+            try:
+                value = function(*arguments)
+            except OpalError as error:
+                value = error
+            yield index, value
+        return
+
+    # Ctrl-C or SIGTERM, here or in the caller's loop, stops the pool and its ngspice runs. A worker that dies
+    # breaks the pool, and every job still pending then fails with its message
+    with pool(count) as chosen:
+        pending = {chosen.submit(function, *arguments): index for index, (function, arguments) in enumerate(jobs)}
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                index = pending.pop(future)
+                try:
+                    value = result(future)
+                except OpalError as error:
+                    value = error
+                except BrokenProcessPool as error:
+                    value = OpalError(str(error))
+                yield index, value
+
+
 # ----------------------------------------------------------------------
 # Writable folders
 # ----------------------------------------------------------------------
@@ -202,23 +232,18 @@ def run_all(jobs: list, requested: int | None = None, stream=sys.stderr) -> list
     order = sorted(range(len(jobs)), key=lambda index: -jobs[index].weight)
     found, failures = {}, []
     started = time.monotonic()
-    with pool(count) as chosen:
-        pending = {chosen.submit(characterise.run, jobs[index]): index for index in order}
-        while pending:
-            done, _ = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                index = pending.pop(future)
-                job = jobs[index]
-                try:
-                    entry, cached = result(future)
-                except (OpalError, BrokenProcessPool) as error:
-                    failures.append(f"{job.plan.label}: {error}")
-                    print(f"[{len(found) + len(failures)}/{len(jobs)}] {job.plan.label}: failed", file=stream, flush=True)
-                    continue
-                found[index] = (job, entry, cached)
-                how = "from cache" if cached else f"{entry['seconds']:.1f} s"
-                print(f"[{len(found) + len(failures)}/{len(jobs)}] {job.plan.label}: {entry['transients']} transients, "
-                      f"{how}, {time.monotonic() - started:.0f} s elapsed", file=stream, flush=True)
+    for position, outcome in finished([(characterise.run, (jobs[index],)) for index in order], count):
+        index = order[position]
+        job = jobs[index]
+        if isinstance(outcome, OpalError):
+            failures.append(f"{job.plan.label}: {outcome}")
+            print(f"[{len(found) + len(failures)}/{len(jobs)}] {job.plan.label}: failed", file=stream, flush=True)
+            continue
+        entry, cached = outcome
+        found[index] = (job, entry, cached)
+        how = "from cache" if cached else f"{entry['seconds']:.1f} s"
+        print(f"[{len(found) + len(failures)}/{len(jobs)}] {job.plan.label}: {entry['transients']} transients, "
+              f"{how}, {time.monotonic() - started:.0f} s elapsed", file=stream, flush=True)
     if failures:
         raise OpalError("\n".join(failures))
     return [found[index] for index in range(len(jobs))]

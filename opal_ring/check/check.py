@@ -11,7 +11,6 @@ import shlex
 import subprocess
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, wait
 from pathlib import Path
 
 import numpy as np
@@ -138,27 +137,22 @@ def run(cells: list[tuple], chosen: tuple, workers: int | None = None, stream=No
         return comparisons, failures
     count = max(1, min(workers or len(os.sched_getaffinity(0)), len(jobs)))
     from ..characterise import runs
-    with runs.pool(count) as pool:
-        pending = {pool.submit(function, *arguments): (name, loop) for function, arguments, name, loop in jobs}
-        while pending:
-            done, _ = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                name, loop = pending.pop(future)
-                try:
-                    found = runs.result(future)
-                    state = "done"
-                except OpalError as error:
-                    failures.append(f"{name}: {error}")
-                    state = "failed"
-                    if isinstance(error, PartlyMeasured):
-                        comparisons += error.rows
-                else:
-                    if loop is None:
-                        comparisons += found
-                    else:
-                        loops[loop[0]][loop[1]] = found
-                print(f"[{len(jobs) - len(pending)}/{len(jobs)}] check {name}: {state}, "
-                      f"{time.monotonic() - started:.0f} s elapsed", file=stream, flush=True)
+    work = [(function, arguments) for function, arguments, _, _ in jobs]
+    for done, (index, outcome) in enumerate(runs.finished(work, count), 1):
+        _, _, name, loop = jobs[index]
+        if isinstance(outcome, OpalError):
+            failures.append(f"{name}: {outcome}")
+            state = "failed"
+            if isinstance(outcome, PartlyMeasured):
+                comparisons += outcome.rows
+        else:
+            state = "done"
+            if loop is None:
+                comparisons += outcome
+            else:
+                loops[loop[0]][loop[1]] = outcome
+        print(f"[{done}/{len(jobs)}] check {name}: {state}, {time.monotonic() - started:.0f} s elapsed", file=stream,
+              flush=True)
 
     # A family with a failed loop gives no row, which its due count then reports
     for number, measured in loops.items():

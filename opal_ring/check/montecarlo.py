@@ -12,7 +12,6 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import FIRST_COMPLETED, wait
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -336,28 +335,17 @@ def reference_periods(rings: list, workers: int | None = None, stream=None) -> t
     found, failures = {}, []
     count = runs.workers(workers, len(rings))
     started = time.monotonic()
-
-    def finished(req, result):
+    for index, outcome in runs.finished([(reference_period, (req,)) for req in rings], count, in_process=count == 1):
+        req = rings[index]
         name = f"{req.kit} {transient.label(req)}"
-        try:
-            found[req] = result()
-            state = "done"
-        except OpalError as error:
-            failures.append(f"{name}: the ring transient reference failed: {error}")
+        if isinstance(outcome, OpalError):
+            failures.append(f"{name}: the ring transient reference failed: {outcome}")
             state = "failed"
+        else:
+            found[req] = outcome
+            state = "done"
         print(f"[{len(found) + len(failures)}/{len(rings)}] check --mc reference {name}: {state}, "
               f"{time.monotonic() - started:.0f} s elapsed", file=stream, flush=True)
-
-    if count == 1:
-        for req in rings:
-            finished(req, lambda: reference_period(req))
-        return found, failures
-    with runs.pool(count) as pool:
-        pending = {pool.submit(reference_period, req): req for req in rings}
-        while pending:
-            done, _ = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                finished(pending.pop(future), lambda: runs.result(future))
     return found, failures
 
 
