@@ -16,6 +16,17 @@ Every number in a written model comes from the project's own ngspice runs. Slew 
 
 Every input edge of a session, a reference bench and a direct run is the kit's driver waveform, not an ideal ramp, because a ramp makes ring stages too fast. `opal-ring waveform` measures it on a chain of nine of the kit's nand2_1 gates: the mean of the fifth stage's rising and falling output edges up to 0.8 of swing, closed by a straight segment to the rail whose length is fitted so that one gate driven by the waveform matches the chain's mean delay within 0.5 %. The result is the generated file opal_ring/waveforms/KIT.csv. Each written Liberty carries it as `normalized_driver_waveform` on every input pin, and each signoff configuration declares the same points as `[models] waveform`.
 
+The package is laid out by stage, one folder a stage, as listed in the table below. The modules that every stage uses (errors.py, files.py and generated.py) lie at the top of the package beside the command line (cli.py and __main__.py), as do the data folders decks, rings, waveforms and cells.
+
+| step | folder | holds |
+|---|---|---|
+| 1 | `opal_ring/kit/` | the kit table and the kit interface of the other stages (kits.py), the Kit and Corner records (base.py), one module a kit (sky130.py with the Magic extraction and the model section file, sg13g2.py with its `.spiceinit` lines and PDK variables), the Liberty header and cell facts read from each kit (facts.py), netlists and stack positions (netlist.py) and cell functions (logic.py) |
+| 2 | `opal_ring/characterise/` | sessions, the cache and the run pool, measurements, NLDM tables, results and stage figures, the written Liberty and the committed library, the driver waveform, and the reference rows and reference decks that every reference and ring run shares (comparison.py) |
+| 3 | `opal_ring/ring/` | the ring calculator, ring transients, OpenSTA paths, variable-length rings, the studies and the Monte Carlo ring benches |
+| 4 | `opal_ring/check/` | the references with their row files and histograms, the Monte Carlo study, the datasheets, settle runs, Yosys mapping and the pending list |
+
+A module imports only from its own folder, from the folders above it in the table and from the shared modules, and the command line imports from all of them. tests/test_layout.py reads every import of the package with Python's `ast`, at module level and inside functions, and fails on an import from a folder below and on every circle of modules, inside one folder too, naming the two modules. A kit is added as a module of kit/ and a row of the table in kits.py, and its Kit overrides `cell_netlist` and `model_lines` where its netlists or model loading differ from the plain netlist and the corner's `.lib` lines.
+
 ## 2 Commands
 
 The commands built so far are listed below.
