@@ -47,12 +47,12 @@ def command_seconds(arguments: list[str], build: Path) -> float:
 
 def search_seconds() -> tuple[float, int | None]:
     """Best time of the enable-share search of one ring, its cells' figures read beforehand."""
-    from opal_ring.characterise import stages
+    from opal_ring.characterise.stages import from_sessions
     from opal_ring.ring import ring, studies
 
     kit, stage, stages, enable = SEARCHED
     req = ring.request(kit, stage, stages, enable)
-    found = stages.from_sessions(req)
+    found = from_sessions(req)
 
     def share(count: int) -> float | None:
         try:
