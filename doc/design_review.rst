@@ -1045,3 +1045,12 @@ the ASAP7 libraries, and their rows name the part that will bring the test.
        error that lists the three, and a cell whose suffix is not its kit's
        is an error.
      - Not built yet. The ASAP7 kit module brings it.
+
+The reviewer also found that the flat package broke the import rule of the
+layout by stage in two places: the stage figures took ``cell_plan`` and
+``ring_state`` from the ring calculator, which imported the results back, and
+the ring transient, OpenSTA, variable-length and study modules took
+``Comparison`` and ``run_cached`` from the references. The regrouping moved
+both pairs into the characterisation folder, and
+``tests/test_layout.py`` fails on an import from a folder below and on every
+circle of modules, each with a planted case in a copy of the package.
