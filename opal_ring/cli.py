@@ -104,7 +104,7 @@ def caps(arguments) -> int:
     if arguments.kit == "all":
         if not (arguments.built or arguments.cells) or arguments.cell or arguments.corner:
             raise OpalError("--kit all takes --built or --cells alone, at each kit's typical corner")
-        names = list(kits.KITS)
+        names = list(kits.built())
     else:
         names = [arguments.kit]
     jobs = []
@@ -114,7 +114,10 @@ def caps(arguments) -> int:
         if arguments.extracted and not kit.extracted:
             raise OpalError(f"{kit.name} cells are simulated from the kit's plain netlists; --extracted is for "
                             f"{', '.join(other for other in kits.KITS if kits.kit(other).extracted)}")
-        cells = [*(arguments.cell or []), *(characterise.BUILT[kit.name] if arguments.built else ()),
+        if arguments.built and not kit.built and arguments.kit != "all":
+            raise OpalError(f"no {kit.name} cell is characterised yet, so --built takes none; give --cell, one of "
+                            f"{', '.join(kit.cells)}")
+        cells = [*(arguments.cell or []), *(kit.built if arguments.built else ()),
                  *(cell for listed_kit, cell in listed if listed_kit == kit.name)]
         if not cells and arguments.kit != "all":
             raise OpalError(f"give --built, --cells or at least one --cell; the {kit.name} cells are "
@@ -170,17 +173,16 @@ def check_references(arguments) -> int:
     for reference in arguments.reference or ():
         if reference not in allowed:
             raise OpalError(f"--reference {reference} needs {'--sta' if reference == 'sta' else '--spice'}")
-    names = [arguments.kit] if arguments.kit else list(kits.KITS)
+    names = [arguments.kit] if arguments.kit else list(kits.built())
     from .characterise import library
     listed = library.read_cells(Path(arguments.cells)) if arguments.cells else None
     cells = []
     for name in names:
         kit = kits.kit(name)
-        chosen = arguments.cell or list(characterise.BUILT[kit.name])
+        chosen = arguments.cell or list(kit.built)
         for cell in chosen:
-            if cell not in kit.cells:
-                raise OpalError(f"{cell} is not in the {kit.name} cell set; known cells: {', '.join(kit.cells)}")
-        cells += [(kit.name, cell) for cell in chosen if cell in characterise.BUILT[kit.name]
+            kit.check_cell(cell)
+        cells += [(kit.name, cell) for cell in chosen if cell in kit.built
                   and (listed is None or (kit.name, cell) in listed)]
     if not cells:
         raise OpalError("no characterised cell is chosen" + (f" that {arguments.cells} lists" if listed else ""))
@@ -327,10 +329,11 @@ def report_sheet(arguments) -> int:
 
 
 def measure_waveform(arguments) -> int:
-    names = list(kits.KITS) if arguments.kit == "all" else [kits.kit(arguments.kit).name]
+    names = list(kits.built()) if arguments.kit == "all" else [kits.kit(arguments.kit).name]
     # The study's configuration signs off the same Liberty, so it carries the same waveform
     folder = Path(arguments.signoff_folder)
-    configurations = {name: [folder / f"{name}.toml", folder / f"{name}-mc.toml"] for name in names}
+    configurations = {name: [folder / f"{name}.toml", *([folder / f"{name}-mc.toml"] if kits.kit(name).mismatch
+                                                        else [])] for name in names}
     for path in (path for paths in configurations.values() for path in paths):
         if not path.is_file():
             raise OpalError(f"{path} is missing; give --signoff-folder the folder of the signoff configurations")
@@ -377,7 +380,11 @@ def vro_command(arguments) -> int:
 def bench_command(arguments) -> int:
     from .ring import bench
 
-    names = list(kits.KITS) if arguments.kit == "all" else [kits.kit(arguments.kit).name]
+    names = list(kits.studied()) if arguments.kit == "all" else [kits.kit(arguments.kit).name]
+    for name in names:
+        if not kits.kit(name).mismatch:
+            raise OpalError(f"{name} has no mismatch models, so the Monte Carlo study has no bench of it; the study "
+                            f"covers {', '.join(kits.studied())}")
 
     # The signoff configurations name the benches in place, so a missing folder is a slip, not one to make
     folder = Path(arguments.folder)
@@ -446,7 +453,7 @@ def parser() -> argparse.ArgumentParser:
     command = commands.add_parser("check", help="run the references and print error tables and histograms")
     command.add_argument("--spice", action="store_true", help="the ngspice references")
     command.add_argument("--sta", action="store_true", help="OpenSTA on the opened rings, and their timed paths")
-    command.add_argument("--kit", help=f"one of {', '.join(kits.KITS)}; both by default")
+    command.add_argument("--kit", help=f"one of {', '.join(kits.KITS)}; every built kit by default")
     command.add_argument("--cell", action="append", help="cell name; may repeat")
     command.add_argument("--cells", help="a cell list, KIT CELL a line: the cells whose references run, and every "
                                          "cell that a ring of the lists may need")

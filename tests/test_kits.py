@@ -49,8 +49,8 @@ def write(tmp_path: Path, name: str, text: str) -> Path:
 def test_unknown_kit_lists_known_kits():
     with pytest.raises(OpalError, match="nokit") as failure:
         kits.kit("nokit")
-    assert "sky130" in str(failure.value)
-    assert "sg13g2" in str(failure.value)
+    for name in ("sky130", "sg13g2", "asap7-rvt", "asap7-lvt", "asap7-slvt"):
+        assert name in str(failure.value)
 
 
 def test_sky130_facts():
@@ -130,11 +130,12 @@ def test_missing_pdk_file_is_named(name, tmp_path, monkeypatch):
 def test_kit_header_agrees_with_corner(name):
     kit = kits.kit(name)
     typical = kits.corner(kit, None)
-    header = kits.read_header(typical.liberty)
+    header = kits.corner_header(kit, typical)
     assert header.nom_voltage == pytest.approx(typical.vdd, rel=1e-6, abs=0)
     assert header.nom_temperature == pytest.approx(typical.temperature, rel=1e-6, abs=0)
-    fixture = {"sky130": SKY130_HEADER, "sg13g2": SG13G2_HEADER}[name]
-    assert header == kits.read_header(fixture)
+    fixture = {"sky130": SKY130_HEADER, "sg13g2": SG13G2_HEADER}.get(name)
+    if fixture is not None:
+        assert header == kits.read_header(fixture)
 
 
 # ----------------------------------------------------------------------

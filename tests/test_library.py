@@ -12,8 +12,9 @@ from pathlib import Path
 
 import pytest
 
-from opal_ring.characterise import characterise, library, liberty
+from opal_ring.characterise import library, liberty
 from opal_ring.errors import OpalError
+from opal_ring.kit import kits
 from opal_ring.ring import transient, vro
 
 ROOT    = Path(__file__).parents[1]
@@ -98,7 +99,7 @@ def wanted_liberty(kit: str) -> tuple[list[str], list[dict]]:
     """(the Liberty list, the [[rebuilt]] entries) that a configuration of KIT must hold."""
     corner, sample = CORNERS[kit], [cell for name, cell in library.sample() if name == kit]
     files = [f"build/lib/{kit}/{corner}/{cell}.lib" for cell in sample]
-    files += [f"lib/{kit}/{corner}/{cell}.lib" for cell in characterise.BUILT[kit] if cell not in sample]
+    files += [f"lib/{kit}/{corner}/{cell}.lib" for cell in kits.kit(kit).built if cell not in sample]
     rebuilt = [{"committed": f"lib/{kit}/{corner}/{cell}.lib", "built": f"build/lib/{kit}/{corner}/{cell}.lib"}
                for cell in sample]
     return files, rebuilt

@@ -102,8 +102,12 @@ def test_signoff_without_one_waveform_line_fails(tmp_path, content):
         waveform.write_signoff(driver.Waveform(np.array([0.0, 1.0, 2.0]), np.array([0.0, 0.5, 1.0])), path)
 
 
-@pytest.mark.parametrize("kit", kits.KITS)
-@pytest.mark.parametrize("study", ["", "-mc"])
+# The kits whose waveform is committed: every built kit, and a kit measured ahead of its cells
+MEASURED = tuple(name for name in kits.KITS if driver.path(name).is_file())
+
+
+@pytest.mark.parametrize("kit, study", [(name, study) for name in MEASURED
+                                        for study in ("", "-mc") if study == "" or kits.kit(name).mismatch])
 def test_signoff_declares_the_committed_waveform(kit, study):
     line = re.search(r"^waveform = .*$", (ROOT / "signoff" / f"{kit}{study}.toml").read_text(), re.M)
     assert line and line[0] == waveform.toml_points(driver.load(kit))
@@ -144,7 +148,7 @@ def entry(kit: str, table: str):
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("kit_name", kits.KITS)
+@pytest.mark.parametrize("kit_name", kits.built())
 def test_hand_deck_meets_the_chain_and_the_table(kit_name, tmp_path):
     kit = kits.kit(kit_name)
     wave = driver.load(kit_name)
@@ -185,7 +189,7 @@ def test_hand_deck_meets_the_chain_and_the_table(kit_name, tmp_path):
 
 @pytest.mark.spice
 @pytest.mark.magic
-@pytest.mark.parametrize("kit_name", kits.KITS)
+@pytest.mark.parametrize("kit_name", MEASURED)
 def test_smallest_step_runs_with_the_waveform(kit_name, tmp_path, monkeypatch):
     import dataclasses
     import shutil

@@ -23,12 +23,7 @@ BUILD = Path(os.environ.get("OPAL_RING_BUILD", "build"))
 
 SLEW_POINTS     = 10         # input slews of the geometric base index
 SLEW_SPLIT      = (7, 8)     # base intervals split in two, where delay bends most against slew
-LOAD_STEP       = 2.2        # largest ratio between neighbouring loads
-
-# Settled by opal-ring settle: the cells whose load axis still missed between entries at LOAD_STEP
-LOAD_STEPS = {
-    "sky130_fd_sc_hd__inv_8": 1.6,
-}
+LOAD_STEP       = 2.2        # largest ratio between neighbouring loads, unless the kit row sets a finer one
 LOAD_POINTS     = 8          # least loads of each NLDM index
 HELD_SLEW_EVERY = 2          # held states take every second slew of the index
 FIRST_SLEW      = 5e-12      # s
@@ -43,14 +38,6 @@ CLAMP_STEP      = 20e-12     # s, the clamped output's move between edges
 SETTLED_SHARE   = 0.02       # of the supply, output level before the next edge
 CAP_CYCLES      = 2          # rise-fall cycles of a capacitance point, the last one measured
 
-
-# Cells characterised so far; the rest of each kit's set stands on signoff/pending
-BUILT = {
-    "sky130": ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor3_2",
-               "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__o211ai_1", "sky130_fd_sc_hd__inv_8"),
-    "sg13g2": ("sg13g2_nor2_1", "sg13g2_nand3_1", "sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_a21oi_1",
-               "sg13g2_nand2_1"),
-}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -139,7 +126,7 @@ def held_slews(slews: np.ndarray) -> np.ndarray:
 
 
 def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
-    header = kits.read_header(corner.liberty)
+    header = kits.corner_header(kit, corner)
     cell = kits.kit_cell(kit, corner, cell_name)
     path = kit.cell_netlist(cell_name, BUILD)
     subckt = netlist.read_subckt(path, cell_name)
@@ -155,7 +142,7 @@ def plan(kit: kits.Kit, corner: kits.Corner, cell_name: str) -> Plan:
     positions = netlist.stack_positions(subckt, output, list(cell.inputs), set(kit.power), set(kit.ground))
 
     slews = slew_index(FIRST_SLEW, max(cell.slew_range[1], FIRST_SLEW * 10))
-    loads = load_index(*cell.load_range, LOAD_STEPS.get(cell_name, LOAD_STEP))
+    loads = load_index(*cell.load_range, kit.load_steps.get(cell_name, LOAD_STEP))
     # Switching C bends sharply with slew and peaks where the output swings inside the threshold window
     # (sky130 nor3_2 C rising, between 119 and 422 ps), so it is measured half way between index slews too.
     cap_slews = halved(slews)
@@ -480,8 +467,7 @@ class Session:
 def session(kit_name: str, cell: str, corner_name: str | None = None) -> Session:
     kit = kits.kit(kit_name)
     corner = kits.corner(kit, corner_name)
-    if cell not in kit.cells:
-        raise OpalError(f"{cell} is not in the {kit.name} cell set; known cells: {', '.join(kit.cells)}")
+    kit.check_cell(cell)
     cell_plan = plan(kit, corner, cell)
     deck, names, files = render(cell_plan)
     folder = BUILD / "runs" / kit.name / corner.name / cell

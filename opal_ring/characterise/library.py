@@ -34,9 +34,10 @@ def read_cells(path: Path) -> list[tuple[str, str]]:
             known = kits.kit(kit_name)
         except OpalError as error:
             raise OpalError(f"{path}:{number}: {error}") from None
-        if cell not in known.cells:
-            raise OpalError(f"{path}:{number}: {cell} is not in the {known.name} cell set; known cells: "
-                            f"{', '.join(known.cells)}")
+        try:
+            known.check_cell(cell)
+        except OpalError as error:
+            raise OpalError(f"{path}:{number}: {error}") from None
         if (kit_name, cell) in found:
             raise OpalError(f"{path}:{number}: {kit_name} {cell} stands twice")
         found.append((kit_name, cell))
@@ -77,7 +78,7 @@ def liberty_files(kit: str, corner: str) -> list[tuple[Path, str]]:
     """[(Liberty file, "built" or "committed")] of every cell of the kit's set: the one written under the build
     folder where it exists, else the committed one. Each is parsed here, before any tool reads it."""
     found, missing, chosen = [], [], []
-    for cell in characterise.BUILT[kit]:
+    for cell in kits.kit(kit).built:
         for path, origin in ((built(kit, corner, cell), "built"), (committed(kit, corner, cell), "committed")):
             if path.is_file():
                 found.append((path, origin))
@@ -198,7 +199,7 @@ def stale(names: list[str] | None = None, stream=sys.stdout) -> int:
         if folder.name in kits.KITS:
             kit = kits.kit(folder.name)
             for corner in kit.corners.values():
-                for cell in characterise.BUILT[kit.name]:
+                for cell in kit.built:
                     if not committed(kit.name, corner.name, cell).is_file():
                         findings.append(f"{committed(kit.name, corner.name, cell)} is missing; write it with "
                                         f"{renew_command(kit.name, corner.name, cell)}")

@@ -577,8 +577,9 @@ def study_tables(comparisons: list, chosen: tuple, rings: list, study_rings: lis
         # A stack is studied where the ring list holds its cell; one end without the other is an absent row
         listed = {(req.kit, req.stage[0]) for req in rings}
         kits_run = {req.kit for req in rings}
-        stacks = [stack for stack in studies.STACKS if stack[:2] in listed]
-        for kit, cell, _ in studies.STACKS:
+        compared = studies.compared_stacks(tuple(sorted(kits_run, key=kits.KITS.index)))
+        stacks = [stack for stack in compared if stack[:2] in listed]
+        for kit, cell, _ in compared:
             if (kit, cell) not in listed and kit in kits_run:
                 print(f"\ntop against bottom: the ring list holds no ring of {kit} {cell}, so this run does not "
                       "study its stack", file=stream)

@@ -142,8 +142,13 @@ class Report:
     written: float            # modification time of report.json
 
 
+def listing(names) -> str:
+    names = list(names)
+    return " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
+
+
 def report_kit(name) -> str | None:
-    for kit in kits.KITS:
+    for kit in kits.studied():
         if name in (kit, f"{kit}-mc"):
             return kit
     return None
@@ -235,8 +240,9 @@ def read_report(path: Path, rings: list, kit: str | None = None, folder: Path = 
     name = body.get("name") if isinstance(body, dict) else None
     found_kit = report_kit(name)
     if found_kit is None:
-        known = ", ".join(f"{known} or {known}-mc" for known in kits.KITS)
-        return None, [f"{path} is the report of {name!r}, which is no kit's configuration ({known})"]
+        known = ", ".join(f"{known} or {known}-mc" for known in kits.studied())
+        return None, [f"{path} is the report of {name!r}, which is no kit's configuration ({known}; "
+                      f"{listing(kits.unstudied())} have no mismatch models)"]
     if kit is not None and found_kit != kit:
         return None, [f"{path} is the report of {name}, where one of {kit} is due"]
     chosen = [req for req in rings if req.kit == found_kit]
@@ -845,7 +851,8 @@ def sheet(reports: dict, evaluated: dict, name: str, cores: int) -> str:
         "",
         f"This datasheet was written at {name} from the reports below. The study time is signoff's own time of its spec "
         f"check, which runs the samples in parallel, and the core count is that available to the run of this "
-        "datasheet.",
+        "datasheet." + (f" The kits {listing(kits.unstudied())} have no mismatch models, so the study does not cover "
+                        "them." if kits.unstudied() else ""),
         "",
     ]
     lines += markdown(pd.DataFrame([{
@@ -920,7 +927,7 @@ def write_sheet(path: Path, given: list = (), workers: int | None = None, build:
     references, failures = reference_periods(rings, workers)
     if failures:
         raise OpalError("\n".join(failures))
-    ordered = {kit: reports[kit] for kit in kits.KITS if kit in reports}
+    ordered = {kit: reports[kit] for kit in kits.studied() if kit in reports}
     evaluated = {kit: evaluate(report, rings, references) for kit, report in ordered.items()}
     name = name or f"commit {commit(root)}"
     text = sheet(ordered, evaluated, name, len(os.sched_getaffinity(0)))

@@ -14,8 +14,6 @@ from ..errors import OpalError
 from ..kit import kits
 from . import check
 
-# Architecture budget, seconds per transient with one thread
-PLANNED_SECONDS = {"sky130": 0.3, "sg13g2": 1.3}
 CI_MINUTES      = 60
 BASELINE        = Path("doc") / "ramp_figures.csv"
 RELIABILITY     = Path("doc") / "reliability.csv"
@@ -30,11 +28,11 @@ LOADER          = Path("doc") / "loader_times.csv"
 def sessions(build: Path) -> pd.DataFrame:
     """The session figures of every cell that the build characterised: the CI sample in a CI run."""
     found = []
-    for name in kits.KITS:
+    for name in kits.built():
         kit = kits.kit(name)
         corner = kits.corner(kit, None)
         folder = build / "results" / name / corner.name
-        cells = [cell for cell in characterise.BUILT[name] if (folder / f"{cell}.csv").is_file()]
+        cells = [cell for cell in kit.built if (folder / f"{cell}.csv").is_file()]
         if not cells:
             raise OpalError(f"{folder} holds no results file; run opal-ring caps --kit {name} first")
         for cell in cells:
@@ -204,7 +202,7 @@ def run_figures(build: Path, ci: float | None = None) -> pd.DataFrame:
     """The figures that two runs are compared on, one row each, kit by kit."""
     rows = []
     found = comparisons(build)
-    for name in kits.KITS:
+    for name in kits.built():
         figures = signoff_figures(build, name)
         rows += [(name, "kit_median_pct", f"{next(iter(figures['medians'].values())):.2f}"),
                  (name, "worst_arc_pct", f"{figures['worst_pct']:.2f}"),
@@ -371,8 +369,10 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
                      "s per transient", "s per point"]
     lines += markdown(shown)
 
+    prices = [f"{kits.kit(name).budget:g} s on {name}" for name in found["kit"].unique()]
+    priced = " and ".join([", ".join(prices[:-1]), prices[-1]] if len(prices) > 1 else prices)
     lines += ["", "## 2 Budget", "",
-              "The plan priced one transient of one cell at 0.3 s on sky130 and 1.3 s on sg13g2. A transient of a "
+              f"The plan priced one transient of one cell at {priced}. A transient of a "
               "session now drives one copy per arc or one bench per pin, so the price of a point is the figure to "
               "set beside the plan's. The measured figures below replace those prices. A two-core figure assumes "
               "the sessions share two cores with no idle time, and the longest session sets the floor.", ""]
@@ -383,7 +383,7 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
                      "core s": f"{group['seconds'].sum():.0f}",
                      "s per transient": f"{group['seconds'].sum() / group['transients'].sum():.2f}",
                      "s per point": f"{group['seconds'].sum() / group['points'].sum():.3f}",
-                     "planned s per transient": f"{PLANNED_SECONDS[name]:.1f}",
+                     "planned s per transient": f"{kits.kit(name).budget:.1f}",
                      "longest session s": f"{group['seconds'].max():.0f}"})
     lines += markdown(pd.DataFrame(rows))
     total, longest = found["seconds"].sum(), found["seconds"].max()
@@ -409,7 +409,7 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
               "values, on and between grid points. signoff drives every arc with the kit's driver waveform, declared "
               "in its configuration.", ""]
     rows = []
-    for name in kits.KITS:
+    for name in kits.built():
         figures = signoff_figures(build, name)
         median = next(iter(figures["medians"].values()))
         rows.append({"kit": name, "kit median error %": f"{median:.2f}", "bound %": "10" if kits.kit(name).extracted else "25",
@@ -490,7 +490,8 @@ def waveform_section() -> list[str]:
     lines = ["", "## 3 Driver waveform", "",
              "Every input edge of a session, a reference bench and a direct run is the kit's driver waveform, read "
              "from opal_ring/waveforms/KIT.csv, which `opal-ring waveform` writes. It is the mean of the rising and "
-             "the falling output edge of the fifth of nine enable gates (driven on A, B at 1) up to 0.8 of swing, "
+             "the falling output edge of the fifth of nine enable gates up to 0.8 of swing, each gate driven on its "
+             "top input (named in the chain column) with the other input at its enabling level, and the edge is "
              "closed by a straight segment to the rail. The segment's length is fitted by bisection so that one "
              "enable gate driven by the waveform at the chain's input slews has the chain stage's mean of rise and "
              "fall delay within 0.5 %. That gate is loaded as the ring calculator loads a stage for its delay, by "
@@ -498,7 +499,7 @@ def waveform_section() -> list[str]:
              "The window load is the same input's charge between the slew thresholds, its switching C. The "
              "figures below are those of the generated file of each kit.", ""]
     rows = []
-    for name in kits.KITS:
+    for name in kits.built():
         facts = driver.load(name).facts
         try:
             rows.append({"kit": name, "chain": facts["chain"],
@@ -723,7 +724,7 @@ def studies_sheet(build: Path, root: Path, run: str | None = None) -> str:
                         "run opal-ring check --spice with the share reference")
     shares = studies.share_table(found, present)
     positions = {(kit, cell): cell_plan(kit, cell, kits.corner(kits.kit(kit), None).name).positions
-                 for kit, cell, _ in studies.STACKS}
+                 for kit, cell, _ in studies.compared_stacks()}
     stacks = studies.top_bottom(found, positions)
 
     failing = shares[shares["13 stages keep below 10 %"] == "no"]

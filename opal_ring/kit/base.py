@@ -4,7 +4,7 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import OpalError
@@ -20,6 +20,12 @@ class Corner:
     models: tuple[str, ...]
     library: Path | None = None      # model library whose section the decks include on its own
     section: str | None = None
+    cell_liberty: tuple[Path, ...] = ()   # where the cells' groups are sought, where they lie beyond liberty
+
+    @property
+    def libraries(self) -> tuple[Path, ...]:
+        """The kit's Liberty files of the corner, each cell's group in one of them; liberty gives the header."""
+        return self.cell_liberty or (self.liberty,)
 
 
 @dataclass(frozen=True)
@@ -40,6 +46,17 @@ class Kit:
     enable: str
     spiceinit: tuple[str, ...]
     environment: dict[str, str]
+    built: tuple[str, ...] = ()                  # cells characterised so far, the rest stand on signoff/pending
+    stacks: tuple[tuple[str, str], ...] = ()     # (cell, network) of the top-against-bottom study
+    load_steps: dict[str, float] = field(default_factory=dict)   # cells whose load axis needs a finer step
+    budget: float = 0.0                          # the plan's seconds for one transient, one thread
+    mismatch: bool = True                        # mismatch models, so the Monte Carlo study covers the kit
+
+    def check_cell(self, cell: str) -> str:
+        """CELL, if it is in the kit's cell set."""
+        if cell not in self.cells:
+            raise OpalError(f"{cell} is not in the {self.name} cell set; known cells: {', '.join(self.cells)}")
+        return cell
 
     def cell_netlist(self, cell: str, build: Path) -> Path:
         """The netlist that holds the .subckt of CELL for a session: the kit's own."""

@@ -7,7 +7,9 @@ from __future__ import annotations
 import contextlib
 import dataclasses
 import functools
+import gzip
 import hashlib
+import zlib
 import math
 import re
 from dataclasses import dataclass
@@ -33,9 +35,13 @@ _CELL_GROUP = re.compile(r"^[ \t]*cell[ \t]*\(", re.M)
 @functools.lru_cache(maxsize=8)
 def _cached_text(path: Path, stamp: tuple[int, int]) -> str:
     try:
+        if path.suffix == ".gz":
+            return gzip.decompress(path.read_bytes()).decode(errors="replace")
         return path.read_text(errors="replace")
     except OSError as error:
-        raise OpalError(f"{path}: cannot read ({error.strerror})") from None
+        raise OpalError(f"{path}: cannot read ({error.strerror or error})") from None
+    except (EOFError, zlib.error) as error:
+        raise OpalError(f"{path}: not a whole gzip file ({error})") from None
 
 
 def _file_text(path: Path) -> str:
@@ -239,6 +245,44 @@ def read_header(path: Path) -> Header:
     return _read_header(path, (status.st_mtime_ns, status.st_size))
 
 
+# The header facts that every Liberty file of a corner must share with the corner's header file
+AGREED = ("time_unit", "capacitance_unit", "capacitance_unit_text", "voltage_unit", "slew_lower", "slew_upper",
+          "input_threshold", "output_threshold", "slew_derate", "nom_voltage", "nom_temperature")
+
+
+def _shown(value) -> str:
+    if isinstance(value, dict):
+        return ", ".join(f"{edge} {100 * share:g} %" for edge, share in value.items())
+    return f"{value:g}" if isinstance(value, float) else str(value)
+
+
+def agreement(header: Header, path: Path, other: Header, other_path: Path) -> None:
+    """Stop where OTHER, the header of another file of the corner, differs from HEADER in a fact of AGREED."""
+    for name in AGREED:
+        mine, theirs = getattr(header, name), getattr(other, name)
+        if mine != theirs:
+            raise OpalError(f"{other_path}: {name} is {_shown(theirs)}, where {path} gives {_shown(mine)}; every "
+                            f"Liberty file of a corner must agree with its header file")
+
+
+def corner_header(kit: Kit, corner: Corner) -> Header:
+    """The header of the corner's Liberty file, which every other file that holds a cell of the set must share."""
+    if corner.libraries == (corner.liberty,):
+        return read_header(corner.liberty)
+
+    def key() -> dict:
+        return {"libraries": [_stamp(path) for path in corner.libraries], "header": _stamp(corner.liberty),
+                "cells": list(kit.cells)}
+
+    def read() -> Header:
+        header = read_header(corner.liberty)
+        for path in dict.fromkeys(holder(corner, cell) for cell in kit.cells):
+            agreement(header, corner.liberty, read_header(path), path)
+        return header
+
+    return _kept(corner.liberty, "corner_header", key, read, lambda facts: Header(**facts))
+
+
 # ----------------------------------------------------------------------
 # Kit cell facts
 # ----------------------------------------------------------------------
@@ -284,8 +328,32 @@ def _group_end(text: str, start: int, path: Path, cell: str) -> int:
     raise OpalError(f"{path}: cell group {cell} is not closed")
 
 
+@functools.lru_cache(maxsize=16)
+def _cell_names(path: Path, stamp: tuple[int, int]) -> frozenset[str]:
+    found = re.findall(r'^[ \t]*cell[ \t]*\([ \t]*"?([^")\s]+)"?[ \t]*\)', _cached_text(path, stamp), re.M)
+    return frozenset(found)
+
+
+def holder(corner: Corner, cell: str) -> Path:
+    """The Liberty file of the corner that holds the group of CELL."""
+    found = []
+    for path in corner.libraries:
+        try:
+            status = Path(path).stat()
+        except OSError:
+            raise OpalError(f"file {path} is missing") from None
+        if cell in _cell_names(Path(path), (status.st_mtime_ns, status.st_size)):
+            found.append(path)
+    if not found:
+        raise OpalError(f"{corner.liberty if len(corner.libraries) == 1 else ', '.join(map(str, corner.libraries))}: "
+                        f"no cell group {cell}")
+    if len(found) > 1:
+        raise OpalError(f"{' and '.join(map(str, found))} each hold a cell group {cell}, where one file is due")
+    return found[0]
+
+
 def _cell_group(corner: Corner, cell: str) -> tuple[Group, Group]:
-    path = corner.liberty
+    path = holder(corner, cell)
     text = _file_text(path)
     opening = re.compile(rf'^[ \t]*cell[ \t]*\([ \t]*"?{re.escape(cell)}"?[ \t]*\)\s*\{{', re.M)
     match = opening.search(text)
@@ -384,15 +452,15 @@ def _ranges(library: Group, outputs: list[Group], cell: str, path: Path
 
 
 def kit_cell(kit: Kit, corner: Corner, cell: str) -> KitCell:
-    if cell not in kit.cells:
-        raise OpalError(f"cell {cell} is not in the {kit.name} cell set: {', '.join(kit.cells)}")
+    kit.check_cell(cell)
     if corner not in kit.corners.values():
         raise OpalError(f"corner {corner.name} does not belong to kit {kit.name}")
 
     def key() -> dict:
         files = {"liberty": corner.liberty, "netlist": kit.netlist, "lef": kit.lef}
-        return {name: _stamp(path) for name, path in files.items()} | {"cell": cell,
-                                                                         "supplies": [*kit.power, *kit.ground]}
+        return {name: _stamp(path) for name, path in files.items()} | {
+            "libraries": [_stamp(path) for path in corner.libraries], "cell": cell,
+            "supplies": [*kit.power, *kit.ground]}
 
     def build(facts: dict) -> KitCell:
         return KitCell(name=str(facts["name"]), inputs=tuple(facts["inputs"]), outputs=tuple(facts["outputs"]),
@@ -404,7 +472,7 @@ def kit_cell(kit: Kit, corner: Corner, cell: str) -> KitCell:
 
 
 def _parsed_cell(kit: Kit, corner: Corner, cell: str) -> KitCell:
-    path = corner.liberty
+    path = holder(corner, cell)
     header = read_header(path)
     library, group = _cell_group(corner, cell)
 

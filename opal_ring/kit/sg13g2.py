@@ -47,4 +47,8 @@ def make_kit(root: Path) -> Kit:
         spiceinit   = (*[line for line in kit_lines if line],
                        "set ng_nomodcheck", "set num_threads=1"),
         environment = {"PDK": "ihp-sg13g2", "PDK_ROOT": str(root)},
+        built       = tuple(f"sg13g2_{cell}" for cell in
+                            ("nor2_1", "nand3_1", "inv_1", "nand2_2", "a21oi_1", "nand2_1")),
+        stacks      = (("sg13g2_nand3_1", "n"),),
+        budget      = 1.3,
     )

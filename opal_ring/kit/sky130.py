@@ -98,6 +98,13 @@ def make_kit(root: Path) -> Kit:
         enable      = f"{library}__nand2_1",
         spiceinit   = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"),
         environment = {},
+        built       = tuple(f"{library}__{cell}" for cell in
+                            ("nand3_1", "nand2_1", "nor3_2", "a21oi_1", "o211ai_1", "inv_8")),
+        stacks      = ((f"{library}__nand3_1", "n"), (f"{library}__nor3_2", "p")),
+
+        # Settled by opal-ring settle: the load axis of inv_8 still missed between entries at the usual step
+        load_steps  = {f"{library}__inv_8": 1.6},
+        budget      = 0.3,
     )
 
 

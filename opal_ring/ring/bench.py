@@ -43,6 +43,9 @@ def read_list(path: Path) -> list[ring.Request]:
     names = {}
     for req in found:
         kit = kits.kit(req.kit)
+        if not kit.mismatch:
+            raise OpalError(f"{path}: {transient.label(req)} is a ring of {kit.name}, which has no mismatch models, "
+                            f"so the Monte Carlo study has no bench of it")
         if req.stages != transient.RING_STAGES or req.enable[0] != kit.enable or req.stage[2] is not None:
             raise OpalError(f"{path}: {transient.label(req)} is not a bench ring, which has {transient.RING_STAGES} "
                             f"stages, the enable gate {kit.enable} and its pin in the ring state")

@@ -247,10 +247,9 @@ def split(text: str, what: str, needs_pin: bool) -> tuple[str, str | None]:
 
 
 def known_cell(kit: kits.Kit, cell: str) -> None:
-    if cell not in kit.cells:
-        raise OpalError(f"{cell} is not in the {kit.name} cell set; known cells: {', '.join(kit.cells)}")
-    if cell not in characterise.BUILT[kit.name]:
-        raise OpalError(f"{cell} is not characterised yet; built cells: {', '.join(characterise.BUILT[kit.name])}")
+    kit.check_cell(cell)
+    if cell not in kit.built:
+        raise OpalError(f"{cell} is not characterised yet; built cells: {', '.join(kit.built) or 'none'}")
 
 
 @dataclasses.dataclass(frozen=True)

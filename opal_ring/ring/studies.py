@@ -9,6 +9,7 @@ import pandas as pd
 
 from ..characterise.stages import from_sessions
 from ..errors import OpalError
+from ..kit import kits
 from . import ring, transient
 
 # ----------------------------------------------------------------------
@@ -20,12 +21,13 @@ SEARCH_LIMIT    = 101        # longest odd ring that the share rule searches
 FIRST_LENGTH    = 3
 MARKER_ROLES    = ("least length",)   # rows that name a length, with no figure under a bound
 
-# The stacks compared top against bottom: (kit, cell, network whose series stack is compared)
-STACKS = (
-    ("sky130", "sky130_fd_sc_hd__nand3_1", "n"),
-    ("sky130", "sky130_fd_sc_hd__nor3_2", "p"),
-    ("sg13g2", "sg13g2_nand3_1", "n"),
-)
+
+
+def compared_stacks(names: tuple[str, ...] | None = None) -> tuple[tuple[str, str, str], ...]:
+    """(kit, cell, network whose series stack is compared) of every stack of the kit rows, the built kits' unless
+    NAMES are given."""
+    return tuple((name, cell, network) for name in (kits.built() if names is None else names)
+                 for cell, network in kits.kit(name).stacks)
 
 
 # ----------------------------------------------------------------------
@@ -149,13 +151,13 @@ def ends(positions: dict, network: str) -> tuple[str, str]:
     return ranked[0], ranked[-1]
 
 
-def top_bottom(comparisons: pd.DataFrame, positions: dict, stacks: tuple = STACKS) -> pd.DataFrame:
+def top_bottom(comparisons: pd.DataFrame, positions: dict, stacks: tuple | None = None) -> pd.DataFrame:
     """Period and stage delays of each stack's top and bottom ring, from both sources, and top minus bottom.
 
     POSITIONS maps (kit, cell) to the traced {pin: {"n", "p"}} stack positions.
     """
     rows = []
-    for kit, cell, network in stacks:
+    for kit, cell, network in compared_stacks() if stacks is None else stacks:
         top, bottom = ends(positions[(kit, cell)], network)
         figures = {}
         for end, pin in (("top", top), ("bottom", bottom)):

@@ -16,7 +16,7 @@
 name    = "unknown kit"
 args    = ["caps", "--kit", "nokit", "--cell", "x"]
 exit    = 2
-message = "opal-ring: error: unknown kit 'nokit', known kits: sky130, sg13g2"
+message = "opal-ring: error: unknown kit 'nokit', known kits: sky130, sg13g2, asap7-rvt, asap7-lvt, asap7-slvt"
 
 [[case]]
 name    = "unknown cell"
@@ -70,7 +70,7 @@ message = "opal-ring: error: none.txt is missing"
 name    = "caps cell list of an unknown kit"
 args    = ["caps", "--kit", "all", "--cells", "cells.txt"]
 exit    = 2
-message = "opal-ring: error: cells.txt:1: unknown kit 'nokit', known kits: sky130, sg13g2"
+message = "opal-ring: error: cells.txt:1: unknown kit 'nokit', known kits: sky130, sg13g2, asap7-rvt, asap7-lvt, asap7-slvt"
 file    = [{path = "cells.txt", text = "nokit sg13g2_nand2_1\n"}]
 
 [[case]]
@@ -90,7 +90,7 @@ message = "opal-ring: error: --stale judges the committed library and takes --ki
 name    = "caps stale unknown kit"
 args    = ["caps", "--stale", "--kit", "nokit"]
 exit    = 2
-message = "opal-ring: error: unknown kit 'nokit', known kits: sky130, sg13g2"
+message = "opal-ring: error: unknown kit 'nokit', known kits: sky130, sg13g2, asap7-rvt, asap7-lvt, asap7-slvt"
 
 [[case]]
 name    = "caps stale without a library"
@@ -102,7 +102,7 @@ message = "opal-ring: error: lib is missing; run opal-ring caps --stale from the
 name    = "check unknown kit"
 args    = ["check", "--spice", "--kit", "nokit"]
 exit    = 2
-message = "opal-ring: error: unknown kit 'nokit', known kits: sky130, sg13g2"
+message = "opal-ring: error: unknown kit 'nokit', known kits: sky130, sg13g2, asap7-rvt, asap7-lvt, asap7-slvt"
 
 [[case]]
 name    = "check unknown cell"
@@ -151,7 +151,7 @@ text = "library (opal_ring_sg13g2_nand2_1_typ) {\n  cell (sg13g2_nand2_1) {\n   
 name    = "waveform unknown kit"
 args    = ["waveform", "--kit", "nokit"]
 exit    = 2
-message = "opal-ring: error: unknown kit 'nokit', known kits: sky130, sg13g2"
+message = "opal-ring: error: unknown kit 'nokit', known kits: sky130, sg13g2, asap7-rvt, asap7-lvt, asap7-slvt"
 
 [[case]]
 name    = "waveform without signoff folder"
@@ -170,6 +170,88 @@ name    = "report ci log missing"
 args    = ["report", "--ci-log", "nofile"]
 exit    = 2
 message = "opal-ring: error: nofile is missing"
+
+# ----------------------------------------------------------------------
+# ASAP7 flavours
+# ----------------------------------------------------------------------
+
+[[case]]
+name    = "caps of bare asap7"
+args    = ["caps", "--kit", "asap7", "--cell", "NAND3xp33_ASAP7_75t_R"]
+exit    = 2
+message = "opal-ring: error: kit asap7 names no threshold flavour; give one of asap7-rvt, asap7-lvt, asap7-slvt"
+
+[[case]]
+name    = "waveform of bare asap7"
+args    = ["waveform", "--kit", "asap7"]
+exit    = 2
+message = "opal-ring: error: kit asap7 names no threshold flavour; give one of asap7-rvt, asap7-lvt, asap7-slvt"
+
+[[case]]
+name    = "ring of bare asap7"
+args    = ["ring", "--kit", "asap7", "--stage", "NAND3xp33_ASAP7_75t_R:C"]
+exit    = 2
+message = "opal-ring: error: kit asap7 names no threshold flavour; give one of asap7-rvt, asap7-lvt, asap7-slvt"
+
+[[case]]
+name    = "check of bare asap7"
+args    = ["check", "--spice", "--kit", "asap7"]
+exit    = 2
+message = "opal-ring: error: kit asap7 names no threshold flavour; give one of asap7-rvt, asap7-lvt, asap7-slvt"
+
+[[case]]
+name    = "caps of another flavour's cell"
+args    = ["caps", "--kit", "asap7-rvt", "--cell", "NAND3xp33_ASAP7_75t_L"]
+exit    = 2
+message = "opal-ring: error: NAND3xp33_ASAP7_75t_L is an asap7-lvt cell by its suffix _ASAP7_75t_L; the asap7-rvt cells end in _ASAP7_75t_R"
+
+[[case]]
+name    = "ring of another flavour's cell"
+args    = ["ring", "--kit", "asap7-rvt", "--stage", "NAND3xp33_ASAP7_75t_SL:C"]
+exit    = 2
+message = "opal-ring: error: NAND3xp33_ASAP7_75t_SL is an asap7-slvt cell by its suffix _ASAP7_75t_SL; the asap7-rvt cells end in _ASAP7_75t_R"
+
+[[case]]
+name    = "vro of another flavour's cell"
+args    = ["vro", "--kit", "asap7-slvt", "--stage", "NAND3xp33_ASAP7_75t_R:C", "--loops", "2", "--step", "4"]
+exit    = 2
+message = "opal-ring: error: NAND3xp33_ASAP7_75t_R is an asap7-rvt cell by its suffix _ASAP7_75t_R; the asap7-slvt cells end in _ASAP7_75t_SL"
+
+[[case]]
+name    = "probe of another flavour's cell"
+args    = ["probe", "--kit", "asap7-rvt", "--cell", "NAND3xp33_ASAP7_75t_SL", "--pin", "A", "--at", "1e-11:1e-15"]
+exit    = 2
+message = "opal-ring: error: NAND3xp33_ASAP7_75t_SL is an asap7-slvt cell by its suffix _ASAP7_75t_SL; the asap7-rvt cells end in _ASAP7_75t_R"
+
+[[case]]
+name    = "settle of another flavour's cell"
+args    = ["settle", "--kit", "asap7-lvt", "--cell", "NAND3xp33_ASAP7_75t_R", "--pin", "A"]
+exit    = 2
+message = "opal-ring: error: NAND3xp33_ASAP7_75t_R is an asap7-rvt cell by its suffix _ASAP7_75t_R; the asap7-lvt cells end in _ASAP7_75t_L"
+
+[[case]]
+name    = "check of another flavour's cell"
+args    = ["check", "--spice", "--kit", "asap7-rvt", "--cell", "NAND3xp33_ASAP7_75t_L"]
+exit    = 2
+message = "opal-ring: error: NAND3xp33_ASAP7_75t_L is an asap7-lvt cell by its suffix _ASAP7_75t_L; the asap7-rvt cells end in _ASAP7_75t_R"
+
+[[case]]
+name    = "caps built of a kit with none built"
+args    = ["caps", "--kit", "asap7-rvt", "--built"]
+exit    = 2
+message = "opal-ring: error: no asap7-rvt cell is characterised yet, so --built takes none; give --cell, one of INVx1_ASAP7_75t_R, .*"
+
+[[case]]
+name    = "ring of a cell not yet built"
+args    = ["ring", "--kit", "asap7-rvt", "--stage", "NAND3xp33_ASAP7_75t_R:C"]
+exit    = 2
+message = "opal-ring: error: NAND3xp33_ASAP7_75t_R is not characterised yet; built cells: none"
+
+[[case]]
+name    = "bench of a kit without mismatch models"
+args    = ["bench", "--kit", "asap7-rvt"]
+exit    = 2
+message = "opal-ring: error: asap7-rvt has no mismatch models, so the Monte Carlo study has no bench of it; the study covers sky130, sg13g2"
 
 # ----------------------------------------------------------------------
 # check

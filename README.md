@@ -1,6 +1,6 @@
 # opal-ring
 
-Characterise the first cells of both kits (installs the package, then writes build/lib and build/results):
+Characterise the cells of every built kit (installs the package, then writes build/lib and build/results):
 
     python3 -m pip install -q -e ".[test]" && opal-ring caps --kit all --built
 
@@ -10,22 +10,32 @@ Run the tests:
 
 ## 1 Design
 
-opal-ring measures the input capacitance of standard cells per pin and per edge, once with the side inputs set so that the output switches and once with them set so that it is held, so the Miller part stands apart. From the same ngspice session it writes NLDM tables and a per-cell Liberty file. The ring and variable-length ring calculators, the references and OpenSTA agreement follow (section 7). Both kits are handled side by side: sky130_fd_sc_hd (sky130A, 1.80 V, Magic extraction with coupling capacitance) and sg13g2_stdcell (ihp-sg13g2, 1.20 V, the kit's plain netlists).
+opal-ring measures the input capacitance of standard cells per pin and per edge, once with the side inputs set so that the output switches and once with them set so that it is held, so the Miller part stands apart. From the same ngspice session it writes NLDM tables and a per-cell Liberty file. The ring and variable-length ring calculators, the references and OpenSTA agreement follow (section 7). The kits are handled side by side: sky130_fd_sc_hd (sky130A, 1.80 V, Magic extraction with coupling capacitance), sg13g2_stdcell (ihp-sg13g2, 1.20 V, the kit's plain netlists) and ASAP7 (0.70 V, the kit's netlists extracted with R and C, BSIM-CMG models). ASAP7 comes in three threshold flavours, and each is a kit of its own, `asap7-rvt`, `asap7-lvt` and `asap7-slvt`, because its cells, netlist, device models and Liberty files are its own (section 3).
 
 Every number in a written model comes from the project's own ngspice runs. Slew thresholds, delay thresholds, derate and units are read from the header of each kit's Liberty, and a missing or garbled value stops the run.
 
-Every input edge of a session, a reference bench and a direct run is the kit's driver waveform, not an ideal ramp, because a ramp makes ring stages too fast. `opal-ring waveform` measures it on a chain of nine of the kit's nand2_1 gates: the mean of the fifth stage's rising and falling output edges up to 0.8 of swing, closed by a straight segment to the rail whose length is fitted so that one gate driven by the waveform matches the chain's mean delay within 0.5 %. The result is the generated file opal_ring/waveforms/KIT.csv. Each written Liberty carries it as `normalized_driver_waveform` on every input pin, and each signoff configuration declares the same points as `[models] waveform`.
+Every input edge of a session, a reference bench and a direct run is the kit's driver waveform, not an ideal ramp, because a ramp makes ring stages too fast. `opal-ring waveform` measures it on a chain of nine of the kit's enable gates (nand2_1, or NAND2xp33 on ASAP7), each driven on its top input with the other input at its enabling level: the mean of the fifth stage's rising and falling output edges up to 0.8 of swing, closed by a straight segment to the rail whose length is fitted so that one gate driven by the waveform matches the chain's mean delay within 0.5 %. The result is the generated file opal_ring/waveforms/KIT.csv. Each written Liberty carries it as `normalized_driver_waveform` on every input pin, and each signoff configuration declares the same points as `[models] waveform`.
 
 The package is laid out by stage, one folder a stage, as listed in the table below. The modules that every stage uses (errors.py, files.py and generated.py) lie at the top of the package beside the command line (cli.py and __main__.py), as do the data folders decks, rings, waveforms and cells.
 
 | step | folder | holds |
 |---|---|---|
-| 1 | `opal_ring/kit/` | the kit table and the kit interface of the other stages (kits.py), the Kit and Corner records (base.py), one module a kit (sky130.py with the Magic extraction and the model section file, sg13g2.py with its `.spiceinit` lines and PDK variables), the Liberty header and cell facts read from each kit (facts.py), netlists and stack positions (netlist.py) and cell functions (logic.py) |
+| 1 | `opal_ring/kit/` | the kit table and the kit interface of the other stages (kits.py), the Kit and Corner records (base.py), one module a kit (sky130.py with the Magic extraction and the model section file, sg13g2.py with its `.spiceinit` lines and PDK variables, asap7.py with the three flavours and their BSIM-CMG netlists), the Liberty header and cell facts read from each kit (facts.py), netlists, their topology view and stack positions (netlist.py) and cell functions (logic.py) |
 | 2 | `opal_ring/characterise/` | sessions, the cache and the run pool, measurements, NLDM tables, results and stage figures, the written Liberty and the committed library, the driver waveform, and the reference rows and reference decks that every reference and ring run shares (comparison.py) |
 | 3 | `opal_ring/ring/` | the ring calculator, ring transients, OpenSTA paths, variable-length rings, the studies and the Monte Carlo ring benches |
 | 4 | `opal_ring/check/` | the references with their row files and histograms, the Monte Carlo study, the datasheets, settle runs, Yosys mapping and the pending list |
 
-A module imports only from its own folder, from the folders above it in the table and from the shared modules, and the command line imports from all of them. tests/test_layout.py reads every import of the package with Python's `ast`, at module level and inside functions, and fails on an import from a folder below and on every circle of modules, inside one folder too, naming the two modules. A kit is added as a module of kit/ and a row of the table in kits.py, and its Kit overrides `cell_netlist` and `model_lines` where its netlists or model loading differ from the plain netlist and the corner's `.lib` lines.
+A module imports only from its own folder, from the folders above it in the table and from the shared modules, and the command line imports from all of them. tests/test_layout.py reads every import of the package with Python's `ast`, at module level and inside functions, and fails on an import from a folder below and on every circle of modules, inside one folder too, naming the two modules. A kit is added as a module of kit/ and a row of the table in kits.py, and its Kit overrides `cell_netlist` and `model_lines` where its netlists or model loading differ from the plain netlist and the corner's `.lib` lines. The row also holds what the later stages ask of the kit, listed in the table below.
+
+| field | holds |
+|---|---|
+| `built` | the cells characterised so far, whose Liberty files are committed under lib/ |
+| `stacks` | the cell and network of each stack that the top-against-bottom study compares |
+| `load_steps` | the cells whose load index takes a finer step than 2.2, as `opal-ring settle` found |
+| `budget` | the plan's seconds for one transient of one cell, which the datasheet sets beside the measured ones |
+| `mismatch` | whether the kit has mismatch models, so that the Monte Carlo study covers it |
+
+A kit is built when its row lists built cells, and a built kit must have its driver waveform and its signoff configuration committed too. `--kit all`, `check` and `bench` without a kit, `waveform --kit all` and the datasheets cover the built kits alone, so a kit row whose cells are not characterised yet changes none of them. sky130 and sg13g2 are built, and the ASAP7 flavours are not.
 
 ## 2 Commands
 
@@ -50,7 +60,7 @@ The commands built so far are listed below.
 | `opal-ring settle --kit K --cell CELL --pin P` | direct runs half way between every pair of index entries of the pin's ring arc, against its tables |
 | `opal-ring pending [--file signoff/pending]` | the list of unmet figures; exit 1 when a row parks an accuracy check |
 
-`--built` takes every cell of the kit characterised so far, `--cells FILE` every cell of a cell list (KIT CELL a line, such as the CI sample opal_ring/cells/ci.txt), and `--kit all` with either runs both kits' cells in one pool. `check --cells FILE` runs the cell references on the list's cells and refuses, before any run, a ring that needs a cell or enable gate outside the list, because `check` starts the session of every cell that a ring needs. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. `vro` checks every loop length before any run: the step must be even and at least 2, and there must be at least two loops. A ring has an odd count of at least 3 and at most 101 stages, the longest that the enable-share search reaches. A side level names each pin once, an option of a ring or family list (`enable=`, `stages=`) is given once and never empty, and `--enable` and `--side` are never empty either. Every command checks the files that it needs (the written Liberty for `--sta` and the edge reference, the ring and family lists, the driver waveform and its signoff line) before its first run, and a bad input gets one line of message and exit status 2. Every Liberty file that `check` or `map` will read is parsed then and must hold its cell's group once, so a cut or half-written file is named with the `opal-ring caps` command that writes it again before any session, OpenSTA or Yosys run.
+`--built` takes every cell of the kit characterised so far, `--cells FILE` every cell of a cell list (KIT CELL a line, such as the CI sample opal_ring/cells/ci.txt), and `--kit all` with either runs every built kit's cells in one pool. `check --cells FILE` runs the cell references on the list's cells and refuses, before any run, a ring that needs a cell or enable gate outside the list, because `check` starts the session of every cell that a ring needs. `--extracted` is the default for sky130 and an error for sg13g2. An unknown kit, cell or corner gets a message that lists the known ones. A bare `--kit asap7` is an error that lists the three flavours, and a cell whose suffix is another flavour's (`NAND3xp33_ASAP7_75t_L` under `asap7-rvt`) is an error that names its own kit, for every command that takes a kit and a cell. `vro` checks every loop length before any run: the step must be even and at least 2, and there must be at least two loops. A ring has an odd count of at least 3 and at most 101 stages, the longest that the enable-share search reaches. A side level names each pin once, an option of a ring or family list (`enable=`, `stages=`) is given once and never empty, and `--enable` and `--side` are never empty either. Every command checks the files that it needs (the written Liberty for `--sta` and the edge reference, the ring and family lists, the driver waveform and its signoff line) before its first run, and a bad input gets one line of message and exit status 2. Every Liberty file that `check` or `map` will read is parsed then and must hold its cell's group once, so a cut or half-written file is named with the `opal-ring caps` command that writes it again before any session, OpenSTA or Yosys run.
 
 The pin table gives, for each pin and edge, the stack position in the pull-down and pull-up networks (0 is next to the output), the switching capacitance in the ring state, the held capacitance in the nearest holding state, and the Miller part in fF and in percent, all at the self-loaded slew.
 
@@ -77,6 +87,10 @@ signoff gives a stretch row that is not measured only a note, so `check --mc` is
 All points of one cell run in one ngspice session, from one control script with one model load, in build/runs/KIT/CORNER/CELL. The deck holds a copy of the arc bench for every arc and a capacitance bench, or a clamped copy, for every pin. Every device is evaluated at every time point, so one transient drives every arc's copy at one slew and load, or every capacitance bench at one slew. Sessions run in a process pool no larger than the core count, longest first, and each prints one progress line when it ends.
 
 Every sky130 deck includes the tt section of the kit's combined model library from build/models/sky130_tt.lib.spice, a file that holds the section's own `.param` and `.include` lines pointing at the kit's model files. It is written before any cache key is computed and again only when the kit's library changes, because ngspice reads every section of the whole library whichever one a deck calls.
+
+Every ASAP7 deck includes the cell's netlist converted from the kit's extracted `.sp` file into build/netlists/KIT/CELL.sp: the cell's subcircuit with every parasitic subcircuit (`PM_CELL%NET`) that it instantiates, each `M` card written as an OSDI `N` card without `W=` and the layout fields, because BSIM-CMG takes `L` and `nfin` and has no width. The file is written again only when its text changes, so its bytes, which the session key covers, are the same from run to run. The device models are the kit's 7nm_TT.pm, and BSIM-CMG itself is loaded by an `osdi` line in the run folder's `.spiceinit`, because ngspice has none of its own. ngspice warns on the two model cards that a deck uses, whose parameters the OSDI build partly ignores, which is expected. The Liberty header is read from the flavour's gzipped SIMPLE file, and every other file of the flavour that holds a cell of the set must agree with it in units, thresholds, derate, voltage and temperature. Each cell's group is read from the one file that holds it.
+
+A device of an ASAP7 cell reaches the cell's ports only through the resistors of the parasitic subcircuits. Stack positions, the floating-net check of the AC reference and the ring trace therefore read a topology view of the netlist, in which every instance of a subcircuit of the same file is flattened, nets joined by a resistor are one net and capacitors are left out. Net names are compared without case, as in SPICE. A gate that the view leaves on no pin, supply or channel floats and stops the plan. The view finds NAND3xp33 A on top (next to the output) and C at the bottom of the NMOS stack, NOR3xp33 A on top of the PMOS stack and NAND2xp33 B on top in every flavour, so the enable gate's ring input and the driver waveform chain's input are B.
 
 Results are cached in build/cache by a SHA-256 key of the deck, the expanded `.spiceinit`, every model and OSDI file that the deck reaches, and the ngspice version. Paths inside the build folder are keyed relative to the run folder, so a copy of the project (such as signoff's fault copies) finds the same entries. Paths under `$PDK_ROOT` and `$FLOW_HOME` (/opt/orfs/flow where it is not set, as signoff takes it), as given or through their links, are keyed as those names, in the deck, the `.spiceinit`, the names of the files reached and the build folder's own files, so a kit installed at another path gives the same key while its content is the same. Each entry is stored with a digest of its content, and one that fails its digest or its shape is named, set aside as KEY.json.bad and run again. Cache entries, results and Liberty files are written to a temporary name and renamed, so a stopped run loses only the sessions that had not finished, and a rerun takes the finished ones from the cache. Every folder that a run will write is checked before the first session, and a run whose sessions are all in the cache reads them without writing. `ring`, `probe` and `settle` run sessions alone, and each session is checked so before it starts. `check`, `vro` with its transients and `waveform` render most of their decks only from the sessions that they read, so they cannot tell beforehand whether the cache holds every run, and each of them stops before its first run when the cache folder takes no new file. `opal-ring ring` checks build/rings before it reads the kit, so a read-only build stops it with one line before any table is printed. Ctrl-C and SIGTERM stop the pool and every ngspice run with one line of message. A run folder is held by a lock, so a second command on the same cell waits and then takes the first one's entry.
 
@@ -145,3 +159,5 @@ A release runs the commands below in this order, on a machine with enough cores 
 ## 7 Status
 
 The typical corner of both kits is built for the whole cell set: sky130_fd_sc_hd__nand3_1, nand2_1, nor3_2, a21oi_1, o211ai_1 and inv_8, and sg13g2_nor2_1, nand3_1, inv_1, nand2_2, a21oi_1 and nand2_1, all driven by each kit's driver waveform. The capacitance references, Yosys mapping, the ring calculator and the ring transient reference, the OpenSTA references of every opened ring, the variable-length rings, the two studies and the Monte Carlo study are built. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures, the driver waveform against the ramp, the sign-off results, every ring, the bad-input cases and the calculator's answer time, doc/studies.md the enable-share and top-against-bottom studies, doc/monte_carlo.md the Monte Carlo study, and doc/design_review.rst keeps the review table.
+
+The ASAP7 rows of the three flavours are in place and the RVT driver waveform is measured (opal_ring/waveforms/asap7-rvt.csv, and the `waveform` line of signoff/asap7-rvt.toml). No ASAP7 cell is committed yet, so no flavour is built. ASAP7 has no mismatch models, so the Monte Carlo study covers sky130 and sg13g2 alone.
