@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from opal_ring.characterise import session
+from opal_ring.characterise import cache, characterise, session
 from opal_ring.errors import OpalError
 from opal_ring.kit import asap7, facts, kits, netlist
 from opal_ring.kit.base import Corner
@@ -19,6 +19,7 @@ CASES     = HERE / "cases" / "asap7"
 LIBERTY   = CASES / "liberty"
 FLAVOURS  = tuple(asap7.FLAVOURS)
 KIT_NAMES = tuple(f"asap7-{flavour}" for flavour in FLAVOURS)
+REAL_PDK  = kits.roots()["PDK_ROOT"]
 
 # Stack positions, 0 next to the output
 STACKS = {
@@ -364,6 +365,55 @@ def test_instance_of_itself_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------
+# Session key
+# ----------------------------------------------------------------------
+
+def kit_tree(root: Path) -> Path:
+    """A copy of the ASAP7 model and OSDI files, the netlists linked, under ROOT as a PDK folder."""
+    real = REAL_PDK / "asap7"
+    for name in ("models/ngspice/7nm_TT.pm", "models/osdi/bsimcmg.osdi"):
+        (root / "asap7" / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(real / name, root / "asap7" / name)
+    (root / "asap7" / "netlist").mkdir(parents=True)
+    for path in (real / "netlist").glob("*.sp"):
+        (root / "asap7" / "netlist" / path.name).symlink_to(path)
+    return root
+
+
+def flip_byte(path: Path):
+    content = bytearray(path.read_bytes())
+    content[len(content) // 2] ^= 0x01
+    path.write_bytes(bytes(content))
+
+
+@pytest.fixture
+def tree_key(tmp_path, monkeypatch):
+    """The session key of INVx1 with the kit's files under a copy of the PDK folder."""
+    monkeypatch.setattr(cache, "ngspice_version", lambda: "ngspice-45")
+    monkeypatch.setattr(characterise, "BUILD", tmp_path / "build")
+    root = kit_tree(tmp_path / "pdk")
+
+    def key(pdk: Path = root) -> str:
+        monkeypatch.setenv("PDK_ROOT", str(pdk))
+        cache._file_memo.clear()
+        return characterise.key(characterise.session("asap7-rvt", "INVx1_ASAP7_75t_R"))
+    return root, key
+
+
+def test_key_of_a_copied_tree_is_the_kit_key(tree_key):
+    root, key = tree_key
+    assert key(root) == key(REAL_PDK)
+
+
+@pytest.mark.parametrize("name", ["models/osdi/bsimcmg.osdi", "models/ngspice/7nm_TT.pm"])
+def test_changed_model_byte_changes_key(tree_key, name):
+    root, key = tree_key
+    before = key()
+    flip_byte(root / "asap7" / name)
+    assert key() != before
+
+
+# ----------------------------------------------------------------------
 # ngspice on the converted netlist
 # ----------------------------------------------------------------------
 
@@ -423,3 +473,20 @@ def test_stale_of_a_kit_with_no_committed_folder():
     assert not (library.LIBRARY / "asap7-rvt").exists()
     assert library.stale(["asap7-rvt"], stream) == 0
     assert stream.getvalue() == "caps --stale: 0 committed files, 0 findings\n"
+
+
+def test_signoff_configuration_of_rvt():
+    import tomllib
+
+    kit = kits.kit("asap7-rvt")
+    configuration = tomllib.loads((HERE.parent / "signoff" / "asap7-rvt.toml").read_text())
+    limits = tomllib.loads((HERE.parent / "signoff" / "asap7-rvt.limits.toml").read_text())
+    sample = ("NAND2xp33_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R")
+    assert configuration["include"] == "signoff/asap7-rvt.limits.toml"
+    assert tuple(limits["library"]["cells"]) == kit.cells
+    (corner,) = configuration["corner"]
+    assert corner["name"] == "tt"
+    assert corner["lib"] == [f"build/lib/asap7-rvt/tt/{cell}.lib" for cell in sample] + [
+        f"lib/asap7-rvt/tt/{cell}.lib" for cell in kit.cells if cell not in sample]
+    assert configuration["rebuilt"] == [{"committed": f"lib/asap7-rvt/tt/{cell}.lib",
+                                         "built": f"build/lib/asap7-rvt/tt/{cell}.lib"} for cell in sample]
