@@ -60,6 +60,7 @@ def test_flavour_rows(flavour):
     assert [path.name.split("_")[1] for path in typical.libraries] == list(asap7.GROUPS)
     assert all(path.suffix == ".gz" for path in typical.libraries)
     assert typical.models == (f'.include "{kit.netlist.parents[1]}/models/ngspice/7nm_TT.pm"',)
+    assert kit.model_lines(typical, Path("build")) == [*typical.models, ".option abstol=1e-10"]
     assert kit.spiceinit == (f"osdi {kit.netlist.parents[1]}/models/osdi/bsimcmg.osdi", "set num_threads=1")
     assert kit.built == () and not kit.mismatch
     assert kit.stacks == ((f"NAND3xp33_ASAP7_75t_{letter}", "n"), (f"NOR3xp33_ASAP7_75t_{letter}", "p"))

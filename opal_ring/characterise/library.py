@@ -78,7 +78,10 @@ def liberty_files(kit: str, corner: str) -> list[tuple[Path, str]]:
     """[(Liberty file, "built" or "committed")] of every cell of the kit's set: the one written under the build
     folder where it exists, else the committed one. Each is parsed here, before any tool reads it."""
     found, missing, chosen = [], [], []
-    for cell in kits.kit(kit).built:
+    cells = kits.kit(kit).built
+    if not cells:
+        raise OpalError(f"no {kit} cell is characterised yet, so {kit} has no library of written cells")
+    for cell in cells:
         for path, origin in ((built(kit, corner, cell), "built"), (committed(kit, corner, cell), "committed")):
             if path.is_file():
                 found.append((path, origin))

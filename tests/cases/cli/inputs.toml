@@ -248,6 +248,12 @@ exit    = 2
 message = "opal-ring: error: NAND3xp33_ASAP7_75t_R is not characterised yet; built cells: none"
 
 [[case]]
+name    = "map of a kit with none built"
+args    = ["map", "--kit", "asap7-rvt"]
+exit    = 2
+message = "opal-ring: error: no asap7-rvt cell is characterised yet, so asap7-rvt has no library of written cells"
+
+[[case]]
 name    = "bench of a kit without mismatch models"
 args    = ["bench", "--kit", "asap7-rvt"]
 exit    = 2
