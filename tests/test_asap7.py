@@ -297,6 +297,28 @@ def test_enable_gate_is_driven_on_b(flavour):
     assert waveform.ring_pin(plan) == ("B", {"A": 1})
 
 
+@pytest.mark.parametrize("pin, position", [("A", {"n": 0, "p": 0}), ("C", {"n": 2, "p": 0})])
+def test_ring_trace_reads_the_view(tmp_path, monkeypatch, pin, position):
+    from types import SimpleNamespace
+
+    from opal_ring.characterise import characterise
+    from opal_ring.ring import ring, transient
+
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    kit = kits.kit("asap7-rvt")
+    corner = kits.corner(kit, None)
+    cell = "NAND3xp33_ASAP7_75t_R"
+    plan, gate = characterise.plan(kit, corner, cell), characterise.plan(kit, corner, kit.enable)
+    side = tuple((name, 1) for name in ("A", "B", "C") if name != pin)
+    found = {cell: SimpleNamespace(plan=plan, pins={pin: SimpleNamespace(ring_state=side)}),
+             kit.enable: SimpleNamespace(plan=gate, pins={"B": SimpleNamespace(ring_state=(("A", 1),))})}
+    req = ring.Request(kit.name, corner.name, (cell, pin, None), (kit.enable, "B"), 5, "measured")
+    _, lines, _ = transient.parts(req, found)
+    stages = transient.check_trace(req, found, "\n".join(lines))
+    assert stages[0] == (kit.enable, "B", {"n": 0, "p": 0})
+    assert stages[1:] == [(cell, pin, position)] * 4
+
+
 def without(path: Path, block: str, card: str) -> Path:
     """PATH with the resistor CARD of subcircuit BLOCK and its continuation lines left out."""
     kept, inside, skipping, count = [], False, False, 0

@@ -88,7 +88,7 @@ All points of one cell run in one ngspice session, from one control script with 
 
 Every sky130 deck includes the tt section of the kit's combined model library from build/models/sky130_tt.lib.spice, a file that holds the section's own `.param` and `.include` lines pointing at the kit's model files. It is written before any cache key is computed and again only when the kit's library changes, because ngspice reads every section of the whole library whichever one a deck calls.
 
-Every ASAP7 deck includes the cell's netlist converted from the kit's extracted `.sp` file into build/netlists/KIT/CELL.sp: the cell's subcircuit with every parasitic subcircuit (`PM_CELL%NET`) that it instantiates, each `M` card written as an OSDI `N` card without `W=` and the layout fields, because BSIM-CMG takes `L` and `nfin` and has no width. The file is written again only when its text changes, so its bytes, which the session key covers, are the same from run to run. The device models are the kit's 7nm_TT.pm, and BSIM-CMG itself is loaded by an `osdi` line in the run folder's `.spiceinit`, because ngspice has none of its own. ngspice warns on the two model cards that a deck uses, whose parameters the OSDI build partly ignores, which is expected. The Liberty header is read from the flavour's gzipped SIMPLE file, and every other file of the flavour that holds a cell of the set must agree with it in units, thresholds, derate, voltage and temperature. Each cell's group is read from the one file that holds it.
+Every ASAP7 deck includes the cell's netlist converted from the kit's extracted `.sp` file into build/netlists/KIT/CELL.sp: the cell's subcircuit with every parasitic subcircuit (`PM_CELL%NET`) that it instantiates, each `M` card written as an OSDI `N` card without `W=` and the layout fields, because BSIM-CMG takes `L` and `nfin` and has no width. The file is written again only when its text changes, so its bytes, which the session key covers, are the same from run to run. The device models are the kit's 7nm_TT.pm, and BSIM-CMG itself is loaded by an `osdi` line in the run folder's `.spiceinit`, because ngspice has none of its own. ngspice warns on the two model cards that a deck uses, whose parameters the OSDI build partly ignores, which is expected. Every ASAP7 deck sets `.option abstol=1e-10`, because BSIM-CMG's currents through OSDI wander by more than the default 1 pA in a cell at rest, where Newton then seldom converges: a NOR3xp33 session stalled on 1e-14 s steps, and the NAND3xp33 session took 258 s where it now takes 94 s. No measured capacitance moves by more than 0.11 % with it. The Liberty header is read from the flavour's gzipped SIMPLE file, and every other file of the flavour that holds a cell of the set must agree with it in units, thresholds, derate, voltage and temperature. Each cell's group is read from the one file that holds it.
 
 A device of an ASAP7 cell reaches the cell's ports only through the resistors of the parasitic subcircuits. Stack positions, the floating-net check of the AC reference and the ring trace therefore read a topology view of the netlist, in which every instance of a subcircuit of the same file is flattened, nets joined by a resistor are one net and capacitors are left out. Net names are compared without case, as in SPICE. A gate that the view leaves on no pin, supply or channel floats and stops the plan. The view finds NAND3xp33 A on top (next to the output) and C at the bottom of the NMOS stack, NOR3xp33 A on top of the PMOS stack and NAND2xp33 B on top in every flavour, so the enable gate's ring input and the driver waveform chain's input are B.
 
