@@ -58,7 +58,7 @@ message = "opal-ring: error: give --built, --cells or at least one --cell; the s
 name    = "caps without kit"
 args    = ["caps", "--cell", "sg13g2_nand2_1"]
 exit    = 2
-message = "opal-ring: error: caps needs --kit, one of sky130, sg13g2, or all with --built or --cells"
+message = "opal-ring: error: caps needs --kit, one of sky130, sg13g2, asap7-rvt, asap7-lvt, asap7-slvt, or all with --built or --cells"
 
 [[case]]
 name    = "caps cell list missing"
