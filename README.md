@@ -35,7 +35,7 @@ A module imports only from its own folder, from the folders above it in the tabl
 | `budget` | the plan's seconds for one transient of one cell, which the datasheet sets beside the measured ones |
 | `mismatch` | whether the kit has mismatch models, so that the Monte Carlo study covers it |
 
-A kit is built when its row lists built cells, and a built kit must have its driver waveform and its signoff configuration committed too. `--kit all` of `caps`, `waveform` and `bench`, `check` without `--kit` and the datasheets cover the built kits alone, so a kit row whose cells are not characterised yet changes none of them. `bench --kit all` and the Monte Carlo datasheet take the built kits with mismatch models. sky130 and sg13g2 are built, and the ASAP7 flavours are not.
+A kit is built when its row lists characterised cells, and a built kit must have its driver waveform and its signoff configuration committed too. `--kit all` of `caps`, `waveform` and `bench`, `check` without `--kit` and the datasheets cover the built kits alone, so a kit row whose cells are not characterised yet changes none of them. `bench --kit all` and the Monte Carlo datasheet take the built kits with mismatch models. sky130 and sg13g2 are built, and the ASAP7 flavours are not.
 
 ## 2 Commands
 
