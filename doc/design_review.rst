@@ -971,8 +971,7 @@ Changes C13 (CI on a fixed sample of a committed library), C14 (the ASAP7
 flavours) and C15 (the layout by stage) were given to one reviewer who had
 no part in them, with the opal-ring specification and the whole opal-ring
 architecture. The findings are those of Design review of the architecture
-plan, section 4, with the severity given there. Findings N3 and N5 come with
-the ASAP7 libraries, and their rows name the part that will bring the test.
+plan, section 4, with the severity given there.
 
 .. list-table::
    :header-rows: 1
@@ -1019,8 +1018,13 @@ the ASAP7 libraries, and their rows name the part that will bring the test.
      - High
      - A topology view that flattens the ``PM_`` instances, merges nets
        joined by resistors and drops capacitors.
-     - Not built yet. The ASAP7 kit module brings it, with its test on
-       NAND3xp33, NOR3xp33 and NAND2xp33.
+     - ``tests/test_asap7.py::test_stacks_of_every_flavour`` (NAND3xp33 A
+       top and C bottom, NOR3xp33 A top of the PMOS stack, NAND2xp33 B top,
+       in all three flavours), ``test_gate_cut_from_its_pin_floats``,
+       ``test_drain_cut_from_the_stack_floats``,
+       ``test_ring_trace_reads_the_view`` and
+       ``test_conversion_of_a_made_up_cell``. The ring transient reference on
+       ASAP7 rings comes with the ASAP7 rings.
    * - N4
      - The sg13g2 ``.spiceinit`` with ``$PDK_ROOT`` expanded gave one key
        with PDK_ROOT=/opt/pdk and another through a symbolic link to the
@@ -1044,7 +1048,10 @@ the ASAP7 libraries, and their rows name the part that will bring the test.
      - Each flavour is a kit on the command line, a bare ``asap7`` is an
        error that lists the three, and a cell whose suffix is not its kit's
        is an error.
-     - Not built yet. The ASAP7 kit module brings it.
+     - ``tests/test_asap7.py::test_bare_asap7_lists_the_flavours`` and
+       ``test_cell_of_another_flavour_fails``, and the cases of bare
+       ``asap7`` and of a cell of another flavour in
+       tests/cases/cli/inputs.toml.
 
 The reviewer also found that the flat package broke the import rule of the
 layout by stage in two places: the stage figures took ``cell_plan`` and

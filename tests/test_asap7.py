@@ -60,19 +60,20 @@ def test_flavour_rows(flavour):
     assert [path.name.split("_")[1] for path in typical.libraries] == list(asap7.GROUPS)
     assert all(path.suffix == ".gz" for path in typical.libraries)
     assert typical.models == (f'.include "{kit.netlist.parents[1]}/models/ngspice/7nm_TT.pm"',)
-    assert kit.model_lines(typical, Path("build")) == [*typical.models, ".option abstol=1e-10"]
+    assert kit.model_lines(typical, Path("build")) == [*typical.models, ".option abstol=1e-10 rshunt=1e+12"]
     assert kit.spiceinit == (f"osdi {kit.netlist.parents[1]}/models/osdi/bsimcmg.osdi", "set num_threads=1")
-    assert kit.built == () and not kit.mismatch
+    assert kit.built == (kit.cells if flavour in asap7.BUILT else ()) and not kit.mismatch
     assert kit.stacks == ((f"NAND3xp33_ASAP7_75t_{letter}", "n"), (f"NOR3xp33_ASAP7_75t_{letter}", "p"))
 
 
-def test_built_kits_leave_asap7_out_until_its_cells_are_built():
-    assert kits.built() == ("sky130", "sg13g2")
+def test_built_kits_leave_a_flavour_out_until_its_cells_are_built():
+    assert asap7.BUILT == ("rvt",)
+    assert kits.built() == ("sky130", "sg13g2", "asap7-rvt")
     assert kits.studied() == ("sky130", "sg13g2")
     assert kits.unstudied() == KIT_NAMES
 
 
-@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("name", ["sky130", "sg13g2", "asap7-rvt"])
 def test_built_kit_has_waveform_and_signoff_configuration(name):
     assert (HERE.parent / "opal_ring" / "waveforms" / f"{name}.csv").is_file()
     assert (HERE.parent / "signoff" / f"{name}.toml").is_file()
@@ -474,7 +475,7 @@ def test_waveform_check_of_every_kit_leaves_unbuilt_kits_out(monkeypatch):
     monkeypatch.setattr(cli, "waveform", SimpleNamespace(fit=fit, differences=lambda committed, found: []))
     monkeypatch.setattr(cli.runs, "cache_writable", lambda purpose: None)
     assert cli.main(["waveform", "--kit", "all", "--check"]) == 0
-    assert measured == ["sky130", "sg13g2"]
+    assert measured == ["sky130", "sg13g2", "asap7-rvt"]
 
 
 def test_caps_of_every_kit_takes_the_built_kits(monkeypatch):
@@ -484,7 +485,7 @@ def test_caps_of_every_kit_takes_the_built_kits(monkeypatch):
     monkeypatch.setattr(cli.characterise, "session", lambda kit, cell, corner=None: chosen.append((kit, cell)))
     monkeypatch.setattr(cli.runs, "run_all", lambda jobs, count: [])
     assert cli.main(["caps", "--kit", "all", "--built"]) == 0
-    assert [kit for kit, _ in chosen] == ["sky130"] * 6 + ["sg13g2"] * 6
+    assert [kit for kit, _ in chosen] == ["sky130"] * 6 + ["sg13g2"] * 6 + ["asap7-rvt"] * 6
 
 
 def test_stale_of_a_kit_with_no_committed_folder():
@@ -493,8 +494,8 @@ def test_stale_of_a_kit_with_no_committed_folder():
     from opal_ring.characterise import library
 
     stream = io.StringIO()
-    assert not (library.LIBRARY / "asap7-rvt").exists()
-    assert library.stale(["asap7-rvt"], stream) == 0
+    assert not (library.LIBRARY / "asap7-lvt").exists()
+    assert library.stale(["asap7-lvt"], stream) == 0
     assert stream.getvalue() == "caps --stale: 0 committed files, 0 findings\n"
 
 

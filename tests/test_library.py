@@ -19,7 +19,7 @@ from opal_ring.ring import transient, vro
 
 ROOT    = Path(__file__).parents[1]
 CI_RUN  = ROOT / ".ci" / "run"
-CORNERS = {"sky130": "tt", "sg13g2": "typ"}
+CORNERS = {"sky130": "tt", "sg13g2": "typ", "asap7-rvt": "tt"}
 KEY     = "0123456789abcdef" * 4
 
 
@@ -41,7 +41,17 @@ def configurations() -> dict:
 def test_the_sample_is_read():
     assert library.sample() == [("sky130", "sky130_fd_sc_hd__nand2_1"), ("sky130", "sky130_fd_sc_hd__nand3_1"),
                                 ("sky130", "sky130_fd_sc_hd__a21oi_1"), ("sg13g2", "sg13g2_nand2_1"),
-                                ("sg13g2", "sg13g2_nand3_1"), ("sg13g2", "sg13g2_nor2_1")]
+                                ("sg13g2", "sg13g2_nand3_1"), ("sg13g2", "sg13g2_nor2_1"),
+                                ("asap7-rvt", "NAND2xp33_ASAP7_75t_R"), ("asap7-rvt", "NAND3xp33_ASAP7_75t_R")]
+
+
+def test_the_sample_holds_the_enable_gate_and_the_nand3_of_every_built_library():
+    sample = library.sample()
+    for name in kits.built():
+        kit = kits.kit(name)
+        nand3 = [cell for cell in kit.built if "nand3" in cell.lower()]
+        assert (name, kit.enable) in sample and len(nand3) == 1 and (name, nand3[0]) in sample, name
+        assert (ROOT / "signoff" / f"{name}.toml").is_file(), name
 
 
 @pytest.mark.parametrize("text, message", [
@@ -105,10 +115,10 @@ def wanted_liberty(kit: str) -> tuple[list[str], list[dict]]:
     return files, rebuilt
 
 
-@pytest.mark.parametrize("name", ["sky130", "sg13g2", "sky130-mc", "sg13g2-mc"])
+@pytest.mark.parametrize("name", ["sky130", "sg13g2", "sky130-mc", "sg13g2-mc", "asap7-rvt"])
 def test_each_configuration_signs_off_the_sample_as_built_and_the_rest_as_committed(name):
     configuration = configurations()[name]
-    kit = name.split("-")[0]
+    kit = name.removesuffix("-mc")
     files, rebuilt = wanted_liberty(kit)
     corners = configuration["corner"]
     assert len(corners) == 1 and corners[0]["name"] == CORNERS[kit]
@@ -243,7 +253,8 @@ def checked_project(tmp_path_factory) -> Path:
         shutil.copytree(ROOT / folder, project / folder)
     result = stale(project)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "caps --stale: 12 committed files, 0 findings" in result.stdout
+    committed = len(list((ROOT / "lib").rglob("*.lib")))
+    assert committed >= 12 and f"caps --stale: {committed} committed files, 0 findings" in result.stdout
     return project
 
 

@@ -88,7 +88,7 @@ All points of one cell run in one ngspice session, from one control script with 
 
 Every sky130 deck includes the tt section of the kit's combined model library from build/models/sky130_tt.lib.spice, a file that holds the section's own `.param` and `.include` lines pointing at the kit's model files. It is written before any cache key is computed and again only when the kit's library changes, because ngspice reads every section of the whole library whichever one a deck calls.
 
-Every ASAP7 deck includes the cell's netlist converted from the kit's extracted `.sp` file into build/netlists/KIT/CELL.sp: the cell's subcircuit with every parasitic subcircuit (`PM_CELL%NET`) that it instantiates, each `M` card written as an OSDI `N` card without `W=` and the layout fields, because BSIM-CMG takes `L` and `nfin` and has no width. The file is written again only when its text changes, so its bytes, which the session key covers, are the same from run to run. The device models are the kit's 7nm_TT.pm, and BSIM-CMG itself is loaded by an `osdi` line in the run folder's `.spiceinit`, because ngspice has none of its own. ngspice warns on the two model cards that a deck uses, whose parameters the OSDI build partly ignores, which is expected. Every ASAP7 deck sets `.option abstol=1e-10`, because BSIM-CMG's currents through OSDI wander by more than the default 1 pA in a cell at rest, where Newton then seldom converges: a NOR3xp33 session stalled on 1e-14 s steps, and the NAND3xp33 session took 258 s where it now takes 94 s. No measured capacitance moves by more than 0.11 % with it. The Liberty header is read from the flavour's gzipped SIMPLE file, and every other file of the flavour that holds a cell of the set must agree with it in units, thresholds, derate, voltage and temperature. Each cell's group is read from the one file that holds it.
+Every ASAP7 deck includes the cell's netlist converted from the kit's extracted `.sp` file into build/netlists/KIT/CELL.sp: the cell's subcircuit with every parasitic subcircuit (`PM_CELL%NET`) that it instantiates, each `M` card written as an OSDI `N` card without `W=` and the layout fields, because BSIM-CMG takes `L` and `nfin` and has no width. The file is written again only when its text changes, so its bytes, which the session key covers, are the same from run to run. The device models are the kit's 7nm_TT.pm, and BSIM-CMG itself is loaded by an `osdi` line in the run folder's `.spiceinit`, because ngspice has none of its own. ngspice warns on the two model cards that a deck uses, whose parameters the OSDI build partly ignores, which is expected. Every ASAP7 deck sets `.option abstol=1e-10`, because BSIM-CMG's currents through OSDI wander by more than the default 1 pA in a cell at rest, where Newton then seldom converges: a NOR3xp33 session stalled on 1e-14 s steps, and the NAND3xp33 session took 258 s where it now takes 94 s. No measured capacitance moves by more than 0.11 % with it. Every ASAP7 deck also sets `rshunt=1e12`, a 1 TΩ resistor from every node to ground, because BSIM-CMG through OSDI puts no gmin across its junctions, so a stack node that a held state cuts off has no DC path, and the AC reference's operating points of NAND3xp33 failed with a singular matrix without it. The Liberty header is read from the flavour's gzipped SIMPLE file, and every other file of the flavour that holds a cell of the set must agree with it in units, thresholds, derate, voltage and temperature. Each cell's group is read from the one file that holds it.
 
 A device of an ASAP7 cell reaches the cell's ports only through the resistors of the parasitic subcircuits. Stack positions, the floating-net check of the AC reference and the ring trace therefore read a topology view of the netlist, in which every instance of a subcircuit of the same file is flattened, nets joined by a resistor are one net and capacitors are left out. Net names are compared without case, as in SPICE. A gate that the view leaves on no pin, supply or channel floats and stops the plan. The view finds NAND3xp33 A on top (next to the output) and C at the bottom of the NMOS stack, NOR3xp33 A on top of the PMOS stack and NAND2xp33 B on top in every flavour, so the enable gate's ring input and the driver waveform chain's input are B.
 
@@ -139,6 +139,7 @@ CI characterises a fixed sample afresh, the cells of opal_ring/cells/ci.txt list
 |---|---|---|
 | sky130 | nand2_1, nand3_1, a21oi_1 | the enable gate, the nand3 of the kit and the cell that planted faults build, and a pin with several sensitizing states (conditional arcs) |
 | sg13g2 | sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2_1 | the enable gate, the nand3 of the kit and the cell that planted faults build |
+| asap7-rvt | NAND2xp33_ASAP7_75t_R, NAND3xp33_ASAP7_75t_R | the enable gate and the nand3 of the flavour |
 
 Each signoff configuration lists its corner's Liberty files one by one, the sample's from build/lib and every other cell's from lib/, and has one `[[rebuilt]]` entry per sample cell, which holds the committed file to the one just built. A change in the assembly from session to Liberty is so caught on the sample, and every other change by `caps --stale`. `.ci/run` prints one line per phase with its time in seconds (`ci: phase NAME N s`) and the whole run's time last (`ci: N s`), which the characterisation datasheet reads. The log does not name the cores that the run had, so `opal-ring report --ci-log FILE` needs `--ci-cores N`, a count of at least 1. The datasheet names its run by the commit and that count, and says that the core count was not given where no `--ci-cores` is given. It never takes the cores of the process that writes the report, because that process may run under another affinity than the run.
 
@@ -158,6 +159,6 @@ A release runs the commands below in this order, on a machine with enough cores 
 
 ## 7 Status
 
-The typical corner of both kits is built for the whole cell set: sky130_fd_sc_hd__nand3_1, nand2_1, nor3_2, a21oi_1, o211ai_1 and inv_8, and sg13g2_nor2_1, nand3_1, inv_1, nand2_2, a21oi_1 and nand2_1, all driven by each kit's driver waveform. The capacitance references, Yosys mapping, the ring calculator and the ring transient reference, the OpenSTA references of every opened ring, the variable-length rings, the two studies and the Monte Carlo study are built. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures, the driver waveform against the ramp, the sign-off results, every ring, the bad-input cases and the calculator's answer time, doc/studies.md the enable-share and top-against-bottom studies, doc/monte_carlo.md the Monte Carlo study, and doc/design_review.rst keeps the review table.
+The typical corner of both kits is built for the whole cell set: sky130_fd_sc_hd__nand3_1, nand2_1, nor3_2, a21oi_1, o211ai_1 and inv_8, and sg13g2_nor2_1, nand3_1, inv_1, nand2_2, a21oi_1 and nand2_1, all driven by each kit's driver waveform. The ASAP7 RVT library (INVx1, NAND2xp33, NAND3xp33, NOR2xp33, NOR3xp33 and AOI21xp33 with the suffix _ASAP7_75t_R) is characterised with its own driver waveform, committed and signed off, with its capacitance references and Yosys mapping; its rings and the LVT and SLVT libraries are not built yet. The capacitance references, Yosys mapping, the ring calculator and the ring transient reference, the OpenSTA references of every opened ring, the variable-length rings, the two studies and the Monte Carlo study are built. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures, the driver waveform against the ramp, the sign-off results, every ring, the bad-input cases and the calculator's answer time, doc/studies.md the enable-share and top-against-bottom studies, doc/monte_carlo.md the Monte Carlo study, and doc/design_review.rst keeps the review table.
 
 The ASAP7 rows of the three flavours are in place and the RVT driver waveform is measured (opal_ring/waveforms/asap7-rvt.csv, and the `waveform` line of signoff/asap7-rvt.toml). No ASAP7 cell is committed yet, so no flavour is built. ASAP7 has no mismatch models, so the Monte Carlo study covers sky130 and sg13g2 alone.
