@@ -66,14 +66,20 @@ def test_flavour_rows(flavour):
     assert kit.stacks == ((f"NAND3xp33_ASAP7_75t_{letter}", "n"), (f"NOR3xp33_ASAP7_75t_{letter}", "p"))
 
 
-def test_built_kits_leave_a_flavour_out_until_its_cells_are_built():
-    assert asap7.BUILT == ("rvt",)
-    assert kits.built() == ("sky130", "sg13g2", "asap7-rvt")
+def test_every_flavour_is_built():
+    assert asap7.BUILT == FLAVOURS
+    assert kits.built() == ("sky130", "sg13g2", *KIT_NAMES)
     assert kits.studied() == ("sky130", "sg13g2")
     assert kits.unstudied() == KIT_NAMES
 
 
-@pytest.mark.parametrize("name", ["sky130", "sg13g2", "asap7-rvt"])
+def test_built_kits_leave_a_flavour_out_until_its_cells_are_built(monkeypatch):
+    monkeypatch.setattr(asap7, "BUILT", ("lvt",))
+    assert kits.built() == ("sky130", "sg13g2", "asap7-lvt")
+    assert kits.kit("asap7-rvt").built == ()
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2", *KIT_NAMES])
 def test_built_kit_has_waveform_and_signoff_configuration(name):
     assert (HERE.parent / "opal_ring" / "waveforms" / f"{name}.csv").is_file()
     assert (HERE.parent / "signoff" / f"{name}.toml").is_file()
@@ -461,6 +467,7 @@ def test_made_up_cell_inverts_in_ngspice(tmp_path):
 # ----------------------------------------------------------------------
 
 def test_waveform_check_of_every_kit_leaves_unbuilt_kits_out(monkeypatch):
+    monkeypatch.setattr(asap7, "BUILT", ("rvt",))
     from types import SimpleNamespace
 
     from opal_ring import cli
@@ -479,6 +486,7 @@ def test_waveform_check_of_every_kit_leaves_unbuilt_kits_out(monkeypatch):
 
 
 def test_caps_of_every_kit_takes_the_built_kits(monkeypatch):
+    monkeypatch.setattr(asap7, "BUILT", ("rvt",))
     from opal_ring import cli
 
     chosen = []
@@ -488,13 +496,15 @@ def test_caps_of_every_kit_takes_the_built_kits(monkeypatch):
     assert [kit for kit, _ in chosen] == ["sky130"] * 6 + ["sg13g2"] * 6 + ["asap7-rvt"] * 6
 
 
-def test_stale_of_a_kit_with_no_committed_folder():
+def test_stale_of_a_kit_with_no_committed_folder(monkeypatch, tmp_path):
     import io
 
     from opal_ring.characterise import library
 
+    monkeypatch.setattr(asap7, "BUILT", ())
+    monkeypatch.setattr(library, "LIBRARY", tmp_path / "lib")
+    (tmp_path / "lib").mkdir()
     stream = io.StringIO()
-    assert not (library.LIBRARY / "asap7-lvt").exists()
     assert library.stale(["asap7-lvt"], stream) == 0
     assert stream.getvalue() == "caps --stale: 0 committed files, 0 findings\n"
 

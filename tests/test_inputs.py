@@ -76,6 +76,10 @@ def write_file(tree: Path, spec: dict) -> None:
     if "shift" in spec:
         lines = [shifted(line, *spec["shift"]) for line in lines]
     text = "\n".join(lines) + "\n"
+    if "replace" in spec:
+        old, new = spec["replace"]
+        assert old in text, f"{spec['path']}: {old!r} is not in {spec['source']}"
+        text = text.replace(old, new)
     assert text != source, f"{spec['path']}: the case leaves {spec['source']} as it stands"
     path.write_text(text)
 

@@ -19,7 +19,7 @@ from opal_ring.ring import transient, vro
 
 ROOT    = Path(__file__).parents[1]
 CI_RUN  = ROOT / ".ci" / "run"
-CORNERS = {"sky130": "tt", "sg13g2": "typ", "asap7-rvt": "tt"}
+CORNERS = {"sky130": "tt", "sg13g2": "typ", "asap7-rvt": "tt", "asap7-lvt": "tt", "asap7-slvt": "tt"}
 KEY     = "0123456789abcdef" * 4
 
 
@@ -42,7 +42,9 @@ def test_the_sample_is_read():
     assert library.sample() == [("sky130", "sky130_fd_sc_hd__nand2_1"), ("sky130", "sky130_fd_sc_hd__nand3_1"),
                                 ("sky130", "sky130_fd_sc_hd__a21oi_1"), ("sg13g2", "sg13g2_nand2_1"),
                                 ("sg13g2", "sg13g2_nand3_1"), ("sg13g2", "sg13g2_nor2_1"),
-                                ("asap7-rvt", "NAND2xp33_ASAP7_75t_R"), ("asap7-rvt", "NAND3xp33_ASAP7_75t_R")]
+                                ("asap7-rvt", "NAND2xp33_ASAP7_75t_R"), ("asap7-rvt", "NAND3xp33_ASAP7_75t_R"),
+                                ("asap7-lvt", "NAND2xp33_ASAP7_75t_L"), ("asap7-lvt", "NAND3xp33_ASAP7_75t_L"),
+                                ("asap7-slvt", "NAND2xp33_ASAP7_75t_SL"), ("asap7-slvt", "NAND3xp33_ASAP7_75t_SL")]
 
 
 def test_the_sample_holds_the_enable_gate_and_the_nand3_of_every_built_library():
@@ -115,7 +117,7 @@ def wanted_liberty(kit: str) -> tuple[list[str], list[dict]]:
     return files, rebuilt
 
 
-@pytest.mark.parametrize("name", ["sky130", "sg13g2", "sky130-mc", "sg13g2-mc", "asap7-rvt"])
+@pytest.mark.parametrize("name", ["sky130", "sg13g2", "sky130-mc", "sg13g2-mc", "asap7-rvt", "asap7-lvt", "asap7-slvt"])
 def test_each_configuration_signs_off_the_sample_as_built_and_the_rest_as_committed(name):
     configuration = configurations()[name]
     kit = name.removesuffix("-mc")

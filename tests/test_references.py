@@ -416,3 +416,43 @@ def test_stage_deck_loads_the_next_stage_with_a_further_copy(build, kit_name, ce
         line = next(line for line in deck.splitlines() if line.startswith(f"meas tran slew_{edge} "))
         assert f"v({found[tested][output]})" in line and f"{edge}=1 td={begin:.6e}" in line
         assert names[f"slew_{edge}"] == edge
+
+
+# ----------------------------------------------------------------------
+# AC sweep refinement
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("coarse_sweeps, counts, fails", [
+    (0, [121], False),
+    (1, [121, 241], False),
+    (2, [121, 241, 481], False),
+    (3, [121, 241, 481], True),
+])
+def test_ac_sweep_is_refined_a_fixed_number_of_times(monkeypatch, coarse_sweeps, counts, fails):
+    from types import SimpleNamespace
+
+    plan = SimpleNamespace(label="sg13g2 sg13g2_nor2_1 typ", cell=SimpleNamespace(name="sg13g2_nor2_1"))
+    results = SimpleNamespace(plan=plan)
+    seen = []
+
+    monkeypatch.setattr(references, "run_folder", lambda plan, name: Path("/nonexistent") / name)
+    monkeypatch.setattr(references, "transfer_deck", lambda results: ("* dc", ["k0.txt"]))
+    monkeypatch.setattr(references, "ac_deck", lambda results, curves, count: (seen.append(count) or f"* {count}", [], []))
+
+    def cached(deck, plan, folder, names, files=()):
+        return {"files": {"k0.txt": ([0.0, 1.0], [1.0, 0.0])}, "values": {}}
+
+    def compared(results, layout, values):
+        if len(seen) <= coarse_sweeps:
+            raise references.CoarseSweep("case: half the DC points change the integral by 0.60 %, so the sweep is "
+                                         "too coarse")
+        return ["rows"]
+
+    monkeypatch.setattr(references, "run_cached", cached)
+    monkeypatch.setattr(references, "ac_comparisons", compared)
+    if fails:
+        with pytest.raises(OpalError, match="too coarse"):
+            references.ac_reference(results)
+    else:
+        assert references.ac_reference(results) == ["rows"]
+    assert seen == counts

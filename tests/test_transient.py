@@ -136,9 +136,9 @@ def test_committed_ci_list_lies_within_the_whole_list():
     chosen = transient.read_list(transient.LIST_FOLDER / "ci.txt")
     assert {req.name for req in chosen} <= whole
 
-    # every sample cell has a ring, and no other cell has one
+    # every sample cell of the kits with rings has a ring, and no other cell has one; the ASAP7 rings are not built
     cells = {(req.kit, req.stage[0]) for req in chosen}
-    assert cells == set(library.sample())
+    assert cells == {(kit, cell) for kit, cell in library.sample() if kit in ("sky130", "sg13g2")}
     pins = {req.stage[:2] for req in chosen}
     for cell, pins_due in (("sky130_fd_sc_hd__nand3_1", ("A", "C")), ("sg13g2_nand3_1", ("A", "C"))):
         assert all((cell, pin) in pins for pin in pins_due)

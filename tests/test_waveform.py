@@ -118,15 +118,20 @@ def test_signoff_declares_the_committed_waveform(kit, study):
 # ----------------------------------------------------------------------
 
 LIBRARIES = {
-    "sky130": ROOT / "lib" / "sky130" / "tt" / "sky130_fd_sc_hd__nand2_1.lib",
-    "sg13g2": ROOT / "lib" / "sg13g2" / "typ" / "sg13g2_nand2_1.lib",
+    "sky130":     ROOT / "lib" / "sky130" / "tt" / "sky130_fd_sc_hd__nand2_1.lib",
+    "sg13g2":     ROOT / "lib" / "sg13g2" / "typ" / "sg13g2_nand2_1.lib",
+    "asap7-rvt":  ROOT / "lib" / "asap7-rvt" / "tt" / "NAND2xp33_ASAP7_75t_R.lib",
+    "asap7-lvt":  ROOT / "lib" / "asap7-lvt" / "tt" / "NAND2xp33_ASAP7_75t_L.lib",
+    "asap7-slvt": ROOT / "lib" / "asap7-slvt" / "tt" / "NAND2xp33_ASAP7_75t_SL.lib",
 }
+DRIVEN    = {"sky130": "A", "sg13g2": "A"}   # the enable gate's top input; B on every ASAP7 flavour
 GRID = (6, 3)                 # slew and load index of the table entry
 
 
-def hand_edge(times, shares, start, slew, vdd, rising):
-    """PWL text of one edge: 20 to 80 % of swing spans SLEW, and the edge leaves its rail at START."""
-    unit = slew / (np.interp(0.8, shares, times) - np.interp(0.2, shares, times))
+def hand_edge(times, shares, start, slew, vdd, rising, low=0.2, high=0.8):
+    """PWL text of one edge: LOW to HIGH of swing spans SLEW, and the edge leaves its rail at START."""
+    first, last = (low, high) if rising else (1 - high, 1 - low)
+    unit = slew / (np.interp(last, shares, times) - np.interp(first, shares, times))
     moments = start + (times - times[0]) * unit
     volts = shares * vdd if rising else (1 - shares) * vdd
     rail = 0 if rising else vdd
@@ -134,14 +139,16 @@ def hand_edge(times, shares, start, slew, vdd, rising):
 
 
 def entry(kit: str, table: str):
-    """(slew s, load F, value s) of the A-to-Y table at GRID in the committed sample."""
+    """(slew s, load F, value s) of the driven-input-to-Y table at GRID in the committed sample."""
     library = parse_liberty(LIBRARIES[kit].read_text())
     cell = library.get_groups("cell")[0]
     pin = next(pin for pin in cell.get_groups("pin") if str(pin.args[0]) == "Y")
-    timing = next(group for group in pin.get_groups("timing") if str(group.get_attribute("related_pin")).strip('"') == "A")
+    driven = DRIVEN.get(kit, "B")
+    timing = next(group for group in pin.get_groups("timing")
+                  if str(group.get_attribute("related_pin")).strip('"') == driven)
     group = timing.get_groups(table)[0]
-    unit = 1e-9
-    capacitance = 1e-12
+    unit = {'"1ns"': 1e-9, '"1ps"': 1e-12}[str(library.get_attribute("time_unit"))]
+    capacitance = {"pf": 1e-12, "ff": 1e-15}[str(library.get_attributes("capacitive_load_unit")[0][1]).lower()]
     slews, loads = group.get_array("index_1").ravel(), group.get_array("index_2").ravel()
     i, j = GRID
     return slews[i] * unit, loads[j] * capacitance, group.get_array("values")[i][j] * unit
@@ -153,7 +160,8 @@ def test_hand_deck_meets_the_chain_and_the_table(kit_name, tmp_path):
     kit = kits.kit(kit_name)
     wave = driver.load(kit_name)
     facts = {name: float(value) for name, value in wave.facts.items() if name.endswith(("_ps", "_ff", "_pct"))}
-    vdd = kit.corners[next(iter(kit.corners))].vdd
+    typical = kit.corners[next(iter(kit.corners))]
+    vdd, header = typical.vdd, kits.read_header(typical.liberty)
     times, shares = wave.times, wave.shares
 
     slew, load, fall = entry(kit_name, "cell_fall")
@@ -162,14 +170,17 @@ def test_hand_deck_meets_the_chain_and_the_table(kit_name, tmp_path):
     for name, edge_slew, rising in (("chain_rise", facts["chain_input_slew_fall_ps"] * 1e-12, True),
                                     ("chain_fall", facts["chain_input_slew_rise_ps"] * 1e-12, False),
                                     ("grid_rise", slew, True), ("grid_fall", slew, False)):
-        fields[name], end = hand_edge(times, shares, 100e-12, edge_slew, vdd, rising)
+        edge = "rise" if rising else "fall"
+        fields[name], end = hand_edge(times, shares, 100e-12, edge_slew, vdd, rising, header.slew_lower[edge],
+                                      header.slew_upper[edge])
         ends.append(end)
-    netlist = CASES / "extract" / "sky130_fd_sc_hd__nand2_1.spice" if kit.extracted else kit.netlist
+    netlist = (CASES / "extract" / "sky130_fd_sc_hd__nand2_1.spice" if kit.extracted
+               else kit.cell_netlist(kit.enable, tmp_path / "build"))
     deck = Template((CASES / "waveform" / f"{kit_name}_nand2_1.sp").read_text()).substitute(
         fields, pdk_root=os.environ.get("PDK_ROOT", "/opt/pdk"), netlist=netlist,
         chain_load_fall=f"{facts['delay_load_fall_ff']}f", chain_load_rise=f"{facts['delay_load_rise_ff']}f",
         grid_load=f"{load:.6e}", stop=f"{max(ends) + 2e-9:.6e}")
-    log, _ = session.run(deck, tmp_path, list(kit.spiceinit), kit.environment)
+    log, _ = session.run(deck, tmp_path / "run", list(kit.spiceinit), kit.environment)
     values = session.parse_values(log, ["chain_fall", "chain_rise", "grid_fall", "grid_rise"])
 
     # The fitted stage meets the chain's mean of rise and fall delay

@@ -21,6 +21,7 @@ from ..kit.logic import CLAMPED
 AC_FREQUENCY    = 1e3        # Hz, switching states
 AC_HELD         = 1e6        # Hz, held states
 AC_POINTS       = 121        # DC points between the slew thresholds, spread along the transfer curve
+AC_REFINEMENTS  = 2          # sweeps with twice the points, where half the points move the integral too far
 TRANSFER_STEPS  = 400        # DC sweep steps that find the transfer curve
 AC_FOLLOW       = 0.01       # largest quadrature output for a 1 V input
 AC_CONVERGED    = 0.005      # half-resolution integral may differ by this share
@@ -120,14 +121,18 @@ def ac_point(name: str, source: str, output: str, frequency: float = AC_FREQUENC
             f"let {name}_q = abs(imag(v({output})))", f"print {name}_c {name}_q", "destroy all"]
 
 
-def ac_deck(results: CellResults, curves: dict) -> tuple[str, list[str], list[tuple]]:
+class CoarseSweep(OpalError):
+    """A sweep whose integral moves too far when every second point is left out."""
+
+
+def ac_deck(results: CellResults, curves: dict, count: int = AC_POINTS) -> tuple[str, list[str], list[tuple]]:
     plan = results.plan
     lines, cases = ac_benches(results)
     points, names, layout = [], [], []
     for number, (index, pin, state, role, edges, window) in enumerate(cases):
         source, tag = f"vk{index}", f"k{index}"
         sweep, output = curves[number]
-        volts = spread(np.asarray(sweep), np.asarray(output), window, plan.corner.vdd, AC_POINTS)
+        volts = spread(np.asarray(sweep), np.asarray(output), window, plan.corner.vdd, count)
         points.append(f"alter {source} acmag = 1")
         here = []
         for step, value in enumerate(volts):
@@ -148,8 +153,8 @@ def integrate(volts: np.ndarray, capacitance: np.ndarray, label: str) -> float:
     if not (math.isfinite(full) and full > 0):
         raise OpalError(f"{label}: the small-signal capacitance integrates to {full!r}")
     if abs(half / full - 1) > AC_CONVERGED:
-        raise OpalError(f"{label}: half the DC points change the integral by {100 * (half / full - 1):.2f} %, "
-                        "so the sweep is too coarse")
+        raise CoarseSweep(f"{label}: half the DC points change the integral by {100 * (half / full - 1):.2f} %, "
+                          "so the sweep is too coarse")
     return float(full)
 
 
@@ -159,9 +164,22 @@ def ac_reference(results: CellResults) -> list[Comparison]:
     deck, files = transfer_deck(results)
     transfer = run_cached(deck, plan, folder.with_suffix(".dc"), [], tuple(files))["files"]
     curves = [transfer[name] for name in files]
-    deck, names, layout = ac_deck(results, curves)
-    values = run_cached(deck, plan, folder, names)["values"]
 
+    # The steepest transfer curves (the fast ASAP7 flavours) need more points than the others
+    count = AC_POINTS
+    for refinement in range(AC_REFINEMENTS + 1):
+        deck, names, layout = ac_deck(results, curves, count)
+        values = run_cached(deck, plan, folder, names)["values"]
+        try:
+            return ac_comparisons(results, layout, values)
+        except CoarseSweep:
+            if refinement == AC_REFINEMENTS:
+                raise
+            count = 2 * count - 1
+
+
+def ac_comparisons(results: CellResults, layout: list, values: dict) -> list[Comparison]:
+    plan = results.plan
     found = []
     for pin, state, role, edges, volts, point_names in layout:
         label = f"{plan.label} {pin} {logic.state_text(state)}"

@@ -723,9 +723,13 @@ def studies_sheet(build: Path, root: Path, run: str | None = None) -> str:
         raise OpalError(f"{comparisons_path(build)} holds no share study; "
                         "run opal-ring check --spice with the share reference")
     shares = studies.share_table(found, present)
+    # A built kit whose rings no check run has held yet has no stack to compare
+    ringed = tuple(name for name in kits.built() if ((found["reference"] == "ring") & (found["kit"] == name)).any())
+    unringed = [name for name in kits.built() if name not in ringed]
+    compared = studies.compared_stacks(ringed)
     positions = {(kit, cell): cell_plan(kit, cell, kits.corner(kits.kit(kit), None).name).positions
-                 for kit, cell, _ in studies.compared_stacks()}
-    stacks = studies.top_bottom(found, positions)
+                 for kit, cell, _ in compared}
+    stacks = studies.top_bottom(found, positions, compared)
 
     failing = shares[shares["13 stages keep below 10 %"] == "no"]
     lines = [
@@ -767,6 +771,9 @@ def studies_sheet(build: Path, root: Path, run: str | None = None) -> str:
     sentences = [f"On {kit} the {stack} stack's top input gives a period {abs(gain):.1f} % "
                  f"{'shorter' if gain < 0 else 'longer'} than its bottom input" for (kit, stack), gain in gains.items()]
     lines += ["", ". ".join(sentences) + "."]
+    if unringed:
+        lines += ["", f"No ring of {', '.join(unringed)} was held by a check run of this build, so "
+                  f"{'its stacks are' if len(unringed) == 1 else 'their stacks are'} not compared here."]
     if ("sky130", "NMOS") in gains and ("sky130", "PMOS") in gains:
         larger = abs(gains[("sky130", "PMOS")]) > abs(gains[("sky130", "NMOS")])
         lines += ["", "\"Fixed- and Variable-Length Ring Oscillators for Variability Characterization in 45nm CMOS\" "

@@ -17,7 +17,7 @@ from .netlist import FIN_MODELS
 FLAVOURS = {"rvt": "R", "lvt": "L", "slvt": "SL"}
 CELLS    = ("INVx1", "NAND2xp33", "NAND3xp33", "NOR2xp33", "NOR3xp33", "AOI21xp33")
 ENABLE   = "NAND2xp33"
-BUILT    = ("rvt",)      # flavours whose six cells are characterised and committed
+BUILT    = ("rvt", "lvt", "slvt")      # flavours whose six cells are characterised and committed
 GROUPS   = ("INVBUF", "SIMPLE", "AO", "OA")      # the kit's Liberty files of a flavour, SIMPLE giving the header
 HEADER   = "SIMPLE"
 FOLDER   = "netlists"

@@ -5,8 +5,9 @@
 # Each case runs `python3 -m opal_ring ARGS` in a copy of the package with an empty build and must exit with
 # EXIT, write exactly one line to standard error, matching MESSAGE as a whole, and start no tool. A file of a
 # case is written into the copy before the run: TEXT as it stands, HEX as bytes, or SOURCE, a file of the
-# copy, with the lines matching DROP left out or the time of the row at SHIFT[0] of swing moved by SHIFT[1]
-# slews. MISS names a fault that stands, and the case must still fail.
+# copy, with the lines matching DROP left out, the time of the row at SHIFT[0] of swing moved by SHIFT[1]
+# slews, or the text REPLACE[0] written as REPLACE[1]. MISS names a fault that stands, and the case must
+# still fail.
 
 # ----------------------------------------------------------------------
 # Kits, cells and corners
@@ -240,18 +241,21 @@ name    = "caps built of a kit with none built"
 args    = ["caps", "--kit", "asap7-rvt", "--built"]
 exit    = 2
 message = "opal-ring: error: no asap7-rvt cell is characterised yet, so --built takes none; give --cell, one of INVx1_ASAP7_75t_R, .*"
+file    = [{path = "opal_ring/kit/asap7.py", source = "opal_ring/kit/asap7.py", replace = ['BUILT    = ("rvt", "lvt", "slvt")', 'BUILT    = ()']}]
 
 [[case]]
 name    = "ring of a cell not yet built"
 args    = ["ring", "--kit", "asap7-rvt", "--stage", "NAND3xp33_ASAP7_75t_R:C"]
 exit    = 2
 message = "opal-ring: error: NAND3xp33_ASAP7_75t_R is not characterised yet; built cells: none"
+file    = [{path = "opal_ring/kit/asap7.py", source = "opal_ring/kit/asap7.py", replace = ['BUILT    = ("rvt", "lvt", "slvt")', 'BUILT    = ()']}]
 
 [[case]]
 name    = "map of a kit with none built"
 args    = ["map", "--kit", "asap7-rvt"]
 exit    = 2
 message = "opal-ring: error: no asap7-rvt cell is characterised yet, so asap7-rvt has no library of written cells"
+file    = [{path = "opal_ring/kit/asap7.py", source = "opal_ring/kit/asap7.py", replace = ['BUILT    = ("rvt", "lvt", "slvt")', 'BUILT    = ()']}]
 
 [[case]]
 name    = "bench of a kit without mismatch models"

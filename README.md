@@ -140,6 +140,8 @@ CI characterises a fixed sample afresh, the cells of opal_ring/cells/ci.txt list
 | sky130 | nand2_1, nand3_1, a21oi_1 | the enable gate, the nand3 of the kit and the cell that planted faults build, and a pin with several sensitizing states (conditional arcs) |
 | sg13g2 | sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2_1 | the enable gate, the nand3 of the kit and the cell that planted faults build |
 | asap7-rvt | NAND2xp33_ASAP7_75t_R, NAND3xp33_ASAP7_75t_R | the enable gate and the nand3 of the flavour |
+| asap7-lvt | NAND2xp33_ASAP7_75t_L, NAND3xp33_ASAP7_75t_L | the enable gate and the nand3 of the flavour |
+| asap7-slvt | NAND2xp33_ASAP7_75t_SL, NAND3xp33_ASAP7_75t_SL | the enable gate and the nand3 of the flavour |
 
 Each signoff configuration lists its corner's Liberty files one by one, the sample's from build/lib and every other cell's from lib/, and has one `[[rebuilt]]` entry per sample cell, which holds the committed file to the one just built. A change in the assembly from session to Liberty is so caught on the sample, and every other change by `caps --stale`. `.ci/run` prints one line per phase with its time in seconds (`ci: phase NAME N s`) and the whole run's time last (`ci: N s`), which the characterisation datasheet reads. The log does not name the cores that the run had, so `opal-ring report --ci-log FILE` needs `--ci-cores N`, a count of at least 1. The datasheet names its run by the commit and that count, and says that the core count was not given where no `--ci-cores` is given. It never takes the cores of the process that writes the report, because that process may run under another affinity than the run.
 
@@ -159,6 +161,6 @@ A release runs the commands below in this order, on a machine with enough cores 
 
 ## 7 Status
 
-The typical corner of both kits is built for the whole cell set: sky130_fd_sc_hd__nand3_1, nand2_1, nor3_2, a21oi_1, o211ai_1 and inv_8, and sg13g2_nor2_1, nand3_1, inv_1, nand2_2, a21oi_1 and nand2_1, all driven by each kit's driver waveform. The ASAP7 RVT library (INVx1, NAND2xp33, NAND3xp33, NOR2xp33, NOR3xp33 and AOI21xp33 with the suffix _ASAP7_75t_R) is characterised with its own driver waveform, committed and signed off, with its capacitance references and Yosys mapping; its rings and the LVT and SLVT libraries are not built yet. The capacitance references, Yosys mapping, the ring calculator and the ring transient reference, the OpenSTA references of every opened ring, the variable-length rings, the two studies and the Monte Carlo study are built. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures, the driver waveform against the ramp, the sign-off results, every ring, the bad-input cases and the calculator's answer time, doc/studies.md the enable-share and top-against-bottom studies, doc/monte_carlo.md the Monte Carlo study, and doc/design_review.rst keeps the review table.
+The typical corner of both kits is built for the whole cell set: sky130_fd_sc_hd__nand3_1, nand2_1, nor3_2, a21oi_1, o211ai_1 and inv_8, and sg13g2_nor2_1, nand3_1, inv_1, nand2_2, a21oi_1 and nand2_1, all driven by each kit's driver waveform. The ASAP7 RVT, LVT and SLVT libraries (INVx1, NAND2xp33, NAND3xp33, NOR2xp33, NOR3xp33 and AOI21xp33, with the suffixes _ASAP7_75t_R, _L and _SL) are characterised, each with its own driver waveform, committed and signed off, with their capacitance references and Yosys mapping. The rings, OpenSTA and the studies on ASAP7 are not built yet. The capacitance references, Yosys mapping, the ring calculator and the ring transient reference, the OpenSTA references of every opened ring, the variable-length rings, the two studies and the Monte Carlo study are built. Everything else that the specification asks for stands on signoff/pending with its reason. doc/characterisation.md gives the session figures, the driver waveform against the ramp, the sign-off results, every ring, the bad-input cases and the calculator's answer time, doc/studies.md the enable-share and top-against-bottom studies, doc/monte_carlo.md the Monte Carlo study, and doc/design_review.rst keeps the review table.
 
 The ASAP7 rows of the three flavours are in place and the RVT driver waveform is measured (opal_ring/waveforms/asap7-rvt.csv, and the `waveform` line of signoff/asap7-rvt.toml). No ASAP7 cell is committed yet, so no flavour is built. ASAP7 has no mismatch models, so the Monte Carlo study covers sky130 and sg13g2 alone.
