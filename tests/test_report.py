@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import json
+from pathlib import Path
 
 import pytest
 
@@ -371,3 +372,45 @@ def test_reliability_section_names_a_case_that_could_not_run(tmp_path):
     path.write_text(OUTCOMES + "read-only,opal-ring ring,2,not run,running as root,not run\n")
     text = "\n".join(report.reliability_section(path))
     assert "1 of 3 cases come out right, 1 are listed misses and 0 fail. 1 could not run on the machine" in text
+
+
+# ----------------------------------------------------------------------
+# Miller parts
+# ----------------------------------------------------------------------
+
+def miller_rows(pin: str, edge: str, switching: float, held: float) -> str:
+    return "".join(f"{kind},{pin},{state},{edge},12.5,,{value},{unit}\n" for kind, state, value, unit in (
+        ("ring_switching", "B=1", switching, "fF"), ("nearest_held", "B=0", held, "fF"),
+        ("miller_part", "B=1", switching - held, "fF"), ("miller_percent", "B=1", 100 * (switching - held) / switching, "%")))
+
+
+def write_results(build: Path, kit: str, corner: str, cell: str, text: str) -> None:
+    folder = build / "results" / kit / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{cell}.csv").write_text("kind,pin,state,edge,slew_ps,load_ff,value,unit\n" + text)
+
+
+def test_miller_section_gives_each_pin_and_edge_by_hand(tmp_path):
+    write_results(tmp_path, "sg13g2", "typ", "sg13g2_nand2_1",
+                  miller_rows("A", "rise", 2.5, 2.0) + miller_rows("A", "fall", 2.0, 2.5))
+    found = report.miller_figures(tmp_path)
+    assert found[["cell", "pin", "edge", "ring state", "held state"]].values.tolist() == [
+        ["sg13g2_nand2_1", "A", "rise", "B=1", "B=0"], ["sg13g2_nand2_1", "A", "fall", "B=1", "B=0"]]
+    assert found["Miller fF"].tolist() == pytest.approx([0.5, -0.5])
+    assert found["Miller %"].tolist() == pytest.approx([20.0, -25.0])
+    text = "\n".join(report.miller_section(tmp_path))
+    assert "| sg13g2 | sg13g2_nand2_1 | A | rise | B=1 | B=0 | 12.5 | 2.500 | 2.000 | 0.500 | 20.0 |" in text
+
+
+def test_miller_section_sets_the_flavours_side_by_side(tmp_path):
+    write_results(tmp_path, "asap7-rvt", "tt", "NAND2xp33_ASAP7_75t_R", miller_rows("B", "rise", 0.4, 0.3))
+    write_results(tmp_path, "asap7-slvt", "tt", "NAND2xp33_ASAP7_75t_SL", miller_rows("B", "rise", 0.5, 0.3))
+    text = "\n".join(report.miller_section(tmp_path))
+    assert "| NAND2xp33 | B | rise | 25.0 | 40.0 |" in text
+
+
+def test_miller_section_refuses_a_results_file_without_its_held_c(tmp_path):
+    rows = [line for line in miller_rows("A", "rise", 2.5, 2.0).splitlines(keepends=True) if "nearest_held" not in line]
+    write_results(tmp_path, "sg13g2", "typ", "sg13g2_nand2_1", "".join(rows))
+    with pytest.raises(OpalError, match="gives A rise no nearest_held; run opal-ring caps"):
+        report.miller_figures(tmp_path)

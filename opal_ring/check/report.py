@@ -15,6 +15,7 @@ from ..kit import kits
 from . import check
 
 CI_MINUTES      = 60
+MEDIAN_AIM_PCT  = 10.0       # the project's aim for the kit median on every library
 BASELINE        = Path("doc") / "ramp_figures.csv"
 RELIABILITY     = Path("doc") / "reliability.csv"
 CALCULATOR      = Path("doc") / "calculator_times.csv"
@@ -407,12 +408,15 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
               "error is the median of the delays and slews of the written tables against the kit's own tables at the "
               "same points, and the worst arc error is the furthest that one table entry lies outside ngspice's "
               "values, on and between grid points. signoff drives every arc with the kit's driver waveform, declared "
-              "in its configuration.", ""]
+              "in its configuration. The locked bound of the kit median is 10 % for the extracted sky130 netlists and "
+              "25 % for netlists that signoff classes as plain (sg13g2 and every ASAP7 flavour). The project's own aim "
+              "is 10 % on every library.", ""]
     rows = []
     for name in kits.built():
         figures = signoff_figures(build, name)
         median = next(iter(figures["medians"].values()))
         rows.append({"kit": name, "kit median error %": f"{median:.2f}", "bound %": "10" if kits.kit(name).extracted else "25",
+                     "aim %": f"{MEDIAN_AIM_PCT:g}", "within aim": "yes" if median <= MEDIAN_AIM_PCT else "no",
                      "delay and slew items": f"{figures['passed']} of {figures['items']} pass",
                      "worst arc error": f"{figures['worst_pct']:.2f} % ({figures['worst_ps']:.2f} ps)",
                      "worst item": figures["worst"]})
@@ -425,7 +429,68 @@ def datasheet(build: Path, root: Path, ci: tuple | None = None, run: str | None 
     lines += vro_section(build)
     lines += reliability_section(root / RELIABILITY)
     lines += speed_section(root / CALCULATOR, root / LOADER)
+    lines += miller_section(build)
     return "\n".join(lines) + "\n"
+
+
+def miller_figures(build: Path) -> pd.DataFrame:
+    """Ring-state switching C, nearest held C and the Miller part of every pin and edge of every cell in the build."""
+    rows = []
+    for name in kits.built():
+        kit = kits.kit(name)
+        folder = build / "results" / name / kits.corner(kit, None).name
+        for cell in kit.built:
+            path = folder / f"{cell}.csv"
+            if not path.is_file():
+                continue
+            table = pd.read_csv(path, dtype={"state": str}, keep_default_na=False)
+            figures = {}
+            for kind in ("ring_switching", "nearest_held", "miller_part", "miller_percent"):
+                for _, row in table[table["kind"] == kind].iterrows():
+                    figures.setdefault((row["pin"], row["edge"]), {})[kind] = (row["state"], float(row["value"]),
+                                                                              float(row["slew_ps"]))
+            for (pin, edge), found in figures.items():
+                missing = [kind for kind in ("ring_switching", "nearest_held", "miller_part", "miller_percent")
+                           if kind not in found]
+                if missing:
+                    raise OpalError(f"{path} gives {pin} {edge} no {', '.join(missing)}; run opal-ring caps --kit "
+                                    f"{name} --cell {cell}")
+                rows.append({"kit": name, "cell": cell, "pin": pin, "edge": edge,
+                             "ring state": found["ring_switching"][0], "held state": found["nearest_held"][0],
+                             "slew ps": found["ring_switching"][2], "switching fF": found["ring_switching"][1],
+                             "held fF": found["nearest_held"][1], "Miller fF": found["miller_part"][1],
+                             "Miller %": found["miller_percent"][1]})
+    return pd.DataFrame(rows)
+
+
+def miller_section(build: Path) -> list[str]:
+    found = miller_figures(build)
+    lines = ["", "## 14 Miller parts", "",
+             "The table below gives, for every pin and edge of every cell that the run characterised, the switching C "
+             "in the pin's ring state, the held C in the nearest holding state and their difference, the Miller part, "
+             "at the self-loaded slew, as `opal-ring caps` prints them.", ""]
+    if found.empty:
+        return lines[:-1] + ["No results file of a characterised cell was found in this build."]
+    shown = found.copy()
+    for column, digits in (("slew ps", 1), ("switching fF", 3), ("held fF", 3), ("Miller fF", 3), ("Miller %", 1)):
+        shown[column] = shown[column].map(lambda value, digits=digits: f"{value:.{digits}f}")
+    lines += markdown(shown)
+
+    # The threshold flavours of one library, cell by cell
+    flavours = [name for name in kits.built() if getattr(kits.kit(name), "flavour", "") and (found["kit"] == name).any()]
+    found["base"] = [kits.kit(kit).base_cell(cell) for kit, cell in zip(found["kit"], found["cell"])]
+    side = found[found["kit"].isin(flavours)].pivot_table(index=["base", "pin", "edge"], columns="kit",
+                                                          values="Miller %", aggfunc="first")
+    side = side.dropna()
+    if len(flavours) > 1 and not side.empty:
+        side = side[flavours].reset_index()
+        for name in flavours:
+            side[name] = side[name].map(lambda value: f"{value:.1f}")
+        side.columns = ["cell", "pin", "edge", *(f"{name} Miller %" for name in flavours)]
+        lines += ["", "The threshold flavours are set side by side below, as the Miller part's share of the switching C "
+                  "of each pin and edge that every flavour's run characterised.", ""]
+        lines += markdown(side)
+    return lines
 
 
 def generated_table(path: Path, columns: tuple) -> tuple[str, pd.DataFrame]:

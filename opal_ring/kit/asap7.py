@@ -50,6 +50,9 @@ class Asap7(Kit):
                                 f"cells end in {suffix(self.flavour)}")
         return super().check_cell(cell)
 
+    def base_cell(self, cell: str) -> str:
+        return cell.removesuffix(suffix(self.flavour))
+
     def cell_netlist(self, cell: str, build: Path) -> Path:
         path = Path(build) / FOLDER / self.name / f"{cell}.sp"
         text = converted(self.netlist, cell)

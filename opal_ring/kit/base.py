@@ -62,6 +62,10 @@ class Kit:
         """The netlist that holds the .subckt of CELL for a session: the kit's own."""
         return self.netlist
 
+    def base_cell(self, cell: str) -> str:
+        """CELL by the name that it shares with the other flavours of its library: its own name here."""
+        return cell
+
     def model_lines(self, corner: Corner, build: Path) -> list[str]:
         """The deck lines that load the corner's models."""
         return list(corner.models)
