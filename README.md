@@ -64,7 +64,7 @@ The commands built so far are listed below.
 
 The pin table gives, for each pin and edge, the stack position in the pull-down and pull-up networks (0 is next to the output), the switching capacitance in the ring state, the held capacitance in the nearest holding state, and the Miller part in fF and in percent, all at the self-loaded slew.
 
-`check --spice` holds the characterisation to its references. The small-signal AC reference integrates the pin's AC capacitance over DC points between the slew thresholds and compares it with the charge under a slow edge (6 ns), in the ring state and the nearest holding states, within 5 % or 0.1 fF. A held state in which a stack node floats is compared but not gated, because its DC operating point rests on leakage while a transient keeps the node's charge. The per-edge reference integrates the charge with ngspice's own `.meas integ` in a fresh deck at the self-loaded slew and compares it with the written rise_capacitance and fall_capacitance within 1 %. The single stage bench drives the cell with the waveform at the self-loaded slews into a copy of itself, which drives one more copy on the same pin with the same side state, as in a ring. The chain bench runs seven stages of the same cell and reads the fifth output, well ahead of its open last stage. Both compare the output slews with the self-loaded slews and are listed, not gated. The single stage's largest errors are on rising outputs through stacked pull-ups (sg13g2_nor2_1 B, sg13g2_a21oi_1 B1, sky130_fd_sc_hd__nor3_2 B), where a real next stage still loads its driver a few percent more than its switching capacitance does as a lumped load, which the ring calculator will have to answer for. On the ASAP7 flavours they miss their aim on more edges, most on the rising output of NAND2xp33 driven on B (-10 % to -14 % in the single stage), a cause not yet studied. The chain adds the difference between a real stage's edge and the driver waveform. The characterisation datasheet gives their errors in section 6, and their worst and median beside those of the ramp-driven run in section 5.
+`check --spice` holds the characterisation to its references. The small-signal AC reference integrates the pin's AC capacitance over DC points between the slew thresholds and compares it with the charge under a slow edge (6 ns), in the ring state and the nearest holding states, within 5 % or 0.1 fF. A held state in which a stack node floats is compared but not gated, because its DC operating point rests on leakage while a transient keeps the node's charge. The per-edge reference integrates the charge with ngspice's own `.meas integ` in a fresh deck at the self-loaded slew and compares it with the written rise_capacitance and fall_capacitance within 1 %. The single stage bench drives the cell with the waveform at the self-loaded slews into a copy of itself, which drives one more copy on the same pin with the same side state, as in a ring. The chain bench runs seven stages of the same cell and reads the fifth output, well ahead of its open last stage. Both compare the output slews with the self-loaded slews and are listed, not gated. The single stage's largest errors are on rising outputs through stacked pull-ups (sg13g2_nor2_1 B, sg13g2_a21oi_1 B1, sky130_fd_sc_hd__nor3_2 B), where a real next stage still loads its driver a few percent more than its switching capacitance does as a lumped load, which the ring calculator will have to answer for. On the ASAP7 flavours they miss their aim on more edges, most on the rising output of NAND2xp33 driven on B (characterisation datasheet, section 7), for a cause not studied yet. The chain adds the difference between a real stage's edge and the driver waveform. The characterisation datasheet gives their errors in section 6, and their worst and median beside those of the ramp-driven run in section 5.
 
 `ring` walks a ring of N stages, the enable gate and N - 1 stages of the cell under test, and iterates every node's rise and fall slew until none moves by more than 0.01 ps. Each stage is read from its own tables in its ring state. Its slew is read at the next input's switching C for that edge, at the node's slew, and its delay at the charge that the next input takes from the rail to the delay threshold, because a real input takes less of its Miller charge before its driver's delay threshold than between the slew thresholds (Design review, section 7, change C9). `--caps liberty` takes the written rise_capacitance and fall_capacitance for both, as OpenSTA does, and `--caps kit` the kit library's capacitance, as today's flow does. The period is the sum of every stage's rise and fall delay, and the enable share is the enable gate's part of it. The enabling level comes from the enable gate's function, and the session's DC operating points confirm it.
 
