@@ -50,6 +50,24 @@ def target(path: Path, option: str) -> None:
     writable(path.parent, f"{option} {path} cannot be written", "make it writable, or name a file elsewhere")
 
 
+def renew(path: Path, text: str, what: str, encoding: str = "utf-8") -> Path:
+    """Write TEXT to PATH through a temporary name where the file holds other text, so an unchanged file keeps its
+    time and bytes. WHAT names the file in a message."""
+    try:
+        current = Path(path).read_text(encoding=encoding)
+    except FileNotFoundError:
+        current = None
+    except OSError as error:
+        raise OpalError(f"{what} {path} cannot be read: {error.strerror}") from None
+    if current != text:
+        try:
+            with atomic(path) as temporary:
+                temporary.write_text(text, encoding=encoding)
+        except OSError as error:
+            raise OpalError(f"{what} {path} cannot be written: {error.strerror}") from None
+    return Path(path)
+
+
 def list_lines(path: Path) -> list[tuple[int, str]]:
     """(line number, text) of every line of a list file that holds an entry, comments cut off."""
     if not path.is_file():

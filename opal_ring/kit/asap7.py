@@ -55,20 +55,7 @@ class Asap7(Kit):
 
     def cell_netlist(self, cell: str, build: Path) -> Path:
         path = Path(build) / FOLDER / self.name / f"{cell}.sp"
-        text = converted(self.netlist, cell)
-        try:
-            current = path.read_text()
-        except FileNotFoundError:
-            current = None
-        except OSError as error:
-            raise OpalError(f"netlist {path} cannot be read: {error.strerror}") from None
-        if current != text:
-            try:
-                with files.atomic(path) as temporary:
-                    temporary.write_text(text)
-            except OSError as error:
-                raise OpalError(f"netlist {path} cannot be written: {error.strerror}") from None
-        return path
+        return files.renew(path, converted(self.netlist, cell), "netlist")
 
     def model_lines(self, corner: Corner, build: Path) -> list[str]:
         # The currents of BSIM-CMG through OSDI wander by more than ngspice's default abstol of 1 pA in a cell at
